@@ -8,14 +8,14 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use crate::corner::{Corner, Library, Process};
-use crate::holding::{check_iv_table, check_output_resistance, holding_resistance, HeldState};
+use crate::kit::corner::{Corner, Library, Process};
+use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance, HeldState};
 use crate::kit::{corners, Kit};
-use crate::liberty;
-use crate::netlist::load_cell;
-use crate::nldm::{characterise_library, CellReport};
-use crate::runner::Runner;
-use crate::sweep::{sweep_deck, sweep_results, Sweeps, IvTables, OutputResistances, SweepSetup, VtTables};
+use crate::write::liberty;
+use crate::kit::netlist::load_cell;
+use crate::measure::nldm::{characterise_library, CellReport};
+use crate::spice::runner::Runner;
+use crate::measure::sweep::{sweep_deck, sweep_results, Sweeps, IvTables, OutputResistances, SweepSetup, VtTables};
 use crate::{fail, Error, Result};
 
 /// A fixed set of libraries, cells and Liberty corners.
@@ -123,7 +123,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
     let runner = Runner::new(build, workers)?;
     let pending_path = Path::new("signoff/pending");
     let pending = fs::read_to_string(pending_path).map_err(|e| Error::new(format!("{}: {e}", pending_path.display())))?;
-    let pending = crate::pending::parse(&pending)?;
+    let pending = crate::report::pending::parse(&pending)?;
 
     // corners and cells of each library
     let mut report = String::new();
@@ -155,14 +155,14 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
                         .cloned()
                         .ok_or_else(|| Error::new(format!("{}: no corner {}", library.short(), sample.liberty_corner)))?;
                     let config = format!("ci_{}", library.short());
-                    let out = crate::pending::left_out(pending, &config, &corner.name());
+                    let out = crate::report::pending::left_out(pending, &config, &corner.name());
                     let cells: Vec<&str> =
                         cells[&library].iter().map(String::as_str).filter(|c| !out.contains(&library.cell_name(c))).collect();
                     let noise = |cell: &str| -> Result<Option<liberty::Noise>> {
                         let Some(found) = sweeps.iter().find(|s| s.library == library && s.cell == cell) else {
                             fail!("{} {cell}: no sweeps", library.short())
                         };
-                        crate::nldm::noise_from_iv(&found.iv, found.setup.vdd, corner.temp).map(Some)
+                        crate::measure::nldm::noise_from_iv(&found.iv, found.setup.vdd, corner.temp).map(Some)
                     };
                     let (text, reports) = characterise_library(runner, kit, &corner, &cells, &noise)?;
                     let folder = build.join("lib").join(library.short());
@@ -369,9 +369,9 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
             let path = signoff_dir.join(format!("ci_{}", library.short())).join("netlists").join(format!("{name}.schematic.spice"));
             let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
             // the sign-off netlist is plain SPICE with X devices, as the hd kit file is
-            let theirs = crate::netlist::parse_cell(&text, &path.display().to_string(), Library::Hd, &name)?;
+            let theirs = crate::kit::netlist::parse_cell(&text, &path.display().to_string(), Library::Hd, &name)?;
             let ours = load_cell(&kit, library, cell)?;
-            let (a, b) = (crate::netlist::device_list(&ours), crate::netlist::device_list(&theirs));
+            let (a, b) = (crate::kit::netlist::device_list(&ours), crate::kit::netlist::device_list(&theirs));
             if a == b {
                 writeln!(lines, "{name}: {} devices agree", a.len()).unwrap();
             } else {
@@ -408,7 +408,7 @@ mod tests {
             cell: name.to_string(),
             arcs: shares
                 .iter()
-                .map(|&(pin, share)| crate::nldm::ArcReport {
+                .map(|&(pin, share)| crate::measure::nldm::ArcReport {
                     related_pin: pin.to_string(),
                     slews: 11,
                     loads: 14,

@@ -2,23 +2,16 @@
 // lib.rs                 Swank library root
 // ---------------------------------------------------------------------------
 
-pub mod cache;
-pub mod cells;
-pub mod corner;
-pub mod deck;
 pub mod error;
-pub mod flow;
-pub mod holding;
-pub mod kit;
-pub mod lef;
-pub mod liberty;
-pub mod liberty_header;
-pub mod netlist;
-pub mod pending;
-pub mod nldm;
-pub mod runner;
-pub mod slew;
-pub mod sweep;
 pub mod table;
+
+pub mod kit;
+pub mod spice;
+pub mod measure;
+pub mod fit;
+pub mod write;
+pub mod report;
+
+pub mod flow;
 
 pub use error::{Error, Result};

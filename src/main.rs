@@ -94,12 +94,12 @@ fn main() -> ExitCode {
 
 fn pending(file: &std::path::Path) -> swank::Result<()> {
     let text = std::fs::read_to_string(file).map_err(|e| swank::Error::new(format!("{}: {e}", file.display())))?;
-    let rows = swank::pending::parse(&text)?;
+    let rows = swank::report::pending::parse(&text)?;
     for row in &rows {
         println!("{:<40} {}", row.key, row.reason);
     }
     println!("{} open rows", rows.len());
-    let accuracy = swank::pending::accuracy_rows(&rows);
+    let accuracy = swank::report::pending::accuracy_rows(&rows);
     if !accuracy.is_empty() {
         let keys: Vec<&str> = accuracy.iter().map(|r| r.key.as_str()).collect();
         return Err(swank::Error::new(format!("accuracy checks stand on {}: {}", file.display(), keys.join(", "))));

@@ -5,8 +5,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use swank::liberty::{write_library, Arc, Cell, Header, InputPin, IvCurve, Leakage, Library, Noise, OutputPin};
-use swank::liberty_header::Thresholds;
+use swank::write::liberty::{write_library, Arc, Cell, Header, InputPin, IvCurve, Leakage, Library, Noise, OutputPin};
+use swank::kit::header::Thresholds;
 use swank::table::Table2;
 
 fn header() -> Header {
@@ -206,11 +206,11 @@ fn sta_check_catches_a_missing_template() {
 // ---------------------------------------------------------------------------
 
 
-use swank::deck::Deck;
-use swank::nldm::{
+use swank::spice::deck::Deck;
+use swank::measure::nldm::{
     nldm_points, node, point_values, CellJob, Edge, NldmPoint, PointValues,
 };
-use swank::runner::Runner;
+use swank::spice::runner::Runner;
 
 fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit for this test"))
@@ -224,16 +224,16 @@ fn hd_spice() -> PathBuf {
     pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 }
 
-fn tt_corner(library: swank::corner::Library) -> swank::corner::Corner {
-    swank::corner::Corner { library, process: swank::corner::Process::Tt, vdd: 1.8, temp: 25.0 }
+fn tt_corner(library: swank::kit::corner::Library) -> swank::kit::corner::Corner {
+    swank::kit::corner::Corner { library, process: swank::kit::corner::Process::Tt, vdd: 1.8, temp: 25.0 }
 }
 
 /// hd inv_2 at tt_025C_1v80 as the kit gives it.
 fn inv_2_job() -> CellJob {
     let kit = swank::kit::Kit::from_env().unwrap();
-    let library = swank::corner::Library::Hd;
-    let header = swank::liberty_header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
-    swank::nldm::cell_job(&kit, &tt_corner(library), &header, "inv_2").unwrap().0
+    let library = swank::kit::corner::Library::Hd;
+    let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
+    swank::measure::nldm::cell_job(&kit, &tt_corner(library), &header, "inv_2").unwrap().0
 }
 
 // Two runners must not share a build folder, because each numbers its run folders from
@@ -259,7 +259,7 @@ fn run_points(job: &CellJob, points: &[NldmPoint]) -> Vec<PointValues> {
         ("temperature", "25".to_string()),
         ("points", text),
     ];
-    let text = swank::deck::render("nldm", &fields).unwrap();
+    let text = swank::spice::deck::render("nldm", &fields).unwrap();
     let deck = Deck { name: "nldm_test_hd_inv_2".to_string(), text, includes: job.includes.clone(), figures };
     let outcome = runner("points").run(&deck).unwrap();
     plans
@@ -308,18 +308,18 @@ fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
 #[test]
 fn hd_inv_2_cell_reads_back_without_warning() {
     let kit = swank::kit::Kit::from_env().unwrap();
-    let library = swank::corner::Library::Hd;
-    let header = swank::liberty_header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
+    let library = swank::kit::corner::Library::Hd;
+    let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
     let job = inv_2_job();
     assert_eq!(job.kit_index[0].0.len(), 7);
     assert!((job.kit_index[0].1[6] - 0.331431e-12).abs() < 1e-18);
     let runner = runner("hd_inv_2");
-    let noise = swank::nldm::cell_noise(&runner, &kit, &tt_corner(library), "inv_2").unwrap();
+    let noise = swank::measure::nldm::cell_noise(&runner, &kit, &tt_corner(library), "inv_2").unwrap();
     // held high, the pin pulled below its rail sources current: negative into the pin
     assert!(noise.high.currents[0] < 0.0 && noise.low.currents[noise.low.currents.len() - 1] > 0.0);
     assert!(noise.high.resistance > 100.0 && noise.high.resistance < 100e3);
-    let (cell, report) = swank::nldm::characterise_cell(&runner, &job, 3.7536, "(!A)", vec![Some(noise)]).unwrap();
-    let library = Library { header: swank::liberty::header_from_kit(&header, &tt_corner(library)).unwrap(), cells: vec![cell] };
+    let (cell, report) = swank::measure::nldm::characterise_cell(&runner, &job, 3.7536, "(!A)", vec![Some(noise)]).unwrap();
+    let library = Library { header: swank::write::liberty::header_from_kit(&header, &tt_corner(library)).unwrap(), cells: vec![cell] };
     assert_eq!(library.header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
     let text = write_library(&library).unwrap();
     let path = scratch("hd_inv_2.lib");

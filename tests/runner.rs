@@ -5,8 +5,8 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use swank::deck::{render, Deck};
-use swank::runner::Runner;
+use swank::spice::deck::{render, Deck};
+use swank::spice::runner::Runner;
 
 fn build_dir(test: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("runner").join(test);

@@ -2,10 +2,10 @@
 // slew.rs                Slew convention read from the kit headers
 // ---------------------------------------------------------------------------
 
-use swank::corner::{Library, Process};
+use swank::kit::corner::{Library, Process};
 use swank::kit::{read_arc_index, Kit};
-use swank::liberty_header::read_header;
-use swank::slew::SlewConvention;
+use swank::kit::header::read_header;
+use swank::kit::slew::SlewConvention;
 
 fn convention(library: Library) -> SlewConvention {
     let kit = Kit::from_env().expect("PDK_ROOT must point at the kit");

@@ -4,11 +4,11 @@
 
 use std::path::PathBuf;
 
-use swank::corner::{Library, Process};
-use swank::holding::{check_iv_table, check_output_resistance, holding_resistance, HeldState};
+use swank::kit::corner::{Library, Process};
+use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resistance, HeldState};
 use swank::kit::Kit;
-use swank::runner::Runner;
-use swank::sweep::{sweep_deck, sweep_results, Edge, IvTables, OutputResistances, SweepSetup, VT_LOADS};
+use swank::spice::runner::Runner;
+use swank::measure::sweep::{sweep_deck, sweep_results, Edge, IvTables, OutputResistances, SweepSetup, VT_LOADS};
 
 // A missing kit or ngspice fails these tests through the unwraps below.
 fn setup(library: Library) -> SweepSetup {

@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::corner::Library;
+use crate::kit::corner::Library;
 use crate::kit::Kit;
 use crate::{fail, Error, Result};
 

@@ -2,7 +2,7 @@
 // lef.rs                 Cell area from the kit LEF macro size
 // ---------------------------------------------------------------------------
 
-use crate::corner::Library;
+use crate::kit::corner::Library;
 use crate::kit::Kit;
 use crate::{fail, Error, Result};
 
@@ -113,7 +113,7 @@ END made_up__inv_3
         let area = cell_area(&kit, Library::Hd, "inv_2").unwrap();
         assert!((area - 1.38 * 2.72).abs() < 1e-12, "{area}");
         assert!((area - 3.7536).abs() < 1e-9);
-        for cell in crate::cells::CELLS {
+        for cell in crate::kit::cells::CELLS {
             for library in Library::all() {
                 assert!(cell_area(&kit, library, cell).unwrap() > 1.0, "{library:?} {cell}");
             }

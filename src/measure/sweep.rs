@@ -5,14 +5,14 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cells::{cell_spec, ArcKind, CellSpec, InputVector};
-use crate::corner::{Library, Process};
-use crate::deck::{render, Deck};
-use crate::holding::HeldState;
+use crate::kit::cells::{cell_spec, ArcKind, CellSpec, InputVector};
+use crate::kit::corner::{Library, Process};
+use crate::spice::deck::{render, Deck};
+use crate::fit::holding::HeldState;
 use crate::kit::Kit;
-use crate::liberty_header::read_header;
-use crate::netlist::{load_cell, CellNetlist};
-use crate::slew::SlewConvention;
+use crate::kit::header::read_header;
+use crate::kit::netlist::{load_cell, CellNetlist};
+use crate::kit::slew::SlewConvention;
 use crate::table::Table2;
 use crate::{fail, Result};
 
@@ -344,7 +344,7 @@ pub fn iv_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
 // V-t
 // ---------------------------------------------------------------------------
 
-pub use crate::nldm::Edge;
+pub use crate::measure::nldm::Edge;
 
 /// One transient instance: arc, output edge and load.
 #[derive(Clone, Debug, PartialEq)]

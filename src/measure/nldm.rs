@@ -5,18 +5,18 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cells::{cell_spec, ArcKind, CellSpec};
-use crate::corner::Corner;
-use crate::deck::{render, Deck};
-use crate::holding::{holding_resistance, HeldState};
-use crate::sweep::{sweep_deck, sweep_results, IvTables, SweepSetup};
+use crate::kit::cells::{cell_spec, ArcKind, CellSpec};
+use crate::kit::corner::Corner;
+use crate::spice::deck::{render, Deck};
+use crate::fit::holding::{holding_resistance, HeldState};
+use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, SweepSetup};
 use crate::kit::{read_arc_index, Kit};
-use crate::lef::cell_area;
-use crate::liberty_header::{read_header, LibertyHeader};
-use crate::netlist::load_cell;
-use crate::liberty;
-use crate::runner::Runner;
-use crate::slew::SlewConvention;
+use crate::kit::lef::cell_area;
+use crate::kit::header::{read_header, LibertyHeader};
+use crate::kit::netlist::load_cell;
+use crate::write::liberty;
+use crate::spice::runner::Runner;
+use crate::kit::slew::SlewConvention;
 use crate::table::Table2;
 use crate::{fail, Error, Result};
 
@@ -369,7 +369,7 @@ pub fn nldm_points(
     arcs: &[ArcSpec],
     largest_loads: &[f64],
     points: &[NldmPoint],
-    slew: &crate::slew::SlewConvention,
+    slew: &crate::kit::slew::SlewConvention,
 ) -> Result<(String, Vec<String>, Vec<PointPlan>)> {
     let half = 0.5 * bench.vdd;
     let lower = bench.vdd * bench.slew_lower_pct / 100.0;
@@ -437,7 +437,7 @@ pub fn point_values(
     output_edge: Edge,
     figures: &BTreeMap<String, f64>,
     vdd: f64,
-    slew: &crate::slew::SlewConvention,
+    slew: &crate::kit::slew::SlewConvention,
 ) -> Result<PointValues> {
     let get = |name: &str| -> Result<f64> {
         let key = format!("{}_{name}", plan.tag);
@@ -1180,7 +1180,7 @@ mod tests {
 
     #[test]
     fn energy_and_transition_by_hand() {
-        let slew = crate::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
+        let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         let rise = point_values(&plan(), Edge::Rise, &figures(1.8), 1.8, &slew).unwrap();
         assert!((rise.energy - 5e-15).abs() < 1e-21, "{}", rise.energy);
         assert!((rise.transition - 40e-12).abs() < 1e-24);
@@ -1192,7 +1192,7 @@ mod tests {
 
     #[test]
     fn unsettled_or_missing_figures_fail() {
-        let slew = crate::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
+        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
         assert!(point_values(&plan(), Edge::Rise, &figures(1.7), 1.8, &slew).is_err());
         assert!(point_values(&plan(), Edge::Fall, &figures(1.8), 1.8, &slew).is_err());
         let mut missing = figures(1.8);
@@ -1222,7 +1222,7 @@ mod tests {
             ArcSpec { related_pin: "A".to_string(), side_inputs: vec![("B".to_string(), true)], negative_unate: true },
             ArcSpec { related_pin: "B".to_string(), side_inputs: vec![("A".to_string(), true)], negative_unate: true },
         ];
-        let slew = crate::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
+        let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         let points = [
             NldmPoint { arc: 1, input_edge: Edge::Rise, slew: 100e-12, load: 5e-15 },
             NldmPoint { arc: 0, input_edge: Edge::Fall, slew: 10e-12, load: 50e-15 },
@@ -1280,13 +1280,13 @@ mod tests {
     // leakage is solved with a small gmin, while the timing decks keep the default that the sign-off uses
     #[test]
     fn leakage_deck_alone_lowers_gmin() {
-        let leakage = crate::deck::template("leakage").unwrap();
+        let leakage = crate::spice::deck::template("leakage").unwrap();
         let lines: Vec<&str> = leakage.lines().map(str::trim).collect();
         let set = lines.iter().position(|l| *l == "option gmin = 1e-15").expect("leakage deck sets gmin");
         let points = lines.iter().position(|l| *l == "{{points}}").unwrap();
         assert!(set < points, "gmin is set after the operating points");
         for other in ["nldm", "pincap"] {
-            assert!(!crate::deck::template(other).unwrap().contains("gmin"), "{other} changes gmin");
+            assert!(!crate::spice::deck::template(other).unwrap().contains("gmin"), "{other} changes gmin");
         }
     }
 }

@@ -2,8 +2,8 @@
 // liberty.rs             Liberty writer for characterised cells
 // ---------------------------------------------------------------------------
 
-use crate::corner::Corner;
-use crate::liberty_header::{LibertyHeader, Thresholds, Unit};
+use crate::kit::corner::Corner;
+use crate::kit::header::{LibertyHeader, Thresholds, Unit};
 use crate::table::Table2;
 use crate::{fail, Error, Result};
 

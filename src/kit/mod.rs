@@ -1,12 +1,19 @@
 // ---------------------------------------------------------------------------
-// kit.rs                 Kit paths, corner list and kit NLDM tables
+// mod.rs                 Kit paths, corner list and kit NLDM tables
 // ---------------------------------------------------------------------------
+
+pub mod cells;
+pub mod corner;
+pub mod header;
+pub mod lef;
+pub mod netlist;
+pub mod slew;
 
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
-use crate::corner::{Corner, Library, Process};
-use crate::liberty_header::{library_items, parse_group, parse_header, read_header, read_liberty_text, Item};
+use crate::kit::corner::{Corner, Library, Process};
+use crate::kit::header::{library_items, parse_group, parse_header, read_header, read_liberty_text, Item};
 use crate::table::Table2;
 use crate::{fail, Error, Result};
 
@@ -457,8 +464,8 @@ mod tests {
         for library in Library::all() {
             for process in Process::all() {
                 let path = kit.liberty_path(library, process.header_corner());
-                for name in crate::cells::CELLS {
-                    let spec = crate::cells::cell_spec(name).unwrap();
+                for name in crate::kit::cells::CELLS {
+                    let spec = crate::kit::cells::cell_spec(name).unwrap();
                     let cell = library.cell_name(name);
                     for arc in &spec.arcs {
                         for table in TIME_TABLES {
@@ -466,7 +473,7 @@ mod tests {
                             let result = read_kit_table_of_type(&path, &cell, &spec.output, &arc.related_pin, kind, table);
                             // a three-state arc carries only the edge its output takes
                             let expected = match (arc.kind, table) {
-                                (crate::cells::ArcKind::Combinational, _) => true,
+                                (crate::kit::cells::ArcKind::Combinational, _) => true,
                                 _ => !table.ends_with("transition"),
                             };
                             if expected {

@@ -12,11 +12,11 @@ use crate::{fail, Error, Result};
 // ---------------------------------------------------------------------------
 
 const TEMPLATES: &[(&str, &str)] = &[
-    ("selftest_rc", include_str!("../decks/selftest_rc.sp")),
-    ("sweeps",      include_str!("../decks/sweeps.sp")),
-    ("nldm",        include_str!("../decks/nldm.sp")),
-    ("pincap",      include_str!("../decks/pincap.sp")),
-    ("leakage",     include_str!("../decks/leakage.sp")),
+    ("selftest_rc", include_str!("../../decks/selftest_rc.sp")),
+    ("sweeps",      include_str!("../../decks/sweeps.sp")),
+    ("nldm",        include_str!("../../decks/nldm.sp")),
+    ("pincap",      include_str!("../../decks/pincap.sp")),
+    ("leakage",     include_str!("../../decks/leakage.sp")),
 ];
 
 pub fn template_names() -> Vec<&'static str> {

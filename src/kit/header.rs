@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// liberty_header.rs      Liberty group parser and kit library headers
+// header.rs              Liberty group parser and kit library headers
 // ---------------------------------------------------------------------------
 
 use std::io::Read;
@@ -13,7 +13,7 @@ use nom::multi::{many0, separated_list0};
 use nom::sequence::{delimited, pair, preceded, terminated};
 use nom::IResult;
 
-use crate::slew::SlewConvention;
+use crate::kit::slew::SlewConvention;
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
@@ -556,14 +556,14 @@ mod tests {
 
     // kit headers
 
-    fn kit_header(library: crate::corner::Library) -> LibertyHeader {
+    fn kit_header(library: crate::kit::corner::Library) -> LibertyHeader {
         let kit = crate::kit::Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
         read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap()
     }
 
     #[test]
     fn kit_hd_header() {
-        let h = kit_header(crate::corner::Library::Hd);
+        let h = kit_header(crate::kit::corner::Library::Hd);
         assert_eq!(h.thresholds.slew_derate_from_library, 1.0);
         assert_eq!(h.vdd().unwrap(), 1.8);
         assert_eq!(h.operating_temperature, 25.0);
@@ -575,7 +575,7 @@ mod tests {
 
     #[test]
     fn kit_hdll_header() {
-        let h = kit_header(crate::corner::Library::Hdll);
+        let h = kit_header(crate::kit::corner::Library::Hdll);
         assert_eq!(h.thresholds.slew_derate_from_library, 0.75);
         assert_eq!(h.vdd().unwrap(), 1.8);
         assert_eq!(h.library_name, "sky130_fd_sc_hdll__tt_025C_1v80");

@@ -12,8 +12,8 @@ use std::time::Instant;
 
 use rayon::prelude::*;
 
-use crate::cache::{self, Cache, Entry};
-use crate::deck::Deck;
+use crate::spice::cache::{self, Cache, Entry};
+use crate::spice::deck::Deck;
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
