@@ -8,14 +8,21 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
+use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
+use crate::kit::cells::HeldState;
 use crate::kit::corner::{Corner, Library, Process};
-use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance, HeldState};
-use crate::kit::{corners, Kit};
-use crate::write::liberty;
+use crate::kit::header::read_header;
+use crate::kit::lef::cell_area;
 use crate::kit::netlist::load_cell;
-use crate::measure::nldm::{characterise_library, CellReport};
+use crate::kit::{corners, Kit};
+use crate::measure::cell::{cell_job, measure_cell, CellReport};
+use crate::measure::nldm::CellJob;
+use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables};
+use crate::report::run::{unseen_point_misses, write_cells, write_corners, write_holding, write_libraries, HoldingRow};
 use crate::spice::runner::Runner;
-use crate::measure::sweep::{sweep_deck, sweep_results, Sweeps, IvTables, OutputResistances, SweepSetup, VtTables};
+use crate::write::cell::liberty_cell;
+use crate::write::liberty;
+use crate::write::noise::noise_from_iv;
 use crate::{fail, Error, Result};
 
 /// A fixed set of libraries, cells and Liberty corners.
@@ -112,6 +119,116 @@ fn iv_label(iv: &IvTables, state: HeldState) -> &str {
     }
 }
 
+
+fn holding_rows(sweeps: &[CellSweeps]) -> Vec<HoldingRow> {
+    let mut rows = Vec::new();
+    for s in sweeps {
+        for &(state, temperature, resistance, difference) in &s.holding {
+            rows.push(HoldingRow {
+                library: s.library,
+                cell: s.cell.clone(),
+                state,
+                vector: iv_label(&s.iv, state).to_string(),
+                temperature,
+                resistance,
+                difference,
+            });
+        }
+    }
+    rows
+}
+
+/// Every sweep table as CSV under build/tables/LIBRARY/PROCESS/CELL/.
+fn write_tables(build: &Path, sweeps: &[CellSweeps]) -> Result<()> {
+    for s in sweeps {
+        let folder = build.join("tables").join(s.library.short()).join(s.setup.process.name()).join(&s.cell);
+        fs::create_dir_all(&folder)?;
+        for state in HeldState::all() {
+            let name = format!("iv_{}.csv", state.short());
+            fs::write(folder.join(name), s.iv.table(state).to_csv("output_voltage_V", "temperature_C", "current_into_pin_A"))?;
+        }
+        for vt in &s.vt.tables {
+            let name = format!("vt_{}_{}_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.load * 1e15);
+            fs::write(folder.join(name), vt.table.to_csv("output_fraction", "temperature_C", "time_after_input_50pct_s"))?;
+        }
+    }
+    Ok(())
+}
+
+
+// ---------------------------------------------------------------------------
+// Cells and libraries
+// ---------------------------------------------------------------------------
+
+/// NLDM tables, pin capacitances and leakage of one cell as a Liberty cell.
+pub fn characterise_cell(
+    runner: &Runner,
+    job: &CellJob,
+    area: f64,
+    function: &str,
+    noise: Vec<Option<liberty::Noise>>,
+) -> Result<(liberty::Cell, CellReport)> {
+    if noise.len() != job.arcs.len() {
+        fail!("{}: noise data for {} of {} arcs", job.bench.cell_name, noise.len(), job.arcs.len());
+    }
+    let measured = measure_cell(runner, job)?;
+    let report = measured.report.clone();
+    Ok((liberty_cell(job, measured, area, function, noise)?, report))
+}
+
+/// Steady-state noise data of one cell at one corner: the output I-V tables of its
+/// held states at the corner's temperature and their holding resistances.
+pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Result<liberty::Noise> {
+    let setup = SweepSetup::from_kit(kit, corner.library, corner.process, cell)?;
+    if (setup.vdd - corner.vdd).abs() > 1e-9 {
+        fail!("{}: sweep supply {} V differs from the corner's {} V", setup.label(), setup.vdd, corner.vdd);
+    }
+    let outcome = runner.run(&sweep_deck(&setup)?)?;
+    let tables = sweep_results(&setup, &outcome.figures)?.iv;
+    noise_from_iv(&tables, corner.vdd, corner.temp).map_err(|e| e.context(setup.label()))
+}
+
+/// Liberty text of one library and corner for the given cells, with the noise data
+/// that `noise` gives each cell, and how each cell went.
+pub fn characterise_library(
+    runner: &Runner,
+    kit: &Kit,
+    corner: &Corner,
+    cells: &[&str],
+    noise: &(dyn Fn(&str) -> Result<Option<liberty::Noise>> + Sync),
+) -> Result<(String, Vec<CellReport>)> {
+    let header_file = kit.liberty_path(corner.library, corner.process.header_corner());
+    let kit_header = read_header(&header_file)?;
+    // cells run side by side; each waits on the runner's pool for its decks
+    let results: Vec<Result<(liberty::Cell, CellReport)>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = cells
+            .iter()
+            .map(|cell| {
+                let kit_header = &kit_header;
+                scope.spawn(move || -> Result<(liberty::Cell, CellReport)> {
+                    let (job, spec) = cell_job(kit, corner, kit_header, cell)?;
+                    let area = cell_area(kit, corner.library, cell)?;
+                    let per_arc = vec![noise(cell)?; job.arcs.len()];
+                    characterise_cell(runner, &job, area, &spec.function, per_arc)
+                })
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a cell characterisation panicked"))))
+            .collect()
+    });
+    let mut written = Vec::new();
+    let mut reports = Vec::new();
+    for result in results {
+        let (cell, report) = result?;
+        written.push(cell);
+        reports.push(report);
+    }
+    let library = liberty::Library { header: liberty::header_from_kit(&kit_header, corner)?, cells: written };
+    Ok((liberty::write_library(&library)?, reports))
+}
+
 // ---------------------------------------------------------------------------
 // Main job
 // ---------------------------------------------------------------------------
@@ -162,7 +279,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
                         let Some(found) = sweeps.iter().find(|s| s.library == library && s.cell == cell) else {
                             fail!("{} {cell}: no sweeps", library.short())
                         };
-                        crate::measure::nldm::noise_from_iv(&found.iv, found.setup.vdd, corner.temp).map(Some)
+                        noise_from_iv(&found.iv, found.setup.vdd, corner.temp).map(Some)
                     };
                     let (text, reports) = characterise_library(runner, kit, &corner, &cells, &noise)?;
                     let folder = build.join("lib").join(library.short());
@@ -188,7 +305,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
     writeln!(report, "Generated by `swank run --sample {}`.\n", sample.name).unwrap();
     write_corners(&mut report, &present);
     write_cells(&mut report, &cells, &missing);
-    write_holding(&mut report, &sweeps);
+    write_holding(&mut report, &holding_rows(&sweeps));
     write_libraries(&mut report, &libraries);
     let stats = runner.stats();
     let wall = started.elapsed().as_secs_f64();
@@ -215,142 +332,6 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
         fail!("{}\nThese cells miss the timing bound at unseen points; add the rows above to signoff/pending", misses.join("\n"));
     }
     Ok(report)
-}
-
-fn write_corners(report: &mut String, present: &BTreeMap<Library, Vec<Corner>>) {
-    writeln!(report, "## Corners\n").unwrap();
-    writeln!(report, "The corners below are built from the kit headers. 150 C is an extrapolation of the device models.\n").unwrap();
-    writeln!(report, "| Library | Count | Corners |\n|---|---|---|").unwrap();
-    for (library, list) in present {
-        let names: Vec<String> =
-            list.iter().map(|c| if c.extrapolated() { format!("{} (extrapolated)", c.name()) } else { c.name() }).collect();
-        writeln!(report, "| {} | {} | {} |", library.short(), list.len(), names.join(", ")).unwrap();
-    }
-    writeln!(report).unwrap();
-}
-
-fn write_cells(report: &mut String, cells: &BTreeMap<Library, Vec<String>>, missing: &BTreeMap<Library, Vec<(String, String)>>) {
-    writeln!(report, "## Cells\n").unwrap();
-    writeln!(report, "The sample's cells are listed below. A cell that a library lacks is listed and not replaced.\n").unwrap();
-    writeln!(report, "| Library | Characterised | Missing |\n|---|---|---|").unwrap();
-    for (library, found) in cells {
-        let lacking: Vec<&str> = missing[library].iter().map(|(cell, _)| cell.as_str()).collect();
-        let lacking = if lacking.is_empty() { "none".to_string() } else { lacking.join(", ") };
-        writeln!(report, "| {} | {} | {lacking} |", library.short(), found.join(", ")).unwrap();
-    }
-    writeln!(report).unwrap();
-}
-
-/// Every sweep table as CSV under build/tables/LIBRARY/PROCESS/CELL/.
-fn write_tables(build: &Path, sweeps: &[CellSweeps]) -> Result<()> {
-    for s in sweeps {
-        let folder = build.join("tables").join(s.library.short()).join(s.setup.process.name()).join(&s.cell);
-        fs::create_dir_all(&folder)?;
-        for state in HeldState::all() {
-            let name = format!("iv_{}.csv", state.short());
-            fs::write(folder.join(name), s.iv.table(state).to_csv("output_voltage_V", "temperature_C", "current_into_pin_A"))?;
-        }
-        for vt in &s.vt.tables {
-            let name = format!("vt_{}_{}_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.load * 1e15);
-            fs::write(folder.join(name), vt.table.to_csv("output_fraction", "temperature_C", "time_after_input_50pct_s"))?;
-        }
-    }
-    Ok(())
-}
-
-fn write_holding(report: &mut String, sweeps: &[CellSweeps]) {
-    writeln!(report, "## Holding resistance\n").unwrap();
-    writeln!(
-        report,
-        "The holding resistance is the least-squares slope of the I-V table over 0.05 Vdd each side of the held rail. \
-         The last column is its difference from ngspice's small-signal output resistance of the same state.\n"
-    )
-    .unwrap();
-    writeln!(report, "| Library | Cell | State | Vector | Temperature (C) | Resistance (ohm) | Against .tf |\n|---|---|---|---|---|---|---|")
-        .unwrap();
-    for s in sweeps {
-        for (state, temperature, resistance, difference) in &s.holding {
-            writeln!(
-                report,
-                "| {} | {} | {} | {} | {} | {:.1} | {:+.2} % |",
-                s.library.short(),
-                s.cell,
-                state.name(),
-                iv_label(&s.iv, *state),
-                temperature,
-                resistance,
-                100.0 * difference
-            )
-            .unwrap();
-        }
-    }
-    writeln!(report).unwrap();
-}
-
-fn write_libraries(report: &mut String, libraries: &[(Library, PathBuf, Vec<String>, Vec<CellReport>)]) {
-    writeln!(report, "## Liberty\n").unwrap();
-    writeln!(
-        report,
-        "Each arc's NLDM grid after refinement is given below. The worst error is that of bilinear interpolation in the \
-         final grid against direct runs at every interval midpoint and cell centre, as a share of the 5 % or 2 ps \
-         timing bound, over delay and transition of both edges.\n"
-    )
-    .unwrap();
-    writeln!(
-        report,
-        "| Library | Cell | Related pin | Slews | Loads | Rounds that added points | Misses left | Worst error at unseen points |\n\
-         |---|---|---|---|---|---|---|---|"
-    )
-    .unwrap();
-    for (library, _, out, reports) in libraries {
-        for cell in reports {
-            for arc in &cell.arcs {
-                writeln!(
-                    report,
-                    "| {} | {} | {} | {} | {} | {} | {} | {:.0} % |",
-                    library.short(),
-                    cell.cell,
-                    arc.related_pin,
-                    arc.slews,
-                    arc.loads,
-                    arc.rounds,
-                    arc.misses.len(),
-                    100.0 * arc.worst_share_of_bound
-                )
-                .unwrap();
-            }
-        }
-        for cell in out {
-            writeln!(report, "| {} | {cell} | left out by signoff/pending | | | | | |", library.short()).unwrap();
-        }
-    }
-    writeln!(report).unwrap();
-}
-
-/// Arcs whose final grid misses the timing bound at an unseen point, as pending rows to add.
-pub fn unseen_point_misses(library: Library, corner: &str, reports: &[CellReport]) -> Result<Vec<String>> {
-    let mut rows = Vec::new();
-    for cell in reports {
-        let mut worst: Option<(&str, f64)> = None;
-        for arc in &cell.arcs {
-            let share = arc.worst_share_of_bound;
-            if !share.is_finite() || share < 0.0 {
-                fail!("{} arc {}: worst error share {share} is not a measured figure", cell.cell, arc.related_pin);
-            }
-            if share > 1.0 && worst.is_none_or(|(_, w)| share > w) {
-                worst = Some((&arc.related_pin, share));
-            }
-        }
-        if let Some((pin, share)) = worst {
-            rows.push(format!(
-                "ci_{}:liberty:{}/{corner}/present  arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it",
-                library.short(),
-                cell.cell,
-                100.0 * share
-            ));
-        }
-    }
-    Ok(rows)
 }
 
 // ---------------------------------------------------------------------------
@@ -400,50 +381,6 @@ mod tests {
             assert_eq!(missing.len(), 1);
             assert_eq!(missing[0].0, "inv_999");
             assert!(missing[0].1.contains(&library.cell_name("inv_999")), "{}", missing[0].1);
-        }
-    }
-
-    fn cell(name: &str, shares: &[(&str, f64)]) -> CellReport {
-        CellReport {
-            cell: name.to_string(),
-            arcs: shares
-                .iter()
-                .map(|&(pin, share)| crate::measure::nldm::ArcReport {
-                    related_pin: pin.to_string(),
-                    slews: 11,
-                    loads: 14,
-                    rounds: 2,
-                    misses: vec![],
-                    worst_share_of_bound: share,
-                })
-                .collect(),
-            nldm_runs: vec![],
-        }
-    }
-
-    #[test]
-    fn unseen_points_gate_at_the_bound() {
-        let at = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.0)])];
-        assert!(unseen_point_misses(Library::Hd, "tt_025C_1v80", &at).unwrap().is_empty());
-        let past = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.001)])];
-        let rows = unseen_point_misses(Library::Hd, "tt_025C_1v80", &past).unwrap();
-        assert_eq!(rows.len(), 1);
-        assert!(rows[0].starts_with("ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  arc A"), "{}", rows[0]);
-    }
-
-    #[test]
-    fn unseen_points_gate_names_the_worst_arc_in_either_order() {
-        for shares in [[("A", 1.2), ("B", 1.5)], [("B", 1.5), ("A", 1.2)]] {
-            let rows = unseen_point_misses(Library::Hdll, "tt_025C_1v80", &[cell("sky130_fd_sc_hdll__nand2_4", &shares)]).unwrap();
-            assert_eq!(rows.len(), 1);
-            assert!(rows[0].contains("arc B") && rows[0].contains("150 %"), "{}", rows[0]);
-        }
-    }
-
-    #[test]
-    fn unseen_points_gate_refuses_unmeasured_figures() {
-        for share in [f64::NAN, f64::INFINITY, -0.1] {
-            assert!(unseen_point_misses(Library::Hd, "tt_025C_1v80", &[cell("x", &[("A", share)])]).is_err());
         }
     }
 

@@ -206,10 +206,9 @@ fn sta_check_catches_a_missing_template() {
 // ---------------------------------------------------------------------------
 
 
+use swank::measure::bench::{node, Edge};
+use swank::measure::nldm::{nldm_points, point_values, CellJob, NldmPoint, PointValues};
 use swank::spice::deck::Deck;
-use swank::measure::nldm::{
-    nldm_points, node, point_values, CellJob, Edge, NldmPoint, PointValues,
-};
 use swank::spice::runner::Runner;
 
 fn pdk_root() -> PathBuf {
@@ -233,7 +232,7 @@ fn inv_2_job() -> CellJob {
     let kit = swank::kit::Kit::from_env().unwrap();
     let library = swank::kit::corner::Library::Hd;
     let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
-    swank::measure::nldm::cell_job(&kit, &tt_corner(library), &header, "inv_2").unwrap().0
+    swank::measure::cell::cell_job(&kit, &tt_corner(library), &header, "inv_2").unwrap().0
 }
 
 // Two runners must not share a build folder, because each numbers its run folders from
@@ -314,11 +313,11 @@ fn hd_inv_2_cell_reads_back_without_warning() {
     assert_eq!(job.kit_index[0].0.len(), 7);
     assert!((job.kit_index[0].1[6] - 0.331431e-12).abs() < 1e-18);
     let runner = runner("hd_inv_2");
-    let noise = swank::measure::nldm::cell_noise(&runner, &kit, &tt_corner(library), "inv_2").unwrap();
+    let noise = swank::flow::cell_noise(&runner, &kit, &tt_corner(library), "inv_2").unwrap();
     // held high, the pin pulled below its rail sources current: negative into the pin
     assert!(noise.high.currents[0] < 0.0 && noise.low.currents[noise.low.currents.len() - 1] > 0.0);
     assert!(noise.high.resistance > 100.0 && noise.high.resistance < 100e3);
-    let (cell, report) = swank::measure::nldm::characterise_cell(&runner, &job, 3.7536, "(!A)", vec![Some(noise)]).unwrap();
+    let (cell, report) = swank::flow::characterise_cell(&runner, &job, 3.7536, "(!A)", vec![Some(noise)]).unwrap();
     let library = Library { header: swank::write::liberty::header_from_kit(&header, &tt_corner(library)).unwrap(), cells: vec![cell] };
     assert_eq!(library.header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
     let text = write_library(&library).unwrap();

@@ -5,7 +5,8 @@
 use std::path::PathBuf;
 
 use swank::kit::corner::{Library, Process};
-use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resistance, HeldState};
+use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
+use swank::kit::cells::HeldState;
 use swank::kit::Kit;
 use swank::spice::runner::Runner;
 use swank::measure::sweep::{sweep_deck, sweep_results, Edge, IvTables, OutputResistances, SweepSetup, VT_LOADS};

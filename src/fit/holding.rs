@@ -2,6 +2,7 @@
 // holding.rs             Holding resistance from the output I-V table
 // ---------------------------------------------------------------------------
 
+use crate::kit::cells::HeldState;
 use crate::table::Table2;
 use crate::{fail, Result};
 
@@ -27,43 +28,6 @@ pub const EDGE_CURRENT_LIMIT: f64 = 0.10;
 
 /// Largest current at the held rail, as a fraction of 0.05 vdd / R
 pub const RAIL_CURRENT_LIMIT: f64 = 0.01;
-
-// ---------------------------------------------------------------------------
-// Held states
-// ---------------------------------------------------------------------------
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum HeldState {
-    Low,
-    High,
-}
-
-impl HeldState {
-    pub fn all() -> [HeldState; 2] {
-        [HeldState::Low, HeldState::High]
-    }
-
-    pub fn short(&self) -> &'static str {
-        match self {
-            HeldState::Low => "low",
-            HeldState::High => "high",
-        }
-    }
-
-    pub fn name(&self) -> &'static str {
-        match self {
-            HeldState::Low => "held low",
-            HeldState::High => "held high",
-        }
-    }
-
-    pub fn rail(&self, vdd: f64) -> f64 {
-        match self {
-            HeldState::Low => 0.0,
-            HeldState::High => vdd,
-        }
-    }
-}
 
 // ---------------------------------------------------------------------------
 // Fit

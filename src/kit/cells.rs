@@ -140,6 +140,43 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
 }
 
 // ---------------------------------------------------------------------------
+// Held states
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum HeldState {
+    Low,
+    High,
+}
+
+impl HeldState {
+    pub fn all() -> [HeldState; 2] {
+        [HeldState::Low, HeldState::High]
+    }
+
+    pub fn short(&self) -> &'static str {
+        match self {
+            HeldState::Low => "low",
+            HeldState::High => "high",
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            HeldState::Low => "held low",
+            HeldState::High => "held high",
+        }
+    }
+
+    pub fn rail(&self, vdd: f64) -> f64 {
+        match self {
+            HeldState::Low => 0.0,
+            HeldState::High => vdd,
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Liberty function evaluation
 // ---------------------------------------------------------------------------
 

@@ -2,9 +2,6 @@
 // corner.rs              Libraries, process corners and kit corner names
 // ---------------------------------------------------------------------------
 
-use std::path::PathBuf;
-
-use crate::kit::Kit;
 use crate::{fail, Result};
 
 // ---------------------------------------------------------------------------
@@ -202,18 +199,6 @@ impl Corner {
             Library::Hdll => SHIPPED_HDLL.contains(&name.as_str()),
         }
     }
-
-    /// Kit Liberty file of this corner in the given kit.
-    pub fn kit_liberty_in(&self, kit: &Kit) -> Option<PathBuf> {
-        self.kit_ships().then(|| kit.liberty_path(self.library, &self.name()))
-    }
-
-    /// Kit Liberty file of this corner under $PDK_ROOT.
-    pub fn kit_liberty(&self) -> Option<PathBuf> {
-        // With $PDK_ROOT unset the path stays relative, so opening it fails and names the file.
-        let kit = Kit::from_env().unwrap_or(Kit { pdk_root: PathBuf::new() });
-        self.kit_liberty_in(&kit)
-    }
 }
 
 #[cfg(test)]
@@ -297,8 +282,5 @@ mod tests {
         assert!(!shipped(Library::Hdll, Process::Tt, 1.8, 100.0));
         assert!(!shipped(Library::Hdll, Process::Ff, 1.95, -40.0));
         assert!(!shipped(Library::Hd, Process::Ff, 1.95, 150.0));
-        let kit = Kit { pdk_root: PathBuf::from("/kit") };
-        let path = Corner { library: Library::Hdll, process: Process::Tt, vdd: 1.8, temp: 25.0 }.kit_liberty_in(&kit);
-        assert_eq!(path.unwrap(), PathBuf::from("/kit/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"));
     }
 }

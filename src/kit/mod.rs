@@ -64,6 +64,11 @@ impl Kit {
         }
     }
 
+    /// Kit Liberty file of a corner, where the kit ships one.
+    pub fn shipped_liberty(&self, corner: &Corner) -> Option<PathBuf> {
+        corner.kit_ships().then(|| self.liberty_path(corner.library, &corner.name()))
+    }
+
     pub fn model_library(&self) -> PathBuf {
         self.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice")
     }
@@ -438,9 +443,18 @@ mod tests {
             }
             let shipped: Vec<&Corner> = list.iter().filter(|c| c.kit_ships()).collect();
             assert_eq!(shipped.len(), if library == Library::Hd { 5 } else { 3 });
-            assert!(shipped.iter().all(|c| c.kit_liberty_in(&kit).unwrap().is_file()));
+            assert!(shipped.iter().all(|c| kit.shipped_liberty(c).unwrap().is_file()));
             assert_eq!(list.iter().filter(|c| c.extrapolated()).count(), 3);
         }
+    }
+
+    #[test]
+    fn shipped_liberty_path() {
+        let kit = Kit { pdk_root: PathBuf::from("/kit") };
+        let corner = Corner { library: Library::Hdll, process: Process::Tt, vdd: 1.8, temp: 25.0 };
+        let path = kit.shipped_liberty(&corner).unwrap();
+        assert_eq!(path, PathBuf::from("/kit/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"));
+        assert!(kit.shipped_liberty(&Corner { temp: 150.0, ..corner }).is_none());
     }
 
     #[test]

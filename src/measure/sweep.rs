@@ -8,7 +8,7 @@ use std::path::PathBuf;
 use crate::kit::cells::{cell_spec, ArcKind, CellSpec, InputVector};
 use crate::kit::corner::{Library, Process};
 use crate::spice::deck::{render, Deck};
-use crate::fit::holding::HeldState;
+use crate::kit::cells::HeldState;
 use crate::kit::Kit;
 use crate::kit::header::read_header;
 use crate::kit::netlist::{load_cell, CellNetlist};
@@ -344,7 +344,7 @@ pub fn iv_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
 // V-t
 // ---------------------------------------------------------------------------
 
-pub use crate::measure::nldm::Edge;
+pub use crate::measure::bench::Edge;
 
 /// One transient instance: arc, output edge and load.
 #[derive(Clone, Debug, PartialEq)]

@@ -2,4 +2,6 @@
 // mod.rs                 Liberty writer and its noise groups
 // ---------------------------------------------------------------------------
 
+pub mod cell;
 pub mod liberty;
+pub mod noise;

@@ -1,0 +1,190 @@
+// ---------------------------------------------------------------------------
+// run.rs                 Run report of the main job
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::PathBuf;
+
+use crate::kit::cells::HeldState;
+use crate::kit::corner::{Corner, Library};
+use crate::measure::cell::CellReport;
+use crate::{fail, Result};
+
+/// One holding fit with its difference from ngspice's small-signal figure.
+#[derive(Clone, Debug, PartialEq)]
+pub struct HoldingRow {
+    pub library: Library,
+    pub cell: String,
+    pub state: HeldState,
+    pub vector: String,
+    pub temperature: f64,
+    pub resistance: f64,
+    pub difference: f64,
+}
+
+pub fn write_corners(report: &mut String, present: &BTreeMap<Library, Vec<Corner>>) {
+    writeln!(report, "## Corners\n").unwrap();
+    writeln!(report, "The corners below are built from the kit headers. 150 C is an extrapolation of the device models.\n").unwrap();
+    writeln!(report, "| Library | Count | Corners |\n|---|---|---|").unwrap();
+    for (library, list) in present {
+        let names: Vec<String> =
+            list.iter().map(|c| if c.extrapolated() { format!("{} (extrapolated)", c.name()) } else { c.name() }).collect();
+        writeln!(report, "| {} | {} | {} |", library.short(), list.len(), names.join(", ")).unwrap();
+    }
+    writeln!(report).unwrap();
+}
+
+pub fn write_cells(report: &mut String, cells: &BTreeMap<Library, Vec<String>>, missing: &BTreeMap<Library, Vec<(String, String)>>) {
+    writeln!(report, "## Cells\n").unwrap();
+    writeln!(report, "The sample's cells are listed below. A cell that a library lacks is listed and not replaced.\n").unwrap();
+    writeln!(report, "| Library | Characterised | Missing |\n|---|---|---|").unwrap();
+    for (library, found) in cells {
+        let lacking: Vec<&str> = missing[library].iter().map(|(cell, _)| cell.as_str()).collect();
+        let lacking = if lacking.is_empty() { "none".to_string() } else { lacking.join(", ") };
+        writeln!(report, "| {} | {} | {lacking} |", library.short(), found.join(", ")).unwrap();
+    }
+    writeln!(report).unwrap();
+}
+
+pub fn write_holding(report: &mut String, rows: &[HoldingRow]) {
+    writeln!(report, "## Holding resistance\n").unwrap();
+    writeln!(
+        report,
+        "The holding resistance is the least-squares slope of the I-V table over 0.05 Vdd each side of the held rail. \
+         The last column is its difference from ngspice's small-signal output resistance of the same state.\n"
+    )
+    .unwrap();
+    writeln!(report, "| Library | Cell | State | Vector | Temperature (C) | Resistance (ohm) | Against .tf |\n|---|---|---|---|---|---|---|")
+        .unwrap();
+    for row in rows {
+        writeln!(
+            report,
+            "| {} | {} | {} | {} | {} | {:.1} | {:+.2} % |",
+            row.library.short(),
+            row.cell,
+            row.state.name(),
+            row.vector,
+            row.temperature,
+            row.resistance,
+            100.0 * row.difference
+        )
+        .unwrap();
+    }
+    writeln!(report).unwrap();
+}
+
+pub fn write_libraries(report: &mut String, libraries: &[(Library, PathBuf, Vec<String>, Vec<CellReport>)]) {
+    writeln!(report, "## Liberty\n").unwrap();
+    writeln!(
+        report,
+        "Each arc's NLDM grid after refinement is given below. The worst error is that of bilinear interpolation in the \
+         final grid against direct runs at every interval midpoint and cell centre, as a share of the 5 % or 2 ps \
+         timing bound, over delay and transition of both edges.\n"
+    )
+    .unwrap();
+    writeln!(
+        report,
+        "| Library | Cell | Related pin | Slews | Loads | Rounds that added points | Misses left | Worst error at unseen points |\n\
+         |---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    for (library, _, out, reports) in libraries {
+        for cell in reports {
+            for arc in &cell.arcs {
+                writeln!(
+                    report,
+                    "| {} | {} | {} | {} | {} | {} | {} | {:.0} % |",
+                    library.short(),
+                    cell.cell,
+                    arc.related_pin,
+                    arc.slews,
+                    arc.loads,
+                    arc.rounds,
+                    arc.misses.len(),
+                    100.0 * arc.worst_share_of_bound
+                )
+                .unwrap();
+            }
+        }
+        for cell in out {
+            writeln!(report, "| {} | {cell} | left out by signoff/pending | | | | | |", library.short()).unwrap();
+        }
+    }
+    writeln!(report).unwrap();
+}
+
+/// Arcs whose final grid misses the timing bound at an unseen point, as pending rows to add.
+pub fn unseen_point_misses(library: Library, corner: &str, reports: &[CellReport]) -> Result<Vec<String>> {
+    let mut rows = Vec::new();
+    for cell in reports {
+        let mut worst: Option<(&str, f64)> = None;
+        for arc in &cell.arcs {
+            let share = arc.worst_share_of_bound;
+            if !share.is_finite() || share < 0.0 {
+                fail!("{} arc {}: worst error share {share} is not a measured figure", cell.cell, arc.related_pin);
+            }
+            if share > 1.0 && worst.is_none_or(|(_, w)| share > w) {
+                worst = Some((&arc.related_pin, share));
+            }
+        }
+        if let Some((pin, share)) = worst {
+            rows.push(format!(
+                "ci_{}:liberty:{}/{corner}/present  arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it",
+                library.short(),
+                cell.cell,
+                100.0 * share
+            ));
+        }
+    }
+    Ok(rows)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cell(name: &str, shares: &[(&str, f64)]) -> CellReport {
+        CellReport {
+            cell: name.to_string(),
+            arcs: shares
+                .iter()
+                .map(|&(pin, share)| crate::measure::cell::ArcReport {
+                    related_pin: pin.to_string(),
+                    slews: 11,
+                    loads: 14,
+                    rounds: 2,
+                    misses: vec![],
+                    worst_share_of_bound: share,
+                })
+                .collect(),
+            nldm_runs: vec![],
+        }
+    }
+
+    #[test]
+    fn unseen_points_gate_at_the_bound() {
+        let at = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.0)])];
+        assert!(unseen_point_misses(Library::Hd, "tt_025C_1v80", &at).unwrap().is_empty());
+        let past = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.001)])];
+        let rows = unseen_point_misses(Library::Hd, "tt_025C_1v80", &past).unwrap();
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with("ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  arc A"), "{}", rows[0]);
+    }
+
+    #[test]
+    fn unseen_points_gate_names_the_worst_arc_in_either_order() {
+        for shares in [[("A", 1.2), ("B", 1.5)], [("B", 1.5), ("A", 1.2)]] {
+            let rows = unseen_point_misses(Library::Hdll, "tt_025C_1v80", &[cell("sky130_fd_sc_hdll__nand2_4", &shares)]).unwrap();
+            assert_eq!(rows.len(), 1);
+            assert!(rows[0].contains("arc B") && rows[0].contains("150 %"), "{}", rows[0]);
+        }
+    }
+
+    #[test]
+    fn unseen_points_gate_refuses_unmeasured_figures() {
+        for share in [f64::NAN, f64::INFINITY, -0.1] {
+            assert!(unseen_point_misses(Library::Hd, "tt_025C_1v80", &[cell("x", &[("A", share)])]).is_err());
+        }
+    }
+}
