@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use std::fmt;
+use std::path::Path;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Error {
@@ -29,9 +30,14 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-impl From<std::io::Error> for Error {
-    fn from(error: std::io::Error) -> Error {
-        Error::new(error.to_string())
+/// An I/O result whose error names the path it is about.
+pub trait IoPath<T> {
+    fn at(self, path: &Path) -> Result<T>;
+}
+
+impl<T> IoPath<T> for std::io::Result<T> {
+    fn at(self, path: &Path) -> Result<T> {
+        self.map_err(|error| Error::new(format!("{}: {error}", path.display())))
     }
 }
 

@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::time::Instant;
 
 use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
@@ -18,20 +18,26 @@ use crate::kit::{corners, Kit};
 use crate::measure::cell::{cell_job, measure_cell, CellReport};
 use crate::measure::nldm::CellJob;
 use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables};
-use crate::report::run::{unseen_point_misses, write_cells, write_corners, write_holding, write_libraries, HoldingRow};
+use crate::report::run::{unseen_point_misses, write_cells, write_corners, write_holding, write_libraries, HoldingRow, LeftOut, LibraryRun};
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
 use crate::write::noise::noise_from_iv;
+use crate::error::IoPath;
+use crate::report::pending::{left_out, Row};
+use crate::stage::Stage;
 use crate::{fail, Error, Result};
 
 /// A fixed set of libraries, cells and Liberty corners.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Sample {
     pub name: &'static str,
     pub libraries: Vec<Library>,
     pub cells: Vec<&'static str>,
     pub sweep_process: Process,
     pub liberty_corner: &'static str,
+    /// true once `narrow` kept only some libraries or cells
+    pub narrowed: bool,
 }
 
 impl Sample {
@@ -42,7 +48,47 @@ impl Sample {
             cells: vec!["inv_2", "nand2_4"],
             sweep_process: Process::Tt,
             liberty_corner: "tt_025C_1v80",
+            narrowed: false,
         }
+    }
+
+    /// Sign-off configuration that judges this sample's Liberty of a library.
+    pub fn config(&self, library: Library) -> String {
+        format!("{}_{}", self.name, library.short())
+    }
+
+    /// The sample cut to the named libraries and cells; an empty list keeps all.
+    pub fn narrow(mut self, libraries: &[String], cells: &[String]) -> Result<Sample> {
+        let mut kept = Vec::new();
+        for name in libraries {
+            let library = Library::from_name(name)?;
+            if !self.libraries.contains(&library) {
+                fail!("library {name} is not in sample {}", self.name);
+            }
+            kept.push(library);
+        }
+        for name in cells {
+            if !self.cells.contains(&name.as_str()) {
+                fail!("cell {name} is not in sample {} (cells: {})", self.name, self.cells.join(", "));
+            }
+        }
+        if !kept.is_empty() {
+            self.libraries.retain(|l| kept.contains(l));
+            self.narrowed = true;
+        }
+        if !cells.is_empty() {
+            self.cells.retain(|c| cells.iter().any(|n| n == c));
+            self.narrowed = true;
+        }
+        Ok(self)
+    }
+
+    fn narrowed_note(&self) -> String {
+        if !self.narrowed {
+            return String::new();
+        }
+        let libraries: Vec<&str> = self.libraries.iter().map(Library::short).collect();
+        format!(", narrowed to libraries {} and cells {}", libraries.join(", "), self.cells.join(", "))
     }
 }
 
@@ -138,18 +184,20 @@ fn holding_rows(sweeps: &[CellSweeps]) -> Vec<HoldingRow> {
     rows
 }
 
-/// Every sweep table as CSV under build/tables/LIBRARY/PROCESS/CELL/.
-fn write_tables(build: &Path, sweeps: &[CellSweeps]) -> Result<()> {
+/// Every sweep table as CSV under tables/LIBRARY/PROCESS/CELL/.
+fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
     for s in sweeps {
-        let folder = build.join("tables").join(s.library.short()).join(s.setup.process.name()).join(&s.cell);
-        fs::create_dir_all(&folder)?;
+        let folder = tables.join(s.library.short()).join(s.setup.process.name()).join(&s.cell);
+        fs::create_dir_all(&folder).at(&folder)?;
         for state in HeldState::all() {
             let name = format!("iv_{}.csv", state.short());
-            fs::write(folder.join(name), s.iv.table(state).to_csv("output_voltage_V", "temperature_C", "current_into_pin_A"))?;
+            let path = folder.join(name);
+            fs::write(&path, s.iv.table(state).to_csv("output_voltage_V", "temperature_C", "current_into_pin_A")).at(&path)?;
         }
         for vt in &s.vt.tables {
             let name = format!("vt_{}_{}_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.load * 1e15);
-            fs::write(folder.join(name), vt.table.to_csv("output_fraction", "temperature_C", "time_after_input_50pct_s"))?;
+            let path = folder.join(name);
+            fs::write(&path, vt.table.to_csv("output_fraction", "temperature_C", "time_after_input_50pct_s")).at(&path)?;
         }
     }
     Ok(())
@@ -188,15 +236,14 @@ pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Re
     noise_from_iv(&tables, corner.vdd, corner.temp).map_err(|e| e.context(setup.label()))
 }
 
-/// Liberty text of one library and corner for the given cells, with the noise data
-/// that `noise` gives each cell, and how each cell went.
+/// Every cell of one library and corner characterised, with the header of its Liberty.
 pub fn characterise_library(
     runner: &Runner,
     kit: &Kit,
     corner: &Corner,
     cells: &[&str],
     noise: &(dyn Fn(&str) -> Result<Option<liberty::Noise>> + Sync),
-) -> Result<(String, Vec<CellReport>)> {
+) -> Result<(liberty::Header, Vec<(liberty::Cell, CellReport)>)> {
     let header_file = kit.liberty_path(corner.library, corner.process.header_corner());
     let kit_header = read_header(&header_file)?;
     // cells run side by side; each waits on the runner's pool for its decks
@@ -218,32 +265,59 @@ pub fn characterise_library(
             .map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a cell characterisation panicked"))))
             .collect()
     });
-    let mut written = Vec::new();
-    let mut reports = Vec::new();
-    for result in results {
-        let (cell, report) = result?;
-        written.push(cell);
-        reports.push(report);
+    let cells = results.into_iter().collect::<Result<Vec<_>>>()?;
+    Ok((liberty::header_from_kit(&kit_header, corner)?, cells))
+}
+
+/// Cells of one library and corner that go into its written Liberty. A cell
+/// with an arc past the bound at unseen points is left out, and its row must
+/// stand on the pending list; a cell the list leaves out is left out too.
+pub struct Selection {
+    pub written: Vec<liberty::Cell>,
+    pub left_out: Vec<LeftOut>,
+    /// rows the list lacks, as they should be added
+    pub missing_rows: Vec<String>,
+}
+
+pub fn select_cells(config: &str, corner: &str, cells: Vec<(liberty::Cell, CellReport)>, pending: &[Row]) -> Result<Selection> {
+    let listed = left_out(pending, config, corner);
+    let mut selection = Selection { written: Vec::new(), left_out: Vec::new(), missing_rows: Vec::new() };
+    for (cell, report) in cells {
+        let misses = unseen_point_misses(config, corner, std::slice::from_ref(&report))?;
+        if let Some(row) = misses.into_iter().next() {
+            let (key, reason) = row.split_once("  ").unwrap_or((row.as_str(), ""));
+            if !pending.iter().any(|r| r.key == key) {
+                selection.missing_rows.push(row.clone());
+            }
+            selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: reason.to_string() });
+        } else if listed.contains(&cell.name) {
+            selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: "left out by the pending list".to_string() });
+        } else {
+            selection.written.push(cell);
+        }
     }
-    let library = liberty::Library { header: liberty::header_from_kit(&kit_header, corner)?, cells: written };
-    Ok((liberty::write_library(&library)?, reports))
+    Ok(selection)
 }
 
 // ---------------------------------------------------------------------------
 // Main job
 // ---------------------------------------------------------------------------
 
-pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
+/// The main job. Its outputs are staged and published in one step when every
+/// run succeeded and every cell left out for a miss has its pending row.
+pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -> Result<String> {
     let started = Instant::now();
     let kit = Kit::from_env()?;
-    fs::create_dir_all(build)?;
+    if build.exists() && !build.is_dir() {
+        fail!("build folder {} is not a folder", build.display());
+    }
+    fs::create_dir_all(build).at(build)?;
+    let text = fs::read_to_string(pending_path).at(pending_path)?;
+    let pending = crate::report::pending::parse(&text).map_err(|e| e.context(pending_path.display()))?;
     let runner = Runner::new(build, workers)?;
-    let pending_path = Path::new("signoff/pending");
-    let pending = fs::read_to_string(pending_path).map_err(|e| Error::new(format!("{}: {e}", pending_path.display())))?;
-    let pending = crate::report::pending::parse(&pending)?;
+    let stage = Stage::new(build)?;
 
     // corners and cells of each library
-    let mut report = String::new();
     let mut present = BTreeMap::new();
     let mut cells = BTreeMap::new();
     let mut missing = BTreeMap::new();
@@ -254,59 +328,85 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
         missing.insert(library, lacking);
     }
 
-    // sweeps at every temperature of the process, kept as tables under build/tables
+    // sweeps at every temperature of the process
     let sweeps = sweep_all(&kit, &runner, sample, &cells)?;
-    write_tables(build, &sweeps)?;
+    write_tables(&stage.path("tables"), &sweeps)?;
 
     // Liberty of each library, cells side by side
-    let written: Vec<Result<(Library, PathBuf, Vec<String>, Vec<CellReport>)>> = std::thread::scope(|scope| {
+    let outcomes: Vec<Result<(LibraryRun, Vec<String>)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = sample
             .libraries
             .iter()
             .map(|&library| {
-                let (kit, runner, sweeps, present, pending, cells) = (&kit, &runner, &sweeps, &present, &pending, &cells);
-                scope.spawn(move || -> Result<(Library, PathBuf, Vec<String>, Vec<CellReport>)> {
+                let (kit, runner, sweeps, present, pending, cells, stage) =
+                    (&kit, &runner, &sweeps, &present, &pending, &cells, &stage);
+                scope.spawn(move || -> Result<(LibraryRun, Vec<String>)> {
                     let corner: Corner = present[&library]
                         .iter()
                         .find(|c| c.name() == sample.liberty_corner)
                         .cloned()
                         .ok_or_else(|| Error::new(format!("{}: no corner {}", library.short(), sample.liberty_corner)))?;
-                    let config = format!("ci_{}", library.short());
-                    let out = crate::report::pending::left_out(pending, &config, &corner.name());
-                    let cells: Vec<&str> =
-                        cells[&library].iter().map(String::as_str).filter(|c| !out.contains(&library.cell_name(c))).collect();
                     let noise = |cell: &str| -> Result<Option<liberty::Noise>> {
                         let Some(found) = sweeps.iter().find(|s| s.library == library && s.cell == cell) else {
                             fail!("{} {cell}: no sweeps", library.short())
                         };
                         noise_from_iv(&found.iv, found.setup.vdd, corner.temp).map(Some)
                     };
-                    let (text, reports) = characterise_library(runner, kit, &corner, &cells, &noise)?;
-                    let folder = build.join("lib").join(library.short());
-                    fs::create_dir_all(&folder)?;
-                    let path = folder.join(format!("{}{}.lib", library.prefix(), corner.name()));
-                    fs::write(&path, text)?;
-                    Ok((library, path, out, reports))
+                    let names: Vec<&str> = cells[&library].iter().map(String::as_str).collect();
+                    let (header, characterised) = characterise_library(runner, kit, &corner, &names, &noise)?;
+                    let reports = characterised.iter().map(|(_, report)| report.clone()).collect();
+                    let config = sample.config(library);
+                    let selection = select_cells(&config, &corner.name(), characterised, pending)?;
+
+                    let folder = stage.path("lib").join(library.short());
+                    fs::create_dir_all(&folder).at(&folder)?;
+                    let name = format!("{}{}.lib", library.prefix(), corner.name());
+                    let path = folder.join(&name);
+                    let text = liberty::write_library(&liberty::Library { header, cells: selection.written })?;
+                    fs::write(&path, text).at(&path)?;
+                    let published = build.join("lib").join(library.short()).join(name);
+                    let outcome = LibraryRun { library, path: published, left_out: selection.left_out, reports };
+                    Ok((outcome, selection.missing_rows))
                 })
             })
             .collect();
         handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(Error::new("a library run panicked")))).collect()
     });
     let mut libraries = Vec::new();
-    let mut misses = Vec::new();
-    for result in written {
-        let (library, path, out, reports) = result?;
-        misses.extend(unseen_point_misses(library, sample.liberty_corner, &reports)?);
-        libraries.push((library, path, out, reports));
+    let mut missing_rows = Vec::new();
+    for outcome in outcomes {
+        let (outcome, rows) = outcome?;
+        missing_rows.extend(rows);
+        libraries.push(outcome);
     }
 
     // report
+    let mut report = String::new();
     writeln!(report, "# Swank run, sample {}\n", sample.name).unwrap();
-    writeln!(report, "Generated by `swank run --sample {}`.\n", sample.name).unwrap();
+    writeln!(report, "Generated by `swank run --sample {}`{}.\n", sample.name, sample.narrowed_note()).unwrap();
+    writeln!(report, "The pending list read is `{}`.\n", pending_path.display()).unwrap();
     write_corners(&mut report, &present);
     write_cells(&mut report, &cells, &missing);
     write_holding(&mut report, &holding_rows(&sweeps));
     write_libraries(&mut report, &libraries);
+    write_runs(&mut report, &runner, started, workers);
+    let path = stage.path("reports").join(format!("{}.md", sample.name));
+    fs::write(&path, &report).at(&path)?;
+
+    // a cell left out for a miss must stand on the list with its measured error
+    if !missing_rows.is_empty() {
+        fail!(
+            "{}\nThese cells miss the timing bound at unseen points and are left out of the Liberty; \
+             add the rows above to {}",
+            missing_rows.join("\n"),
+            pending_path.display()
+        );
+    }
+    stage.publish()?;
+    Ok(report)
+}
+
+fn write_runs(report: &mut String, runner: &Runner, started: Instant, workers: usize) {
     let stats = runner.stats();
     let wall = started.elapsed().as_secs_f64();
     writeln!(report, "## Runs\n").unwrap();
@@ -323,15 +423,6 @@ pub fn run(sample: &Sample, build: &Path, workers: usize) -> Result<String> {
     }
     writeln!(report, "| wall time | {wall:.1} s |").unwrap();
     writeln!(report, "| workers | {workers} |").unwrap();
-    let folder = build.join("reports");
-    fs::create_dir_all(&folder)?;
-    fs::write(folder.join(format!("{}.md", sample.name)), &report)?;
-
-    // accuracy gate at unseen points: a missing cell must be left out and listed, never written
-    if !misses.is_empty() {
-        fail!("{}\nThese cells miss the timing bound at unseen points; add the rows above to signoff/pending", misses.join("\n"));
-    }
-    Ok(report)
 }
 
 // ---------------------------------------------------------------------------

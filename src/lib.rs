@@ -13,5 +13,6 @@ pub mod write;
 pub mod report;
 
 pub mod flow;
+pub mod stage;
 
 pub use error::{Error, Result};

@@ -27,6 +27,15 @@ enum Command {
         /// Parallel ngspice runs (default: the number of cores)
         #[arg(long)]
         workers: Option<usize>,
+        /// Keep only this library of the sample (hd or hdll); may be repeated
+        #[arg(long = "library")]
+        libraries: Vec<String>,
+        /// Keep only this cell of the sample (inv_2, nand2_4); may be repeated
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        /// Pending list (default: signoff/pending of the project that holds the working folder)
+        #[arg(long)]
+        pending: Option<PathBuf>,
     },
     /// Print signoff/pending; fail when an accuracy check stands on it or a row is garbled
     Pending {
@@ -51,12 +60,16 @@ enum Sample {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { sample, build, workers } => {
+        Command::Run { sample, build, workers, libraries, cells, pending } => {
             let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
             let sample = match sample {
                 Sample::Ci => swank::flow::Sample::ci(),
             };
-            match swank::flow::run(&sample, &build, workers) {
+            let job = sample.narrow(&libraries, &cells).and_then(|sample| {
+                let pending = pending.unwrap_or_else(|| PathBuf::from("signoff/pending"));
+                swank::flow::run(&sample, &build, workers, &pending)
+            });
+            match job {
                 Ok(summary) => {
                     println!("{summary}");
                     ExitCode::SUCCESS

@@ -202,6 +202,78 @@ fn sta_check_catches_a_missing_template() {
 }
 
 // ---------------------------------------------------------------------------
+// A cell past the bound at unseen points
+// ---------------------------------------------------------------------------
+
+fn report_of(cell: &str, shares: &[(&str, f64)]) -> swank::measure::cell::CellReport {
+    swank::measure::cell::CellReport {
+        cell: cell.to_string(),
+        arcs: shares
+            .iter()
+            .map(|&(pin, share)| swank::measure::cell::ArcReport {
+                related_pin: pin.to_string(),
+                slews: 9,
+                loads: 10,
+                rounds: 2,
+                misses: vec![],
+                worst_share_of_bound: share,
+            })
+            .collect(),
+        nldm_runs: vec![],
+    }
+}
+
+fn two_cells(share: f64) -> Vec<(Cell, swank::measure::cell::CellReport)> {
+    let good = library().cells.remove(0);
+    let mut bad = good.clone();
+    bad.name = "swank_test__nand2_1".to_string();
+    vec![
+        (good, report_of("swank_test__inv_1", &[("A", 0.6)])),
+        (bad, report_of("swank_test__nand2_1", &[("A", 0.7), ("B", share)])),
+    ]
+}
+
+const MISS_KEY: &str = "ci_hd:liberty:swank_test__nand2_1/tt_025C_1v80/present";
+
+// the arc just past the bound leaves its cell out, and the job needs the row with the measured error
+#[test]
+fn arc_past_the_bound_is_left_out_and_needs_its_row() {
+    let pending = swank::report::pending::parse("swank:cells:buf_8  not built yet\n").unwrap();
+    let selection = swank::flow::select_cells("ci_hd", "tt_025C_1v80", two_cells(1.004), &pending).unwrap();
+    let written: Vec<&str> = selection.written.iter().map(|c| c.name.as_str()).collect();
+    assert_eq!(written, ["swank_test__inv_1"]);
+    assert_eq!(selection.left_out.len(), 1);
+    assert_eq!(selection.left_out[0].cell, "swank_test__nand2_1");
+    assert_eq!(selection.missing_rows.len(), 1);
+    let row = &selection.missing_rows[0];
+    assert!(row.starts_with(MISS_KEY) && row.contains("arc B") && row.contains("100 %"), "{row}");
+
+    // the written Liberty holds the passing cell alone and still reads back
+    let text = write_library(&Library { header: header(), cells: selection.written }).unwrap();
+    assert!(text.contains("cell (\"swank_test__inv_1\")") && !text.contains("nand2_1"));
+    let path = scratch("left_out.lib");
+    std::fs::write(&path, &text).unwrap();
+    read_with_sta(&path);
+
+    // with its row on the list the miss is left out and nothing is missing
+    let listed = swank::report::pending::parse(&format!("{MISS_KEY}  arc B at 100 % of the bound\n")).unwrap();
+    let selection = swank::flow::select_cells("ci_hd", "tt_025C_1v80", two_cells(1.004), &listed).unwrap();
+    assert!(selection.missing_rows.is_empty());
+    assert_eq!(selection.written.len(), 1);
+
+    // at the bound both cells are written
+    let selection = swank::flow::select_cells("ci_hd", "tt_025C_1v80", two_cells(1.0), &pending).unwrap();
+    assert_eq!(selection.written.len(), 2);
+    assert!(selection.left_out.is_empty() && selection.missing_rows.is_empty());
+}
+
+#[test]
+fn unmeasured_share_fails_the_selection() {
+    let pending = swank::report::pending::parse("swank:cells:buf_8  not built yet\n").unwrap();
+    assert!(swank::flow::select_cells("ci_hd", "tt_025C_1v80", two_cells(f64::NAN), &pending).is_err());
+}
+
+// ---------------------------------------------------------------------------
 // hd inv_2 at tt_025C_1v80 through ngspice
 // ---------------------------------------------------------------------------
 

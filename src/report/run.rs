@@ -11,6 +11,22 @@ use crate::kit::corner::{Corner, Library};
 use crate::measure::cell::CellReport;
 use crate::{fail, Result};
 
+/// A cell left out of a written Liberty, with the reason.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeftOut {
+    pub cell: String,
+    pub reason: String,
+}
+
+/// What one library's Liberty run gave.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibraryRun {
+    pub library: Library,
+    pub path: PathBuf,
+    pub left_out: Vec<LeftOut>,
+    pub reports: Vec<CellReport>,
+}
+
 /// One holding fit with its difference from ngspice's small-signal figure.
 #[derive(Clone, Debug, PartialEq)]
 pub struct HoldingRow {
@@ -74,7 +90,7 @@ pub fn write_holding(report: &mut String, rows: &[HoldingRow]) {
     writeln!(report).unwrap();
 }
 
-pub fn write_libraries(report: &mut String, libraries: &[(Library, PathBuf, Vec<String>, Vec<CellReport>)]) {
+pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     writeln!(report, "## Liberty\n").unwrap();
     writeln!(
         report,
@@ -89,8 +105,9 @@ pub fn write_libraries(report: &mut String, libraries: &[(Library, PathBuf, Vec<
          |---|---|---|---|---|---|---|---|"
     )
     .unwrap();
-    for (library, _, out, reports) in libraries {
-        for cell in reports {
+    for run in libraries {
+        let library = run.library;
+        for cell in &run.reports {
             for arc in &cell.arcs {
                 writeln!(
                     report,
@@ -107,15 +124,15 @@ pub fn write_libraries(report: &mut String, libraries: &[(Library, PathBuf, Vec<
                 .unwrap();
             }
         }
-        for cell in out {
-            writeln!(report, "| {} | {cell} | left out by signoff/pending | | | | | |", library.short()).unwrap();
+        for out in &run.left_out {
+            writeln!(report, "| {} | {} | left out: {} | | | | | |", library.short(), out.cell, out.reason).unwrap();
         }
     }
     writeln!(report).unwrap();
 }
 
 /// Arcs whose final grid misses the timing bound at an unseen point, as pending rows to add.
-pub fn unseen_point_misses(library: Library, corner: &str, reports: &[CellReport]) -> Result<Vec<String>> {
+pub fn unseen_point_misses(config: &str, corner: &str, reports: &[CellReport]) -> Result<Vec<String>> {
     let mut rows = Vec::new();
     for cell in reports {
         let mut worst: Option<(&str, f64)> = None;
@@ -130,8 +147,7 @@ pub fn unseen_point_misses(library: Library, corner: &str, reports: &[CellReport
         }
         if let Some((pin, share)) = worst {
             rows.push(format!(
-                "ci_{}:liberty:{}/{corner}/present  arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it",
-                library.short(),
+                "{config}:liberty:{}/{corner}/present  arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it",
                 cell.cell,
                 100.0 * share
             ));
@@ -165,9 +181,9 @@ mod tests {
     #[test]
     fn unseen_points_gate_at_the_bound() {
         let at = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.0)])];
-        assert!(unseen_point_misses(Library::Hd, "tt_025C_1v80", &at).unwrap().is_empty());
+        assert!(unseen_point_misses("ci_hd", "tt_025C_1v80", &at).unwrap().is_empty());
         let past = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.001)])];
-        let rows = unseen_point_misses(Library::Hd, "tt_025C_1v80", &past).unwrap();
+        let rows = unseen_point_misses("ci_hd", "tt_025C_1v80", &past).unwrap();
         assert_eq!(rows.len(), 1);
         assert!(rows[0].starts_with("ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  arc A"), "{}", rows[0]);
     }
@@ -175,7 +191,7 @@ mod tests {
     #[test]
     fn unseen_points_gate_names_the_worst_arc_in_either_order() {
         for shares in [[("A", 1.2), ("B", 1.5)], [("B", 1.5), ("A", 1.2)]] {
-            let rows = unseen_point_misses(Library::Hdll, "tt_025C_1v80", &[cell("sky130_fd_sc_hdll__nand2_4", &shares)]).unwrap();
+            let rows = unseen_point_misses("ci_hdll", "tt_025C_1v80", &[cell("sky130_fd_sc_hdll__nand2_4", &shares)]).unwrap();
             assert_eq!(rows.len(), 1);
             assert!(rows[0].contains("arc B") && rows[0].contains("150 %"), "{}", rows[0]);
         }
@@ -184,7 +200,7 @@ mod tests {
     #[test]
     fn unseen_points_gate_refuses_unmeasured_figures() {
         for share in [f64::NAN, f64::INFINITY, -0.1] {
-            assert!(unseen_point_misses(Library::Hd, "tt_025C_1v80", &[cell("x", &[("A", share)])]).is_err());
+            assert!(unseen_point_misses("ci_hd", "tt_025C_1v80", &[cell("x", &[("A", share)])]).is_err());
         }
     }
 }
