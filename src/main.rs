@@ -30,8 +30,9 @@ enum Command {
     },
     /// Print signoff/pending; fail when an accuracy check stands on it or a row is garbled
     Pending {
-        #[arg(long, default_value = "signoff/pending")]
-        file: PathBuf,
+        /// The list to read (default: signoff/pending of the project that holds the working folder)
+        #[arg(long)]
+        file: Option<PathBuf>,
     },
     /// Compare the sample's netlists with those a sign-off run wrote
     Netlists {
@@ -67,7 +68,7 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Command::Pending { file } => match pending(&file) {
+        Command::Pending { file } => match pending(file) {
             Ok(()) => ExitCode::SUCCESS,
             Err(error) => {
                 eprintln!("swank: {error}");
@@ -92,17 +93,24 @@ fn main() -> ExitCode {
     }
 }
 
-fn pending(file: &std::path::Path) -> swank::Result<()> {
-    let text = std::fs::read_to_string(file).map_err(|e| swank::Error::new(format!("{}: {e}", file.display())))?;
-    let rows = swank::pending::parse(&text)?;
-    for row in &rows {
+fn pending(file: Option<PathBuf>) -> swank::Result<()> {
+    let path = match file {
+        Some(file) => file,
+        None => {
+            let here = std::env::current_dir().map_err(|e| swank::Error::new(format!("working folder: {e}")))?;
+            swank::pending::find_root(&here)?.join("signoff").join("pending")
+        }
+    };
+    let list = swank::pending::read(&path)?;
+    println!("read {}", list.path.display());
+    for row in &list.rows {
         println!("{:<40} {}", row.key, row.reason);
     }
-    println!("{} open rows", rows.len());
-    let accuracy = swank::pending::accuracy_rows(&rows);
+    println!("{} open rows", list.rows.len());
+    let accuracy = swank::pending::accuracy_rows(&list.rows);
     if !accuracy.is_empty() {
         let keys: Vec<&str> = accuracy.iter().map(|r| r.key.as_str()).collect();
-        return Err(swank::Error::new(format!("accuracy checks stand on {}: {}", file.display(), keys.join(", "))));
+        return Err(swank::Error::new(format!("accuracy checks stand on {}: {}", list.path.display(), keys.join(", "))));
     }
     Ok(())
 }
