@@ -312,8 +312,8 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         fail!("build folder {} is not a folder", build.display());
     }
     fs::create_dir_all(build).at(build)?;
-    let text = fs::read_to_string(pending_path).at(pending_path)?;
-    let pending = crate::report::pending::parse(&text).map_err(|e| e.context(pending_path.display()))?;
+    let list = crate::report::pending::read(pending_path)?;
+    let (pending_path, pending) = (list.path.as_path(), list.rows);
     let runner = Runner::new(build, workers)?;
     let stage = Stage::new(build)?;
 

@@ -39,8 +39,9 @@ enum Command {
     },
     /// Print signoff/pending; fail when an accuracy check stands on it or a row is garbled
     Pending {
-        #[arg(long, default_value = "signoff/pending")]
-        file: PathBuf,
+        /// The list to read (default: signoff/pending of the project that holds the working folder)
+        #[arg(long)]
+        file: Option<PathBuf>,
     },
     /// Compare the sample's netlists with those a sign-off run wrote
     Netlists {
@@ -66,8 +67,7 @@ fn main() -> ExitCode {
                 Sample::Ci => swank::flow::Sample::ci(),
             };
             let job = sample.narrow(&libraries, &cells).and_then(|sample| {
-                let pending = pending.unwrap_or_else(|| PathBuf::from("signoff/pending"));
-                swank::flow::run(&sample, &build, workers, &pending)
+                swank::flow::run(&sample, &build, workers, &pending_path(pending)?)
             });
             match job {
                 Ok(summary) => {
@@ -80,7 +80,7 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Command::Pending { file } => match pending(&file) {
+        Command::Pending { file } => match pending(file) {
             Ok(()) => ExitCode::SUCCESS,
             Err(error) => {
                 eprintln!("swank: {error}");
@@ -105,17 +105,28 @@ fn main() -> ExitCode {
     }
 }
 
-fn pending(file: &std::path::Path) -> swank::Result<()> {
-    let text = std::fs::read_to_string(file).map_err(|e| swank::Error::new(format!("{}: {e}", file.display())))?;
-    let rows = swank::report::pending::parse(&text)?;
-    for row in &rows {
+fn pending(file: Option<PathBuf>) -> swank::Result<()> {
+    let list = swank::report::pending::read(&pending_path(file)?)?;
+    println!("read {}", list.path.display());
+    for row in &list.rows {
         println!("{:<40} {}", row.key, row.reason);
     }
-    println!("{} open rows", rows.len());
-    let accuracy = swank::report::pending::accuracy_rows(&rows);
+    println!("{} open rows", list.rows.len());
+    let accuracy = swank::report::pending::accuracy_rows(&list.rows);
     if !accuracy.is_empty() {
         let keys: Vec<&str> = accuracy.iter().map(|r| r.key.as_str()).collect();
-        return Err(swank::Error::new(format!("accuracy checks stand on {}: {}", file.display(), keys.join(", "))));
+        return Err(swank::Error::new(format!("accuracy checks stand on {}: {}", list.path.display(), keys.join(", "))));
     }
     Ok(())
+}
+
+/// The named list, or signoff/pending of the project that holds the working folder.
+fn pending_path(file: Option<PathBuf>) -> swank::Result<PathBuf> {
+    match file {
+        Some(file) => Ok(file),
+        None => {
+            let here = std::env::current_dir().map_err(|e| swank::Error::new(format!("working folder: {e}")))?;
+            Ok(swank::report::pending::find_root(&here)?.join("signoff").join("pending"))
+        }
+    }
 }
