@@ -116,3 +116,59 @@ worked by hand from its own figures (a 1.8 V/ns victim, a 0.4 V dip at 1.3 V, 22
      - not built yet
      - A width axis in the OpenRCX tables, widths outside it refused, widths between grid points spread by the
        covering rule. ``swank:wires:width_axis``.
+
+3. Findings of the review of the second turn
+============================================
+
+The review of the changes made after the first slice raised findings 11 to 15. Each is kept below with the test or
+run that covers it here, or the row of ``signoff/pending`` where its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 11
+     - The first slice averaged 221 s of ngspice a cell-corner, past what the 45 min budget of 168 cell-corners
+       allows.
+     - high
+     - Cost target of about 100 s a cell-corner, cell-corners run side by side, error-controlled stepping.
+     - Not built: the NLDM cost work and the full run, ``swank:budgets:full_run``. Per-deck figures of the CI
+       sample are in ``reports/ci.md``.
+   * - 12
+     - The job failed when any arc missed the unseen-point bound, so a staged publish would leave CI with no
+       Liberty at all.
+     - high
+     - An arc that misses leaves its cell out of the written Liberty, and the job requires its pending row with the
+       measured error. A miss without its row fails the job, as does any run error.
+     - ``tests/liberty.rs``: ``arc_past_the_bound_is_left_out_and_needs_its_row`` (one arc at 100.4 % of the
+       bound: the Liberty holds the other cell and reads back in OpenSTA, the missing row is named with its error,
+       the row on the list lets the job pass, and at 100 % both cells are written) and
+       ``unmeasured_share_fails_the_selection``. ``tests/flow.rs``:
+       ``two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set`` runs a job whose NLDM decks fail and
+       checks that the last published set stands whole.
+   * - 13
+     - The planted holding faults had no work item, and a lumped bench moved the nor2_1 peak by only 14.6 mV.
+     - high
+     - Both holding faults on a named 1 mm coupled ladder, with the hand calculation.
+     - Not built: ``swank:faults:nand2_4_table_swap``, ``swank:faults:nor2_1_holding_length``,
+       ``swank:faults:doc``.
+   * - 14
+     - A holding model with one output capacitance at the rail erred by up to 5.9 mV.
+     - medium
+     - Output capacitance over output voltage and a charge table in the holding model.
+     - Not built: ``swank:sweeps:output_capacitance``, ``swank:subcircuits:holding``.
+   * - 15
+     - Two jobs that both succeed could move ``tables/`` and ``lib/`` in turn, so sign-off would read one job's
+       tables beside the other's Liberty.
+     - medium
+     - Run folders belong to one runner, and a job publishes its outputs in one step: the staged set is renamed
+       into ``build/published/`` and the link ``build/current`` is swapped to it, under a publish lock.
+     - ``tests/flow.rs``: ``two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set`` (two jobs on one
+       build folder from an empty cache, both succeed, one whole set is published). ``src/stage.rs`` tests:
+       a staged set is not visible before its publish, a dropped stage leaves nothing, and a folder of an older
+       layout is replaced.

@@ -1,0 +1,188 @@
+// ---------------------------------------------------------------------------
+// flow.rs                Main job: concurrent jobs, failures and signals
+// ---------------------------------------------------------------------------
+
+use std::fs;
+use std::os::unix::fs::PermissionsExt;
+use std::os::unix::process::ExitStatusExt;
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command, Output, Stdio};
+use std::time::Duration;
+
+const LIBERTY: &str = "lib/hd/sky130_fd_sc_hd__tt_025C_1v80.lib";
+const OUTPUTS: [&str; 4] = [LIBERTY, "reports/ci.md", "tables/hd/tt/inv_2/iv_high.csv", "tables/hd/tt/inv_2/vt_A_rise_100fF.csv"];
+
+fn build_dir(test: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("flow").join(test);
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// The main job on hd inv_2 alone, the cheapest cell of the sample.
+fn job(build: &Path) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_swank"));
+    command
+        .args(["run", "--sample", "ci", "--library", "hd", "--cell", "inv_2", "--workers", "2", "--build"])
+        .arg(build)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped());
+    command
+}
+
+fn text(output: &Output) -> String {
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+}
+
+fn outputs(build: &Path) -> Vec<Vec<u8>> {
+    OUTPUTS.iter().map(|name| fs::read(build.join(name)).unwrap_or_else(|e| panic!("{name}: {e}"))).collect()
+}
+
+fn entries(folder: &Path) -> Vec<String> {
+    match fs::read_dir(folder) {
+        Ok(list) => list.map(|e| e.unwrap().file_name().into_string().unwrap()).collect(),
+        Err(_) => Vec::new(),
+    }
+}
+
+/// Live ngspice processes whose working folder lies under `build`.
+fn ngspice_under(build: &Path) -> Vec<u32> {
+    let mut found = Vec::new();
+    for entry in fs::read_dir("/proc").unwrap().flatten() {
+        let Ok(pid) = entry.file_name().to_string_lossy().parse::<u32>() else { continue };
+        let Ok(command) = fs::read_to_string(entry.path().join("comm")) else { continue };
+        let Ok(cwd) = fs::read_link(entry.path().join("cwd")) else { continue };
+        if command.trim() == "ngspice" && cwd.starts_with(build) {
+            found.push(pid);
+        }
+    }
+    found
+}
+
+/// An ngspice that fails every NLDM deck and runs the real one for the rest.
+fn failing_nldm_ngspice(folder: &Path) -> PathBuf {
+    let real = String::from_utf8(Command::new("sh").args(["-c", "command -v ngspice"]).output().unwrap().stdout).unwrap();
+    let real = real.trim();
+    assert!(!real.is_empty(), "ngspice must be on PATH");
+    let bin = folder.join("bin");
+    fs::create_dir_all(&bin).unwrap();
+    let script = format!(
+        "#!/bin/sh\n\
+         # ngspice stand-in for a test: NLDM decks fail, every other call goes to the real program\n\
+         for last in \"$@\"; do :; done\n\
+         if [ -f \"$last\" ] && head -n 1 \"$last\" | grep -q '^swank nldm'; then\n\
+         \techo 'Error: NLDM deck refused by the test stand-in'\n\
+         \texit 1\n\
+         fi\n\
+         exec {real} \"$@\"\n"
+    );
+    let path = bin.join("ngspice");
+    fs::write(&path, script).unwrap();
+    fs::set_permissions(&path, fs::Permissions::from_mode(0o755)).unwrap();
+    bin
+}
+
+fn wait_with_limit(child: &mut Child, polls: usize) -> Option<std::process::ExitStatus> {
+    for _ in 0..polls {
+        if let Some(status) = child.try_wait().unwrap() {
+            return Some(status);
+        }
+        std::thread::sleep(Duration::from_millis(100));
+    }
+    None
+}
+
+// ---------------------------------------------------------------------------
+// Two jobs at once, then a job that fails after its sweeps
+// ---------------------------------------------------------------------------
+
+#[test]
+fn two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set() {
+    let build = build_dir("two_jobs");
+
+    // both jobs start on an empty cache and share the build folder
+    let first = job(&build).spawn().unwrap();
+    let second = job(&build).spawn().unwrap();
+    let (first, second) = (first.wait_with_output().unwrap(), second.wait_with_output().unwrap());
+    assert!(first.status.success(), "first job: {}", text(&first));
+    assert!(second.status.success(), "second job: {}", text(&second));
+
+    // one published set, reached through current, and nothing staged or running left
+    let published = entries(&build.join("published"));
+    assert_eq!(published.len(), 1, "{published:?}");
+    assert_eq!(fs::read_link(build.join("current")).unwrap(), Path::new("published").join(&published[0]));
+    assert!(entries(&build.join("stage")).is_empty());
+    let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed").collect();
+    assert!(runs.is_empty(), "run folders left: {runs:?}");
+    let before = outputs(&build);
+    let liberty = String::from_utf8(before[0].clone()).unwrap();
+    assert!(liberty.contains("cell (\"sky130_fd_sc_hd__inv_2\")"));
+    let report = String::from_utf8(before[1].clone()).unwrap();
+    assert!(report.contains("narrowed to libraries hd and cells inv_2"), "{report}");
+
+    // the NLDM decks run again under an ngspice that fails them
+    let cache = build.join("cache");
+    let mut removed = 0;
+    for name in entries(&cache) {
+        let path = cache.join(&name);
+        if fs::read_to_string(&path).unwrap_or_default().lines().nth(1).is_some_and(|l| l.starts_with("deck: nldm")) {
+            fs::remove_file(&path).unwrap();
+            removed += 1;
+        }
+    }
+    assert!(removed > 0, "no NLDM entry in the cache");
+    let bin = failing_nldm_ngspice(&build_dir("two_jobs_stand_in"));
+    let path = format!("{}:{}", bin.display(), std::env::var("PATH").unwrap());
+    let failed = job(&build).env("PATH", path).output().unwrap();
+    assert!(!failed.status.success(), "the job passed under a failing ngspice: {}", text(&failed));
+    assert!(text(&failed).contains("nldm"), "{}", text(&failed));
+
+    // the last published set stands whole, and the failed job staged nothing that stays
+    assert_eq!(outputs(&build), before);
+    assert_eq!(entries(&build.join("published")), published);
+    assert!(entries(&build.join("stage")).is_empty());
+}
+
+// ---------------------------------------------------------------------------
+// A job ended by SIGTERM
+// ---------------------------------------------------------------------------
+
+#[test]
+fn sigterm_ends_the_job_and_its_ngspice_runs() {
+    let build = build_dir("sigterm");
+    let mut child = job(&build).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
+
+    // wait for the first ngspice of the job, 60 s at the most
+    let mut started = false;
+    for _ in 0..600 {
+        if !ngspice_under(&build).is_empty() {
+            started = true;
+            break;
+        }
+        assert!(child.try_wait().unwrap().is_none(), "the job ended before its first ngspice run");
+        std::thread::sleep(Duration::from_millis(100));
+    }
+    assert!(started, "no ngspice run started under {}", build.display());
+
+    let sent = Command::new("kill").args(["-TERM", &child.id().to_string()]).status().unwrap();
+    assert!(sent.success());
+    let status = wait_with_limit(&mut child, 300).expect("the job did not end within 30 s of SIGTERM");
+    assert_eq!(status.signal(), Some(15), "{status:?}");
+
+    // its ngspice runs end with it, and nothing is published or left staged
+    let mut left = ngspice_under(&build);
+    for _ in 0..50 {
+        if left.is_empty() {
+            break;
+        }
+        std::thread::sleep(Duration::from_millis(100));
+        left = ngspice_under(&build);
+    }
+    assert!(left.is_empty(), "ngspice processes left running: {left:?}");
+    assert!(!build.join("current").exists());
+    assert!(entries(&build.join("stage")).is_empty());
+    let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed").collect();
+    assert!(runs.is_empty(), "run folders left: {runs:?}");
+}
