@@ -62,9 +62,7 @@ pub fn present_cells(kit: &Kit, library: Library, cells: &[&str]) -> Result<(Vec
         match load_cell(kit, library, cell) {
             Ok(_) => present.push(cell.to_string()),
             // a cell the library lacks is listed, never replaced; any other fault stops the job
-            Err(error) if error.message.contains(&format!("has no cell {}", library.cell_name(cell))) => {
-                missing.push((cell.to_string(), error.message))
-            }
+            Err(error) if error.kind == crate::error::ErrorKind::MissingCell => missing.push((cell.to_string(), error.message)),
             Err(error) => return Err(error.context(format!("{} {cell}", library.short()))),
         }
     }

@@ -6,6 +6,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use crate::corner::Library;
 use crate::kit::Kit;
+use crate::error::ErrorKind;
 use crate::{fail, Error, Result};
 
 /// Device parameters passed on to the models
@@ -167,7 +168,10 @@ pub fn parse_cell(text: &str, file: &str, library: Library, full_name: &str) -> 
         .collect();
     let start = match starts.as_slice() {
         [start] => *start,
-        [] => fail!("{file}: library {} has no cell {full_name}", library.short()),
+        [] => {
+            let message = format!("{file}: library {} has no cell {full_name}", library.short());
+            return Err(Error::of_kind(ErrorKind::MissingCell, message));
+        }
         _ => fail!("{file}: cell {full_name} is defined {} times", starts.len()),
     };
     let ports: Vec<String> = lines[start].1.split_whitespace().skip(2).map(str::to_string).collect();
@@ -334,6 +338,19 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
     }
 
     #[test]
+    fn only_an_absent_cell_is_missing() {
+        let e = parse_cell(CDL, "made_up.cdl", Library::Hdll, "made_up__inv_999").unwrap_err();
+        assert_eq!(e.kind, ErrorKind::MissingCell, "{}", e.message);
+        assert!(e.message.contains("made_up.cdl"), "{}", e.message);
+        for (from, to) in [("w=0.5", "w=0.5x"), (".ENDS made_up__inv_9\n", ""), ("MMN1 Y A VGND VNB", "MMN1 Y A VGND")] {
+            let e = parse_cell(&CDL.replacen(from, to, 1), "made_up.cdl", Library::Hdll, "made_up__inv_9").unwrap_err();
+            assert_eq!(e.kind, ErrorKind::Other, "{from} -> {to}: {}", e.message);
+        }
+        let twice = format!("{CDL}{CDL}");
+        assert_eq!(parse_cell(&twice, "made_up.cdl", Library::Hdll, "made_up__inv_9").unwrap_err().kind, ErrorKind::Other);
+    }
+
+    #[test]
     fn hd_lines_keep_kit_form() {
         let text = ".subckt made_up__buf_9 A VGND VNB VPB VPWR X\nX0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n";
         let cell = parse_cell(text, "made_up.spice", Library::Hd, "made_up__buf_9").unwrap();
@@ -405,6 +422,7 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
         for library in Library::all() {
             let e = load_cell(&kit, library, "inv_999").unwrap_err();
             assert!(e.message.contains("inv_999"), "{}", e.message);
+            assert_eq!(e.kind, ErrorKind::MissingCell, "{}", e.message);
         }
         assert!(Library::from_name("nokit").is_err());
     }
