@@ -8,8 +8,10 @@ use std::path::Path;
 use nom::branch::alt;
 use nom::bytes::complete::{tag, take_until, take_while, take_while1};
 use nom::character::complete::{char, multispace1};
-use nom::combinator::{recognize, value};
+use nom::combinator::{not, recognize, value};
+use nom::error::ErrorKind;
 use nom::multi::{many0, separated_list0};
+use nom::number::complete::recognize_float;
 use nom::sequence::{delimited, pair, preceded, terminated};
 use nom::IResult;
 
@@ -75,15 +77,26 @@ fn arguments(input: &str) -> IResult<&str, Vec<String>> {
     Ok((rest, args))
 }
 
+/// A number such as -40.0 or 1.5e-05, or a word such as table_lookup.
+fn token(input: &str) -> IResult<&str, &str> {
+    alt((terminated(recognize_float, not(identifier)), identifier))(input)
+}
+
+/// An unquoted simple value is one token; anything else is refused.
 fn simple_value(input: &str) -> IResult<&str, String> {
-    let (rest, text) = alt((quoted, take_while1(|c: char| c != ';' && c != '\n' && c != '}')))(input)?;
-    Ok((rest, text.trim().to_string()))
+    let (rest, text) = alt((quoted, token))(input)?;
+    Ok((rest, text.to_string()))
 }
 
 fn statement(input: &str) -> IResult<&str, Item> {
+    let start = input;
     let (input, name) = terminated(identifier, filler)(input)?;
-    if let Ok((rest, value)) = delimited(pair(char(':'), filler), simple_value, pair(filler, char(';')))(input) {
-        return Ok((rest, Item::Simple { name: name.to_string(), value }));
+    if let Ok((after_colon, _)) = pair(char(':'), filler)(input) {
+        return match terminated(simple_value, pair(filler, char(';')))(after_colon) {
+            Ok((rest, value)) => Ok((rest, Item::Simple { name: name.to_string(), value })),
+            // a failure, not an error, so that no caller tries another reading
+            Err(_) => Err(nom::Err::Failure(nom::error::Error::new(start, ErrorKind::Verify))),
+        };
     }
     let (input, args) = terminated(arguments, filler)(input)?;
     if let Ok((rest, _)) = char::<&str, nom::error::Error<&str>>(';')(input) {
@@ -95,7 +108,23 @@ fn statement(input: &str) -> IResult<&str, Item> {
 
 /// Line number of a position in a text, for error messages.
 fn line_of(text: &str, rest: &str) -> usize {
-    text[..text.len() - rest.len()].lines().count().max(1)
+    text[..text.len() - rest.len()].matches('\n').count() + 1
+}
+
+/// Error for a statement that does not parse; `place` says what the line numbers count from.
+fn syntax_error(text: &str, file: &str, place: &str, error: nom::Err<nom::error::Error<&str>>) -> Error {
+    match error {
+        nom::Err::Failure(e) if e.code == ErrorKind::Verify => {
+            let line = line_of(text, e.input);
+            let name = identifier(e.input).map(|(_, name)| name).unwrap_or_default();
+            let statement = e.input.lines().next().unwrap_or_default().trim();
+            Error::new(format!(
+                "{file}: line {line}{place}: attribute {name} has a value that is not one number, word or quoted text: '{statement}'"
+            ))
+        }
+        nom::Err::Error(e) | nom::Err::Failure(e) => Error::new(format!("{file}: Liberty syntax error near line {}{place}", line_of(text, e.input))),
+        nom::Err::Incomplete(_) => Error::new(format!("{file}: Liberty text ends early")),
+    }
 }
 
 /// Parses one complete group statement such as `cell ("x") { ... }`.
@@ -103,10 +132,7 @@ pub fn parse_group(text: &str, file: &str) -> Result<Item> {
     match preceded(filler, statement)(text) {
         Ok((_, item @ Item::Group { .. })) => Ok(item),
         Ok(_) => fail!("{file}: expected a Liberty group"),
-        Err(nom::Err::Error(e)) | Err(nom::Err::Failure(e)) => {
-            fail!("{file}: Liberty syntax error near line {}", line_of(text, e.input))
-        }
-        Err(nom::Err::Incomplete(_)) => fail!("{file}: Liberty text ends early"),
+        Err(error) => Err(syntax_error(text, file, " of the group", error)),
     }
 }
 
@@ -132,6 +158,7 @@ fn library_head(text: &str, file: &str) -> Result<(String, Vec<Item>)> {
                 items.push(item);
                 rest = after;
             }
+            Err(error @ nom::Err::Failure(_)) => return Err(syntax_error(text, file, "", error)),
             Err(_) => fail!("{file}: Liberty syntax error near line {}", line_of(text, rest)),
         }
     }
@@ -509,6 +536,40 @@ mod tests {
         assert!(e.message.contains("capacitive_load_unit"), "{}", e.message);
         let e = fault("current_unit : \"1uA\";", "current_unit : \"1uV\";");
         assert!(e.message.contains("current_unit"), "{}", e.message);
+    }
+
+    #[test]
+    fn junk_values_fail() {
+        for line in [
+            "revision : 1.0 {{ @@ ;",
+            "revision : 1.0 { @@ ;",
+            "revision : 1.0 2.0;",
+            "revision : @@;",
+            "revision : \"1.0\" x;",
+            "revision : 1.0",
+        ] {
+            let text = header_case().replacen("    nom_process : 1;\n", &format!("    nom_process : 1;\n    {line}\n"), 1);
+            let number = text.lines().position(|l| l.trim() == line).unwrap() + 1;
+            let e = parse_header(&text, "faulty.lib").unwrap_err();
+            let m = &e.message;
+            assert!(m.contains("faulty.lib") && m.contains("revision") && m.contains(&format!("line {number}:")), "{line}: {m}");
+        }
+        let e = fault("voltage : 1.70;", "voltage : 1.70 V;");
+        assert!(e.message.contains("voltage") && e.message.contains("line 17:"), "{}", e.message);
+        let e = parse_group("cell (\"a\") {\n area : 1.5 x;\n}", "g").unwrap_err();
+        assert!(e.message.contains("area") && e.message.contains("line 2 "), "{}", e.message);
+        assert_eq!((line_of("a;\nb;", "b;"), line_of("a;\nb;", "a;\nb;")), (2, 1));
+    }
+
+    #[test]
+    fn one_token_values_read() {
+        let item = parse_group("g () { a : table_lookup; b : -40.0; c : 1.5e-05; d : \"x y\"; e : +2 /* c */ ; }", "g").unwrap();
+        let Item::Group { items, .. } = item else { panic!() };
+        let values: Vec<&str> = items.iter().map(|i| match i {
+            Item::Simple { value, .. } => value.as_str(),
+            _ => panic!(),
+        }).collect();
+        assert_eq!(values, ["table_lookup", "-40.0", "1.5e-05", "x y", "+2"]);
     }
 
     #[test]
