@@ -144,7 +144,8 @@ fn collect_model_files(file: &Path, section: Option<&str>, files: &mut Vec<PathB
 // Corners
 // ---------------------------------------------------------------------------
 
-/// Every corner of a library, with each process's supply from its kit header.
+/// Every corner of a library, with each process's supply from its kit header;
+/// reading the header checks it against its corner name.
 pub fn corners(kit: &Kit, library: Library) -> Result<Vec<Corner>> {
     let mut corners = Vec::new();
     for process in Process::all() {
@@ -434,6 +435,43 @@ mod tests {
             assert!(shipped.iter().all(|c| c.kit_liberty_in(&kit).unwrap().is_file()));
             assert_eq!(list.iter().filter(|c| c.extrapolated()).count(), 3);
         }
+    }
+
+    /// A kit of made-up hd headers, one per process, with the tt header's text changed.
+    fn made_up_kit(label: &str, tt_from: &str, tt_to: &str) -> (Kit, PathBuf) {
+        let case = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let tt = std::fs::read_to_string(case).unwrap();
+        let root = std::env::temp_dir().join(format!("swank_kit_{label}_{}", std::process::id()));
+        let kit = Kit { pdk_root: root };
+        for (process, vdd, temp) in [(Process::Tt, "1.8", "25"), (Process::Ss, "1.44", "-40"), (Process::Ff, "1.95", "100")] {
+            let path = kit.liberty_path(Library::Hd, process.header_corner());
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            let text = match process {
+                Process::Tt => tt.replace(tt_from, tt_to),
+                _ => tt.replace("tt_025C_1v80", process.header_corner()).replace("1.8000000000", vdd).replace("25.000000000", temp),
+            };
+            std::fs::write(&path, text).unwrap();
+        }
+        let tt_path = kit.liberty_path(Library::Hd, "tt_025C_1v80");
+        (kit, tt_path)
+    }
+
+    #[test]
+    fn corners_follow_headers_that_agree_with_their_names() {
+        let (kit, _) = made_up_kit("agreeing", "", "");
+        let list = corners(&kit, Library::Hd);
+        std::fs::remove_dir_all(&kit.pdk_root).unwrap();
+        let supplies: BTreeSet<String> = list.unwrap().iter().map(|c| format!("{} {}", c.process.name(), c.vdd)).collect();
+        assert_eq!(supplies.into_iter().collect::<Vec<_>>(), ["ff 1.95", "ss 1.44", "tt 1.8"]);
+    }
+
+    #[test]
+    fn corners_refuse_a_header_that_disagrees_with_its_name() {
+        let (kit, tt_path) = made_up_kit("disagreeing", "1.8000000000", "1.6");
+        let result = corners(&kit, Library::Hd);
+        std::fs::remove_dir_all(&kit.pdk_root).unwrap();
+        let e = result.unwrap_err();
+        assert!(e.message.contains(&tt_path.display().to_string()) && e.message.contains("nom_voltage"), "{}", e.message);
     }
 
     #[test]

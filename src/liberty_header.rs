@@ -15,6 +15,7 @@ use nom::number::complete::recognize_float;
 use nom::sequence::{delimited, pair, preceded, terminated};
 use nom::IResult;
 
+use crate::corner::{Corner, Library};
 use crate::slew::SlewConvention;
 use crate::{fail, Error, Result};
 
@@ -390,9 +391,25 @@ pub fn read_liberty_text(path: &Path) -> Result<String> {
     Ok(text)
 }
 
+/// Reads a kit library header and checks it against the corner its names give.
 pub fn read_header(path: &Path) -> Result<LibertyHeader> {
-    parse_header(&read_liberty_text(path)?, &path.display().to_string())
+    let header = parse_header(&read_liberty_text(path)?, &path.display().to_string())?;
+    header.corner()?;
+    Ok(header)
 }
+
+// ---------------------------------------------------------------------------
+// Corner cross-check
+// ---------------------------------------------------------------------------
+
+/// Words a kit file name may add after its library name, as in ff_n40C_1v95_ccsnoise.
+const FILE_NAME_VARIANTS: [&str; 1] = ["ccsnoise"];
+
+/// Largest difference between a header's supply and that of its corner name, in volts.
+const VOLTAGE_TOLERANCE: f64 = 1e-6;
+
+/// Largest difference between a header's temperature and that of its corner name, in Celsius.
+const TEMPERATURE_TOLERANCE: f64 = 1e-6;
 
 impl LibertyHeader {
     /// Slew convention; rise and fall thresholds must agree.
@@ -411,6 +428,50 @@ impl LibertyHeader {
         }
         SlewConvention::new(self.thresholds.slew_derate_from_library, self.thresholds.slew_lower_threshold_pct_rise, self.thresholds.slew_upper_threshold_pct_rise)
             .map_err(|e| e.context(&self.file))
+    }
+
+    /// Corner of the library name, once the file name and the default operating conditions
+    /// name the same corner and the supply and temperature are those of its name.
+    pub fn corner(&self) -> Result<Corner> {
+        let file = &self.file;
+        let name = &self.library_name;
+        let Some(library) = Library::all().into_iter().find(|l| name.starts_with(l.prefix())) else {
+            fail!("{file}: library name '{name}' is not of the form sky130_fd_sc_hd__tt_025C_1v80");
+        };
+        let corner_name = &name[library.prefix().len()..];
+        let corner = Corner::parse(library, corner_name).map_err(|e| e.context(format!("{file}: library name")))?;
+
+        let file_name = Path::new(file).file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+        let stem = file_name.strip_suffix(".lib.gz").or_else(|| file_name.strip_suffix(".lib"));
+        let carries_name = stem.is_some_and(|stem| {
+            stem == name || FILE_NAME_VARIANTS.iter().any(|variant| stem.strip_suffix(variant).and_then(|s| s.strip_suffix('_')) == Some(name))
+        });
+        if !carries_name {
+            fail!(
+                "{file}: file name is not the library name {name}, optionally followed by _{}, with .lib or .lib.gz",
+                FILE_NAME_VARIANTS.join(" or _")
+            );
+        }
+
+        if self.default_operating_conditions != corner_name {
+            fail!(
+                "{file}: default_operating_conditions '{}' is not the corner {corner_name} of the library name",
+                self.default_operating_conditions
+            );
+        }
+        let conditions = format!("operating_conditions ({}) ", self.default_operating_conditions);
+        let figures = [
+            ("nom_voltage".to_string(), self.nom_voltage, corner.vdd, VOLTAGE_TOLERANCE, "V"),
+            (format!("{conditions}voltage"), self.operating_voltage, corner.vdd, VOLTAGE_TOLERANCE, "V"),
+            ("nom_temperature".to_string(), self.nom_temperature, corner.temp, TEMPERATURE_TOLERANCE, "C"),
+            (format!("{conditions}temperature"), self.operating_temperature, corner.temp, TEMPERATURE_TOLERANCE, "C"),
+        ];
+        for (attribute, value, expected, tolerance, unit) in figures {
+            if (value - expected).abs() > tolerance {
+                fail!("{file}: {attribute} is {value} {unit}, but the corner {corner_name} has {expected} {unit}");
+            }
+        }
+        Ok(corner)
     }
 
     /// Supply of the default operating conditions, checked against nom_voltage.
@@ -615,6 +676,80 @@ mod tests {
         assert!(parse_group("cell (\"a\") { area 1.5; }", "g").is_err());
     }
 
+    // corner cross-check
+
+    fn corner_case_path() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    }
+
+    /// The corner case with its text changed, read under a file name.
+    fn corner_check(changes: &[(&str, &str)], file: &str) -> Result<Corner> {
+        let mut text = std::fs::read_to_string(corner_case_path()).unwrap();
+        for (from, to) in changes {
+            assert!(text.contains(from), "case lacks {from}");
+            text = text.replace(from, to);
+        }
+        parse_header(&text, file)?.corner()
+    }
+
+    const TT: &str = "/kit/sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+    #[test]
+    fn header_agrees_with_its_corner() {
+        let h = read_header(&corner_case_path()).unwrap();
+        let c = h.corner().unwrap();
+        assert_eq!((c.library, c.process, c.vdd, c.temp), (Library::Hd, crate::corner::Process::Tt, 1.8, 25.0));
+        assert_eq!(corner_check(&[], "/kit/sky130_fd_sc_hd__tt_025C_1v80_ccsnoise.lib").unwrap().name(), "tt_025C_1v80");
+        assert!(corner_check(&[], "/kit/sky130_fd_sc_hd__tt_025C_1v80.lib.gz").is_ok());
+    }
+
+    #[test]
+    fn supply_against_corner_name() {
+        let e = corner_check(&[("1.8000000000", "1.6")], TT).unwrap_err();
+        assert!(e.message.contains(TT) && e.message.contains("nom_voltage") && e.message.contains("1.6"), "{}", e.message);
+        let e = corner_check(&[("\n        voltage : 1.8000000000", "\n        voltage : 1.6")], TT).unwrap_err();
+        assert!(e.message.contains("operating_conditions (tt_025C_1v80) voltage"), "{}", e.message);
+        // just past the tolerance on either side, and just inside it
+        for (value, passes) in [("1.8000011", false), ("1.7999989", false), ("1.8000009", true), ("1.7999991", true)] {
+            assert_eq!(corner_check(&[("1.8000000000", value)], TT).is_ok(), passes, "{value}");
+        }
+    }
+
+    #[test]
+    fn temperature_against_corner_name() {
+        let e = corner_check(&[("25.000000000", "30")], TT).unwrap_err();
+        assert!(e.message.contains(TT) && e.message.contains("nom_temperature"), "{}", e.message);
+        let e = corner_check(&[("\n        temperature : 25.000000000", "\n        temperature : -40")], TT).unwrap_err();
+        assert!(e.message.contains("operating_conditions (tt_025C_1v80) temperature"), "{}", e.message);
+        for (value, passes) in [("25.0000011", false), ("24.9999989", false), ("25.0000009", true)] {
+            assert_eq!(corner_check(&[("25.000000000", value)], TT).is_ok(), passes, "{value}");
+        }
+    }
+
+    #[test]
+    fn names_against_each_other() {
+        // process differs between the library name and the operating conditions
+        let e = corner_check(&[("\"tt_025C_1v80\"", "\"ss_025C_1v80\"")], TT).unwrap_err();
+        assert!(e.message.contains(TT) && e.message.contains("default_operating_conditions 'ss_025C_1v80'"), "{}", e.message);
+        let e = corner_check(&[("sky130_fd_sc_hd__tt_025C_1v80", "sky130_fd_sc_hd__ff_025C_1v80")], TT).unwrap_err();
+        assert!(e.message.contains("file name"), "{}", e.message);
+        for file in [
+            "/kit/sky130_fd_sc_hd__tt_100C_1v80.lib",
+            "/kit/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz",
+            "/kit/sky130_fd_sc_hd__tt_025C_1v80_x.lib",
+            "/kit/sky130_fd_sc_hd__tt_025C_1v80",
+            "/kit/sky130_fd_sc_hd__tt_025C_1v80.spice",
+            "header.lib",
+        ] {
+            let e = corner_check(&[], file).unwrap_err();
+            assert!(e.message.contains(file) && e.message.contains("file name"), "{file}: {}", e.message);
+        }
+        for library in ["sky130_fd_sc_hd__tt_025C_1v8", "nokit__tt_025C_1v80", "hd__tt_025C_1v80", "sky130_fd_sc_hd__xx_025C_1v80"] {
+            let e = corner_check(&[("\"sky130_fd_sc_hd__tt_025C_1v80\"", &format!("\"{library}\""))], TT).unwrap_err();
+            assert!(e.message.contains(TT) && e.message.contains("library name"), "{library}: {}", e.message);
+        }
+    }
+
     // kit headers
 
     fn kit_header(library: crate::corner::Library) -> LibertyHeader {
@@ -632,6 +767,24 @@ mod tests {
         assert!((h.capacitive_load_unit.si - 1e-12).abs() < 1e-24);
         let slew = h.slew().unwrap();
         assert_eq!((slew.lower_pct, slew.upper_pct), (20.0, 80.0));
+    }
+
+    #[test]
+    fn kit_files_agree_with_their_corners() {
+        let kit = crate::kit::Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+        for (library, ending, least) in [(Library::Hd, ".lib", 5), (Library::Hdll, ".lib.gz", 3)] {
+            let folder = kit.liberty_path(library, "tt_025C_1v80").parent().unwrap().to_path_buf();
+            let files: Vec<PathBuf> = std::fs::read_dir(&folder)
+                .unwrap_or_else(|e| panic!("{}: {e}", folder.display()))
+                .map(|entry| entry.unwrap().path())
+                .filter(|path| path.to_string_lossy().ends_with(ending))
+                .collect();
+            assert!(files.len() >= least, "{}: {} files", folder.display(), files.len());
+            for path in files {
+                let header = read_header(&path).unwrap_or_else(|e| panic!("{e}"));
+                assert_eq!(header.corner().unwrap().library, library, "{}", path.display());
+            }
+        }
     }
 
     #[test]
