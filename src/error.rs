@@ -5,8 +5,17 @@
 use std::fmt;
 use std::path::Path;
 
+/// What kind of fault an error reports, for callers that handle one kind.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ErrorKind {
+    /// a library has no cell of the name asked for
+    MissingCell,
+    Other,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Error {
+    pub kind: ErrorKind,
     pub message: String,
 }
 
@@ -14,11 +23,15 @@ pub type Result<T> = std::result::Result<T, Error>;
 
 impl Error {
     pub fn new(message: impl Into<String>) -> Error {
-        Error { message: message.into() }
+        Error::of_kind(ErrorKind::Other, message)
+    }
+
+    pub fn of_kind(kind: ErrorKind, message: impl Into<String>) -> Error {
+        Error { kind, message: message.into() }
     }
 
     pub fn context(self, what: impl fmt::Display) -> Error {
-        Error { message: format!("{what}: {}", self.message) }
+        Error { kind: self.kind, message: format!("{what}: {}", self.message) }
     }
 }
 
@@ -45,4 +58,19 @@ impl<T> IoPath<T> for std::io::Result<T> {
 #[macro_export]
 macro_rules! fail {
     ($($arg:tt)*) => { return Err($crate::error::Error::new(format!($($arg)*))) };
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn kind_survives_context() {
+        assert_eq!(Error::new("a.lib: bad").kind, ErrorKind::Other);
+        let missing = Error::of_kind(ErrorKind::MissingCell, "a.spice: no cell x").context("cell x");
+        assert_eq!((missing.kind, missing.message.as_str()), (ErrorKind::MissingCell, "cell x: a.spice: no cell x"));
+        let from_io = Err::<(), _>(std::io::Error::new(std::io::ErrorKind::NotFound, "absent")).at(Path::new("a.lib"));
+        let from_io = from_io.unwrap_err();
+        assert_eq!((from_io.kind, from_io.message.as_str()), (ErrorKind::Other, "a.lib: absent"));
+    }
 }
