@@ -19,13 +19,14 @@ fn build_dir(test: &str) -> PathBuf {
     dir
 }
 
-/// The main job on hd inv_2 alone, the cheapest cell of the sample.
+/// The main job on hd inv_2 alone, the cheapest cell of the sample, started in a
+/// subfolder of the project so that it must find its pending list by itself.
 fn job(build: &Path) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_swank"));
     command
         .args(["run", "--sample", "ci", "--library", "hd", "--cell", "inv_2", "--workers", "2", "--build"])
         .arg(build)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .current_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("src"))
         .stdin(Stdio::null())
         .stdout(Stdio::piped())
         .stderr(Stdio::piped());
@@ -121,6 +122,8 @@ fn two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set() {
     assert!(liberty.contains("cell (\"sky130_fd_sc_hd__inv_2\")"));
     let report = String::from_utf8(before[1].clone()).unwrap();
     assert!(report.contains("narrowed to libraries hd and cells inv_2"), "{report}");
+    let list = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending").canonicalize().unwrap();
+    assert!(report.contains(&format!("The pending list read is `{}`", list.display())), "{report}");
 
     // the NLDM decks run again under an ngspice that fails them
     let cache = build.join("cache");
@@ -185,4 +188,19 @@ fn sigterm_ends_the_job_and_its_ngspice_runs() {
     assert!(entries(&build.join("stage")).is_empty());
     let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed").collect();
     assert!(runs.is_empty(), "run folders left: {runs:?}");
+}
+
+// ---------------------------------------------------------------------------
+// Bad build folder
+// ---------------------------------------------------------------------------
+
+#[test]
+fn build_folder_that_is_a_file_is_named() {
+    let folder = build_dir("file_build");
+    let file = folder.join("not_a_folder");
+    fs::write(&file, "x").unwrap();
+    let output = job(&file).output().unwrap();
+    assert!(!output.status.success());
+    let message = text(&output);
+    assert!(message.contains(&file.display().to_string()), "{message}");
 }
