@@ -22,6 +22,9 @@ pub struct Stage {
     pub root: PathBuf,
     build: PathBuf,
     published: bool,
+    /// held while the job lives, so a later job can tell a stale stage from a live one
+    owner: fs::File,
+    owner_path: PathBuf,
 }
 
 fn job_id() -> String {
@@ -33,13 +36,19 @@ fn job_id() -> String {
 impl Stage {
     pub fn new(build: &Path) -> Result<Stage> {
         let build = std::path::absolute(build).at(build)?;
+        let folder = build.join("stage");
+        fs::create_dir_all(&folder).at(&folder)?;
+        remove_stale(&folder)?;
         let id = job_id();
-        let root = build.join("stage").join(&id);
+        let owner_path = folder.join(format!("{id}.lock"));
+        let owner = fs::File::create(&owner_path).at(&owner_path)?;
+        owner.lock().at(&owner_path)?;
+        let root = folder.join(&id);
         fs::create_dir_all(&root).at(&root)?;
         for name in OUTPUTS {
             fs::create_dir_all(root.join(name)).at(&root.join(name))?;
         }
-        Ok(Stage { id, root, build, published: false })
+        Ok(Stage { id, root, build, published: false, owner, owner_path })
     }
 
     pub fn path(&self, output: &str) -> PathBuf {
@@ -102,11 +111,33 @@ fn link_output(build: &Path, name: &str) -> Result<()> {
     fs::rename(&temporary, &path).at(&path)
 }
 
+/// Stages whose job is gone: their lock file can be taken. A job killed
+/// outright leaves its stage behind, and the next job on the folder removes it.
+fn remove_stale(folder: &Path) -> Result<()> {
+    for entry in fs::read_dir(folder).at(folder)? {
+        let path = entry.at(folder)?.path();
+        if path.extension().is_none_or(|e| e != "lock") {
+            continue;
+        }
+        let Ok(file) = fs::File::open(&path) else { continue };
+        if file.try_lock().is_ok() {
+            let stage = path.with_extension("");
+            if stage.exists() {
+                fs::remove_dir_all(&stage).at(&stage)?;
+            }
+            fs::remove_file(&path).at(&path)?;
+        }
+    }
+    Ok(())
+}
+
 impl Drop for Stage {
     fn drop(&mut self) {
         if !self.published {
             let _ = fs::remove_dir_all(&self.root);
         }
+        let _ = self.owner.unlock();
+        let _ = fs::remove_file(&self.owner_path);
     }
 }
 
@@ -158,6 +189,25 @@ mod tests {
         for name in OUTPUTS {
             assert_eq!(read(&build, name), format!("{name} first"));
         }
+    }
+
+    #[test]
+    fn stale_stage_is_removed_and_a_live_one_kept() {
+        let build = build("stale");
+        let live = stage_with(&build, "live");
+        // a stage whose job was killed outright: its folder and an unheld lock file
+        let stale = build.join("stage").join("1-2-3");
+        fs::create_dir_all(&stale).unwrap();
+        fs::write(build.join("stage").join("1-2-3.lock"), "").unwrap();
+        let next = stage_with(&build, "next");
+        assert!(!stale.exists() && !build.join("stage/1-2-3.lock").exists());
+        assert!(live.root.exists() && next.root.exists());
+        drop((live, next));
+        assert!(entries_of(&build.join("stage")).is_empty());
+    }
+
+    fn entries_of(folder: &Path) -> Vec<String> {
+        fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect()
     }
 
     #[test]
