@@ -81,7 +81,22 @@ pub fn version_line(output: &str) -> Result<String> {
             }
         }
     }
-    fail!("ngspice -v printed no ngspice-NN version line")
+    let first = output.lines().find(|line| !line.trim().is_empty()).unwrap_or("").trim();
+    fail!("printed no ngspice-NN version line; its first line is {first:?}")
+}
+
+/// Swank needs ngspice 45: its start-up file, error lines and measure output
+/// are those of that release.
+pub fn check_version(line: &str) -> Result<()> {
+    let major: String = line
+        .split("ngspice-")
+        .nth(1)
+        .map(|rest| rest.chars().take_while(char::is_ascii_digit).collect())
+        .unwrap_or_default();
+    if major != "45" {
+        fail!("{line:?} is not ngspice 45");
+    }
+    Ok(())
 }
 
 fn in_file(path: &Path, error: std::io::Error) -> Error {
@@ -200,7 +215,10 @@ impl Runner {
         if !output.status.success() {
             fail!("ngspice -v exited with {}", output.status);
         }
-        let version_line = version_line(&String::from_utf8_lossy(&output.stdout))?;
+        let printed = String::from_utf8_lossy(&output.stdout);
+        let version_line = version_line(&printed)
+            .and_then(|line| check_version(&line).map(|()| line))
+            .map_err(|e| e.context(format!("ngspice {} -v", ngspice.display())))?;
 
         // ngspice runs inside a worker folder, so a relative SPICE_USERINIT_DIR would not be found
         let build_dir = &std::path::absolute(build_dir).map_err(|e| in_file(build_dir, e))?;
@@ -470,6 +488,16 @@ mod tests {
         assert_eq!(version_line(output).unwrap(), "** ngspice-45 : Circuit level simulation program");
         assert!(version_line("******\n** ngspice- : no number\n").is_err());
         assert!(version_line("").is_err());
+    }
+
+    #[test]
+    fn only_ngspice_45_passes() {
+        check_version("** ngspice-45 : Circuit level simulation program").unwrap();
+        check_version("** ngspice-45.2 : Circuit level simulation program").unwrap();
+        for line in ["** ngspice-44 : x", "** ngspice-46 : x", "** ngspice-450 : x", "** ngspice-4 : x", "** ngspice : x"] {
+            let error = check_version(line).unwrap_err();
+            assert!(error.message.contains(line), "{error}");
+        }
     }
 
     #[test]

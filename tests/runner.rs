@@ -226,3 +226,27 @@ fn failed_runs_leave_no_cache_entry() {
     assert_eq!(runner.stats().ngspice_runs, 2);
     assert_eq!(fs::read_dir(dir.join("cache")).unwrap().count(), 0);
 }
+
+// ---------------------------------------------------------------------------
+// ngspice version
+// ---------------------------------------------------------------------------
+
+fn fake_ngspice(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/runner").join(name)
+}
+
+#[test]
+fn ngspice_44_is_refused() {
+    let program = fake_ngspice("ngspice_44");
+    let error = Runner::with_ngspice(&build_dir("ngspice_44"), 1, &program).err().expect("ngspice-44 was accepted");
+    assert!(error.message.contains(&program.display().to_string()), "{error}");
+    assert!(error.message.contains("\"** ngspice-44 : Circuit level simulation program\" is not ngspice 45"), "{error}");
+}
+
+#[test]
+fn ngspice_without_a_version_line_is_refused() {
+    let program = fake_ngspice("ngspice_no_version");
+    let error = Runner::with_ngspice(&build_dir("ngspice_no_version"), 1, &program).err().expect("no version was accepted");
+    assert!(error.message.contains(&program.display().to_string()), "{error}");
+    assert!(error.message.contains("no ngspice-NN version line; its first line is \"******\""), "{error}");
+}
