@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 use std::fs;
+use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -156,6 +157,84 @@ pub fn check_log(log: &str) -> Result<()> {
 }
 
 // ---------------------------------------------------------------------------
+// Run folders
+// ---------------------------------------------------------------------------
+
+/// The file in each runner's run folder that the runner holds locked for its
+/// life, so that other runners on the build folder leave the folder alone.
+pub const OWNER_LOCK: &str = "owner.lock";
+
+/// Held while run folders are made, swept or removed, so that no runner sees
+/// another's folder before its owner lock is taken.
+fn lock_runs(runs: &Path) -> Result<fs::File> {
+    let path = runs.join(".lock");
+    let file = fs::OpenOptions::new()
+        .create(true)
+        .truncate(false)
+        .write(true)
+        .open(&path)
+        .map_err(|e| in_file(&path, e))?;
+    file.lock().map_err(|e| in_file(&path, e))?;
+    Ok(file)
+}
+
+fn remove_folder(folder: &Path) -> Result<()> {
+    match fs::remove_dir_all(folder) {
+        Err(e) if e.kind() != ErrorKind::NotFound => Err(in_file(folder, e)),
+        _ => Ok(()),
+    }
+}
+
+/// Removes the run folders of runners that are gone: those whose owner lock
+/// can be taken, and those without one (left half removed, or made before
+/// owner locks). `failed` keeps copies of failed runs and stays.
+fn remove_stale_folders(runs: &Path) -> Result<()> {
+    for entry in fs::read_dir(runs).map_err(|e| in_file(runs, e))? {
+        let entry = entry.map_err(|e| in_file(runs, e))?;
+        let folder = entry.path();
+        if entry.file_name() == "failed" || !entry.file_type().map_err(|e| in_file(&folder, e))?.is_dir() {
+            continue;
+        }
+        let lock_path = folder.join(OWNER_LOCK);
+        let stale = match fs::File::open(&lock_path) {
+            Ok(owner) => match owner.try_lock() {
+                Ok(()) => true,
+                Err(fs::TryLockError::WouldBlock) => false,
+                Err(fs::TryLockError::Error(e)) => return Err(in_file(&lock_path, e)),
+            },
+            Err(e) if e.kind() == ErrorKind::NotFound => true,
+            Err(e) => return Err(in_file(&lock_path, e)),
+        };
+        if stale {
+            remove_folder(&folder)?;
+        }
+    }
+    Ok(())
+}
+
+/// A new run folder `<pid>-<serial>` with its owner lock taken and its own
+/// start-up file.
+fn make_run_folder(runs: &Path) -> Result<(PathBuf, fs::File)> {
+    static SERIAL: AtomicUsize = AtomicUsize::new(0);
+    let folder = loop {
+        let folder = runs.join(format!("{}-{}", std::process::id(), SERIAL.fetch_add(1, Ordering::SeqCst)));
+        match fs::create_dir(&folder) {
+            Ok(()) => break folder,
+            Err(e) if e.kind() == ErrorKind::AlreadyExists => continue,
+            Err(e) => return Err(in_file(&folder, e)),
+        }
+    };
+    let lock_path = folder.join(OWNER_LOCK);
+    let owner = fs::File::create(&lock_path).map_err(|e| in_file(&lock_path, e))?;
+    owner.lock().map_err(|e| in_file(&lock_path, e))?;
+    let init_dir = folder.join("spiceinit");
+    fs::create_dir(&init_dir).map_err(|e| in_file(&init_dir, e))?;
+    let init_file = init_dir.join(".spiceinit");
+    fs::write(&init_file, SPICEINIT).map_err(|e| in_file(&init_file, e))?;
+    Ok((folder, owner))
+}
+
+// ---------------------------------------------------------------------------
 // Runner
 // ---------------------------------------------------------------------------
 
@@ -182,13 +261,17 @@ pub struct RunStats {
     pub wall_seconds: f64,
 }
 
+/// Each runner runs its decks in its own folder `build/runs/<pid>-<serial>`,
+/// which it removes when dropped. The cache is shared by every runner.
 pub struct Runner {
     pub build_dir: PathBuf,
     pub workers: usize,
     pub version_line: String,
     ngspice: PathBuf,
     stdbuf: Option<PathBuf>,
-    init_dir: PathBuf,
+    folder: PathBuf,
+    _owner: fs::File,
+    failed_copies: AtomicUsize,
     cache: Cache,
     pool: rayon::ThreadPool,
     decks: AtomicUsize,
@@ -222,9 +305,12 @@ impl Runner {
 
         // ngspice runs inside a worker folder, so a relative SPICE_USERINIT_DIR would not be found
         let build_dir = &std::path::absolute(build_dir).map_err(|e| in_file(build_dir, e))?;
-        let init_dir = build_dir.join("spiceinit");
-        fs::create_dir_all(&init_dir).map_err(|e| in_file(&init_dir, e))?;
-        fs::write(init_dir.join(".spiceinit"), SPICEINIT).map_err(|e| in_file(&init_dir, e))?;
+        let runs = build_dir.join("runs");
+        fs::create_dir_all(&runs).map_err(|e| in_file(&runs, e))?;
+        let guard = lock_runs(&runs)?;
+        remove_stale_folders(&runs)?;
+        let (folder, owner) = make_run_folder(&runs)?;
+        drop(guard);
         let cache = Cache::new(&build_dir.join("cache"))?;
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(workers)
@@ -237,7 +323,9 @@ impl Runner {
             version_line,
             ngspice: ngspice.to_path_buf(),
             stdbuf: find_program("stdbuf"),
-            init_dir,
+            folder,
+            _owner: owner,
+            failed_copies: AtomicUsize::new(0),
             cache,
             pool,
             decks: AtomicUsize::new(0),
@@ -245,6 +333,11 @@ impl Runner {
             cache_hits: AtomicUsize::new(0),
             seconds: Mutex::new((0.0, 0.0)),
         })
+    }
+
+    /// The runner's own run folder under build/runs.
+    pub fn folder(&self) -> &Path {
+        &self.folder
     }
 
     pub fn stats(&self) -> RunStats {
@@ -293,11 +386,10 @@ impl Runner {
         }
 
         let worker = rayon::current_thread_index().unwrap_or(0);
-        let folder = self.build_dir.join("runs").join(format!("worker-{worker}"));
-        if folder.exists() {
-            fs::remove_dir_all(&folder).map_err(|e| in_file(&folder, e))?;
-        }
-        fs::create_dir_all(&folder).map_err(|e| in_file(&folder, e))?;
+        let folder = self.folder.join(format!("worker-{worker}"));
+        remove_folder(&folder)?;
+        // not create_dir_all: a run folder removed under the runner is never made again
+        fs::create_dir(&folder).map_err(|e| in_file(&folder, e))?;
         fs::write(folder.join("deck.sp"), &deck.text).map_err(|e| in_file(&folder, e))?;
         let log_path = folder.join("ngspice.log");
         let log = fs::File::create(&log_path).map_err(|e| in_file(&log_path, e))?;
@@ -314,7 +406,7 @@ impl Runner {
             .arg("-b")
             .arg("deck.sp")
             .current_dir(&folder)
-            .env("SPICE_USERINIT_DIR", &self.init_dir)
+            .env("SPICE_USERINIT_DIR", self.folder.join("spiceinit"))
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
             .stdout(log.try_clone().map_err(|e| in_file(&log_path, e))?)
@@ -346,14 +438,45 @@ impl Runner {
     }
 
     /// The worker folder is cleared by the worker's next deck, so a failed
-    /// run's deck and log are copied out under the run's key.
+    /// run's deck and log are copied out under the run's key. The copy is
+    /// made in the run folder and renamed into place, so that no process
+    /// leaves a half copy under `failed`.
     fn keep_failed(&self, folder: &Path, key: &str) -> Result<PathBuf> {
-        let kept = self.build_dir.join("runs").join("failed").join(&key[..16]);
-        fs::create_dir_all(&kept).map_err(|e| in_file(&kept, e))?;
+        let failed = self.build_dir.join("runs").join("failed");
+        fs::create_dir_all(&failed).map_err(|e| in_file(&failed, e))?;
+        let kept = failed.join(&key[..16]);
+        let serial = self.failed_copies.fetch_add(1, Ordering::SeqCst);
+        let copy = self.folder.join(format!("failed-{serial}"));
+        fs::create_dir(&copy).map_err(|e| in_file(&copy, e))?;
         for name in ["deck.sp", "ngspice.log"] {
-            fs::copy(folder.join(name), kept.join(name)).map_err(|e| in_file(&kept.join(name), e))?;
+            fs::copy(folder.join(name), copy.join(name)).map_err(|e| in_file(&copy.join(name), e))?;
         }
-        Ok(kept)
+        // rename does not replace a folder that holds files, so an older copy is first moved aside
+        for _ in 0..3 {
+            match fs::rename(&copy, &kept) {
+                Ok(()) => return Ok(kept),
+                Err(e) if matches!(e.kind(), ErrorKind::DirectoryNotEmpty | ErrorKind::AlreadyExists) => {
+                    let aside = self.folder.join(format!("replaced-{serial}"));
+                    match fs::rename(&kept, &aside) {
+                        Ok(()) => remove_folder(&aside)?,
+                        Err(e) if e.kind() == ErrorKind::NotFound => {}
+                        Err(e) => return Err(in_file(&kept, e)),
+                    }
+                }
+                Err(e) => return Err(in_file(&kept, e)),
+            }
+        }
+        fail!("{}: other processes kept replacing this copy of a failed run", kept.display())
+    }
+}
+
+// Errors are dropped: a folder left behind loses its owner lock with the
+// runner and is removed by the next runner on the build folder.
+impl Drop for Runner {
+    fn drop(&mut self) {
+        let guard = lock_runs(&self.build_dir.join("runs"));
+        let _ = fs::remove_dir_all(&self.folder);
+        drop(guard);
     }
 }
 

@@ -6,7 +6,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use swank::deck::{render, Deck};
-use swank::runner::Runner;
+use swank::runner::{Runner, OWNER_LOCK};
 
 fn build_dir(test: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("runner").join(test);
@@ -49,7 +49,7 @@ fn assert_fails(runner: &Runner, deck: &Deck, expected: &str) {
 fn rc_delay_matches_ln2_rc() {
     let runner = Runner::new(&build_dir("rc_delay"), 1).unwrap();
     assert!(runner.version_line.contains("ngspice-"), "{}", runner.version_line);
-    let spiceinit = fs::read_to_string(runner.build_dir.join("spiceinit/.spiceinit")).unwrap();
+    let spiceinit = fs::read_to_string(runner.folder().join("spiceinit/.spiceinit")).unwrap();
     assert_eq!(
         spiceinit,
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -66,7 +66,8 @@ fn rc_delay_matches_ln2_rc() {
     assert!(outcome.wall_seconds >= outcome.ngspice_seconds);
 
     let folder = outcome.run_folder.unwrap();
-    assert_eq!(folder, runner.build_dir.join("runs/worker-0"));
+    assert_eq!(folder, runner.folder().join("worker-0"));
+    assert_eq!(runner.folder().parent().unwrap(), runner.build_dir.join("runs"));
     let log = fs::read_to_string(folder.join("ngspice.log")).unwrap();
     assert!(log.contains("tdelay"));
 
@@ -159,7 +160,7 @@ fn run_all_keeps_input_order() {
         assert!((delay / expected - 1.0).abs() < 0.01, "r {r:e}: tdelay {delay:e}, expected {expected:e}");
         let folder = outcome.run_folder.unwrap();
         let worker = folder.file_name().unwrap().to_str().unwrap().to_string();
-        assert_eq!(folder.parent().unwrap(), runner.build_dir.join("runs"));
+        assert_eq!(folder.parent().unwrap(), runner.folder());
         let index: usize = worker.strip_prefix("worker-").unwrap().parse().unwrap();
         assert!(index < 4, "{worker}");
         folders.push(folder);
@@ -249,4 +250,113 @@ fn ngspice_without_a_version_line_is_refused() {
     let error = Runner::with_ngspice(&build_dir("ngspice_no_version"), 1, &program).err().expect("no version was accepted");
     assert!(error.message.contains(&program.display().to_string()), "{error}");
     assert!(error.message.contains("no ngspice-NN version line; its first line is \"******\""), "{error}");
+}
+
+// ---------------------------------------------------------------------------
+// Run folders
+// ---------------------------------------------------------------------------
+
+// Two jobs on one build folder: each runner must keep to its own run folder and start-up file.
+#[test]
+fn two_runners_on_one_build_folder_both_succeed() {
+    let dir = build_dir("two_runners");
+    let start = std::sync::Barrier::new(2);
+    let (dir, start) = (&dir, &start);
+    let parents: Vec<PathBuf> = std::thread::scope(|scope| {
+        let handles: Vec<_> = [1e3, 7e3]
+            .into_iter()
+            .map(|base| {
+                scope.spawn(move || {
+                    let runner = Runner::new(dir, 2).unwrap();
+                    start.wait();
+                    let spiceinit = fs::read_to_string(runner.folder().join("spiceinit/.spiceinit")).unwrap();
+                    assert!(spiceinit.contains("set ngbehavior=hsa"), "{spiceinit}");
+                    let resistances: Vec<f64> = (1..=6).map(|i| base * i as f64).collect();
+                    let decks: Vec<Deck> =
+                        resistances.iter().map(|r| rc_deck(&format!("rc {r:e} 1p"), *r, 1e-12)).collect();
+                    let mut parents = Vec::new();
+                    for (r, outcome) in resistances.iter().zip(runner.run_all(&decks)) {
+                        let outcome = outcome.unwrap_or_else(|e| panic!("r {r:e}: {e}"));
+                        assert!(!outcome.from_cache);
+                        let expected = 2f64.ln() * r * 1e-12;
+                        let delay = outcome.figures["tdelay"];
+                        assert!((delay / expected - 1.0).abs() < 0.01, "r {r:e}: tdelay {delay:e}, expected {expected:e}");
+                        parents.push(outcome.run_folder.unwrap().parent().unwrap().to_path_buf());
+                    }
+                    parents.dedup();
+                    assert_eq!(parents, [runner.folder()]);
+                    parents.remove(0)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    assert_ne!(parents[0], parents[1]);
+}
+
+#[test]
+fn stale_run_folders_are_removed_and_live_ones_kept() {
+    let dir = build_dir("stale_folders");
+    let runs = dir.join("runs");
+
+    // a runner that is gone: its owner lock is free
+    let gone = runs.join("4000000000-0");
+    fs::create_dir_all(gone.join("worker-0")).unwrap();
+    fs::write(gone.join(OWNER_LOCK), "").unwrap();
+    fs::write(gone.join("worker-0/deck.sp"), "* left behind\n").unwrap();
+    // a folder without an owner lock, as older runners left them
+    let unowned = runs.join("worker-3");
+    fs::create_dir_all(&unowned).unwrap();
+    // a live runner of another process, whose lock is held here
+    let live = runs.join("4000000001-0");
+    fs::create_dir_all(&live).unwrap();
+    let held = fs::File::create(live.join(OWNER_LOCK)).unwrap();
+    held.lock().unwrap();
+    let failed = runs.join("failed/0123456789abcdef");
+    fs::create_dir_all(&failed).unwrap();
+
+    let first = Runner::new(&dir, 1).unwrap();
+    assert!(!gone.exists() && !unowned.exists());
+    assert!(live.join(OWNER_LOCK).is_file() && failed.is_dir());
+    assert!(first.folder().join(OWNER_LOCK).is_file());
+
+    let second = Runner::new(&dir, 1).unwrap();
+    assert_ne!(first.folder(), second.folder());
+    assert!(first.folder().is_dir() && live.is_dir());
+    let second_folder = second.folder().to_path_buf();
+    drop(second);
+    assert!(!second_folder.exists() && first.folder().is_dir());
+
+    // once its lock is let go, the other process's folder is stale too
+    drop(held);
+    let first_folder = first.folder().to_path_buf();
+    drop(first);
+    assert!(!first_folder.exists());
+    let third = Runner::new(&dir, 1).unwrap();
+    assert!(!live.exists() && failed.is_dir());
+    let mut left: Vec<String> = fs::read_dir(&runs).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect();
+    left.sort();
+    let own = third.folder().file_name().unwrap().to_str().unwrap().to_string();
+    assert_eq!(left, [".lock".to_string(), own, "failed".to_string()]);
+}
+
+#[test]
+fn failed_run_copy_replaces_an_older_one_whole() {
+    let dir = build_dir("failed_copy");
+    let deck = case_deck("measure_above_rail.sp", &["tdelay"]);
+    let first = Runner::new(&dir, 1).unwrap();
+    assert_fails(&first, &deck, "out of interval");
+    let second = Runner::new(&dir, 1).unwrap();
+    assert_fails(&second, &deck, "out of interval");
+    let copies: Vec<_> = fs::read_dir(dir.join("runs/failed")).unwrap().map(|e| e.unwrap().path()).collect();
+    assert_eq!(copies.len(), 1, "{copies:?}");
+    let mut names: Vec<_> = fs::read_dir(&copies[0]).unwrap().map(|e| e.unwrap().file_name()).collect();
+    names.sort();
+    assert_eq!(names, ["deck.sp", "ngspice.log"]);
+    // the copies are made in the runner's folder and none is left there
+    for runner in [&first, &second] {
+        let mut names: Vec<_> = fs::read_dir(runner.folder()).unwrap().map(|e| e.unwrap().file_name()).collect();
+        names.sort();
+        assert_eq!(names, [OWNER_LOCK, "spiceinit", "worker-0"]);
+    }
 }
