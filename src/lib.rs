@@ -18,6 +18,7 @@ pub mod pending;
 pub mod nldm;
 pub mod runner;
 pub mod slew;
+pub mod stop;
 pub mod sweep;
 pub mod table;
 

@@ -56,6 +56,10 @@ fn main() -> ExitCode {
             let sample = match sample {
                 Sample::Ci => swank::flow::Sample::ci(),
             };
+            if let Err(error) = swank::stop::install() {
+                eprintln!("swank: {error}");
+                return ExitCode::FAILURE;
+            }
             match swank::flow::run(&sample, &build, workers) {
                 Ok(summary) => {
                     println!("{summary}");

@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 use std::fs;
-use std::io::ErrorKind;
+use std::io::{ErrorKind, Read};
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -15,6 +15,7 @@ use rayon::prelude::*;
 
 use crate::cache::{self, Cache, Entry};
 use crate::deck::Deck;
+use crate::stop;
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
@@ -290,18 +291,7 @@ impl Runner {
         if workers == 0 {
             fail!("runner needs at least one worker");
         }
-        let output = Command::new(ngspice)
-            .arg("-v")
-            .stdin(Stdio::null())
-            .output()
-            .map_err(|e| Error::new(format!("ngspice {}: {e}", ngspice.display())))?;
-        if !output.status.success() {
-            fail!("ngspice -v exited with {}", output.status);
-        }
-        let printed = String::from_utf8_lossy(&output.stdout);
-        let version_line = version_line(&printed)
-            .and_then(|line| check_version(&line).map(|()| line))
-            .map_err(|e| e.context(format!("ngspice {} -v", ngspice.display())))?;
+        let version_line = read_version(ngspice).map_err(|e| e.context(format!("ngspice {} -v", ngspice.display())))?;
 
         // ngspice runs inside a worker folder, so a relative SPICE_USERINIT_DIR would not be found
         let build_dir = &std::path::absolute(build_dir).map_err(|e| in_file(build_dir, e))?;
@@ -310,6 +300,7 @@ impl Runner {
         let guard = lock_runs(&runs)?;
         remove_stale_folders(&runs)?;
         let (folder, owner) = make_run_folder(&runs)?;
+        stop::remove_on_stop(&folder);
         drop(guard);
         let cache = Cache::new(&build_dir.join("cache"))?;
         let pool = rayon::ThreadPoolBuilder::new()
@@ -413,10 +404,14 @@ impl Runner {
             .stderr(log);
 
         let start = Instant::now();
+        let running = stop::spawn(&mut command).map_err(|e| e.context(format!("ngspice {}", self.ngspice.display())))?;
         self.ngspice_runs.fetch_add(1, Ordering::SeqCst);
-        let status = command.status().map_err(|e| Error::new(format!("ngspice did not start: {e}")))?;
+        let status = running.wait()?;
         let ngspice_seconds = start.elapsed().as_secs_f64();
         self.seconds.lock().unwrap().0 += ngspice_seconds;
+        if stop::stopping() {
+            fail!("ngspice ended by the stop of the job");
+        }
 
         let text = String::from_utf8_lossy(&fs::read(&log_path).map_err(|e| in_file(&log_path, e))?).into_owned();
         let checked = judge_log(status, &text, &deck.figures);
@@ -476,8 +471,33 @@ impl Drop for Runner {
     fn drop(&mut self) {
         let guard = lock_runs(&self.build_dir.join("runs"));
         let _ = fs::remove_dir_all(&self.folder);
+        stop::forget(&self.folder);
         drop(guard);
     }
+}
+
+/// Output and errors of `ngspice -v` are read together, as a shell's `2>&1`.
+fn read_version(ngspice: &Path) -> Result<String> {
+    let (mut reader, writer) = std::io::pipe().map_err(|e| Error::new(format!("pipe: {e}")))?;
+    let mut command = Command::new(ngspice);
+    command
+        .arg("-v")
+        .stdin(Stdio::null())
+        .stdout(writer.try_clone().map_err(|e| Error::new(format!("pipe: {e}")))?)
+        .stderr(writer);
+    let running = stop::spawn(&mut command)?;
+    // the command holds the pipe's writing ends; the read below ends only once they are closed
+    drop(command);
+    let mut printed = Vec::new();
+    let read = reader.read_to_end(&mut printed);
+    let status = running.wait()?;
+    read.map_err(|e| Error::new(format!("reading its output: {e}")))?;
+    if !status.success() {
+        fail!("exited with {status}");
+    }
+    let line = version_line(&String::from_utf8_lossy(&printed))?;
+    check_version(&line)?;
+    Ok(line)
 }
 
 fn judge_log(status: ExitStatus, text: &str, figures: &[String]) -> Result<BTreeMap<String, f64>> {
