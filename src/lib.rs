@@ -15,6 +15,7 @@ pub mod liberty;
 pub mod liberty_header;
 pub mod netlist;
 pub mod pending;
+pub mod progress;
 pub mod nldm;
 pub mod runner;
 pub mod slew;

@@ -15,6 +15,7 @@ use rayon::prelude::*;
 
 use crate::cache::{self, Cache, Entry};
 use crate::deck::Deck;
+use crate::progress::{Counts, Finished, Progress};
 use crate::stop;
 use crate::{fail, Error, Result};
 
@@ -275,6 +276,7 @@ pub struct Runner {
     failed_copies: AtomicUsize,
     cache: Cache,
     pool: rayon::ThreadPool,
+    progress: Progress,
     decks: AtomicUsize,
     ngspice_runs: AtomicUsize,
     cache_hits: AtomicUsize,
@@ -319,6 +321,7 @@ impl Runner {
             failed_copies: AtomicUsize::new(0),
             cache,
             pool,
+            progress: Progress::new(workers),
             decks: AtomicUsize::new(0),
             ngspice_runs: AtomicUsize::new(0),
             cache_hits: AtomicUsize::new(0),
@@ -329,6 +332,15 @@ impl Runner {
     /// The runner's own run folder under build/runs.
     pub fn folder(&self) -> &Path {
         &self.folder
+    }
+
+    /// Adds decks to the total that the progress line counts towards.
+    pub fn expect(&self, decks: usize) {
+        self.progress.expect(decks);
+    }
+
+    pub fn progress(&self) -> Counts {
+        self.progress.counts()
     }
 
     pub fn stats(&self) -> RunStats {
@@ -355,13 +367,20 @@ impl Runner {
     fn run_here(&self, deck: &Deck) -> Result<Outcome> {
         let start = Instant::now();
         self.decks.fetch_add(1, Ordering::SeqCst);
-        let result = self.run_deck(deck).map_err(|e| e.context(format!("deck {}", deck.name)));
+        let mut ran = None;
+        let result = self.run_deck(deck, &mut ran).map_err(|e| e.context(format!("deck {}", deck.name)));
         let wall_seconds = start.elapsed().as_secs_f64();
         self.seconds.lock().unwrap().1 += wall_seconds;
+        self.progress.finished(match (&result, ran) {
+            (Ok(outcome), _) if outcome.from_cache => Finished::Cached,
+            (Ok(outcome), _) => Finished::Ran { ngspice_seconds: outcome.ngspice_seconds },
+            (Err(_), ngspice_seconds) => Finished::Failed { ngspice_seconds },
+        });
         result.map(|outcome| Outcome { wall_seconds, ..outcome })
     }
 
-    fn run_deck(&self, deck: &Deck) -> Result<Outcome> {
+    /// `ran` takes the ngspice seconds once a process has ended.
+    fn run_deck(&self, deck: &Deck, ran: &mut Option<f64>) -> Result<Outcome> {
         deck.check()?;
         let key = cache::key(&deck.text, &deck.includes, &self.version_line)?;
         if let Some(entry) = self.cache.load(&key, &deck.figures) {
@@ -409,6 +428,7 @@ impl Runner {
         let status = running.wait()?;
         let ngspice_seconds = start.elapsed().as_secs_f64();
         self.seconds.lock().unwrap().0 += ngspice_seconds;
+        *ran = Some(ngspice_seconds);
         if stop::stopping() {
             fail!("ngspice ended by the stop of the job");
         }
@@ -469,6 +489,7 @@ impl Runner {
 // runner and is removed by the next runner on the build folder.
 impl Drop for Runner {
     fn drop(&mut self) {
+        self.progress.end();
         let guard = lock_runs(&self.build_dir.join("runs"));
         let _ = fs::remove_dir_all(&self.folder);
         stop::forget(&self.folder);

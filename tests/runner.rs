@@ -102,6 +102,8 @@ fn second_run_hits_the_cache() {
     let stats = runner.stats();
     assert_eq!((stats.decks, stats.ngspice_runs, stats.cache_hits), (1, 0, 1));
     assert_eq!(stats.ngspice_seconds, 0.0);
+    let progress = runner.progress();
+    assert_eq!((progress.done, progress.cached, progress.runs, progress.ngspice_seconds), (1, 1, 0, 0.0));
 
     let entries: Vec<_> = fs::read_dir(dir.join("cache")).unwrap().map(|e| e.unwrap().file_name()).collect();
     assert_eq!(entries.len(), 1, "{entries:?}");
@@ -141,11 +143,15 @@ fn included_file_is_part_of_the_key() {
     let error = runner.run(&missing).unwrap_err();
     assert!(error.message.contains("deck rc with include") && error.message.contains("absent.lib"), "{error}");
     assert_eq!(runner.stats().ngspice_runs, 1);
+    let progress = runner.progress();
+    assert_eq!((progress.done, progress.failed, progress.runs), (2, 1, 1));
 }
 
 #[test]
 fn run_all_keeps_input_order() {
     let runner = Runner::new(&build_dir("run_all"), 4).unwrap();
+    runner.expect(3);
+    runner.expect(2);
     let resistances = [4e3, 1e3, 3e3, 2e3];
     let decks: Vec<Deck> =
         resistances.iter().map(|r| rc_deck(&format!("rc {r:e} 1p"), *r, 1e-12)).collect();
@@ -171,6 +177,9 @@ fn run_all_keeps_input_order() {
 
     let stats = runner.stats();
     assert_eq!((stats.decks, stats.ngspice_runs, stats.cache_hits), (4, 4, 0));
+    let progress = runner.progress();
+    assert_eq!((progress.expected, progress.done, progress.runs), (5, 4, 4));
+    assert!((progress.ngspice_seconds - stats.ngspice_seconds).abs() < 1e-9 * stats.ngspice_seconds);
     assert!(stats.ngspice_seconds > 0.0 && stats.wall_seconds >= stats.ngspice_seconds);
     eprintln!(
         "run_all: {} decks, ngspice {:.4} s, wall {:.4} s, runner overhead {:.2} ms a deck",
@@ -225,6 +234,9 @@ fn failed_runs_leave_no_cache_entry() {
     assert!(runner.run(&deck).is_err());
     assert!(runner.run(&deck).is_err());
     assert_eq!(runner.stats().ngspice_runs, 2);
+    let progress = runner.progress();
+    assert_eq!((progress.done, progress.failed, progress.runs), (2, 2, 2));
+    assert!(progress.ngspice_seconds > 0.0);
     assert_eq!(fs::read_dir(dir.join("cache")).unwrap().count(), 0);
 }
 
