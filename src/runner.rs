@@ -297,6 +297,11 @@ impl Runner {
 
         // ngspice runs inside a worker folder, so a relative SPICE_USERINIT_DIR would not be found
         let build_dir = &std::path::absolute(build_dir).map_err(|e| in_file(build_dir, e))?;
+        let cache = Cache::new(&build_dir.join("cache"))?;
+        let pool = rayon::ThreadPoolBuilder::new()
+            .num_threads(workers)
+            .build()
+            .map_err(|e| Error::new(format!("worker pool: {e}")))?;
         let runs = build_dir.join("runs");
         fs::create_dir_all(&runs).map_err(|e| in_file(&runs, e))?;
         let guard = lock_runs(&runs)?;
@@ -304,11 +309,6 @@ impl Runner {
         let (folder, owner) = make_run_folder(&runs)?;
         stop::remove_on_stop(&folder);
         drop(guard);
-        let cache = Cache::new(&build_dir.join("cache"))?;
-        let pool = rayon::ThreadPoolBuilder::new()
-            .num_threads(workers)
-            .build()
-            .map_err(|e| Error::new(format!("worker pool: {e}")))?;
 
         Ok(Runner {
             build_dir: build_dir.to_path_buf(),
