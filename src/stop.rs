@@ -288,6 +288,7 @@ mod tests {
 
         let error = stopper.spawn(&mut Command::new("true")).err().expect("a child started after the stop");
         assert!(error.message.contains("true not started: the job is stopping"), "{error}");
+        fs::remove_dir_all(&kept).unwrap();
     }
 
     #[test]
@@ -307,6 +308,7 @@ mod tests {
         stopper.sweep();
         assert!(start.elapsed() >= GRACE && start.elapsed() < 3 * GRACE, "{:?}", start.elapsed());
         assert_eq!(stubborn.wait().unwrap().signal(), Some(libc::SIGKILL));
+        fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
