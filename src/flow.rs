@@ -132,6 +132,7 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
             setups.push((library, cell.to_string(), setup));
         }
     }
+    runner.expect(decks.len());
     let mut outcomes = runner.run_all(&decks).into_iter();
     let mut results = Vec::new();
     for (library, cell, setup) in setups {
@@ -244,6 +245,8 @@ pub fn characterise_library(
 ) -> Result<(liberty::Header, Vec<(liberty::Cell, CellReport)>)> {
     let header_file = kit.liberty_path(corner.library, corner.process.header_corner());
     let kit_header = read_header(&header_file)?;
+    // the first NLDM round, pin capacitance and leakage of each cell; later rounds add themselves
+    runner.expect(3 * cells.len());
     // cells run side by side; each waits on the runner's pool for its decks
     let results: Vec<Result<(liberty::Cell, CellReport)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells

@@ -66,6 +66,10 @@ fn main() -> ExitCode {
             let sample = match sample {
                 Sample::Ci => swank::flow::Sample::ci(),
             };
+            if let Err(error) = swank::spice::stop::install() {
+                eprintln!("swank: {error}");
+                return ExitCode::FAILURE;
+            }
             let job = sample.narrow(&libraries, &cells).and_then(|sample| {
                 swank::flow::run(&sample, &build, workers, &pending_path(pending)?)
             });

@@ -9,6 +9,7 @@ use std::sync::atomic::{AtomicU64, Ordering};
 use std::time::{SystemTime, UNIX_EPOCH};
 
 use crate::error::IoPath;
+use crate::spice::stop;
 use crate::{fail, Result};
 
 /// Output folders of a job, seen under the build folder through `current`.
@@ -44,6 +45,9 @@ impl Stage {
         let owner = fs::File::create(&owner_path).at(&owner_path)?;
         owner.lock().at(&owner_path)?;
         let root = folder.join(&id);
+        // a stopped job takes its stage with it
+        stop::remove_on_stop(&root);
+        stop::remove_on_stop(&owner_path);
         fs::create_dir_all(&root).at(&root)?;
         for name in OUTPUTS {
             fs::create_dir_all(root.join(name)).at(&root.join(name))?;
@@ -70,6 +74,7 @@ impl Stage {
         let target = folder.join(&self.id);
         fs::rename(&self.root, &target).at(&target)?;
         self.published = true;
+        stop::forget(&self.root);
 
         // the link is made under a temporary name and renamed over `current`
         let current = self.build.join("current");
@@ -138,6 +143,8 @@ impl Drop for Stage {
         }
         let _ = self.owner.unlock();
         let _ = fs::remove_file(&self.owner_path);
+        stop::forget(&self.root);
+        stop::forget(&self.owner_path);
     }
 }
 

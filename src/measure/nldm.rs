@@ -308,6 +308,9 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             }
         }
         if !points.is_empty() {
+            if round > 0 {
+                runner.expect(1);
+            }
             let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, &points, &job.slew)?;
             let deck = job.deck("nldm", &format!("nldm_r{round}"), job.bench.pwl_sources(), vec![("output", node(&job.bench.output))], text, figures)?;
             let outcome = runner.run(&deck)?;

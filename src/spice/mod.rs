@@ -1,7 +1,9 @@
 // ---------------------------------------------------------------------------
-// mod.rs                 Deck rendering, ngspice runner and cache
+// mod.rs                 Decks, ngspice runner, cache, stop and progress
 // ---------------------------------------------------------------------------
 
 pub mod cache;
 pub mod deck;
+pub mod progress;
 pub mod runner;
+pub mod stop;

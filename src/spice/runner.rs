@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 use std::fs;
+use std::io::{ErrorKind, Read};
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -14,6 +15,8 @@ use rayon::prelude::*;
 
 use crate::spice::cache::{self, Cache, Entry};
 use crate::spice::deck::Deck;
+use crate::spice::progress::{Counts, Finished, Progress};
+use crate::spice::stop;
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
@@ -81,7 +84,22 @@ pub fn version_line(output: &str) -> Result<String> {
             }
         }
     }
-    fail!("ngspice -v printed no ngspice-NN version line")
+    let first = output.lines().find(|line| !line.trim().is_empty()).unwrap_or("").trim();
+    fail!("printed no ngspice-NN version line; its first line is {first:?}")
+}
+
+/// Swank needs ngspice 45: its start-up file, error lines and measure output
+/// are those of that release.
+pub fn check_version(line: &str) -> Result<()> {
+    let major: String = line
+        .split("ngspice-")
+        .nth(1)
+        .map(|rest| rest.chars().take_while(char::is_ascii_digit).collect())
+        .unwrap_or_default();
+    if major != "45" {
+        fail!("{line:?} is not ngspice 45");
+    }
+    Ok(())
 }
 
 fn in_file(path: &Path, error: std::io::Error) -> Error {
@@ -141,6 +159,84 @@ pub fn check_log(log: &str) -> Result<()> {
 }
 
 // ---------------------------------------------------------------------------
+// Run folders
+// ---------------------------------------------------------------------------
+
+/// The file in each runner's run folder that the runner holds locked for its
+/// life, so that other runners on the build folder leave the folder alone.
+pub const OWNER_LOCK: &str = "owner.lock";
+
+/// Held while run folders are made, swept or removed, so that no runner sees
+/// another's folder before its owner lock is taken.
+fn lock_runs(runs: &Path) -> Result<fs::File> {
+    let path = runs.join(".lock");
+    let file = fs::OpenOptions::new()
+        .create(true)
+        .truncate(false)
+        .write(true)
+        .open(&path)
+        .map_err(|e| in_file(&path, e))?;
+    file.lock().map_err(|e| in_file(&path, e))?;
+    Ok(file)
+}
+
+fn remove_folder(folder: &Path) -> Result<()> {
+    match fs::remove_dir_all(folder) {
+        Err(e) if e.kind() != ErrorKind::NotFound => Err(in_file(folder, e)),
+        _ => Ok(()),
+    }
+}
+
+/// Removes the run folders of runners that are gone: those whose owner lock
+/// can be taken, and those without one (left half removed, or made before
+/// owner locks). `failed` keeps copies of failed runs and stays.
+fn remove_stale_folders(runs: &Path) -> Result<()> {
+    for entry in fs::read_dir(runs).map_err(|e| in_file(runs, e))? {
+        let entry = entry.map_err(|e| in_file(runs, e))?;
+        let folder = entry.path();
+        if entry.file_name() == "failed" || !entry.file_type().map_err(|e| in_file(&folder, e))?.is_dir() {
+            continue;
+        }
+        let lock_path = folder.join(OWNER_LOCK);
+        let stale = match fs::File::open(&lock_path) {
+            Ok(owner) => match owner.try_lock() {
+                Ok(()) => true,
+                Err(fs::TryLockError::WouldBlock) => false,
+                Err(fs::TryLockError::Error(e)) => return Err(in_file(&lock_path, e)),
+            },
+            Err(e) if e.kind() == ErrorKind::NotFound => true,
+            Err(e) => return Err(in_file(&lock_path, e)),
+        };
+        if stale {
+            remove_folder(&folder)?;
+        }
+    }
+    Ok(())
+}
+
+/// A new run folder `<pid>-<serial>` with its owner lock taken and its own
+/// start-up file.
+fn make_run_folder(runs: &Path) -> Result<(PathBuf, fs::File)> {
+    static SERIAL: AtomicUsize = AtomicUsize::new(0);
+    let folder = loop {
+        let folder = runs.join(format!("{}-{}", std::process::id(), SERIAL.fetch_add(1, Ordering::SeqCst)));
+        match fs::create_dir(&folder) {
+            Ok(()) => break folder,
+            Err(e) if e.kind() == ErrorKind::AlreadyExists => continue,
+            Err(e) => return Err(in_file(&folder, e)),
+        }
+    };
+    let lock_path = folder.join(OWNER_LOCK);
+    let owner = fs::File::create(&lock_path).map_err(|e| in_file(&lock_path, e))?;
+    owner.lock().map_err(|e| in_file(&lock_path, e))?;
+    let init_dir = folder.join("spiceinit");
+    fs::create_dir(&init_dir).map_err(|e| in_file(&init_dir, e))?;
+    let init_file = init_dir.join(".spiceinit");
+    fs::write(&init_file, SPICEINIT).map_err(|e| in_file(&init_file, e))?;
+    Ok((folder, owner))
+}
+
+// ---------------------------------------------------------------------------
 // Runner
 // ---------------------------------------------------------------------------
 
@@ -167,15 +263,20 @@ pub struct RunStats {
     pub wall_seconds: f64,
 }
 
+/// Each runner runs its decks in its own folder `build/runs/<pid>-<serial>`,
+/// which it removes when dropped. The cache is shared by every runner.
 pub struct Runner {
     pub build_dir: PathBuf,
     pub workers: usize,
     pub version_line: String,
     ngspice: PathBuf,
     stdbuf: Option<PathBuf>,
-    init_dir: PathBuf,
+    folder: PathBuf,
+    _owner: fs::File,
+    failed_copies: AtomicUsize,
     cache: Cache,
     pool: rayon::ThreadPool,
+    progress: Progress,
     decks: AtomicUsize,
     ngspice_runs: AtomicUsize,
     cache_hits: AtomicUsize,
@@ -192,26 +293,22 @@ impl Runner {
         if workers == 0 {
             fail!("runner needs at least one worker");
         }
-        let output = Command::new(ngspice)
-            .arg("-v")
-            .stdin(Stdio::null())
-            .output()
-            .map_err(|e| Error::new(format!("ngspice {}: {e}", ngspice.display())))?;
-        if !output.status.success() {
-            fail!("ngspice -v exited with {}", output.status);
-        }
-        let version_line = version_line(&String::from_utf8_lossy(&output.stdout))?;
+        let version_line = read_version(ngspice).map_err(|e| e.context(format!("ngspice {} -v", ngspice.display())))?;
 
         // ngspice runs inside a worker folder, so a relative SPICE_USERINIT_DIR would not be found
         let build_dir = &std::path::absolute(build_dir).map_err(|e| in_file(build_dir, e))?;
-        let init_dir = build_dir.join("spiceinit");
-        fs::create_dir_all(&init_dir).map_err(|e| in_file(&init_dir, e))?;
-        fs::write(init_dir.join(".spiceinit"), SPICEINIT).map_err(|e| in_file(&init_dir, e))?;
         let cache = Cache::new(&build_dir.join("cache"))?;
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(workers)
             .build()
             .map_err(|e| Error::new(format!("worker pool: {e}")))?;
+        let runs = build_dir.join("runs");
+        fs::create_dir_all(&runs).map_err(|e| in_file(&runs, e))?;
+        let guard = lock_runs(&runs)?;
+        remove_stale_folders(&runs)?;
+        let (folder, owner) = make_run_folder(&runs)?;
+        stop::remove_on_stop(&folder);
+        drop(guard);
 
         Ok(Runner {
             build_dir: build_dir.to_path_buf(),
@@ -219,14 +316,31 @@ impl Runner {
             version_line,
             ngspice: ngspice.to_path_buf(),
             stdbuf: find_program("stdbuf"),
-            init_dir,
+            folder,
+            _owner: owner,
+            failed_copies: AtomicUsize::new(0),
             cache,
             pool,
+            progress: Progress::new(workers),
             decks: AtomicUsize::new(0),
             ngspice_runs: AtomicUsize::new(0),
             cache_hits: AtomicUsize::new(0),
             seconds: Mutex::new((0.0, 0.0)),
         })
+    }
+
+    /// The runner's own run folder under build/runs.
+    pub fn folder(&self) -> &Path {
+        &self.folder
+    }
+
+    /// Adds decks to the total that the progress line counts towards.
+    pub fn expect(&self, decks: usize) {
+        self.progress.expect(decks);
+    }
+
+    pub fn progress(&self) -> Counts {
+        self.progress.counts()
     }
 
     pub fn stats(&self) -> RunStats {
@@ -253,13 +367,20 @@ impl Runner {
     fn run_here(&self, deck: &Deck) -> Result<Outcome> {
         let start = Instant::now();
         self.decks.fetch_add(1, Ordering::SeqCst);
-        let result = self.run_deck(deck).map_err(|e| e.context(format!("deck {}", deck.name)));
+        let mut ran = None;
+        let result = self.run_deck(deck, &mut ran).map_err(|e| e.context(format!("deck {}", deck.name)));
         let wall_seconds = start.elapsed().as_secs_f64();
         self.seconds.lock().unwrap().1 += wall_seconds;
+        self.progress.finished(match (&result, ran) {
+            (Ok(outcome), _) if outcome.from_cache => Finished::Cached,
+            (Ok(outcome), _) => Finished::Ran { ngspice_seconds: outcome.ngspice_seconds },
+            (Err(_), ngspice_seconds) => Finished::Failed { ngspice_seconds },
+        });
         result.map(|outcome| Outcome { wall_seconds, ..outcome })
     }
 
-    fn run_deck(&self, deck: &Deck) -> Result<Outcome> {
+    /// `ran` takes the ngspice seconds once a process has ended.
+    fn run_deck(&self, deck: &Deck, ran: &mut Option<f64>) -> Result<Outcome> {
         deck.check()?;
         let key = cache::key(&deck.text, &deck.includes, &self.version_line)?;
         if let Some(entry) = self.cache.load(&key, &deck.figures) {
@@ -275,11 +396,10 @@ impl Runner {
         }
 
         let worker = rayon::current_thread_index().unwrap_or(0);
-        let folder = self.build_dir.join("runs").join(format!("worker-{worker}"));
-        if folder.exists() {
-            fs::remove_dir_all(&folder).map_err(|e| in_file(&folder, e))?;
-        }
-        fs::create_dir_all(&folder).map_err(|e| in_file(&folder, e))?;
+        let folder = self.folder.join(format!("worker-{worker}"));
+        remove_folder(&folder)?;
+        // not create_dir_all: a run folder removed under the runner is never made again
+        fs::create_dir(&folder).map_err(|e| in_file(&folder, e))?;
         fs::write(folder.join("deck.sp"), &deck.text).map_err(|e| in_file(&folder, e))?;
         let log_path = folder.join("ngspice.log");
         let log = fs::File::create(&log_path).map_err(|e| in_file(&log_path, e))?;
@@ -296,17 +416,22 @@ impl Runner {
             .arg("-b")
             .arg("deck.sp")
             .current_dir(&folder)
-            .env("SPICE_USERINIT_DIR", &self.init_dir)
+            .env("SPICE_USERINIT_DIR", self.folder.join("spiceinit"))
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
             .stdout(log.try_clone().map_err(|e| in_file(&log_path, e))?)
             .stderr(log);
 
         let start = Instant::now();
+        let running = stop::spawn(&mut command).map_err(|e| e.context(format!("ngspice {}", self.ngspice.display())))?;
         self.ngspice_runs.fetch_add(1, Ordering::SeqCst);
-        let status = command.status().map_err(|e| Error::new(format!("ngspice did not start: {e}")))?;
+        let status = running.wait()?;
         let ngspice_seconds = start.elapsed().as_secs_f64();
         self.seconds.lock().unwrap().0 += ngspice_seconds;
+        *ran = Some(ngspice_seconds);
+        if stop::stopping() {
+            fail!("ngspice ended by the stop of the job");
+        }
 
         let text = String::from_utf8_lossy(&fs::read(&log_path).map_err(|e| in_file(&log_path, e))?).into_owned();
         let checked = judge_log(status, &text, &deck.figures);
@@ -328,15 +453,72 @@ impl Runner {
     }
 
     /// The worker folder is cleared by the worker's next deck, so a failed
-    /// run's deck and log are copied out under the run's key.
+    /// run's deck and log are copied out under the run's key. The copy is
+    /// made in the run folder and renamed into place, so that no process
+    /// leaves a half copy under `failed`.
     fn keep_failed(&self, folder: &Path, key: &str) -> Result<PathBuf> {
-        let kept = self.build_dir.join("runs").join("failed").join(&key[..16]);
-        fs::create_dir_all(&kept).map_err(|e| in_file(&kept, e))?;
+        let failed = self.build_dir.join("runs").join("failed");
+        fs::create_dir_all(&failed).map_err(|e| in_file(&failed, e))?;
+        let kept = failed.join(&key[..16]);
+        let serial = self.failed_copies.fetch_add(1, Ordering::SeqCst);
+        let copy = self.folder.join(format!("failed-{serial}"));
+        fs::create_dir(&copy).map_err(|e| in_file(&copy, e))?;
         for name in ["deck.sp", "ngspice.log"] {
-            fs::copy(folder.join(name), kept.join(name)).map_err(|e| in_file(&kept.join(name), e))?;
+            fs::copy(folder.join(name), copy.join(name)).map_err(|e| in_file(&copy.join(name), e))?;
         }
-        Ok(kept)
+        // rename does not replace a folder that holds files, so an older copy is first moved aside
+        for _ in 0..3 {
+            match fs::rename(&copy, &kept) {
+                Ok(()) => return Ok(kept),
+                Err(e) if matches!(e.kind(), ErrorKind::DirectoryNotEmpty | ErrorKind::AlreadyExists) => {
+                    let aside = self.folder.join(format!("replaced-{serial}"));
+                    match fs::rename(&kept, &aside) {
+                        Ok(()) => remove_folder(&aside)?,
+                        Err(e) if e.kind() == ErrorKind::NotFound => {}
+                        Err(e) => return Err(in_file(&kept, e)),
+                    }
+                }
+                Err(e) => return Err(in_file(&kept, e)),
+            }
+        }
+        fail!("{}: other processes kept replacing this copy of a failed run", kept.display())
     }
+}
+
+// Errors are dropped: a folder left behind loses its owner lock with the
+// runner and is removed by the next runner on the build folder.
+impl Drop for Runner {
+    fn drop(&mut self) {
+        self.progress.end();
+        let guard = lock_runs(&self.build_dir.join("runs"));
+        let _ = fs::remove_dir_all(&self.folder);
+        stop::forget(&self.folder);
+        drop(guard);
+    }
+}
+
+/// Output and errors of `ngspice -v` are read together, as a shell's `2>&1`.
+fn read_version(ngspice: &Path) -> Result<String> {
+    let (mut reader, writer) = std::io::pipe().map_err(|e| Error::new(format!("pipe: {e}")))?;
+    let mut command = Command::new(ngspice);
+    command
+        .arg("-v")
+        .stdin(Stdio::null())
+        .stdout(writer.try_clone().map_err(|e| Error::new(format!("pipe: {e}")))?)
+        .stderr(writer);
+    let running = stop::spawn(&mut command)?;
+    // the command holds the pipe's writing ends; the read below ends only once they are closed
+    drop(command);
+    let mut printed = Vec::new();
+    let read = reader.read_to_end(&mut printed);
+    let status = running.wait()?;
+    read.map_err(|e| Error::new(format!("reading its output: {e}")))?;
+    if !status.success() {
+        fail!("exited with {status}");
+    }
+    let line = version_line(&String::from_utf8_lossy(&printed))?;
+    check_version(&line)?;
+    Ok(line)
 }
 
 fn judge_log(status: ExitStatus, text: &str, figures: &[String]) -> Result<BTreeMap<String, f64>> {
@@ -470,6 +652,16 @@ mod tests {
         assert_eq!(version_line(output).unwrap(), "** ngspice-45 : Circuit level simulation program");
         assert!(version_line("******\n** ngspice- : no number\n").is_err());
         assert!(version_line("").is_err());
+    }
+
+    #[test]
+    fn only_ngspice_45_passes() {
+        check_version("** ngspice-45 : Circuit level simulation program").unwrap();
+        check_version("** ngspice-45.2 : Circuit level simulation program").unwrap();
+        for line in ["** ngspice-44 : x", "** ngspice-46 : x", "** ngspice-450 : x", "** ngspice-4 : x", "** ngspice : x"] {
+            let error = check_version(line).unwrap_err();
+            assert!(error.message.contains(line), "{error}");
+        }
     }
 
     #[test]
