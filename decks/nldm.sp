@@ -5,7 +5,7 @@ swank nldm {{cell}} {{corner}}
 
 .lib {{model_library}} {{process}}
 {{netlist}}
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+{{options}}
 
 * supplies; wells tie to their rails, energy is read from vpwr
 vpwr vpwr 0 {{vdd}}

@@ -5,7 +5,7 @@ swank pincap {{cell}} {{corner}}
 
 .lib {{model_library}} {{process}}
 {{netlist}}
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+{{options}}
 
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0

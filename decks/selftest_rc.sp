@@ -3,7 +3,7 @@ swank selftest rc
 * selftest_rc.sp         RC low-pass delay for runner self-tests
 * ---------------------------------------------------------------------------
 
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+{{options}}
 
 .param r_value = {{r}}
 .param c_value = {{c}}

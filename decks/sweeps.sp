@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * sweeps.sp              Output I-V, output resistance and V-t of a cell
 * ---------------------------------------------------------------------------
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+{{options}}
 .lib {{model_library}} {{process}}
 
 {{cell_netlist}}

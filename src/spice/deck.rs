@@ -19,6 +19,11 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("leakage",     include_str!("../../decks/leakage.sp")),
 ];
 
+/// Solver options of every deck, which the renderer puts in each template's
+/// `{{options}}` field.
+pub const OPTIONS: &str = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
+const OPTIONS_FIELD: &str = "options";
+
 pub fn template_names() -> Vec<&'static str> {
     TEMPLATES.iter().map(|(name, _)| *name).collect()
 }
@@ -126,21 +131,31 @@ fn pieces(text: &str) -> Result<Vec<Piece<'_>>> {
     Ok(out)
 }
 
+/// Fields that the caller of `render` fills.
 pub fn template_fields(template_name: &str) -> Result<BTreeSet<&'static str>> {
     let text = template(template_name)?;
     let pieces = pieces(text).map_err(|e| e.context(format!("template {template_name}")))?;
     Ok(pieces
         .into_iter()
         .filter_map(|piece| match piece {
-            Piece::Field(name) => Some(name),
-            Piece::Text(_) => None,
+            Piece::Field(name) if name != OPTIONS_FIELD => Some(name),
+            _ => None,
         })
         .collect())
 }
 
 pub fn render(template_name: &str, fields: &[(&str, String)]) -> Result<String> {
     let text = template(template_name)?;
-    render_text(text, fields).map_err(|e| e.context(format!("template {template_name}")))
+    render_with_options(text, fields).map_err(|e| e.context(format!("template {template_name}")))
+}
+
+fn render_with_options(text: &str, fields: &[(&str, String)]) -> Result<String> {
+    if fields.iter().any(|(name, _)| *name == OPTIONS_FIELD) {
+        fail!("field {OPTIONS_FIELD} is filled by the renderer, not by the caller");
+    }
+    let mut all = fields.to_vec();
+    all.push((OPTIONS_FIELD, OPTIONS.to_string()));
+    render_text(text, &all)
 }
 
 /// Values are inserted once and not scanned again, so a value may hold braces.
@@ -205,6 +220,35 @@ mod tests {
         assert!(text.contains("{r_value * c_value}"));
         assert!(text.contains("{tau/1000}"));
         assert!(!text.contains("{{"));
+    }
+
+    #[test]
+    fn every_template_gets_the_options_once() {
+        for name in template_names() {
+            assert_eq!(template(name).unwrap().matches("{{options}}").count(), 1, "{name}");
+            assert!(!template(name).unwrap().contains(".option"), "{name} writes its own options");
+            let values: Vec<(&str, String)> =
+                template_fields(name).unwrap().iter().map(|f| (*f, "1".to_string())).collect();
+            let text = render(name, &values).unwrap();
+            assert_eq!(text.lines().filter(|line| *line == OPTIONS).count(), 1, "{name}");
+        }
+    }
+
+    #[test]
+    fn options_given_by_the_caller_fail() {
+        let mut fields = rc_fields();
+        fields.push(("options", ".option klu".to_string()));
+        let error = render("selftest_rc", &fields).unwrap_err();
+        assert!(error.message.contains("filled by the renderer") && error.message.contains("selftest_rc"), "{error}");
+    }
+
+    #[test]
+    fn template_without_options_fails() {
+        let error = render_with_options("t
+r1 a b {{r}}
+.end
+", &[("r", "1".to_string())]).unwrap_err();
+        assert!(error.message.contains("no {{options}}"), "{error}");
     }
 
     #[test]
