@@ -28,13 +28,29 @@ impl ArcKind {
     }
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TimingSense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl TimingSense {
+    /// Liberty timing_sense.
+    pub fn name(&self) -> &'static str {
+        match self {
+            TimingSense::PositiveUnate => "positive_unate",
+            TimingSense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
 /// A switching arc with its side inputs held where the related pin controls the output.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub related_pin: String,
     pub side_inputs: InputVector,
     pub kind: ArcKind,
-    pub timing_sense: String,
+    pub timing_sense: TimingSense,
 }
 
 /// Held states list candidates; where there are two, the one with the least
@@ -49,15 +65,15 @@ pub struct CellSpec {
     pub held_low: Vec<InputVector>,
     pub held_high: Vec<InputVector>,
     pub arcs: Vec<Arc>,
-    pub timing_sense: String,
+    pub timing_sense: TimingSense,
 }
 
 fn vector(pairs: &[(&str, bool)]) -> InputVector {
     pairs.iter().map(|(pin, value)| (pin.to_string(), *value)).collect()
 }
 
-fn arc(related_pin: &str, side: &[(&str, bool)], kind: ArcKind, timing_sense: &str) -> Arc {
-    Arc { related_pin: related_pin.to_string(), side_inputs: vector(side), kind, timing_sense: timing_sense.to_string() }
+fn arc(related_pin: &str, side: &[(&str, bool)], kind: ArcKind, timing_sense: TimingSense) -> Arc {
+    Arc { related_pin: related_pin.to_string(), side_inputs: vector(side), kind, timing_sense }
 }
 
 fn buffer(name: &str) -> CellSpec {
@@ -69,13 +85,14 @@ fn buffer(name: &str) -> CellSpec {
         three_state: None,
         held_low: vec![vector(&[("A", false)])],
         held_high: vec![vector(&[("A", true)])],
-        arcs: vec![arc("A", &[], ArcKind::Combinational, "positive_unate")],
-        timing_sense: "positive_unate".into(),
+        arcs: vec![arc("A", &[], ArcKind::Combinational, TimingSense::PositiveUnate)],
+        timing_sense: TimingSense::PositiveUnate,
     }
 }
 
 pub fn cell_spec(name: &str) -> Result<CellSpec> {
     use ArcKind::*;
+    use TimingSense::*;
     let spec = match name {
         "inv_2" => CellSpec {
             name: name.into(),
@@ -85,8 +102,8 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             three_state: None,
             held_low: vec![vector(&[("A", true)])],
             held_high: vec![vector(&[("A", false)])],
-            arcs: vec![arc("A", &[], Combinational, "negative_unate")],
-            timing_sense: "negative_unate".into(),
+            arcs: vec![arc("A", &[], Combinational, NegativeUnate)],
+            timing_sense: NegativeUnate,
         },
         "buf_8" | "clkbuf_4" => buffer(name),
         "nand2_4" => CellSpec {
@@ -98,10 +115,10 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             held_low: vec![vector(&[("A", true), ("B", true)])],
             held_high: vec![vector(&[("A", false), ("B", true)]), vector(&[("A", true), ("B", false)])],
             arcs: vec![
-                arc("A", &[("B", true)], Combinational, "negative_unate"),
-                arc("B", &[("A", true)], Combinational, "negative_unate"),
+                arc("A", &[("B", true)], Combinational, NegativeUnate),
+                arc("B", &[("A", true)], Combinational, NegativeUnate),
             ],
-            timing_sense: "negative_unate".into(),
+            timing_sense: NegativeUnate,
         },
         "nor2_1" => CellSpec {
             name: name.into(),
@@ -112,10 +129,10 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             held_low: vec![vector(&[("A", true), ("B", false)]), vector(&[("A", false), ("B", true)])],
             held_high: vec![vector(&[("A", false), ("B", false)])],
             arcs: vec![
-                arc("A", &[("B", false)], Combinational, "negative_unate"),
-                arc("B", &[("A", false)], Combinational, "negative_unate"),
+                arc("A", &[("B", false)], Combinational, NegativeUnate),
+                arc("B", &[("A", false)], Combinational, NegativeUnate),
             ],
-            timing_sense: "negative_unate".into(),
+            timing_sense: NegativeUnate,
         },
         "ebufn_2" => CellSpec {
             name: name.into(),
@@ -126,13 +143,13 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             held_low: vec![vector(&[("A", false), ("TE_B", false)])],
             held_high: vec![vector(&[("A", true), ("TE_B", false)])],
             arcs: vec![
-                arc("A", &[("TE_B", false)], Combinational, "positive_unate"),
-                arc("TE_B", &[("A", false)], ThreeStateEnable, "negative_unate"),
-                arc("TE_B", &[("A", true)], ThreeStateEnable, "negative_unate"),
-                arc("TE_B", &[("A", false)], ThreeStateDisable, "positive_unate"),
-                arc("TE_B", &[("A", true)], ThreeStateDisable, "positive_unate"),
+                arc("A", &[("TE_B", false)], Combinational, PositiveUnate),
+                arc("TE_B", &[("A", false)], ThreeStateEnable, NegativeUnate),
+                arc("TE_B", &[("A", true)], ThreeStateEnable, NegativeUnate),
+                arc("TE_B", &[("A", false)], ThreeStateDisable, PositiveUnate),
+                arc("TE_B", &[("A", true)], ThreeStateDisable, PositiveUnate),
             ],
-            timing_sense: "positive_unate".into(),
+            timing_sense: PositiveUnate,
         },
         _ => fail!("no cell spec for '{name}' (cells: {})", CELLS.join(", ")),
     };
@@ -301,8 +318,8 @@ mod tests {
                 let low = spec.output_of(&with(&arc.side_inputs, &arc.related_pin, false)).unwrap();
                 let high = spec.output_of(&with(&arc.side_inputs, &arc.related_pin, true)).unwrap();
                 let sense = match (low, high) {
-                    (Some(false), Some(true)) => "positive_unate",
-                    (Some(true), Some(false)) => "negative_unate",
+                    (Some(false), Some(true)) => TimingSense::PositiveUnate,
+                    (Some(true), Some(false)) => TimingSense::NegativeUnate,
                     _ => panic!("{name} arc {arc:?} does not switch"),
                 };
                 assert_eq!(arc.timing_sense, sense, "{name}");

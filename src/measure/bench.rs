@@ -2,6 +2,7 @@
 // bench.rs               Testbench of one cell: edges, arcs, pins
 // ---------------------------------------------------------------------------
 
+use crate::kit::cells::TimingSense;
 use crate::{fail, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -24,6 +25,14 @@ impl Edge {
             Edge::Fall => Edge::Rise,
         }
     }
+
+    /// The edge at the other end of a unate arc, which maps edges alike both ways.
+    pub fn across(&self, sense: TimingSense) -> Edge {
+        match sense {
+            TimingSense::PositiveUnate => *self,
+            TimingSense::NegativeUnate => self.opposite(),
+        }
+    }
 }
 
 /// One switching arc: the related input and the levels of the other inputs.
@@ -32,24 +41,16 @@ pub struct ArcSpec {
     pub related_pin: String,
     /// side inputs and whether each is held high
     pub side_inputs: Vec<(String, bool)>,
-    pub negative_unate: bool,
+    pub timing_sense: TimingSense,
 }
 
 impl ArcSpec {
     pub fn output_edge(&self, input_edge: Edge) -> Edge {
-        if self.negative_unate {
-            input_edge.opposite()
-        } else {
-            input_edge
-        }
+        input_edge.across(self.timing_sense)
     }
 
-    pub fn timing_sense(&self) -> &'static str {
-        if self.negative_unate {
-            "negative_unate"
-        } else {
-            "positive_unate"
-        }
+    pub fn input_edge(&self, output_edge: Edge) -> Edge {
+        output_edge.across(self.timing_sense)
     }
 }
 

@@ -84,12 +84,11 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
         if arc.kind != ArcKind::Combinational {
             fail!("{cell_name}: {} arcs from {} are not characterised here", arc.kind.timing_type(), arc.related_pin);
         }
-        let negative_unate = match arc.timing_sense.as_str() {
-            "negative_unate" => true,
-            "positive_unate" => false,
-            other => fail!("{cell_name}: timing sense {other} from {} is not unate", arc.related_pin),
-        };
-        arcs.push(ArcSpec { related_pin: arc.related_pin.clone(), side_inputs: arc.side_inputs.clone(), negative_unate });
+        arcs.push(ArcSpec {
+            related_pin: arc.related_pin.clone(),
+            side_inputs: arc.side_inputs.clone(),
+            timing_sense: arc.timing_sense,
+        });
         let index = read_arc_index(&index_file, &cell_name, &spec.output, &arc.related_pin)?;
         kit_index.push((index.slews, index.loads));
     }

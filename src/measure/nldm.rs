@@ -247,8 +247,8 @@ fn tables_of(
     loads: &[f64],
     memo: &BTreeMap<PointKey, PointValues>,
 ) -> Result<[Table2; 6]> {
-    let rise_input = if arc.output_edge(Edge::Rise) == Edge::Rise { Edge::Rise } else { Edge::Fall };
-    let fall_input = rise_input.opposite();
+    let rise_input = arc.input_edge(Edge::Rise);
+    let fall_input = arc.input_edge(Edge::Fall);
     let grid = |edge: Edge, pick: &dyn Fn(&PointValues) -> f64| -> Result<Table2> {
         let mut values = Vec::new();
         for &s in slews {
@@ -366,18 +366,18 @@ fn tables_of_point(
     c: f64,
     memo: &BTreeMap<PointKey, PointValues>,
 ) -> Result<[f64; 4]> {
-    let rise_input = if arc.output_edge(Edge::Rise) == Edge::Rise { Edge::Rise } else { Edge::Fall };
     let get = |edge: Edge| match memo.get(&key(a, edge, s, c)) {
         Some(v) => Ok(*v),
         None => Err(Error::new(format!("arc {}: no run at slew {s:e}, load {c:e}", arc.related_pin))),
     };
-    let (rise, fall) = (get(rise_input)?, get(rise_input.opposite())?);
+    let (rise, fall) = (get(arc.input_edge(Edge::Rise))?, get(arc.input_edge(Edge::Fall))?);
     Ok([rise.delay, fall.delay, rise.transition, fall.transition])
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::cells::TimingSense;
 
     fn plan() -> PointPlan {
         let point = NldmPoint { arc: 0, input_edge: Edge::Fall, slew: 40e-12, load: 10e-15 };
@@ -442,9 +442,10 @@ mod tests {
 
     #[test]
     fn nldm_points_block() {
+        let negative = TimingSense::NegativeUnate;
         let arcs = [
-            ArcSpec { related_pin: "A".to_string(), side_inputs: vec![("B".to_string(), true)], negative_unate: true },
-            ArcSpec { related_pin: "B".to_string(), side_inputs: vec![("A".to_string(), true)], negative_unate: true },
+            ArcSpec { related_pin: "A".to_string(), side_inputs: vec![("B".to_string(), true)], timing_sense: negative },
+            ArcSpec { related_pin: "B".to_string(), side_inputs: vec![("A".to_string(), true)], timing_sense: negative },
         ];
         let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         let points = [
@@ -462,7 +463,7 @@ mod tests {
         assert!(text.contains("trig v(n_y) val=1.44e0 fall=1 targ v(n_y) val=3.6e-1 fall=1"));
         assert!(text.contains("trig v(n_y) val=3.6e-1 rise=1 targ v(n_y) val=1.44e0 rise=1"));
         assert!((plans[0].input_half - 82.5e-12).abs() < 1e-18);
-        let bad = [ArcSpec { related_pin: "A".to_string(), side_inputs: vec![], negative_unate: true }];
+        let bad = [ArcSpec { related_pin: "A".to_string(), side_inputs: vec![], timing_sense: negative }];
         assert!(nldm_points(&bench(), &bad, &[1e-13], &points[1..], &slew).is_err());
     }
 }

@@ -367,11 +367,6 @@ fn vt_probes(setup: &SweepSetup) -> Result<Vec<Probe>> {
             fail!("{}: two combinational arcs from pin {}", setup.label(), arc.related_pin);
         }
         pins.push(&arc.related_pin);
-        let positive = match arc.timing_sense.as_str() {
-            "positive_unate" => true,
-            "negative_unate" => false,
-            other => fail!("{}: arc from {} has timing sense {other}, a unate arc expected", setup.label(), arc.related_pin),
-        };
         for edge in [Edge::Rise, Edge::Fall] {
             for (l, &load) in VT_LOADS.iter().enumerate() {
                 probes.push(Probe {
@@ -379,7 +374,7 @@ fn vt_probes(setup: &SweepSetup) -> Result<Vec<Probe>> {
                     related_pin: arc.related_pin.clone(),
                     edge,
                     load,
-                    input_rises: (edge == Edge::Rise) == positive,
+                    input_rises: edge.across(arc.timing_sense) == Edge::Rise,
                     side_inputs: arc.side_inputs.clone(),
                 });
             }

@@ -28,7 +28,7 @@ pub fn liberty_cell(
     for ((spec, table), noise) in job.arcs.iter().zip(measured.tables).zip(noise) {
         arcs.push(liberty::Arc {
             related_pin: spec.related_pin.clone(),
-            timing_sense: spec.timing_sense().to_string(),
+            timing_sense: spec.timing_sense.name().to_string(),
             cell_rise: table.cell_rise,
             cell_fall: table.cell_fall,
             rise_transition: table.rise_transition,
