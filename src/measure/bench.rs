@@ -67,27 +67,68 @@ pub struct Bench {
     pub slew_upper_pct: f64,
 }
 
-pub fn node(pin: &str) -> String {
-    format!("n_{}", pin.to_ascii_lowercase())
+// ---------------------------------------------------------------------------
+// Pin names
+// ---------------------------------------------------------------------------
+
+/// Pin as node names and figure keys spell it, as in `te_b`.
+pub fn pin_key(pin: &str) -> String {
+    pin.to_ascii_lowercase()
 }
 
+/// Pin node of the NLDM, pin capacitance and leakage decks.
+pub fn node(pin: &str) -> String {
+    format!("n_{}", pin_key(pin))
+}
+
+/// Source driving `node(pin)`.
 pub fn source(pin: &str) -> String {
-    format!("v_{}", pin.to_ascii_lowercase())
+    format!("v_{}", pin_key(pin))
+}
+
+/// Input node of the sweep deck, whose control script builds the same name
+/// from the pin key.
+pub fn sweep_node(pin: &str) -> String {
+    format!("in_{}", pin_key(pin))
+}
+
+/// Source driving `sweep_node(pin)`, also built by the sweep deck's script.
+pub fn sweep_source(pin: &str) -> String {
+    format!("vin_{}", pin_key(pin))
+}
+
+// ---------------------------------------------------------------------------
+// Cell instance
+// ---------------------------------------------------------------------------
+
+/// Instance nodes of `cell` in port order: VPWR and VPB to `supply`, VGND and
+/// VNB to `ground`, other ports to what `pin_node` gives them.
+pub fn instance_nodes(
+    cell: &str,
+    ports: &[String],
+    supply: &str,
+    ground: &str,
+    pin_node: impl Fn(&str) -> Option<String>,
+) -> Result<Vec<String>> {
+    let mut nodes = Vec::new();
+    for port in ports {
+        let node = match port.to_ascii_uppercase().as_str() {
+            "VPWR" | "VPB" => supply.to_string(),
+            "VGND" | "VNB" => ground.to_string(),
+            _ => match pin_node(port) {
+                Some(node) => node,
+                None => fail!("{cell}: port {port} is neither a supply nor a pin"),
+            },
+        };
+        nodes.push(node);
+    }
+    Ok(nodes)
 }
 
 impl Bench {
-    /// Subcircuit instance nodes in port order; wells tie to their rails.
     pub fn nodes(&self) -> Result<String> {
-        let mut nodes = Vec::new();
-        for port in &self.ports {
-            let node = match port.as_str() {
-                "VPWR" | "VPB" => "vpwr".to_string(),
-                "VGND" | "VNB" => "vgnd".to_string(),
-                pin if self.inputs.iter().any(|p| p == pin) || self.output == pin => node(pin),
-                other => fail!("{}: port {other} is neither a supply nor a pin", self.cell_name),
-            };
-            nodes.push(node);
-        }
+        let is_pin = |pin: &str| self.inputs.iter().any(|p| p == pin) || self.output == pin;
+        let nodes = instance_nodes(&self.cell_name, &self.ports, "vpwr", "vgnd", |pin| is_pin(pin).then(|| node(pin)))?;
         Ok(nodes.join(" "))
     }
 

@@ -13,6 +13,7 @@ use crate::kit::Kit;
 use crate::kit::header::read_header;
 use crate::kit::netlist::{load_cell, CellNetlist};
 use crate::kit::slew::SlewConvention;
+use crate::measure::bench::{instance_nodes, pin_key, sweep_node, sweep_source};
 use crate::table::Table2;
 use crate::{fail, Result};
 
@@ -108,31 +109,18 @@ impl SweepSetup {
         (0..IV_POINTS).map(|k| IV_LOW_END * self.vdd + k as f64 * step).collect()
     }
 
-    /// One instance line; supplies by name, inputs from `nodes`.
-    fn instance(&self, name: &str, output_node: &str, nodes: &[(String, String)]) -> Result<String> {
-        let mut line = name.to_string();
-        for port in &self.netlist.ports {
-            let node = match port.to_ascii_uppercase().as_str() {
-                "VGND" | "VNB" => "0".to_string(),
-                "VPWR" | "VPB" => "vdd".to_string(),
-                _ if *port == self.spec.output => output_node.to_string(),
-                _ => match nodes.iter().find(|(pin, _)| pin == port) {
-                    Some((_, node)) => node.clone(),
-                    None => fail!("{}: port {port} of {} has no value", self.label(), self.netlist.name),
-                },
-            };
-            line += " ";
-            line += &node;
-        }
-        line += " ";
-        line += &self.netlist.name;
-        Ok(line)
+    fn instance(&self, name: &str, output_node: &str) -> Result<String> {
+        let pin_node = |port: &str| {
+            if port == self.spec.output {
+                Some(output_node.to_string())
+            } else {
+                self.spec.inputs.iter().any(|pin| pin == port).then(|| sweep_node(port))
+            }
+        };
+        let nodes = instance_nodes(&self.netlist.name, &self.netlist.ports, "vdd", "0", pin_node)
+            .map_err(|e| e.context(self.label()))?;
+        Ok(format!("{name} {} {}", nodes.join(" "), self.netlist.name))
     }
-}
-
-/// Node and source names of an input pin, as in `in_te_b`.
-fn pin_name(pin: &str) -> String {
-    pin.to_ascii_lowercase()
 }
 
 /// The level of `pin` in `vector`; every input must be given.
@@ -163,7 +151,7 @@ pub fn vector_label(vector: &InputVector) -> String {
 
 /// Figure key of a held state, as in `high_a0_b1`.
 pub fn state_key(state: HeldState, vector: &InputVector) -> String {
-    let pins: Vec<String> = vector.iter().map(|(pin, high)| format!("{}{}", pin.to_ascii_lowercase(), *high as u8)).collect();
+    let pins: Vec<String> = vector.iter().map(|(pin, high)| format!("{}{}", pin_key(pin), *high as u8)).collect();
     format!("{}_{}", state.short(), pins.join("_"))
 }
 
@@ -214,7 +202,7 @@ fn state_levels(setup: &SweepSetup, states: &[(HeldState, InputVector, String)])
         for (_, vector, key) in states {
             levels.push(pin_level(setup, vector, pin, &format!("held state {key}"))?);
         }
-        lines.push(format!("compose level_{} values {}", pin_name(pin), number_list(&levels)));
+        lines.push(format!("compose level_{} values {}", pin_key(pin), number_list(&levels)));
     }
     Ok(lines)
 }
@@ -370,7 +358,7 @@ fn vt_probes(setup: &SweepSetup) -> Result<Vec<Probe>> {
         for edge in [Edge::Rise, Edge::Fall] {
             for (l, &load) in VT_LOADS.iter().enumerate() {
                 probes.push(Probe {
-                    key: format!("{}_{}_l{l}", arc.related_pin.to_ascii_lowercase(), edge.name()),
+                    key: format!("{}_{}_l{l}", pin_key(&arc.related_pin), edge.name()),
                     related_pin: arc.related_pin.clone(),
                     edge,
                     load,
@@ -403,8 +391,8 @@ fn probe_levels(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
                 to.push(level);
             }
         }
-        lines.push(format!("compose from_{} values {}", pin_name(pin), number_list(&from)));
-        lines.push(format!("compose to_{} values {}", pin_name(pin), number_list(&to)));
+        lines.push(format!("compose from_{} values {}", pin_key(pin), number_list(&from)));
+        lines.push(format!("compose to_{} values {}", pin_key(pin), number_list(&to)));
     }
     let rises: Vec<f64> = probes.iter().map(|p| (p.edge == Edge::Rise) as u8 as f64).collect();
     lines.push(format!("compose rises values {}", rises.iter().map(|r| format!("{r}")).collect::<Vec<_>>().join(" ")));
@@ -424,7 +412,7 @@ fn probe_arcs(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     for arc in &arcs {
         for edge in [Edge::Rise, Edge::Fall] {
             for l in 0..VT_LOADS.len() {
-                expected.push(format!("{}_{}_l{l}", pin_name(arc), edge.name()));
+                expected.push(format!("{}_{}_l{l}", pin_key(arc), edge.name()));
             }
         }
     }
@@ -432,19 +420,16 @@ fn probe_arcs(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     if keys != expected.iter().collect::<Vec<_>>() {
         fail!("{}: probes {keys:?} are not in the deck's loop order", setup.label());
     }
-    Ok(arcs.iter().map(|arc| pin_name(arc)).collect())
+    Ok(arcs.iter().map(|arc| pin_key(arc)).collect())
 }
 
 /// Input sources and the one cell instance.
 fn cell_circuit(setup: &SweepSetup) -> Result<(Vec<String>, String)> {
     let mut sources = Vec::new();
-    let mut nodes = Vec::new();
     for pin in &setup.spec.inputs {
-        let name = pin_name(pin);
-        sources.push(format!("{:<10} {:<7} 0       dc 0 pwl(0 0)", format!("vin_{name}"), format!("in_{name}")));
-        nodes.push((pin.clone(), format!("in_{name}")));
+        sources.push(format!("{:<10} {:<7} 0       dc 0 pwl(0 0)", sweep_source(pin), sweep_node(pin)));
     }
-    Ok((sources, setup.instance("xcell", "y", &nodes)?))
+    Ok((sources, setup.instance("xcell", "y")?))
 }
 
 /// Crossing times over (output fraction, temperature) of one arc, output edge and load.
@@ -535,7 +520,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
 
     let voltages = setup.iv_voltages();
     let state_keys: Vec<&str> = states.iter().map(|(_, _, key)| key.as_str()).collect();
-    let pins: Vec<String> = setup.spec.inputs.iter().map(|pin| pin_name(pin)).collect();
+    let pins: Vec<String> = setup.spec.inputs.iter().map(|pin| pin_key(pin)).collect();
     let (input_sources, cell_instance) = cell_circuit(setup)?;
     let text = render(
         "sweeps",
