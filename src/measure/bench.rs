@@ -180,3 +180,37 @@ impl Bench {
         Ok(lines)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn edges_across_both_senses() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            assert_eq!(edge.across(TimingSense::PositiveUnate), edge);
+            assert_eq!(edge.across(TimingSense::NegativeUnate), edge.opposite());
+        }
+        let arc = ArcSpec { related_pin: "A".into(), side_inputs: vec![], timing_sense: TimingSense::NegativeUnate };
+        assert_eq!(arc.input_edge(Edge::Rise), Edge::Fall);
+        assert_eq!(arc.output_edge(arc.input_edge(Edge::Fall)), Edge::Fall);
+    }
+
+    #[test]
+    fn pin_names_of_both_deck_kinds() {
+        assert_eq!((node("TE_B"), source("TE_B")), ("n_te_b".to_string(), "v_te_b".to_string()));
+        assert_eq!((sweep_node("TE_B"), sweep_source("TE_B")), ("in_te_b".to_string(), "vin_te_b".to_string()));
+    }
+
+    #[test]
+    fn instance_ports_to_rails_and_pins() {
+        let ports: Vec<String> = ["A", "vgnd", "VNB", "vpb", "VPWR", "Y"].map(String::from).to_vec();
+        let pin = |port: &str| (port == "A" || port == "Y").then(|| node(port));
+        let nodes = instance_nodes("cell", &ports, "vdd", "0", pin).unwrap();
+        assert_eq!(nodes, ["n_a", "0", "0", "vdd", "vdd", "n_y"]);
+        let mut extra = ports.clone();
+        extra.insert(1, "SLEEP".into());
+        let error = instance_nodes("cell", &extra, "vdd", "0", pin).unwrap_err();
+        assert!(error.message.contains("cell: port SLEEP"), "{error}");
+    }
+}
