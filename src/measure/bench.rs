@@ -26,7 +26,7 @@ impl Edge {
         }
     }
 
-    /// The edge at the other end of a unate arc, which maps edges alike both ways.
+    /// The edge at the other end of an arc; a unate arc maps edges alike both ways.
     pub fn across(&self, sense: TimingSense) -> Edge {
         match sense {
             TimingSense::PositiveUnate => *self,
@@ -35,11 +35,11 @@ impl Edge {
     }
 }
 
-/// One switching arc: the related input and the levels of the other inputs.
+/// one switching arc
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcSpec {
     pub related_pin: String,
-    /// side inputs and whether each is held high
+    /// side inputs and levels
     pub side_inputs: Vec<(String, bool)>,
     pub timing_sense: TimingSense,
 }
@@ -54,7 +54,7 @@ impl ArcSpec {
     }
 }
 
-/// What every deck of a cell needs: its subcircuit, ports and pins.
+/// subcircuit, ports and pins
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bench {
     pub cell_name: String,
@@ -71,28 +71,27 @@ pub struct Bench {
 // Pin names
 // ---------------------------------------------------------------------------
 
-/// Pin as node names and figure keys spell it, as in `te_b`.
+/// lower case, as in `te_b`
 pub fn pin_key(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
 
-/// Pin node of the NLDM, pin capacitance and leakage decks.
+/// bench deck pin node
 pub fn node(pin: &str) -> String {
     format!("n_{}", pin_key(pin))
 }
 
-/// Source driving `node(pin)`.
+/// source of `node(pin)`
 pub fn source(pin: &str) -> String {
     format!("v_{}", pin_key(pin))
 }
 
-/// Input node of the sweep deck, whose control script builds the same name
-/// from the pin key.
+/// Input node of the sweep deck; its control script builds the same names from the pin key.
 pub fn sweep_node(pin: &str) -> String {
     format!("in_{}", pin_key(pin))
 }
 
-/// Source driving `sweep_node(pin)`, also built by the sweep deck's script.
+/// source of `sweep_node(pin)`
 pub fn sweep_source(pin: &str) -> String {
     format!("vin_{}", pin_key(pin))
 }
@@ -101,8 +100,7 @@ pub fn sweep_source(pin: &str) -> String {
 // Cell instance
 // ---------------------------------------------------------------------------
 
-/// Instance nodes of `cell` in port order: VPWR and VPB to `supply`, VGND and
-/// VNB to `ground`, other ports to what `pin_node` gives them.
+/// instance nodes in port order
 pub fn instance_nodes(
     cell: &str,
     ports: &[String],
@@ -152,7 +150,7 @@ impl Bench {
         }
     }
 
-    /// Alter lines that hold the side inputs of an arc and ramp its related pin.
+    /// side levels and input ramp
     pub fn ramp_lines(&self, arc: &ArcSpec, edge: Edge, start: f64, full_ramp: f64) -> Result<Vec<String>> {
         if !self.inputs.contains(&arc.related_pin) {
             fail!("{}: arc pin {} is not an input", self.cell_name, arc.related_pin);

@@ -14,7 +14,7 @@ use crate::measure::pins::{characterise_leakage, characterise_pincap, PinCapacit
 use crate::spice::runner::Runner;
 use crate::{fail, Result};
 
-/// How the characterisation of one arc went.
+/// how one arc went
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcReport {
     pub related_pin: String,
@@ -23,11 +23,11 @@ pub struct ArcReport {
     /// rounds that added points
     pub rounds: usize,
     pub misses: Vec<Miss>,
-    /// worst error of the final grid at midpoints and cell centres, as a share of the full timing bound
+    /// worst error over full bound
     pub worst_share_of_bound: f64,
 }
 
-/// How the characterisation of one cell went.
+/// how one cell went
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellReport {
     pub cell: String,
@@ -35,17 +35,16 @@ pub struct CellReport {
     pub nldm_runs: Vec<RoundRun>,
 }
 
-/// Everything measured of one cell at one corner.
+/// one cell at one corner
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellMeasurement {
     pub tables: Vec<ArcTables>,
     pub capacitances: Vec<PinCapacitance>,
-    /// `when` of each input vector and its supply power, W
+    /// `when` and supply power, W
     pub leakage: Vec<(String, f64)>,
     pub report: CellReport,
 }
 
-/// NLDM tables, pin capacitances and leakage of one cell.
 pub fn measure_cell(runner: &Runner, job: &CellJob) -> Result<CellMeasurement> {
     let (tables, runs) = characterise_nldm(runner, job)?;
     let capacitances = characterise_pincap(runner, job)?;
@@ -66,9 +65,8 @@ pub fn measure_cell(runner: &Runner, job: &CellJob) -> Result<CellMeasurement> {
     Ok(CellMeasurement { tables, capacitances, leakage, report })
 }
 
-/// The decks' view of one kit cell at one corner. The kit index comes from the
-/// kit's Liberty file of this corner, or of the process's header corner where
-/// the kit ships none; only the index is read.
+/// The kit index comes from the kit's Liberty file of this corner, or of the
+/// process's header corner where the kit ships none; only the index is read.
 pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: &str) -> Result<(CellJob, CellSpec)> {
     let spec = cell_spec(cell_short)?;
     let library = corner.library;

@@ -7,22 +7,23 @@ use std::collections::BTreeMap;
 use crate::table::Table2;
 use crate::{fail, Result};
 
-/// Points of each axis before refinement.
+/// axis points before refinement
 pub const START_POINTS: usize = 7;
 
-/// Greatest number of points on one axis.
+/// most points on one axis
 pub const MAX_AXIS_POINTS: usize = 14;
 
-/// Refinement rounds that may add points.
+/// rounds that may add points
 pub const REFINEMENT_ROUNDS: usize = 4;
 
-/// Half the timing bound: 2.5 % of the direct value or 1 ps, whichever is larger.
+/// relative allowance with a floor
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Tolerance {
     pub relative: f64,
     pub absolute: f64,
 }
 
+/// half the timing bound
 pub const HALF_TIMING_BOUND: Tolerance = Tolerance { relative: 0.025, absolute: 1e-12 };
 
 impl Tolerance {
@@ -31,7 +32,7 @@ impl Tolerance {
     }
 }
 
-/// `count` points spread logarithmically from `first` to `last`, both included.
+/// log-spaced, both ends included
 pub fn log_axis(first: f64, last: f64, count: usize) -> Result<Vec<f64>> {
     if !(first.is_finite() && last.is_finite() && first > 0.0 && last > first) {
         fail!("log axis needs 0 < first < last, got {first:e} and {last:e}");
@@ -52,7 +53,7 @@ pub enum Axis {
     Load,
 }
 
-/// An interval whose midpoint misses, with its worst misfit over allowance.
+/// missing interval and its misfit
 #[derive(Clone, Debug, PartialEq)]
 pub struct Miss {
     pub axis: Axis,
@@ -60,19 +61,19 @@ pub struct Miss {
     pub ratio: f64,
 }
 
-/// Result of one refinement round.
+/// result of one round
 #[derive(Clone, Debug, PartialEq)]
 pub struct Refinement {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub added: usize,
-    /// misses that could not be added because the axis is full
+    /// misses past a full axis
     pub left: Vec<Miss>,
-    /// worst misfit over allowance of every point checked, on or off the misses
+    /// worst misfit of every point
     pub worst: f64,
 }
 
-/// Midpoints that one round runs: each slew interval at every load, each load interval at every slew.
+/// interval midpoints on both axes
 pub fn midpoints(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     let mut points = Vec::new();
     for pair in slews.windows(2) {
@@ -86,7 +87,7 @@ pub fn midpoints(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     points
 }
 
-/// Centres of the grid's cells, where both axes lie between grid points.
+/// centres of the grid's cells
 pub fn centres(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     let mut points = Vec::new();
     for pair in slews.windows(2) {
@@ -96,12 +97,8 @@ pub fn centres(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     points
 }
 
-/// One refinement round over tables that share one slew and one load axis.
-///
-/// `direct` gives the run values at a point, in the order of `tables`. A midpoint
-/// whose interpolation misses any table by more than `tolerance` is added to its axis;
-/// when more miss than an axis can take, the worst are added first. Cell centres are
-/// checked too and count in the worst misfit, but add no point.
+/// Midpoints that miss join their axis, the worst first while it has room;
+/// `direct` gives the run values in the order of `tables`.
 pub fn refine_round(
     tables: &[&Table2],
     direct: &dyn Fn(f64, f64) -> Result<Vec<f64>>,
@@ -144,7 +141,7 @@ pub fn refine_round(
             check(&[(Axis::Load, j)], slew, 0.5 * (pair[0] + pair[1]))?;
         }
     }
-    // cell centres enter the worst figure only; points are added at interval midpoints
+    // centres: worst figure only
     for (slew, load) in centres(slews, loads) {
         check(&[], slew, load)?;
     }
@@ -188,7 +185,7 @@ mod tests {
         refine_round(&[&table], &|s, c| Ok(vec![f(s, c)]), HALF_TIMING_BOUND, max_points).unwrap()
     }
 
-    // slews 10 ps to 1.5 ns, loads 0.5 fF to 330 fF
+    // kit-like axes
     fn axes() -> (Vec<f64>, Vec<f64>) {
         (log_axis(10e-12, 1.5e-9, 7).unwrap(), log_axis(0.5e-15, 330e-15, 7).unwrap())
     }
@@ -217,7 +214,7 @@ mod tests {
         assert!(centres(&[1.0], &[10.0, 20.0]).is_empty());
     }
 
-    // a bump at the centre alone is measured in the worst misfit and adds no point
+    // bump at the centre alone
     #[test]
     fn centre_miss_counts_in_the_worst_figure() {
         let slews = [0.0, 100e-12];
@@ -235,7 +232,7 @@ mod tests {
     #[test]
     fn bilinear_surface_adds_nothing() {
         let (slews, loads) = axes();
-        // delay 20 ps + 0.3 * slew + 4 kohm * load + a slew-load product term
+        // bilinear delay surface
         let f = |s: f64, c: f64| 20e-12 + 0.3 * s + 4e3 * c + 2e9 * s * c;
         let r = round(&slews, &loads, &f, MAX_AXIS_POINTS);
         assert_eq!(r.added, 0);
@@ -246,7 +243,7 @@ mod tests {
     #[test]
     fn sharp_bend_adds_points_at_the_bend() {
         let (slews, loads) = axes();
-        // flat in slew up to 200 ps, then steep; linear in load
+        // bend at 200 ps
         let f = |s: f64, c: f64| 50e-12 + 4e3 * c + 2.0 * (s - 200e-12).max(0.0);
         let r = round(&slews, &loads, &f, MAX_AXIS_POINTS);
         assert!(r.added >= 1);
@@ -257,7 +254,7 @@ mod tests {
         assert_eq!(added, vec![expected]);
     }
 
-    // slews 0 and 100 ps; the value bends by `bump` at the midpoint only
+    // bump at the slew midpoint
     fn bump_case(base: f64, bump: f64) -> Refinement {
         let slews = [0.0, 100e-12];
         let loads = [1e-15, 2e-15];
@@ -304,7 +301,7 @@ mod tests {
 
     #[test]
     fn cap_of_fourteen_points() {
-        // every interval misses: a strongly curved surface in both axes
+        // curved in both axes
         let slews = log_axis(10e-12, 1.5e-9, 13).unwrap();
         let loads = log_axis(0.5e-15, 330e-15, 14).unwrap();
         let f = |s: f64, c: f64| 1e-9 * ((s / 1e-12).sqrt().sin() + (c / 1e-15).sqrt().cos() + 3.0);
@@ -314,7 +311,7 @@ mod tests {
         assert_eq!(r.added, 1);
         assert!(r.left.iter().any(|m| m.axis == Axis::Load));
         assert!(r.left.iter().any(|m| m.axis == Axis::Slew));
-        // the slew added is the worst of the slew misses
+        // worst slew miss added
         let added = r.slews.iter().copied().find(|s| !slews.contains(s)).unwrap();
         let worst_left = r.left.iter().filter(|m| m.axis == Axis::Slew).map(|m| m.ratio).fold(0.0, f64::max);
         let table = surface(&slews, &loads, &f);
@@ -327,7 +324,7 @@ mod tests {
 
     #[test]
     fn worst_miss_is_added_first_in_either_order() {
-        // three slews, two intervals; bumps of 3 and 5 ps at the midpoints, room for one point
+        // room for one point
         let slews = [0.0, 100e-12, 200e-12];
         let loads = [1e-15, 2e-15];
         let table = surface(&slews, &loads, &|_, _| 10e-12);

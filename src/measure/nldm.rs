@@ -17,10 +17,10 @@ use crate::{fail, Error, Result};
 // NLDM points
 // ---------------------------------------------------------------------------
 
-/// Start of every input ramp.
+/// start of every input ramp
 pub const RAMP_START: f64 = 20e-12;
 
-/// Time points of the longest window of one run.
+/// time points of one run
 pub const STEPS_PER_RUN: f64 = 1000.0;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -32,7 +32,7 @@ pub struct NldmPoint {
     pub load: f64,
 }
 
-/// Times of one run, kept to turn its figures into table values.
+/// times of one run
 #[derive(Clone, Debug, PartialEq)]
 pub struct PointPlan {
     pub point: NldmPoint,
@@ -41,12 +41,12 @@ pub struct PointPlan {
     pub end: f64,
 }
 
-/// Settling allowance of a run: a generous time constant scaled from the largest load.
+/// generous settling time constant
 pub fn settle_time(load: f64, largest_load: f64) -> f64 {
     2e-9 * load / largest_load + 50e-12
 }
 
-/// The `points` block of the NLDM deck and the figures it prints.
+/// points block and its figures
 pub fn nldm_points(
     bench: &Bench,
     arcs: &[ArcSpec],
@@ -102,7 +102,7 @@ pub fn nldm_points(
     Ok((lines.join("\n"), figures, plans))
 }
 
-/// Table values of one run.
+/// table values of one run
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PointValues {
     pub delay: f64,
@@ -110,8 +110,6 @@ pub struct PointValues {
     pub energy: f64,
 }
 
-/// Delay, table transition and internal energy of one run from its figures.
-///
 /// The energy is the VPWR supply energy over the window less the leakage of the
 /// state before and after the output's 50 % crossing; an output rise also loses
 /// the C Vdd^2 that the supply puts into the load.
@@ -166,7 +164,7 @@ pub fn point_values(
 // Characterisation of one cell
 // ---------------------------------------------------------------------------
 
-/// Everything the decks of one cell at one corner need.
+/// decks of one cell
 #[derive(Clone, Debug)]
 pub struct CellJob {
     pub library: String,
@@ -177,7 +175,7 @@ pub struct CellJob {
     pub temperature: f64,
     pub bench: Bench,
     pub arcs: Vec<ArcSpec>,
-    /// kit index of each arc: slews and loads, SI
+    /// kit slews and loads, SI
     pub kit_index: Vec<(Vec<f64>, Vec<f64>)>,
     pub slew: SlewConvention,
 }
@@ -214,7 +212,7 @@ fn key(arc: usize, edge: Edge, slew: f64, load: f64) -> PointKey {
     (arc, edge, slew.to_bits(), load.to_bits())
 }
 
-/// Tables of one arc over its final grid, SI units.
+/// one arc's tables, SI
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcTables {
     pub cell_rise: Table2,
@@ -225,13 +223,13 @@ pub struct ArcTables {
     pub fall_energy: Table2,
     /// rounds that added points
     pub rounds: usize,
-    /// midpoints still missing after the last round, with their misfit over allowance
+    /// midpoints still missing
     pub misses: Vec<Miss>,
-    /// worst misfit of the final grid at its midpoints and cell centres, over half the timing bound
+    /// worst misfit over half bound
     pub worst_midpoint: f64,
 }
 
-/// One deck run of the refinement.
+/// one refinement deck run
 #[derive(Clone, Debug, PartialEq)]
 pub struct RoundRun {
     pub round: usize,
@@ -273,7 +271,7 @@ fn tables_of(
     ])
 }
 
-/// Run the NLDM grid of every arc of a cell with refinement; one deck a round.
+/// one deck a round
 pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTables>, Vec<RoundRun>)> {
     if job.kit_index.len() != job.arcs.len() {
         fail!("{}: {} kit indexes for {} arcs", job.bench.cell_name, job.kit_index.len(), job.arcs.len());
@@ -291,7 +289,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
     let mut runs = Vec::new();
 
     for round in 0..=REFINEMENT_ROUNDS {
-        // grid and midpoints of every open arc, each edge, not yet run
+        // points not yet run
         let mut points = Vec::new();
         for (a, (slews, loads)) in axes.iter().enumerate() {
             if done[a].is_some() {
@@ -359,7 +357,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
     }
 }
 
-/// Direct values at one point in refinement order: cell_rise, cell_fall, rise and fall transition.
+/// Direct values in the order of the timing tables: cell_rise, cell_fall, rise and fall transition.
 fn tables_of_point(
     a: usize, arc: &ArcSpec,
     s: f64,
@@ -409,7 +407,7 @@ mod tests {
         assert!((rise.energy - 5e-15).abs() < 1e-21, "{}", rise.energy);
         assert!((rise.transition - 40e-12).abs() < 1e-24);
         assert_eq!(rise.delay, 50e-12);
-        // the same supply draw on a falling output keeps the load's share
+        // falling output keeps load share
         let fall = point_values(&plan(), Edge::Fall, &figures(0.0), 1.8, &slew).unwrap();
         assert!((fall.energy - (5e-15 + 32.4e-15)).abs() < 1e-21, "{}", fall.energy);
     }

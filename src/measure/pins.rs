@@ -7,7 +7,7 @@ use crate::measure::nldm::{CellJob, RAMP_START, STEPS_PER_RUN};
 use crate::spice::runner::Runner;
 use crate::{fail, Result};
 
-/// Rise and fall capacitance of one input, F.
+/// one input's capacitance, F
 #[derive(Clone, Debug, PartialEq)]
 pub struct PinCapacitance {
     pub pin: String,
@@ -74,14 +74,14 @@ pub fn characterise_pincap(runner: &Runner, job: &CellJob) -> Result<Vec<PinCapa
     Ok(result)
 }
 
-/// Liberty `when` of one input vector, inputs in the cell's order.
+/// Liberty `when` of a vector
 pub fn when(inputs: &[String], vector: &[bool]) -> String {
     let terms: Vec<String> =
         inputs.iter().zip(vector).map(|(pin, &high)| if high { pin.clone() } else { format!("!{pin}") }).collect();
     terms.join("&")
 }
 
-/// Supply power (VPWR current times Vdd) of every input vector at DC.
+/// supply power of every vector
 pub fn characterise_leakage(runner: &Runner, job: &CellJob) -> Result<Vec<(String, f64)>> {
     let inputs = &job.bench.inputs;
     if inputs.is_empty() || inputs.len() > 8 {
@@ -91,7 +91,7 @@ pub fn characterise_leakage(runner: &Runner, job: &CellJob) -> Result<Vec<(Strin
     let mut figures = Vec::new();
     let mut vectors = Vec::new();
     for code in 0..(1usize << inputs.len()) {
-        // first input is the most significant bit
+        // first input most significant
         let vector: Vec<bool> = (0..inputs.len()).map(|k| code >> (inputs.len() - 1 - k) & 1 == 1).collect();
         let tag = format!("l{code}_power");
         lines.push(format!("* {tag}: {}", when(inputs, &vector)));

@@ -21,19 +21,19 @@ use crate::{fail, Result};
 // Settings
 // ---------------------------------------------------------------------------
 
-/// Output sweep from -0.5 vdd to 1.5 vdd in vdd/40 steps
+/// output sweep, vdd/40 steps
 pub const IV_LOW_END: f64 = -0.5;
 pub const IV_STEPS_PER_VDD: usize = 40;
 pub const IV_POINTS: usize = 81;
 
-/// Held-state candidates are compared at mid-supply at this temperature
+/// candidate choice temperature
 pub const CHOICE_TEMPERATURE: f64 = 25.0;
 
-/// Input edge of the V-t sweep, in table slew
+/// V-t input table slew
 pub const VT_TABLE_SLEW: f64 = 100e-12;
 pub const VT_LOADS: [f64; 5] = [5e-15, 20e-15, 100e-15, 400e-15, 1600e-15];
 
-/// Output fractions 5 % to 95 % in 5 % steps
+/// fractions 5 to 95 %
 pub const VT_FRACTIONS: usize = 19;
 
 /// Transient settings; the latest 95 % crossing seen is 42 ns (hd inv_2, ss,
@@ -53,7 +53,7 @@ pub const FORCE_OPEN: f64 = 1e15;
 // Setup
 // ---------------------------------------------------------------------------
 
-/// Everything the decks of one library, process and cell need.
+/// one library, process and cell
 #[derive(Clone, Debug)]
 pub struct SweepSetup {
     pub library: Library,
@@ -68,7 +68,7 @@ pub struct SweepSetup {
 }
 
 impl SweepSetup {
-    /// Supply and slew convention from the process's kit header.
+    /// supply and slew from header
     pub fn from_kit(kit: &Kit, library: Library, process: Process, cell: &str) -> Result<SweepSetup> {
         let header = read_header(&kit.liberty_path(library, process.header_corner()))?;
         Ok(SweepSetup {
@@ -84,7 +84,7 @@ impl SweepSetup {
         })
     }
 
-    /// Library, process and cell, as in `hd tt inv_2`.
+    /// as in `hd tt inv_2`
     pub fn label(&self) -> String {
         format!("{} {} {}", self.library.short(), self.process.name(), self.spec.name)
     }
@@ -103,7 +103,7 @@ impl SweepSetup {
         Ok(())
     }
 
-    /// Output voltages of the I-V sweep.
+    /// I-V sweep voltages
     pub fn iv_voltages(&self) -> Vec<f64> {
         let step = self.vdd / IV_STEPS_PER_VDD as f64;
         (0..IV_POINTS).map(|k| IV_LOW_END * self.vdd + k as f64 * step).collect()
@@ -123,7 +123,7 @@ impl SweepSetup {
     }
 }
 
-/// The level of `pin` in `vector`; every input must be given.
+/// level of one input
 fn pin_level(setup: &SweepSetup, vector: &InputVector, pin: &str, what: &str) -> Result<f64> {
     match vector.iter().find(|(name, _)| name == pin) {
         Some((_, high)) => Ok(if *high { setup.vdd } else { 0.0 }),
@@ -135,7 +135,7 @@ fn number_list(values: &[f64]) -> String {
     values.iter().map(|&v| number(v)).collect::<Vec<_>>().join(" ")
 }
 
-/// A number as ngspice reads it, exactly.
+/// exact as ngspice reads it
 fn number(value: f64) -> String {
     format!("{value:e}")
 }
@@ -144,12 +144,12 @@ fn temperature_list(temperatures: &[f64]) -> String {
     temperatures.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")
 }
 
-/// Input vector in the form `A=0 B=1`.
+/// as in `A=0 B=1`
 pub fn vector_label(vector: &InputVector) -> String {
     vector.iter().map(|(pin, high)| format!("{pin}={}", *high as u8)).collect::<Vec<_>>().join(" ")
 }
 
-/// Figure key of a held state, as in `high_a0_b1`.
+/// as in `high_a0_b1`
 pub fn state_key(state: HeldState, vector: &InputVector) -> String {
     let pins: Vec<String> = vector.iter().map(|(pin, high)| format!("{}{}", pin_key(pin), *high as u8)).collect();
     format!("{}_{}", state.short(), pins.join("_"))
@@ -176,7 +176,7 @@ fn check_temperatures(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Re
 // I-V and output resistance
 // ---------------------------------------------------------------------------
 
-/// Every candidate vector of both held states, with its figure key.
+/// candidates with figure keys
 fn iv_states(setup: &SweepSetup) -> Result<Vec<(HeldState, InputVector, String)>> {
     let mut states = Vec::new();
     for state in HeldState::all() {
@@ -194,7 +194,7 @@ fn iv_states(setup: &SweepSetup) -> Result<Vec<(HeldState, InputVector, String)>
     Ok(states)
 }
 
-/// One `compose level_<pin>` line an input: its level in each held state, in loop order.
+/// held levels in loop order
 fn state_levels(setup: &SweepSetup, states: &[(HeldState, InputVector, String)]) -> Result<Vec<String>> {
     let mut lines = Vec::new();
     for pin in &setup.spec.inputs {
@@ -207,8 +207,8 @@ fn state_levels(setup: &SweepSetup, states: &[(HeldState, InputVector, String)])
     Ok(lines)
 }
 
-/// Output I-V tables over (output voltage, temperature), current into the
-/// output pin, of the chosen vector of each held state.
+/// Current into the output pin over (output voltage, temperature), of the
+/// chosen vector of each held state.
 #[derive(Clone, Debug, PartialEq)]
 pub struct IvTables {
     pub held_high: Table2,
@@ -226,7 +226,7 @@ impl IvTables {
     }
 }
 
-/// Small-signal output resistance of the chosen vectors, one a temperature.
+/// small-signal resistance a temperature
 #[derive(Clone, Debug, PartialEq)]
 pub struct OutputResistances {
     pub temperatures: Vec<f64>,
@@ -235,7 +235,7 @@ pub struct OutputResistances {
 }
 
 impl OutputResistances {
-    /// On the temperature grid only.
+    /// grid temperatures only
     pub fn at(&self, state: HeldState, temperature: f64) -> Result<f64> {
         let Some(t) = self.temperatures.iter().position(|&x| x == temperature) else {
             fail!("no output resistance at {temperature} C (grid {:?})", self.temperatures)
@@ -247,7 +247,7 @@ impl OutputResistances {
     }
 }
 
-/// Mid-supply current of one candidate vector, for the report.
+/// candidate's mid-supply current
 #[derive(Clone, Debug, PartialEq)]
 pub struct Candidate {
     pub state: HeldState,
@@ -256,7 +256,7 @@ pub struct Candidate {
     pub chosen: bool,
 }
 
-/// Index of the least magnitude; the first listed on a tie.
+/// first listed on a tie
 pub fn least_magnitude(values: &[f64]) -> Result<usize> {
     if values.is_empty() || values.iter().any(|v| !v.is_finite()) {
         fail!("no finite values to choose from: {values:?}");
@@ -270,7 +270,7 @@ pub fn least_magnitude(values: &[f64]) -> Result<usize> {
     Ok(best)
 }
 
-/// I-V tables, output resistances and candidate currents from the figures of `sweep_deck`.
+/// I-V results of `sweep_deck`
 pub fn iv_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<(IvTables, OutputResistances, Vec<Candidate>)> {
     let label = setup.label();
     let in_cell = |e: crate::Error| e.context(format!("{label} I-V"));
@@ -334,7 +334,7 @@ pub fn iv_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
 
 pub use crate::measure::bench::Edge;
 
-/// One transient instance: arc, output edge and load.
+/// one transient instance
 #[derive(Clone, Debug, PartialEq)]
 struct Probe {
     key: String,
@@ -374,8 +374,7 @@ fn vt_probes(setup: &SweepSetup) -> Result<Vec<Probe>> {
     Ok(probes)
 }
 
-/// Levels of every input before and after the edge, and the output's
-/// direction, one entry a probe in loop order: arc, output edge, load.
+/// probe levels in loop order
 fn probe_levels(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     let mut lines = Vec::new();
     for pin in &setup.spec.inputs {
@@ -423,7 +422,7 @@ fn probe_arcs(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     Ok(arcs.iter().map(|arc| pin_key(arc)).collect())
 }
 
-/// Input sources and the one cell instance.
+/// input sources and instance
 fn cell_circuit(setup: &SweepSetup) -> Result<(Vec<String>, String)> {
     let mut sources = Vec::new();
     for pin in &setup.spec.inputs {
@@ -432,7 +431,7 @@ fn cell_circuit(setup: &SweepSetup) -> Result<(Vec<String>, String)> {
     Ok((sources, setup.instance("xcell", "y")?))
 }
 
-/// Crossing times over (output fraction, temperature) of one arc, output edge and load.
+/// crossing times of one probe
 #[derive(Clone, Debug, PartialEq)]
 pub struct VtTable {
     pub related_pin: String,
@@ -455,12 +454,12 @@ impl VtTables {
     }
 }
 
-/// Output fractions of the V-t tables, 0.05 to 0.95.
+/// fractions 0.05 to 0.95
 pub fn vt_fractions() -> Vec<f64> {
     (1..=VT_FRACTIONS).map(|f| f as f64 / 20.0).collect()
 }
 
-/// V-t tables from the figures of `sweep_deck`; crossing times must rise with the fraction.
+/// V-t results of `sweep_deck`
 pub fn vt_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<VtTables> {
     let label = setup.label();
     let in_cell = |e: crate::Error| e.context(format!("{label} V-t"));
@@ -495,12 +494,8 @@ pub fn vt_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
 // Deck
 // ---------------------------------------------------------------------------
 
-/// One deck of one library, process and cell, one model load: at each
-/// temperature the forced output I-V and the small-signal output resistance
-/// of both held states and every candidate vector, then the output crossing
-/// times of 5 % to 95 % of the swing after the input's 50 % crossing, for
-/// every arc, output edge and load. One cell instance serves every analysis,
-/// its inputs and load set by `alter` between them.
+/// One deck a library, process and cell, with one model load: one cell
+/// instance serves every analysis, its inputs and load set by `alter`.
 pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     setup.check()?;
     let states = iv_states(setup)?;
@@ -557,7 +552,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     Ok(Deck { name: setup.deck_name("sweeps"), text, includes: setup.model_files.clone(), figures })
 }
 
-/// The sweeps of one library, process and cell, from the figures of `sweep_deck`.
+/// sweeps of one cell
 #[derive(Clone, Debug, PartialEq)]
 pub struct Sweeps {
     pub iv: IvTables,
@@ -752,7 +747,7 @@ mod tests {
         let wave = format!("compose wave values 0 $&from 5e-11 $&from {ramp_end} $&to\n");
         assert!(deck.text.contains(&wave), "{}", deck.text);
 
-        // a falls, then b falls, each into five loads with the other input high
+        // a falls, then b falls
         let high = ["1.8e0"; 5].join(" ");
         let low = ["0e0"; 5].join(" ");
         let from_a = format!("compose from_a values {high} {low} {high} {high}\n");
