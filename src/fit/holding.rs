@@ -10,30 +10,29 @@ use crate::{fail, Result};
 // Limits
 // ---------------------------------------------------------------------------
 
-/// Half width of the fit window, as a fraction of vdd
+/// fit half width over vdd
 pub const FIT_HALF_WIDTH: f64 = 0.05;
 
-/// Fewest table points in one fit
+/// fewest points in one fit
 pub const FIT_MIN_POINTS: usize = 3;
 
 /// Grid voltages are sums of steps, so window edges are matched with this
 /// relative slack to keep a point that lies on the edge.
 const EDGE_SLACK: f64 = 1e-9;
 
-/// Largest relative difference from the small-signal output resistance
+/// output resistance agreement limit
 pub const OUTPUT_RESISTANCE_LIMIT: f64 = 0.10;
 
-/// Largest relative difference of the current at the window edges from 0.05 vdd / R
+/// window edge current limit
 pub const EDGE_CURRENT_LIMIT: f64 = 0.10;
 
-/// Largest current at the held rail, as a fraction of 0.05 vdd / R
+/// rail current limit
 pub const RAIL_CURRENT_LIMIT: f64 = 0.01;
 
 // ---------------------------------------------------------------------------
 // Fit
 // ---------------------------------------------------------------------------
 
-/// Slope of the least-squares line through the points.
 pub fn least_squares_slope(points: &[(f64, f64)]) -> Result<f64> {
     if points.len() < 2 {
         fail!("a line needs two points, {} given", points.len());
@@ -49,8 +48,7 @@ pub fn least_squares_slope(points: &[(f64, f64)]) -> Result<f64> {
     Ok(sxy / sxx)
 }
 
-/// Output currents over the voltage axis at one temperature: the table's
-/// column on the grid, the table interpolated in temperature off it.
+/// column, interpolated off the grid
 pub fn currents_at(iv: &Table2, temperature: f64) -> Result<Vec<f64>> {
     match iv.y.iter().position(|&t| t == temperature) {
         Some(j) => Ok(iv.values.iter().map(|row| row[j]).collect()),
@@ -58,7 +56,7 @@ pub fn currents_at(iv: &Table2, temperature: f64) -> Result<Vec<f64>> {
     }
 }
 
-/// Voltage and current pairs of the table within 0.05 vdd of the held rail.
+/// table points within the window
 pub fn fit_points(iv: &Table2, state: HeldState, vdd: f64, temperature: f64) -> Result<Vec<(f64, f64)>> {
     if !(vdd.is_finite() && vdd > 0.0) {
         fail!("vdd {vdd} is not a positive supply");
@@ -83,8 +81,7 @@ pub fn fit_points(iv: &Table2, state: HeldState, vdd: f64, temperature: f64) -> 
         .collect())
 }
 
-/// The inverse of the least-squares slope of the I-V table at the held rail
-/// over 0.05 vdd either side. Currents flow into the output pin.
+/// inverse slope at the rail
 pub fn holding_resistance(iv: &Table2, state: HeldState, vdd: f64, temperature: f64) -> Result<f64> {
     let points = fit_points(iv, state, vdd, temperature)?;
     if points.len() < FIT_MIN_POINTS {
@@ -106,9 +103,7 @@ pub fn holding_resistance(iv: &Table2, state: HeldState, vdd: f64, temperature: 
 // Second opinions
 // ---------------------------------------------------------------------------
 
-/// Relative difference of the holding resistance from the small-signal output
-/// resistance of the same state; an error beyond 10 %. `label` names the
-/// library, cell, state and temperature.
+/// difference from small-signal resistance
 pub fn check_output_resistance(label: &str, holding: f64, output_resistance: f64) -> Result<f64> {
     if !(holding.is_finite() && holding > 0.0) {
         fail!("{label}: holding resistance {holding} ohm is not positive");
@@ -128,9 +123,7 @@ pub fn check_output_resistance(label: &str, holding: f64, output_resistance: f64
     Ok(difference)
 }
 
-/// The sign and rail of an I-V table against a hand calculation: about zero
-/// current at the held rail, current of the sign of (V - rail) everywhere
-/// else, and 0.05 vdd / R at the window edges.
+/// table sign and rail check
 pub fn check_iv_table(label: &str, iv: &Table2, state: HeldState, vdd: f64, temperature: f64, resistance: f64) -> Result<()> {
     if !(resistance.is_finite() && resistance > 0.0) {
         fail!("{label}: resistance {resistance} ohm is not positive");
@@ -162,7 +155,7 @@ pub fn check_iv_table(label: &str, iv: &Table2, state: HeldState, vdd: f64, temp
         }
     }
 
-    // window edges against the fitted resistance
+    // window edges against resistance
     for side in [-1.0, 1.0] {
         let v = rail + side * half;
         let current = at(v)?;
@@ -193,7 +186,7 @@ mod tests {
         (0..=80).map(|k| -0.5 * vdd + k as f64 * vdd / 40.0).collect()
     }
 
-    /// A table of straight lines through the rail, one resistance a temperature.
+    /// straight lines through the rail
     fn line_table(state: HeldState, resistances: &[f64], temperatures: &[f64]) -> Table2 {
         let x = grid(VDD);
         let rail = state.rail(VDD);
@@ -274,7 +267,7 @@ mod tests {
         let table = Table2::new(x, vec![25.0], values).unwrap();
         let error = holding_resistance(&table, HeldState::High, VDD, 25.0).unwrap_err();
         assert!(error.message.contains("leaves the table"), "{error}");
-        // the window below the low rail is missing too
+        // low rail window missing too
         assert!(holding_resistance(&table, HeldState::Low, VDD, 25.0).is_err());
         assert!(holding_resistance(&line_table(HeldState::Low, &[700.0], &[25.0]), HeldState::Low, -1.0, 25.0).is_err());
     }
@@ -362,7 +355,7 @@ mod tests {
 
     #[test]
     fn wrong_rail_fails() {
-        // a held-low table checked as held high has its zero at the wrong rail
+        // held-low table checked high
         let table = line_table(HeldState::Low, &[700.0], &[25.0]);
         let error = check_iv_table("hd inv_2 held high", &table, HeldState::High, VDD, 25.0, 700.0).unwrap_err();
         assert!(error.message.contains("at the rail"), "{error}");

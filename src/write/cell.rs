@@ -7,7 +7,7 @@ use crate::measure::nldm::CellJob;
 use crate::write::liberty;
 use crate::{fail, Result};
 
-/// Noise data is attached by the caller, one entry an arc or none.
+/// one noise entry an arc
 pub fn liberty_cell(
     job: &CellJob,
     measured: CellMeasurement,

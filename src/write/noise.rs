@@ -8,7 +8,7 @@ use crate::measure::sweep::IvTables;
 use crate::write::liberty;
 use crate::Result;
 
-/// Noise data from the I-V tables of both held states at one temperature.
+/// both held states, one temperature
 pub fn noise_from_iv(tables: &IvTables, vdd: f64, temperature: f64) -> Result<liberty::Noise> {
     let curve = |state: HeldState| -> Result<liberty::IvCurve> {
         let table = tables.table(state);
