@@ -4,10 +4,10 @@
 
 use crate::{fail, Result};
 
-/// The six drivers, by short name.
+/// the six drivers
 pub const CELLS: [&str; 6] = ["inv_2", "buf_8", "nand2_4", "nor2_1", "ebufn_2", "clkbuf_4"];
 
-/// Input values by pin name, in the order of the cell's inputs.
+/// levels in input order
 pub type InputVector = Vec<(String, bool)>;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -18,7 +18,7 @@ pub enum ArcKind {
 }
 
 impl ArcKind {
-    /// Liberty timing_type.
+    /// Liberty timing_type
     pub fn timing_type(&self) -> &'static str {
         match self {
             ArcKind::Combinational => "combinational",
@@ -35,7 +35,7 @@ pub enum TimingSense {
 }
 
 impl TimingSense {
-    /// Liberty timing_sense.
+    /// Liberty timing_sense
     pub fn name(&self) -> &'static str {
         match self {
             TimingSense::PositiveUnate => "positive_unate",
@@ -44,7 +44,7 @@ impl TimingSense {
     }
 }
 
-/// A switching arc with its side inputs held where the related pin controls the output.
+/// arc with controlling side inputs
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub related_pin: String,
@@ -197,7 +197,7 @@ impl HeldState {
 // Liberty function evaluation
 // ---------------------------------------------------------------------------
 
-/// Value of a Liberty expression of !, &, |, parentheses and pin names.
+/// Liberty expression value
 pub fn evaluate(expression: &str, inputs: &InputVector) -> Result<bool> {
     let tokens: Vec<char> = expression.chars().filter(|c| !c.is_whitespace()).collect();
     let mut at = 0;
@@ -257,7 +257,7 @@ fn factor(t: &[char], at: &mut usize, inputs: &InputVector, e: &str) -> Result<b
 }
 
 impl CellSpec {
-    /// Output of an input vector; None when the three-state condition holds.
+    /// None when three-stated
     pub fn output_of(&self, inputs: &InputVector) -> Result<Option<bool>> {
         if let Some(condition) = &self.three_state {
             if evaluate(condition, inputs)? {

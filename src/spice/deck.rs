@@ -19,8 +19,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("leakage",     include_str!("../../decks/leakage.sp")),
 ];
 
-/// Solver options of every deck, which the renderer puts in each template's
-/// `{{options}}` field.
+/// filled in by the renderer
 pub const OPTIONS: &str = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
 const OPTIONS_FIELD: &str = "options";
 
@@ -103,7 +102,7 @@ enum Piece<'a> {
     Field(&'a str),
 }
 
-/// Split a template at its `{{name}}` fields. Single braces are SPICE's own.
+/// single braces pass through
 fn pieces(text: &str) -> Result<Vec<Piece<'_>>> {
     let mut out = Vec::new();
     let mut rest = text;
@@ -131,7 +130,7 @@ fn pieces(text: &str) -> Result<Vec<Piece<'_>>> {
     Ok(out)
 }
 
-/// Fields that the caller of `render` fills.
+/// fields the caller fills
 pub fn template_fields(template_name: &str) -> Result<BTreeSet<&'static str>> {
     let text = template(template_name)?;
     let pieces = pieces(text).map_err(|e| e.context(format!("template {template_name}")))?;
