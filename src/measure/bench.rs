@@ -2,6 +2,7 @@
 // bench.rs               Testbench of one cell: edges, arcs, pins
 // ---------------------------------------------------------------------------
 
+use crate::kit::cells::TimingSense;
 use crate::{fail, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -24,36 +25,36 @@ impl Edge {
             Edge::Fall => Edge::Rise,
         }
     }
+
+    /// The edge at the other end of an arc; a unate arc maps edges alike both ways.
+    pub fn across(&self, sense: TimingSense) -> Edge {
+        match sense {
+            TimingSense::PositiveUnate => *self,
+            TimingSense::NegativeUnate => self.opposite(),
+        }
+    }
 }
 
-/// One switching arc: the related input and the levels of the other inputs.
+/// one switching arc
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcSpec {
     pub related_pin: String,
-    /// side inputs and whether each is held high
+    /// side inputs and levels
     pub side_inputs: Vec<(String, bool)>,
-    pub negative_unate: bool,
+    pub timing_sense: TimingSense,
 }
 
 impl ArcSpec {
     pub fn output_edge(&self, input_edge: Edge) -> Edge {
-        if self.negative_unate {
-            input_edge.opposite()
-        } else {
-            input_edge
-        }
+        input_edge.across(self.timing_sense)
     }
 
-    pub fn timing_sense(&self) -> &'static str {
-        if self.negative_unate {
-            "negative_unate"
-        } else {
-            "positive_unate"
-        }
+    pub fn input_edge(&self, output_edge: Edge) -> Edge {
+        output_edge.across(self.timing_sense)
     }
 }
 
-/// What every deck of a cell needs: its subcircuit, ports and pins.
+/// subcircuit, ports and pins
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bench {
     pub cell_name: String,
@@ -66,27 +67,66 @@ pub struct Bench {
     pub slew_upper_pct: f64,
 }
 
-pub fn node(pin: &str) -> String {
-    format!("n_{}", pin.to_ascii_lowercase())
+// ---------------------------------------------------------------------------
+// Pin names
+// ---------------------------------------------------------------------------
+
+/// lower case, as in `te_b`
+pub fn pin_key(pin: &str) -> String {
+    pin.to_ascii_lowercase()
 }
 
+/// bench deck pin node
+pub fn node(pin: &str) -> String {
+    format!("n_{}", pin_key(pin))
+}
+
+/// source of `node(pin)`
 pub fn source(pin: &str) -> String {
-    format!("v_{}", pin.to_ascii_lowercase())
+    format!("v_{}", pin_key(pin))
+}
+
+/// Input node of the sweep deck; its control script builds the same names from the pin key.
+pub fn sweep_node(pin: &str) -> String {
+    format!("in_{}", pin_key(pin))
+}
+
+/// source of `sweep_node(pin)`
+pub fn sweep_source(pin: &str) -> String {
+    format!("vin_{}", pin_key(pin))
+}
+
+// ---------------------------------------------------------------------------
+// Cell instance
+// ---------------------------------------------------------------------------
+
+/// instance nodes in port order
+pub fn instance_nodes(
+    cell: &str,
+    ports: &[String],
+    supply: &str,
+    ground: &str,
+    pin_node: impl Fn(&str) -> Option<String>,
+) -> Result<Vec<String>> {
+    let mut nodes = Vec::new();
+    for port in ports {
+        let node = match port.to_ascii_uppercase().as_str() {
+            "VPWR" | "VPB" => supply.to_string(),
+            "VGND" | "VNB" => ground.to_string(),
+            _ => match pin_node(port) {
+                Some(node) => node,
+                None => fail!("{cell}: port {port} is neither a supply nor a pin"),
+            },
+        };
+        nodes.push(node);
+    }
+    Ok(nodes)
 }
 
 impl Bench {
-    /// Subcircuit instance nodes in port order; wells tie to their rails.
     pub fn nodes(&self) -> Result<String> {
-        let mut nodes = Vec::new();
-        for port in &self.ports {
-            let node = match port.as_str() {
-                "VPWR" | "VPB" => "vpwr".to_string(),
-                "VGND" | "VNB" => "vgnd".to_string(),
-                pin if self.inputs.iter().any(|p| p == pin) || self.output == pin => node(pin),
-                other => fail!("{}: port {other} is neither a supply nor a pin", self.cell_name),
-            };
-            nodes.push(node);
-        }
+        let is_pin = |pin: &str| self.inputs.iter().any(|p| p == pin) || self.output == pin;
+        let nodes = instance_nodes(&self.cell_name, &self.ports, "vpwr", "vgnd", |pin| is_pin(pin).then(|| node(pin)))?;
         Ok(nodes.join(" "))
     }
 
@@ -110,7 +150,7 @@ impl Bench {
         }
     }
 
-    /// Alter lines that hold the side inputs of an arc and ramp its related pin.
+    /// side levels and input ramp
     pub fn ramp_lines(&self, arc: &ArcSpec, edge: Edge, start: f64, full_ramp: f64) -> Result<Vec<String>> {
         if !self.inputs.contains(&arc.related_pin) {
             fail!("{}: arc pin {} is not an input", self.cell_name, arc.related_pin);
@@ -136,5 +176,39 @@ impl Bench {
             }
         }
         Ok(lines)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn edges_across_both_senses() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            assert_eq!(edge.across(TimingSense::PositiveUnate), edge);
+            assert_eq!(edge.across(TimingSense::NegativeUnate), edge.opposite());
+        }
+        let arc = ArcSpec { related_pin: "A".into(), side_inputs: vec![], timing_sense: TimingSense::NegativeUnate };
+        assert_eq!(arc.input_edge(Edge::Rise), Edge::Fall);
+        assert_eq!(arc.output_edge(arc.input_edge(Edge::Fall)), Edge::Fall);
+    }
+
+    #[test]
+    fn pin_names_of_both_deck_kinds() {
+        assert_eq!((node("TE_B"), source("TE_B")), ("n_te_b".to_string(), "v_te_b".to_string()));
+        assert_eq!((sweep_node("TE_B"), sweep_source("TE_B")), ("in_te_b".to_string(), "vin_te_b".to_string()));
+    }
+
+    #[test]
+    fn instance_ports_to_rails_and_pins() {
+        let ports: Vec<String> = ["A", "vgnd", "VNB", "vpb", "VPWR", "Y"].map(String::from).to_vec();
+        let pin = |port: &str| (port == "A" || port == "Y").then(|| node(port));
+        let nodes = instance_nodes("cell", &ports, "vdd", "0", pin).unwrap();
+        assert_eq!(nodes, ["n_a", "0", "0", "vdd", "vdd", "n_y"]);
+        let mut extra = ports.clone();
+        extra.insert(1, "SLEEP".into());
+        let error = instance_nodes("cell", &extra, "vdd", "0", pin).unwrap_err();
+        assert!(error.message.contains("cell: port SLEEP"), "{error}");
     }
 }
