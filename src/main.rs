@@ -59,6 +59,8 @@ enum Sample {
 }
 
 fn main() -> ExitCode {
+    // a closed pipe ends the process quietly, as it ends other Unix tools, instead of a panic in println
+    unsafe { libc::signal(libc::SIGPIPE, libc::SIG_DFL) };
     let cli = Cli::parse();
     match cli.command {
         Command::Run { sample, build, workers, libraries, cells, pending } => {

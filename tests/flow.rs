@@ -115,7 +115,7 @@ fn two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set() {
     assert_eq!(published.len(), 1, "{published:?}");
     assert_eq!(fs::read_link(build.join("current")).unwrap(), Path::new("published").join(&published[0]));
     assert!(entries(&build.join("stage")).is_empty());
-    let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed").collect();
+    let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed" && n != ".lock").collect();
     assert!(runs.is_empty(), "run folders left: {runs:?}");
     let before = outputs(&build);
     let liberty = String::from_utf8(before[0].clone()).unwrap();
@@ -186,7 +186,7 @@ fn sigterm_ends_the_job_and_its_ngspice_runs() {
     assert!(left.is_empty(), "ngspice processes left running: {left:?}");
     assert!(!build.join("current").exists());
     assert!(entries(&build.join("stage")).is_empty());
-    let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed").collect();
+    let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed" && n != ".lock").collect();
     assert!(runs.is_empty(), "run folders left: {runs:?}");
 }
 

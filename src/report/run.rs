@@ -129,6 +129,31 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
         }
     }
     writeln!(report).unwrap();
+
+    writeln!(
+        report,
+        "The NLDM decks of each cell are given below. The ngspice time of a deck taken from the cache is the time          stored with its entry.
+"
+    )
+    .unwrap();
+    writeln!(report, "| Library | Cell | NLDM decks | Points | ngspice time (s) | From cache |
+|---|---|---|---|---|---|").unwrap();
+    for run in libraries {
+        for cell in &run.reports {
+            let points: usize = cell.nldm_runs.iter().map(|r| r.points).sum();
+            let seconds: f64 = cell.nldm_runs.iter().map(|r| r.ngspice_seconds).sum();
+            let cached = cell.nldm_runs.iter().filter(|r| r.from_cache).count();
+            writeln!(
+                report,
+                "| {} | {} | {} | {points} | {seconds:.1} | {cached} |",
+                run.library.short(),
+                cell.cell,
+                cell.nldm_runs.len()
+            )
+            .unwrap();
+        }
+    }
+    writeln!(report).unwrap();
 }
 
 /// Arcs whose final grid misses the timing bound at an unseen point, as pending rows to add.

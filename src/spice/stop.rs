@@ -137,7 +137,11 @@ impl Running<'_> {
 /// failed removal is tried again.
 fn remove_folder(folder: &Path) {
     for attempt in 1..=3 {
-        match fs::remove_dir_all(folder) {
+        let removed = match fs::symlink_metadata(folder) {
+            Ok(meta) if !meta.is_dir() => fs::remove_file(folder),
+            _ => fs::remove_dir_all(folder),
+        };
+        match removed {
             Err(e) if e.kind() != ErrorKind::NotFound => {
                 if attempt == 3 {
                     eprintln!("swank: stopping: {}: {e}", folder.display());
@@ -270,8 +274,11 @@ mod tests {
         let stopper = Stopper::new();
         let folder = scratch("sweep");
         let kept = scratch("kept");
+        let lock = scratch("lock").join("stage.lock");
+        fs::write(&lock, "").unwrap();
         stopper.remove_on_stop(&folder);
         stopper.remove_on_stop(&kept);
+        stopper.remove_on_stop(&lock);
         stopper.forget(&kept);
         let sleeper = stopper.spawn(Command::new("sleep").arg("30")).unwrap();
         let pid = sleeper.id();
@@ -281,6 +288,7 @@ mod tests {
         stopper.sweep();
         assert!(start.elapsed() < GRACE, "SIGTERM took {:?}", start.elapsed());
         assert!(!folder.exists());
+        assert!(!lock.exists(), "a registered file stays after the stop");
         assert!(kept.join("inner/deck.sp").is_file());
         assert_eq!(sleeper.wait().unwrap().signal(), Some(libc::SIGTERM));
         assert!(!alive(pid));
