@@ -28,7 +28,7 @@ use crate::report::pending::{left_out, Row};
 use crate::stage::Stage;
 use crate::{fail, Error, Result};
 
-/// A fixed set of libraries, cells and Liberty corners.
+/// fixed libraries, cells and corner
 #[derive(Clone, Debug, PartialEq)]
 pub struct Sample {
     pub name: &'static str,
@@ -36,7 +36,7 @@ pub struct Sample {
     pub cells: Vec<&'static str>,
     pub sweep_process: Process,
     pub liberty_corner: &'static str,
-    /// true once `narrow` kept only some libraries or cells
+    /// cut by `narrow`
     pub narrowed: bool,
 }
 
@@ -52,12 +52,12 @@ impl Sample {
         }
     }
 
-    /// Sign-off configuration that judges this sample's Liberty of a library.
+    /// sign-off configuration name
     pub fn config(&self, library: Library) -> String {
         format!("{}_{}", self.name, library.short())
     }
 
-    /// The sample cut to the named libraries and cells; an empty list keeps all.
+    /// empty lists keep all
     pub fn narrow(mut self, libraries: &[String], cells: &[String]) -> Result<Sample> {
         let mut kept = Vec::new();
         for name in libraries {
@@ -92,7 +92,7 @@ impl Sample {
     }
 }
 
-/// Sweeps of one library and cell with the fits made from them.
+/// sweeps and fits of one cell
 pub struct CellSweeps {
     pub library: Library,
     pub cell: String,
@@ -100,7 +100,7 @@ pub struct CellSweeps {
     pub iv: IvTables,
     pub output_resistance: OutputResistances,
     pub vt: VtTables,
-    /// holding resistance and its difference from the small-signal figure, per state and temperature
+    /// state, temperature, resistance, difference
     pub holding: Vec<(HeldState, f64, f64, f64)>,
 }
 
@@ -108,13 +108,13 @@ pub struct CellSweeps {
 // Sweeps and second opinions
 // ---------------------------------------------------------------------------
 
-/// The sample's cells that a library holds, and those it lacks with the reason.
+/// held and lacking cells
 pub fn present_cells(kit: &Kit, library: Library, cells: &[&str]) -> Result<(Vec<String>, Vec<(String, String)>)> {
     let (mut present, mut missing) = (Vec::new(), Vec::new());
     for cell in cells {
         match load_cell(kit, library, cell) {
             Ok(_) => present.push(cell.to_string()),
-            // a cell the library lacks is listed, never replaced; any other fault stops the job
+            // lacking cells listed, never replaced
             Err(error) if error.kind == crate::error::ErrorKind::MissingCell => missing.push((cell.to_string(), error.message)),
             Err(error) => return Err(error.context(format!("{} {cell}", library.short()))),
         }
@@ -139,7 +139,7 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
         let outcome = outcomes.next().ok_or_else(|| Error::new("sweep outcome missing"))??;
         let Sweeps { iv, output_resistance, vt, .. } = sweep_results(&setup, &outcome.figures)?;
 
-        // holding resistance against ngspice's small-signal figure, and the I-V sign and rail
+        // holding fits and their checks
         let mut holding = Vec::new();
         for state in HeldState::all() {
             for &temperature in &setup.temperatures {
@@ -183,7 +183,7 @@ fn holding_rows(sweeps: &[CellSweeps]) -> Vec<HoldingRow> {
     rows
 }
 
-/// Every sweep table as CSV under tables/LIBRARY/PROCESS/CELL/.
+/// CSV under tables/LIBRARY/PROCESS/CELL
 fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
     for s in sweeps {
         let folder = tables.join(s.library.short()).join(s.setup.process.name()).join(&s.cell);
@@ -207,7 +207,7 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
 // Cells and libraries
 // ---------------------------------------------------------------------------
 
-/// NLDM tables, pin capacitances and leakage of one cell as a Liberty cell.
+/// one cell as Liberty
 pub fn characterise_cell(
     runner: &Runner,
     job: &CellJob,
@@ -223,8 +223,7 @@ pub fn characterise_cell(
     Ok((liberty_cell(job, measured, area, function, noise)?, report))
 }
 
-/// Steady-state noise data of one cell at one corner: the output I-V tables of its
-/// held states at the corner's temperature and their holding resistances.
+/// noise data at one corner
 pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Result<liberty::Noise> {
     let setup = SweepSetup::from_kit(kit, corner.library, corner.process, cell)?;
     if (setup.vdd - corner.vdd).abs() > 1e-9 {
@@ -235,7 +234,7 @@ pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Re
     noise_from_iv(&tables, corner.vdd, corner.temp).map_err(|e| e.context(setup.label()))
 }
 
-/// Every cell of one library and corner characterised, with the header of its Liberty.
+/// cells and header of one corner
 pub fn characterise_library(
     runner: &Runner,
     kit: &Kit,
@@ -247,7 +246,7 @@ pub fn characterise_library(
     let kit_header = read_header(&header_file)?;
     // the first NLDM round, pin capacitance and leakage of each cell; later rounds add themselves
     runner.expect(3 * cells.len());
-    // cells run side by side; each waits on the runner's pool for its decks
+    // cells side by side
     let results: Vec<Result<(liberty::Cell, CellReport)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
@@ -270,13 +269,12 @@ pub fn characterise_library(
     Ok((liberty::header_from_kit(&kit_header, corner)?, cells))
 }
 
-/// Cells of one library and corner that go into its written Liberty. A cell
-/// with an arc past the bound at unseen points is left out, and its row must
-/// stand on the pending list; a cell the list leaves out is left out too.
+/// A cell with an arc past the bound at unseen points is left out, and its row
+/// must stand on the pending list; a cell the list leaves out is left out too.
 pub struct Selection {
     pub written: Vec<liberty::Cell>,
     pub left_out: Vec<LeftOut>,
-    /// rows the list lacks, as they should be added
+    /// rows to add to the list
     pub missing_rows: Vec<String>,
 }
 
@@ -304,8 +302,8 @@ pub fn select_cells(config: &str, corner: &str, cells: Vec<(liberty::Cell, CellR
 // Main job
 // ---------------------------------------------------------------------------
 
-/// The main job. Its outputs are staged and published in one step when every
-/// run succeeded and every cell left out for a miss has its pending row.
+/// Outputs are published in one step, and only when every run succeeded and
+/// every cell left out for a miss has its pending row.
 pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -> Result<String> {
     let started = Instant::now();
     let kit = Kit::from_env()?;
@@ -329,11 +327,11 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         missing.insert(library, lacking);
     }
 
-    // sweeps at every temperature of the process
+    // sweeps at every temperature
     let sweeps = sweep_all(&kit, &runner, sample, &cells)?;
     write_tables(&stage.path("tables"), &sweeps)?;
 
-    // Liberty of each library, cells side by side
+    // Liberty of each library
     let outcomes: Vec<Result<(LibraryRun, Vec<String>)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = sample
             .libraries
@@ -394,7 +392,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     let path = stage.path("reports").join(format!("{}.md", sample.name));
     fs::write(&path, &report).at(&path)?;
 
-    // a cell left out for a miss must stand on the list with its measured error
+    // cells missing their rows
     if !missing_rows.is_empty() {
         fail!(
             "{}\nThese cells miss the timing bound at unseen points and are left out of the Liberty; \
@@ -430,8 +428,7 @@ fn write_runs(report: &mut String, runner: &Runner, started: Instant, workers: u
 // Netlists against the sign-off's own
 // ---------------------------------------------------------------------------
 
-/// Compares the device lists of the sample's cells with the netlists that a
-/// sign-off run wrote under `signoff_dir/<config>/netlists/`.
+/// against `signoff_dir/<config>/netlists/`
 pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
     let kit = Kit::from_env()?;
     let mut lines = String::new();
@@ -463,7 +460,7 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
 mod tests {
     use super::*;
 
-    // a made-up cell is listed as missing in both libraries, and the real ones are kept in order
+    // made-up inv_999 among real cells
     #[test]
     fn missing_cells_are_listed_not_replaced() {
         let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");

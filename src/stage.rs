@@ -12,7 +12,7 @@ use crate::error::IoPath;
 use crate::spice::stop;
 use crate::{fail, Result};
 
-/// Output folders of a job, seen under the build folder through `current`.
+/// seen through build/current
 pub const OUTPUTS: [&str; 3] = ["lib", "reports", "tables"];
 
 /// A job writes under build/stage/ID/. Publishing renames that folder to
@@ -45,7 +45,7 @@ impl Stage {
         let owner = fs::File::create(&owner_path).at(&owner_path)?;
         owner.lock().at(&owner_path)?;
         let root = folder.join(&id);
-        // a stopped job takes its stage with it
+        // removed on a stop
         stop::remove_on_stop(&root);
         stop::remove_on_stop(&owner_path);
         fs::create_dir_all(&root).at(&root)?;
@@ -76,7 +76,7 @@ impl Stage {
         self.published = true;
         stop::forget(&self.root);
 
-        // the link is made under a temporary name and renamed over `current`
+        // atomic swap of `current`
         let current = self.build.join("current");
         let temporary = self.build.join(format!(".current.{}", self.id));
         let _ = fs::remove_file(&temporary);
@@ -177,7 +177,7 @@ mod tests {
         stage_with(&build, "first").publish().unwrap();
         assert_eq!(read(&build, "lib"), "lib first");
         let second = stage_with(&build, "second");
-        // nothing of a staged set shows before it is published
+        // staged set not yet seen
         assert_eq!(read(&build, "tables"), "tables first");
         second.publish().unwrap();
         for name in OUTPUTS {
@@ -202,7 +202,7 @@ mod tests {
     fn stale_stage_is_removed_and_a_live_one_kept() {
         let build = build("stale");
         let live = stage_with(&build, "live");
-        // a stage whose job was killed outright: its folder and an unheld lock file
+        // stage of a killed job
         let stale = build.join("stage").join("1-2-3");
         fs::create_dir_all(&stale).unwrap();
         fs::write(build.join("stage").join("1-2-3.lock"), "").unwrap();

@@ -7,10 +7,10 @@ use std::path::{Path, PathBuf};
 
 use crate::{fail, Error, Result};
 
-/// Checks of a configuration of kind models, as `signoff help checks` lists them.
+/// checks of kind models
 pub const MODELS_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"];
 
-/// Parts of the project's own rows, swank:PART:ITEM.
+/// PART of swank:PART:ITEM
 pub const PARTS: [&str; 22] = [
     "accuracy",
     "budgets",
@@ -36,7 +36,7 @@ pub const PARTS: [&str; 22] = [
     "wires",
 ];
 
-/// One open item: its key and the reason given for it.
+/// one open item
 #[derive(Clone, Debug, PartialEq)]
 pub struct Row {
     pub line: usize,
@@ -44,14 +44,14 @@ pub struct Row {
     pub reason: String,
 }
 
-/// The rows of one list and the file they were read from.
+/// rows and their file
 #[derive(Clone, Debug, PartialEq)]
 pub struct List {
     pub path: PathBuf,
     pub rows: Vec<Row>,
 }
 
-/// What the keys need of one configuration under signoff/.
+/// one signoff/ configuration
 #[derive(Clone, Debug, PartialEq)]
 pub struct Configuration {
     pub name: String,
@@ -65,7 +65,7 @@ pub struct Configuration {
 // Reading the list
 // ---------------------------------------------------------------------------
 
-/// The nearest folder from start upward that holds signoff/pending and Cargo.toml.
+/// nearest project folder upward
 pub fn find_root(start: &Path) -> Result<PathBuf> {
     let start = start.canonicalize().map_err(|e| Error::new(format!("{}: {e}", start.display())))?;
     start
@@ -80,7 +80,7 @@ pub fn find_root(start: &Path) -> Result<PathBuf> {
         })
 }
 
-/// The list at path, each key checked against the configurations in the same folder.
+/// keys checked against configurations
 pub fn read(path: &Path) -> Result<List> {
     let path = path.canonicalize().map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
     let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
@@ -90,7 +90,7 @@ pub fn read(path: &Path) -> Result<List> {
     Ok(List { path, rows })
 }
 
-/// Every row of the list; a row without a reason or with a malformed key fails.
+/// reasonless or malformed rows fail
 pub fn parse(text: &str) -> Result<Vec<Row>> {
     parse_file(text, Path::new("signoff/pending"))
 }
@@ -122,7 +122,7 @@ fn parse_file(text: &str, file: &Path) -> Result<Vec<Row>> {
 // Keys against the configurations
 // ---------------------------------------------------------------------------
 
-/// Fails at the first row whose key names no configuration, check, part, cell or corner.
+/// first unknown key fails
 pub fn check(rows: &[Row], configurations: &[Configuration], file: &Path) -> Result<()> {
     for row in rows {
         if let Err(what) = check_key(&row.key, configurations) {
@@ -166,7 +166,7 @@ fn check_key(key: &str, configurations: &[Configuration]) -> std::result::Result
     }
 }
 
-/// A row CONFIG:liberty:CELL/CORNER/present or CONFIG:liberty:CORNER/present of a cell and corner that CONFIG holds.
+/// present rows of held cells
 fn present(name: &str, item: &str, named: &[&Configuration]) -> std::result::Result<(), String> {
     // left_out reads these rows word for word, so a * would leave nothing out
     if name.contains('*') || item.contains('*') {
@@ -196,7 +196,7 @@ fn checks_of(kind: &str) -> Option<&'static [&'static str]> {
     }
 }
 
-/// Whether name fits pattern, in which only * is special and stands for any run of characters.
+/// only * is special
 fn matches(pattern: &str, name: &str) -> bool {
     let pieces: Vec<&str> = pattern.split('*').collect();
     let (first, last) = (pieces[0], pieces[pieces.len() - 1]);
@@ -220,7 +220,7 @@ fn matches(pattern: &str, name: &str) -> bool {
 // Configurations
 // ---------------------------------------------------------------------------
 
-/// Every configuration in folder, one TOML file each; NAME.limits.toml files are parts that others include.
+/// NAME.limits.toml files are parts that others include, not configurations.
 pub fn configurations(folder: &Path) -> Result<Vec<Configuration>> {
     let root = folder.parent().unwrap_or(folder);
     let entries = fs::read_dir(folder).map_err(|e| Error::new(format!("{}: {e}", folder.display())))?;
@@ -248,7 +248,7 @@ struct Parts {
     cells: Vec<String>,
 }
 
-/// Kind, corner names and cells of one TOML file and those it includes, by paths from the project's root.
+/// one file and its includes
 fn gather(path: &Path, root: &Path, parts: &mut Parts, within: &mut Vec<PathBuf>) -> Result<()> {
     let garbled = |what: &str| Error::new(format!("{}: {what}", path.display()));
     if within.iter().any(|p| p == path) {
@@ -294,8 +294,7 @@ fn gather(path: &Path, root: &Path, parts: &mut Parts, within: &mut Vec<PathBuf>
 // ---------------------------------------------------------------------------
 // Accuracy gate and left-out cells
 // ---------------------------------------------------------------------------
-/// Rows that hold an accuracy check open: a delay, slew or kit median of a
-/// written arc (sign-off checks arcs and reference) or one of the project's own.
+/// rows holding accuracy open
 pub fn accuracy_rows(rows: &[Row]) -> Vec<&Row> {
     rows.iter()
         .filter(|row| {
@@ -305,7 +304,7 @@ pub fn accuracy_rows(rows: &[Row]) -> Vec<&Row> {
         .collect()
 }
 
-/// Cells that a row `CONFIG:liberty:CELL/CORNER/present` leaves out of the written Liberty.
+/// cells that present rows leave out
 pub fn left_out(rows: &[Row], config: &str, corner: &str) -> Vec<String> {
     let mut cells = Vec::new();
     for row in rows {
@@ -332,14 +331,14 @@ mod tests {
         manifest().join("tests/cases/pending").join(path)
     }
 
-    /// The rows of text, checked against the project's own configurations.
+    /// rows checked against signoff/
     fn checked(text: &str) -> Result<Vec<Row>> {
         let rows = parse(text)?;
         check(&rows, &configurations(&manifest().join("signoff"))?, Path::new("signoff/pending"))?;
         Ok(rows)
     }
 
-    /// First words of the lines under `KIND:` in what `program help checks` prints.
+    /// checks listed under `KIND:`
     fn listed_checks(program: &str, kind: &str) -> Result<Vec<String>> {
         let output = std::process::Command::new(program)
             .args(["help", "checks"])

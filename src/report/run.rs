@@ -11,14 +11,14 @@ use crate::kit::corner::{Corner, Library};
 use crate::measure::cell::CellReport;
 use crate::{fail, Result};
 
-/// A cell left out of a written Liberty, with the reason.
+/// cell left out, with reason
 #[derive(Clone, Debug, PartialEq)]
 pub struct LeftOut {
     pub cell: String,
     pub reason: String,
 }
 
-/// What one library's Liberty run gave.
+/// one library's Liberty run
 #[derive(Clone, Debug, PartialEq)]
 pub struct LibraryRun {
     pub library: Library,
@@ -27,7 +27,7 @@ pub struct LibraryRun {
     pub reports: Vec<CellReport>,
 }
 
-/// One holding fit with its difference from ngspice's small-signal figure.
+/// holding fit against .tf
 #[derive(Clone, Debug, PartialEq)]
 pub struct HoldingRow {
     pub library: Library,
@@ -131,7 +131,7 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     writeln!(report).unwrap();
 }
 
-/// Arcs whose final grid misses the timing bound at an unseen point, as pending rows to add.
+/// pending rows, worst arc a cell
 pub fn unseen_point_misses(config: &str, corner: &str, reports: &[CellReport]) -> Result<Vec<String>> {
     let mut rows = Vec::new();
     for cell in reports {

@@ -164,7 +164,7 @@ impl Cache {
         self.dir.join(format!("{key}.txt"))
     }
 
-    /// An entry that is missing, unreadable or does not check counts as absent.
+    /// bad entries count as absent
     pub fn load(&self, key: &str, figures: &[String]) -> Option<Entry> {
         let text = fs::read_to_string(self.path(key)).ok()?;
         parse_entry(&text, key, figures).ok()
@@ -272,7 +272,7 @@ mod tests {
         );
         assert_eq!(key("t\n.end\n", std::slice::from_ref(&model), VERSION).unwrap(), expected);
 
-        // memoised: the first digest of a path holds for the process
+        // memoised first digest
         fs::write(&model, "model changed\n").unwrap();
         assert_eq!(key("t\n.end\n", &[model], VERSION).unwrap(), expected);
     }
@@ -344,8 +344,7 @@ mod tests {
         assert!(parse_entry(&text, &entry.key, &wanted).unwrap_err().message.contains("tfall missing"));
     }
 
-    /// Entries with a consistent check line but bad content, as a different
-    /// writer could leave them.
+    /// bad content, consistent check line
     fn resealed(body: &str) -> String {
         format!("{body}check: {}\n", hex(&digest_bytes(body.as_bytes())))
     }

@@ -10,12 +10,12 @@ use std::sync::Mutex;
 // Counts and line
 // ---------------------------------------------------------------------------
 
-/// How one deck ended.
+/// how one deck ended
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Finished {
     Ran { ngspice_seconds: f64 },
     Cached,
-    /// A failure after ngspice ran carries its seconds.
+    /// seconds if ngspice ran
     Failed { ngspice_seconds: Option<f64> },
 }
 
@@ -25,7 +25,7 @@ pub struct Counts {
     pub done: usize,
     pub cached: usize,
     pub failed: usize,
-    /// ngspice processes that ended, failed ones included
+    /// ended processes, failed included
     pub runs: usize,
     pub ngspice_seconds: f64,
 }
@@ -51,8 +51,7 @@ impl Counts {
     }
 }
 
-/// Seconds until the expected decks are done: the mean ngspice time of the
-/// runs so far, for each round of `workers` decks left. None before any run.
+/// mean run time per round left
 pub fn time_left(counts: &Counts, workers: usize) -> Option<f64> {
     if counts.runs == 0 {
         return None;
@@ -103,8 +102,7 @@ pub fn line(counts: &Counts, workers: usize) -> String {
 // Reporter
 // ---------------------------------------------------------------------------
 
-/// Prints a line on stderr after every deck: one line rewritten in place on
-/// a terminal, a new line a deck otherwise.
+/// stderr line after every deck
 pub struct Progress {
     workers: usize,
     terminal: bool,
@@ -139,7 +137,7 @@ impl Progress {
         shown.printed = true;
     }
 
-    /// Ends the line rewritten in place.
+    /// ends a terminal line
     pub fn end(&self) {
         let shown = self.shown.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
         if self.terminal && shown.printed {

@@ -31,14 +31,14 @@ set numdgt=10
 set ngbehavior=hsa
 ";
 
-/// Lines of ngspice output that fail a run. `Start` patterns match the start
-/// of a trimmed line, `Within` patterns anywhere in it.
+/// where a pattern may match
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Place {
     Start,
     Within,
 }
 
+/// ngspice lines that fail a run
 pub const ERROR_PATTERNS: &[(Place, &str)] = &[
     (Place::Start,  "Error"),
     (Place::Start,  "ERROR"),
@@ -75,7 +75,7 @@ pub fn error_line(line: &str) -> Option<&'static str> {
     })
 }
 
-/// The first line of `ngspice -v` that names ngspice-NN.
+/// first ngspice-NN line
 pub fn version_line(output: &str) -> Result<String> {
     for line in output.lines() {
         if let Some(at) = line.find("ngspice-") {
@@ -88,8 +88,8 @@ pub fn version_line(output: &str) -> Result<String> {
     fail!("printed no ngspice-NN version line; its first line is {first:?}")
 }
 
-/// Swank needs ngspice 45: its start-up file, error lines and measure output
-/// are those of that release.
+/// Refuse any release but 45: the start-up file, error lines and measure
+/// output are those of that release.
 pub fn check_version(line: &str) -> Result<()> {
     let major: String = line
         .split("ngspice-")
@@ -115,9 +115,8 @@ fn find_program(name: &str) -> Option<PathBuf> {
 // Figures
 // ---------------------------------------------------------------------------
 
-/// Read `name = value` lines for the declared figures. ngspice prints measure
-/// names in lower case and adds `targ= trig=` text after the value, so the
-/// first token after `=` is the value.
+/// Take the first token after `=` as the value, since ngspice adds `targ=` and
+/// `trig=` text after it; names compare in lower case, as ngspice prints them.
 pub fn parse_figures(log: &str, figures: &[String]) -> Result<BTreeMap<String, f64>> {
     let mut found: BTreeMap<String, f64> = BTreeMap::new();
     for line in log.lines() {
@@ -142,7 +141,7 @@ pub fn parse_figures(log: &str, figures: &[String]) -> Result<BTreeMap<String, f
     Ok(found)
 }
 
-/// The note by which ngspice shows that it read the runner's start-up file.
+/// sign of a read start-up file
 pub const STARTUP_NOTE: &str = "Compatibility modes selected: hs a";
 
 pub fn check_log(log: &str) -> Result<()> {
@@ -162,8 +161,8 @@ pub fn check_log(log: &str) -> Result<()> {
 // Run folders
 // ---------------------------------------------------------------------------
 
-/// The file in each runner's run folder that the runner holds locked for its
-/// life, so that other runners on the build folder leave the folder alone.
+/// Held locked for the runner's life, so that other runners on the build
+/// folder leave its run folder alone.
 pub const OWNER_LOCK: &str = "owner.lock";
 
 /// Held while run folders are made, swept or removed, so that no runner sees
@@ -187,9 +186,8 @@ fn remove_folder(folder: &Path) -> Result<()> {
     }
 }
 
-/// Removes the run folders of runners that are gone: those whose owner lock
-/// can be taken, and those without one (left half removed, or made before
-/// owner locks). `failed` keeps copies of failed runs and stays.
+/// A folder whose owner lock can be taken, or that has none (half removed, or
+/// made before owner locks), is stale; `failed` holds copies and stays.
 fn remove_stale_folders(runs: &Path) -> Result<()> {
     for entry in fs::read_dir(runs).map_err(|e| in_file(runs, e))? {
         let entry = entry.map_err(|e| in_file(runs, e))?;
@@ -214,8 +212,7 @@ fn remove_stale_folders(runs: &Path) -> Result<()> {
     Ok(())
 }
 
-/// A new run folder `<pid>-<serial>` with its owner lock taken and its own
-/// start-up file.
+/// locked folder with start-up file
 fn make_run_folder(runs: &Path) -> Result<(PathBuf, fs::File)> {
     static SERIAL: AtomicUsize = AtomicUsize::new(0);
     let folder = loop {
@@ -243,12 +240,12 @@ fn make_run_folder(runs: &Path) -> Result<(PathBuf, fs::File)> {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub figures: BTreeMap<String, f64>,
-    /// Seconds of the ngspice process, stored with the entry on a cache hit.
+    /// stored seconds on a cache hit
     pub ngspice_seconds: f64,
     pub from_cache: bool,
-    /// Seconds spent in `run` for this deck, cache look-up included.
+    /// in `run`, look-up included
     pub wall_seconds: f64,
-    /// None on a cache hit.
+    /// none on a cache hit
     pub run_folder: Option<PathBuf>,
 }
 
@@ -257,14 +254,13 @@ pub struct RunStats {
     pub decks: usize,
     pub ngspice_runs: usize,
     pub cache_hits: usize,
-    /// Wall seconds measured around each ngspice process started.
+    /// summed over ngspice processes
     pub ngspice_seconds: f64,
-    /// Wall seconds summed over every deck's `run`.
+    /// summed over every deck's `run`
     pub wall_seconds: f64,
 }
 
-/// Each runner runs its decks in its own folder `build/runs/<pid>-<serial>`,
-/// which it removes when dropped. The cache is shared by every runner.
+/// own run folder, shared cache
 pub struct Runner {
     pub build_dir: PathBuf,
     pub workers: usize,
@@ -295,7 +291,7 @@ impl Runner {
         }
         let version_line = read_version(ngspice).map_err(|e| e.context(format!("ngspice {} -v", ngspice.display())))?;
 
-        // ngspice runs inside a worker folder, so a relative SPICE_USERINIT_DIR would not be found
+        // absolute, as ngspice runs inside a worker folder and would miss a relative SPICE_USERINIT_DIR
         let build_dir = &std::path::absolute(build_dir).map_err(|e| in_file(build_dir, e))?;
         let cache = Cache::new(&build_dir.join("cache"))?;
         let pool = rayon::ThreadPoolBuilder::new()
@@ -329,12 +325,12 @@ impl Runner {
         })
     }
 
-    /// The runner's own run folder under build/runs.
+    /// own folder under build/runs
     pub fn folder(&self) -> &Path {
         &self.folder
     }
 
-    /// Adds decks to the total that the progress line counts towards.
+    /// adds to the progress total
     pub fn expect(&self, decks: usize) {
         self.progress.expect(decks);
     }
@@ -379,7 +375,7 @@ impl Runner {
         result.map(|outcome| Outcome { wall_seconds, ..outcome })
     }
 
-    /// `ran` takes the ngspice seconds once a process has ended.
+    /// `ran` gets the ngspice seconds
     fn run_deck(&self, deck: &Deck, ran: &mut Option<f64>) -> Result<Outcome> {
         deck.check()?;
         let key = cache::key(&deck.text, &deck.includes, &self.version_line)?;
@@ -497,7 +493,7 @@ impl Drop for Runner {
     }
 }
 
-/// Output and errors of `ngspice -v` are read together, as a shell's `2>&1`.
+/// stdout and stderr together
 fn read_version(ngspice: &Path) -> Result<String> {
     let (mut reader, writer) = std::io::pipe().map_err(|e| Error::new(format!("pipe: {e}")))?;
     let mut command = Command::new(ngspice);

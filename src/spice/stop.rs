@@ -17,7 +17,7 @@ use signal_hook::iterator::Signals;
 
 use crate::{fail, Error, Result};
 
-/// Time a child has to end after SIGTERM before it gets SIGKILL.
+/// SIGTERM to SIGKILL wait
 pub const GRACE: Duration = Duration::from_secs(2);
 
 // ---------------------------------------------------------------------------
@@ -31,13 +31,12 @@ struct State {
     folders: Vec<PathBuf>,
 }
 
-/// Child processes and folders to end and delete on a stop. The process has
-/// one, behind the free functions of this module.
+/// children and folders of a stop
 pub struct Stopper {
     state: Mutex<State>,
 }
 
-/// A child started by a `Stopper`, recorded until it is reaped.
+/// recorded until reaped
 pub struct Running<'a> {
     child: Child,
     stopper: &'a Stopper,
@@ -84,9 +83,7 @@ impl Stopper {
         self.state().folders.retain(|kept| kept != folder);
     }
 
-    /// What a signal does before the process ends: refuse new children,
-    /// SIGTERM every child, SIGKILL those left after `GRACE`, and delete the
-    /// registered folders.
+    /// end children, remove folders
     pub fn sweep(&self) {
         let mut state = self.state();
         state.stopping = true;
@@ -102,7 +99,7 @@ impl Stopper {
         }
     }
 
-    /// True once every recorded child has ended, false when `limit` passed first.
+    /// false when `limit` passes first
     fn wait_for_children(&self, limit: Duration) -> bool {
         let start = Instant::now();
         loop {
@@ -197,9 +194,8 @@ extern "C" fn exit_after_the_stop() {
     }
 }
 
-/// Sets up SIGINT and SIGTERM once. On the first signal a thread sweeps
-/// children and folders, then ends the process by the same signal so that
-/// its parent sees how it ended.
+/// On the first signal a thread sweeps, then ends the process by the same
+/// signal so that its parent sees how it ended.
 pub fn install() -> Result<()> {
     let mut state = STOPPER.state();
     if state.installed {
