@@ -5,10 +5,10 @@
 use std::fmt;
 use std::path::Path;
 
-/// What kind of fault an error reports, for callers that handle one kind.
+/// fault kind for callers
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum ErrorKind {
-    /// a library has no cell of the name asked for
+    /// cell absent from its library
     MissingCell,
     Other,
 }
@@ -43,7 +43,7 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-/// An I/O result whose error names the path it is about.
+/// I/O errors naming their path
 pub trait IoPath<T> {
     fn at(self, path: &Path) -> Result<T>;
 }
@@ -54,7 +54,7 @@ impl<T> IoPath<T> for std::io::Result<T> {
     }
 }
 
-/// Return early with an error built from a format string.
+/// early return with an error
 #[macro_export]
 macro_rules! fail {
     ($($arg:tt)*) => { return Err($crate::error::Error::new(format!($($arg)*))) };

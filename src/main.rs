@@ -124,7 +124,7 @@ fn pending(file: Option<PathBuf>) -> swank::Result<()> {
     Ok(())
 }
 
-/// The named list, or signoff/pending of the project that holds the working folder.
+/// named list or project default
 fn pending_path(file: Option<PathBuf>) -> swank::Result<PathBuf> {
     match file {
         Some(file) => Ok(file),

@@ -4,7 +4,7 @@
 
 use crate::{fail, Result};
 
-/// Values over two strictly increasing axes; values[i][j] lies at (x[i], y[j]).
+/// values[i][j] at (x[i], y[j])
 #[derive(Clone, Debug, PartialEq)]
 pub struct Table2 {
     pub x: Vec<f64>,
@@ -25,7 +25,7 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     Ok(())
 }
 
-/// Interval of a point on one axis: (lower index, weight of the upper point).
+/// lower index and upper weight
 fn locate(name: &str, axis: &[f64], point: f64) -> Result<(usize, f64)> {
     if !point.is_finite() {
         fail!("{name} = {point} is not a finite point");
@@ -35,7 +35,7 @@ fn locate(name: &str, axis: &[f64], point: f64) -> Result<(usize, f64)> {
         fail!("{name} = {point:e} lies outside the grid {first:e} to {last:e}");
     }
     if axis.len() == 1 {
-        // a one-point axis answers only at its own point
+        // one-point axis, own point only
         return Ok((0, 0.0));
     }
     let upper = axis.partition_point(|&v| v < point).clamp(1, axis.len() - 1);
@@ -56,7 +56,7 @@ impl Table2 {
         Ok(Table2 { x, y, values })
     }
 
-    /// Bilinear interpolation; a point outside the grid is refused.
+    /// bilinear, inside the grid only
     pub fn at(&self, x: f64, y: f64) -> Result<f64> {
         let (i, u) = locate("x", &self.x, x)?;
         let (j, w) = locate("y", &self.y, y)?;
@@ -66,7 +66,7 @@ impl Table2 {
         Ok((1.0 - u) * (1.0 - w) * v[i][j] + u * (1.0 - w) * v[i1][j] + (1.0 - u) * w * v[i][j1] + u * w * v[i1][j1])
     }
 
-    /// CSV text: a header naming both axes and the value, then one row an x point.
+    /// CSV rows by x point
     pub fn to_csv(&self, x_name: &str, y_name: &str, value_name: &str) -> String {
         let mut text = format!("# {value_name} over {x_name} (rows) and {y_name} (columns)\n{x_name}");
         for y in &self.y {
@@ -83,7 +83,7 @@ impl Table2 {
         text
     }
 
-    /// Values along x at one y, interpolated in y.
+    /// values along x at one y
     pub fn column_at(&self, y: f64) -> Result<Vec<f64>> {
         self.x.iter().map(|&x| self.at(x, y)).collect()
     }

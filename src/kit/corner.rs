@@ -86,7 +86,7 @@ impl Process {
         }
     }
 
-    /// Kit corner whose Liberty header gives this process its supply.
+    /// kit corner giving the supply
     pub fn header_corner(&self) -> &'static str {
         match self {
             Process::Tt => "tt_025C_1v80",
@@ -108,7 +108,7 @@ impl Process {
 // Corner
 // ---------------------------------------------------------------------------
 
-/// Highest temperature the device models are qualified for, in Celsius.
+/// device model limit, Celsius
 pub const MODEL_TEMPERATURE_LIMIT: f64 = 125.0;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -119,7 +119,7 @@ pub struct Corner {
     pub temp: f64,
 }
 
-/// Corners the kits ship a Liberty file for, by library.
+/// shipped Liberty corners by library
 const SHIPPED_HD: [&str; 5] = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_100C_1v80", "ff_n40C_1v95"];
 const SHIPPED_HDLL: [&str; 3] = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"];
 
@@ -165,12 +165,12 @@ fn parse_voltage(field: &str) -> Option<f64> {
 }
 
 impl Corner {
-    /// Kit form of the name, such as tt_025C_1v80 or ss_n40C_1v44.
+    /// kit form, as tt_025C_1v80
     pub fn name(&self) -> String {
         format!("{}_{}C_{}", self.process.name(), temperature_field(self.temp), voltage_field(self.vdd))
     }
 
-    /// Reads a kit corner name back into a corner of one library.
+    /// kit name read back
     pub fn parse(library: Library, name: &str) -> Result<Corner> {
         let fields: Vec<&str> = name.split('_').collect();
         if fields.len() != 3 {
@@ -186,12 +186,12 @@ impl Corner {
         Ok(Corner { library, process, vdd, temp })
     }
 
-    /// True above the temperature range of the device models (150 C).
+    /// above the model limit
     pub fn extrapolated(&self) -> bool {
         self.temp > MODEL_TEMPERATURE_LIMIT
     }
 
-    /// True where the kit ships a Liberty file for exactly this corner.
+    /// kit ships this exact corner
     pub fn kit_ships(&self) -> bool {
         let name = self.name();
         match self.library {

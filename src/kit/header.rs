@@ -23,7 +23,7 @@ use crate::{fail, Error, Result};
 // Liberty syntax tree
 // ---------------------------------------------------------------------------
 
-/// One statement of a Liberty file; quoted values are stored without quotes.
+/// Liberty statement, quotes stripped
 #[derive(Clone, Debug, PartialEq)]
 pub enum Item {
     Simple { name: String, value: String },
@@ -39,7 +39,7 @@ impl Item {
     }
 }
 
-/// Whitespace, comments and backslash line continuations.
+/// whitespace, comments, continuations
 fn filler(input: &str) -> IResult<&str, ()> {
     value(
         (),
@@ -78,12 +78,12 @@ fn arguments(input: &str) -> IResult<&str, Vec<String>> {
     Ok((rest, args))
 }
 
-/// A number such as -40.0 or 1.5e-05, or a word such as table_lookup.
+/// number or bare word
 fn token(input: &str) -> IResult<&str, &str> {
     alt((terminated(recognize_float, not(identifier)), identifier))(input)
 }
 
-/// An unquoted simple value is one token; anything else is refused.
+/// quoted text or one token
 fn simple_value(input: &str) -> IResult<&str, String> {
     let (rest, text) = alt((quoted, token))(input)?;
     Ok((rest, text.to_string()))
@@ -107,12 +107,12 @@ fn statement(input: &str) -> IResult<&str, Item> {
     Ok((rest, Item::Group { name: name.to_string(), args, items }))
 }
 
-/// Line number of a position in a text, for error messages.
+/// line number of rest
 fn line_of(text: &str, rest: &str) -> usize {
     text[..text.len() - rest.len()].matches('\n').count() + 1
 }
 
-/// Error for a statement that does not parse; `place` says what the line numbers count from.
+/// parse error, place qualifying the line
 fn syntax_error(text: &str, file: &str, place: &str, error: nom::Err<nom::error::Error<&str>>) -> Error {
     match error {
         nom::Err::Failure(e) if e.code == ErrorKind::Verify => {
@@ -128,7 +128,7 @@ fn syntax_error(text: &str, file: &str, place: &str, error: nom::Err<nom::error:
     }
 }
 
-/// Parses one complete group statement such as `cell ("x") { ... }`.
+/// one group statement
 pub fn parse_group(text: &str, file: &str) -> Result<Item> {
     match preceded(filler, statement)(text) {
         Ok((_, item @ Item::Group { .. })) => Ok(item),
@@ -137,7 +137,7 @@ pub fn parse_group(text: &str, file: &str) -> Result<Item> {
     }
 }
 
-/// Statements of the library group before its first cell group.
+/// library name and head statements
 fn library_head(text: &str, file: &str) -> Result<(String, Vec<Item>)> {
     let opening = preceded(filler, pair(terminated(tag("library"), filler), terminated(arguments, filler)));
     let (mut rest, (_, args)) = terminated(opening, pair(char('{'), filler))(text)
@@ -166,7 +166,7 @@ fn library_head(text: &str, file: &str) -> Result<(String, Vec<Item>)> {
     Ok((args.first().cloned().unwrap_or_default(), items))
 }
 
-/// Statements of the library group that come before its first cell.
+/// head statements before the cells
 pub fn library_items(text: &str, file: &str) -> Result<Vec<Item>> {
     Ok(library_head(text, file)?.1)
 }
@@ -175,7 +175,7 @@ pub fn library_items(text: &str, file: &str) -> Result<Vec<Item>> {
 // Units
 // ---------------------------------------------------------------------------
 
-/// A Liberty unit as written (value and unit name) and its size in SI.
+/// unit as written and in SI
 #[derive(Clone, Debug, PartialEq)]
 pub struct Unit {
     pub value: f64,
@@ -218,7 +218,7 @@ fn parse_unit(text: &str, kind: &str) -> Option<Unit> {
 // Header
 // ---------------------------------------------------------------------------
 
-/// Measurement thresholds and slew derating of a library, under their Liberty names.
+/// thresholds and derate, Liberty names
 #[derive(Clone, Debug, PartialEq)]
 pub struct Thresholds {
     pub input_threshold_pct_rise: f64,
@@ -233,7 +233,7 @@ pub struct Thresholds {
 }
 
 impl Thresholds {
-    /// Each attribute with its value, in the order a library header gives them.
+    /// in header order
     pub fn values(&self) -> [(&'static str, f64); 9] {
         [
             ("input_threshold_pct_rise", self.input_threshold_pct_rise),
@@ -341,7 +341,7 @@ impl<'a> Attributes<'a> {
     }
 }
 
-/// Reads the library header from the text of a Liberty file.
+/// header from Liberty text
 pub fn parse_header(text: &str, file: &str) -> Result<LibertyHeader> {
     let (library_name, items) = library_head(text, file)?;
     let a = Attributes { file, items: &items };
@@ -378,7 +378,7 @@ pub fn parse_header(text: &str, file: &str) -> Result<LibertyHeader> {
     })
 }
 
-/// Text of a Liberty file, gunzipped when its name ends in .gz.
+/// gunzipped when named .gz
 pub fn read_liberty_text(path: &Path) -> Result<String> {
     let file = std::fs::File::open(path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
     let mut text = String::new();
@@ -391,7 +391,7 @@ pub fn read_liberty_text(path: &Path) -> Result<String> {
     Ok(text)
 }
 
-/// Reads a kit library header and checks it against the corner its names give.
+/// header checked against its corner
 pub fn read_header(path: &Path) -> Result<LibertyHeader> {
     let header = parse_header(&read_liberty_text(path)?, &path.display().to_string())?;
     header.corner()?;
@@ -402,17 +402,17 @@ pub fn read_header(path: &Path) -> Result<LibertyHeader> {
 // Corner cross-check
 // ---------------------------------------------------------------------------
 
-/// Words a kit file name may add after its library name, as in ff_n40C_1v95_ccsnoise.
+/// file name suffixes, as _ccsnoise
 const FILE_NAME_VARIANTS: [&str; 1] = ["ccsnoise"];
 
-/// Largest difference between a header's supply and that of its corner name, in volts.
+/// supply against corner name, V
 const VOLTAGE_TOLERANCE: f64 = 1e-6;
 
-/// Largest difference between a header's temperature and that of its corner name, in Celsius.
+/// temperature against corner name, C
 const TEMPERATURE_TOLERANCE: f64 = 1e-6;
 
 impl LibertyHeader {
-    /// Slew convention; rise and fall thresholds must agree.
+    /// rise and fall must agree
     pub fn slew(&self) -> Result<SlewConvention> {
         if self.thresholds.slew_lower_threshold_pct_rise != self.thresholds.slew_lower_threshold_pct_fall {
             fail!(
@@ -430,8 +430,7 @@ impl LibertyHeader {
             .map_err(|e| e.context(&self.file))
     }
 
-    /// Corner of the library name, once the file name and the default operating conditions
-    /// name the same corner and the supply and temperature are those of its name.
+    /// library name's corner, cross-checked
     pub fn corner(&self) -> Result<Corner> {
         let file = &self.file;
         let name = &self.library_name;
@@ -474,7 +473,7 @@ impl LibertyHeader {
         Ok(corner)
     }
 
-    /// Supply of the default operating conditions, checked against nom_voltage.
+    /// operating supply against nom_voltage
     pub fn vdd(&self) -> Result<f64> {
         if (self.operating_voltage - self.nom_voltage).abs() > 1e-9 {
             fail!(
@@ -682,7 +681,7 @@ mod tests {
         PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/sky130_fd_sc_hd__tt_025C_1v80.lib")
     }
 
-    /// The corner case with its text changed, read under a file name.
+    /// changed corner case under a name
     fn corner_check(changes: &[(&str, &str)], file: &str) -> Result<Corner> {
         let mut text = std::fs::read_to_string(corner_case_path()).unwrap();
         for (from, to) in changes {
@@ -709,7 +708,7 @@ mod tests {
         assert!(e.message.contains(TT) && e.message.contains("nom_voltage") && e.message.contains("1.6"), "{}", e.message);
         let e = corner_check(&[("\n        voltage : 1.8000000000", "\n        voltage : 1.6")], TT).unwrap_err();
         assert!(e.message.contains("operating_conditions (tt_025C_1v80) voltage"), "{}", e.message);
-        // just past the tolerance on either side, and just inside it
+        // tolerance edges, both sides
         for (value, passes) in [("1.8000011", false), ("1.7999989", false), ("1.8000009", true), ("1.7999991", true)] {
             assert_eq!(corner_check(&[("1.8000000000", value)], TT).is_ok(), passes, "{value}");
         }
@@ -728,7 +727,7 @@ mod tests {
 
     #[test]
     fn names_against_each_other() {
-        // process differs between the library name and the operating conditions
+        // process differs between names
         let e = corner_check(&[("\"tt_025C_1v80\"", "\"ss_025C_1v80\"")], TT).unwrap_err();
         assert!(e.message.contains(TT) && e.message.contains("default_operating_conditions 'ss_025C_1v80'"), "{}", e.message);
         let e = corner_check(&[("sky130_fd_sc_hd__tt_025C_1v80", "sky130_fd_sc_hd__ff_025C_1v80")], TT).unwrap_err();

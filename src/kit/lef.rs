@@ -6,7 +6,7 @@ use crate::kit::corner::Library;
 use crate::kit::Kit;
 use crate::{fail, Error, Result};
 
-/// Width and height in micrometres of one MACRO of a LEF text.
+/// MACRO width and height, micrometres
 pub fn macro_size(text: &str, file: &str, macro_name: &str) -> Result<(f64, f64)> {
     let mut lines = text.lines().enumerate();
     let mut found = None;
@@ -57,7 +57,7 @@ pub fn macro_size(text: &str, file: &str, macro_name: &str) -> Result<(f64, f64)
     Ok(size)
 }
 
-/// Cell area in square micrometres.
+/// area in square micrometres
 pub fn cell_area(kit: &Kit, library: Library, cell_short: &str) -> Result<f64> {
     let path = kit.lef_path(library);
     let text = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;

@@ -49,7 +49,7 @@ impl Kit {
         }
     }
 
-    /// Transistor netlists: SPICE for hd, CDL for hdll.
+    /// SPICE for hd, CDL for hdll
     pub fn netlist_path(&self, library: Library) -> PathBuf {
         match library {
             Library::Hd => self.pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
@@ -64,7 +64,7 @@ impl Kit {
         }
     }
 
-    /// Kit Liberty file of a corner, where the kit ships one.
+    /// none where not shipped
     pub fn shipped_liberty(&self, corner: &Corner) -> Option<PathBuf> {
         corner.kit_ships().then(|| self.liberty_path(corner.library, &corner.name()))
     }
@@ -73,7 +73,7 @@ impl Kit {
         self.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice")
     }
 
-    /// The model library and every file its process section includes.
+    /// model library and its includes
     pub fn model_files(&self, process: Process) -> Result<Vec<PathBuf>> {
         let mut files = Vec::new();
         let mut seen = BTreeSet::new();
@@ -90,7 +90,7 @@ fn unquote(text: &str) -> &str {
     text.trim_matches(|c| c == '"' || c == '\'')
 }
 
-/// Lines of one `.lib name` ... `.endl` section, or the whole file.
+/// one `.lib` section or all
 fn section_lines<'a>(text: &'a str, section: Option<&str>, file: &Path) -> Result<Vec<&'a str>> {
     let Some(section) = section else {
         return Ok(text.lines().collect());
@@ -114,7 +114,7 @@ fn section_lines<'a>(text: &'a str, section: Option<&str>, file: &Path) -> Resul
     fail!("{}: no section .lib {section}", file.display())
 }
 
-/// Removes `.` and `..` steps without touching the file system.
+/// `.` and `..` dropped lexically
 fn lexical(path: &Path) -> PathBuf {
     let mut out = PathBuf::new();
     for part in path.components() {
@@ -156,8 +156,7 @@ fn collect_model_files(file: &Path, section: Option<&str>, files: &mut Vec<PathB
 // Corners
 // ---------------------------------------------------------------------------
 
-/// Every corner of a library, with each process's supply from its kit header;
-/// reading the header checks it against its corner name.
+/// supplies from checked kit headers
 pub fn corners(kit: &Kit, library: Library) -> Result<Vec<Corner>> {
     let mut corners = Vec::new();
     for process in Process::all() {
@@ -174,7 +173,7 @@ pub fn corners(kit: &Kit, library: Library) -> Result<Vec<Corner>> {
 // Kit NLDM tables
 // ---------------------------------------------------------------------------
 
-/// Index of a kit arc in SI: table slews in seconds, loads in farads.
+/// kit arc index, seconds and farads
 #[derive(Clone, Debug, PartialEq)]
 pub struct KitArcIndex {
     pub slews: Vec<f64>,
@@ -213,7 +212,7 @@ fn numbers(text: &str, what: &str) -> Result<Vec<f64>> {
         .collect()
 }
 
-/// Text of one cell group, found by its quoted name.
+/// text from the cell group on
 fn cell_text<'a>(text: &'a str, cell: &str, file: &str) -> Result<&'a str> {
     let quoted = format!("\"{cell}\"");
     let mut starts = text.match_indices(&quoted).filter_map(|(at, _)| {
@@ -227,9 +226,8 @@ fn cell_text<'a>(text: &'a str, cell: &str, file: &str) -> Result<&'a str> {
     }
 }
 
-/// One time-valued NLDM table of a kit arc, in seconds over seconds and farads.
-/// timing_type picks among timing groups that share the related pin (absent means combinational);
-/// three_state_enable also matches three_state_enable_rise and _fall.
+/// A group without timing_type counts as combinational, and a timing_type also
+/// matches the _rise and _fall groups that hdll splits it into.
 pub fn read_kit_table_of_type(
     path: &Path,
     cell: &str,
@@ -261,7 +259,7 @@ pub fn read_kit_table_of_type(
             continue;
         }
         let kind = simple(timing, "timing_type").unwrap_or("combinational");
-        // hdll splits three-state types by edge, as three_state_enable_rise
+        // hdll edge-split types
         let edge_form = |t: &str| kind.strip_prefix(t).is_some_and(|rest| rest == "_rise" || rest == "_fall");
         if timing_type.is_some_and(|t| t != kind && !edge_form(t)) {
             continue;
@@ -307,12 +305,12 @@ pub fn read_kit_table_of_type(
     Table2::new(slews, loads, values).map_err(|e| e.context(&what))
 }
 
-/// One time-valued NLDM table of a kit arc whose related pin has one timing group with it.
+/// one timing group per related pin
 pub fn read_kit_table(path: &Path, cell: &str, pin: &str, related_pin: &str, table_name: &str) -> Result<Table2> {
     read_kit_table_of_type(path, cell, pin, related_pin, None, table_name)
 }
 
-/// Slew and load index of a kit arc, from its cell_rise table.
+/// index of the cell_rise table
 pub fn read_arc_index(path: &Path, cell_full_name: &str, pin: &str, related_pin: &str) -> Result<KitArcIndex> {
     let table = read_kit_table(path, cell_full_name, pin, related_pin, "cell_rise")?;
     Ok(KitArcIndex { slews: table.x, loads: table.y })
@@ -449,7 +447,7 @@ mod tests {
         }
     }
 
-    /// A kit of made-up hd headers, one per process, with the tt header's text changed.
+    /// made-up hd headers, tt changed
     fn made_up_kit(label: &str, tt_from: &str, tt_to: &str) -> (Kit, PathBuf) {
         let case = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let tt = std::fs::read_to_string(case).unwrap();
@@ -523,7 +521,7 @@ mod tests {
                         for table in TIME_TABLES {
                             let kind = Some(arc.kind.timing_type());
                             let result = read_kit_table_of_type(&path, &cell, &spec.output, &arc.related_pin, kind, table);
-                            // a three-state arc carries only the edge its output takes
+                            // three-state disable transitions are scalar, so only delays must read
                             let expected = match (arc.kind, table) {
                                 (crate::kit::cells::ArcKind::Combinational, _) => true,
                                 _ => !table.ends_with("transition"),

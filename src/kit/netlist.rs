@@ -9,16 +9,16 @@ use crate::kit::Kit;
 use crate::error::ErrorKind;
 use crate::{fail, Error, Result};
 
-/// Device parameters passed on to the models
+/// parameters passed to the models
 const KEPT: [&str; 7] = ["m", "w", "l", "mult", "sa", "sb", "sd"];
 
-/// CDL attributes that the models do not take
+/// CDL-only attributes, dropped
 const DROPPED: [&str; 3] = ["topography", "area", "perim"];
 
 const MODEL_PREFIX: &str = "sky130_fd_pr__";
 
-/// One device; w, l, sa, sb and sd are in micrometres, the unit that the
-/// model library's `.option scale=1.0u` gives plain numbers.
+/// w, l, sa, sb and sd stay plain micrometres, as the model library's
+/// `.option scale=1.0u` expects.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -35,7 +35,7 @@ pub struct CellNetlist {
 }
 
 impl CellNetlist {
-    /// An ngspice .subckt block.
+    /// ngspice .subckt block
     pub fn to_spice(&self) -> String {
         let mut text = format!(".subckt {} {}\n", self.name, self.ports.join(" "));
         for device in &self.devices {
@@ -51,7 +51,7 @@ impl CellNetlist {
 // Numbers and lines
 // ---------------------------------------------------------------------------
 
-/// A SPICE number with an optional scale suffix, such as 650000u or 1e+06u.
+/// scale suffix allowed, as 650000u
 pub fn spice_number(text: &str) -> Option<f64> {
     let lower = text.to_ascii_lowercase();
     let (mantissa, exponent): (&str, i32) = if let Some(m) = lower.strip_suffix("meg") {
@@ -75,7 +75,7 @@ pub fn spice_number(text: &str) -> Option<f64> {
     Some(if exponent < 0 { value / power } else { value * power })
 }
 
-/// Lines with `+` continuations joined, each with its first line number.
+/// continuations joined, first line numbers
 fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (number, line) in text.lines().enumerate() {
@@ -146,7 +146,7 @@ fn parse_device(line: &str, library: Library, location: &str) -> Result<Device> 
             fail!("{location}: device {name} has no {key}");
         }
     }
-    // The sky130 model subcircuits use mult only in their mismatch term; m alone multiplies.
+    // refuse mult other than 1: the sky130 model subcircuits use it only in their mismatch term, and m alone multiplies
     if params.get("mult").is_some_and(|&mult| mult != 1.0) {
         fail!("{location}: device {name} has mult={}, which the models would not multiply by", params["mult"]);
     }
@@ -157,7 +157,7 @@ fn parse_device(line: &str, library: Library, location: &str) -> Result<Device> 
 // Cells
 // ---------------------------------------------------------------------------
 
-/// One cell from the text of a kit netlist (hd SPICE or hdll CDL).
+/// hd SPICE or hdll CDL
 pub fn parse_cell(text: &str, file: &str, library: Library, full_name: &str) -> Result<CellNetlist> {
     let lines = logical_lines(text);
     let starts: Vec<usize> = lines
@@ -214,7 +214,7 @@ pub fn parse_cell(text: &str, file: &str, library: Library, full_name: &str) -> 
     fail!("{file}: cell {full_name} has no .ends")
 }
 
-/// A cell of a library, from the hd SPICE netlist or the converted hdll CDL.
+/// kit cell by short name
 pub fn load_cell(kit: &Kit, library: Library, cell_short: &str) -> Result<CellNetlist> {
     let path = kit.netlist_path(library);
     let text = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
@@ -230,7 +230,7 @@ fn format_length(value: Option<&f64>) -> String {
     value.map(|v| format!("{v:.4}")).unwrap_or_else(|| "none".to_string())
 }
 
-/// Sorted device lines for comparing two netlists of one cell.
+/// sorted lines for comparison
 pub fn device_list(cell: &CellNetlist) -> Vec<String> {
     let mut lines: Vec<String> = cell
         .devices
@@ -372,7 +372,7 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
         assert_eq!(device_list(&swapped), list);
         swapped.devices[0].params.insert("m".into(), 2.0);
         assert_ne!(device_list(&swapped), list);
-        // a dropped stress parameter changes the device
+        // stress parameters count
         let mut unstressed = cell.clone();
         unstressed.devices[0].params.remove("sa");
         assert_ne!(device_list(&unstressed), list);

@@ -4,7 +4,7 @@
 
 use crate::{fail, Result};
 
-/// The slew convention of one library header.
+/// one header's slew convention
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct SlewConvention {
     pub derate: f64,
@@ -23,17 +23,17 @@ impl SlewConvention {
         Ok(SlewConvention { derate, lower_pct, upper_pct })
     }
 
-    /// Threshold-to-threshold time that a table slew stands for.
+    /// table slew to measured time
     pub fn measured_from_table(&self, table_slew: f64) -> f64 {
         self.derate * table_slew
     }
 
-    /// Table value that a measured threshold-to-threshold time is written as.
+    /// measured time to table slew
     pub fn table_from_measured(&self, measured: f64) -> f64 {
         measured / self.derate
     }
 
-    /// Rail-to-rail time of a straight ramp that has the table slew.
+    /// rail-to-rail ramp of a table slew
     pub fn full_ramp_from_table(&self, table_slew: f64) -> f64 {
         self.measured_from_table(table_slew) / ((self.upper_pct - self.lower_pct) / 100.0)
     }
@@ -47,7 +47,7 @@ mod tests {
         (a - b).abs() <= 1e-15 + 1e-12 * b.abs()
     }
 
-    // hdll inv_2 at tt: derate 0.75, thresholds 20 and 80 %
+    // hdll inv_2 at tt
     #[test]
     fn hdll_hand_calculation() {
         let hdll = SlewConvention::new(0.75, 20.0, 80.0).unwrap();
