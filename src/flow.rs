@@ -18,7 +18,7 @@ use crate::kit::{corners, Kit};
 use crate::measure::cell::{cell_job, measure_cell, CellReport};
 use crate::measure::nldm::CellJob;
 use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables};
-use crate::report::run::{unseen_point_misses, write_cells, write_corners, write_holding, write_libraries, HoldingRow, LeftOut, LibraryRun};
+use crate::report::run::{unseen_point_miss, write_cells, write_corners, write_holding, write_libraries, HoldingRow, LeftOut, LibraryRun};
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
@@ -282,13 +282,11 @@ pub fn select_cells(config: &str, corner: &str, cells: Vec<(liberty::Cell, CellR
     let listed = left_out(pending, config, corner);
     let mut selection = Selection { written: Vec::new(), left_out: Vec::new(), missing_rows: Vec::new() };
     for (cell, report) in cells {
-        let misses = unseen_point_misses(config, corner, std::slice::from_ref(&report))?;
-        if let Some(row) = misses.into_iter().next() {
-            let (key, reason) = row.split_once("  ").unwrap_or((row.as_str(), ""));
-            if !pending.iter().any(|r| r.key == key) {
-                selection.missing_rows.push(row.clone());
+        if let Some(row) = unseen_point_miss(config, corner, &report)? {
+            if !pending.iter().any(|r| r.key == row.key) {
+                selection.missing_rows.push(row.line());
             }
-            selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: reason.to_string() });
+            selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: row.reason });
         } else if listed.contains(&cell.name) {
             selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: "left out by the pending list".to_string() });
         } else {
@@ -436,7 +434,7 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
     for &library in &sample.libraries {
         for cell in &sample.cells {
             let name = library.cell_name(cell);
-            let path = signoff_dir.join(format!("ci_{}", library.short())).join("netlists").join(format!("{name}.schematic.spice"));
+            let path = signoff_dir.join(sample.config(library)).join("netlists").join(format!("{name}.schematic.spice"));
             let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
             // the sign-off netlist is plain SPICE with X devices, as the hd kit file is
             let theirs = crate::kit::netlist::parse_cell(&text, &path.display().to_string(), Library::Hd, &name)?;

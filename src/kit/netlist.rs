@@ -434,11 +434,11 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
         let inv = load_cell(&kit, Library::Hdll, "inv_2").unwrap();
         let folder = std::env::temp_dir().join(format!("swank_netlist_test_{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join(".spiceinit"), "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n").unwrap();
+        std::fs::write(folder.join(".spiceinit"), crate::spice::runner::SPICEINIT).unwrap();
         let deck = format!(
             "converted device check\n\
              .lib {} tt\n\
-             .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n\
+             {}\n\
              {}\
              vdd vpwr 0 1.8\n\
              vin a 0 1.8\n\
@@ -465,6 +465,7 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
              .endc\n\
              .end\n",
             kit.model_library().display(),
+            crate::spice::deck::OPTIONS,
             inv.to_spice(),
             inv.name,
         );

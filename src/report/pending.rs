@@ -175,8 +175,9 @@ fn present(name: &str, item: &str, named: &[&Configuration]) -> std::result::Res
     let configuration = named[0];
     let (cell, corner) = match item.split('/').collect::<Vec<_>>()[..] {
         [cell, corner, _] => (Some(cell), corner),
-        [corner, _] => (None, corner),
-        _ => return Err("a present row is CONFIG:liberty:CELL/CORNER/present or CONFIG:liberty:CORNER/present".to_string()),
+        // the flow leaves cells out one by one, so a row for a whole corner would change nothing it writes
+        [_, _] => return Err("a whole-corner present row is not read by the main job; list each cell as CONFIG:liberty:CELL/CORNER/present".to_string()),
+        _ => return Err("a present row is CONFIG:liberty:CELL/CORNER/present".to_string()),
     };
     if !configuration.corners.iter().any(|c| c == corner) {
         return Err(format!("{} holds no corner {corner}", configuration.path.display()));
@@ -299,7 +300,12 @@ pub fn accuracy_rows(rows: &[Row]) -> Vec<&Row> {
     rows.iter()
         .filter(|row| {
             let parts: Vec<&str> = row.key.split(':').collect();
-            matches!(parts[1], "arcs" | "reference") || parts[0] == "swank" && parts[1] == "accuracy" || row.key.contains("kit_median")
+            // a goals row without an item, or with a * in it, can cover a kit median goal
+            let open_goals = parts[1] == "goals" && parts.get(2).is_none_or(|item| item.contains('*'));
+            matches!(parts[1], "arcs" | "reference")
+                || parts[0] == "swank" && parts[1] == "accuracy"
+                || row.key.contains("kit_median")
+                || open_goals
         })
         .collect()
 }
@@ -409,7 +415,6 @@ mod tests {
              ci_*:goals:kit_median_error_tt_025C_1v80_plain_pct  over the bound\n\
              *:rebuilt  not built yet\n\
              ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  left out, 7 % off\n\
-             ci_hdll:liberty:tt_025C_1v80/present  a whole corner left out\n\
              swank:cells:buf_8  not built yet\n\
              swank:accuracy:ramp_delay_median  over the bound\n",
         )
@@ -437,7 +442,8 @@ mod tests {
         for (key, says) in [
             ("ci_hd:liberty:sky130_fd_sc_hdll__inv_2/tt_025C_1v80/present", "ci_hd.toml holds no cell"),
             ("ci_hd:liberty:sky130_fd_sc_hd__inv_2/ss_n40C_1v44/present", "ci_hd.toml holds no corner"),
-            ("ci_hd:liberty:ss_n40C_1v44/present", "ci_hd.toml holds no corner"),
+            ("ci_hd:liberty:ss_n40C_1v44/present", "whole-corner present row"),
+            ("ci_hd:liberty:tt_025C_1v80/present", "whole-corner present row"),
             ("ci_hd:liberty:*/tt_025C_1v80/present", "without *"),
             ("ci_*:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present", "without *"),
             ("ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/x/present", "CELL/CORNER/present"),
@@ -527,7 +533,10 @@ mod tests {
              swank:accuracy:ramp_delay_median  over\n\
              ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  left out, 7 % off\n\
              swank:cells:buf_8  not built yet\n\
-             swank:arcsx:y  a check named like arcs but not arcs\n",
+             swank:arcsx:y  a check named like arcs but not arcs\n\
+             ci_hd:goals  every goal\n\
+             ci_hd:goals:kit_*  goals by pattern\n\
+             ci_hd:goals:area_um2  a goal that is no accuracy figure\n",
         )
         .unwrap();
         let keys: Vec<&str> = accuracy_rows(&rows).iter().map(|r| r.key.as_str()).collect();
@@ -537,7 +546,9 @@ mod tests {
                 "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/rise",
                 "ci_hdll:reference",
                 "ci_hd:goals:kit_median_error_tt_025C_1v80_plain_pct",
-                "swank:accuracy:ramp_delay_median"
+                "swank:accuracy:ramp_delay_median",
+                "ci_hd:goals",
+                "ci_hd:goals:kit_*"
             ]
         );
     }

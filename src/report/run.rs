@@ -156,29 +156,35 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     writeln!(report).unwrap();
 }
 
-/// pending rows, worst arc a cell
-pub fn unseen_point_misses(config: &str, corner: &str, reports: &[CellReport]) -> Result<Vec<String>> {
-    let mut rows = Vec::new();
-    for cell in reports {
-        let mut worst: Option<(&str, f64)> = None;
-        for arc in &cell.arcs {
-            let share = arc.worst_share_of_bound;
-            if !share.is_finite() || share < 0.0 {
-                fail!("{} arc {}: worst error share {share} is not a measured figure", cell.cell, arc.related_pin);
-            }
-            if share > 1.0 && worst.is_none_or(|(_, w)| share > w) {
-                worst = Some((&arc.related_pin, share));
-            }
+/// A pending row: its key and its reason.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MissRow {
+    pub key: String,
+    pub reason: String,
+}
+
+impl MissRow {
+    pub fn line(&self) -> String {
+        format!("{}  {}", self.key, self.reason)
+    }
+}
+
+/// pending row of a cell's worst arc past the bound
+pub fn unseen_point_miss(config: &str, corner: &str, cell: &CellReport) -> Result<Option<MissRow>> {
+    let mut worst: Option<(&str, f64)> = None;
+    for arc in &cell.arcs {
+        let share = arc.worst_share_of_bound;
+        if !share.is_finite() || share < 0.0 {
+            fail!("{} arc {}: worst error share {share} is not a measured figure", cell.cell, arc.related_pin);
         }
-        if let Some((pin, share)) = worst {
-            rows.push(format!(
-                "{config}:liberty:{}/{corner}/present  arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it",
-                cell.cell,
-                100.0 * share
-            ));
+        if share > 1.0 && worst.is_none_or(|(_, w)| share > w) {
+            worst = Some((&arc.related_pin, share));
         }
     }
-    Ok(rows)
+    Ok(worst.map(|(pin, share)| MissRow {
+        key: format!("{config}:liberty:{}/{corner}/present", cell.cell),
+        reason: format!("arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it", 100.0 * share),
+    }))
 }
 
 #[cfg(test)]
@@ -206,9 +212,9 @@ mod tests {
     #[test]
     fn unseen_points_gate_at_the_bound() {
         let at = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.0)])];
-        assert!(unseen_point_misses("ci_hd", "tt_025C_1v80", &at).unwrap().is_empty());
+        assert!(unseen_point_miss("ci_hd", "tt_025C_1v80", &at[0]).unwrap().is_none());
         let past = [cell("sky130_fd_sc_hd__inv_2", &[("A", 1.001)])];
-        let rows = unseen_point_misses("ci_hd", "tt_025C_1v80", &past).unwrap();
+        let rows: Vec<String> = unseen_point_miss("ci_hd", "tt_025C_1v80", &past[0]).unwrap().iter().map(MissRow::line).collect();
         assert_eq!(rows.len(), 1);
         assert!(rows[0].starts_with("ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  arc A"), "{}", rows[0]);
     }
@@ -216,7 +222,8 @@ mod tests {
     #[test]
     fn unseen_points_gate_names_the_worst_arc_in_either_order() {
         for shares in [[("A", 1.2), ("B", 1.5)], [("B", 1.5), ("A", 1.2)]] {
-            let rows = unseen_point_misses("ci_hdll", "tt_025C_1v80", &[cell("sky130_fd_sc_hdll__nand2_4", &shares)]).unwrap();
+            let miss = unseen_point_miss("ci_hdll", "tt_025C_1v80", &cell("sky130_fd_sc_hdll__nand2_4", &shares)).unwrap();
+            let rows: Vec<String> = miss.iter().map(MissRow::line).collect();
             assert_eq!(rows.len(), 1);
             assert!(rows[0].contains("arc B") && rows[0].contains("150 %"), "{}", rows[0]);
         }
@@ -225,7 +232,7 @@ mod tests {
     #[test]
     fn unseen_points_gate_refuses_unmeasured_figures() {
         for share in [f64::NAN, f64::INFINITY, -0.1] {
-            assert!(unseen_point_misses("ci_hd", "tt_025C_1v80", &[cell("x", &[("A", share)])]).is_err());
+            assert!(unseen_point_miss("ci_hd", "tt_025C_1v80", &cell("x", &[("A", share)])).is_err());
         }
     }
 }

@@ -396,7 +396,8 @@ impl Runner {
         remove_folder(&folder)?;
         // not create_dir_all: a run folder removed under the runner is never made again
         fs::create_dir(&folder).map_err(|e| in_file(&folder, e))?;
-        fs::write(folder.join("deck.sp"), &deck.text).map_err(|e| in_file(&folder, e))?;
+        let deck_path = folder.join("deck.sp");
+        fs::write(&deck_path, &deck.text).map_err(|e| in_file(&deck_path, e))?;
         let log_path = folder.join("ngspice.log");
         let log = fs::File::create(&log_path).map_err(|e| in_file(&log_path, e))?;
 
