@@ -149,12 +149,26 @@ fn two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set() {
 }
 
 // ---------------------------------------------------------------------------
-// A job ended by SIGTERM
+// A job ended by a signal
 // ---------------------------------------------------------------------------
 
 #[test]
 fn sigterm_ends_the_job_and_its_ngspice_runs() {
-    let build = build_dir("sigterm");
+    stopped_by("TERM", 15);
+}
+
+#[test]
+fn sigint_ends_the_job_and_its_ngspice_runs() {
+    stopped_by("INT", 2);
+}
+
+#[test]
+fn sighup_ends_the_job_and_its_ngspice_runs() {
+    stopped_by("HUP", 1);
+}
+
+fn stopped_by(signal: &str, number: i32) {
+    let build = build_dir(&format!("signal_{signal}"));
     let mut child = job(&build).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
 
     // wait for the first ngspice of the job, 60 s at the most
@@ -169,10 +183,10 @@ fn sigterm_ends_the_job_and_its_ngspice_runs() {
     }
     assert!(started, "no ngspice run started under {}", build.display());
 
-    let sent = Command::new("kill").args(["-TERM", &child.id().to_string()]).status().unwrap();
+    let sent = Command::new("kill").args(["-s", signal, &child.id().to_string()]).status().unwrap();
     assert!(sent.success());
-    let status = wait_with_limit(&mut child, 300).expect("the job did not end within 30 s of SIGTERM");
-    assert_eq!(status.signal(), Some(15), "{status:?}");
+    let status = wait_with_limit(&mut child, 300).expect("the job did not end within 30 s of the signal");
+    assert_eq!(status.signal(), Some(number), "{status:?}");
 
     // its ngspice runs end with it, and nothing is published or left staged
     let mut left = ngspice_under(&build);

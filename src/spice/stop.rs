@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// stop.rs                SIGINT and SIGTERM end child processes too
+// stop.rs                SIGINT, SIGTERM, SIGHUP end child processes too
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeSet;
@@ -12,10 +12,13 @@ use std::sync::{Arc, Mutex, MutexGuard, OnceLock};
 use std::thread;
 use std::time::{Duration, Instant};
 
-use signal_hook::consts::{SIGINT, SIGTERM};
+use signal_hook::consts::{SIGHUP, SIGINT, SIGTERM};
 use signal_hook::iterator::Signals;
 
 use crate::{fail, Error, Result};
+
+/// A closed terminal (SIGHUP) stops the job as SIGINT and SIGTERM do.
+pub const STOP_SIGNALS: [libc::c_int; 3] = [SIGINT, SIGTERM, SIGHUP];
 
 /// SIGTERM to SIGKILL wait
 pub const GRACE: Duration = Duration::from_secs(2);
@@ -206,13 +209,13 @@ pub fn install() -> Result<()> {
         return Ok(());
     }
     let flag = SIGNALLED.get_or_init(|| Arc::new(AtomicBool::new(false)));
-    for signal in [SIGINT, SIGTERM] {
+    for signal in STOP_SIGNALS {
         signal_hook::flag::register(signal, Arc::clone(flag)).map_err(|e| Error::new(format!("signal handler: {e}")))?;
     }
     if unsafe { libc::atexit(exit_after_the_stop) } != 0 {
         fail!("exit handler not registered");
     }
-    let mut signals = Signals::new([SIGINT, SIGTERM]).map_err(|e| Error::new(format!("signal handlers: {e}")))?;
+    let mut signals = Signals::new(STOP_SIGNALS).map_err(|e| Error::new(format!("signal handlers: {e}")))?;
     thread::Builder::new()
         .name("stop".to_string())
         .spawn(move || {

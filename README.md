@@ -57,7 +57,7 @@ A job stages its outputs under `build/stage/` and publishes them in one step whe
 renaming the staged set into `build/published/` and swapping the link `build/current` to it. `build/lib`,
 `build/tables` and `build/reports` are links into `build/current`, so a reader sees the whole set of one job. Each
 job runs ngspice in run folders of its own under `build/runs/`, and a run that fails keeps its deck and log under
-`build/runs/failed/`. SIGINT or SIGTERM ends the job, its ngspice runs and its staged files, and the job exits with
+`build/runs/failed/`. SIGINT, SIGTERM or SIGHUP ends the job, its ngspice runs and its staged files, and the job exits with
 the signal. A cell whose arc misses the timing bound between grid points is left out of the written Liberty, and
 the job fails unless `signoff/pending` holds the row that it prints.
 
