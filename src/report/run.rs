@@ -132,12 +132,11 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
 
     writeln!(
         report,
-        "The NLDM decks of each cell are given below. The ngspice time of a deck taken from the cache is the time          stored with its entry.
-"
+        "The NLDM decks of each cell are given below. The ngspice time of a deck taken from the cache is the time \
+         stored with its entry.\n"
     )
     .unwrap();
-    writeln!(report, "| Library | Cell | NLDM decks | Points | ngspice time (s) | From cache |
-|---|---|---|---|---|---|").unwrap();
+    writeln!(report, "| Library | Cell | NLDM decks | Points | ngspice time (s) | From cache |\n|---|---|---|---|---|---|").unwrap();
     for run in libraries {
         for cell in &run.reports {
             let points: usize = cell.nldm_runs.iter().map(|r| r.points).sum();
@@ -234,5 +233,28 @@ mod tests {
         for share in [f64::NAN, f64::INFINITY, -0.1] {
             assert!(unseen_point_miss("ci_hd", "tt_025C_1v80", &cell("x", &[("A", share)])).is_err());
         }
+    }
+
+    // 120 + 90 points and 1.2 + 2.5 s of ngspice by hand, one deck from the cache
+    #[test]
+    fn nldm_decks_of_a_cell_summed() {
+        use crate::measure::nldm::RoundRun;
+        let mut report = cell("sky130_fd_sc_hd__inv_2", &[("A", 0.5)]);
+        report.nldm_runs = vec![
+            RoundRun { round: 0, points: 120, ngspice_seconds: 1.2, from_cache: false },
+            RoundRun { round: 1, points: 90, ngspice_seconds: 2.5, from_cache: true },
+        ];
+        let run = LibraryRun {
+            library: Library::Hd,
+            path: PathBuf::from("build/lib/hd/x.lib"),
+            left_out: vec![LeftOut { cell: "sky130_fd_sc_hd__nand2_4".to_string(), reason: "arc B at 104 %".to_string() }],
+            reports: vec![report],
+        };
+        let mut text = String::new();
+        write_libraries(&mut text, &[run]);
+        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | 2 | 210 | 3.7 | 1 |"), "{text}");
+        assert!(text.contains("| hd | sky130_fd_sc_hd__nand2_4 | left out: arc B at 104 % |"), "{text}");
+        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | A | 11 | 14 | 2 | 0 | 50 % |"), "{text}");
+        assert!(text.contains("is the time stored with its entry."), "{text}");
     }
 }
