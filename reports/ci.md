@@ -3,7 +3,7 @@
 ## 1. Runs measured
 
 The figures below were measured on this project's 8-core machine and are not timed tests. Each row names the run
-that made it. The CI runs were made from clean clones of main at commit 03c3076 with an empty HOME and `CI=true`, as
+that made it. The CI runs were made from clean clones of main with an empty HOME and `CI=true`, as
 `bash .ci/run` under `/usr/bin/time -v`, one after the other with no other job on the machine. The 2-core run was
 pinned to two cores with `taskset -c 0,1`, so its rayon pool had two workers. From 03c3076 on, `.ci/run` builds the
 tests first and runs `cargo test --release` beside the main job. Run G, one commit earlier, ran them before it.
