@@ -65,7 +65,6 @@ pub struct CellSpec {
     pub held_low: Vec<InputVector>,
     pub held_high: Vec<InputVector>,
     pub arcs: Vec<Arc>,
-    pub timing_sense: TimingSense,
 }
 
 fn vector(pairs: &[(&str, bool)]) -> InputVector {
@@ -86,7 +85,6 @@ fn buffer(name: &str) -> CellSpec {
         held_low: vec![vector(&[("A", false)])],
         held_high: vec![vector(&[("A", true)])],
         arcs: vec![arc("A", &[], ArcKind::Combinational, TimingSense::PositiveUnate)],
-        timing_sense: TimingSense::PositiveUnate,
     }
 }
 
@@ -103,7 +101,6 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             held_low: vec![vector(&[("A", true)])],
             held_high: vec![vector(&[("A", false)])],
             arcs: vec![arc("A", &[], Combinational, NegativeUnate)],
-            timing_sense: NegativeUnate,
         },
         "buf_8" | "clkbuf_4" => buffer(name),
         "nand2_4" => CellSpec {
@@ -118,7 +115,6 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
                 arc("A", &[("B", true)], Combinational, NegativeUnate),
                 arc("B", &[("A", true)], Combinational, NegativeUnate),
             ],
-            timing_sense: NegativeUnate,
         },
         "nor2_1" => CellSpec {
             name: name.into(),
@@ -132,7 +128,6 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
                 arc("A", &[("B", false)], Combinational, NegativeUnate),
                 arc("B", &[("A", false)], Combinational, NegativeUnate),
             ],
-            timing_sense: NegativeUnate,
         },
         "ebufn_2" => CellSpec {
             name: name.into(),
@@ -149,7 +144,6 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
                 arc("TE_B", &[("A", false)], ThreeStateDisable, PositiveUnate),
                 arc("TE_B", &[("A", true)], ThreeStateDisable, PositiveUnate),
             ],
-            timing_sense: PositiveUnate,
         },
         _ => fail!("no cell spec for '{name}' (cells: {})", CELLS.join(", ")),
     };
