@@ -96,6 +96,15 @@ pub fn sweep_source(pin: &str) -> String {
     format!("vin_{}", pin_key(pin))
 }
 
+/// input level, V
+pub fn level(high: bool, vdd: f64) -> f64 {
+    if high {
+        vdd
+    } else {
+        0.0
+    }
+}
+
 // ---------------------------------------------------------------------------
 // Cell instance
 // ---------------------------------------------------------------------------
@@ -142,14 +151,6 @@ impl Bench {
         lines.join("\n")
     }
 
-    fn level(&self, high: bool) -> f64 {
-        if high {
-            self.vdd
-        } else {
-            0.0
-        }
-    }
-
     /// side levels and input ramp
     pub fn ramp_lines(&self, arc: &ArcSpec, edge: Edge, start: f64, full_ramp: f64) -> Result<Vec<String>> {
         if !self.inputs.contains(&arc.related_pin) {
@@ -171,7 +172,7 @@ impl Bench {
                 let Some((_, high)) = arc.side_inputs.iter().find(|(side, _)| side == pin) else {
                     fail!("{}: arc from {} leaves input {pin} without a level", self.cell_name, arc.related_pin)
                 };
-                let v = self.level(*high);
+                let v = level(*high, self.vdd);
                 lines.push(format!("alter @{}[pwl] = [ 0 {v:e} 1 {v:e} ]", source(pin)));
             }
         }

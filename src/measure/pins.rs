@@ -2,7 +2,7 @@
 // pins.rs                Pin capacitance and leakage of a cell
 // ---------------------------------------------------------------------------
 
-use crate::measure::bench::{node, source, Edge};
+use crate::measure::bench::{level, node, source, Edge};
 use crate::measure::nldm::{CellJob, RAMP_START, STEPS_PER_RUN};
 use crate::spice::runner::Runner;
 use crate::{fail, Result};
@@ -96,7 +96,7 @@ pub fn characterise_leakage(runner: &Runner, job: &CellJob) -> Result<Vec<(Strin
         let tag = format!("l{code}_power");
         lines.push(format!("* {tag}: {}", when(inputs, &vector)));
         for (pin, &high) in inputs.iter().zip(&vector) {
-            lines.push(format!("alter @{}[dc] = {:e}", source(pin), if high { job.bench.vdd } else { 0.0 }));
+            lines.push(format!("alter @{}[dc] = {:e}", source(pin), level(high, job.bench.vdd)));
         }
         lines.push("op".to_string());
         lines.push(format!("let {tag} = -vpwr#branch * {:e}", job.bench.vdd));

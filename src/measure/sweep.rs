@@ -13,7 +13,7 @@ use crate::kit::Kit;
 use crate::kit::header::read_header;
 use crate::kit::netlist::{load_cell, CellNetlist};
 use crate::kit::slew::SlewConvention;
-use crate::measure::bench::{instance_nodes, pin_key, sweep_node, sweep_source};
+use crate::measure::bench::{instance_nodes, level, pin_key, sweep_node, sweep_source};
 use crate::table::Table2;
 use crate::{fail, Result};
 
@@ -126,7 +126,7 @@ impl SweepSetup {
 /// level of one input
 fn pin_level(setup: &SweepSetup, vector: &InputVector, pin: &str, what: &str) -> Result<f64> {
     match vector.iter().find(|(name, _)| name == pin) {
-        Some((_, high)) => Ok(if *high { setup.vdd } else { 0.0 }),
+        Some((_, high)) => Ok(level(*high, setup.vdd)),
         None => fail!("{}: {what} gives no level for input {pin}", setup.label()),
     }
 }
