@@ -3,7 +3,7 @@ swank nldm {{cell}} {{corner}}
 * nldm.sp                Delay, transition and energy of every arc
 * ---------------------------------------------------------------------------
 
-.lib {{model_library}} {{process}}
+{{models}}
 {{netlist}}
 {{options}}
 
@@ -15,6 +15,13 @@ vgnd vgnd 0 0
 {{sources}}
 xdut {{nodes}} {{cell_name}}
 cload {{output}} 0 1f
+
+* A conductance v(pull_g) pulls the output toward v(pull_v): it holds the
+* opposite rail before an enable edge and is the resistor of a disable edge;
+* every point sets both sources, which stay at zero for other arcs
+vpull_g pull_g 0 pwl(0 0 1 0)
+vpull_v pull_v 0 pwl(0 0 1 0)
+bpull {{output}} 0 i = v(pull_g) * (v({{output}}) - v(pull_v))
 
 .control
 set temp = {{temperature}}

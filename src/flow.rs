@@ -9,13 +9,13 @@ use std::path::Path;
 use std::time::Instant;
 
 use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
-use crate::kit::cells::HeldState;
+use crate::kit::cells::{ArcKind, CellSpec, HeldState};
 use crate::kit::corner::{Corner, Library, Process};
 use crate::kit::header::read_header;
 use crate::kit::lef::cell_area;
 use crate::kit::netlist::load_cell;
 use crate::kit::{corners, Kit};
-use crate::measure::cell::{cell_job, measure_cell, CellReport};
+use crate::measure::cell::{cell_job, measure_cell, CellMeasurement, CellReport};
 use crate::measure::nldm::CellJob;
 use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables};
 use crate::report::run::{unseen_point_miss, write_cells, write_corners, write_holding, write_libraries, HoldingRow, LeftOut, LibraryRun};
@@ -45,7 +45,7 @@ impl Sample {
         Sample {
             name: "ci",
             libraries: Library::all().to_vec(),
-            cells: vec!["inv_2", "nand2_4"],
+            cells: vec!["inv_2", "buf_8", "nand2_4", "nor2_1", "ebufn_2", "clkbuf_4"],
             sweep_process: Process::Tt,
             liberty_corner: "tt_025C_1v80",
             narrowed: false,
@@ -102,6 +102,7 @@ pub struct CellSweeps {
     pub vt: VtTables,
     /// state, temperature, resistance, difference
     pub holding: Vec<(HeldState, f64, f64, f64)>,
+    pub ngspice_seconds: f64,
 }
 
 // ---------------------------------------------------------------------------
@@ -152,7 +153,8 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
                 holding.push((state, temperature, resistance, difference));
             }
         }
-        results.push(CellSweeps { library, cell, setup, iv, output_resistance, vt, holding });
+        let ngspice_seconds = outcome.ngspice_seconds;
+        results.push(CellSweeps { library, cell, setup, iv, output_resistance, vt, holding, ngspice_seconds });
     }
     Ok(results)
 }
@@ -212,15 +214,12 @@ pub fn characterise_cell(
     runner: &Runner,
     job: &CellJob,
     area: f64,
-    function: &str,
+    spec: &CellSpec,
     noise: Vec<Option<liberty::Noise>>,
 ) -> Result<(liberty::Cell, CellReport)> {
-    if noise.len() != job.arcs.len() {
-        fail!("{}: noise data for {} of {} arcs", job.bench.cell_name, noise.len(), job.arcs.len());
-    }
     let measured = measure_cell(runner, job)?;
     let report = measured.report.clone();
-    Ok((liberty_cell(job, measured, area, function, noise)?, report))
+    Ok((liberty_cell(job, measured, area, &spec.function, spec.three_state.as_deref(), noise)?, report))
 }
 
 /// noise data at one corner
@@ -234,39 +233,50 @@ pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Re
     noise_from_iv(&tables, corner.vdd, corner.temp).map_err(|e| e.context(setup.label()))
 }
 
-/// cells and header of one corner
-pub fn characterise_library(
-    runner: &Runner,
-    kit: &Kit,
-    corner: &Corner,
-    cells: &[&str],
-    noise: &(dyn Fn(&str) -> Result<Option<liberty::Noise>> + Sync),
-) -> Result<(liberty::Header, Vec<(liberty::Cell, CellReport)>)> {
-    let header_file = kit.liberty_path(corner.library, corner.process.header_corner());
-    let kit_header = read_header(&header_file)?;
-    // the first NLDM round, pin capacitance and leakage of each cell; later rounds add themselves
-    runner.expect(3 * cells.len());
-    // cells side by side
-    let results: Vec<Result<(liberty::Cell, CellReport)>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = cells
+/// one cell at one corner, ready to run
+pub struct CornerCell {
+    pub library: Library,
+    pub corner: Corner,
+    pub job: CellJob,
+    pub spec: CellSpec,
+    pub area: f64,
+}
+
+/// Jobs of every library's cells at its Liberty corner, the most arcs first,
+/// so that the longest refinement chains start first.
+fn corner_cells(kit: &Kit, sample: &Sample, present: &BTreeMap<Library, Vec<Corner>>, cells: &BTreeMap<Library, Vec<String>>) -> Result<Vec<CornerCell>> {
+    let mut jobs = Vec::new();
+    for &library in &sample.libraries {
+        let corner: Corner = present[&library]
             .iter()
-            .map(|cell| {
-                let kit_header = &kit_header;
-                scope.spawn(move || -> Result<(liberty::Cell, CellReport)> {
-                    let (job, spec) = cell_job(kit, corner, kit_header, cell)?;
-                    let area = cell_area(kit, corner.library, cell)?;
-                    let per_arc = vec![noise(cell)?; job.arcs.len()];
-                    characterise_cell(runner, &job, area, &spec.function, per_arc)
-                })
-            })
-            .collect();
-        handles
-            .into_iter()
-            .map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a cell characterisation panicked"))))
-            .collect()
-    });
-    let cells = results.into_iter().collect::<Result<Vec<_>>>()?;
-    Ok((liberty::header_from_kit(&kit_header, corner)?, cells))
+            .find(|c| c.name() == sample.liberty_corner)
+            .cloned()
+            .ok_or_else(|| Error::new(format!("{}: no corner {}", library.short(), sample.liberty_corner)))?;
+        let header = read_header(&kit.liberty_path(library, corner.process.header_corner()))?;
+        for cell in &cells[&library] {
+            let (job, spec) = cell_job(kit, &corner, &header, cell)?;
+            let area = cell_area(kit, library, cell)?;
+            jobs.push(CornerCell { library, corner: corner.clone(), job, spec, area });
+        }
+    }
+    jobs.sort_by_key(|c| std::cmp::Reverse(c.job.arcs.len()));
+    Ok(jobs)
+}
+
+/// noise of every arc from the cell's sweeps
+fn arc_noise(sweeps: &[CellSweeps], cell: &CornerCell) -> Result<Vec<Option<liberty::Noise>>> {
+    let short = cell.spec.name.as_str();
+    let Some(found) = sweeps.iter().find(|s| s.library == cell.library && s.cell == short) else {
+        fail!("{} {short}: no sweeps", cell.library.short())
+    };
+    let noise = noise_from_iv(&found.iv, found.setup.vdd, cell.corner.temp)?;
+    // the held states drive the output: a disable arc carries none
+    Ok(cell
+        .job
+        .arcs
+        .iter()
+        .map(|arc| (arc.kind != ArcKind::ThreeStateDisable).then(|| noise.clone()))
+        .collect())
 }
 
 /// A cell with an arc past the bound at unseen points is left out, and its row
@@ -325,54 +335,64 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         missing.insert(library, lacking);
     }
 
-    // sweeps at every temperature
-    let sweeps = sweep_all(&kit, &runner, sample, &cells)?;
-    write_tables(&stage.path("tables"), &sweeps)?;
-
-    // Liberty of each library
-    let outcomes: Vec<Result<(LibraryRun, Vec<String>)>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = sample
-            .libraries
-            .iter()
-            .map(|&library| {
-                let (kit, runner, sweeps, present, pending, cells, stage) =
-                    (&kit, &runner, &sweeps, &present, &pending, &cells, &stage);
-                scope.spawn(move || -> Result<(LibraryRun, Vec<String>)> {
-                    let corner: Corner = present[&library]
-                        .iter()
-                        .find(|c| c.name() == sample.liberty_corner)
-                        .cloned()
-                        .ok_or_else(|| Error::new(format!("{}: no corner {}", library.short(), sample.liberty_corner)))?;
-                    let noise = |cell: &str| -> Result<Option<liberty::Noise>> {
-                        let Some(found) = sweeps.iter().find(|s| s.library == library && s.cell == cell) else {
-                            fail!("{} {cell}: no sweeps", library.short())
-                        };
-                        noise_from_iv(&found.iv, found.setup.vdd, corner.temp).map(Some)
-                    };
-                    let names: Vec<&str> = cells[&library].iter().map(String::as_str).collect();
-                    let (header, characterised) = characterise_library(runner, kit, &corner, &names, &noise)?;
-                    let reports = characterised.iter().map(|(_, report)| report.clone()).collect();
-                    let config = sample.config(library);
-                    let selection = select_cells(&config, &corner.name(), characterised, pending)?;
-
-                    let folder = stage.path("lib").join(library.short());
-                    fs::create_dir_all(&folder).at(&folder)?;
-                    let name = format!("{}{}.lib", library.prefix(), corner.name());
-                    let path = folder.join(&name);
-                    let text = liberty::write_library(&liberty::Library { header, cells: selection.written })?;
-                    fs::write(&path, text).at(&path)?;
-                    let published = build.join("lib").join(library.short()).join(name);
-                    let outcome = LibraryRun { library, path: published, left_out: selection.left_out, reports };
-                    Ok((outcome, selection.missing_rows))
-                })
-            })
+    // every deck of the job side by side: cells the most arcs first, then the sweeps
+    let jobs = corner_cells(&kit, sample, &present, &cells)?;
+    runner.expect(jobs.len());
+    let (sweeps, measured) = std::thread::scope(|scope| {
+        let (runner, stage) = (&runner, &stage);
+        let handles: Vec<_> = jobs.iter().map(|cell| scope.spawn(move || measure_cell(runner, &cell.job))).collect();
+        let sweeps = scope.spawn(|| -> Result<Vec<CellSweeps>> {
+            let sweeps = sweep_all(&kit, runner, sample, &cells)?;
+            write_tables(&stage.path("tables"), &sweeps)?;
+            Ok(sweeps)
+        });
+        let measured: Vec<Result<CellMeasurement>> = handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a cell characterisation panicked"))))
             .collect();
-        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(Error::new("a library run panicked")))).collect()
+        (sweeps.join().unwrap_or_else(|_| Err(Error::new("the sweeps panicked"))), measured)
     });
+    let sweeps = sweeps?;
+    let mut by_library: BTreeMap<Library, Vec<(liberty::Cell, CellReport)>> = BTreeMap::new();
+    for (cell, measurement) in jobs.iter().zip(measured) {
+        let mut measurement = measurement?;
+        let noise = arc_noise(&sweeps, cell)?;
+        if let Some(found) = sweeps.iter().find(|s| s.library == cell.library && s.cell == cell.spec.name) {
+            measurement.report.sweep_seconds = found.ngspice_seconds;
+        }
+        let report = measurement.report.clone();
+        let written = liberty_cell(&cell.job, measurement, cell.area, &cell.spec.function, cell.spec.three_state.as_deref(), noise)?;
+        by_library.entry(cell.library).or_default().push((written, report));
+    }
+
+    // Liberty of each library, cells in the sample's order
+    let mut outcomes = Vec::new();
+    for &library in &sample.libraries {
+        let Some(corner) = jobs.iter().find(|c| c.library == library).map(|c| c.corner.clone()) else {
+            fail!("{}: no cell of the sample is present", library.short())
+        };
+        let header_file = kit.liberty_path(library, corner.process.header_corner());
+        let header = liberty::header_from_kit(&read_header(&header_file)?, &corner)?;
+        let mut characterised = by_library.remove(&library).unwrap_or_default();
+        let order = |cell: &liberty::Cell| cells[&library].iter().position(|c| library.cell_name(c) == cell.name);
+        characterised.sort_by_key(|(cell, _)| order(cell));
+        let reports = characterised.iter().map(|(_, report)| report.clone()).collect();
+        let config = sample.config(library);
+        let selection = select_cells(&config, &corner.name(), characterised, &pending)?;
+
+        let folder = stage.path("lib").join(library.short());
+        fs::create_dir_all(&folder).at(&folder)?;
+        let name = format!("{}{}.lib", library.prefix(), corner.name());
+        let path = folder.join(&name);
+        let text = liberty::write_library(&liberty::Library { header, cells: selection.written })?;
+        fs::write(&path, text).at(&path)?;
+        let published = build.join("lib").join(library.short()).join(name);
+        outcomes.push(Ok((LibraryRun { library, path: published, left_out: selection.left_out, reports }, selection.missing_rows)));
+    }
     let mut libraries = Vec::new();
     let mut missing_rows = Vec::new();
     for outcome in outcomes {
-        let (outcome, rows) = outcome?;
+        let (outcome, rows): (LibraryRun, Vec<String>) = outcome?;
         missing_rows.extend(rows);
         libraries.push(outcome);
     }

@@ -58,12 +58,13 @@ fn arc() -> Arc {
     Arc {
         related_pin: "A".to_string(),
         timing_sense: "negative_unate".to_string(),
+        timing_type: "combinational".to_string(),
         cell_rise: table(20e-12),
         cell_fall: table(15e-12),
-        rise_transition: table(25e-12),
-        fall_transition: table(18e-12),
-        rise_energy: table(3e-15),
-        fall_energy: table(1e-15),
+        rise_transition: Some(table(25e-12)),
+        fall_transition: Some(table(18e-12)),
+        rise_energy: Some(table(3e-15)),
+        fall_energy: Some(table(1e-15)),
         noise: Some(Noise { high: curve(1.0), low: curve(1.0) }),
     }
 }
@@ -79,7 +80,7 @@ fn library() -> Library {
                 Leakage { when: "!A".to_string(), power: 0.55e-12 },
             ],
             inputs: vec![InputPin { name: "A".to_string(), rise_capacitance: 4.6e-15, fall_capacitance: 4.3e-15 }],
-            outputs: vec![OutputPin { name: "Y".to_string(), function: "(!A)".to_string(), arcs: vec![arc()] }],
+            outputs: vec![OutputPin { name: "Y".to_string(), function: "(!A)".to_string(), three_state: None, arcs: vec![arc()] }],
         }],
     }
 }
@@ -171,7 +172,7 @@ fn nan_or_missing_point_refuses_the_file() {
     assert!(error.message.contains("cell_fall"), "{error}");
 
     let mut broken = library();
-    broken.cells[0].outputs[0].arcs[0].rise_energy.values[0].pop();
+    broken.cells[0].outputs[0].arcs[0].rise_energy.as_mut().unwrap().values[0].pop();
     let error = write_library(&broken).unwrap_err();
     assert!(error.message.contains("rise_power"), "{error}");
 
@@ -212,14 +213,18 @@ fn report_of(cell: &str, shares: &[(&str, f64)]) -> swank::measure::cell::CellRe
             .iter()
             .map(|&(pin, share)| swank::measure::cell::ArcReport {
                 related_pin: pin.to_string(),
+                timing_type: "combinational".to_string(),
                 slews: 9,
                 loads: 10,
                 rounds: 2,
                 misses: vec![],
                 worst_share_of_bound: share,
+                disable_hand_ratios: vec![],
             })
             .collect(),
         nldm_runs: vec![],
+        pin_seconds: 0.0,
+        sweep_seconds: 0.0,
     }
 }
 
@@ -314,13 +319,16 @@ fn runner(test: &str) -> Runner {
 }
 
 fn run_points(job: &CellJob, points: &[NldmPoint]) -> Vec<PointValues> {
+    run_points_in(job, points, "points")
+}
+
+fn run_points_in(job: &CellJob, points: &[NldmPoint], test: &str) -> Vec<PointValues> {
     let largest: Vec<f64> = job.kit_index.iter().map(|(_, loads)| *loads.last().unwrap()).collect();
     let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, points, &job.slew).unwrap();
     let fields = vec![
         ("cell", job.bench.cell_name.clone()),
         ("corner", job.corner.clone()),
-        ("model_library", job.model_library.display().to_string()),
-        ("process", job.process.clone()),
+        ("models", job.models.clone()),
         ("netlist", job.bench.netlist.clone()),
         ("vdd", "1.8".to_string()),
         ("sources", job.bench.pwl_sources()),
@@ -332,22 +340,34 @@ fn run_points(job: &CellJob, points: &[NldmPoint]) -> Vec<PointValues> {
     ];
     let text = swank::spice::deck::render("nldm", &fields).unwrap();
     let deck = Deck { name: "nldm_test_hd_inv_2".to_string(), text, includes: job.includes.clone(), figures };
-    let outcome = runner("points").run(&deck).unwrap();
+    let outcome = runner(test).run(&deck).unwrap();
     plans
         .iter()
-        .map(|plan| {
-            let edge = job.arcs[plan.point.arc].output_edge(plan.point.input_edge);
-            point_values(plan, edge, &outcome.figures, 1.8, &job.slew).unwrap()
-        })
+        .map(|plan| point_values(plan, &outcome.figures, 1.8, &job.slew).unwrap())
         .collect()
+}
+
+// The decks carry the process's model section inline; the kit's own `.lib` call must give the same figures.
+#[test]
+fn inline_model_section_equals_the_lib_call() {
+    let job = inv_2_job();
+    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 80e-12, load };
+    let points = [point(Edge::Rise, 30e-15), point(Edge::Fall, 7e-15)];
+    let inline = run_points_in(&job, &points, "inline");
+    assert!(job.models.contains(".include ") && !job.models.contains(".lib /"), "{}", job.models);
+    let mut called = job.clone();
+    called.models = format!(".lib {} tt", model_library().display());
+    let by_call = run_points_in(&called, &points, "lib_call");
+    assert_eq!(inline, by_call);
 }
 
 #[test]
 fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
     let job = inv_2_job();
-    let point = |edge, load| NldmPoint { arc: 0, input_edge: edge, slew: 100e-12, load };
+    // output edges: A rises into a falling output
+    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 100e-12, load };
     let points =
-        [point(Edge::Rise, 20e-15), point(Edge::Fall, 10e-15), point(Edge::Fall, 100e-15), point(Edge::Rise, 100e-15)];
+        [point(Edge::Fall, 20e-15), point(Edge::Rise, 10e-15), point(Edge::Rise, 100e-15), point(Edge::Fall, 100e-15)];
     let values = run_points(&job, &points);
 
     // the separately written deck at A rising, 100 ps, 20 fF
@@ -366,12 +386,12 @@ fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
     // Output rises on A falling. Between 10 and 100 fF the supply puts 90 fF * 1.8^2 = 291.6 fJ
     // more into the load; with that share taken off, the rise energy moves by a small part of it.
     // Half of C Vdd^2 taken off would leave 145.8 fJ; swapped edges would leave about -291.6 fJ.
-    let (rise_10, rise_100) = (values[1].energy, values[2].energy);
+    let (rise_10, rise_100) = (values[1].energy.unwrap(), values[2].energy.unwrap());
     let load_share = 90e-15 * 1.8 * 1.8;
     assert!(rise_10 > 0.0 && rise_100 > 0.0, "rise energies {rise_10:e} {rise_100:e}");
     assert!((rise_100 - rise_10).abs() < 0.1 * load_share, "rise energy moved {:e}", rise_100 - rise_10);
     // the falling output at 100 fF draws only crowbar and internal charge from VPWR
-    let fall_100 = values[3].energy;
+    let fall_100 = values[3].energy.unwrap();
     assert!(fall_100.abs() < 0.1 * 100e-15 * 1.8 * 1.8, "fall energy {fall_100:e}");
     eprintln!("delay {delay:e} separate {separate:e} rise energy {rise_10:e} {rise_100:e} fall {fall_100:e}");
 }
@@ -389,7 +409,8 @@ fn hd_inv_2_cell_reads_back_without_warning() {
     // held high, the pin pulled below its rail sources current: negative into the pin
     assert!(noise.high.currents[0] < 0.0 && noise.low.currents[noise.low.currents.len() - 1] > 0.0);
     assert!(noise.high.resistance > 100.0 && noise.high.resistance < 100e3);
-    let (cell, report) = swank::flow::characterise_cell(&runner, &job, 3.7536, "(!A)", vec![Some(noise)]).unwrap();
+    let spec = swank::kit::cells::cell_spec("inv_2").unwrap();
+    let (cell, report) = swank::flow::characterise_cell(&runner, &job, 3.7536, &spec, vec![Some(noise)]).unwrap();
     let library = Library { header: swank::write::liberty::header_from_kit(&header, &tt_corner(library)).unwrap(), cells: vec![cell] };
     assert_eq!(library.header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
     let text = write_library(&library).unwrap();
@@ -403,5 +424,64 @@ fn hd_inv_2_cell_reads_back_without_warning() {
         assert!(arc.slews <= 14 && arc.loads <= 14, "{pin}: {} by {}", arc.slews, arc.loads);
         assert!(arc.misses.is_empty(), "{pin}: interpolation still misses at {:?}", arc.misses);
         assert!(arc.worst_share_of_bound <= 1.0, "{pin}: worst error at unseen points {}", arc.worst_share_of_bound);
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Three-state arcs through ngspice
+// ---------------------------------------------------------------------------
+
+// hd nand2_4 with A held at 0 keeps Y at 1 while B rises: taken as a disable arc from B,
+// its output never moves 10 % of the supply toward the resistor's rail.
+#[test]
+fn disable_edge_that_never_moves_fails_naming_its_arc() {
+    use swank::kit::cells::{ArcKind, TimingSense};
+    use swank::measure::bench::ArcSpec;
+    let kit = swank::kit::Kit::from_env().unwrap();
+    let library = swank::kit::corner::Library::Hd;
+    let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
+    let mut job = swank::measure::cell::cell_job(&kit, &tt_corner(library), &header, "nand2_4").unwrap().0;
+    let low = vec![("A".to_string(), false)];
+    job.arcs = vec![ArcSpec {
+        related_pin: "B".to_string(),
+        side_inputs: low.clone(),
+        fall_side_inputs: Some(low),
+        timing_sense: TimingSense::PositiveUnate,
+        kind: ArcKind::ThreeStateDisable,
+        related_edge: Some(Edge::Rise),
+    }];
+    job.kit_index.truncate(1);
+    let error = swank::measure::nldm::characterise_nldm(&runner("never_moves"), &job).unwrap_err();
+    let message = error.message;
+    assert!(message.contains("B three_state_disable arc from B rise (A=0, output"), "{message}");
+    assert!(message.contains("failed"), "{message}");
+}
+
+// Every ebufn_2 edge resolves at tt_025C_1v80 in both libraries, at the lightest and heaviest kit loads:
+// enable edges from the opposite rail, disable edges into the resistor.
+#[test]
+fn every_ebufn_2_edge_resolves() {
+    let kit = swank::kit::Kit::from_env().unwrap();
+    for library in swank::kit::corner::Library::all() {
+        let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
+        let job = swank::measure::cell::cell_job(&kit, &tt_corner(library), &header, "ebufn_2").unwrap().0;
+        assert_eq!(job.arcs.len(), 3);
+        let mut points = Vec::new();
+        for (arc, (slews, loads)) in job.kit_index.iter().enumerate() {
+            for load in [loads[0], *loads.last().unwrap()] {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    points.push(NldmPoint { arc, output_edge: edge, slew: slews[2], load });
+                }
+            }
+        }
+        let values = run_points_in(&job, &points, &format!("ebufn_2_{}", library.short()));
+        for (point, value) in points.iter().zip(&values) {
+            let kind = job.arcs[point.arc].kind;
+            assert!(value.delay.is_finite(), "{} {kind:?} {point:?}", library.short());
+            assert_eq!(value.transition.is_some(), kind != swank::kit::cells::ArcKind::ThreeStateDisable);
+        }
+        // enable into the heavier load is slower
+        let enable: Vec<f64> = values[4..8].iter().map(|v| v.delay).collect();
+        assert!(enable[2] > enable[0] && enable[3] > enable[1], "{} enable delays {enable:?}", library.short());
     }
 }

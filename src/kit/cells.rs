@@ -44,13 +44,26 @@ impl TimingSense {
     }
 }
 
-/// arc with controlling side inputs
+/// Arc with non-controlling side inputs. A three-state arc sets other side
+/// inputs for each output edge: `side_inputs` while the output rises (or
+/// leaves 0 for Z) and `fall_side_inputs` while it falls (or leaves 1).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub related_pin: String,
     pub side_inputs: InputVector,
+    pub fall_side_inputs: Option<InputVector>,
     pub kind: ArcKind,
     pub timing_sense: TimingSense,
+}
+
+impl Arc {
+    /// side inputs of one output edge
+    pub fn sides(&self, output_rises: bool) -> &InputVector {
+        match (&self.fall_side_inputs, output_rises) {
+            (Some(fall), false) => fall,
+            _ => &self.side_inputs,
+        }
+    }
 }
 
 /// Held states list candidates; where there are two, the one with the least
@@ -72,7 +85,18 @@ fn vector(pairs: &[(&str, bool)]) -> InputVector {
 }
 
 fn arc(related_pin: &str, side: &[(&str, bool)], kind: ArcKind, timing_sense: TimingSense) -> Arc {
-    Arc { related_pin: related_pin.to_string(), side_inputs: vector(side), kind, timing_sense }
+    Arc { related_pin: related_pin.to_string(), side_inputs: vector(side), fall_side_inputs: None, kind, timing_sense }
+}
+
+/// three-state arc, side inputs by output edge
+fn three_state_arc(related_pin: &str, rise: &[(&str, bool)], fall: &[(&str, bool)], kind: ArcKind, timing_sense: TimingSense) -> Arc {
+    Arc {
+        related_pin: related_pin.to_string(),
+        side_inputs: vector(rise),
+        fall_side_inputs: Some(vector(fall)),
+        kind,
+        timing_sense,
+    }
 }
 
 fn buffer(name: &str) -> CellSpec {
@@ -139,10 +163,9 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             held_high: vec![vector(&[("A", true), ("TE_B", false)])],
             arcs: vec![
                 arc("A", &[("TE_B", false)], Combinational, PositiveUnate),
-                arc("TE_B", &[("A", false)], ThreeStateEnable, NegativeUnate),
-                arc("TE_B", &[("A", true)], ThreeStateEnable, NegativeUnate),
-                arc("TE_B", &[("A", false)], ThreeStateDisable, PositiveUnate),
-                arc("TE_B", &[("A", true)], ThreeStateDisable, PositiveUnate),
+                // enabled into A's level; disabled from A's level to Z (0 to Z is the rise)
+                three_state_arc("TE_B", &[("A", true)], &[("A", false)], ThreeStateEnable, NegativeUnate),
+                three_state_arc("TE_B", &[("A", false)], &[("A", true)], ThreeStateDisable, PositiveUnate),
             ],
         },
         _ => fail!("no cell spec for '{name}' (cells: {})", CELLS.join(", ")),
@@ -326,11 +349,23 @@ mod tests {
         let spec = cell_spec("ebufn_2").unwrap();
         for arc in spec.arcs.iter().filter(|a| a.kind != ArcKind::Combinational) {
             assert_eq!(arc.related_pin, "TE_B");
-            assert_eq!(spec.output_of(&with(&arc.side_inputs, "TE_B", true)).unwrap(), None);
-            assert!(spec.output_of(&with(&arc.side_inputs, "TE_B", false)).unwrap().is_some());
+            // the rising output leaves or reaches 1 as the enabled level says
+            for rises in [true, false] {
+                let sides = arc.sides(rises);
+                assert_eq!(spec.output_of(&with(sides, "TE_B", true)).unwrap(), None);
+                let enabled = spec.output_of(&with(sides, "TE_B", false)).unwrap();
+                let expected = match arc.kind {
+                    ArcKind::ThreeStateEnable => rises,
+                    _ => !rises,
+                };
+                assert_eq!(enabled, Some(expected), "{:?} output rises {rises}", arc.kind);
+            }
         }
-        assert_eq!(spec.arcs.iter().filter(|a| a.kind == ArcKind::ThreeStateEnable).count(), 2);
+        assert_eq!(spec.arcs.iter().filter(|a| a.kind == ArcKind::ThreeStateEnable).count(), 1);
+        assert_eq!(spec.arcs.iter().filter(|a| a.kind == ArcKind::ThreeStateDisable).count(), 1);
         assert_eq!(ArcKind::ThreeStateDisable.timing_type(), "three_state_disable");
+        let a = &spec.arcs[0];
+        assert_eq!(a.sides(true), a.sides(false));
     }
 
     #[test]

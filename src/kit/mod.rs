@@ -73,6 +73,13 @@ impl Kit {
         self.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice")
     }
 
+    /// The process's `.lib` section of the model library as deck lines, each
+    /// path made absolute. ngspice reads the same files through these lines in
+    /// 0.4 s, where `.lib` on the library takes 6.7 s to find the section.
+    pub fn model_lines(&self, process: Process) -> Result<String> {
+        section_as_lines(&self.model_library(), process.name())
+    }
+
     /// model library and its includes
     pub fn model_files(&self, process: Process) -> Result<Vec<PathBuf>> {
         let mut files = Vec::new();
@@ -127,6 +134,29 @@ fn lexical(path: &Path) -> PathBuf {
         }
     }
     out
+}
+
+/// Lines of one section: parameters kept, includes and library calls made
+/// absolute, comments dropped; any other line fails.
+pub fn section_as_lines(file: &Path, section: &str) -> Result<String> {
+    let file = &lexical(file);
+    let text = std::fs::read_to_string(file).map_err(|e| Error::new(format!("{}: {e}", file.display())))?;
+    let folder = file.parent().unwrap_or(Path::new("."));
+    let mut lines = vec![format!("* section {section} of {}", file.display())];
+    for line in section_lines(&text, Some(section), file)? {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let directive = words.first().map(|w| w.to_ascii_lowercase()).unwrap_or_default();
+        let absolute = |word: &str| lexical(&folder.join(unquote(word))).display().to_string();
+        match (directive.as_str(), words.len()) {
+            ("", _) => {}
+            (d, _) if d.starts_with('*') => {}
+            (".param", _) => lines.push(line.trim().to_string()),
+            (".include" | ".inc", 2) => lines.push(format!(".include {}", absolute(words[1]))),
+            (".lib", 3) => lines.push(format!(".lib {} {}", absolute(words[1]), words[2])),
+            _ => fail!("{}: section {section} has a line that is neither a parameter nor an include: '{line}'", file.display()),
+        }
+    }
+    Ok(lines.join("\n"))
 }
 
 fn collect_model_files(file: &Path, section: Option<&str>, files: &mut Vec<PathBuf>, seen: &mut BTreeSet<(PathBuf, String)>) -> Result<()> {
@@ -310,9 +340,9 @@ pub fn read_kit_table(path: &Path, cell: &str, pin: &str, related_pin: &str, tab
     read_kit_table_of_type(path, cell, pin, related_pin, None, table_name)
 }
 
-/// index of the cell_rise table
-pub fn read_arc_index(path: &Path, cell_full_name: &str, pin: &str, related_pin: &str) -> Result<KitArcIndex> {
-    let table = read_kit_table(path, cell_full_name, pin, related_pin, "cell_rise")?;
+/// index of the cell_rise table; `timing_type` picks among groups of one related pin
+pub fn read_arc_index(path: &Path, cell_full_name: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
+    let table = read_kit_table_of_type(path, cell_full_name, pin, related_pin, timing_type, "cell_rise")?;
     Ok(KitArcIndex { slews: table.x, loads: table.y })
 }
 
@@ -333,6 +363,25 @@ mod tests {
     }
 
     #[test]
+    fn section_lines_with_absolute_paths() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/test-scratch/model_section");
+        std::fs::create_dir_all(&folder).unwrap();
+        let library = folder.join("models.lib.spice");
+        std::fs::write(&library, "* top\n.lib ss\n.param x=2\n.endl ss\n.lib tt\n.param corner_factor=1\n* devices\n\n.include continuous/a.spice\n.inc \"../b.spice\"\n.lib other.spice mm\n.endl tt\n").unwrap();
+        let lines = section_as_lines(&library, "tt").unwrap();
+        let expected = format!(
+            "* section tt of {0}/models.lib.spice\n.param corner_factor=1\n.include {0}/continuous/a.spice\n.include {1}/b.spice\n.lib {0}/other.spice mm",
+            folder.display(),
+            folder.parent().unwrap().display()
+        );
+        assert_eq!(lines, expected);
+        assert!(section_as_lines(&library, "ff").unwrap_err().message.contains("no section .lib ff"));
+        std::fs::write(&library, ".lib tt\nmx a b c d nfet\n.endl tt\n").unwrap();
+        assert!(section_as_lines(&library, "tt").unwrap_err().message.contains("neither a parameter"));
+        assert!(section_as_lines(&folder.join("nokit.lib.spice"), "tt").is_err());
+    }
+
+    #[test]
     fn hand_written_table_in_si() {
         // 10 ps time unit and 2 fF load unit
         let t = read_kit_table(&case(), "made_up__inv_3", "Y", "A", "cell_rise").unwrap();
@@ -340,7 +389,7 @@ mod tests {
         assert!(close(t.y[0], 1e-15) && close(t.y[1], 6e-15));
         assert!(close(t.values[0][0], 100e-12) && close(t.values[0][1], 200e-12));
         assert!(close(t.values[2][1], 1100e-12));
-        let index = read_arc_index(&case(), "made_up__inv_3", "Y", "A").unwrap();
+        let index = read_arc_index(&case(), "made_up__inv_3", "Y", "A", None).unwrap();
         assert_eq!((index.slews, index.loads), (t.x.clone(), t.y.clone()));
         let r = read_kit_table(&case(), "made_up__inv_3", "Y", "A", "rise_transition").unwrap();
         assert!(close(r.values[1][1], 50e-12));
@@ -497,12 +546,12 @@ mod tests {
     fn kit_inv_2_index() {
         let kit = kit();
         let path = kit.liberty_path(Library::Hd, "tt_025C_1v80");
-        let index = read_arc_index(&path, "sky130_fd_sc_hd__inv_2", "Y", "A").unwrap();
+        let index = read_arc_index(&path, "sky130_fd_sc_hd__inv_2", "Y", "A", None).unwrap();
         assert_eq!((index.slews.len(), index.loads.len()), (7, 7));
         assert!(close(index.slews[0], 0.01e-9) && close(index.slews[6], 1.5e-9));
         assert!(close(index.loads[0], 0.0005e-12));
         let hdll = kit.liberty_path(Library::Hdll, "tt_025C_1v80");
-        let index = read_arc_index(&hdll, "sky130_fd_sc_hdll__inv_2", "Y", "A").unwrap();
+        let index = read_arc_index(&hdll, "sky130_fd_sc_hdll__inv_2", "Y", "A", None).unwrap();
         assert!(index.slews.len() >= 5 && index.loads.len() >= 5);
         let fall = read_kit_table(&path, "sky130_fd_sc_hd__inv_2", "Y", "A", "fall_transition").unwrap();
         assert!(fall.values.iter().flatten().all(|v| *v > 0.0 && *v < 5e-9));

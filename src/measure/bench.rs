@@ -2,7 +2,7 @@
 // bench.rs               Testbench of one cell: edges, arcs, pins
 // ---------------------------------------------------------------------------
 
-use crate::kit::cells::TimingSense;
+use crate::kit::cells::{ArcKind, TimingSense};
 use crate::{fail, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -35,22 +35,40 @@ impl Edge {
     }
 }
 
-/// one switching arc
+/// One switching arc. A three-state arc has one related edge, which enables
+/// or disables the output, and side inputs of its own for each output edge.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcSpec {
     pub related_pin: String,
-    /// side inputs and levels
+    /// side inputs and levels while the output rises, and falls unless set below
     pub side_inputs: Vec<(String, bool)>,
+    pub fall_side_inputs: Option<Vec<(String, bool)>>,
     pub timing_sense: TimingSense,
+    pub kind: ArcKind,
+    pub related_edge: Option<Edge>,
 }
 
 impl ArcSpec {
-    pub fn output_edge(&self, input_edge: Edge) -> Edge {
-        input_edge.across(self.timing_sense)
+    pub fn combinational(related_pin: &str, side_inputs: Vec<(String, bool)>, timing_sense: TimingSense) -> ArcSpec {
+        ArcSpec {
+            related_pin: related_pin.to_string(),
+            side_inputs,
+            fall_side_inputs: None,
+            timing_sense,
+            kind: ArcKind::Combinational,
+            related_edge: None,
+        }
     }
 
     pub fn input_edge(&self, output_edge: Edge) -> Edge {
-        output_edge.across(self.timing_sense)
+        self.related_edge.unwrap_or_else(|| output_edge.across(self.timing_sense))
+    }
+
+    pub fn sides(&self, output_edge: Edge) -> &[(String, bool)] {
+        match (&self.fall_side_inputs, output_edge) {
+            (Some(fall), Edge::Fall) => fall,
+            _ => &self.side_inputs,
+        }
     }
 }
 
@@ -151,14 +169,19 @@ impl Bench {
         lines.join("\n")
     }
 
-    /// side levels and input ramp
+    /// side levels and input ramp, the sides of a rising output
     pub fn ramp_lines(&self, arc: &ArcSpec, edge: Edge, start: f64, full_ramp: f64) -> Result<Vec<String>> {
-        if !self.inputs.contains(&arc.related_pin) {
-            fail!("{}: arc pin {} is not an input", self.cell_name, arc.related_pin);
+        self.drive_lines(&arc.related_pin, &arc.side_inputs, edge, start, full_ramp)
+    }
+
+    /// side levels and a ramp of `related_pin`
+    pub fn drive_lines(&self, related_pin: &str, sides: &[(String, bool)], edge: Edge, start: f64, full_ramp: f64) -> Result<Vec<String>> {
+        if !self.inputs.iter().any(|pin| pin == related_pin) {
+            fail!("{}: arc pin {related_pin} is not an input", self.cell_name);
         }
         let mut lines = Vec::new();
         for pin in &self.inputs {
-            if *pin == arc.related_pin {
+            if pin == related_pin {
                 let (from, to) = match edge {
                     Edge::Rise => (0.0, self.vdd),
                     Edge::Fall => (self.vdd, 0.0),
@@ -169,8 +192,8 @@ impl Bench {
                     start + full_ramp
                 ));
             } else {
-                let Some((_, high)) = arc.side_inputs.iter().find(|(side, _)| side == pin) else {
-                    fail!("{}: arc from {} leaves input {pin} without a level", self.cell_name, arc.related_pin)
+                let Some((_, high)) = sides.iter().find(|(side, _)| side == pin) else {
+                    fail!("{}: arc from {related_pin} leaves input {pin} without a level", self.cell_name)
                 };
                 let v = level(*high, self.vdd);
                 lines.push(format!("alter @{}[pwl] = [ 0 {v:e} 1 {v:e} ]", source(pin)));
@@ -190,9 +213,22 @@ mod tests {
             assert_eq!(edge.across(TimingSense::PositiveUnate), edge);
             assert_eq!(edge.across(TimingSense::NegativeUnate), edge.opposite());
         }
-        let arc = ArcSpec { related_pin: "A".into(), side_inputs: vec![], timing_sense: TimingSense::NegativeUnate };
+        let arc = ArcSpec::combinational("A", vec![], TimingSense::NegativeUnate);
         assert_eq!(arc.input_edge(Edge::Rise), Edge::Fall);
-        assert_eq!(arc.output_edge(arc.input_edge(Edge::Fall)), Edge::Fall);
+        assert_eq!(arc.input_edge(Edge::Fall), Edge::Rise);
+        // an enable arc has one related edge whatever the output does
+        let low = vec![("A".to_string(), false)];
+        let high = vec![("A".to_string(), true)];
+        let enable = ArcSpec {
+            related_pin: "TE_B".into(),
+            side_inputs: high.clone(),
+            fall_side_inputs: Some(low.clone()),
+            timing_sense: TimingSense::NegativeUnate,
+            kind: ArcKind::ThreeStateEnable,
+            related_edge: Some(Edge::Fall),
+        };
+        assert_eq!((enable.input_edge(Edge::Rise), enable.input_edge(Edge::Fall)), (Edge::Fall, Edge::Fall));
+        assert_eq!((enable.sides(Edge::Rise), enable.sides(Edge::Fall)), (&high[..], &low[..]));
     }
 
     #[test]

@@ -2,15 +2,15 @@
 // cell.rs                One cell at one corner: job and measurement
 // ---------------------------------------------------------------------------
 
-use crate::kit::cells::{cell_spec, ArcKind, CellSpec};
+use crate::kit::cells::{cell_spec, Arc, ArcKind, CellSpec};
 use crate::kit::corner::Corner;
 use crate::kit::header::LibertyHeader;
 use crate::kit::netlist::load_cell;
 use crate::kit::{read_arc_index, Kit};
-use crate::measure::bench::{ArcSpec, Bench};
+use crate::measure::bench::{ArcSpec, Bench, Edge};
 use crate::measure::grid::Miss;
 use crate::measure::nldm::{characterise_nldm, ArcTables, CellJob, RoundRun};
-use crate::measure::pins::{characterise_leakage, characterise_pincap, PinCapacitance};
+use crate::measure::pins::{characterise_pins, PinCapacitance};
 use crate::spice::runner::Runner;
 use crate::{fail, Result};
 
@@ -18,6 +18,7 @@ use crate::{fail, Result};
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcReport {
     pub related_pin: String,
+    pub timing_type: String,
     pub slews: usize,
     pub loads: usize,
     /// rounds that added points
@@ -25,6 +26,8 @@ pub struct ArcReport {
     pub misses: Vec<Miss>,
     /// worst error over full bound
     pub worst_share_of_bound: f64,
+    /// disable delay steps over the hand figure
+    pub disable_hand_ratios: Vec<f64>,
 }
 
 /// how one cell went
@@ -33,6 +36,10 @@ pub struct CellReport {
     pub cell: String,
     pub arcs: Vec<ArcReport>,
     pub nldm_runs: Vec<RoundRun>,
+    /// pin capacitance and leakage deck
+    pub pin_seconds: f64,
+    /// the cell's sweep deck, set where the job runs it
+    pub sweep_seconds: f64,
 }
 
 /// one cell at one corner
@@ -45,24 +52,59 @@ pub struct CellMeasurement {
     pub report: CellReport,
 }
 
+/// NLDM rounds in order, pin capacitance and leakage beside them
 pub fn measure_cell(runner: &Runner, job: &CellJob) -> Result<CellMeasurement> {
-    let (tables, runs) = characterise_nldm(runner, job)?;
-    let capacitances = characterise_pincap(runner, job)?;
-    let leakage = characterise_leakage(runner, job)?;
+    let (nldm, pins) = std::thread::scope(|scope| {
+        let pins = scope.spawn(|| characterise_pins(runner, job));
+        let nldm = characterise_nldm(runner, job);
+        let pins = pins.join().unwrap_or_else(|_| Err(crate::Error::new("pin decks panicked")));
+        (nldm, pins)
+    });
+    let (tables, runs) = nldm?;
+    let pins = pins?;
+    let (capacitances, leakage, pin_seconds) = (pins.capacitances, pins.leakage, pins.ngspice_seconds);
 
-    let mut report = CellReport { cell: job.bench.cell_name.clone(), arcs: Vec::new(), nldm_runs: runs };
+    let mut report = CellReport { cell: job.bench.cell_name.clone(), arcs: Vec::new(), nldm_runs: runs, pin_seconds, sweep_seconds: 0.0 };
     for (spec, table) in job.arcs.iter().zip(&tables) {
         report.arcs.push(ArcReport {
             related_pin: spec.related_pin.clone(),
+            timing_type: spec.kind.timing_type().to_string(),
             slews: table.cell_rise.x.len(),
             loads: table.cell_rise.y.len(),
             rounds: table.rounds,
             misses: table.misses.clone(),
             // the refinement measures against half the bound
             worst_share_of_bound: table.worst_midpoint / 2.0,
+            disable_hand_ratios: table.disable_hand_ratios.clone(),
         });
     }
     Ok(CellMeasurement { tables, capacitances, leakage, report })
+}
+
+/// The related edge of a three-state arc: the one that ends the three-state
+/// condition enables, the other disables; both output edges must agree.
+pub fn three_state_edge(spec: &CellSpec, arc: &Arc) -> Result<Edge> {
+    let mut edges = Vec::new();
+    for rises in [true, false] {
+        let mut vector = arc.sides(rises).clone();
+        vector.push((arc.related_pin.clone(), true));
+        let off_when_high = spec.output_of(&vector)?.is_none();
+        vector.last_mut().expect("pushed above").1 = false;
+        let off_when_low = spec.output_of(&vector)?.is_none();
+        if off_when_high == off_when_low {
+            fail!("{}: {} does not switch the output between driven and three-state", spec.name, arc.related_pin);
+        }
+        let enabling = if off_when_high { Edge::Fall } else { Edge::Rise };
+        edges.push(match arc.kind {
+            ArcKind::ThreeStateEnable => enabling,
+            ArcKind::ThreeStateDisable => enabling.opposite(),
+            ArcKind::Combinational => fail!("{}: arc from {} is not a three-state arc", spec.name, arc.related_pin),
+        });
+    }
+    if edges[0] != edges[1] {
+        fail!("{}: the {} arc from {} needs another edge for each output edge", spec.name, arc.kind.timing_type(), arc.related_pin);
+    }
+    Ok(edges[0])
 }
 
 /// The kit index comes from the kit's Liberty file of this corner, or of the
@@ -79,15 +121,19 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
     let mut arcs = Vec::new();
     let mut kit_index = Vec::new();
     for arc in &spec.arcs {
-        if arc.kind != ArcKind::Combinational {
-            fail!("{cell_name}: {} arcs from {} are not characterised here", arc.kind.timing_type(), arc.related_pin);
-        }
+        let (related_edge, timing_type) = match arc.kind {
+            ArcKind::Combinational => (None, None),
+            kind => (Some(three_state_edge(&spec, arc)?), Some(kind.timing_type())),
+        };
         arcs.push(ArcSpec {
             related_pin: arc.related_pin.clone(),
             side_inputs: arc.side_inputs.clone(),
+            fall_side_inputs: arc.fall_side_inputs.clone(),
             timing_sense: arc.timing_sense,
+            kind: arc.kind,
+            related_edge,
         });
-        let index = read_arc_index(&index_file, &cell_name, &spec.output, &arc.related_pin)?;
+        let index = read_arc_index(&index_file, &cell_name, &spec.output, &arc.related_pin, timing_type)?;
         kit_index.push((index.slews, index.loads));
     }
 
@@ -105,7 +151,7 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
         library: library.short().to_string(),
         corner: corner.name(),
         process: corner.process.name().to_string(),
-        model_library: kit.model_library(),
+        models: kit.model_lines(corner.process)?,
         includes: kit.model_files(corner.process)?,
         temperature: corner.temp,
         bench,

@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use crate::kit::slew::SlewConvention;
+use crate::kit::cells::ArcKind;
 use crate::measure::bench::{node, ArcSpec, Bench, Edge};
 use crate::measure::grid::{centres, log_axis, midpoints, refine_round, Miss, HALF_TIMING_BOUND, MAX_AXIS_POINTS, REFINEMENT_ROUNDS, START_POINTS};
 use crate::spice::deck::{render, Deck};
@@ -17,16 +18,43 @@ use crate::{fail, Error, Result};
 // NLDM points
 // ---------------------------------------------------------------------------
 
-/// start of every input ramp
+/// start of every input ramp but an enable's
 pub const RAMP_START: f64 = 20e-12;
 
-/// time points of one run
-pub const STEPS_PER_RUN: f64 = 1000.0;
+/// Stepping as the sign-off's own decks step: a print step of 1/204 of the
+/// window and a largest step of ten print steps, error-controlled between.
+pub const PRINT_STEPS: f64 = 204.0;
+pub const MAX_STEP_PRINTS: f64 = 10.0;
+
+/// Before an enable edge the output is pulled to the opposite rail until
+/// PULL_HOLD, released by PULL_RELEASE, and left floating at that rail when
+/// the enable ramp starts at ENABLE_RAMP_START, as the sign-off starts it.
+pub const PULL_HOLD: f64 = 40e-12;
+pub const PULL_RELEASE: f64 = 60e-12;
+pub const ENABLE_RAMP_START: f64 = 80e-12;
+/// pull time constant over the load and an allowance for the cell's own
+pub const PULL_TIME_CONSTANT: f64 = 5e-12;
+pub const PULL_OWN_CAPACITANCE: f64 = 20e-15;
+
+/// A disable edge is measured into this resistor to the opposite rail, to the
+/// time the output has moved DISABLE_MOVE of the supply from its enabled level.
+pub const DISABLE_RESISTANCE: f64 = 10e3;
+pub const DISABLE_MOVE: f64 = 0.1;
+/// The enabled level against the resistor must lie on its rail's side of
+/// mid-supply: hd ebufn_2's stacked pull-up holds 1.03 V against 10 kohm at
+/// tt and 25 C, so the move is taken from the level and not from the rail.
+pub const DISABLE_START_LIMIT: f64 = 0.5;
+
+/// transient line of one window and its print step
+pub fn transient(window: f64) -> (String, f64) {
+    let print = window / PRINT_STEPS;
+    (format!("tran {print:e} {window:e} 0 {:e}", MAX_STEP_PRINTS * print), print)
+}
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct NldmPoint {
     pub arc: usize,
-    pub input_edge: Edge,
+    pub output_edge: Edge,
     /// table slew, s
     pub slew: f64,
     pub load: f64,
@@ -36,6 +64,7 @@ pub struct NldmPoint {
 #[derive(Clone, Debug, PartialEq)]
 pub struct PointPlan {
     pub point: NldmPoint,
+    pub kind: ArcKind,
     pub tag: String,
     pub input_half: f64,
     pub end: f64,
@@ -44,6 +73,49 @@ pub struct PointPlan {
 /// generous settling time constant
 pub fn settle_time(load: f64, largest_load: f64) -> f64 {
     2e-9 * load / largest_load + 50e-12
+}
+
+/// arc and edges of a point, named
+pub fn point_label(arc: &ArcSpec, point: &NldmPoint) -> String {
+    let sides: Vec<String> = arc.sides(point.output_edge).iter().map(|(pin, high)| format!("{pin}={}", *high as u8)).collect();
+    let output = match (arc.kind, point.output_edge) {
+        (ArcKind::Combinational, edge) => format!("output {}", edge.name()),
+        (ArcKind::ThreeStateEnable, Edge::Rise) => "output Z to 1".to_string(),
+        (ArcKind::ThreeStateEnable, Edge::Fall) => "output Z to 0".to_string(),
+        (ArcKind::ThreeStateDisable, Edge::Rise) => "output 0 to Z".to_string(),
+        (ArcKind::ThreeStateDisable, Edge::Fall) => "output 1 to Z".to_string(),
+    };
+    format!(
+        "{} {} arc from {} {} ({}, {output}) at slew {:e} s, load {:e} F",
+        arc.related_pin,
+        arc.kind.timing_type(),
+        arc.related_pin,
+        arc.input_edge(point.output_edge).name(),
+        sides.join(" "),
+        point.slew,
+        point.load
+    )
+}
+
+/// pull conductance and target of one point
+fn pull_lines(bench: &Bench, arc: &ArcSpec, point: &NldmPoint) -> Vec<String> {
+    let opposite = match point.output_edge {
+        Edge::Rise => 0.0,
+        Edge::Fall => bench.vdd,
+    };
+    let (conductance, target) = match arc.kind {
+        ArcKind::Combinational => ("[ 0 0 1 0 ]".to_string(), 0.0),
+        ArcKind::ThreeStateEnable => {
+            let g = (point.load + PULL_OWN_CAPACITANCE) / PULL_TIME_CONSTANT;
+            (format!("[ 0 {g:e} {PULL_HOLD:e} {g:e} {PULL_RELEASE:e} 0 ]"), opposite)
+        }
+        // the resistor pulls toward the rail the output does not hold
+        ArcKind::ThreeStateDisable => {
+            let g = 1.0 / DISABLE_RESISTANCE;
+            (format!("[ 0 {g:e} 1 {g:e} ]"), bench.vdd - opposite)
+        }
+    };
+    vec![format!("alter @vpull_g[pwl] = {conductance}"), format!("alter @vpull_v[pwl] = [ 0 {target:e} 1 {target:e} ]")]
 }
 
 /// points block and its figures
@@ -63,51 +135,73 @@ pub fn nldm_points(
     let mut plans = Vec::new();
     for (n, point) in points.iter().enumerate() {
         let Some(arc) = arcs.get(point.arc) else { fail!("point {n} names arc {} of {}", point.arc, arcs.len()) };
+        let Some(&largest) = largest_loads.get(point.arc) else { fail!("point {n}: no largest load for arc {}", point.arc) };
         if !(point.slew > 0.0 && point.load > 0.0) {
             fail!("point {n}: slew {:e} and load {:e} must be positive", point.slew, point.load);
         }
+        let start = match arc.kind {
+            ArcKind::ThreeStateEnable => ENABLE_RAMP_START,
+            _ => RAMP_START,
+        };
         let full_ramp = slew.full_ramp_from_table(point.slew);
-        let window = RAMP_START + full_ramp + 15.0 * settle_time(point.load, largest_loads[point.arc]);
-        let step = window / STEPS_PER_RUN;
-        let end = window - step;
+        let window = start + full_ramp + 15.0 * settle_time(point.load, largest);
+        let (tran, print) = transient(window);
+        let end = window - print;
         let tag = format!("p{n}");
         let input = node(&arc.related_pin);
-        let in_edge = point.input_edge.name();
-        let out_edge = arc.output_edge(point.input_edge).name();
-        let (first, second) = match arc.output_edge(point.input_edge) {
-            Edge::Rise => (lower, upper),
-            Edge::Fall => (upper, lower),
-        };
+        let input_edge = arc.input_edge(point.output_edge);
+        let in_edge = input_edge.name();
+        let out_edge = point.output_edge.name();
 
-        lines.push(format!("* {tag}: {} {in_edge}, slew {:e}, load {:e}", arc.related_pin, point.slew, point.load));
-        lines.extend(bench.ramp_lines(arc, point.input_edge, RAMP_START, full_ramp)?);
+        lines.push(format!("* {tag}: {}", point_label(arc, point)));
+        lines.extend(bench.drive_lines(&arc.related_pin, arc.sides(point.output_edge), input_edge, start, full_ramp)?);
+        lines.extend(pull_lines(bench, arc, point));
         lines.push(format!("alter cload = {:e}", point.load));
-        lines.push(format!("tran {step:e} {window:e}"));
-        lines.push(format!(
-            "meas tran {tag}_delay trig v({input}) val={half:e} {in_edge}=1 targ v({output}) val={half:e} {out_edge}=1"
-        ));
-        lines.push(format!(
-            "meas tran {tag}_transition trig v({output}) val={first:e} {out_edge}=1 targ v({output}) val={second:e} {out_edge}=1"
-        ));
-        lines.push(format!("meas tran {tag}_charge integ i(vpwr) from=0 to={end:e}"));
-        lines.push(format!("meas tran {tag}_leak_before find i(vpwr) at={:e}", 0.5 * RAMP_START));
-        lines.push(format!("meas tran {tag}_leak_after find i(vpwr) at={end:e}"));
-        lines.push(format!("meas tran {tag}_final find v({output}) at={end:e}"));
-        for figure in ["delay", "transition", "charge", "leak_before", "leak_after", "final"] {
-            figures.push(format!("{tag}_{figure}"));
+        lines.push(tran);
+        if arc.kind == ArcKind::ThreeStateDisable {
+            let step = match point.output_edge {
+                Edge::Rise => DISABLE_MOVE * bench.vdd,
+                Edge::Fall => -DISABLE_MOVE * bench.vdd,
+            };
+            lines.push(format!("meas tran {tag}_start find v({output}) at={:e}", 0.5 * start));
+            lines.push(format!("let {tag}_level = {tag}_start + {step:e}"));
+            lines.push(format!(
+                "meas tran {tag}_delay trig v({input}) val={half:e} {in_edge}=1 targ v({output}) val=$&{tag}_level {out_edge}=1"
+            ));
+            figures.extend([format!("{tag}_start"), format!("{tag}_delay")]);
+        } else {
+            let (first, second) = match point.output_edge {
+                Edge::Rise => (lower, upper),
+                Edge::Fall => (upper, lower),
+            };
+            lines.push(format!(
+                "meas tran {tag}_delay trig v({input}) val={half:e} {in_edge}=1 targ v({output}) val={half:e} {out_edge}=1"
+            ));
+            lines.push(format!(
+                "meas tran {tag}_transition trig v({output}) val={first:e} {out_edge}=1 targ v({output}) val={second:e} {out_edge}=1"
+            ));
+            lines.push(format!("meas tran {tag}_charge integ i(vpwr) from=0 to={end:e}"));
+            lines.push(format!("meas tran {tag}_leak_before find i(vpwr) at={:e}", 0.5 * start));
+            lines.push(format!("meas tran {tag}_leak_after find i(vpwr) at={end:e}"));
+            lines.push(format!("meas tran {tag}_final find v({output}) at={end:e}"));
+            for figure in ["delay", "transition", "charge", "leak_before", "leak_after", "final"] {
+                figures.push(format!("{tag}_{figure}"));
+            }
         }
-        let input_half = RAMP_START + 0.5 * full_ramp;
-        plans.push(PointPlan { point: point.clone(), tag, input_half, end });
+        let input_half = start + 0.5 * full_ramp;
+        plans.push(PointPlan { point: point.clone(), kind: arc.kind, tag, input_half, end });
     }
     Ok((lines.join("\n"), figures, plans))
 }
 
-/// table values of one run
+/// Table values of one run; a disable edge gives its delay and the enabled
+/// level it started from, and no transition or energy.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PointValues {
     pub delay: f64,
-    pub transition: f64,
-    pub energy: f64,
+    pub transition: Option<f64>,
+    pub energy: Option<f64>,
+    pub start: Option<f64>,
 }
 
 /// The energy is the VPWR supply energy over the window less the leakage of the
@@ -115,7 +209,6 @@ pub struct PointValues {
 /// the C Vdd^2 that the supply puts into the load.
 pub fn point_values(
     plan: &PointPlan,
-    output_edge: Edge,
     figures: &BTreeMap<String, f64>,
     vdd: f64,
     slew: &crate::kit::slew::SlewConvention,
@@ -128,7 +221,19 @@ pub fn point_values(
             None => fail!("figure {key} is missing"),
         }
     };
+    let output_edge = plan.point.output_edge;
     let delay = get("delay")?;
+    if plan.kind == ArcKind::ThreeStateDisable {
+        let start = get("start")?;
+        let rail = match output_edge {
+            Edge::Rise => 0.0,
+            Edge::Fall => vdd,
+        };
+        if (start - rail).abs() >= DISABLE_START_LIMIT * vdd {
+            fail!("{}: the enabled output starts at {start} V against the resistor, {DISABLE_START_LIMIT} of the supply or more from {rail} V", plan.tag);
+        }
+        return Ok(PointValues { delay, transition: None, energy: None, start: Some(start) });
+    }
     let transition = get("transition")?;
     if transition <= 0.0 {
         fail!("{}: output transition {transition:e} is not positive", plan.tag);
@@ -155,10 +260,38 @@ pub fn point_values(
     };
     Ok(PointValues {
         delay,
-        transition: slew.table_from_measured(transition),
-        energy: supply_energy - leakage - load_energy,
+        transition: Some(slew.table_from_measured(transition)),
+        energy: Some(supply_energy - leakage - load_energy),
+        start: None,
     })
 }
+
+/// The delay between two loads of a disable edge against the resistor's own
+/// charging: R (C2 - C1) ln((Vopp - V0) / (Vopp - V0 - move)) for each load's
+/// enabled level V0; a ratio of simulated to hand figure.
+pub fn disable_hand_ratio(vdd: f64, output_edge: Edge, light: (f64, PointValues), heavy: (f64, PointValues)) -> Result<f64> {
+    let time_to_move = |load: f64, values: &PointValues| -> Result<f64> {
+        let Some(start) = values.start else { fail!("disable point at {load:e} F has no enabled level") };
+        let room = match output_edge {
+            Edge::Rise => vdd - start,
+            Edge::Fall => start,
+        };
+        let step = DISABLE_MOVE * vdd;
+        if room <= step {
+            fail!("disable point at {load:e} F starts {room} V from the opposite rail, within the {step} V move");
+        }
+        Ok(DISABLE_RESISTANCE * load * (room / (room - step)).ln())
+    };
+    let ((c1, v1), (c2, v2)) = (light, heavy);
+    if !(c2 > c1) {
+        fail!("disable check needs a heavier second load, got {c1:e} and {c2:e} F");
+    }
+    let hand = time_to_move(c2, &v2)? - time_to_move(c1, &v1)?;
+    Ok((v2.delay - v1.delay) / hand)
+}
+
+/// simulated over hand delay step, both ways
+pub const DISABLE_HAND_LIMIT: f64 = 1.25;
 
 // ---------------------------------------------------------------------------
 // Characterisation of one cell
@@ -170,7 +303,8 @@ pub struct CellJob {
     pub library: String,
     pub corner: String,
     pub process: String,
-    pub model_library: PathBuf,
+    /// the process's model section as deck lines
+    pub models: String,
     pub includes: Vec<PathBuf>,
     pub temperature: f64,
     pub bench: Bench,
@@ -181,20 +315,22 @@ pub struct CellJob {
 }
 
 impl CellJob {
-    pub fn deck(&self, template: &str, stem: &str, sources: String, extra: Vec<(&str, String)>, points: String, figures: Vec<String>) -> Result<Deck> {
+    /// `points` fills a template's points field where it has one
+    pub fn deck(&self, template: &str, stem: &str, sources: String, extra: Vec<(&str, String)>, points: Option<String>, figures: Vec<String>) -> Result<Deck> {
         let mut fields = vec![
             ("cell", self.bench.cell_name.clone()),
             ("corner", self.corner.clone()),
-            ("model_library", self.model_library.display().to_string()),
-            ("process", self.process.clone()),
+            ("models", self.models.clone()),
             ("netlist", self.bench.netlist.clone()),
             ("vdd", format!("{:e}", self.bench.vdd)),
             ("sources", sources),
             ("nodes", self.bench.nodes()?),
             ("cell_name", self.bench.cell_name.clone()),
             ("temperature", format!("{}", self.temperature)),
-            ("points", points),
         ];
+        if let Some(points) = points {
+            fields.push(("points", points));
+        }
         fields.extend(extra);
         let text = render(template, &fields)?;
         let name = format!("{stem}_{}_{}_{}", self.library, self.bench.cell_name, self.corner);
@@ -212,24 +348,26 @@ fn key(arc: usize, edge: Edge, slew: f64, load: f64) -> PointKey {
     (arc, edge, slew.to_bits(), load.to_bits())
 }
 
-/// one arc's tables, SI
+/// One arc's tables, SI, by output edge. A disable arc has delays only.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcTables {
     pub cell_rise: Table2,
     pub cell_fall: Table2,
-    pub rise_transition: Table2,
-    pub fall_transition: Table2,
-    pub rise_energy: Table2,
-    pub fall_energy: Table2,
+    pub rise_transition: Option<Table2>,
+    pub fall_transition: Option<Table2>,
+    pub rise_energy: Option<Table2>,
+    pub fall_energy: Option<Table2>,
     /// rounds that added points
     pub rounds: usize,
     /// midpoints still missing
     pub misses: Vec<Miss>,
     /// worst misfit over half bound
     pub worst_midpoint: f64,
+    /// disable delay steps over the hand figure, rise and fall
+    pub disable_hand_ratios: Vec<f64>,
 }
 
-/// one refinement deck run
+/// one deck of a refinement round
 #[derive(Clone, Debug, PartialEq)]
 pub struct RoundRun {
     pub round: usize,
@@ -238,22 +376,40 @@ pub struct RoundRun {
     pub from_cache: bool,
 }
 
+/// Points a deck at most; a longer round is split into decks of even size
+/// that run side by side, so that no one deck bounds the wall time.
+pub const MAX_POINTS_PER_DECK: usize = 500;
+
+/// even contiguous shares
+pub fn split_points(points: Vec<NldmPoint>, most: usize) -> Result<Vec<Vec<NldmPoint>>> {
+    if most == 0 {
+        fail!("a deck must hold at least one point");
+    }
+    let decks = points.len().div_ceil(most);
+    let mut shares = Vec::new();
+    let mut rest = points.into_iter();
+    for k in 0..decks {
+        let size = (rest.len()).div_ceil(decks - k);
+        shares.push(rest.by_ref().take(size).collect());
+    }
+    Ok(shares)
+}
+
 fn tables_of(
     arc_index: usize,
     arc: &ArcSpec,
     slews: &[f64],
     loads: &[f64],
     memo: &BTreeMap<PointKey, PointValues>,
-) -> Result<[Table2; 6]> {
-    let rise_input = arc.input_edge(Edge::Rise);
-    let fall_input = arc.input_edge(Edge::Fall);
-    let grid = |edge: Edge, pick: &dyn Fn(&PointValues) -> f64| -> Result<Table2> {
+) -> Result<(Table2, Table2, Option<[Table2; 4]>)> {
+    let grid = |edge: Edge, pick: &dyn Fn(&PointValues) -> Option<f64>| -> Result<Table2> {
         let mut values = Vec::new();
         for &s in slews {
             let mut row = Vec::new();
             for &c in loads {
-                match memo.get(&key(arc_index, edge, s, c)) {
-                    Some(v) => row.push(pick(v)),
+                match memo.get(&key(arc_index, edge, s, c)).map(pick) {
+                    Some(Some(v)) => row.push(v),
+                    Some(None) => fail!("arc {}: a run at slew {s:e}, load {c:e} lacks a figure", arc.related_pin),
                     None => fail!("arc {}: no run at slew {s:e}, load {c:e}", arc.related_pin),
                 }
             }
@@ -261,17 +417,56 @@ fn tables_of(
         }
         Table2::new(slews.to_vec(), loads.to_vec(), values)
     };
-    Ok([
-        grid(rise_input, &|v| v.delay)?,
-        grid(fall_input, &|v| v.delay)?,
-        grid(rise_input, &|v| v.transition)?,
-        grid(fall_input, &|v| v.transition)?,
-        grid(rise_input, &|v| v.energy)?,
-        grid(fall_input, &|v| v.energy)?,
-    ])
+    let delays = (grid(Edge::Rise, &|v| Some(v.delay))?, grid(Edge::Fall, &|v| Some(v.delay))?);
+    if arc.kind == ArcKind::ThreeStateDisable {
+        return Ok((delays.0, delays.1, None));
+    }
+    let rest = [
+        grid(Edge::Rise, &|v| v.transition)?,
+        grid(Edge::Fall, &|v| v.transition)?,
+        grid(Edge::Rise, &|v| v.energy)?,
+        grid(Edge::Fall, &|v| v.energy)?,
+    ];
+    Ok((delays.0, delays.1, Some(rest)))
 }
 
-/// one deck a round
+/// Direct values in the order of the timing tables: cell_rise, cell_fall, and
+/// rise and fall transition where the arc has them.
+fn timing_of_point(a: usize, arc: &ArcSpec, s: f64, c: f64, memo: &BTreeMap<PointKey, PointValues>) -> Result<Vec<f64>> {
+    let get = |edge: Edge| match memo.get(&key(a, edge, s, c)) {
+        Some(v) => Ok(*v),
+        None => Err(Error::new(format!("arc {}: no run at slew {s:e}, load {c:e}", arc.related_pin))),
+    };
+    let (rise, fall) = (get(Edge::Rise)?, get(Edge::Fall)?);
+    let mut values = vec![rise.delay, fall.delay];
+    if arc.kind != ArcKind::ThreeStateDisable {
+        match (rise.transition, fall.transition) {
+            (Some(r), Some(f)) => values.extend([r, f]),
+            _ => fail!("arc {}: a run at slew {s:e}, load {c:e} lacks its transition", arc.related_pin),
+        }
+    }
+    Ok(values)
+}
+
+/// disable delay steps between the two heaviest loads at the lightest slew
+fn disable_checks(a: usize, slews: &[f64], loads: &[f64], vdd: f64, memo: &BTreeMap<PointKey, PointValues>) -> Result<Vec<f64>> {
+    let (Some(&s), [.., c1, c2]) = (slews.first(), loads) else { fail!("disable check needs two loads") };
+    let mut ratios = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let at = |c: f64| memo.get(&key(a, edge, s, c)).copied().ok_or_else(|| Error::new(format!("no disable run at load {c:e}")));
+        let ratio = disable_hand_ratio(vdd, edge, (*c1, at(*c1)?), (*c2, at(*c2)?))?;
+        if !(ratio <= DISABLE_HAND_LIMIT && ratio >= 1.0 / DISABLE_HAND_LIMIT) {
+            fail!(
+                "{} edge: the delay step between {c1:e} and {c2:e} F is {ratio:.3} times the resistor's own charging, past a factor of {DISABLE_HAND_LIMIT}",
+                edge.name()
+            );
+        }
+        ratios.push(ratio);
+    }
+    Ok(ratios)
+}
+
+/// Refinement rounds in order; each round's points run in decks side by side.
 pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTables>, Vec<RoundRun>)> {
     if job.kit_index.len() != job.arcs.len() {
         fail!("{}: {} kit indexes for {} arcs", job.bench.cell_name, job.kit_index.len(), job.arcs.len());
@@ -298,7 +493,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             let grid = slews.iter().flat_map(|&s| loads.iter().map(move |&c| (s, c)));
             for (s, c) in grid.chain(midpoints(slews, loads)).chain(centres(slews, loads)) {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let point = NldmPoint { arc: a, input_edge: edge, slew: s, load: c };
+                    let point = NldmPoint { arc: a, output_edge: edge, slew: s, load: c };
                     if !memo.contains_key(&key(a, edge, s, c)) && !points.contains(&point) {
                         points.push(point);
                     }
@@ -306,19 +501,27 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             }
         }
         if !points.is_empty() {
-            if round > 0 {
-                runner.expect(1);
+            let shares = split_points(points, MAX_POINTS_PER_DECK)?;
+            runner.expect(shares.len());
+            let mut decks = Vec::new();
+            let mut all_plans = Vec::new();
+            for (d, share) in shares.iter().enumerate() {
+                let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, share, &job.slew)?;
+                let stem = if shares.len() == 1 { format!("nldm_r{round}") } else { format!("nldm_r{round}d{d}") };
+                decks.push(job.deck("nldm", &stem, job.bench.pwl_sources(), vec![("output", node(&job.bench.output))], Some(text), figures)?);
+                all_plans.push(plans);
             }
-            let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, &points, &job.slew)?;
-            let deck = job.deck("nldm", &format!("nldm_r{round}"), job.bench.pwl_sources(), vec![("output", node(&job.bench.output))], text, figures)?;
-            let outcome = runner.run(&deck)?;
-            for plan in &plans {
-                let arc = &job.arcs[plan.point.arc];
-                let values = point_values(plan, arc.output_edge(plan.point.input_edge), &outcome.figures, job.bench.vdd, &job.slew)
-                    .map_err(|e| e.context(&deck.name))?;
-                memo.insert(key(plan.point.arc, plan.point.input_edge, plan.point.slew, plan.point.load), values);
+            let outcomes = runner.run_all(&decks);
+            for ((deck, plans), outcome) in decks.iter().zip(&all_plans).zip(outcomes) {
+                let outcome = outcome.map_err(|e| name_failed_point(e, &deck.name, plans, &job.arcs))?;
+                for plan in plans {
+                    let arc = &job.arcs[plan.point.arc];
+                    let values = point_values(plan, &outcome.figures, job.bench.vdd, &job.slew)
+                        .map_err(|e| e.context(format!("{}: {}", deck.name, point_label(arc, &plan.point))))?;
+                    memo.insert(key(plan.point.arc, plan.point.output_edge, plan.point.slew, plan.point.load), values);
+                }
+                runs.push(RoundRun { round, points: plans.len(), ngspice_seconds: outcome.ngspice_seconds, from_cache: outcome.from_cache });
             }
-            runs.push(RoundRun { round, points: points.len(), ngspice_seconds: outcome.ngspice_seconds, from_cache: outcome.from_cache });
         }
 
         for (a, arc) in job.arcs.iter().enumerate() {
@@ -326,14 +529,25 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                 continue;
             }
             let (slews, loads) = &axes[a];
-            let tables = tables_of(a, arc, slews, loads, &memo)?;
-            let timing = [&tables[0], &tables[1], &tables[2], &tables[3]];
-            let direct = |s: f64, c: f64| -> Result<Vec<f64>> { Ok(tables_of_point(a, arc, s, c, &memo)?.to_vec()) };
+            let (cell_rise, cell_fall, rest) = tables_of(a, arc, slews, loads, &memo)?;
+            let mut timing = vec![&cell_rise, &cell_fall];
+            if let Some(rest) = &rest {
+                timing.extend([&rest[0], &rest[1]]);
+            }
+            let direct = |s: f64, c: f64| -> Result<Vec<f64>> { timing_of_point(a, arc, s, c, &memo) };
             // the last round checks the final grid and adds nothing
             let limit = if round == REFINEMENT_ROUNDS { 0 } else { MAX_AXIS_POINTS };
             let refinement = refine_round(&timing, &direct, HALF_TIMING_BOUND, limit)?;
             if refinement.added == 0 {
-                let [cell_rise, cell_fall, rise_transition, fall_transition, rise_energy, fall_energy] = tables;
+                let disable_hand_ratios = match arc.kind {
+                    ArcKind::ThreeStateDisable => disable_checks(a, slews, loads, job.bench.vdd, &memo)
+                        .map_err(|e| e.context(format!("{} {} disable arc from {}", job.corner, job.bench.cell_name, arc.related_pin)))?,
+                    _ => Vec::new(),
+                };
+                let [rise_transition, fall_transition, rise_energy, fall_energy] = match rest {
+                    Some(rest) => rest.map(Some),
+                    None => [None, None, None, None],
+                };
                 done[a] = Some(ArcTables {
                     cell_rise,
                     cell_fall,
@@ -344,6 +558,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                     rounds: round,
                     misses: refinement.left,
                     worst_midpoint: refinement.worst,
+                    disable_hand_ratios,
                 });
             } else {
                 axes[a] = (refinement.slews, refinement.loads);
@@ -360,19 +575,16 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
     }
 }
 
-/// Direct values in the order of the timing tables: cell_rise, cell_fall, rise and fall transition.
-fn tables_of_point(
-    a: usize, arc: &ArcSpec,
-    s: f64,
-    c: f64,
-    memo: &BTreeMap<PointKey, PointValues>,
-) -> Result<[f64; 4]> {
-    let get = |edge: Edge| match memo.get(&key(a, edge, s, c)) {
-        Some(v) => Ok(*v),
-        None => Err(Error::new(format!("arc {}: no run at slew {s:e}, load {c:e}", arc.related_pin))),
-    };
-    let (rise, fall) = (get(arc.input_edge(Edge::Rise))?, get(arc.input_edge(Edge::Fall))?);
-    Ok([rise.delay, fall.delay, rise.transition, fall.transition])
+/// A measure that never resolved names its point's arc and edges.
+fn name_failed_point(error: Error, deck: &str, plans: &[PointPlan], arcs: &[ArcSpec]) -> Error {
+    let failed = plans.iter().find(|plan| {
+        let tag = format!("{}_", plan.tag);
+        error.message.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).any(|word| word.starts_with(&tag))
+    });
+    match failed {
+        Some(plan) => error.context(format!("{deck}: {}", point_label(&arcs[plan.point.arc], &plan.point))),
+        None => error.context(deck),
+    }
 }
 
 #[cfg(test)]
@@ -380,9 +592,9 @@ mod tests {
     use super::*;
     use crate::kit::cells::TimingSense;
 
-    fn plan() -> PointPlan {
-        let point = NldmPoint { arc: 0, input_edge: Edge::Fall, slew: 40e-12, load: 10e-15 };
-        PointPlan { point, tag: "p7".to_string(), input_half: 100e-12, end: 1e-9 }
+    fn plan(output_edge: Edge) -> PointPlan {
+        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15 };
+        PointPlan { point, kind: ArcKind::Combinational, tag: "p7".to_string(), input_half: 100e-12, end: 1e-9 }
     }
 
     // 5 fJ internal, 10 fF load at 1.8 V, 1 nA leakage before and 2 nA after a crossing at 150 ps
@@ -406,26 +618,26 @@ mod tests {
     #[test]
     fn energy_and_transition_by_hand() {
         let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
-        let rise = point_values(&plan(), Edge::Rise, &figures(1.8), 1.8, &slew).unwrap();
-        assert!((rise.energy - 5e-15).abs() < 1e-21, "{}", rise.energy);
-        assert!((rise.transition - 40e-12).abs() < 1e-24);
+        let rise = point_values(&plan(Edge::Rise), &figures(1.8), 1.8, &slew).unwrap();
+        assert!((rise.energy.unwrap() - 5e-15).abs() < 1e-21, "{:?}", rise.energy);
+        assert!((rise.transition.unwrap() - 40e-12).abs() < 1e-24);
         assert_eq!(rise.delay, 50e-12);
         // falling output keeps load share
-        let fall = point_values(&plan(), Edge::Fall, &figures(0.0), 1.8, &slew).unwrap();
-        assert!((fall.energy - (5e-15 + 32.4e-15)).abs() < 1e-21, "{}", fall.energy);
+        let fall = point_values(&plan(Edge::Fall), &figures(0.0), 1.8, &slew).unwrap();
+        assert!((fall.energy.unwrap() - (5e-15 + 32.4e-15)).abs() < 1e-21, "{:?}", fall.energy);
     }
 
     #[test]
     fn unsettled_or_missing_figures_fail() {
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
-        assert!(point_values(&plan(), Edge::Rise, &figures(1.7), 1.8, &slew).is_err());
-        assert!(point_values(&plan(), Edge::Fall, &figures(1.8), 1.8, &slew).is_err());
+        assert!(point_values(&plan(Edge::Rise), &figures(1.7), 1.8, &slew).is_err());
+        assert!(point_values(&plan(Edge::Fall), &figures(1.8), 1.8, &slew).is_err());
         let mut missing = figures(1.8);
         missing.remove("p7_leak_after");
-        assert!(point_values(&plan(), Edge::Rise, &missing, 1.8, &slew).is_err());
+        assert!(point_values(&plan(Edge::Rise), &missing, 1.8, &slew).is_err());
         let mut bad = figures(1.8);
         bad.insert("p7_transition".to_string(), -1e-12);
-        assert!(point_values(&plan(), Edge::Rise, &bad, 1.8, &slew).is_err());
+        assert!(point_values(&plan(Edge::Rise), &bad, 1.8, &slew).is_err());
     }
 
     fn bench() -> Bench {
@@ -445,13 +657,13 @@ mod tests {
     fn nldm_points_block() {
         let negative = TimingSense::NegativeUnate;
         let arcs = [
-            ArcSpec { related_pin: "A".to_string(), side_inputs: vec![("B".to_string(), true)], timing_sense: negative },
-            ArcSpec { related_pin: "B".to_string(), side_inputs: vec![("A".to_string(), true)], timing_sense: negative },
+            ArcSpec::combinational("A", vec![("B".to_string(), true)], negative),
+            ArcSpec::combinational("B", vec![("A".to_string(), true)], negative),
         ];
         let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         let points = [
-            NldmPoint { arc: 1, input_edge: Edge::Rise, slew: 100e-12, load: 5e-15 },
-            NldmPoint { arc: 0, input_edge: Edge::Fall, slew: 10e-12, load: 50e-15 },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 100e-12, load: 5e-15 },
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 10e-12, load: 50e-15 },
         ];
         let (text, figures, plans) = nldm_points(&bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
         assert_eq!(figures.len(), 12);
@@ -463,8 +675,171 @@ mod tests {
         assert!(text.contains("trig v(n_b) val=9e-1 rise=1 targ v(n_y) val=9e-1 fall=1"));
         assert!(text.contains("trig v(n_y) val=1.44e0 fall=1 targ v(n_y) val=3.6e-1 fall=1"));
         assert!(text.contains("trig v(n_y) val=3.6e-1 rise=1 targ v(n_y) val=1.44e0 rise=1"));
+        // the pull stays off for a combinational arc
+        assert_eq!(text.matches("alter @vpull_g[pwl] = [ 0 0 1 0 ]").count(), 2);
         assert!((plans[0].input_half - 82.5e-12).abs() < 1e-18);
-        let bad = [ArcSpec { related_pin: "A".to_string(), side_inputs: vec![], timing_sense: negative }];
+        // window 20 ps + 125 ps + 15 * (2 ns * 5/100 + 50 ps) = 1.895 ns: print step 1/204, largest ten of them
+        let window: f64 = 20e-12 + 125e-12 + 15.0 * (0.1e-9 + 50e-12);
+        assert!(text.contains(&transient(window).0), "{text}");
+        assert!(transient(204e-12).0 == "tran 1e-12 2.04e-10 0 1e-11", "{}", transient(204e-12).0);
+        let bad = [ArcSpec::combinational("A", vec![], negative)];
         assert!(nldm_points(&bench(), &bad, &[1e-13], &points[1..], &slew).is_err());
     }
+
+    fn ebufn_bench() -> Bench {
+        Bench {
+            cell_name: "sky130_fd_sc_hd__ebufn_2".to_string(),
+            netlist: String::new(),
+            ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"].iter().map(|s| s.to_string()).collect(),
+            inputs: vec!["A".to_string(), "TE_B".to_string()],
+            output: "Z".to_string(),
+            vdd: 1.8,
+            slew_lower_pct: 20.0,
+            slew_upper_pct: 80.0,
+        }
+    }
+
+    fn three_state(kind: ArcKind, rise_a: bool) -> ArcSpec {
+        let related_edge = match kind {
+            ArcKind::ThreeStateEnable => Edge::Fall,
+            _ => Edge::Rise,
+        };
+        ArcSpec {
+            related_pin: "TE_B".to_string(),
+            side_inputs: vec![("A".to_string(), rise_a)],
+            fall_side_inputs: Some(vec![("A".to_string(), !rise_a)]),
+            timing_sense: TimingSense::NegativeUnate,
+            kind,
+            related_edge: Some(related_edge),
+        }
+    }
+
+    #[test]
+    fn enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor() {
+        let arcs = [three_state(ArcKind::ThreeStateEnable, true), three_state(ArcKind::ThreeStateDisable, false)];
+        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
+        let points = [
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15 },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
+        ];
+        let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
+        // enable, Z to 1: A high, TE_B falls from 80 ps over 100 ps, Z held at 0 V by 20 fS/fF until 40 ps
+        assert!(text.contains("* p0: TE_B three_state_enable arc from TE_B fall (A=1, output Z to 1)"), "{text}");
+        assert!(text.contains("alter @v_a[pwl] = [ 0 1.8e0 1 1.8e0 ]"));
+        assert!(text.contains("alter @v_te_b[pwl] = [ 0 1.8e0 8e-11 1.8e0 1.8e-10 0e0 ]"), "{text}");
+        assert!(text.contains("alter @vpull_g[pwl] = [ 0 2e-2 4e-11 2e-2 6e-11 0 ]"), "{text}");
+        assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
+        assert!(text.contains("trig v(n_te_b) val=9e-1 fall=1 targ v(n_z) val=9e-1 rise=1"));
+        assert!((plans[0].input_half - 130e-12).abs() < 1e-18);
+        // disable, 1 to Z: A high, TE_B rises, 10 kohm to ground, 0.18 V below the enabled level
+        assert!(text.contains("* p1: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{text}");
+        assert!(text.contains("alter @v_te_b[pwl] = [ 0 0e0 2e-11 0e0 1.2e-10 1.8e0 ]"), "{text}");
+        assert!(text.contains("alter @vpull_g[pwl] = [ 0 1e-4 1 1e-4 ]"));
+        assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
+        assert!(text.contains("meas tran p1_start find v(n_z) at=1e-11\nlet p1_level = p1_start + -1.8000000000000002e-1\n"), "{text}");
+        assert!(text.contains("trig v(n_te_b) val=9e-1 rise=1 targ v(n_z) val=$&p1_level fall=1"));
+        assert_eq!(&figures[6..], ["p1_start", "p1_delay"]);
+        assert_eq!(plans[1].kind, ArcKind::ThreeStateDisable);
+    }
+
+    #[test]
+    fn disable_values_need_a_start_near_the_rail() {
+        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
+        let mut plan = plan(Edge::Fall);
+        plan.kind = ArcKind::ThreeStateDisable;
+        let figures = |start: f64, delay: f64| -> BTreeMap<String, f64> {
+            [("p7_start".to_string(), start), ("p7_delay".to_string(), delay)].into_iter().collect()
+        };
+        // 1 to Z: the enabled level must stay above mid-supply
+        let values = point_values(&plan, &figures(0.901, 40e-12), 1.8, &slew).unwrap();
+        assert_eq!((values.delay, values.start, values.transition, values.energy), (40e-12, Some(0.901), None, None));
+        let error = point_values(&plan, &figures(0.9, 40e-12), 1.8, &slew).unwrap_err();
+        assert!(error.message.contains("0.9 V"), "{error}");
+        plan.point.output_edge = Edge::Rise;
+        point_values(&plan, &figures(0.899, 40e-12), 1.8, &slew).unwrap();
+        assert!(point_values(&plan, &figures(0.9, 40e-12), 1.8, &slew).is_err());
+        // a slow edge lets the output go before its input's 50 % crossing
+        assert_eq!(point_values(&plan, &figures(0.1, -1e-12), 1.8, &slew).unwrap().delay, -1e-12);
+        let mut missing = figures(1.7, 40e-12);
+        missing.remove("p7_start");
+        assert!(point_values(&plan, &missing, 1.8, &slew).is_err());
+    }
+
+    fn disable_values(start: f64, delay: f64) -> PointValues {
+        PointValues { delay, transition: None, energy: None, start: Some(start) }
+    }
+
+    #[test]
+    fn disable_delay_step_by_hand() {
+        // 0 to Z from 0.2 V, into 10 kohm to 1.8 V: each 100 fF adds 1 ns * ln(1.6 / 1.42) = 119.3 ps
+        let step = 1e-9 * (1.6f64 / 1.42).ln();
+        assert!((step - 119.35e-12).abs() < 0.01e-12, "{step:e}");
+        let light = (20e-15, disable_values(0.2, 50e-12));
+        let heavy = (120e-15, disable_values(0.2, 50e-12 + step));
+        let ratio = disable_hand_ratio(1.8, Edge::Rise, light, heavy).unwrap();
+        assert!((ratio - 1.0).abs() < 1e-9, "{ratio}");
+        // the 1 to Z edge from 1.6 V has the same room
+        let light = (20e-15, disable_values(1.6, 50e-12));
+        let heavy = (120e-15, disable_values(1.6, 50e-12 + 2.0 * step));
+        assert!((disable_hand_ratio(1.8, Edge::Fall, light, heavy).unwrap() - 2.0).abs() < 1e-9);
+        // the wrong rail has no room for the move
+        assert!(disable_hand_ratio(1.8, Edge::Rise, (20e-15, disable_values(1.7, 1e-12)), heavy).is_err());
+        assert!(disable_hand_ratio(1.8, Edge::Rise, heavy, light).is_err());
+        assert!(disable_hand_ratio(1.8, Edge::Rise, (20e-15, PointValues { start: None, ..heavy.1 }), heavy).is_err());
+    }
+
+    #[test]
+    fn disable_check_limit_both_ways() {
+        let step = 1e-9 * (1.6f64 / 1.42).ln();
+        let memo_with = |factor: f64| {
+            let mut memo = BTreeMap::new();
+            for (edge, start) in [(Edge::Rise, 0.2), (Edge::Fall, 1.6)] {
+                memo.insert(key(0, edge, 10e-12, 20e-15), disable_values(start, 50e-12));
+                memo.insert(key(0, edge, 10e-12, 120e-15), disable_values(start, 50e-12 + factor * step));
+            }
+            memo
+        };
+        let (slews, loads) = ([10e-12, 40e-12], [5e-15, 20e-15, 120e-15]);
+        for factor in [1.249, 1.0 / 1.249] {
+            disable_checks(0, &slews, &loads, 1.8, &memo_with(factor)).unwrap();
+        }
+        for factor in [1.251, 1.0 / 1.251] {
+            let error = disable_checks(0, &slews, &loads, 1.8, &memo_with(factor)).unwrap_err();
+            assert!(error.message.contains("resistor's own charging"), "{error}");
+        }
+        assert!(disable_checks(0, &slews, &loads[..1], 1.8, &memo_with(1.0)).is_err());
+    }
+
+    #[test]
+    fn rounds_split_into_even_decks() {
+        let points = |n: usize| -> Vec<NldmPoint> {
+            (0..n).map(|k| NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 1e-12 * (k + 1) as f64, load: 1e-15 }).collect()
+        };
+        let sizes = |n: usize, most: usize| -> Vec<usize> { split_points(points(n), most).unwrap().iter().map(Vec::len).collect() };
+        assert_eq!(sizes(500, MAX_POINTS_PER_DECK), [500]);
+        assert_eq!(sizes(501, MAX_POINTS_PER_DECK), [251, 250]);
+        assert_eq!(sizes(676, 200), [169, 169, 169, 169]);
+        assert_eq!(sizes(0, 200), Vec::<usize>::new());
+        let shares = split_points(points(5), 2).unwrap();
+        assert_eq!(shares.concat(), points(5));
+        assert!(split_points(points(3), 0).is_err());
+    }
+
+    #[test]
+    fn a_failed_measure_names_its_arc() {
+        let arcs = [three_state(ArcKind::ThreeStateEnable, true), three_state(ArcKind::ThreeStateDisable, false)];
+        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
+        let points = [
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15 },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
+        ];
+        let (_, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
+        let error = Error::new("ngspice error (failed!): Error: measure  p1_delay  (targ) failed!");
+        let named = name_failed_point(error, "nldm_r0_hd", &plans, &arcs);
+        assert!(named.message.contains("nldm_r0_hd: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{named}");
+        // p1 is not p10
+        let other = name_failed_point(Error::new("measure p10_delay failed!"), "deck", &plans, &arcs);
+        assert!(!other.message.contains("three_state"), "{other}");
+    }
+
 }

@@ -101,8 +101,8 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     .unwrap();
     writeln!(
         report,
-        "| Library | Cell | Related pin | Slews | Loads | Rounds that added points | Misses left | Worst error at unseen points |\n\
-         |---|---|---|---|---|---|---|---|"
+        "| Library | Cell | Related pin | Timing type | Slews | Loads | Rounds that added points | Misses left | Worst error at unseen points |\n\
+         |---|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
     for run in libraries {
@@ -111,10 +111,11 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
             for arc in &cell.arcs {
                 writeln!(
                     report,
-                    "| {} | {} | {} | {} | {} | {} | {} | {:.0} % |",
+                    "| {} | {} | {} | {} | {} | {} | {} | {} | {:.0} % |",
                     library.short(),
                     cell.cell,
                     arc.related_pin,
+                    arc.timing_type,
                     arc.slews,
                     arc.loads,
                     arc.rounds,
@@ -125,34 +126,75 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
             }
         }
         for out in &run.left_out {
-            writeln!(report, "| {} | {} | left out: {} | | | | | |", library.short(), out.cell, out.reason).unwrap();
+            writeln!(report, "| {} | {} | left out: {} | | | | | | |", library.short(), out.cell, out.reason).unwrap();
         }
     }
     writeln!(report).unwrap();
 
     writeln!(
         report,
-        "The NLDM decks of each cell are given below. The ngspice time of a deck taken from the cache is the time \
-         stored with its entry.\n"
+        "The ngspice time of each cell-corner is given below: its NLDM decks, its pin capacitance and leakage deck, \
+         and its sweep deck, which serves every temperature of its process. The time of a deck taken from the cache is \
+         the time stored with its entry.\n"
     )
     .unwrap();
-    writeln!(report, "| Library | Cell | NLDM decks | Points | ngspice time (s) | From cache |\n|---|---|---|---|---|---|").unwrap();
+    writeln!(
+        report,
+        "| Library | Cell | NLDM decks | Points | NLDM (s) | Pin deck (s) | Sweep deck (s) | Total (s) | From cache |\n\
+         |---|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    let mut totals = Vec::new();
     for run in libraries {
         for cell in &run.reports {
             let points: usize = cell.nldm_runs.iter().map(|r| r.points).sum();
-            let seconds: f64 = cell.nldm_runs.iter().map(|r| r.ngspice_seconds).sum();
+            let nldm: f64 = cell.nldm_runs.iter().map(|r| r.ngspice_seconds).sum();
             let cached = cell.nldm_runs.iter().filter(|r| r.from_cache).count();
+            let total = nldm + cell.pin_seconds + cell.sweep_seconds;
+            totals.push(total);
             writeln!(
                 report,
-                "| {} | {} | {} | {points} | {seconds:.1} | {cached} |",
+                "| {} | {} | {} | {points} | {nldm:.1} | {:.1} | {:.1} | {total:.1} | {cached} |",
                 run.library.short(),
                 cell.cell,
-                cell.nldm_runs.len()
+                cell.nldm_runs.len(),
+                cell.pin_seconds,
+                cell.sweep_seconds
             )
             .unwrap();
         }
     }
+    if !totals.is_empty() {
+        let mean = totals.iter().sum::<f64>() / totals.len() as f64;
+        writeln!(report, "\nThe mean over {} cell-corners is {mean:.1} s of ngspice.", totals.len()).unwrap();
+    }
     writeln!(report).unwrap();
+
+    let ratios: Vec<String> = libraries
+        .iter()
+        .flat_map(|run| run.reports.iter().map(move |cell| (run.library, cell)))
+        .flat_map(|(library, cell)| {
+            cell.arcs.iter().filter(|arc| !arc.disable_hand_ratios.is_empty()).map(move |arc| {
+                let shown: Vec<String> = arc.disable_hand_ratios.iter().map(|r| format!("{r:.3}")).collect();
+                format!("| {} | {} | {} | {} |", library.short(), cell.cell, arc.related_pin, shown.join(", "))
+            })
+        })
+        .collect();
+    if !ratios.is_empty() {
+        writeln!(
+            report,
+            "Disable delays are measured into a 10 kohm resistor to the opposite rail, to a move of 10 % of the supply \
+             from the enabled level. Between the two heaviest loads at the lightest slew, the delay step over the \
+             resistor's own charging of the added load (a hand figure) is given below for the 0 to Z and 1 to Z edges; \
+             the job fails past a factor of 1.25 either way.\n"
+        )
+        .unwrap();
+        writeln!(report, "| Library | Cell | Related pin | Step over hand figure (0 to Z, 1 to Z) |\n|---|---|---|---|").unwrap();
+        for line in ratios {
+            writeln!(report, "{line}").unwrap();
+        }
+        writeln!(report).unwrap();
+    }
 }
 
 /// A pending row: its key and its reason.
@@ -197,14 +239,18 @@ mod tests {
                 .iter()
                 .map(|&(pin, share)| crate::measure::cell::ArcReport {
                     related_pin: pin.to_string(),
+                    timing_type: "combinational".to_string(),
                     slews: 11,
                     loads: 14,
                     rounds: 2,
                     misses: vec![],
                     worst_share_of_bound: share,
+                    disable_hand_ratios: vec![],
                 })
                 .collect(),
             nldm_runs: vec![],
+            pin_seconds: 0.0,
+            sweep_seconds: 0.0,
         }
     }
 
@@ -235,11 +281,13 @@ mod tests {
         }
     }
 
-    // 120 + 90 points and 1.2 + 2.5 s of ngspice by hand, one deck from the cache
+    // 120 + 90 points and 1.2 + 2.5 s of ngspice by hand, one deck from the cache, 4 s of pin deck and 10 s of sweeps
     #[test]
     fn nldm_decks_of_a_cell_summed() {
         use crate::measure::nldm::RoundRun;
         let mut report = cell("sky130_fd_sc_hd__inv_2", &[("A", 0.5)]);
+        report.pin_seconds = 4.0;
+        report.sweep_seconds = 10.0;
         report.nldm_runs = vec![
             RoundRun { round: 0, points: 120, ngspice_seconds: 1.2, from_cache: false },
             RoundRun { round: 1, points: 90, ngspice_seconds: 2.5, from_cache: true },
@@ -252,9 +300,11 @@ mod tests {
         };
         let mut text = String::new();
         write_libraries(&mut text, &[run]);
-        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | 2 | 210 | 3.7 | 1 |"), "{text}");
+        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | 2 | 210 | 3.7 | 4.0 | 10.0 | 17.7 | 1 |"), "{text}");
+        assert!(text.contains("The mean over 1 cell-corners is 17.7 s of ngspice."), "{text}");
         assert!(text.contains("| hd | sky130_fd_sc_hd__nand2_4 | left out: arc B at 104 % |"), "{text}");
-        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | A | 11 | 14 | 2 | 0 | 50 % |"), "{text}");
-        assert!(text.contains("is the time stored with its entry."), "{text}");
+        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | A | combinational | 11 | 14 | 2 | 0 | 50 % |"), "{text}");
+        assert!(text.contains("the time stored with its entry."), "{text}");
+        assert!(!text.contains("Disable delays"), "{text}");
     }
 }

@@ -15,8 +15,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("selftest_rc", include_str!("../../decks/selftest_rc.sp")),
     ("sweeps",      include_str!("../../decks/sweeps.sp")),
     ("nldm",        include_str!("../../decks/nldm.sp")),
-    ("pincap",      include_str!("../../decks/pincap.sp")),
-    ("leakage",     include_str!("../../decks/leakage.sp")),
+    ("pins",        include_str!("../../decks/pins.sp")),
 ];
 
 /// filled in by the renderer

@@ -13,6 +13,7 @@ pub fn liberty_cell(
     measured: CellMeasurement,
     area: f64,
     function: &str,
+    three_state: Option<&str>,
     noise: Vec<Option<liberty::Noise>>,
 ) -> Result<liberty::Cell> {
     if noise.len() != job.arcs.len() || measured.tables.len() != job.arcs.len() {
@@ -29,6 +30,7 @@ pub fn liberty_cell(
         arcs.push(liberty::Arc {
             related_pin: spec.related_pin.clone(),
             timing_sense: spec.timing_sense.name().to_string(),
+            timing_type: spec.kind.timing_type().to_string(),
             cell_rise: table.cell_rise,
             cell_fall: table.cell_fall,
             rise_transition: table.rise_transition,
@@ -47,6 +49,11 @@ pub fn liberty_cell(
             .into_iter()
             .map(|c| liberty::InputPin { name: c.pin, rise_capacitance: c.rise, fall_capacitance: c.fall })
             .collect(),
-        outputs: vec![liberty::OutputPin { name: job.bench.output.clone(), function: function.to_string(), arcs }],
+        outputs: vec![liberty::OutputPin {
+            name: job.bench.output.clone(),
+            function: function.to_string(),
+            three_state: three_state.map(str::to_string),
+            arcs,
+        }],
     })
 }

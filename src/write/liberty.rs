@@ -69,17 +69,18 @@ pub struct Noise {
     pub low: IvCurve,
 }
 
-/// tables over slew and load
+/// Tables over slew and load; a three_state_disable arc has delays only.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub related_pin: String,
     pub timing_sense: String,
+    pub timing_type: String,
     pub cell_rise: Table2,
     pub cell_fall: Table2,
-    pub rise_transition: Table2,
-    pub fall_transition: Table2,
-    pub rise_energy: Table2,
-    pub fall_energy: Table2,
+    pub rise_transition: Option<Table2>,
+    pub fall_transition: Option<Table2>,
+    pub rise_energy: Option<Table2>,
+    pub fall_energy: Option<Table2>,
     pub noise: Option<Noise>,
 }
 
@@ -87,6 +88,7 @@ pub struct Arc {
 pub struct OutputPin {
     pub name: String,
     pub function: String,
+    pub three_state: Option<String>,
     pub arcs: Vec<Arc>,
 }
 
@@ -372,7 +374,8 @@ fn write_header(out: &mut Out, header: &Header, library: &Library) -> Result<()>
     let mut delay_sizes = Vec::new();
     let mut iv_sizes = Vec::new();
     for arc in library.cells.iter().flat_map(|c| &c.outputs).flat_map(|p| &p.arcs) {
-        for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition, &arc.rise_energy, &arc.fall_energy] {
+        let optional = [&arc.rise_transition, &arc.fall_transition, &arc.rise_energy, &arc.fall_energy];
+        for table in [&arc.cell_rise, &arc.cell_fall].into_iter().chain(optional.into_iter().flatten()) {
             delay_sizes.push((table.x.len(), table.y.len()));
         }
         if let Some(noise) = &arc.noise {
@@ -454,6 +457,9 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) -> Result<()> {
         out.open(&format!("pin (\"{}\")", pin.name));
         out.attribute("direction", "output");
         out.string("function", &pin.function);
+        if let Some(condition) = &pin.three_state {
+            out.string("three_state", condition);
+        }
         out.string("related_power_pin", "VPWR");
         out.string("related_ground_pin", "VGND");
         for arc in &pin.arcs {
@@ -462,14 +468,14 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) -> Result<()> {
             out.open("timing ()");
             out.string("related_pin", &arc.related_pin);
             out.attribute("timing_sense", &arc.timing_sense);
-            out.attribute("timing_type", "combinational");
+            out.attribute("timing_type", &arc.timing_type);
             let delay = format!("delay_{size}");
-            for (name, table) in [
-                ("cell_rise", &arc.cell_rise),
-                ("cell_fall", &arc.cell_fall),
-                ("rise_transition", &arc.rise_transition),
-                ("fall_transition", &arc.fall_transition),
-            ] {
+            let transitions = match (&arc.rise_transition, &arc.fall_transition) {
+                (Some(rise), Some(fall)) => vec![("rise_transition", rise), ("fall_transition", fall)],
+                (None, None) if arc.timing_type == "three_state_disable" => Vec::new(),
+                _ => fail!("{context}: a {} arc needs both transition tables", arc.timing_type),
+            };
+            for (name, table) in [("cell_rise", &arc.cell_rise), ("cell_fall", &arc.cell_fall)].into_iter().chain(transitions) {
                 if template_size(table) != size {
                     fail!("{context}: {name} is {} against {size}", template_size(table));
                 }
@@ -482,9 +488,14 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) -> Result<()> {
         }
         for arc in &pin.arcs {
             let context = format!("{} {} from {}", cell.name, pin.name, arc.related_pin);
+            let (rise, fall) = match (&arc.rise_energy, &arc.fall_energy) {
+                (Some(rise), Some(fall)) => (rise, fall),
+                (None, None) if arc.timing_type == "three_state_disable" => continue,
+                _ => fail!("{context}: a {} arc needs both energy tables", arc.timing_type),
+            };
             out.open("internal_power ()");
             out.string("related_pin", &arc.related_pin);
-            for (name, table) in [("rise_power", &arc.rise_energy), ("fall_power", &arc.fall_energy)] {
+            for (name, table) in [("rise_power", rise), ("fall_power", fall)] {
                 let energy = format!("energy_{}", template_size(table));
                 write_table(out, name, &energy, table, units, units.energy()).map_err(|e| e.context(&context))?;
             }

@@ -1,24 +1,28 @@
-swank leakage {{cell}} {{corner}}
+swank pins {{cell}} {{corner}}
 * ---------------------------------------------------------------------------
-* leakage.sp             Supply power of every input vector at DC
+* pins.sp                Input charge over swing, then leakage of each vector
 * ---------------------------------------------------------------------------
 
-.lib {{model_library}} {{process}}
+{{models}}
 {{netlist}}
 {{options}}
 
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 
+* the switching input carries the charge; others sit at non-controlling levels
 {{sources}}
 xdut {{nodes}} {{cell_name}}
+cload {{output}} 0 {{load}}
 
 .control
 set temp = {{temperature}}
+* pin capacitance at the default gmin that the sign-off's own decks keep
+{{pincap}}
 * junction and node conductance left at the default 1e-12 S would carry more current than the
 * off devices leak, so leakage is solved with 1e-15 S
 option gmin = 1e-15
-{{points}}
+{{leakage}}
 quit
 .endc
 
