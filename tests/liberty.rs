@@ -138,6 +138,66 @@ fn hand_made_cell_reads_back_without_warning() {
     read_with_yosys(&path);
 }
 
+/// a made-up three-state buffer: A to Z, TE_B enable and disable
+fn three_state_library() -> Library {
+    let mut library = library();
+    let cell = &mut library.cells[0];
+    cell.name = "swank_test__ebufn_1".to_string();
+    cell.inputs.push(InputPin { name: "TE_B".to_string(), rise_capacitance: 3.2e-15, fall_capacitance: 3.3e-15 });
+    let mut enable = arc();
+    enable.related_pin = "TE_B".to_string();
+    enable.timing_type = "three_state_enable".to_string();
+    let disable = Arc {
+        related_pin: "TE_B".to_string(),
+        timing_sense: "positive_unate".to_string(),
+        timing_type: "three_state_disable".to_string(),
+        rise_transition: None,
+        fall_transition: None,
+        rise_energy: None,
+        fall_energy: None,
+        noise: None,
+        ..arc()
+    };
+    let mut buffer = arc();
+    buffer.timing_sense = "positive_unate".to_string();
+    cell.outputs[0] = OutputPin {
+        name: "Z".to_string(),
+        function: "(A)".to_string(),
+        three_state: Some("(TE_B)".to_string()),
+        arcs: vec![buffer, enable, disable],
+    };
+    cell.leakage = ["!A&!TE_B", "!A&TE_B", "A&!TE_B", "A&TE_B"]
+        .iter()
+        .map(|when| Leakage { when: when.to_string(), power: 3e-12 })
+        .collect();
+    library
+}
+
+#[test]
+fn three_state_cell_reads_back_without_warning() {
+    let text = write_library(&three_state_library()).unwrap();
+    let path = scratch("three_state.lib");
+    std::fs::write(&path, &text).unwrap();
+    let report = read_with_sta(&path);
+    assert!(report.contains("cells read: 1"), "{report}");
+    read_with_yosys(&path);
+    assert!(text.contains("three_state : \"(TE_B)\";"), "{text}");
+    let disable = text.find("timing_type : three_state_disable;").unwrap();
+    let rest = &text[disable..];
+    let group_end = rest.find("internal_power").unwrap();
+    assert_eq!(rest[..group_end].matches("_transition (\"scalar\")").count(), 2, "{rest}");
+    assert_eq!(rest[..group_end].matches("values(\"0\");").count(), 2);
+    // power from A and from the enable edge only
+    assert_eq!(text.matches("internal_power ()").count(), 2);
+    // a disable arc with one transition table is refused
+    let mut broken = three_state_library();
+    broken.cells[0].outputs[0].arcs[2].rise_transition = Some(table(1e-12));
+    assert!(write_library(&broken).unwrap_err().message.contains("needs both transition tables"));
+    let mut broken = three_state_library();
+    broken.cells[0].outputs[0].arcs[1].fall_energy = None;
+    assert!(write_library(&broken).unwrap_err().message.contains("needs both energy tables"));
+}
+
 #[test]
 fn written_units_and_values() {
     let text = write_library(&library()).unwrap();

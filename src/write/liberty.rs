@@ -470,9 +470,13 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) -> Result<()> {
             out.attribute("timing_sense", &arc.timing_sense);
             out.attribute("timing_type", &arc.timing_type);
             let delay = format!("delay_{size}");
+            let mut undriven = false;
             let transitions = match (&arc.rise_transition, &arc.fall_transition) {
                 (Some(rise), Some(fall)) => vec![("rise_transition", rise), ("fall_transition", fall)],
-                (None, None) if arc.timing_type == "three_state_disable" => Vec::new(),
+                (None, None) if arc.timing_type == "three_state_disable" => {
+                    undriven = true;
+                    Vec::new()
+                }
                 _ => fail!("{context}: a {} arc needs both transition tables", arc.timing_type),
             };
             for (name, table) in [("cell_rise", &arc.cell_rise), ("cell_fall", &arc.cell_fall)].into_iter().chain(transitions) {
@@ -480,6 +484,15 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) -> Result<()> {
                     fail!("{context}: {name} is {} against {size}", template_size(table));
                 }
                 write_table(out, name, &delay, table, units, units.time).map_err(|e| e.context(&context))?;
+            }
+            // A disabled output is not driven, so it has no transition; OpenSTA
+            // wants the groups, and the field writes them as scalar zeros.
+            if undriven {
+                for name in ["rise_transition", "fall_transition"] {
+                    out.open(&format!("{name} (\"scalar\")"));
+                    out.line("values(\"0\");");
+                    out.close();
+                }
             }
             if let Some(noise) = &arc.noise {
                 write_noise(out, noise, units).map_err(|e| e.context(&context))?;
