@@ -64,6 +64,8 @@ pub struct CellSpec {
     pub three_state: Option<String>,
     pub held_low: Vec<InputVector>,
     pub held_high: Vec<InputVector>,
+    /// three-stated output vectors
+    pub disabled: Vec<InputVector>,
     pub arcs: Vec<Arc>,
 }
 
@@ -84,6 +86,7 @@ fn buffer(name: &str) -> CellSpec {
         three_state: None,
         held_low: vec![vector(&[("A", false)])],
         held_high: vec![vector(&[("A", true)])],
+        disabled: vec![],
         arcs: vec![arc("A", &[], ArcKind::Combinational, TimingSense::PositiveUnate)],
     }
 }
@@ -100,6 +103,7 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             three_state: None,
             held_low: vec![vector(&[("A", true)])],
             held_high: vec![vector(&[("A", false)])],
+            disabled: vec![],
             arcs: vec![arc("A", &[], Combinational, NegativeUnate)],
         },
         "buf_8" | "clkbuf_4" => buffer(name),
@@ -111,6 +115,7 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             three_state: None,
             held_low: vec![vector(&[("A", true), ("B", true)])],
             held_high: vec![vector(&[("A", false), ("B", true)]), vector(&[("A", true), ("B", false)])],
+            disabled: vec![],
             arcs: vec![
                 arc("A", &[("B", true)], Combinational, NegativeUnate),
                 arc("B", &[("A", true)], Combinational, NegativeUnate),
@@ -124,6 +129,7 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             three_state: None,
             held_low: vec![vector(&[("A", true), ("B", false)]), vector(&[("A", false), ("B", true)])],
             held_high: vec![vector(&[("A", false), ("B", false)])],
+            disabled: vec![],
             arcs: vec![
                 arc("A", &[("B", false)], Combinational, NegativeUnate),
                 arc("B", &[("A", false)], Combinational, NegativeUnate),
@@ -137,6 +143,7 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
             three_state: Some("(TE_B)".into()),
             held_low: vec![vector(&[("A", false), ("TE_B", false)])],
             held_high: vec![vector(&[("A", true), ("TE_B", false)])],
+            disabled: vec![vector(&[("A", false), ("TE_B", true)]), vector(&[("A", true), ("TE_B", true)])],
             arcs: vec![
                 arc("A", &[("TE_B", false)], Combinational, PositiveUnate),
                 arc("TE_B", &[("A", false)], ThreeStateEnable, NegativeUnate),
