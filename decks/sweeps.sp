@@ -30,7 +30,9 @@ cload      y       0       {{first_load}}
 compose loads values {{loads}}
 
 * Counters that outlive an analysis must be made before the first one, in
-* the const plot, because each analysis makes a new current plot.
+* the const plot, because each analysis makes a new current plot. Each plot
+* is destroyed once its figures are echoed: vector look-ups slow down with
+* every plot kept.
 let ti = 0
 let k = 0
 let j = 0
@@ -57,6 +59,7 @@ foreach t {{temperatures}}
       echo "iv_{$s}_{$tname}_p$&i = $&value"
       let i = i + 1
     end
+    destroy all
     let k = k + 1
   end
 
@@ -70,6 +73,7 @@ foreach t {{temperatures}}
     tf v(y) iprobe
     let resistance = iprobe#input_impedance
     echo "rout_{$s}_{$tname} = $&resistance"
+    destroy all
     let k = k + 1
   end
 
@@ -98,6 +102,7 @@ foreach t {{temperatures}}
           echo "vt_{$p}_{$tname}_f$&f = $&crossing"
           let f = f + 1
         end
+        destroy all
         let l = l + 1
         let j = j + 1
       end
