@@ -1,6 +1,6 @@
 {{title}}
 * ---------------------------------------------------------------------------
-* sweeps.sp              Output I-V, output resistance and V-t of a cell
+* sweeps.sp              Output I-V, resistance, capacitance and V-t of a cell
 * ---------------------------------------------------------------------------
 {{options}}
 .lib {{model_library}} {{process}}
@@ -14,27 +14,32 @@ vvdd       vdd     0       {{vdd}}
 {{cell_instance}}
 
 * The output is forced through rforce, which is set to {{closed}} ohm for the
-* I-V sweeps and to {{open}} ohm for .tf and the transients, so one instance
-* serves every analysis. vsense sits on the cell side of rforce: on the other
-* side its current would be read across rforce, in steps of 2e-10 A.
-vforce     out     0       0
+* I-V sweeps, the capacitance and the step, and to {{open}} ohm for .tf and
+* the transients, so one instance serves every analysis. vsense sits on the
+* cell side of rforce: on the other side its current would be read across
+* rforce, in steps of 2e-10 A. vforce carries the 1 V ac drive of the
+* capacitance and the pwl of the step.
+vforce     out     0       dc 0 ac 1 pwl(0 0)
 rforce     out     forced  {{closed}}
 vsense     forced  y       0
 iprobe     0       y       0
 cload      y       0       {{first_load}}
 
 .control
-* input levels of each held state and each transient, in loop order
+* input levels of each output state and each transient, in loop order; the
+* held candidates come first, then the disabled vectors
 {{state_levels}}
 {{probe_levels}}
 compose loads values {{loads}}
+compose biases values {{biases}}
 
 * Counters that outlive an analysis must be made before the first one, in
 * the const plot, because each analysis makes a new current plot. Each plot
 * is destroyed once its figures are echoed: vector look-ups slow down with
-* every plot kept.
+* every plot kept, which made the deck of hd ebufn_2 take over a third longer.
 let ti = 0
 let k = 0
+let b = 0
 let j = 0
 let l = 0
 foreach t {{temperatures}}
@@ -42,10 +47,16 @@ foreach t {{temperatures}}
   set tname = "t$&ti"
   echo "temp_{$tname} = $t"
 
-  * output I-V, current into the output pin
+  * Output I-V, current into the output pin. A disabled output leaks down to
+  * 1e-14 A at 25 C, which the default gmin and abstol of 1e-12 would swamp,
+  * so both are lowered for the disabled vectors and set back after them.
   alter rforce = {{closed}}
   let k = 0
-  foreach s {{states}}
+  foreach s {{output_states}}
+    if k = {{held_count}}
+      option gmin = {{disabled_gmin}}
+      option abstol = {{disabled_abstol}}
+    end
     foreach pin {{pins}}
       alter vin_{$pin} dc = level_{$pin}[k]
     end
@@ -62,11 +73,62 @@ foreach t {{temperatures}}
     destroy all
     let k = k + 1
   end
+  option gmin = 1e-12
+  option abstol = 1e-12
+
+  * Output capacitance C = Im(I)/(2 pi f) of the current into the output pin
+  * under the ac drive, at each bias of each output state. cload is set to
+  * 0 F so that it does not count; the transients set it again.
+  alter cload = 0
+  let k = 0
+  foreach s {{output_states}}
+    foreach pin {{pins}}
+      alter vin_{$pin} dc = level_{$pin}[k]
+    end
+    let b = 0
+    while b < {{bias_count}}
+      alter vforce dc = biases[b]
+      ac lin 1 {{ac_frequency}} {{ac_frequency}}
+      let capacitance = imag(vsense#branch) / (2 * pi * {{ac_frequency}})
+      echo "cout_{$s}_{$tname}_v$&b = $&capacitance"
+      destroy all
+      let b = b + 1
+    end
+    let k = k + 1
+  end
+  alter vforce dc = 0
+
+  * Step charge at one point as a second opinion on the capacitance: the
+  * forced output ramps by {{step_size}} V, and the DC current change is taken
+  * out as a straight line in the output voltage between the settled currents
+  * before and after the ramp.
+  if ti = {{step_temperature}}
+    foreach pin {{pins}}
+      let from = level_{$pin}[{{step_state}}]
+      compose wave values 0 $&from
+      alter @vin_{$pin}[pwl] = wave
+    end
+    compose wave values 0 {{step_from}} {{step_start}} {{step_from}} {{step_end}} {{step_to}}
+    alter @vforce[pwl] = wave
+    alter vforce dc = {{step_from}}
+    tran {{step_time_step}} {{step_stop}} 0 {{step_max_step}}
+    let current = vsense#branch
+    let end_point = length(current) - 1
+    let before = current[0]
+    let after = current[end_point]
+    let excess = current - before - (after - before) * (v(out) - {{step_from}}) / {{step_size}}
+    let charge = integ(excess)
+    let capacitance = charge[end_point] / {{step_size}}
+    echo "step_capacitance = $&capacitance"
+    destroy all
+    compose wave values 0 0
+    alter @vforce[pwl] = wave
+  end
 
   * small-signal output resistance at the cell's own rail
   alter rforce = {{open}}
   let k = 0
-  foreach s {{states}}
+  foreach s {{held_states}}
     foreach pin {{pins}}
       alter vin_{$pin} dc = level_{$pin}[k]
     end

@@ -1,11 +1,11 @@
 // ---------------------------------------------------------------------------
-// sweep.rs               Output I-V, output resistance and V-t sweeps
+// sweep.rs               Output I-V, resistance, capacitance and V-t sweeps
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::kit::cells::{cell_spec, ArcKind, CellSpec, InputVector};
+use crate::kit::cells::{cell_spec, evaluate, ArcKind, CellSpec, InputVector};
 use crate::kit::corner::{Library, Process};
 use crate::spice::deck::{render, Deck};
 use crate::kit::cells::HeldState;
@@ -48,6 +48,31 @@ pub const VT_STOP_TIME: f64 = 100e-9;
 /// 1 Pohm loads the free output by under 2 fA
 pub const FORCE_CLOSED: f64 = 1e-6;
 pub const FORCE_OPEN: f64 = 1e15;
+
+/// Disabled I-V solver settings; the floating levels of hd ebufn_2 at tt moved
+/// by under 1 mV against 1e-21 S and 1e-20 A, and by up to 140 mV at 25 C
+/// against the 1e-12 defaults
+pub const DISABLED_GMIN: f64 = 1e-18;
+pub const DISABLED_ABSTOL: f64 = 1e-16;
+
+/// capacitance biases, 0 to vdd in eighths
+pub const CAP_POINTS: usize = 9;
+
+/// Frequency of the capacitance; hd ebufn_2 near vdd gave figures within
+/// 0.01 % of those at 1 MHz, and up to 1 % lower at 1 GHz.
+pub const CAP_FREQUENCY: f64 = 1e8;
+
+/// Step of the second opinion, centred on mid-supply; ramps of 10 to 50 ps
+/// gave charges within 0.4 % of each other, and a 1 ps ramp up to 1.6 % less.
+pub const STEP_SIZE: f64 = 0.02;
+pub const STEP_START: f64 = 20e-12;
+pub const STEP_RAMP: f64 = 20e-12;
+pub const STEP_TIME_STEP: f64 = 0.2e-12;
+pub const STEP_MAX_STEP: f64 = 2e-12;
+pub const STEP_STOP: f64 = 1e-9;
+
+/// step against ac limit
+pub const STEP_LIMIT: f64 = 0.15;
 
 // ---------------------------------------------------------------------------
 // Setup
@@ -100,13 +125,27 @@ impl SweepSetup {
         if self.temperatures.is_empty() || self.temperatures.windows(2).any(|t| t[1] <= t[0]) {
             fail!("{}: temperatures {:?} are not a strictly increasing list", self.label(), self.temperatures);
         }
+        self.choice_index()?;
         Ok(())
+    }
+
+    /// index of the choice temperature
+    fn choice_index(&self) -> Result<usize> {
+        match self.temperatures.iter().position(|&t| t == CHOICE_TEMPERATURE) {
+            Some(t) => Ok(t),
+            None => fail!("{}: temperatures {:?} lack {CHOICE_TEMPERATURE} C", self.label(), self.temperatures),
+        }
     }
 
     /// I-V sweep voltages
     pub fn iv_voltages(&self) -> Vec<f64> {
         let step = self.vdd / IV_STEPS_PER_VDD as f64;
         (0..IV_POINTS).map(|k| IV_LOW_END * self.vdd + k as f64 * step).collect()
+    }
+
+    /// capacitance biases
+    pub fn cap_voltages(&self) -> Vec<f64> {
+        (0..CAP_POINTS).map(|b| b as f64 * self.vdd / (CAP_POINTS - 1) as f64).collect()
     }
 
     fn instance(&self, name: &str, output_node: &str) -> Result<String> {
@@ -194,13 +233,64 @@ fn iv_states(setup: &SweepSetup) -> Result<Vec<(HeldState, InputVector, String)>
     Ok(states)
 }
 
-/// held levels in loop order
-fn state_levels(setup: &SweepSetup, states: &[(HeldState, InputVector, String)]) -> Result<Vec<String>> {
+/// One disabled vector; its key and level name only the pins that the
+/// three-state condition leaves free, as in `off_a0` and `A=0`.
+#[derive(Clone, Debug, PartialEq)]
+struct DisabledState {
+    vector: InputVector,
+    key: String,
+    level: String,
+}
+
+fn disabled_states(setup: &SweepSetup) -> Result<Vec<DisabledState>> {
+    let label = setup.label();
+    let mut states: Vec<DisabledState> = Vec::new();
+    for vector in &setup.spec.disabled {
+        if setup.spec.output_of(vector).map_err(|e| e.context(&label))?.is_some() {
+            fail!("{label}: disabled vector {} does not three-state the output", vector_label(vector));
+        }
+        let Some(condition) = &setup.spec.three_state else {
+            fail!("{label}: disabled vectors without a three-state condition")
+        };
+        // a pin the condition names makes it fail to evaluate without that pin
+        let free: InputVector = vector
+            .iter()
+            .filter(|(pin, _)| {
+                let without: InputVector = vector.iter().filter(|(other, _)| other != pin).cloned().collect();
+                evaluate(condition, &without).is_ok()
+            })
+            .cloned()
+            .collect();
+        let pins: Vec<String> = free.iter().map(|(pin, high)| format!("_{}{}", pin_key(pin), *high as u8)).collect();
+        let state = DisabledState { vector: vector.clone(), key: format!("off{}", pins.concat()), level: vector_label(&free) };
+        if states.iter().any(|other| other.key == state.key) {
+            fail!("{label}: two disabled vectors share the key {}", state.key);
+        }
+        states.push(state);
+    }
+    Ok(states)
+}
+
+/// Held candidates, then disabled vectors: the loop order of the I-V and
+/// capacitance analyses, with a name for messages.
+fn output_states(setup: &SweepSetup) -> Result<Vec<(InputVector, String, String)>> {
+    let mut states = Vec::new();
+    for (_, vector, key) in iv_states(setup)? {
+        states.push((vector, key.clone(), format!("held state {key}")));
+    }
+    for state in disabled_states(setup)? {
+        states.push((state.vector, state.key.clone(), format!("disabled state {}", state.key)));
+    }
+    Ok(states)
+}
+
+/// output state levels in loop order
+fn state_levels(setup: &SweepSetup, states: &[(InputVector, String, String)]) -> Result<Vec<String>> {
     let mut lines = Vec::new();
     for pin in &setup.spec.inputs {
         let mut levels = Vec::new();
-        for (_, vector, key) in states {
-            levels.push(pin_level(setup, vector, pin, &format!("held state {key}"))?);
+        for (vector, _, name) in states {
+            levels.push(pin_level(setup, vector, pin, name)?);
         }
         lines.push(format!("compose level_{} values {}", pin_key(pin), number_list(&levels)));
     }
@@ -276,26 +366,14 @@ pub fn iv_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
     let in_cell = |e: crate::Error| e.context(format!("{label} I-V"));
     check_temperatures(setup, figures).map_err(in_cell)?;
     let states = iv_states(setup).map_err(in_cell)?;
-    let voltages = setup.iv_voltages();
     let count = setup.temperatures.len();
 
     let mut tables = Vec::new();
     let mut resistances = Vec::new();
     for (_, _, key) in &states {
-        let mut values = vec![vec![0.0; count]; IV_POINTS];
-        let mut column = Vec::new();
-        for t in 0..count {
-            let points = figure(figures, &format!("iv_points_{key}_t{t}")).map_err(in_cell)?;
-            if points != IV_POINTS as f64 {
-                fail!("{label} I-V: {key} at t{t} swept {points} points, {IV_POINTS} expected");
-            }
-            for (k, row) in values.iter_mut().enumerate() {
-                row[t] = figure(figures, &format!("iv_{key}_t{t}_p{k}")).map_err(in_cell)?;
-            }
-            column.push(figure(figures, &format!("rout_{key}_t{t}")).map_err(in_cell)?);
-        }
-        tables.push(Table2::new(voltages.clone(), setup.temperatures.clone(), values).map_err(in_cell)?);
-        resistances.push(column);
+        tables.push(iv_table(setup, figures, key).map_err(in_cell)?);
+        let column: Result<Vec<f64>> = (0..count).map(|t| figure(figures, &format!("rout_{key}_t{t}"))).collect();
+        resistances.push(column.map_err(in_cell)?);
     }
 
     // holding state choice at mid-supply
@@ -326,6 +404,216 @@ pub fn iv_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
         held_low: resistances[low].clone(),
     };
     Ok((iv, output, candidates))
+}
+
+/// I-V table of one state key
+fn iv_table(setup: &SweepSetup, figures: &BTreeMap<String, f64>, key: &str) -> Result<Table2> {
+    let count = setup.temperatures.len();
+    let mut values = vec![vec![0.0; count]; IV_POINTS];
+    for t in 0..count {
+        let points = figure(figures, &format!("iv_points_{key}_t{t}"))?;
+        if points != IV_POINTS as f64 {
+            fail!("{key} at t{t} swept {points} points, {IV_POINTS} expected");
+        }
+        for (k, row) in values.iter_mut().enumerate() {
+            row[t] = figure(figures, &format!("iv_{key}_t{t}_p{k}"))?;
+        }
+    }
+    Table2::new(setup.iv_voltages(), setup.temperatures.clone(), values)
+}
+
+// ---------------------------------------------------------------------------
+// Disabled output
+// ---------------------------------------------------------------------------
+
+/// One disabled vector over (output voltage, temperature): current into the
+/// output pin and output capacitance, with the floating level at each
+/// temperature.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DisabledOutput {
+    /// as in `off_a0`
+    pub key: String,
+    /// as in `A=0`
+    pub level: String,
+    /// as in `A=0 TE_B=1`
+    pub vector: String,
+    pub iv: Table2,
+    pub capacitance: Table2,
+    pub floating: Vec<FloatingLevel>,
+}
+
+/// zero-current level at one temperature
+#[derive(Clone, Debug, PartialEq)]
+pub struct FloatingLevel {
+    pub temperature: f64,
+    pub voltage: f64,
+    pub mid_current: f64,
+}
+
+/// The one voltage where the current rises through zero, interpolated
+/// linearly between sweep points.
+pub fn floating_level(voltages: &[f64], currents: &[f64]) -> Result<f64> {
+    if voltages.len() < 2 || voltages.len() != currents.len() {
+        fail!("{} voltages against {} currents", voltages.len(), currents.len());
+    }
+    if voltages.iter().chain(currents).any(|v| !v.is_finite()) {
+        fail!("a voltage or current is not finite");
+    }
+    let changes: Vec<usize> = (1..currents.len()).filter(|&k| (currents[k - 1] < 0.0) != (currents[k] < 0.0)).collect();
+    let (first, last) = (voltages[0], voltages[voltages.len() - 1]);
+    match changes[..] {
+        [] => fail!("no zero crossing of the current between {first} and {last} V"),
+        [k] if currents[k] < 0.0 => fail!("the current falls through zero between {} and {} V", voltages[k - 1], voltages[k]),
+        [k] => {
+            let (v0, v1, i0, i1) = (voltages[k - 1], voltages[k], currents[k - 1], currents[k]);
+            Ok(v0 - i0 * (v1 - v0) / (i1 - i0))
+        }
+        _ => fail!("the current crosses zero {} times between {first} and {last} V", changes.len()),
+    }
+}
+
+/// disabled results of `sweep_deck`
+pub fn disabled_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<Vec<DisabledOutput>> {
+    let label = setup.label();
+    let in_cell = |e: crate::Error| e.context(format!("{label} disabled output"));
+    check_temperatures(setup, figures).map_err(in_cell)?;
+    let mut outputs = Vec::new();
+    for state in disabled_states(setup).map_err(in_cell)? {
+        let in_state = |e: crate::Error| e.context(format!("{label} disabled output {}", state.level));
+        let iv = iv_table(setup, figures, &state.key).map_err(in_state)?;
+        let capacitance = capacitance_table(setup, figures, &state.key).map_err(in_state)?;
+        let mut floating = Vec::new();
+        for (t, &temperature) in setup.temperatures.iter().enumerate() {
+            let currents: Vec<f64> = iv.values.iter().map(|row| row[t]).collect();
+            let at = |e: crate::Error| e.context(format!("{label} disabled output {} at {temperature} C", state.level));
+            let voltage = floating_level(&iv.x, &currents).map_err(at)?;
+            let mid_current = iv.at(0.5 * setup.vdd, temperature).map_err(at)?;
+            floating.push(FloatingLevel { temperature, voltage, mid_current });
+        }
+        outputs.push(DisabledOutput {
+            key: state.key,
+            level: state.level,
+            vector: vector_label(&state.vector),
+            iv,
+            capacitance,
+            floating,
+        });
+    }
+    Ok(outputs)
+}
+
+// ---------------------------------------------------------------------------
+// Output capacitance
+// ---------------------------------------------------------------------------
+
+/// Output capacitance over (output voltage, temperature), of the chosen
+/// vector of each held state.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CapacitanceTables {
+    pub held_high: Table2,
+    pub held_low: Table2,
+}
+
+impl CapacitanceTables {
+    pub fn table(&self, state: HeldState) -> &Table2 {
+        match state {
+            HeldState::Low => &self.held_low,
+            HeldState::High => &self.held_high,
+        }
+    }
+}
+
+/// capacitance table of one state key
+fn capacitance_table(setup: &SweepSetup, figures: &BTreeMap<String, f64>, key: &str) -> Result<Table2> {
+    let count = setup.temperatures.len();
+    let mut values = vec![vec![0.0; count]; CAP_POINTS];
+    for (b, row) in values.iter_mut().enumerate() {
+        for (t, value) in row.iter_mut().enumerate() {
+            *value = figure(figures, &format!("cout_{key}_t{t}_v{b}"))?;
+            if !(*value > 0.0) {
+                fail!("cout_{key}_t{t}_v{b} = {value:e} F is not a positive capacitance");
+            }
+        }
+    }
+    Table2::new(setup.cap_voltages(), setup.temperatures.clone(), values)
+}
+
+/// capacitance of the chosen held vectors
+pub fn capacitance_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>, iv: &IvTables) -> Result<CapacitanceTables> {
+    let label = setup.label();
+    let in_cell = |e: crate::Error| e.context(format!("{label} capacitance"));
+    check_temperatures(setup, figures).map_err(in_cell)?;
+    let states = iv_states(setup).map_err(in_cell)?;
+    let chosen = |state: HeldState, vector: &str| -> Result<Table2> {
+        match states.iter().find(|(s, v, _)| *s == state && vector_label(v) == vector) {
+            Some((_, _, key)) => capacitance_table(setup, figures, key).map_err(in_cell),
+            None => fail!("{label} capacitance: no {} candidate {vector}", state.name()),
+        }
+    };
+    Ok(CapacitanceTables {
+        held_high: chosen(HeldState::High, &iv.held_high_vector)?,
+        held_low: chosen(HeldState::Low, &iv.held_low_vector)?,
+    })
+}
+
+/// Step charge against the ac figure at one output state, bias and
+/// temperature.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StepCheck {
+    pub state: String,
+    pub bias: f64,
+    pub temperature: f64,
+    pub step: f64,
+    pub ac: f64,
+    pub difference: f64,
+}
+
+/// The step point: the first disabled vector, else the first held-low
+/// candidate, at mid-supply and the choice temperature. Its index is that
+/// of the state in `output_states`.
+fn step_point(setup: &SweepSetup) -> Result<(usize, String, String)> {
+    let states = output_states(setup)?;
+    let held = iv_states(setup)?.len();
+    let index = if states.len() > held { held } else { 0 };
+    let (vector, key, _) = &states[index];
+    let name = if index == held { "disabled" } else { "held low" };
+    Ok((index, key.clone(), format!("{name} {}", vector_label(vector))))
+}
+
+/// the capacitance bias at mid-supply
+const STEP_BIAS_INDEX: usize = (CAP_POINTS - 1) / 2;
+
+/// relative difference, step over ac
+pub fn check_step(label: &str, step: f64, ac: f64) -> Result<f64> {
+    if !(step.is_finite() && step > 0.0) {
+        fail!("{label}: step charge capacitance {step:e} F is not positive");
+    }
+    if !(ac.is_finite() && ac > 0.0) {
+        fail!("{label}: ac capacitance {ac:e} F is not positive");
+    }
+    let difference = step / ac - 1.0;
+    if difference.abs() > STEP_LIMIT {
+        fail!(
+            "{label}: step charge capacitance {step:e} F differs from the ac capacitance {ac:e} F by {:+.1} %, limit {:.0} %",
+            100.0 * difference,
+            100.0 * STEP_LIMIT
+        );
+    }
+    Ok(difference)
+}
+
+/// step result of `sweep_deck`
+pub fn step_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<StepCheck> {
+    let label = setup.label();
+    let in_cell = |e: crate::Error| e.context(format!("{label} step"));
+    let (_, key, state) = step_point(setup).map_err(in_cell)?;
+    let t = setup.choice_index()?;
+    let bias = setup.cap_voltages()[STEP_BIAS_INDEX];
+    let step = figure(figures, "step_capacitance").map_err(in_cell)?;
+    let ac = figure(figures, &format!("cout_{key}_t{t}_v{STEP_BIAS_INDEX}")).map_err(in_cell)?;
+    let temperature = setup.temperatures[t];
+    let difference = check_step(&format!("{label} {state} at {bias} V and {temperature} C"), step, ac)?;
+    Ok(StepCheck { state, bias, temperature, step, ac, difference })
 }
 
 // ---------------------------------------------------------------------------
@@ -499,22 +787,33 @@ pub fn vt_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
 pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     setup.check()?;
     let states = iv_states(setup)?;
+    let outputs = output_states(setup)?;
     let probes = vt_probes(setup)?;
     let mut figures = Vec::new();
     for t in 0..setup.temperatures.len() {
         figures.push(format!("temp_t{t}"));
-        for (_, _, key) in &states {
+        for (_, key, _) in &outputs {
             figures.push(format!("iv_points_{key}_t{t}"));
             figures.extend((0..IV_POINTS).map(|k| format!("iv_{key}_t{t}_p{k}")));
+        }
+        for (_, _, key) in &states {
             figures.push(format!("rout_{key}_t{t}"));
+        }
+        for (_, key, _) in &outputs {
+            figures.extend((0..CAP_POINTS).map(|b| format!("cout_{key}_t{t}_v{b}")));
         }
         for probe in &probes {
             figures.extend((1..=VT_FRACTIONS).map(|f| format!("vt_{}_t{t}_f{f}", probe.key)));
         }
     }
+    figures.push("step_capacitance".to_string());
 
     let voltages = setup.iv_voltages();
-    let state_keys: Vec<&str> = states.iter().map(|(_, _, key)| key.as_str()).collect();
+    let held_keys: Vec<&str> = states.iter().map(|(_, _, key)| key.as_str()).collect();
+    let output_keys: Vec<&str> = outputs.iter().map(|(_, key, _)| key.as_str()).collect();
+    let (step_state, _, _) = step_point(setup)?;
+    let step_bias = setup.cap_voltages()[STEP_BIAS_INDEX];
+    let (step_from, step_to) = (step_bias - 0.5 * STEP_SIZE, step_bias + 0.5 * STEP_SIZE);
     let pins: Vec<String> = setup.spec.inputs.iter().map(|pin| pin_key(pin)).collect();
     let (input_sources, cell_instance) = cell_circuit(setup)?;
     let text = render(
@@ -530,11 +829,28 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             ("closed", number(FORCE_CLOSED)),
             ("open", number(FORCE_OPEN)),
             ("first_load", number(VT_LOADS[0])),
-            ("state_levels", state_levels(setup, &states)?.join("\n")),
+            ("state_levels", state_levels(setup, &outputs)?.join("\n")),
             ("probe_levels", probe_levels(setup, &probes)?.join("\n")),
             ("loads", number_list(&VT_LOADS)),
             ("temperatures", temperature_list(&setup.temperatures)),
-            ("states", state_keys.join(" ")),
+            ("held_states", held_keys.join(" ")),
+            ("output_states", output_keys.join(" ")),
+            ("held_count", states.len().to_string()),
+            ("disabled_gmin", number(DISABLED_GMIN)),
+            ("disabled_abstol", number(DISABLED_ABSTOL)),
+            ("biases", number_list(&setup.cap_voltages())),
+            ("bias_count", CAP_POINTS.to_string()),
+            ("ac_frequency", number(CAP_FREQUENCY)),
+            ("step_temperature", setup.choice_index()?.to_string()),
+            ("step_state", step_state.to_string()),
+            ("step_size", number(STEP_SIZE)),
+            ("step_from", number(step_from)),
+            ("step_to", number(step_to)),
+            ("step_start", number(STEP_START)),
+            ("step_end", number(STEP_START + STEP_RAMP)),
+            ("step_time_step", number(STEP_TIME_STEP)),
+            ("step_stop", number(STEP_STOP)),
+            ("step_max_step", number(STEP_MAX_STEP)),
             ("pins", pins.join(" ")),
             ("sweep_start", number(voltages[0])),
             ("sweep_stop", number((IV_LOW_END + ((IV_POINTS - 1) / IV_STEPS_PER_VDD) as f64) * setup.vdd)),
@@ -558,13 +874,19 @@ pub struct Sweeps {
     pub iv: IvTables,
     pub output_resistance: OutputResistances,
     pub candidates: Vec<Candidate>,
+    pub capacitance: CapacitanceTables,
+    pub disabled: Vec<DisabledOutput>,
+    pub step: StepCheck,
     pub vt: VtTables,
 }
 
 pub fn sweep_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<Sweeps> {
     let (iv, output_resistance, candidates) = iv_results(setup, figures)?;
+    let capacitance = capacitance_results(setup, figures, &iv)?;
+    let disabled = disabled_results(setup, figures)?;
+    let step = step_results(setup, figures)?;
     let vt = vt_results(setup, figures)?;
-    Ok(Sweeps { iv, output_resistance, candidates, vt })
+    Ok(Sweeps { iv, output_resistance, candidates, capacitance, disabled, step, vt })
 }
 
 // ---------------------------------------------------------------------------
@@ -613,12 +935,38 @@ mod tests {
         figures
     }
 
+    /// Disabled currents rising straight through zero at 0.3 V, plus 0.6 V a
+    /// disabled vector and 0.1 V a temperature; capacitance of 1 fF a state
+    /// in loop order, 0.1 fF a bias and 0.5 fF a temperature, and a step
+    /// figure equal to the ac figure at its point.
+    fn cap_and_disabled_figures(setup: &SweepSetup) -> BTreeMap<String, f64> {
+        let mut figures = BTreeMap::new();
+        for t in 0..setup.temperatures.len() {
+            for (d, state) in disabled_states(setup).unwrap().iter().enumerate() {
+                let (key, floating) = (&state.key, 0.3 + 0.6 * d as f64 + 0.1 * t as f64);
+                figures.insert(format!("iv_points_{key}_t{t}"), IV_POINTS as f64);
+                for (k, v) in setup.iv_voltages().iter().enumerate() {
+                    figures.insert(format!("iv_{key}_t{t}_p{k}"), 1e-11 * (1.0 + t as f64) * (v - floating));
+                }
+            }
+            for (s, (_, key, _)) in output_states(setup).unwrap().iter().enumerate() {
+                for b in 0..CAP_POINTS {
+                    figures.insert(format!("cout_{key}_t{t}_v{b}"), (1.0 + s as f64 + 0.1 * b as f64 + 0.5 * t as f64) * 1e-15);
+                }
+            }
+        }
+        let (_, key, _) = step_point(setup).unwrap();
+        let ac = figures[&format!("cout_{key}_t{}_v{STEP_BIAS_INDEX}", setup.choice_index().unwrap())];
+        figures.insert("step_capacitance".into(), ac);
+        figures
+    }
+
     #[test]
     fn deck_holds_every_candidate_and_probe() {
         let setup = setup("nand2_4", 1.0);
         let deck = sweep_deck(&setup).unwrap();
         assert_eq!(deck.name, "sweeps_hdll_tt_nand2_4");
-        assert_eq!(deck.figures.len(), 2 * (1 + 3 * (1 + IV_POINTS + 1) + 2 * 2 * 5 * VT_FRACTIONS));
+        assert_eq!(deck.figures.len(), 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAP_POINTS) + 2 * 2 * 5 * VT_FRACTIONS) + 1);
         deck.check().unwrap();
         let text = &deck.text;
         assert!(text.starts_with("swank sweeps hdll tt nand2_4\n* ----"), "{text}");
@@ -636,7 +984,63 @@ mod tests {
         assert!(text.contains("\ncompose level_b values 1.8e0 1.8e0 0e0\n"));
         assert!(text.contains("foreach t 25 150\n"));
         assert!(text.contains("dc vforce -9e-1 2.7e0 4.5e-2\n"));
-        assert!(text.contains("foreach s low_a1_b1 high_a0_b1 high_a1_b0\n"));
+        assert_eq!(text.matches("foreach s low_a1_b1 high_a0_b1 high_a1_b0\n").count(), 3);
+        assert!(text.contains("\ncompose biases values 0e0 2.25e-1 4.5e-1 6.75e-1 9e-1 1.125e0 1.35e0 1.575e0 1.8e0\n"));
+        assert!(text.contains("\n      ac lin 1 1e8 1e8\n"));
+        assert!(text.contains("\n    if k = 3\n      option gmin = 1e-18\n      option abstol = 1e-16\n"));
+        // held low A=1 B=1 at 0.9 V and 25 C
+        assert!(text.contains("\n  if ti = 0\n"));
+        assert!(text.contains("let from = level_{$pin}[0]\n"));
+        assert!(text.contains("\n    compose wave values 0 8.9e-1 2e-11 8.9e-1 4e-11 9.1e-1\n"), "{text}");
+        assert!(text.contains("(v(out) - 8.9e-1) / 2e-2\n"));
+    }
+
+    #[test]
+    fn disabled_vectors_follow_the_held_candidates() {
+        let setup = setup("ebufn_2", 1.0);
+        let deck = sweep_deck(&setup).unwrap();
+        deck.check().unwrap();
+        let text = &deck.text;
+        assert_eq!(text.matches("foreach s low_a0_te_b0 high_a1_te_b0 off_a0 off_a1\n").count(), 2);
+        assert_eq!(text.matches("foreach s low_a0_te_b0 high_a1_te_b0\n").count(), 1);
+        assert!(text.contains("\ncompose level_a values 0e0 1.8e0 0e0 1.8e0\n"));
+        assert!(text.contains("\ncompose level_te_b values 0e0 0e0 1.8e0 1.8e0\n"));
+        assert!(text.contains("\n    if k = 2\n"));
+        // the step runs on the first disabled vector
+        assert!(text.contains("let from = level_{$pin}[2]\n"));
+        assert!(deck.figures.contains(&"iv_off_a1_t1_p80".to_string()));
+        assert!(deck.figures.contains(&"cout_off_a0_t1_v8".to_string()));
+        assert!(!deck.figures.contains(&"rout_off_a0_t0".to_string()));
+
+        let states = disabled_states(&setup).unwrap();
+        let names: Vec<(&str, &str)> = states.iter().map(|s| (s.key.as_str(), s.level.as_str())).collect();
+        assert_eq!(names, [("off_a0", "A=0"), ("off_a1", "A=1")]);
+        assert!(disabled_states(&self::setup("nor2_1", 1.0)).unwrap().is_empty());
+        assert_eq!(step_point(&self::setup("nor2_1", 1.0)).unwrap().2, "held low A=1 B=0");
+    }
+
+    #[test]
+    fn disabled_vector_that_drives_the_output_fails() {
+        let mut driving = setup("ebufn_2", 1.0);
+        driving.spec.disabled[1] = vec![("A".into(), true), ("TE_B".into(), false)];
+        let error = sweep_deck(&driving).unwrap_err();
+        assert!(error.message.contains("ebufn_2") && error.message.contains("A=1 TE_B=0 does not three-state"), "{error}");
+
+        let mut two_state = setup("inv_2", 1.0);
+        two_state.spec.disabled = vec![vec![("A".into(), true)]];
+        assert!(sweep_deck(&two_state).unwrap_err().message.contains("does not three-state"));
+
+        let mut same_key = setup("ebufn_2", 1.0);
+        same_key.spec.disabled[1] = same_key.spec.disabled[0].clone();
+        assert!(sweep_deck(&same_key).unwrap_err().message.contains("share the key off_a0"));
+    }
+
+    #[test]
+    fn deck_without_the_choice_temperature_fails() {
+        let mut setup = setup("inv_2", 1.0);
+        setup.temperatures = vec![24.0, 150.0];
+        let error = sweep_deck(&setup).unwrap_err();
+        assert!(error.message.contains("hdll tt inv_2") && error.message.contains("lack 25 C"), "{error}");
     }
 
     #[test]
@@ -661,6 +1065,29 @@ mod tests {
             assert!((output.held_high[0] - (0.9 / 4e-4 + 2.0)).abs() < 1e-9, "{:?}", output);
             assert!((output.at(HeldState::High, 150.0).unwrap() - (0.9 / 8e-4 + 2.0)).abs() < 1e-9);
             assert!(output.at(HeldState::High, 100.0).is_err());
+        }
+    }
+
+    #[test]
+    fn weaker_held_low_vector_is_chosen_in_both_orders() {
+        let setup = setup("nor2_1", 1.0);
+        let mut extra = cap_and_disabled_figures(&setup);
+        extra.extend(vt_figures(&setup));
+        for (first, second, chosen, other) in [(4e-4, 5e-4, "A=1 B=0", "A=0 B=1"), (5e-4, 4e-4, "A=0 B=1", "A=1 B=0")] {
+            let mut figures = iv_figures(&setup, &[("low_a1_b0", first), ("low_a0_b1", second), ("high_a0_b0", -3e-4)]);
+            figures.extend(extra.clone());
+            let sweeps = sweep_results(&setup, &figures).unwrap();
+            assert_eq!(sweeps.iv.held_low_vector, chosen);
+            assert_eq!(sweeps.iv.held_high_vector, "A=0 B=0");
+            let mid = sweeps.iv.held_low.at(0.9, 25.0).unwrap();
+            assert!((mid - 4e-4).abs() < 1e-15, "{mid}");
+            let picked: Vec<(&str, bool)> = sweeps.candidates.iter().map(|c| (c.vector.as_str(), c.chosen)).collect();
+            assert!(picked.contains(&(chosen, true)) && picked.contains(&(other, false)), "{picked:?}");
+            assert!((sweeps.output_resistance.held_low[0] - (0.9 / 4e-4 + 2.0)).abs() < 1e-9);
+            // capacitance of the chosen vector: 1 fF a state in loop order, low_a1_b0 first
+            let state = if chosen == "A=1 B=0" { 0.0 } else { 1.0 };
+            let c = sweeps.capacitance.held_low.at(0.0, 25.0).unwrap();
+            assert!((c - (1.0 + state) * 1e-15).abs() < 1e-27, "{c:e}");
         }
     }
 
@@ -820,6 +1247,7 @@ mod tests {
         let deck = sweep_deck(&setup).unwrap();
         let mut figures = iv_figures(&setup, &[("low_a1_b1", 6e-4), ("high_a0_b1", -4e-4), ("high_a1_b0", -5e-4)]);
         figures.extend(vt_figures(&setup));
+        figures.extend(cap_and_disabled_figures(&setup));
         let mut names: Vec<&String> = deck.figures.iter().collect();
         names.sort();
         assert_eq!(names, figures.keys().collect::<Vec<_>>());
@@ -828,6 +1256,21 @@ mod tests {
         assert_eq!(sweeps.iv.held_high_vector, "A=0 B=1");
         assert_eq!(sweeps.vt.tables.len(), 20);
         assert_eq!(sweeps.candidates.len(), 3);
+        assert!(sweeps.disabled.is_empty());
+        // held high A=0 B=1 is the second state in loop order
+        assert!((sweeps.capacitance.held_high.at(1.8, 150.0).unwrap() - 3.3e-15).abs() < 1e-27);
+        assert_eq!(sweeps.step.state, "held low A=1 B=1");
+        assert!((sweeps.step.ac - 1.4e-15).abs() < 1e-27 && sweeps.step.difference == 0.0, "{:?}", sweeps.step);
+
+        let mut no_cap = figures.clone();
+        no_cap.remove("cout_high_a0_b1_t1_v3");
+        assert!(sweep_results(&setup, &no_cap).unwrap_err().message.contains("cout_high_a0_b1_t1_v3"));
+        let mut negative_cap = figures.clone();
+        negative_cap.insert("cout_low_a1_b1_t0_v0".into(), -1e-16);
+        assert!(sweep_results(&setup, &negative_cap).unwrap_err().message.contains("not a positive capacitance"));
+        let mut no_step = figures.clone();
+        no_step.remove("step_capacitance");
+        assert!(sweep_results(&setup, &no_step).unwrap_err().message.contains("step_capacitance"));
 
         let mut no_iv = figures.clone();
         no_iv.remove("iv_low_a1_b1_t0_p40");
@@ -838,5 +1281,84 @@ mod tests {
         let mut no_temperature = figures;
         no_temperature.remove("temp_t1");
         assert!(sweep_results(&setup, &no_temperature).unwrap_err().message.contains("temp_t1"));
+    }
+
+    #[test]
+    fn disabled_tables_and_floating_levels() {
+        let setup = setup("ebufn_2", 1.0);
+        let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
+        figures.extend(vt_figures(&setup));
+        figures.extend(cap_and_disabled_figures(&setup));
+        let sweeps = sweep_results(&setup, &figures).unwrap();
+        assert_eq!(sweeps.disabled.len(), 2);
+        let off = &sweeps.disabled[1];
+        assert_eq!((off.key.as_str(), off.level.as_str(), off.vector.as_str()), ("off_a1", "A=1", "A=1 TE_B=1"));
+        assert_eq!(off.iv.x.len(), IV_POINTS);
+        assert_eq!(off.capacitance.x, setup.cap_voltages());
+        // 0.3 + 0.6 + 0.1 V at 150 C, and 2e-11 A/V from it at 0.9 V
+        let hot = &off.floating[1];
+        assert!((hot.voltage - 1.0).abs() < 1e-12 && hot.temperature == 150.0, "{hot:?}");
+        assert!((hot.mid_current - 2e-11 * (0.9 - 1.0)).abs() < 1e-24, "{hot:?}");
+        assert!((sweeps.disabled[0].floating[0].voltage - 0.3).abs() < 1e-12);
+        // the step runs on A=0 TE_B=1, the third state in loop order
+        assert_eq!(sweeps.step.state, "disabled A=0 TE_B=1");
+        assert!((sweeps.step.ac - 3.4e-15).abs() < 1e-27, "{:?}", sweeps.step);
+
+        // A=1 at 150 C pushed below zero everywhere
+        let mut never = figures.clone();
+        for k in 0..IV_POINTS {
+            never.insert(format!("iv_off_a1_t1_p{k}"), -1e-12);
+        }
+        let error = sweep_results(&setup, &never).unwrap_err();
+        assert!(error.message.contains("hdll tt ebufn_2 disabled output A=1 at 150 C") && error.message.contains("no zero crossing"), "{error}");
+
+        let mut missing = figures;
+        missing.remove("iv_off_a0_t0_p7");
+        let error = sweep_results(&setup, &missing).unwrap_err();
+        assert!(error.message.contains("disabled output A=0") && error.message.contains("iv_off_a0_t0_p7"), "{error}");
+    }
+
+    #[test]
+    fn floating_level_limits() {
+        let voltages = [0.0, 1.0, 2.0, 3.0];
+        // -3 to 1 pA between 1 and 2 V: three quarters of the way
+        assert!((floating_level(&voltages, &[-4.0, -3.0, 1.0, 2.0]).unwrap() - 1.75).abs() < 1e-12);
+        assert!((floating_level(&voltages, &[-4.0, -3.0, 0.0, 2.0]).unwrap() - 2.0).abs() < 1e-12);
+        assert!(floating_level(&voltages, &[1.0, 2.0, 3.0, 4.0]).unwrap_err().message.contains("no zero crossing"));
+        assert!(floating_level(&voltages, &[-4.0, -3.0, -2.0, -1.0]).unwrap_err().message.contains("no zero crossing"));
+        assert!(floating_level(&voltages, &[2.0, 1.0, -1.0, -2.0]).unwrap_err().message.contains("falls through zero"));
+        assert!(floating_level(&voltages, &[-1.0, 1.0, -1.0, 1.0]).unwrap_err().message.contains("3 times"));
+        assert!(floating_level(&voltages, &[-1.0, f64::NAN, 1.0, 2.0]).is_err());
+        assert!(floating_level(&voltages, &[-1.0, 1.0]).is_err());
+    }
+
+    #[test]
+    fn step_check_holds_its_limit_both_ways() {
+        let ac = 2e-15;
+        for factor in [1.0 + STEP_LIMIT - 1e-6, 1.0 - STEP_LIMIT + 1e-6] {
+            let difference = check_step("hd tt inv_2", factor * ac, ac).unwrap();
+            assert!((difference - (factor - 1.0)).abs() < 1e-12);
+        }
+        for factor in [1.0 + STEP_LIMIT + 1e-6, 1.0 - STEP_LIMIT - 1e-6, 2.0, 0.5] {
+            let error = check_step("hd tt inv_2 held low A=1", factor * ac, ac).unwrap_err();
+            assert!(error.message.contains("hd tt inv_2 held low A=1") && error.message.contains("2e-15 F"), "{error}");
+            assert!(error.message.contains(&format!("{:e} F", factor * ac)), "{error}");
+        }
+        for (step, ac) in [(0.0, 1e-15), (1e-15, -1e-15), (f64::NAN, 1e-15), (1e-15, f64::INFINITY)] {
+            assert!(check_step("x", step, ac).is_err());
+        }
+    }
+
+    #[test]
+    fn step_past_the_limit_fails_the_results() {
+        let setup = setup("ebufn_2", 1.0);
+        let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
+        figures.extend(vt_figures(&setup));
+        figures.extend(cap_and_disabled_figures(&setup));
+        figures.insert("step_capacitance".into(), 6.8e-15);
+        let error = sweep_results(&setup, &figures).unwrap_err();
+        let message = &error.message;
+        assert!(message.contains("hdll tt ebufn_2 disabled A=0 TE_B=1 at 0.9 V and 25 C"), "{message}");
+        assert!(message.contains("6.8e-15 F") && message.contains("3.4e-15 F"), "{message}");
     }
 }
