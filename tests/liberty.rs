@@ -64,7 +64,7 @@ fn arc() -> Arc {
         fall_transition: table(18e-12),
         rise_energy: table(3e-15),
         fall_energy: table(1e-15),
-        noise: Some(Noise { high: curve(1.0), low: curve(1.0) }),
+        noise: Some(Noise { high: curve(1.0), low: curve(1.0), tristate: None }),
     }
 }
 
@@ -79,7 +79,7 @@ fn library() -> Library {
                 Leakage { when: "!A".to_string(), power: 0.55e-12 },
             ],
             inputs: vec![InputPin { name: "A".to_string(), rise_capacitance: 4.6e-15, fall_capacitance: 4.3e-15 }],
-            outputs: vec![OutputPin { name: "Y".to_string(), function: "(!A)".to_string(), arcs: vec![arc()] }],
+            outputs: vec![OutputPin { name: "Y".to_string(), function: "(!A)".to_string(), capacitance: None, arcs: vec![arc()] }],
         }],
     }
 }
@@ -161,6 +161,55 @@ fn written_units_and_values() {
     assert!(timing < current && current < power);
     assert!(text.contains("values(\"-0.9, -0.45, 0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7\");"));
     assert!(text.contains("iv_lut_template (\"iv_9\")"));
+}
+
+// an output capacitance of 2.5 fF and a tristate curve of 5 points
+fn three_state_library() -> Library {
+    let mut library = library();
+    let pin = &mut library.cells[0].outputs[0];
+    pin.capacitance = Some(2.5e-15);
+    let voltages: Vec<f64> = (0..5).map(|k| -0.9 + 0.9 * k as f64).collect();
+    let currents = voltages.iter().map(|v| 2e-9 * (v - 0.4)).collect();
+    pin.arcs[0].noise.as_mut().unwrap().tristate = Some(IvCurve { voltages, currents, resistance: 5e8 });
+    library
+}
+
+#[test]
+fn tristate_curve_and_output_capacitance_read_back() {
+    let text = write_library(&three_state_library()).unwrap();
+    let output = text.find("direction : output;").unwrap();
+    assert!(text[output..].starts_with("direction : output;\n            capacitance : 0.0025;\n"), "{text}");
+    let timing = text.find("timing ()").unwrap();
+    let tristate = text.find("steady_state_current_tristate (\"iv_5\")").unwrap();
+    let power = text.find("internal_power ()").unwrap();
+    assert!(timing < tristate && tristate < power, "{text}");
+    // -0.9 V: 2e-9 * -1.3 = -2.6e-9 A, written in mA
+    assert!(text[tristate..].contains("values(\"-2.6e-6, -8e-7, 1e-6, 2.8e-6, 4.6e-6\");"), "{text}");
+    assert!(text.contains("iv_lut_template (\"iv_5\")") && text.contains("iv_lut_template (\"iv_9\")"));
+    assert!(!text.contains("resistance_tristate"));
+
+    let path = scratch("three_state.lib");
+    std::fs::write(&path, &text).unwrap();
+    let report = read_with_sta(&path);
+    assert!(report.contains("cells read: 1"), "{report}");
+    read_with_yosys(&path);
+
+    let plain = write_library(&library()).unwrap();
+    assert!(!plain.contains("tristate") && !plain[plain.find("direction : output;").unwrap()..].contains("capacitance"));
+}
+
+#[test]
+fn bad_output_capacitance_or_tristate_curve_refuses_the_file() {
+    for capacitance in [0.0, -1e-15, f64::NAN, f64::INFINITY] {
+        let mut broken = three_state_library();
+        broken.cells[0].outputs[0].capacitance = Some(capacitance);
+        let error = write_library(&broken).unwrap_err();
+        assert!(error.message.contains("Y"), "{error}");
+    }
+    let mut broken = three_state_library();
+    broken.cells[0].outputs[0].arcs[0].noise.as_mut().unwrap().tristate.as_mut().unwrap().currents.pop();
+    let error = write_library(&broken).unwrap_err();
+    assert!(error.message.contains("steady_state_current_tristate"), "{error}");
 }
 
 #[test]

@@ -47,6 +47,6 @@ pub fn liberty_cell(
             .into_iter()
             .map(|c| liberty::InputPin { name: c.pin, rise_capacitance: c.rise, fall_capacitance: c.fall })
             .collect(),
-        outputs: vec![liberty::OutputPin { name: job.bench.output.clone(), function: function.to_string(), arcs }],
+        outputs: vec![liberty::OutputPin { name: job.bench.output.clone(), function: function.to_string(), capacitance: None, arcs }],
     })
 }

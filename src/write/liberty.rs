@@ -43,7 +43,8 @@ pub struct InputPin {
     pub fall_capacitance: f64,
 }
 
-/// DC output curve, current inward
+/// DC output curve, current inward. The resistance of a tristate curve is
+/// that of the disabled output at mid-supply, which Liberty does not carry.
 #[derive(Clone, Debug, PartialEq)]
 pub struct IvCurve {
     pub voltages: Vec<f64>,
@@ -67,6 +68,8 @@ impl IvCurve {
 pub struct Noise {
     pub high: IvCurve,
     pub low: IvCurve,
+    /// disabled output of a three-state cell
+    pub tristate: Option<IvCurve>,
 }
 
 /// tables over slew and load
@@ -87,6 +90,8 @@ pub struct Arc {
 pub struct OutputPin {
     pub name: String,
     pub function: String,
+    /// output capacitance, F
+    pub capacitance: Option<f64>,
     pub arcs: Vec<Arc>,
 }
 
@@ -332,7 +337,12 @@ fn write_noise(out: &mut Out, noise: &Noise, units: &Units) -> Result<()> {
     check_curve("steady_state_current_low", &noise.low)?;
     out.number("steady_state_resistance_high", noise.high.resistance / units.resistance)?;
     out.number("steady_state_resistance_low", noise.low.resistance / units.resistance)?;
-    for (name, curve) in [("steady_state_current_high", &noise.high), ("steady_state_current_low", &noise.low)] {
+    let mut curves = vec![("steady_state_current_high", &noise.high), ("steady_state_current_low", &noise.low)];
+    if let Some(tristate) = &noise.tristate {
+        check_curve("steady_state_current_tristate", tristate)?;
+        curves.push(("steady_state_current_tristate", tristate));
+    }
+    for (name, curve) in curves {
         out.open(&format!("{name} (\"iv_{}\")", curve.voltages.len()));
         out.line(&format!("index_1({});", list(&curve.voltages, units.voltage)?));
         out.line(&format!("values({});", list(&curve.currents, units.current)?));
@@ -378,6 +388,7 @@ fn write_header(out: &mut Out, header: &Header, library: &Library) -> Result<()>
         if let Some(noise) = &arc.noise {
             iv_sizes.push(noise.high.voltages.len());
             iv_sizes.push(noise.low.voltages.len());
+            iv_sizes.extend(noise.tristate.iter().map(|curve| curve.voltages.len()));
         }
     }
     delay_sizes.sort();
@@ -453,6 +464,12 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) -> Result<()> {
     for pin in &cell.outputs {
         out.open(&format!("pin (\"{}\")", pin.name));
         out.attribute("direction", "output");
+        if let Some(capacitance) = pin.capacitance {
+            if !(capacitance > 0.0) {
+                fail!("cell {} output {}: capacitance {capacitance:e} F is not positive", cell.name, pin.name);
+            }
+            out.number("capacitance", capacitance / units.capacitance).map_err(|e| e.context(&pin.name))?;
+        }
         out.string("function", &pin.function);
         out.string("related_power_pin", "VPWR");
         out.string("related_ground_pin", "VGND");
