@@ -17,8 +17,13 @@ use crate::kit::netlist::load_cell;
 use crate::kit::{corners, Kit};
 use crate::measure::cell::{cell_job, measure_cell, CellReport};
 use crate::measure::nldm::CellJob;
-use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables};
-use crate::report::run::{unseen_point_miss, write_cells, write_corners, write_holding, write_libraries, HoldingRow, LeftOut, LibraryRun};
+use crate::measure::sweep::{
+    sweep_deck, sweep_results, CapacitanceTables, DisabledOutput, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables,
+};
+use crate::report::run::{
+    unseen_point_miss, write_cells, write_corners, write_floating, write_holding, write_libraries, FloatingRow, HoldingRow, LeftOut,
+    LibraryRun,
+};
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
@@ -99,6 +104,8 @@ pub struct CellSweeps {
     pub setup: SweepSetup,
     pub iv: IvTables,
     pub output_resistance: OutputResistances,
+    pub capacitance: CapacitanceTables,
+    pub disabled: Vec<DisabledOutput>,
     pub vt: VtTables,
     /// state, temperature, resistance, difference
     pub holding: Vec<(HeldState, f64, f64, f64)>,
@@ -137,7 +144,7 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
     let mut results = Vec::new();
     for (library, cell, setup) in setups {
         let outcome = outcomes.next().ok_or_else(|| Error::new("sweep outcome missing"))??;
-        let Sweeps { iv, output_resistance, vt, .. } = sweep_results(&setup, &outcome.figures)?;
+        let Sweeps { iv, output_resistance, capacitance, disabled, vt, .. } = sweep_results(&setup, &outcome.figures)?;
 
         // holding fits and their checks
         let mut holding = Vec::new();
@@ -152,7 +159,7 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
                 holding.push((state, temperature, resistance, difference));
             }
         }
-        results.push(CellSweeps { library, cell, setup, iv, output_resistance, vt, holding });
+        results.push(CellSweeps { library, cell, setup, iv, output_resistance, capacitance, disabled, vt, holding });
     }
     Ok(results)
 }
@@ -183,6 +190,25 @@ fn holding_rows(sweeps: &[CellSweeps]) -> Vec<HoldingRow> {
     rows
 }
 
+fn floating_rows(sweeps: &[CellSweeps]) -> Vec<FloatingRow> {
+    let mut rows = Vec::new();
+    for s in sweeps {
+        for output in &s.disabled {
+            for level in &output.floating {
+                rows.push(FloatingRow {
+                    library: s.library,
+                    cell: s.cell.clone(),
+                    level: output.level.clone(),
+                    temperature: level.temperature,
+                    voltage: level.voltage,
+                    mid_current: level.mid_current,
+                });
+            }
+        }
+    }
+    rows
+}
+
 /// CSV under tables/LIBRARY/PROCESS/CELL
 fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
     for s in sweeps {
@@ -192,6 +218,14 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
             let name = format!("iv_{}.csv", state.short());
             let path = folder.join(name);
             fs::write(&path, s.iv.table(state).to_csv("output_voltage_V", "temperature_C", "current_into_pin_A")).at(&path)?;
+            let path = folder.join(format!("cout_{}.csv", state.short()));
+            fs::write(&path, s.capacitance.table(state).to_csv("output_voltage_V", "temperature_C", "output_capacitance_F")).at(&path)?;
+        }
+        for output in &s.disabled {
+            let path = folder.join(format!("iv_{}.csv", output.key));
+            fs::write(&path, output.iv.to_csv("output_voltage_V", "temperature_C", "current_into_pin_A")).at(&path)?;
+            let path = folder.join(format!("cout_{}.csv", output.key));
+            fs::write(&path, output.capacitance.to_csv("output_voltage_V", "temperature_C", "output_capacitance_F")).at(&path)?;
         }
         for vt in &s.vt.tables {
             let name = format!("vt_{}_{}_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.load * 1e15);
@@ -385,6 +419,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     write_corners(&mut report, &present);
     write_cells(&mut report, &cells, &missing);
     write_holding(&mut report, &holding_rows(&sweeps));
+    write_floating(&mut report, &floating_rows(&sweeps));
     write_libraries(&mut report, &libraries);
     write_runs(&mut report, &runner, started, workers);
     let path = stage.path("reports").join(format!("{}.md", sample.name));

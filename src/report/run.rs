@@ -39,6 +39,18 @@ pub struct HoldingRow {
     pub difference: f64,
 }
 
+/// floating level of a disabled output
+#[derive(Clone, Debug, PartialEq)]
+pub struct FloatingRow {
+    pub library: Library,
+    pub cell: String,
+    /// as in `A=0`
+    pub level: String,
+    pub temperature: f64,
+    pub voltage: f64,
+    pub mid_current: f64,
+}
+
 pub fn write_corners(report: &mut String, present: &BTreeMap<Library, Vec<Corner>>) {
     writeln!(report, "## Corners\n").unwrap();
     writeln!(report, "The corners below are built from the kit headers. 150 C is an extrapolation of the device models.\n").unwrap();
@@ -84,6 +96,36 @@ pub fn write_holding(report: &mut String, rows: &[HoldingRow]) {
             row.temperature,
             row.resistance,
             100.0 * row.difference
+        )
+        .unwrap();
+    }
+    writeln!(report).unwrap();
+}
+
+pub fn write_floating(report: &mut String, rows: &[FloatingRow]) {
+    writeln!(report, "## Disabled outputs\n").unwrap();
+    if rows.is_empty() {
+        writeln!(report, "No cell of this run has a three-state output.\n").unwrap();
+        return;
+    }
+    writeln!(
+        report,
+        "The floating level is the output voltage where the current into a disabled output crosses zero, interpolated \
+         between sweep points Vdd/40 apart. The last column is the current into the pin at mid-supply.\n"
+    )
+    .unwrap();
+    writeln!(report, "| Library | Cell | Input level | Temperature (C) | Floating level (V) | Current at mid-supply (A) |\n|---|---|---|---|---|---|")
+        .unwrap();
+    for row in rows {
+        writeln!(
+            report,
+            "| {} | {} | {} | {} | {:.3} | {:.3e} |",
+            row.library.short(),
+            row.cell,
+            row.level,
+            row.temperature,
+            row.voltage,
+            row.mid_current
         )
         .unwrap();
     }
@@ -256,5 +298,26 @@ mod tests {
         assert!(text.contains("| hd | sky130_fd_sc_hd__nand2_4 | left out: arc B at 104 % |"), "{text}");
         assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | A | 11 | 14 | 2 | 0 | 50 % |"), "{text}");
         assert!(text.contains("is the time stored with its entry."), "{text}");
+    }
+
+    #[test]
+    fn floating_levels_by_cell_level_and_temperature() {
+        let row = |level: &str, temperature: f64, voltage: f64, mid_current: f64| FloatingRow {
+            library: Library::Hd,
+            cell: "ebufn_2".to_string(),
+            level: level.to_string(),
+            temperature,
+            voltage,
+            mid_current,
+        };
+        let mut text = String::new();
+        write_floating(&mut text, &[row("A=0", 25.0, 0.43397, 1.2449e-13), row("A=1", 150.0, 1.78274, -1.38774e-10)]);
+        assert!(text.starts_with("## Disabled outputs\n\nThe floating level is"), "{text}");
+        assert!(text.contains("| hd | ebufn_2 | A=0 | 25 | 0.434 | 1.245e-13 |\n"), "{text}");
+        assert!(text.contains("| hd | ebufn_2 | A=1 | 150 | 1.783 | -1.388e-10 |\n"), "{text}");
+
+        let mut none = String::new();
+        write_floating(&mut none, &[]);
+        assert_eq!(none, "## Disabled outputs\n\nNo cell of this run has a three-state output.\n\n");
     }
 }
