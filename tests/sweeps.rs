@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// sweeps.rs              inv_2 sweeps on the kit at tt, both libraries
+// sweeps.rs              inv_2 and ebufn_2 sweeps on the kit at tt
 // ---------------------------------------------------------------------------
 
 use std::path::PathBuf;
@@ -9,12 +9,27 @@ use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resis
 use swank::kit::cells::HeldState;
 use swank::kit::Kit;
 use swank::spice::runner::Runner;
-use swank::measure::sweep::{sweep_deck, sweep_results, Edge, IvTables, OutputResistances, SweepSetup, VT_LOADS};
+use swank::measure::sweep::{sweep_deck, sweep_results, Edge, IvTables, OutputResistances, SweepSetup, CAP_POINTS, VT_LOADS};
+use swank::table::Table2;
+use swank::write::noise::{off_capacitance, tristate_curve, weaker_disabled};
 
 // A missing kit or ngspice fails these tests through the unwraps below.
 fn setup(library: Library) -> SweepSetup {
+    cell_setup(library, "inv_2")
+}
+
+fn cell_setup(library: Library, cell: &str) -> SweepSetup {
     let kit = Kit::from_env().unwrap();
-    SweepSetup::from_kit(&kit, library, Process::Tt, "inv_2").unwrap()
+    SweepSetup::from_kit(&kit, library, Process::Tt, cell).unwrap()
+}
+
+/// positive everywhere, logged at 0, vdd/2 and vdd at 25 C
+fn check_capacitance(label: &str, table: &Table2) {
+    assert_eq!((table.x.len(), table.y.len()), (CAP_POINTS, 5), "{label}");
+    assert!(table.values.iter().flatten().all(|&c| c > 0.0 && c < 1e-12), "{label}: {table:?}");
+    let at = |v: f64| table.at(v, 25.0).unwrap() * 1e15;
+    let vdd = table.x[CAP_POINTS - 1];
+    eprintln!("{label} at 25 C: {:.3} fF at 0 V, {:.3} fF at {} V, {:.3} fF at {vdd} V", at(0.0), at(0.5 * vdd), 0.5 * vdd, at(vdd));
 }
 
 fn runner(name: &str) -> Runner {
@@ -61,6 +76,15 @@ fn hd_inv_2_sweeps_at_tt() {
     let (low, high) = (at_25[0].1, at_25[1].1);
     assert!(low < high, "held low {low} ohm, held high {high} ohm");
 
+    // output capacitance of both held states and the step against it
+    for state in HeldState::all() {
+        check_capacitance(&format!("hd inv_2 {} capacitance", state.name()), sweeps.capacitance.table(state));
+    }
+    assert!(sweeps.disabled.is_empty());
+    let step = &sweeps.step;
+    assert_eq!(step.state, "held low A=1");
+    eprintln!("hd inv_2 step at {} V, {} C: {:.3} fF against {:.3} fF, {:+.2} %", step.bias, step.temperature, step.step * 1e15, step.ac * 1e15, 100.0 * step.difference);
+
     // V-t: one arc, two edges, five loads, later crossings into larger loads
     assert_eq!(sweeps.vt.tables.len(), 10);
     for edge in [Edge::Rise, Edge::Fall] {
@@ -83,4 +107,41 @@ fn hdll_inv_2_sweeps_at_tt() {
     let sweeps = sweep_results(&setup, &outcome.figures).unwrap();
     second_opinions(&setup, &sweeps.iv, &sweeps.output_resistance);
     assert_eq!(sweeps.vt.tables.len(), 10);
+}
+
+#[test]
+fn hd_ebufn_2_disabled_output_at_tt() {
+    let setup = cell_setup(Library::Hd, "ebufn_2");
+    let runner = runner("sweeps_hd_ebufn_2");
+    let outcome = runner.run(&sweep_deck(&setup).unwrap()).unwrap();
+    eprintln!("hd ebufn_2 tt: sweep deck {:.1} s", outcome.ngspice_seconds);
+    let sweeps = sweep_results(&setup, &outcome.figures).unwrap();
+    second_opinions(&setup, &sweeps.iv, &sweeps.output_resistance);
+
+    let levels: Vec<(&str, &str)> = sweeps.disabled.iter().map(|d| (d.key.as_str(), d.level.as_str())).collect();
+    assert_eq!(levels, [("off_a0", "A=0"), ("off_a1", "A=1")]);
+    for output in &sweeps.disabled {
+        check_capacitance(&format!("hd ebufn_2 disabled {} capacitance", output.level), &output.capacitance);
+        assert_eq!(output.floating.len(), 5);
+        for level in &output.floating {
+            eprintln!(
+                "hd ebufn_2 disabled {} at {} C: floating at {:.4} V, {:.3e} A at mid-supply",
+                output.level, level.temperature, level.voltage, level.mid_current
+            );
+            assert!(level.voltage > 0.0 && level.voltage < setup.vdd, "{level:?}");
+        }
+    }
+    let step = &sweeps.step;
+    assert_eq!(step.state, "disabled A=0 TE_B=1");
+    eprintln!("hd ebufn_2 step at {} V, {} C: {:.3} fF against {:.3} fF, {:+.2} %", step.bias, step.temperature, step.step * 1e15, step.ac * 1e15, 100.0 * step.difference);
+
+    // Liberty figures at 25 C: the tristate curve is the weaker output's, and
+    // the driver-off capacitance lies within the tables
+    let weaker = weaker_disabled(&sweeps.disabled, setup.vdd, 25.0).unwrap();
+    let curve = tristate_curve(&sweeps.disabled, setup.vdd, 25.0).unwrap();
+    assert_eq!(curve.currents, weaker.iv.column_at(25.0).unwrap());
+    let off = off_capacitance(&sweeps.disabled, setup.vdd, 25.0).unwrap();
+    let all: Vec<f64> = sweeps.disabled.iter().flat_map(|d| d.capacitance.column_at(25.0).unwrap()).collect();
+    assert!(all.iter().any(|&c| c < off) && all.iter().any(|&c| c > off), "{off:e} against {all:?}");
+    eprintln!("hd ebufn_2 at 25 C: tristate curve of {}, {:.3e} ohm at mid-supply, driver-off capacitance {:.3} fF", weaker.level, curve.resistance, off * 1e15);
 }
