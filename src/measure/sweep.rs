@@ -58,18 +58,20 @@ pub const DISABLED_ABSTOL: f64 = 1e-16;
 /// capacitance biases, 0 to vdd in eighths
 pub const CAP_POINTS: usize = 9;
 
-/// Frequency of the capacitance; hd ebufn_2 near vdd gave figures within
-/// 0.01 % of those at 1 MHz, and up to 1 % lower at 1 GHz.
-pub const CAP_FREQUENCY: f64 = 1e8;
+/// Frequency of the capacitance, low enough for weakly held internal nodes to
+/// follow the output: hd nor2_1 and ebufn_2 gave figures within 0.02 % of
+/// those at 1 Hz at -40, 25 and 150 C, where 100 MHz read up to 42 % less.
+pub const CAP_FREQUENCY: f64 = 100.0;
 
-/// Step of the second opinion, centred on mid-supply; ramps of 10 to 50 ps
-/// gave charges within 0.4 % of each other, and a 1 ps ramp up to 1.6 % less.
+/// Step of the second opinion, centred on mid-supply. The internal node of hd
+/// nor2_1 held low gave 10 % less charge over a 1 ns window and settled by
+/// 10 ns; a 20 ps maximum step moved its charge by 0.7 %.
 pub const STEP_SIZE: f64 = 0.02;
 pub const STEP_START: f64 = 20e-12;
 pub const STEP_RAMP: f64 = 20e-12;
 pub const STEP_TIME_STEP: f64 = 0.2e-12;
-pub const STEP_MAX_STEP: f64 = 2e-12;
-pub const STEP_STOP: f64 = 1e-9;
+pub const STEP_MAX_STEP: f64 = 20e-12;
+pub const STEP_STOP: f64 = 20e-9;
 
 /// step against ac limit
 pub const STEP_LIMIT: f64 = 0.15;
@@ -986,7 +988,7 @@ mod tests {
         assert!(text.contains("dc vforce -9e-1 2.7e0 4.5e-2\n"));
         assert_eq!(text.matches("foreach s low_a1_b1 high_a0_b1 high_a1_b0\n").count(), 3);
         assert!(text.contains("\ncompose biases values 0e0 2.25e-1 4.5e-1 6.75e-1 9e-1 1.125e0 1.35e0 1.575e0 1.8e0\n"));
-        assert!(text.contains("\n      ac lin 1 1e8 1e8\n"));
+        assert!(text.contains("\n      ac lin 1 1e2 1e2\n"));
         assert!(text.contains("\n    if k = 3\n      option gmin = 1e-18\n      option abstol = 1e-16\n"));
         // held low A=1 B=1 at 0.9 V and 25 C
         assert!(text.contains("\n  if ti = 0\n"));
