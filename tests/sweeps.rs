@@ -9,7 +9,9 @@ use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resis
 use swank::kit::cells::HeldState;
 use swank::kit::Kit;
 use swank::spice::runner::Runner;
-use swank::measure::sweep::{sweep_deck, sweep_results, Edge, IvTables, OutputResistances, SweepSetup, CAP_POINTS, VT_LOADS};
+use swank::measure::sweep::{
+    sweep_deck, sweep_results, Edge, IvTables, OutputResistances, StepCheck, SweepSetup, CAPACITANCE_POINTS, VT_LOADS,
+};
 use swank::table::Table2;
 use swank::write::noise::{off_capacitance, tristate_curve, weaker_disabled};
 
@@ -23,12 +25,17 @@ fn cell_setup(library: Library, cell: &str) -> SweepSetup {
     SweepSetup::from_kit(&kit, library, Process::Tt, cell).unwrap()
 }
 
+fn log_step(cell: &str, step: &StepCheck) {
+    let (ours, ac) = (step.step * 1e15, step.ac * 1e15);
+    eprintln!("{cell} step at {} V, {} C: {ours:.3} fF against {ac:.3} fF, {:+.2} %", step.bias, step.temperature, 100.0 * step.difference);
+}
+
 /// positive everywhere, logged at 0, vdd/2 and vdd at 25 C
 fn check_capacitance(label: &str, table: &Table2) {
-    assert_eq!((table.x.len(), table.y.len()), (CAP_POINTS, 5), "{label}");
+    assert_eq!((table.x.len(), table.y.len()), (CAPACITANCE_POINTS, 5), "{label}");
     assert!(table.values.iter().flatten().all(|&c| c > 0.0 && c < 1e-12), "{label}: {table:?}");
     let at = |v: f64| table.at(v, 25.0).unwrap() * 1e15;
-    let vdd = table.x[CAP_POINTS - 1];
+    let vdd = table.x[CAPACITANCE_POINTS - 1];
     eprintln!("{label} at 25 C: {:.3} fF at 0 V, {:.3} fF at {} V, {:.3} fF at {vdd} V", at(0.0), at(0.5 * vdd), 0.5 * vdd, at(vdd));
 }
 
@@ -83,7 +90,7 @@ fn hd_inv_2_sweeps_at_tt() {
     assert!(sweeps.disabled.is_empty());
     let step = &sweeps.step;
     assert_eq!(step.state, "held low A=1");
-    eprintln!("hd inv_2 step at {} V, {} C: {:.3} fF against {:.3} fF, {:+.2} %", step.bias, step.temperature, step.step * 1e15, step.ac * 1e15, 100.0 * step.difference);
+    log_step("hd inv_2", step);
 
     // V-t: one arc, two edges, five loads, later crossings into larger loads
     assert_eq!(sweeps.vt.tables.len(), 10);
@@ -133,7 +140,7 @@ fn hd_ebufn_2_disabled_output_at_tt() {
     }
     let step = &sweeps.step;
     assert_eq!(step.state, "disabled A=0 TE_B=1");
-    eprintln!("hd ebufn_2 step at {} V, {} C: {:.3} fF against {:.3} fF, {:+.2} %", step.bias, step.temperature, step.step * 1e15, step.ac * 1e15, 100.0 * step.difference);
+    log_step("hd ebufn_2", step);
 
     // Liberty figures at 25 C: the tristate curve is the weaker output's, and
     // the driver-off capacitance lies within the tables
@@ -143,5 +150,10 @@ fn hd_ebufn_2_disabled_output_at_tt() {
     let off = off_capacitance(&sweeps.disabled, setup.vdd, 25.0).unwrap();
     let all: Vec<f64> = sweeps.disabled.iter().flat_map(|d| d.capacitance.column_at(25.0).unwrap()).collect();
     assert!(all.iter().any(|&c| c < off) && all.iter().any(|&c| c > off), "{off:e} against {all:?}");
-    eprintln!("hd ebufn_2 at 25 C: tristate curve of {}, {:.3e} ohm at mid-supply, driver-off capacitance {:.3} fF", weaker.level, curve.resistance, off * 1e15);
+    eprintln!(
+        "hd ebufn_2 at 25 C: tristate curve of {}, {:.3e} ohm at mid-supply, driver-off capacitance {:.3} fF",
+        weaker.level,
+        curve.resistance,
+        off * 1e15
+    );
 }

@@ -56,12 +56,12 @@ pub const DISABLED_GMIN: f64 = 1e-18;
 pub const DISABLED_ABSTOL: f64 = 1e-16;
 
 /// capacitance biases, 0 to vdd in eighths
-pub const CAP_POINTS: usize = 9;
+pub const CAPACITANCE_POINTS: usize = 9;
 
 /// Frequency of the capacitance, low enough for weakly held internal nodes to
 /// follow the output: hd nor2_1 and ebufn_2 gave figures within 0.02 % of
 /// those at 1 Hz at -40, 25 and 150 C, where 100 MHz read up to 42 % less.
-pub const CAP_FREQUENCY: f64 = 100.0;
+pub const CAPACITANCE_FREQUENCY: f64 = 100.0;
 
 /// Step of the second opinion, centred on mid-supply. The internal node of hd
 /// nor2_1 held low gave 10 % less charge over a 1 ns window and settled by
@@ -72,6 +72,9 @@ pub const STEP_RAMP: f64 = 20e-12;
 pub const STEP_TIME_STEP: f64 = 0.2e-12;
 pub const STEP_MAX_STEP: f64 = 20e-12;
 pub const STEP_STOP: f64 = 20e-9;
+
+/// step bias, the mid-supply capacitance bias
+const STEP_BIAS_INDEX: usize = (CAPACITANCE_POINTS - 1) / 2;
 
 /// step against ac limit
 pub const STEP_LIMIT: f64 = 0.15;
@@ -146,8 +149,8 @@ impl SweepSetup {
     }
 
     /// capacitance biases
-    pub fn cap_voltages(&self) -> Vec<f64> {
-        (0..CAP_POINTS).map(|b| b as f64 * self.vdd / (CAP_POINTS - 1) as f64).collect()
+    pub fn capacitance_voltages(&self) -> Vec<f64> {
+        (0..CAPACITANCE_POINTS).map(|b| b as f64 * self.vdd / (CAPACITANCE_POINTS - 1) as f64).collect()
     }
 
     fn instance(&self, name: &str, output_node: &str) -> Result<String> {
@@ -528,7 +531,7 @@ impl CapacitanceTables {
 /// capacitance table of one state key
 fn capacitance_table(setup: &SweepSetup, figures: &BTreeMap<String, f64>, key: &str) -> Result<Table2> {
     let count = setup.temperatures.len();
-    let mut values = vec![vec![0.0; count]; CAP_POINTS];
+    let mut values = vec![vec![0.0; count]; CAPACITANCE_POINTS];
     for (b, row) in values.iter_mut().enumerate() {
         for (t, value) in row.iter_mut().enumerate() {
             *value = figure(figures, &format!("cout_{key}_t{t}_v{b}"))?;
@@ -537,7 +540,7 @@ fn capacitance_table(setup: &SweepSetup, figures: &BTreeMap<String, f64>, key: &
             }
         }
     }
-    Table2::new(setup.cap_voltages(), setup.temperatures.clone(), values)
+    Table2::new(setup.capacitance_voltages(), setup.temperatures.clone(), values)
 }
 
 /// capacitance of the chosen held vectors
@@ -582,9 +585,6 @@ fn step_point(setup: &SweepSetup) -> Result<(usize, String, String)> {
     Ok((index, key.clone(), format!("{name} {}", vector_label(vector))))
 }
 
-/// the capacitance bias at mid-supply
-const STEP_BIAS_INDEX: usize = (CAP_POINTS - 1) / 2;
-
 /// relative difference, step over ac
 pub fn check_step(label: &str, step: f64, ac: f64) -> Result<f64> {
     if !(step.is_finite() && step > 0.0) {
@@ -610,7 +610,7 @@ pub fn step_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Resu
     let in_cell = |e: crate::Error| e.context(format!("{label} step"));
     let (_, key, state) = step_point(setup).map_err(in_cell)?;
     let t = setup.choice_index()?;
-    let bias = setup.cap_voltages()[STEP_BIAS_INDEX];
+    let bias = setup.capacitance_voltages()[STEP_BIAS_INDEX];
     let step = figure(figures, "step_capacitance").map_err(in_cell)?;
     let ac = figure(figures, &format!("cout_{key}_t{t}_v{STEP_BIAS_INDEX}")).map_err(in_cell)?;
     let temperature = setup.temperatures[t];
@@ -802,7 +802,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             figures.push(format!("rout_{key}_t{t}"));
         }
         for (_, key, _) in &outputs {
-            figures.extend((0..CAP_POINTS).map(|b| format!("cout_{key}_t{t}_v{b}")));
+            figures.extend((0..CAPACITANCE_POINTS).map(|b| format!("cout_{key}_t{t}_v{b}")));
         }
         for probe in &probes {
             figures.extend((1..=VT_FRACTIONS).map(|f| format!("vt_{}_t{t}_f{f}", probe.key)));
@@ -814,7 +814,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     let held_keys: Vec<&str> = states.iter().map(|(_, _, key)| key.as_str()).collect();
     let output_keys: Vec<&str> = outputs.iter().map(|(_, key, _)| key.as_str()).collect();
     let (step_state, _, _) = step_point(setup)?;
-    let step_bias = setup.cap_voltages()[STEP_BIAS_INDEX];
+    let step_bias = setup.capacitance_voltages()[STEP_BIAS_INDEX];
     let (step_from, step_to) = (step_bias - 0.5 * STEP_SIZE, step_bias + 0.5 * STEP_SIZE);
     let pins: Vec<String> = setup.spec.inputs.iter().map(|pin| pin_key(pin)).collect();
     let (input_sources, cell_instance) = cell_circuit(setup)?;
@@ -840,9 +840,9 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             ("held_count", states.len().to_string()),
             ("disabled_gmin", number(DISABLED_GMIN)),
             ("disabled_abstol", number(DISABLED_ABSTOL)),
-            ("biases", number_list(&setup.cap_voltages())),
-            ("bias_count", CAP_POINTS.to_string()),
-            ("ac_frequency", number(CAP_FREQUENCY)),
+            ("biases", number_list(&setup.capacitance_voltages())),
+            ("bias_count", CAPACITANCE_POINTS.to_string()),
+            ("ac_frequency", number(CAPACITANCE_FREQUENCY)),
             ("step_temperature", setup.choice_index()?.to_string()),
             ("step_state", step_state.to_string()),
             ("step_size", number(STEP_SIZE)),
@@ -941,7 +941,7 @@ mod tests {
     /// disabled vector and 0.1 V a temperature; capacitance of 1 fF a state
     /// in loop order, 0.1 fF a bias and 0.5 fF a temperature, and a step
     /// figure equal to the ac figure at its point.
-    fn cap_and_disabled_figures(setup: &SweepSetup) -> BTreeMap<String, f64> {
+    fn capacitance_and_disabled_figures(setup: &SweepSetup) -> BTreeMap<String, f64> {
         let mut figures = BTreeMap::new();
         for t in 0..setup.temperatures.len() {
             for (d, state) in disabled_states(setup).unwrap().iter().enumerate() {
@@ -952,7 +952,7 @@ mod tests {
                 }
             }
             for (s, (_, key, _)) in output_states(setup).unwrap().iter().enumerate() {
-                for b in 0..CAP_POINTS {
+                for b in 0..CAPACITANCE_POINTS {
                     figures.insert(format!("cout_{key}_t{t}_v{b}"), (1.0 + s as f64 + 0.1 * b as f64 + 0.5 * t as f64) * 1e-15);
                 }
             }
@@ -968,7 +968,7 @@ mod tests {
         let setup = setup("nand2_4", 1.0);
         let deck = sweep_deck(&setup).unwrap();
         assert_eq!(deck.name, "sweeps_hdll_tt_nand2_4");
-        assert_eq!(deck.figures.len(), 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAP_POINTS) + 2 * 2 * 5 * VT_FRACTIONS) + 1);
+        assert_eq!(deck.figures.len(), 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAPACITANCE_POINTS) + 2 * 2 * 5 * VT_FRACTIONS) + 1);
         deck.check().unwrap();
         let text = &deck.text;
         assert!(text.starts_with("swank sweeps hdll tt nand2_4\n* ----"), "{text}");
@@ -1073,7 +1073,7 @@ mod tests {
     #[test]
     fn weaker_held_low_vector_is_chosen_in_both_orders() {
         let setup = setup("nor2_1", 1.0);
-        let mut extra = cap_and_disabled_figures(&setup);
+        let mut extra = capacitance_and_disabled_figures(&setup);
         extra.extend(vt_figures(&setup));
         for (first, second, chosen, other) in [(4e-4, 5e-4, "A=1 B=0", "A=0 B=1"), (5e-4, 4e-4, "A=0 B=1", "A=1 B=0")] {
             let mut figures = iv_figures(&setup, &[("low_a1_b0", first), ("low_a0_b1", second), ("high_a0_b0", -3e-4)]);
@@ -1249,7 +1249,7 @@ mod tests {
         let deck = sweep_deck(&setup).unwrap();
         let mut figures = iv_figures(&setup, &[("low_a1_b1", 6e-4), ("high_a0_b1", -4e-4), ("high_a1_b0", -5e-4)]);
         figures.extend(vt_figures(&setup));
-        figures.extend(cap_and_disabled_figures(&setup));
+        figures.extend(capacitance_and_disabled_figures(&setup));
         let mut names: Vec<&String> = deck.figures.iter().collect();
         names.sort();
         assert_eq!(names, figures.keys().collect::<Vec<_>>());
@@ -1264,12 +1264,12 @@ mod tests {
         assert_eq!(sweeps.step.state, "held low A=1 B=1");
         assert!((sweeps.step.ac - 1.4e-15).abs() < 1e-27 && sweeps.step.difference == 0.0, "{:?}", sweeps.step);
 
-        let mut no_cap = figures.clone();
-        no_cap.remove("cout_high_a0_b1_t1_v3");
-        assert!(sweep_results(&setup, &no_cap).unwrap_err().message.contains("cout_high_a0_b1_t1_v3"));
-        let mut negative_cap = figures.clone();
-        negative_cap.insert("cout_low_a1_b1_t0_v0".into(), -1e-16);
-        assert!(sweep_results(&setup, &negative_cap).unwrap_err().message.contains("not a positive capacitance"));
+        let mut no_capacitance = figures.clone();
+        no_capacitance.remove("cout_high_a0_b1_t1_v3");
+        assert!(sweep_results(&setup, &no_capacitance).unwrap_err().message.contains("cout_high_a0_b1_t1_v3"));
+        let mut negative_capacitance = figures.clone();
+        negative_capacitance.insert("cout_low_a1_b1_t0_v0".into(), -1e-16);
+        assert!(sweep_results(&setup, &negative_capacitance).unwrap_err().message.contains("not a positive capacitance"));
         let mut no_step = figures.clone();
         no_step.remove("step_capacitance");
         assert!(sweep_results(&setup, &no_step).unwrap_err().message.contains("step_capacitance"));
@@ -1290,13 +1290,13 @@ mod tests {
         let setup = setup("ebufn_2", 1.0);
         let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
         figures.extend(vt_figures(&setup));
-        figures.extend(cap_and_disabled_figures(&setup));
+        figures.extend(capacitance_and_disabled_figures(&setup));
         let sweeps = sweep_results(&setup, &figures).unwrap();
         assert_eq!(sweeps.disabled.len(), 2);
         let off = &sweeps.disabled[1];
         assert_eq!((off.key.as_str(), off.level.as_str(), off.vector.as_str()), ("off_a1", "A=1", "A=1 TE_B=1"));
         assert_eq!(off.iv.x.len(), IV_POINTS);
-        assert_eq!(off.capacitance.x, setup.cap_voltages());
+        assert_eq!(off.capacitance.x, setup.capacitance_voltages());
         // 0.3 + 0.6 + 0.1 V at 150 C, and 2e-11 A/V from it at 0.9 V
         let hot = &off.floating[1];
         assert!((hot.voltage - 1.0).abs() < 1e-12 && hot.temperature == 150.0, "{hot:?}");
@@ -1312,7 +1312,8 @@ mod tests {
             never.insert(format!("iv_off_a1_t1_p{k}"), -1e-12);
         }
         let error = sweep_results(&setup, &never).unwrap_err();
-        assert!(error.message.contains("hdll tt ebufn_2 disabled output A=1 at 150 C") && error.message.contains("no zero crossing"), "{error}");
+        let message = &error.message;
+        assert!(message.contains("hdll tt ebufn_2 disabled output A=1 at 150 C") && message.contains("no zero crossing"), "{message}");
 
         let mut missing = figures;
         missing.remove("iv_off_a0_t0_p7");
@@ -1356,7 +1357,7 @@ mod tests {
         let setup = setup("ebufn_2", 1.0);
         let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
         figures.extend(vt_figures(&setup));
-        figures.extend(cap_and_disabled_figures(&setup));
+        figures.extend(capacitance_and_disabled_figures(&setup));
         figures.insert("step_capacitance".into(), 6.8e-15);
         let error = sweep_results(&setup, &figures).unwrap_err();
         let message = &error.message;

@@ -41,7 +41,8 @@ pub fn tristate_curve(disabled: &[DisabledOutput], vdd: f64, temperature: f64) -
     let output = weaker_disabled(disabled, vdd, temperature)?;
     let in_output = |e: crate::Error| e.context(format!("disabled output {}", output.level));
     let (low, high) = ((0.5 - FIT_HALF_WIDTH) * vdd, (0.5 + FIT_HALF_WIDTH) * vdd);
-    let slope = (output.iv.at(high, temperature).map_err(in_output)? - output.iv.at(low, temperature).map_err(in_output)?) / (high - low);
+    let rise = output.iv.at(high, temperature).map_err(in_output)? - output.iv.at(low, temperature).map_err(in_output)?;
+    let slope = rise / (high - low);
     if !(slope.is_finite() && slope > 0.0) {
         fail!("disabled output {} at {temperature} C: slope {slope:e} A/V at mid-supply is not positive", output.level);
     }
