@@ -42,13 +42,25 @@ of this project that covers it. A finding whose part is not built yet names its 
      - ebufn_2 with TE_B=1 floats near mid-rail, so enable and disable measures stay unresolved.
      - high
      - Enable edges from the opposite rail, disable edges into a resistor, disabled I-V for both levels of A.
-     - Not built: ``swank:ebufn_2:three_state_arcs``, ``swank:ebufn_2:disabled_output``.
+     - ``tests/liberty.rs``: ``every_ebufn_2_edge_resolves`` (every ebufn_2 edge of both libraries at tt_025C_1v80,
+       at the lightest and heaviest kit loads) and ``disable_edge_that_never_moves_fails_naming_its_arc``;
+       ``src/measure/nldm.rs`` tests ``enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor``,
+       ``disable_values_need_a_start_near_the_rail``, ``disable_delay_step_by_hand`` and
+       ``disable_check_limit_both_ways``. The CI sign-off re-simulates the A and enable arcs of ebufn_2 in both
+       libraries; it does not simulate ``three_state_disable``, so every run holds the disable delay step between the
+       two heaviest loads to the hand figure of the resistor's charging (run report). Disabled I-V and output
+       capacitance at both levels of A: ``tests/sweeps.rs`` ``hd_ebufn_2_disabled_output_at_tt`` and the
+       ``src/measure/sweep.rs`` tests ``disabled_tables_and_floating_levels`` and ``floating_level_limits``. The CI
+       sample covers tt_025C_1v80 only; ss and ff are ``swank:corners:ci_sample``.
    * - 5
      - One deck for each search step would need 12,320 decks and 146 min on 8 cores.
      - high
      - Whole search in one deck by ``alter``; temperatures looped in one deck; N found once a geometry.
-     - Temperatures looped in one deck: the sweep deck of ``src/sweep.rs``; deck, run and time counts of the main
-       job and the wall time of ``.ci/run`` in ``reports/ci.md``. The search is not built:
+     - Temperatures looped in one deck: the sweep deck of ``src/measure/sweep.rs``. Deck, run and time counts of
+       the main job, the ngspice time of every cell-corner and the wall time of ``.ci/run`` on 8 and 2 cores are in
+       ``reports/ci.md`` (runs L and M). Every deck carries the model section inline, which ngspice reads in
+       0.4 s where the ``.lib`` call took 6.7 s (``tests/liberty.rs``
+       ``inline_model_section_equals_the_lib_call`` holds both to equal figures). The search is not built:
        ``swank:search:alignment``.
    * - 6
      - The met2 ground capacitance read from the rule file is 8 % above OpenRCX's extraction.
@@ -137,8 +149,9 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
        allows.
      - high
      - Cost target of about 100 s a cell-corner, cell-corners run side by side, error-controlled stepping.
-     - Not built: the NLDM cost work and the full run, ``swank:budgets:full_run``. Per-deck figures of the CI
-       sample are in ``reports/ci.md``.
+     - The ngspice time of each of the 12 cell-corners of the CI sample, old and new, and the summed ngspice time
+       over wall time over workers are in ``reports/ci.md`` (runs K and L). The full run of 168 cell-corners is the
+       next part: ``swank:budgets:full_run``.
    * - 12
      - The job failed when any arc missed the unseen-point bound, so a staged publish would leave CI with no
        Liberty at all.
@@ -161,7 +174,11 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
      - A holding model with one output capacitance at the rail erred by up to 5.9 mV.
      - medium
      - Output capacitance over output voltage and a charge table in the holding model.
-     - Not built: ``swank:sweeps:output_capacitance``, ``swank:subcircuits:holding``.
+     - Output capacitance at nine biases from 0 to Vdd for every held and disabled state, over temperature:
+       ``src/measure/sweep.rs`` tests ``step_check_holds_its_limit_both_ways`` and
+       ``step_past_the_limit_fails_the_results`` (the ac figure against the charge of a 20 mV output step, in every
+       sweep deck), ``tests/sweeps.rs`` ``hd_inv_2_sweeps_at_tt``. The charge table and the holding subcircuit are
+       not built: ``swank:subcircuits:holding``.
    * - 15
      - Two jobs that both succeed could move ``tables/`` and ``lib/`` in turn, so sign-off would read one job's
        tables beside the other's Liberty.

@@ -17,12 +17,17 @@ use crate::kit::netlist::load_cell;
 use crate::kit::{corners, Kit};
 use crate::measure::cell::{cell_job, measure_cell, CellMeasurement, CellReport};
 use crate::measure::nldm::CellJob;
-use crate::measure::sweep::{sweep_deck, sweep_results, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables};
-use crate::report::run::{unseen_point_miss, write_cells, write_corners, write_holding, write_libraries, HoldingRow, LeftOut, LibraryRun};
+use crate::measure::sweep::{
+    sweep_deck, sweep_results, CapacitanceTables, DisabledOutput, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables,
+};
+use crate::report::run::{
+    unseen_point_miss, write_cells, write_corners, write_floating, write_holding, write_libraries, FloatingRow, HoldingRow, LeftOut,
+    LibraryRun,
+};
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
-use crate::write::noise::noise_from_iv;
+use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
 use crate::stage::Stage;
@@ -99,6 +104,8 @@ pub struct CellSweeps {
     pub setup: SweepSetup,
     pub iv: IvTables,
     pub output_resistance: OutputResistances,
+    pub capacitance: CapacitanceTables,
+    pub disabled: Vec<DisabledOutput>,
     pub vt: VtTables,
     /// state, temperature, resistance, difference
     pub holding: Vec<(HeldState, f64, f64, f64)>,
@@ -138,7 +145,7 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
     let mut results = Vec::new();
     for (library, cell, setup) in setups {
         let outcome = outcomes.next().ok_or_else(|| Error::new("sweep outcome missing"))??;
-        let Sweeps { iv, output_resistance, vt, .. } = sweep_results(&setup, &outcome.figures)?;
+        let Sweeps { iv, output_resistance, capacitance, disabled, vt, .. } = sweep_results(&setup, &outcome.figures)?;
 
         // holding fits and their checks
         let mut holding = Vec::new();
@@ -154,7 +161,7 @@ fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Libra
             }
         }
         let ngspice_seconds = outcome.ngspice_seconds;
-        results.push(CellSweeps { library, cell, setup, iv, output_resistance, vt, holding, ngspice_seconds });
+        results.push(CellSweeps { library, cell, setup, iv, output_resistance, capacitance, disabled, vt, holding, ngspice_seconds });
     }
     Ok(results)
 }
@@ -185,6 +192,25 @@ fn holding_rows(sweeps: &[CellSweeps]) -> Vec<HoldingRow> {
     rows
 }
 
+fn floating_rows(sweeps: &[CellSweeps]) -> Vec<FloatingRow> {
+    let mut rows = Vec::new();
+    for s in sweeps {
+        for output in &s.disabled {
+            for level in &output.floating {
+                rows.push(FloatingRow {
+                    library: s.library,
+                    cell: s.cell.clone(),
+                    level: output.level.clone(),
+                    temperature: level.temperature,
+                    voltage: level.voltage,
+                    mid_current: level.mid_current,
+                });
+            }
+        }
+    }
+    rows
+}
+
 /// CSV under tables/LIBRARY/PROCESS/CELL
 fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
     for s in sweeps {
@@ -194,6 +220,14 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
             let name = format!("iv_{}.csv", state.short());
             let path = folder.join(name);
             fs::write(&path, s.iv.table(state).to_csv("output_voltage_V", "temperature_C", "current_into_pin_A")).at(&path)?;
+            let path = folder.join(format!("cout_{}.csv", state.short()));
+            fs::write(&path, s.capacitance.table(state).to_csv("output_voltage_V", "temperature_C", "output_capacitance_F")).at(&path)?;
+        }
+        for output in &s.disabled {
+            let path = folder.join(format!("iv_{}.csv", output.key));
+            fs::write(&path, output.iv.to_csv("output_voltage_V", "temperature_C", "current_into_pin_A")).at(&path)?;
+            let path = folder.join(format!("cout_{}.csv", output.key));
+            fs::write(&path, output.capacitance.to_csv("output_voltage_V", "temperature_C", "output_capacitance_F")).at(&path)?;
         }
         for vt in &s.vt.tables {
             let name = format!("vt_{}_{}_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.load * 1e15);
@@ -219,7 +253,7 @@ pub fn characterise_cell(
 ) -> Result<(liberty::Cell, CellReport)> {
     let measured = measure_cell(runner, job)?;
     let report = measured.report.clone();
-    Ok((liberty_cell(job, measured, area, &spec.function, spec.three_state.as_deref(), noise)?, report))
+    Ok((liberty_cell(job, measured, area, &spec.function, spec.three_state.as_deref(), None, noise)?, report))
 }
 
 /// noise data at one corner
@@ -264,19 +298,30 @@ fn corner_cells(kit: &Kit, sample: &Sample, present: &BTreeMap<Library, Vec<Corn
 }
 
 /// noise of every arc from the cell's sweeps
-fn arc_noise(sweeps: &[CellSweeps], cell: &CornerCell) -> Result<Vec<Option<liberty::Noise>>> {
+/// Noise of every arc from the cell's sweeps; a three-state output's disable
+/// arc also carries the tristate curve, and the pin its capacitance with the
+/// driver off.
+fn arc_noise(sweeps: &[CellSweeps], cell: &CornerCell) -> Result<(Vec<Option<liberty::Noise>>, Option<f64>)> {
     let short = cell.spec.name.as_str();
     let Some(found) = sweeps.iter().find(|s| s.library == cell.library && s.cell == short) else {
         fail!("{} {short}: no sweeps", cell.library.short())
     };
-    let noise = noise_from_iv(&found.iv, found.setup.vdd, cell.corner.temp)?;
-    // the held states drive the output: a disable arc carries none
-    Ok(cell
+    let label = format!("{} {short} at {}", cell.library.short(), cell.corner.name());
+    let (vdd, temp) = (found.setup.vdd, cell.corner.temp);
+    let noise = noise_from_iv(&found.iv, vdd, temp).map_err(|e| e.context(&label))?;
+    if cell.spec.three_state.is_none() {
+        return Ok((vec![Some(noise); cell.job.arcs.len()], None));
+    }
+    let tristate = tristate_curve(&found.disabled, vdd, temp).map_err(|e| e.context(&label))?;
+    let capacitance = off_capacitance(&found.disabled, vdd, temp).map_err(|e| e.context(&label))?;
+    let with_tristate = liberty::Noise { tristate: Some(tristate), ..noise.clone() };
+    let per_arc = cell
         .job
         .arcs
         .iter()
-        .map(|arc| (arc.kind != ArcKind::ThreeStateDisable).then(|| noise.clone()))
-        .collect())
+        .map(|arc| Some(if arc.kind == ArcKind::ThreeStateDisable { with_tristate.clone() } else { noise.clone() }))
+        .collect();
+    Ok((per_arc, Some(capacitance)))
 }
 
 /// A cell with an arc past the bound at unseen points is left out, and its row
@@ -356,12 +401,13 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     let mut by_library: BTreeMap<Library, Vec<(liberty::Cell, CellReport)>> = BTreeMap::new();
     for (cell, measurement) in jobs.iter().zip(measured) {
         let mut measurement = measurement?;
-        let noise = arc_noise(&sweeps, cell)?;
+        let (noise, output_capacitance) = arc_noise(&sweeps, cell)?;
         if let Some(found) = sweeps.iter().find(|s| s.library == cell.library && s.cell == cell.spec.name) {
             measurement.report.sweep_seconds = found.ngspice_seconds;
         }
         let report = measurement.report.clone();
-        let written = liberty_cell(&cell.job, measurement, cell.area, &cell.spec.function, cell.spec.three_state.as_deref(), noise)?;
+        let three_state = cell.spec.three_state.as_deref();
+        let written = liberty_cell(&cell.job, measurement, cell.area, &cell.spec.function, three_state, output_capacitance, noise)?;
         by_library.entry(cell.library).or_default().push((written, report));
     }
 
@@ -405,6 +451,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     write_corners(&mut report, &present);
     write_cells(&mut report, &cells, &missing);
     write_holding(&mut report, &holding_rows(&sweeps));
+    write_floating(&mut report, &floating_rows(&sweeps));
     write_libraries(&mut report, &libraries);
     write_runs(&mut report, &runner, started, workers);
     let path = stage.path("reports").join(format!("{}.md", sample.name));

@@ -377,8 +377,9 @@ pub struct RoundRun {
 }
 
 /// Points a deck at most; a longer round is split into decks of even size
-/// that run side by side, so that no one deck bounds the wall time.
-pub const MAX_POINTS_PER_DECK: usize = 500;
+/// that run side by side, so that no one deck bounds the wall time. A deck
+/// loads its models in about 0.5 s, a point runs in 0.01 to 0.1 s.
+pub const MAX_POINTS_PER_DECK: usize = 100;
 
 /// even contiguous shares
 pub fn split_points(points: Vec<NldmPoint>, most: usize) -> Result<Vec<Vec<NldmPoint>>> {
@@ -816,8 +817,8 @@ mod tests {
             (0..n).map(|k| NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 1e-12 * (k + 1) as f64, load: 1e-15 }).collect()
         };
         let sizes = |n: usize, most: usize| -> Vec<usize> { split_points(points(n), most).unwrap().iter().map(Vec::len).collect() };
-        assert_eq!(sizes(500, MAX_POINTS_PER_DECK), [500]);
-        assert_eq!(sizes(501, MAX_POINTS_PER_DECK), [251, 250]);
+        assert_eq!(sizes(100, MAX_POINTS_PER_DECK), [100]);
+        assert_eq!(sizes(101, MAX_POINTS_PER_DECK), [51, 50]);
         assert_eq!(sizes(676, 200), [169, 169, 169, 169]);
         assert_eq!(sizes(0, 200), Vec::<usize>::new());
         let shares = split_points(points(5), 2).unwrap();

@@ -14,6 +14,7 @@ pub fn liberty_cell(
     area: f64,
     function: &str,
     three_state: Option<&str>,
+    output_capacitance: Option<f64>,
     noise: Vec<Option<liberty::Noise>>,
 ) -> Result<liberty::Cell> {
     if noise.len() != job.arcs.len() || measured.tables.len() != job.arcs.len() {
@@ -53,6 +54,7 @@ pub fn liberty_cell(
             name: job.bench.output.clone(),
             function: function.to_string(),
             three_state: three_state.map(str::to_string),
+            capacitance: output_capacitance,
             arcs,
         }],
     })
