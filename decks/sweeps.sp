@@ -72,6 +72,16 @@ foreach t {{temperatures}}
       let i = i + 1
     end
     destroy all
+    * a disabled output left free settles at its floating level, a second
+    * opinion on the zero crossing of its table
+    if k >= {{held_count}}
+      alter rforce = {{free}}
+      op
+      let free = v(y)
+      echo "free_{$s}_{$tname} = $&free"
+      destroy all
+      alter rforce = {{closed}}
+    end
     let k = k + 1
   end
   option gmin = 1e-12

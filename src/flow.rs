@@ -203,6 +203,7 @@ fn floating_rows(sweeps: &[CellSweeps]) -> Vec<FloatingRow> {
                     level: output.level.clone(),
                     temperature: level.temperature,
                     voltage: level.voltage,
+                    free_voltage: level.free_voltage,
                     mid_current: level.mid_current,
                 });
             }

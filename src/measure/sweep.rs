@@ -57,6 +57,10 @@ pub fn vt_stop_times() -> Vec<f64> {
 pub const FORCE_CLOSED: f64 = 1e-6;
 pub const FORCE_OPEN: f64 = 1e15;
 
+/// A free disabled output leaks 1e-14 A per volt near its floating level, so
+/// 1 Pohm to 0 V would move it 80 mV; it is left free through 1e21 ohm.
+pub const FORCE_FREE: f64 = 1e21;
+
 /// Disabled I-V solver settings; the floating levels of hd ebufn_2 at tt moved
 /// by under 1 mV against 1e-21 S and 1e-20 A, and by up to 140 mV at 25 C
 /// against the 1e-12 defaults
@@ -462,6 +466,18 @@ pub struct FloatingLevel {
     pub temperature: f64,
     pub voltage: f64,
     pub mid_current: f64,
+    /// the free output's operating point
+    pub free_voltage: f64,
+}
+
+/// The free output's operating point may lie one sweep step (Vdd/40) from the
+/// table's zero crossing: the table interpolates straight between its points.
+pub fn check_free_level(table_level: f64, free_level: f64, vdd: f64) -> Result<()> {
+    let limit = vdd / IV_STEPS_PER_VDD as f64;
+    if !(table_level.is_finite() && free_level.is_finite()) || (table_level - free_level).abs() > limit {
+        fail!("the free output settles at {free_level} V and the table crosses zero at {table_level} V, more than {limit} V apart");
+    }
+    Ok(())
 }
 
 /// The one voltage where the current rises through zero, interpolated
@@ -502,7 +518,9 @@ pub fn disabled_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> 
             let at = |e: crate::Error| e.context(format!("{label} disabled output {} at {temperature} C", state.level));
             let voltage = floating_level(&iv.x, &currents).map_err(at)?;
             let mid_current = iv.at(0.5 * setup.vdd, temperature).map_err(at)?;
-            floating.push(FloatingLevel { temperature, voltage, mid_current });
+            let free_voltage = figure(figures, &format!("free_{}_t{t}", state.key)).map_err(at)?;
+            check_free_level(voltage, free_voltage, setup.vdd).map_err(at)?;
+            floating.push(FloatingLevel { temperature, voltage, mid_current, free_voltage });
         }
         outputs.push(DisabledOutput {
             key: state.key,
@@ -807,6 +825,9 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             figures.push(format!("iv_points_{key}_t{t}"));
             figures.extend((0..IV_POINTS).map(|k| format!("iv_{key}_t{t}_p{k}")));
         }
+        for state in disabled_states(setup)? {
+            figures.push(format!("free_{}_t{t}", state.key));
+        }
         for (_, _, key) in &states {
             figures.push(format!("rout_{key}_t{t}"));
         }
@@ -838,6 +859,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             ("cell_instance", cell_instance),
             ("closed", number(FORCE_CLOSED)),
             ("open", number(FORCE_OPEN)),
+            ("free", number(FORCE_FREE)),
             ("first_load", number(VT_LOADS[0])),
             ("state_levels", state_levels(setup, &outputs)?.join("\n")),
             ("probe_levels", probe_levels(setup, &probes)?.join("\n")),
@@ -954,6 +976,7 @@ mod tests {
         for t in 0..setup.temperatures.len() {
             for (d, state) in disabled_states(setup).unwrap().iter().enumerate() {
                 let (key, floating) = (&state.key, 0.3 + 0.6 * d as f64 + 0.1 * t as f64);
+                figures.insert(format!("free_{key}_t{t}"), floating + 0.01);
                 figures.insert(format!("iv_points_{key}_t{t}"), IV_POINTS as f64);
                 for (k, v) in setup.iv_voltages().iter().enumerate() {
                     figures.insert(format!("iv_{key}_t{t}_p{k}"), 1e-11 * (1.0 + t as f64) * (v - floating));
@@ -1324,10 +1347,30 @@ mod tests {
         let message = &error.message;
         assert!(message.contains("hdll tt ebufn_2 disabled output A=1 at 150 C") && message.contains("no zero crossing"), "{message}");
 
-        let mut missing = figures;
+        let mut missing = figures.clone();
         missing.remove("iv_off_a0_t0_p7");
         let error = sweep_results(&setup, &missing).unwrap_err();
         assert!(error.message.contains("disabled output A=0") && error.message.contains("iv_off_a0_t0_p7"), "{error}");
+
+        // the free output 10 mV above the crossing is kept; its figure missing, or 50 mV off, fails
+        assert!((off.floating[0].free_voltage - (off.floating[0].voltage + 0.01)).abs() < 1e-12);
+        let mut no_free = figures.clone();
+        no_free.remove("free_off_a1_t1");
+        assert!(sweep_results(&setup, &no_free).unwrap_err().message.contains("free_off_a1_t1"));
+        let mut far = figures;
+        far.insert("free_off_a1_t1".to_string(), 1.05);
+        let error = sweep_results(&setup, &far).unwrap_err();
+        assert!(error.message.contains("A=1 at 150 C") && error.message.contains("free output settles at 1.05 V"), "{error}");
+    }
+
+    #[test]
+    fn free_level_check_just_past_its_limit_both_ways() {
+        // one sweep step at 1.8 V is 45 mV
+        check_free_level(0.5, 0.5449, 1.8).unwrap();
+        check_free_level(0.5449, 0.5, 1.8).unwrap();
+        assert!(check_free_level(0.5, 0.5451, 1.8).is_err());
+        assert!(check_free_level(0.5451, 0.5, 1.8).is_err());
+        assert!(check_free_level(0.5, f64::NAN, 1.8).is_err());
     }
 
     #[test]

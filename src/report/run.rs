@@ -48,6 +48,8 @@ pub struct FloatingRow {
     pub level: String,
     pub temperature: f64,
     pub voltage: f64,
+    /// the free output's operating point
+    pub free_voltage: f64,
     pub mid_current: f64,
 }
 
@@ -111,20 +113,27 @@ pub fn write_floating(report: &mut String, rows: &[FloatingRow]) {
     writeln!(
         report,
         "The floating level is the output voltage where the current into a disabled output crosses zero, interpolated \
-         between sweep points Vdd/40 apart. The last column is the current into the pin at mid-supply.\n"
+         between sweep points Vdd/40 apart. The free output is the operating point of the disabled cell with its output \
+         left open, a second simulation that the job holds within Vdd/40 of the floating level. The last column is the \
+         current into the pin at mid-supply.\n"
     )
     .unwrap();
-    writeln!(report, "| Library | Cell | Input level | Temperature (C) | Floating level (V) | Current at mid-supply (A) |\n|---|---|---|---|---|---|")
+    writeln!(
+        report,
+        "| Library | Cell | Input level | Temperature (C) | Floating level (V) | Free output (V) | Current at mid-supply (A) |\n\
+         |---|---|---|---|---|---|---|"
+    )
         .unwrap();
     for row in rows {
         writeln!(
             report,
-            "| {} | {} | {} | {} | {:.3} | {:.3e} |",
+            "| {} | {} | {} | {} | {:.3} | {:.3} | {:.3e} |",
             row.library.short(),
             row.cell,
             row.level,
             row.temperature,
             row.voltage,
+            row.free_voltage,
             row.mid_current
         )
         .unwrap();
@@ -358,13 +367,14 @@ mod tests {
             level: level.to_string(),
             temperature,
             voltage,
+            free_voltage: voltage + 0.0021,
             mid_current,
         };
         let mut text = String::new();
         write_floating(&mut text, &[row("A=0", 25.0, 0.43397, 1.2449e-13), row("A=1", 150.0, 1.78274, -1.38774e-10)]);
         assert!(text.starts_with("## Disabled outputs\n\nThe floating level is"), "{text}");
-        assert!(text.contains("| hd | ebufn_2 | A=0 | 25 | 0.434 | 1.245e-13 |\n"), "{text}");
-        assert!(text.contains("| hd | ebufn_2 | A=1 | 150 | 1.783 | -1.388e-10 |\n"), "{text}");
+        assert!(text.contains("| hd | ebufn_2 | A=0 | 25 | 0.434 | 0.436 | 1.245e-13 |\n"), "{text}");
+        assert!(text.contains("| hd | ebufn_2 | A=1 | 150 | 1.783 | 1.785 | -1.388e-10 |\n"), "{text}");
 
         let mut none = String::new();
         write_floating(&mut none, &[]);
