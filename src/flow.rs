@@ -488,7 +488,7 @@ fn write_runs(report: &mut String, runner: &Runner, started: Instant, workers: u
     }
     writeln!(report, "| wall time | {wall:.1} s |").unwrap();
     writeln!(report, "| workers | {workers} |").unwrap();
-    if wall > 0.0 {
+    if stats.ngspice_runs > 0 && wall > 0.0 {
         writeln!(report, "| summed ngspice time over wall time over workers | {:.2} |", stats.ngspice_seconds / wall / workers as f64).unwrap();
     }
 }

@@ -1,0 +1,32 @@
+output capacitance of a disabled hd ebufn_2 at two frequencies
+* ---------------------------------------------------------------------------
+* capacitance_frequency.sp   Disabled output capacitance at 100 Hz, 100 MHz
+* ---------------------------------------------------------------------------
+* Run from the repository root with PDK_ROOT=/opt/pdk:
+*   SPICE_USERINIT_DIR=build/spiceinit ngspice -b tests/cases/review/capacitance_frequency.sp
+* TE_B=1 and A=0, the output forced to 1.125 V at -40 C; gmin and abstol are
+* lowered as the sweep deck lowers them for disabled outputs.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+
+vdd   vpwr 0 1.8
+va    a    0 0
+vte   te_b 0 1.8
+vout  z    0 dc 1.125 ac 1
+x1    a te_b 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2
+
+.control
+set temp = -40
+option gmin = 1e-18
+option abstol = 1e-16
+foreach f 100 1e8
+  ac lin 1 $f $f
+  let c = -imag(vout#branch) / (2 * pi * $f)
+  echo "capacitance_at_$f = $&c"
+  destroy all
+end
+quit
+.endc
+.end

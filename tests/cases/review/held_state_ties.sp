@@ -1,0 +1,39 @@
+held-low candidates of hd nor2_1: current and output capacitance
+* ---------------------------------------------------------------------------
+* held_state_ties.sp     nor2_1 held low by A or by B, at mid-supply
+* ---------------------------------------------------------------------------
+* Run from the repository root with PDK_ROOT=/opt/pdk:
+*   SPICE_USERINIT_DIR=build/spiceinit ngspice -b tests/cases/review/held_state_ties.sp
+* The output is forced to 0.9 V at 25 C; the current into the pin and the
+* capacitance at 100 Hz are printed for A=1 B=0 and for A=0 B=1.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+
+vdd   vpwr 0 1.8
+va    a    0 1.8
+vb    b    0 0
+vout  y    0 dc 0.9 ac 1
+x1    a b 0 0 vpwr vpwr y sky130_fd_sc_hd__nor2_1
+
+.control
+set temp = 25
+op
+let current_a = -vout#branch
+echo "current_held_by_a = $&current_a"
+ac lin 1 100 100
+let c = -imag(vout#branch) / (2 * pi * 100)
+echo "capacitance_held_by_a = $&c"
+destroy all
+alter va dc = 0
+alter vb dc = 1.8
+op
+let current_b = -vout#branch
+echo "current_held_by_b = $&current_b"
+ac lin 1 100 100
+let c = -imag(vout#branch) / (2 * pi * 100)
+echo "capacitance_held_by_b = $&c"
+quit
+.endc
+.end

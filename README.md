@@ -46,7 +46,7 @@ The options of `swank run` are listed below.
 
 | Option | Default | Meaning |
 |---|---|---|
-| `--sample ci` | `ci` | the fixed sample of libraries, cells and corners |
+| `--sample ci` | `ci` | the fixed sample: inv_2, buf_8, nand2_4, nor2_1, ebufn_2 and clkbuf_4 of both libraries at tt_025C_1v80 |
 | `--build DIR` | `build` | build folder; its cache is shared by every job that uses it |
 | `--workers N` | the number of cores | parallel ngspice runs, one thread each |
 | `--library hd` | all of the sample | keep one library of the sample; may be repeated |
@@ -61,7 +61,20 @@ job runs ngspice in run folders of its own under `build/runs/`, and a run that f
 the signal. A cell whose arc misses the timing bound between grid points is left out of the written Liberty, and
 the job fails unless `signoff/pending` holds the row that it prints.
 
-## 4. Layout
+## 4. Measurements
+
+The conventions of the written figures are listed below; the run report gives the figures of each run.
+
+| Figure | Convention |
+|---|---|
+| NLDM delay and transition | straight input ramps whose 20 to 80 % time is the index slew with the header's derate; delay at 50 %, transition at the header's thresholds; error-controlled stepping with a print step of 1/204 of the window and a largest step of ten print steps |
+| `three_state_enable` | the output is pulled to the opposite rail until 40 ps, released by 60 ps and left floating there when the enable ramp starts at 80 ps |
+| `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
+| Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at nine output biases from 0 to Vdd, for every held and disabled state, checked against the charge of a 20 mV output step at one point |
+| `steady_state_current_tristate` | the disabled output, A=0 or A=1, with the least current at mid-supply; its floating level is checked against the operating point of the free output |
+| Three-state pin capacitance | charge over the swing from 0 to Vdd of the disabled output capacitance, averaged over A=0 and A=1 |
+
+## 5. Layout
 
 The folders of the repository are listed below.
 
@@ -69,7 +82,7 @@ The folders of the repository are listed below.
 |---|---|
 | `src/kit/` | corners, cell specifications, netlists, LEF, Liberty headers and kit tables |
 | `src/spice/` | deck rendering, ngspice runner, cache, stop on signals, progress |
-| `src/measure/` | sweeps, NLDM testbench, grid and refinement, pin capacitance, leakage |
+| `src/measure/` | sweeps, NLDM testbench with three-state arcs, grid and refinement, pin capacitance, leakage |
 | `src/fit/` | holding resistance and its second opinions |
 | `src/write/` | Liberty writer, its cells and noise groups |
 | `src/report/` | run report and the pending list |
