@@ -161,3 +161,32 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
     };
     Ok((job, spec))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn three_state_edges_from_the_condition() {
+        let spec = cell_spec("ebufn_2").unwrap();
+        assert_eq!(three_state_edge(&spec, &spec.arcs[1]).unwrap(), Edge::Fall);
+        assert_eq!(three_state_edge(&spec, &spec.arcs[2]).unwrap(), Edge::Rise);
+        // a condition active low turns both round
+        let mut low = spec.clone();
+        low.three_state = Some("(!TE_B)".to_string());
+        assert_eq!(three_state_edge(&low, &low.arcs[1]).unwrap(), Edge::Rise);
+        assert_eq!(three_state_edge(&low, &low.arcs[2]).unwrap(), Edge::Fall);
+        // A does not three-state the output, and a combinational arc has no such edge
+        let mut from_a = spec.arcs[1].clone();
+        from_a.related_pin = "A".to_string();
+        from_a.side_inputs = vec![("TE_B".to_string(), false)];
+        from_a.fall_side_inputs = Some(vec![("TE_B".to_string(), false)]);
+        let error = three_state_edge(&spec, &from_a).unwrap_err();
+        assert!(error.message.contains("A does not switch the output between driven and three-state"), "{error}");
+        assert!(three_state_edge(&spec, &spec.arcs[0]).is_err());
+        // a garbled condition fails
+        let mut garbled = spec.clone();
+        garbled.three_state = Some("(TE_B".to_string());
+        assert!(three_state_edge(&garbled, &garbled.arcs[1]).is_err());
+    }
+}
