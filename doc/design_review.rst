@@ -45,12 +45,14 @@ of this project that covers it. A finding whose part is not built yet names its 
      - ``tests/liberty.rs``: ``every_ebufn_2_edge_resolves`` (every ebufn_2 edge of both libraries at tt_025C_1v80,
        at the lightest and heaviest kit loads) and ``disable_edge_that_never_moves_fails_naming_its_arc``;
        ``src/measure/nldm.rs`` tests ``enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor``,
-       ``disable_values_need_a_start_near_the_rail``, ``disable_delay_step_by_hand`` and
+       ``disable_values_need_a_start_on_its_rails_side``, ``disable_delay_step_by_hand`` and
        ``disable_check_limit_both_ways``. The CI sign-off re-simulates the A and enable arcs of ebufn_2 in both
        libraries; it does not simulate ``three_state_disable``, so every run holds the disable delay step between the
        two heaviest loads to the hand figure of the resistor's charging (run report). Disabled I-V and output
        capacitance at both levels of A: ``tests/sweeps.rs`` ``hd_ebufn_2_disabled_output_at_tt`` and the
-       ``src/measure/sweep.rs`` tests ``disabled_tables_and_floating_levels`` and ``floating_level_limits``. The CI
+       ``src/measure/sweep.rs`` tests ``disabled_tables_and_floating_levels``, ``floating_level_limits`` and
+       ``free_level_check_just_past_its_limit_both_ways`` (the free output's operating point against the table's
+       zero crossing, in every sweep deck of a three-state cell). The CI
        sample covers tt_025C_1v80 only; ss and ff are ``swank:corners:ci_sample``.
    * - 5
      - One deck for each search step would need 12,320 decks and 146 min on 8 cores.
@@ -58,8 +60,8 @@ of this project that covers it. A finding whose part is not built yet names its 
      - Whole search in one deck by ``alter``; temperatures looped in one deck; N found once a geometry.
      - Temperatures looped in one deck: the sweep deck of ``src/measure/sweep.rs``. Deck, run and time counts of
        the main job, the ngspice time of every cell-corner and the wall time of ``.ci/run`` on 8 and 2 cores are in
-       ``reports/ci.md`` (runs L and M). Every deck carries the model section inline, which ngspice reads in
-       0.4 s where the ``.lib`` call took 6.7 s (``tests/liberty.rs``
+       ``reports/ci.md`` (runs L and M). Every deck carries the model section inline, which ngspice reads in a
+       median 0.43 s where the ``.lib`` call took 6.78 s (``reports/ci.md``, section 4; ``tests/liberty.rs``
        ``inline_model_section_equals_the_lib_call`` holds both to equal figures). The search is not built:
        ``swank:search:alignment``.
    * - 6

@@ -744,7 +744,7 @@ mod tests {
     }
 
     #[test]
-    fn disable_values_need_a_start_near_the_rail() {
+    fn disable_values_need_a_start_on_its_rails_side() {
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
         let mut plan = plan(Edge::Fall);
         plan.kind = ArcKind::ThreeStateDisable;
