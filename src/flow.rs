@@ -11,7 +11,7 @@ use std::time::Instant;
 use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
 use crate::kit::cells::{ArcKind, CellSpec, HeldState};
 use crate::kit::corner::{Corner, Library, Process};
-use crate::kit::header::read_header;
+use crate::kit::header::{read_header, LibertyHeader};
 use crate::kit::lef::cell_area;
 use crate::kit::netlist::load_cell;
 use crate::kit::{corners, Kit};
@@ -244,19 +244,6 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
 // Cells and libraries
 // ---------------------------------------------------------------------------
 
-/// one cell as Liberty
-pub fn characterise_cell(
-    runner: &Runner,
-    job: &CellJob,
-    area: f64,
-    spec: &CellSpec,
-    noise: Vec<Option<liberty::Noise>>,
-) -> Result<(liberty::Cell, CellReport)> {
-    let measured = measure_cell(runner, job)?;
-    let report = measured.report.clone();
-    Ok((liberty_cell(job, measured, area, &spec.function, spec.three_state.as_deref(), None, noise)?, report))
-}
-
 /// noise data at one corner
 pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Result<liberty::Noise> {
     let setup = SweepSetup::from_kit(kit, corner.library, corner.process, cell)?;
@@ -277,10 +264,22 @@ pub struct CornerCell {
     pub area: f64,
 }
 
+/// Liberty corner and kit header of one library
+struct LibraryCorner {
+    corner: Corner,
+    header: LibertyHeader,
+}
+
 /// Jobs of every library's cells at its Liberty corner, the most arcs first,
 /// so that the longest refinement chains start first.
-fn corner_cells(kit: &Kit, sample: &Sample, present: &BTreeMap<Library, Vec<Corner>>, cells: &BTreeMap<Library, Vec<String>>) -> Result<Vec<CornerCell>> {
+fn corner_cells(
+    kit: &Kit,
+    sample: &Sample,
+    present: &BTreeMap<Library, Vec<Corner>>,
+    cells: &BTreeMap<Library, Vec<String>>,
+) -> Result<(Vec<CornerCell>, BTreeMap<Library, LibraryCorner>)> {
     let mut jobs = Vec::new();
+    let mut corners = BTreeMap::new();
     for &library in &sample.libraries {
         let corner: Corner = present[&library]
             .iter()
@@ -293,21 +292,25 @@ fn corner_cells(kit: &Kit, sample: &Sample, present: &BTreeMap<Library, Vec<Corn
             let area = cell_area(kit, library, cell)?;
             jobs.push(CornerCell { library, corner: corner.clone(), job, spec, area });
         }
+        corners.insert(library, LibraryCorner { corner, header });
     }
     jobs.sort_by_key(|c| std::cmp::Reverse(c.job.arcs.len()));
-    Ok(jobs)
+    Ok((jobs, corners))
 }
 
-/// noise of every arc from the cell's sweeps
+/// the sweeps of one cell
+fn sweeps_of<'a>(sweeps: &'a [CellSweeps], cell: &CornerCell) -> Result<&'a CellSweeps> {
+    match sweeps.iter().find(|s| s.library == cell.library && s.cell == cell.spec.name) {
+        Some(found) => Ok(found),
+        None => fail!("{} {}: no sweeps", cell.library.short(), cell.spec.name),
+    }
+}
+
 /// Noise of every arc from the cell's sweeps; a three-state output's disable
 /// arc also carries the tristate curve, and the pin its capacitance with the
 /// driver off.
-fn arc_noise(sweeps: &[CellSweeps], cell: &CornerCell) -> Result<(Vec<Option<liberty::Noise>>, Option<f64>)> {
-    let short = cell.spec.name.as_str();
-    let Some(found) = sweeps.iter().find(|s| s.library == cell.library && s.cell == short) else {
-        fail!("{} {short}: no sweeps", cell.library.short())
-    };
-    let label = format!("{} {short} at {}", cell.library.short(), cell.corner.name());
+fn arc_noise(found: &CellSweeps, cell: &CornerCell) -> Result<(Vec<Option<liberty::Noise>>, Option<f64>)> {
+    let label = format!("{} {} at {}", cell.library.short(), cell.spec.name, cell.corner.name());
     let (vdd, temp) = (found.setup.vdd, cell.corner.temp);
     let noise = noise_from_iv(&found.iv, vdd, temp).map_err(|e| e.context(&label))?;
     if cell.spec.three_state.is_none() {
@@ -382,7 +385,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     }
 
     // every deck of the job side by side: cells the most arcs first, then the sweeps
-    let jobs = corner_cells(&kit, sample, &present, &cells)?;
+    let (jobs, mut corners) = corner_cells(&kit, sample, &present, &cells)?;
     runner.expect(jobs.len());
     let (sweeps, measured) = std::thread::scope(|scope| {
         let (runner, stage) = (&runner, &stage);
@@ -402,10 +405,9 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     let mut by_library: BTreeMap<Library, Vec<(liberty::Cell, CellReport)>> = BTreeMap::new();
     for (cell, measurement) in jobs.iter().zip(measured) {
         let mut measurement = measurement?;
-        let (noise, output_capacitance) = arc_noise(&sweeps, cell)?;
-        if let Some(found) = sweeps.iter().find(|s| s.library == cell.library && s.cell == cell.spec.name) {
-            measurement.report.sweep_seconds = found.ngspice_seconds;
-        }
+        let found = sweeps_of(&sweeps, cell)?;
+        let (noise, output_capacitance) = arc_noise(found, cell)?;
+        measurement.report.sweep_seconds = found.ngspice_seconds;
         let report = measurement.report.clone();
         let three_state = cell.spec.three_state.as_deref();
         let written = liberty_cell(&cell.job, measurement, cell.area, &cell.spec.function, three_state, output_capacitance, noise)?;
@@ -413,13 +415,13 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     }
 
     // Liberty of each library, cells in the sample's order
-    let mut outcomes = Vec::new();
+    let mut libraries = Vec::new();
+    let mut missing_rows = Vec::new();
     for &library in &sample.libraries {
-        let Some(corner) = jobs.iter().find(|c| c.library == library).map(|c| c.corner.clone()) else {
-            fail!("{}: no cell of the sample is present", library.short())
+        let Some(LibraryCorner { corner, header }) = corners.remove(&library) else {
+            fail!("{}: no Liberty corner", library.short())
         };
-        let header_file = kit.liberty_path(library, corner.process.header_corner());
-        let header = liberty::header_from_kit(&read_header(&header_file)?, &corner)?;
+        let header = liberty::header_from_kit(&header, &corner)?;
         let mut characterised = by_library.remove(&library).unwrap_or_default();
         let order = |cell: &liberty::Cell| cells[&library].iter().position(|c| library.cell_name(c) == cell.name);
         characterised.sort_by_key(|(cell, _)| order(cell));
@@ -434,14 +436,8 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         let text = liberty::write_library(&liberty::Library { header, cells: selection.written })?;
         fs::write(&path, text).at(&path)?;
         let published = build.join("lib").join(library.short()).join(name);
-        outcomes.push(Ok((LibraryRun { library, path: published, left_out: selection.left_out, reports }, selection.missing_rows)));
-    }
-    let mut libraries = Vec::new();
-    let mut missing_rows = Vec::new();
-    for outcome in outcomes {
-        let (outcome, rows): (LibraryRun, Vec<String>) = outcome?;
-        missing_rows.extend(rows);
-        libraries.push(outcome);
+        missing_rows.extend(selection.missing_rows);
+        libraries.push(LibraryRun { library, path: published, left_out: selection.left_out, reports });
     }
 
     // report

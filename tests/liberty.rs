@@ -526,7 +526,9 @@ fn hd_inv_2_cell_reads_back_without_warning() {
     assert!(noise.high.currents[0] < 0.0 && noise.low.currents[noise.low.currents.len() - 1] > 0.0);
     assert!(noise.high.resistance > 100.0 && noise.high.resistance < 100e3);
     let spec = swank::kit::cells::cell_spec("inv_2").unwrap();
-    let (cell, report) = swank::flow::characterise_cell(&runner, &job, 3.7536, &spec, vec![Some(noise)]).unwrap();
+    let measured = swank::measure::cell::measure_cell(&runner, &job).unwrap();
+    let report = measured.report.clone();
+    let cell = swank::write::cell::liberty_cell(&job, measured, 3.7536, &spec.function, None, None, vec![Some(noise)]).unwrap();
     let library = Library { header: swank::write::liberty::header_from_kit(&header, &tt_corner(library)).unwrap(), cells: vec![cell] };
     assert_eq!(library.header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
     let text = write_library(&library).unwrap();

@@ -150,7 +150,6 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
     let job = CellJob {
         library: library.short().to_string(),
         corner: corner.name(),
-        process: corner.process.name().to_string(),
         models: kit.model_lines(corner.process)?,
         includes: kit.model_files(corner.process)?,
         temperature: corner.temp,

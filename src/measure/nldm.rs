@@ -302,7 +302,6 @@ pub const DISABLE_HAND_LIMIT: f64 = 1.25;
 pub struct CellJob {
     pub library: String,
     pub corner: String,
-    pub process: String,
     /// the process's model section as deck lines
     pub models: String,
     pub includes: Vec<PathBuf>,
@@ -315,8 +314,8 @@ pub struct CellJob {
 }
 
 impl CellJob {
-    /// `points` fills a template's points field where it has one
-    pub fn deck(&self, template: &str, stem: &str, sources: String, extra: Vec<(&str, String)>, points: Option<String>, figures: Vec<String>) -> Result<Deck> {
+    /// the fields every cell deck has, and `extra` for its own
+    pub fn deck(&self, template: &str, stem: &str, sources: String, extra: Vec<(&str, String)>, figures: Vec<String>) -> Result<Deck> {
         let mut fields = vec![
             ("cell", self.bench.cell_name.clone()),
             ("corner", self.corner.clone()),
@@ -328,9 +327,6 @@ impl CellJob {
             ("cell_name", self.bench.cell_name.clone()),
             ("temperature", format!("{}", self.temperature)),
         ];
-        if let Some(points) = points {
-            fields.push(("points", points));
-        }
         fields.extend(extra);
         let text = render(template, &fields)?;
         let name = format!("{stem}_{}_{}_{}", self.library, self.bench.cell_name, self.corner);
@@ -509,7 +505,8 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             for (d, share) in shares.iter().enumerate() {
                 let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, share, &job.slew)?;
                 let stem = if shares.len() == 1 { format!("nldm_r{round}") } else { format!("nldm_r{round}d{d}") };
-                decks.push(job.deck("nldm", &stem, job.bench.pwl_sources(), vec![("output", node(&job.bench.output))], Some(text), figures)?);
+                let extra = vec![("output", node(&job.bench.output)), ("points", text)];
+                decks.push(job.deck("nldm", &stem, job.bench.pwl_sources(), extra, figures)?);
                 all_plans.push(plans);
             }
             let outcomes = runner.run_all(&decks);
@@ -690,13 +687,10 @@ mod tests {
     fn ebufn_bench() -> Bench {
         Bench {
             cell_name: "sky130_fd_sc_hd__ebufn_2".to_string(),
-            netlist: String::new(),
             ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"].iter().map(|s| s.to_string()).collect(),
             inputs: vec!["A".to_string(), "TE_B".to_string()],
             output: "Z".to_string(),
-            vdd: 1.8,
-            slew_lower_pct: 20.0,
-            slew_upper_pct: 80.0,
+            ..bench()
         }
     }
 

@@ -38,7 +38,7 @@ pub fn characterise_pins(runner: &Runner, job: &CellJob) -> Result<Pins> {
         ("pincap", pincap.lines.join("\n")),
         ("leakage", leakage.lines.join("\n")),
     ];
-    let deck = job.deck("pins", "pins", job.bench.pwl_sources(), extra, None, figures)?;
+    let deck = job.deck("pins", "pins", job.bench.pwl_sources(), extra, figures)?;
     let outcome = runner.run(&deck)?;
     Ok(Pins {
         capacitances: pincap_values(&pincap, &outcome.figures, job.bench.vdd).map_err(|e| e.context(&deck.name))?,
