@@ -164,8 +164,22 @@ foreach t {{temperatures}}
           alter @vin_{$pin}[pwl] = wave
         end
         alter cload = loads[l]
+        * A window that ends before the output passes 95 % of its swing is
+        * doubled, at most {{vt_doublings}} times; a weak cell at ss and -40 C
+        * needs more than the window sized from hd inv_2.
         let vt_stop = stops[l]
+        let longer = 0
         tran {{time_step}} $&vt_stop 0 {{max_step}}
+        let last_level = (rises[j] * 19 + (1 - rises[j])) * {{vdd}} / 20
+        let final = v(y)[length(v(y)) - 1]
+        while (rises[j] * (final < last_level) + (1 - rises[j]) * (final > last_level)) > 0 and longer < {{vt_doublings}}
+          destroy all
+          let vt_stop = vt_stop * 2
+          let longer = longer + 1
+          tran {{time_step}} $&vt_stop 0 {{max_step}}
+          let last_level = (rises[j] * 19 + (1 - rises[j])) * {{vdd}} / 20
+          let final = v(y)[length(v(y)) - 1]
+        end
         set p = "{$arc}_{$edge}_l$&l"
         let f = 1
         while f < 20

@@ -11,10 +11,9 @@ use std::time::Instant;
 use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
 use crate::kit::cells::{ArcKind, CellSpec, HeldState};
 use crate::kit::corner::{Corner, Library, Process};
-use crate::kit::header::{read_header, LibertyHeader};
-use crate::kit::lef::cell_area;
-use crate::kit::netlist::load_cell;
-use crate::kit::{corners, Kit};
+use crate::kit::cells::CELLS;
+use crate::kit::library::KitLibrary;
+use crate::kit::Kit;
 use crate::measure::cell::{cell_job, measure_cell, CellMeasurement, CellReport};
 use crate::measure::nldm::CellJob;
 use crate::measure::sweep::{
@@ -33,37 +32,77 @@ use crate::report::pending::{left_out, Row};
 use crate::stage::Stage;
 use crate::{fail, Error, Result};
 
-/// fixed libraries, cells and corner
+/// Cells at corners, signed off in one configuration for each library, since
+/// `signoff` judges every cell of a configuration at every corner of it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    /// configuration name, with `{lib}` for the library
+    pub config: &'static str,
+    pub cells: Vec<&'static str>,
+    /// kit corner names; empty for every corner of the library
+    pub corners: Vec<String>,
+}
+
+impl Group {
+    /// sign-off configuration name
+    pub fn config(&self, library: Library) -> String {
+        self.config.replace("{lib}", library.short())
+    }
+}
+
+/// fixed libraries, cells and corners
 #[derive(Clone, Debug, PartialEq)]
 pub struct Sample {
     pub name: &'static str,
     pub libraries: Vec<Library>,
-    pub cells: Vec<&'static str>,
-    pub sweep_process: Process,
-    pub liberty_corner: &'static str,
+    pub groups: Vec<Group>,
     /// cut by `narrow`
     pub narrowed: bool,
 }
 
 impl Sample {
+    /// All six cells at tt_025C_1v80, and the three cells of the widest
+    /// holding and enable spread at the slow-cold and fast-hot corners.
     pub fn ci() -> Sample {
         Sample {
             name: "ci",
             libraries: Library::all().to_vec(),
-            cells: vec!["inv_2", "buf_8", "nand2_4", "nor2_1", "ebufn_2", "clkbuf_4"],
-            sweep_process: Process::Tt,
-            liberty_corner: "tt_025C_1v80",
+            groups: vec![
+                Group { config: "ci_{lib}", cells: CELLS.to_vec(), corners: vec!["tt_025C_1v80".to_string()] },
+                Group {
+                    config: "ci_{lib}_extremes",
+                    cells: vec!["inv_2", "nor2_1", "ebufn_2"],
+                    corners: vec!["ss_n40C_1v44".to_string(), "ff_150C_1v95".to_string()],
+                },
+            ],
             narrowed: false,
         }
     }
 
-    /// sign-off configuration name
-    pub fn config(&self, library: Library) -> String {
-        format!("{}_{}", self.name, library.short())
+    /// every cell at every corner
+    pub fn full() -> Sample {
+        Sample {
+            name: "full",
+            libraries: Library::all().to_vec(),
+            groups: vec![Group { config: "full_{lib}", cells: CELLS.to_vec(), corners: vec![] }],
+            narrowed: false,
+        }
     }
 
-    /// empty lists keep all
-    pub fn narrow(mut self, libraries: &[String], cells: &[String]) -> Result<Sample> {
+    /// cells of every group, each once, in the order first named
+    pub fn cells(&self) -> Vec<&'static str> {
+        let mut cells = Vec::new();
+        for cell in self.groups.iter().flat_map(|g| &g.cells) {
+            if !cells.contains(cell) {
+                cells.push(*cell);
+            }
+        }
+        cells
+    }
+
+    /// Empty lists keep all. A group of every corner narrowed by corner keeps
+    /// the corners named; a group left with no cell or corner is dropped.
+    pub fn narrow(mut self, libraries: &[String], cells: &[String], corners: &[String]) -> Result<Sample> {
         let mut kept = Vec::new();
         for name in libraries {
             let library = Library::from_name(name)?;
@@ -72,17 +111,36 @@ impl Sample {
             }
             kept.push(library);
         }
+        let all_cells = self.cells();
         for name in cells {
-            if !self.cells.contains(&name.as_str()) {
-                fail!("cell {name} is not in sample {} (cells: {})", self.name, self.cells.join(", "));
+            if !all_cells.contains(&name.as_str()) {
+                fail!("cell {name} is not in sample {} (cells: {})", self.name, all_cells.join(", "));
+            }
+        }
+        for name in corners {
+            Corner::parse(Library::Hd, name).map_err(|e| e.context("--corner"))?;
+            if !self.groups.iter().any(|g| g.corners.is_empty() || g.corners.contains(name)) {
+                fail!("corner {name} is not in sample {}", self.name);
             }
         }
         if !kept.is_empty() {
             self.libraries.retain(|l| kept.contains(l));
             self.narrowed = true;
         }
-        if !cells.is_empty() {
-            self.cells.retain(|c| cells.iter().any(|n| n == c));
+        for group in &mut self.groups {
+            if !cells.is_empty() {
+                group.cells.retain(|c| cells.iter().any(|n| n == c));
+            }
+            if !corners.is_empty() {
+                if group.corners.is_empty() {
+                    group.corners = corners.to_vec();
+                } else {
+                    group.corners.retain(|c| corners.contains(c));
+                }
+            }
+        }
+        if !cells.is_empty() || !corners.is_empty() {
+            self.groups.retain(|g| !g.cells.is_empty() && !g.corners.is_empty());
             self.narrowed = true;
         }
         Ok(self)
@@ -93,8 +151,49 @@ impl Sample {
             return String::new();
         }
         let libraries: Vec<&str> = self.libraries.iter().map(Library::short).collect();
-        format!(", narrowed to libraries {} and cells {}", libraries.join(", "), self.cells.join(", "))
+        let groups: Vec<String> = self
+            .groups
+            .iter()
+            .map(|g| {
+                let corners = if g.corners.is_empty() { "every corner".to_string() } else { g.corners.join(", ") };
+                format!("{} at {corners}", g.cells.join(", "))
+            })
+            .collect();
+        format!(", narrowed to libraries {} and cells {}", libraries.join(", "), groups.join("; "))
     }
+}
+
+/// one Liberty file: a library at a corner, its configuration and cells
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibertyPlan {
+    pub library: Library,
+    pub corner: Corner,
+    pub config: String,
+    pub cells: Vec<String>,
+}
+
+/// The Liberty files of a sample, each corner of a library in one group only,
+/// with the cells its kit holds.
+pub fn liberty_plan(sample: &Sample, kits: &BTreeMap<Library, KitLibrary>) -> Result<Vec<LibertyPlan>> {
+    let mut plans: Vec<LibertyPlan> = Vec::new();
+    for &library in &sample.libraries {
+        let Some(kit) = kits.get(&library) else { fail!("{}: kit inputs not read", library.short()) };
+        for group in &sample.groups {
+            let corners: Vec<Corner> = if group.corners.is_empty() {
+                kit.corners.clone()
+            } else {
+                group.corners.iter().map(|name| kit.corner(name)).collect::<Result<_>>()?
+            };
+            for corner in corners {
+                let config = group.config(library);
+                if let Some(other) = plans.iter().find(|p| p.library == library && p.corner.name() == corner.name()) {
+                    fail!("{} {}: corner is in both {} and {}; a Liberty file belongs to one configuration", library.short(), corner.name(), other.config, config);
+                }
+                plans.push(LibertyPlan { library, corner, config, cells: kit.present(&group.cells) });
+            }
+        }
+    }
+    Ok(plans)
 }
 
 /// sweeps and fits of one cell
@@ -116,29 +215,23 @@ pub struct CellSweeps {
 // Sweeps and second opinions
 // ---------------------------------------------------------------------------
 
-/// held and lacking cells
-pub fn present_cells(kit: &Kit, library: Library, cells: &[&str]) -> Result<(Vec<String>, Vec<(String, String)>)> {
-    let (mut present, mut missing) = (Vec::new(), Vec::new());
-    for cell in cells {
-        match load_cell(kit, library, cell) {
-            Ok(_) => present.push(cell.to_string()),
-            // lacking cells listed, never replaced
-            Err(error) if error.kind == crate::error::ErrorKind::MissingCell => missing.push((cell.to_string(), error.message)),
-            Err(error) => return Err(error.context(format!("{} {cell}", library.short()))),
+/// sweeps of every library, process and cell that a Liberty file needs
+fn sweep_all(kits: &BTreeMap<Library, KitLibrary>, runner: &Runner, plans: &[LibertyPlan]) -> Result<Vec<CellSweeps>> {
+    let mut wanted: Vec<(Library, Process, String)> = Vec::new();
+    for plan in plans {
+        for cell in &plan.cells {
+            let key = (plan.library, plan.corner.process, cell.clone());
+            if !wanted.contains(&key) {
+                wanted.push(key);
+            }
         }
     }
-    Ok((present, missing))
-}
-
-fn sweep_all(kit: &Kit, runner: &Runner, sample: &Sample, cells: &BTreeMap<Library, Vec<String>>) -> Result<Vec<CellSweeps>> {
     let mut setups = Vec::new();
     let mut decks = Vec::new();
-    for &library in &sample.libraries {
-        for cell in &cells[&library] {
-            let setup = SweepSetup::from_kit(kit, library, sample.sweep_process, cell)?;
-            decks.push(sweep_deck(&setup)?);
-            setups.push((library, cell.to_string(), setup));
-        }
+    for (library, process, cell) in wanted {
+        let setup = SweepSetup::from_kit(&kits[&library], process, &cell)?;
+        decks.push(sweep_deck(&setup)?);
+        setups.push((library, cell, setup));
     }
     runner.expect(decks.len());
     let mut outcomes = runner.run_all(&decks).into_iter();
@@ -180,6 +273,7 @@ fn holding_rows(sweeps: &[CellSweeps]) -> Vec<HoldingRow> {
         for &(state, temperature, resistance, difference) in &s.holding {
             rows.push(HoldingRow {
                 library: s.library,
+                process: s.setup.process,
                 cell: s.cell.clone(),
                 state,
                 vector: iv_label(&s.iv, state).to_string(),
@@ -199,6 +293,7 @@ fn floating_rows(sweeps: &[CellSweeps]) -> Vec<FloatingRow> {
             for level in &output.floating {
                 rows.push(FloatingRow {
                     library: s.library,
+                    process: s.setup.process,
                     cell: s.cell.clone(),
                     level: output.level.clone(),
                     temperature: level.temperature,
@@ -245,8 +340,8 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
 // ---------------------------------------------------------------------------
 
 /// noise data at one corner
-pub fn cell_noise(runner: &Runner, kit: &Kit, corner: &Corner, cell: &str) -> Result<liberty::Noise> {
-    let setup = SweepSetup::from_kit(kit, corner.library, corner.process, cell)?;
+pub fn cell_noise(runner: &Runner, kit: &KitLibrary, corner: &Corner, cell: &str) -> Result<liberty::Noise> {
+    let setup = SweepSetup::from_kit(kit, corner.process, cell)?;
     if (setup.vdd - corner.vdd).abs() > 1e-9 {
         fail!("{}: sweep supply {} V differs from the corner's {} V", setup.label(), setup.vdd, corner.vdd);
     }
@@ -264,45 +359,32 @@ pub struct CornerCell {
     pub area: f64,
 }
 
-/// Liberty corner and kit header of one library
-struct LibraryCorner {
-    corner: Corner,
-    header: LibertyHeader,
-}
-
-/// Jobs of every library's cells at its Liberty corner, the most arcs first,
-/// so that the longest refinement chains start first.
-fn corner_cells(
-    kit: &Kit,
-    sample: &Sample,
-    present: &BTreeMap<Library, Vec<Corner>>,
-    cells: &BTreeMap<Library, Vec<String>>,
-) -> Result<(Vec<CornerCell>, BTreeMap<Library, LibraryCorner>)> {
+/// Jobs of every cell-corner, the most arcs first and the slow process before
+/// the others, so that the longest refinement chains start first.
+fn corner_cells(kits: &BTreeMap<Library, KitLibrary>, plans: &[LibertyPlan]) -> Result<Vec<CornerCell>> {
     let mut jobs = Vec::new();
-    let mut corners = BTreeMap::new();
-    for &library in &sample.libraries {
-        let corner: Corner = present[&library]
-            .iter()
-            .find(|c| c.name() == sample.liberty_corner)
-            .cloned()
-            .ok_or_else(|| Error::new(format!("{}: no corner {}", library.short(), sample.liberty_corner)))?;
-        let header = read_header(&kit.liberty_path(library, corner.process.header_corner()))?;
-        for cell in &cells[&library] {
-            let (job, spec) = cell_job(kit, &corner, &header, cell)?;
-            let area = cell_area(kit, library, cell)?;
-            jobs.push(CornerCell { library, corner: corner.clone(), job, spec, area });
+    for plan in plans {
+        let kit = &kits[&plan.library];
+        for cell in &plan.cells {
+            let (job, spec) = cell_job(kit, &plan.corner, cell)?;
+            let area = kit.area(cell)?;
+            jobs.push(CornerCell { library: plan.library, corner: plan.corner, job, spec, area });
         }
-        corners.insert(library, LibraryCorner { corner, header });
     }
-    jobs.sort_by_key(|c| std::cmp::Reverse(c.job.arcs.len()));
-    Ok((jobs, corners))
+    let slow_first = |process: Process| match process {
+        Process::Ss => 0,
+        Process::Tt => 1,
+        Process::Ff => 2,
+    };
+    jobs.sort_by_key(|c| (std::cmp::Reverse(c.job.arcs.len()), slow_first(c.corner.process)));
+    Ok(jobs)
 }
 
-/// the sweeps of one cell
+/// the sweeps of one cell at its corner's process
 fn sweeps_of<'a>(sweeps: &'a [CellSweeps], cell: &CornerCell) -> Result<&'a CellSweeps> {
-    match sweeps.iter().find(|s| s.library == cell.library && s.cell == cell.spec.name) {
+    match sweeps.iter().find(|s| s.library == cell.library && s.cell == cell.spec.name && s.setup.process == cell.corner.process) {
         Some(found) => Ok(found),
-        None => fail!("{} {}: no sweeps", cell.library.short(), cell.spec.name),
+        None => fail!("{} {} {}: no sweeps", cell.library.short(), cell.corner.process.name(), cell.spec.name),
     }
 }
 
@@ -312,6 +394,9 @@ fn sweeps_of<'a>(sweeps: &'a [CellSweeps], cell: &CornerCell) -> Result<&'a Cell
 fn arc_noise(found: &CellSweeps, cell: &CornerCell) -> Result<(Vec<Option<liberty::Noise>>, Option<f64>)> {
     let label = format!("{} {} at {}", cell.library.short(), cell.spec.name, cell.corner.name());
     let (vdd, temp) = (found.setup.vdd, cell.corner.temp);
+    if (vdd - cell.corner.vdd).abs() > 1e-9 {
+        fail!("{label}: sweep supply {vdd} V differs from the corner's {} V", cell.corner.vdd);
+    }
     let noise = noise_from_iv(&found.iv, vdd, temp).map_err(|e| e.context(&label))?;
     if cell.spec.three_state.is_none() {
         return Ok((vec![Some(noise); cell.job.arcs.len()], None));
@@ -373,25 +458,22 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     let runner = Runner::new(build, workers)?;
     let stage = Stage::new(build)?;
 
-    // corners and cells of each library
-    let mut present = BTreeMap::new();
-    let mut cells = BTreeMap::new();
-    let mut missing = BTreeMap::new();
+    // the kit of each library, read once
+    let cells = sample.cells();
+    let mut kits = BTreeMap::new();
     for &library in &sample.libraries {
-        present.insert(library, corners(&kit, library)?);
-        let (found, lacking) = present_cells(&kit, library, &sample.cells)?;
-        cells.insert(library, found);
-        missing.insert(library, lacking);
+        kits.insert(library, KitLibrary::read(&kit, library, &cells)?);
     }
+    let plans = liberty_plan(sample, &kits)?;
 
     // every deck of the job side by side: cells the most arcs first, then the sweeps
-    let (jobs, mut corners) = corner_cells(&kit, sample, &present, &cells)?;
+    let jobs = corner_cells(&kits, &plans)?;
     runner.expect(jobs.len());
     let (sweeps, measured) = std::thread::scope(|scope| {
-        let (runner, stage) = (&runner, &stage);
+        let (runner, stage, kits, plans) = (&runner, &stage, &kits, &plans);
         let handles: Vec<_> = jobs.iter().map(|cell| scope.spawn(move || measure_cell(runner, &cell.job))).collect();
-        let sweeps = scope.spawn(|| -> Result<Vec<CellSweeps>> {
-            let sweeps = sweep_all(&kit, runner, sample, &cells)?;
+        let sweeps = scope.spawn(move || -> Result<Vec<CellSweeps>> {
+            let sweeps = sweep_all(kits, runner, plans)?;
             write_tables(&stage.path("tables"), &sweeps)?;
             Ok(sweeps)
         });
@@ -402,32 +484,36 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         (sweeps.join().unwrap_or_else(|_| Err(Error::new("the sweeps panicked"))), measured)
     });
     let sweeps = sweeps?;
-    let mut by_library: BTreeMap<Library, Vec<(liberty::Cell, CellReport)>> = BTreeMap::new();
+
+    // a sweep deck serves every corner of its process, so each cell-corner carries its share
+    let mut sharing: BTreeMap<(Library, Process, String), usize> = BTreeMap::new();
+    for cell in &jobs {
+        *sharing.entry((cell.library, cell.corner.process, cell.spec.name.clone())).or_default() += 1;
+    }
+    let mut by_corner: BTreeMap<(Library, String), Vec<(liberty::Cell, CellReport)>> = BTreeMap::new();
     for (cell, measurement) in jobs.iter().zip(measured) {
-        let mut measurement = measurement?;
+        let mut measurement = measurement.map_err(|e| e.context(format!("{} at {}", cell.library.short(), cell.corner.name())))?;
         let found = sweeps_of(&sweeps, cell)?;
         let (noise, output_capacitance) = arc_noise(found, cell)?;
-        measurement.report.sweep_seconds = found.ngspice_seconds;
+        let users = sharing[&(cell.library, cell.corner.process, cell.spec.name.clone())];
+        measurement.report.sweep_seconds = found.ngspice_seconds / users as f64;
         let report = measurement.report.clone();
         let three_state = cell.spec.three_state.as_deref();
         let written = liberty_cell(&cell.job, measurement, cell.area, &cell.spec.function, three_state, output_capacitance, noise)?;
-        by_library.entry(cell.library).or_default().push((written, report));
+        by_corner.entry((cell.library, cell.corner.name())).or_default().push((written, report));
     }
 
-    // Liberty of each library, cells in the sample's order
+    // Liberty of each library and corner, cells in the sample's order
     let mut libraries = Vec::new();
     let mut missing_rows = Vec::new();
-    for &library in &sample.libraries {
-        let Some(LibraryCorner { corner, header }) = corners.remove(&library) else {
-            fail!("{}: no Liberty corner", library.short())
-        };
-        let header = liberty::header_from_kit(&header, &corner)?;
-        let mut characterised = by_library.remove(&library).unwrap_or_default();
-        let order = |cell: &liberty::Cell| cells[&library].iter().position(|c| library.cell_name(c) == cell.name);
+    for plan in &plans {
+        let (library, corner) = (plan.library, plan.corner);
+        let header = liberty::header_from_kit(kits[&library].header(corner.process)?, &corner)?;
+        let mut characterised = by_corner.remove(&(library, corner.name())).unwrap_or_default();
+        let order = |cell: &liberty::Cell| plan.cells.iter().position(|c| library.cell_name(c) == cell.name);
         characterised.sort_by_key(|(cell, _)| order(cell));
         let reports = characterised.iter().map(|(_, report)| report.clone()).collect();
-        let config = sample.config(library);
-        let selection = select_cells(&config, &corner.name(), characterised, &pending)?;
+        let selection = select_cells(&plan.config, &corner.name(), characterised, &pending)?;
 
         let folder = stage.path("lib").join(library.short());
         fs::create_dir_all(&folder).at(&folder)?;
@@ -437,16 +523,19 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         fs::write(&path, text).at(&path)?;
         let published = build.join("lib").join(library.short()).join(name);
         missing_rows.extend(selection.missing_rows);
-        libraries.push(LibraryRun { library, path: published, left_out: selection.left_out, reports });
+        libraries.push(LibraryRun { library, corner, path: published, left_out: selection.left_out, reports });
     }
 
     // report
+    let present: BTreeMap<Library, Vec<Corner>> = kits.iter().map(|(l, k)| (*l, k.corners.clone())).collect();
+    let found: BTreeMap<Library, Vec<String>> = kits.iter().map(|(l, k)| (*l, k.present(&cells))).collect();
+    let missing: BTreeMap<Library, Vec<(String, String)>> = kits.iter().map(|(l, k)| (*l, k.missing.clone())).collect();
     let mut report = String::new();
     writeln!(report, "# Swank run, sample {}\n", sample.name).unwrap();
     writeln!(report, "Generated by `swank run --sample {}`{}.\n", sample.name, sample.narrowed_note()).unwrap();
     writeln!(report, "The pending list read is `{}`.\n", pending_path.display()).unwrap();
     write_corners(&mut report, &present);
-    write_cells(&mut report, &cells, &missing);
+    write_cells(&mut report, &found, &missing);
     write_holding(&mut report, &holding_rows(&sweeps));
     write_floating(&mut report, &floating_rows(&sweeps));
     write_libraries(&mut report, &libraries);
@@ -493,25 +582,29 @@ fn write_runs(report: &mut String, runner: &Runner, started: Instant, workers: u
 // Netlists against the sign-off's own
 // ---------------------------------------------------------------------------
 
-/// against `signoff_dir/<config>/netlists/`
+/// against `signoff_dir/<config>/netlists/`, for every configuration of the sample
 pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
     let kit = Kit::from_env()?;
     let mut lines = String::new();
     let mut differ = 0;
     for &library in &sample.libraries {
-        for cell in &sample.cells {
-            let name = library.cell_name(cell);
-            let path = signoff_dir.join(sample.config(library)).join("netlists").join(format!("{name}.schematic.spice"));
-            let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
-            // the sign-off netlist is plain SPICE with X devices, as the hd kit file is
-            let theirs = crate::kit::netlist::parse_cell(&text, &path.display().to_string(), Library::Hd, &name)?;
-            let ours = load_cell(&kit, library, cell)?;
-            let (a, b) = (crate::kit::netlist::device_list(&ours), crate::kit::netlist::device_list(&theirs));
-            if a == b {
-                writeln!(lines, "{name}: {} devices agree", a.len()).unwrap();
-            } else {
-                differ += 1;
-                writeln!(lines, "{name}: device lists differ\n  ours:   {a:?}\n  theirs: {b:?}").unwrap();
+        let read = KitLibrary::read(&kit, library, &sample.cells())?;
+        for group in &sample.groups {
+            let config = group.config(library);
+            for cell in &group.cells {
+                let name = library.cell_name(cell);
+                let path = signoff_dir.join(&config).join("netlists").join(format!("{name}.schematic.spice"));
+                let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
+                // the sign-off netlist is plain SPICE with X devices, as the hd kit file is
+                let theirs = crate::kit::netlist::parse_cell(&text, &path.display().to_string(), Library::Hd, &name)?;
+                let ours = read.netlist(cell)?;
+                let (a, b) = (crate::kit::netlist::device_list(ours), crate::kit::netlist::device_list(&theirs));
+                if a == b {
+                    writeln!(lines, "{config} {name}: {} devices agree", a.len()).unwrap();
+                } else {
+                    differ += 1;
+                    writeln!(lines, "{config} {name}: device lists differ\n  ours:   {a:?}\n  theirs: {b:?}").unwrap();
+                }
             }
         }
     }
@@ -524,19 +617,6 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    // made-up inv_999 among real cells
-    #[test]
-    fn missing_cells_are_listed_not_replaced() {
-        let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
-        for library in Library::all() {
-            let (found, missing) = present_cells(&kit, library, &["nand2_4", "inv_999", "inv_2"]).unwrap();
-            assert_eq!(found, ["nand2_4", "inv_2"]);
-            assert_eq!(missing.len(), 1);
-            assert_eq!(missing[0].0, "inv_999");
-            assert!(missing[0].1.contains(&library.cell_name("inv_999")), "{}", missing[0].1);
-        }
-    }
 
     #[test]
     fn compare_netlists_fails_without_signoff_netlists() {

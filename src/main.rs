@@ -33,6 +33,9 @@ enum Command {
         /// Keep only this cell of the sample (inv_2, nand2_4); may be repeated
         #[arg(long = "cell")]
         cells: Vec<String>,
+        /// Keep only this corner of the sample (ss_n40C_1v44); may be repeated
+        #[arg(long = "corner")]
+        corners: Vec<String>,
         /// Pending list (default: signoff/pending of the project that holds the working folder)
         #[arg(long)]
         pending: Option<PathBuf>,
@@ -55,7 +58,19 @@ enum Command {
 
 #[derive(Clone, Copy, ValueEnum)]
 enum Sample {
+    /// six cells at tt_025C_1v80, three at ss_n40C_1v44 and ff_150C_1v95
     Ci,
+    /// six cells at all 14 corners
+    Full,
+}
+
+impl Sample {
+    fn fixed(self) -> swank::flow::Sample {
+        match self {
+            Sample::Ci => swank::flow::Sample::ci(),
+            Sample::Full => swank::flow::Sample::full(),
+        }
+    }
 }
 
 fn main() -> ExitCode {
@@ -63,16 +78,14 @@ fn main() -> ExitCode {
     unsafe { libc::signal(libc::SIGPIPE, libc::SIG_DFL) };
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { sample, build, workers, libraries, cells, pending } => {
+        Command::Run { sample, build, workers, libraries, cells, corners, pending } => {
             let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-            let sample = match sample {
-                Sample::Ci => swank::flow::Sample::ci(),
-            };
+            let sample = sample.fixed();
             if let Err(error) = swank::spice::stop::install() {
                 eprintln!("swank: {error}");
                 return ExitCode::FAILURE;
             }
-            let job = sample.narrow(&libraries, &cells).and_then(|sample| {
+            let job = sample.narrow(&libraries, &cells, &corners).and_then(|sample| {
                 swank::flow::run(&sample, &build, workers, &pending_path(pending)?)
             });
             match job {
@@ -94,10 +107,7 @@ fn main() -> ExitCode {
             }
         },
         Command::Netlists { sample, signoff } => {
-            let sample = match sample {
-                Sample::Ci => swank::flow::Sample::ci(),
-            };
-            match swank::flow::compare_netlists(&sample, &signoff) {
+            match swank::flow::compare_netlists(&sample.fixed(), &signoff) {
                 Ok(lines) => {
                     print!("{lines}");
                     ExitCode::SUCCESS

@@ -420,12 +420,16 @@ fn tt_corner(library: swank::kit::corner::Library) -> swank::kit::corner::Corner
     swank::kit::corner::Corner { library, process: swank::kit::corner::Process::Tt, vdd: 1.8, temp: 25.0 }
 }
 
+/// the kit inputs of one library's cells
+fn kit_of(library: swank::kit::corner::Library, cells: &[&str]) -> swank::kit::library::KitLibrary {
+    let kit = swank::kit::Kit::from_env().unwrap();
+    swank::kit::library::KitLibrary::read(&kit, library, cells).unwrap()
+}
+
 /// hd inv_2 at tt_025C_1v80 as the kit gives it.
 fn inv_2_job() -> CellJob {
-    let kit = swank::kit::Kit::from_env().unwrap();
     let library = swank::kit::corner::Library::Hd;
-    let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
-    swank::measure::cell::cell_job(&kit, &tt_corner(library), &header, "inv_2").unwrap().0
+    swank::measure::cell::cell_job(&kit_of(library, &["inv_2"]), &tt_corner(library), "inv_2").unwrap().0
 }
 
 // Two runners must not share a build folder, because each numbers its run folders from
@@ -514,9 +518,9 @@ fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
 
 #[test]
 fn hd_inv_2_cell_reads_back_without_warning() {
-    let kit = swank::kit::Kit::from_env().unwrap();
     let library = swank::kit::corner::Library::Hd;
-    let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
+    let kit = kit_of(library, &["inv_2"]);
+    let header = kit.header(swank::kit::corner::Process::Tt).unwrap().clone();
     let job = inv_2_job();
     assert_eq!(job.kit_index[0].0.len(), 7);
     assert!((job.kit_index[0].1[6] - 0.331431e-12).abs() < 1e-18);
@@ -555,10 +559,8 @@ fn hd_inv_2_cell_reads_back_without_warning() {
 fn disable_edge_that_never_moves_fails_naming_its_arc() {
     use swank::kit::cells::{ArcKind, TimingSense};
     use swank::measure::bench::ArcSpec;
-    let kit = swank::kit::Kit::from_env().unwrap();
     let library = swank::kit::corner::Library::Hd;
-    let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
-    let mut job = swank::measure::cell::cell_job(&kit, &tt_corner(library), &header, "nand2_4").unwrap().0;
+    let mut job = swank::measure::cell::cell_job(&kit_of(library, &["nand2_4"]), &tt_corner(library), "nand2_4").unwrap().0;
     let low = vec![("A".to_string(), false)];
     job.arcs = vec![ArcSpec {
         related_pin: "B".to_string(),
@@ -575,14 +577,16 @@ fn disable_edge_that_never_moves_fails_naming_its_arc() {
     assert!(message.contains("failed"), "{message}");
 }
 
-// Every ebufn_2 edge resolves at tt_025C_1v80 in both libraries, at the lightest and heaviest kit loads:
-// enable edges from the opposite rail, disable edges into the resistor.
+// Every ebufn_2 edge resolves at the three CI corners in both libraries, at the lightest and heaviest kit
+// loads: enable edges from the opposite rail, disable edges into the resistor.
 #[test]
 fn every_ebufn_2_edge_resolves() {
-    let kit = swank::kit::Kit::from_env().unwrap();
-    for library in swank::kit::corner::Library::all() {
-        let header = swank::kit::header::read_header(&kit.liberty_path(library, "tt_025C_1v80")).unwrap();
-        let job = swank::measure::cell::cell_job(&kit, &tt_corner(library), &header, "ebufn_2").unwrap().0;
+    for (library, corner) in swank::kit::corner::Library::all()
+        .into_iter()
+        .flat_map(|library| ["tt_025C_1v80", "ss_n40C_1v44", "ff_150C_1v95"].map(|corner| (library, corner)))
+    {
+        let kit = kit_of(library, &["ebufn_2"]);
+        let job = swank::measure::cell::cell_job(&kit, &kit.corner(corner).unwrap(), "ebufn_2").unwrap().0;
         assert_eq!(job.arcs.len(), 3);
         let mut points = Vec::new();
         for (arc, (slews, loads)) in job.kit_index.iter().enumerate() {
@@ -592,10 +596,10 @@ fn every_ebufn_2_edge_resolves() {
                 }
             }
         }
-        let values = run_points_in(&job, &points, &format!("ebufn_2_{}", library.short()));
+        let values = run_points_in(&job, &points, &format!("ebufn_2_{}_{corner}", library.short()));
         for (point, value) in points.iter().zip(&values) {
             let kind = job.arcs[point.arc].kind;
-            assert!(value.delay.is_finite(), "{} {kind:?} {point:?}", library.short());
+            assert!(value.delay.is_finite(), "{} {corner} {kind:?} {point:?}", library.short());
             assert_eq!(value.transition.is_some(), kind != swank::kit::cells::ArcKind::ThreeStateDisable);
         }
         // enable into the heavier load is slower

@@ -7,6 +7,7 @@ use std::path::PathBuf;
 use swank::kit::corner::{Library, Process};
 use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
 use swank::kit::cells::HeldState;
+use swank::kit::library::KitLibrary;
 use swank::kit::Kit;
 use swank::spice::runner::Runner;
 use swank::measure::sweep::{
@@ -21,8 +22,8 @@ fn setup(library: Library) -> SweepSetup {
 }
 
 fn cell_setup(library: Library, cell: &str) -> SweepSetup {
-    let kit = Kit::from_env().unwrap();
-    SweepSetup::from_kit(&kit, library, Process::Tt, cell).unwrap()
+    let kit = KitLibrary::read(&Kit::from_env().unwrap(), library, &[cell]).unwrap();
+    SweepSetup::from_kit(&kit, Process::Tt, cell).unwrap()
 }
 
 fn log_step(cell: &str, step: &StepCheck) {

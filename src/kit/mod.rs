@@ -6,6 +6,7 @@ pub mod cells;
 pub mod corner;
 pub mod header;
 pub mod lef;
+pub mod library;
 pub mod netlist;
 pub mod slew;
 
@@ -256,8 +257,101 @@ fn cell_text<'a>(text: &'a str, cell: &str, file: &str) -> Result<&'a str> {
     }
 }
 
-/// A group without timing_type counts as combinational, and a timing_type also
-/// matches the _rise and _fall groups that hdll splits it into.
+/// A kit Liberty file read and its header parsed once, for many tables.
+pub struct KitLiberty {
+    pub file: String,
+    text: String,
+    header: crate::kit::header::LibertyHeader,
+    head_items: Vec<Item>,
+}
+
+impl KitLiberty {
+    pub fn read(path: &Path) -> Result<KitLiberty> {
+        let file = path.display().to_string();
+        let text = read_liberty_text(path)?;
+        let header = parse_header(&text, &file)?;
+        let head_items = library_items(&text, &file)?;
+        Ok(KitLiberty { file, text, header, head_items })
+    }
+
+    /// A group without timing_type counts as combinational, and a timing_type
+    /// also matches the _rise and _fall groups that hdll splits it into.
+    pub fn table(&self, cell: &str, pin: &str, related_pin: &str, timing_type: Option<&str>, table_name: &str) -> Result<Table2> {
+        let file = &self.file;
+        let what = format!("{file}: {cell} pin {pin} related_pin {related_pin} {table_name}");
+        if !TIME_TABLES.contains(&table_name) {
+            fail!("{what}: not one of the tables {}", TIME_TABLES.join(", "));
+        }
+        let Item::Group { items: cell_items, .. } = parse_group(cell_text(&self.text, cell, file)?, &format!("{file}: cell {cell}"))? else {
+            fail!("{what}: cell is not a group");
+        };
+
+        let pins: Vec<&[Item]> =
+            groups(&cell_items, "pin").filter(|(args, _)| args.first().map(String::as_str) == Some(pin)).map(|(_, items)| items).collect();
+        let [pin_items] = pins.as_slice() else {
+            fail!("{what}: cell has {} pin groups named {pin}", pins.len());
+        };
+
+        let mut found = Vec::new();
+        for (_, timing) in groups(pin_items, "timing") {
+            if simple(timing, "related_pin") != Some(related_pin) {
+                continue;
+            }
+            let kind = simple(timing, "timing_type").unwrap_or("combinational");
+            // hdll edge-split types
+            let edge_form = |t: &str| kind.strip_prefix(t).is_some_and(|rest| rest == "_rise" || rest == "_fall");
+            if timing_type.is_some_and(|t| t != kind && !edge_form(t)) {
+                continue;
+            }
+            for (args, table) in groups(timing, table_name) {
+                found.push((kind, args, table));
+            }
+        }
+        let (template, table) = match found.as_slice() {
+            [(_, args, table)] => (args.first().cloned().unwrap_or_default(), *table),
+            [] => fail!("{what}: no such table"),
+            _ => {
+                let kinds: Vec<&str> = found.iter().map(|(kind, _, _)| *kind).collect();
+                fail!("{what}: {} tables, of timing types {}", found.len(), kinds.join(", "))
+            }
+        };
+
+        // axes follow the template's variables
+        let variables = groups(&self.head_items, "lu_table_template")
+            .find(|(args, _)| args.first() == Some(&template))
+            .map(|(_, items)| (simple(items, "variable_1"), simple(items, "variable_2")));
+        if variables != Some((Some("input_net_transition"), Some("total_output_net_capacitance"))) {
+            fail!("{what}: template {template} is missing or not over input_net_transition and total_output_net_capacitance");
+        }
+
+        let axis = |name: &str| -> Result<Vec<f64>> {
+            match complex(table, name) {
+                Some([line]) => numbers(line, &format!("{what} {name}")),
+                _ => fail!("{what}: {name} is missing or not one quoted list"),
+            }
+        };
+        let time = self.header.time_unit.si;
+        let load = self.header.capacitive_load_unit.si;
+        let slews: Vec<f64> = axis("index_1")?.iter().map(|v| v * time).collect();
+        let loads: Vec<f64> = axis("index_2")?.iter().map(|v| v * load).collect();
+        let Some(rows) = complex(table, "values") else {
+            fail!("{what}: values are missing");
+        };
+        let values = rows
+            .iter()
+            .map(|row| Ok(numbers(row, &format!("{what} values"))?.iter().map(|v| v * time).collect()))
+            .collect::<Result<Vec<Vec<f64>>>>()?;
+        Table2::new(slews, loads, values).map_err(|e| e.context(&what))
+    }
+
+    /// index of the cell_rise table; `timing_type` picks among groups of one related pin
+    pub fn arc_index(&self, cell_full_name: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
+        let table = self.table(cell_full_name, pin, related_pin, timing_type, "cell_rise")?;
+        Ok(KitArcIndex { slews: table.x, loads: table.y })
+    }
+}
+
+/// one table from a file read for it alone
 pub fn read_kit_table_of_type(
     path: &Path,
     cell: &str,
@@ -266,73 +360,7 @@ pub fn read_kit_table_of_type(
     timing_type: Option<&str>,
     table_name: &str,
 ) -> Result<Table2> {
-    let file = path.display().to_string();
-    let what = format!("{file}: {cell} pin {pin} related_pin {related_pin} {table_name}");
-    if !TIME_TABLES.contains(&table_name) {
-        fail!("{what}: not one of the tables {}", TIME_TABLES.join(", "));
-    }
-    let text = read_liberty_text(path)?;
-    let header = parse_header(&text, &file)?;
-    let head_items = library_items(&text, &file)?;
-    let Item::Group { items: cell_items, .. } = parse_group(cell_text(&text, cell, &file)?, &format!("{file}: cell {cell}"))? else {
-        fail!("{what}: cell is not a group");
-    };
-
-    let pins: Vec<&[Item]> = groups(&cell_items, "pin").filter(|(args, _)| args.first().map(String::as_str) == Some(pin)).map(|(_, items)| items).collect();
-    let [pin_items] = pins.as_slice() else {
-        fail!("{what}: cell has {} pin groups named {pin}", pins.len());
-    };
-
-    let mut found = Vec::new();
-    for (_, timing) in groups(pin_items, "timing") {
-        if simple(timing, "related_pin") != Some(related_pin) {
-            continue;
-        }
-        let kind = simple(timing, "timing_type").unwrap_or("combinational");
-        // hdll edge-split types
-        let edge_form = |t: &str| kind.strip_prefix(t).is_some_and(|rest| rest == "_rise" || rest == "_fall");
-        if timing_type.is_some_and(|t| t != kind && !edge_form(t)) {
-            continue;
-        }
-        for (args, table) in groups(timing, table_name) {
-            found.push((kind, args, table));
-        }
-    }
-    let (template, table) = match found.as_slice() {
-        [(_, args, table)] => (args.first().cloned().unwrap_or_default(), *table),
-        [] => fail!("{what}: no such table"),
-        _ => {
-            let kinds: Vec<&str> = found.iter().map(|(kind, _, _)| *kind).collect();
-            fail!("{what}: {} tables, of timing types {}", found.len(), kinds.join(", "))
-        }
-    };
-
-    // axes follow the template's variables
-    let variables = groups(&head_items, "lu_table_template")
-        .find(|(args, _)| args.first() == Some(&template))
-        .map(|(_, items)| (simple(items, "variable_1"), simple(items, "variable_2")));
-    if variables != Some((Some("input_net_transition"), Some("total_output_net_capacitance"))) {
-        fail!("{what}: template {template} is missing or not over input_net_transition and total_output_net_capacitance");
-    }
-
-    let axis = |name: &str| -> Result<Vec<f64>> {
-        match complex(table, name) {
-            Some([line]) => numbers(line, &format!("{what} {name}")),
-            _ => fail!("{what}: {name} is missing or not one quoted list"),
-        }
-    };
-    let time = header.time_unit.si;
-    let load = header.capacitive_load_unit.si;
-    let slews: Vec<f64> = axis("index_1")?.iter().map(|v| v * time).collect();
-    let loads: Vec<f64> = axis("index_2")?.iter().map(|v| v * load).collect();
-    let Some(rows) = complex(table, "values") else {
-        fail!("{what}: values are missing");
-    };
-    let values = rows
-        .iter()
-        .map(|row| Ok(numbers(row, &format!("{what} values"))?.iter().map(|v| v * time).collect()))
-        .collect::<Result<Vec<Vec<f64>>>>()?;
-    Table2::new(slews, loads, values).map_err(|e| e.context(&what))
+    KitLiberty::read(path)?.table(cell, pin, related_pin, timing_type, table_name)
 }
 
 /// one timing group per related pin
@@ -342,8 +370,7 @@ pub fn read_kit_table(path: &Path, cell: &str, pin: &str, related_pin: &str, tab
 
 /// index of the cell_rise table; `timing_type` picks among groups of one related pin
 pub fn read_arc_index(path: &Path, cell_full_name: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
-    let table = read_kit_table_of_type(path, cell_full_name, pin, related_pin, timing_type, "cell_rise")?;
-    Ok(KitArcIndex { slews: table.x, loads: table.y })
+    KitLiberty::read(path)?.arc_index(cell_full_name, pin, related_pin, timing_type)
 }
 
 #[cfg(test)]

@@ -4,9 +4,7 @@
 
 use crate::kit::cells::{cell_spec, Arc, ArcKind, CellSpec};
 use crate::kit::corner::Corner;
-use crate::kit::header::LibertyHeader;
-use crate::kit::netlist::load_cell;
-use crate::kit::{read_arc_index, Kit};
+use crate::kit::library::KitLibrary;
 use crate::measure::bench::{ArcSpec, Bench, Edge};
 use crate::measure::grid::Miss;
 use crate::measure::nldm::{characterise_nldm, ArcTables, CellJob, RoundRun};
@@ -109,14 +107,15 @@ pub fn three_state_edge(spec: &CellSpec, arc: &Arc) -> Result<Edge> {
 
 /// The kit index comes from the kit's Liberty file of this corner, or of the
 /// process's header corner where the kit ships none; only the index is read.
-pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: &str) -> Result<(CellJob, CellSpec)> {
+pub fn cell_job(kit: &KitLibrary, corner: &Corner, cell_short: &str) -> Result<(CellJob, CellSpec)> {
     let spec = cell_spec(cell_short)?;
     let library = corner.library;
-    let netlist = load_cell(kit, library, cell_short)?;
+    if library != kit.library {
+        fail!("{cell_short} at {}: kit inputs of {} given for a {} corner", corner.name(), kit.library.short(), library.short());
+    }
+    let header = kit.header(corner.process)?;
+    let netlist = kit.netlist(cell_short)?;
     let cell_name = library.cell_name(cell_short);
-    let index_file = kit
-        .shipped_liberty(corner)
-        .unwrap_or_else(|| kit.liberty_path(library, corner.process.header_corner()));
 
     let mut arcs = Vec::new();
     let mut kit_index = Vec::new();
@@ -133,8 +132,8 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
             kind: arc.kind,
             related_edge,
         });
-        let index = read_arc_index(&index_file, &cell_name, &spec.output, &arc.related_pin, timing_type)?;
-        kit_index.push((index.slews, index.loads));
+        let index = kit.arc_index(corner, cell_short, &arc.related_pin, timing_type)?;
+        kit_index.push((index.slews.clone(), index.loads.clone()));
     }
 
     let bench = Bench {
@@ -150,8 +149,8 @@ pub fn cell_job(kit: &Kit, corner: &Corner, header: &LibertyHeader, cell_short: 
     let job = CellJob {
         library: library.short().to_string(),
         corner: corner.name(),
-        models: kit.model_lines(corner.process)?,
-        includes: kit.model_files(corner.process)?,
+        models: kit.models(corner.process)?.lines.clone(),
+        includes: kit.models(corner.process)?.files.clone(),
         temperature: corner.temp,
         bench,
         arcs,

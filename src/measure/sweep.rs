@@ -9,9 +9,8 @@ use crate::kit::cells::{cell_spec, evaluate, ArcKind, CellSpec, InputVector};
 use crate::kit::corner::{Library, Process};
 use crate::spice::deck::{render, Deck};
 use crate::kit::cells::HeldState;
-use crate::kit::Kit;
-use crate::kit::header::read_header;
-use crate::kit::netlist::{load_cell, CellNetlist};
+use crate::kit::library::KitLibrary;
+use crate::kit::netlist::CellNetlist;
 use crate::kit::slew::SlewConvention;
 use crate::measure::bench::{instance_nodes, level, pin_key, sweep_node, sweep_source};
 use crate::table::Table2;
@@ -45,6 +44,11 @@ pub const VT_MAX_STEP: f64 = 50e-12;
 pub const VT_STOP_TIME: f64 = 100e-9;
 pub const VT_SHORTEST_STOP: f64 = 2e-9;
 
+/// Times a V-t window may double until the output passes 95 % of its swing:
+/// the windows were sized from hd inv_2, and ebufn_2 and nor2_1 at ss and
+/// -40 C are about three times slower.
+pub const VT_DOUBLINGS: usize = 3;
+
 /// stop time of each V-t load
 pub fn vt_stop_times() -> Vec<f64> {
     let largest = VT_LOADS[VT_LOADS.len() - 1];
@@ -77,13 +81,15 @@ pub const CAPACITANCE_FREQUENCY: f64 = 100.0;
 
 /// Step of the second opinion, centred on mid-supply. The internal node of hd
 /// nor2_1 held low gave 10 % less charge over a 1 ns window and settled by
-/// 10 ns; a 20 ps maximum step moved its charge by 0.7 %.
+/// 10 ns at tt; at ss and 25 C it gave 31 % less over 20 ns and came within
+/// 1 % of the ac figure over 200 ns. A 20 ps maximum step moved its charge by
+/// 0.7 %.
 pub const STEP_SIZE: f64 = 0.02;
 pub const STEP_START: f64 = 20e-12;
 pub const STEP_RAMP: f64 = 20e-12;
 pub const STEP_TIME_STEP: f64 = 0.2e-12;
 pub const STEP_MAX_STEP: f64 = 20e-12;
-pub const STEP_STOP: f64 = 20e-9;
+pub const STEP_STOP: f64 = 200e-9;
 
 /// step bias, the mid-supply capacitance bias
 const STEP_BIAS_INDEX: usize = (CAPACITANCE_POINTS - 1) / 2;
@@ -111,19 +117,20 @@ pub struct SweepSetup {
 }
 
 impl SweepSetup {
-    /// supply and slew from header
-    pub fn from_kit(kit: &Kit, library: Library, process: Process, cell: &str) -> Result<SweepSetup> {
-        let header = read_header(&kit.liberty_path(library, process.header_corner()))?;
+    /// supply and slew from the process's kit header
+    pub fn from_kit(kit: &KitLibrary, process: Process, cell: &str) -> Result<SweepSetup> {
+        let header = kit.header(process)?;
+        let models = kit.models(process)?;
         Ok(SweepSetup {
-            library,
+            library: kit.library,
             process,
             vdd: header.vdd()?,
             temperatures: process.temperatures().to_vec(),
-            models: kit.model_lines(process)?,
-            model_files: kit.model_files(process)?,
+            models: models.lines.clone(),
+            model_files: models.files.clone(),
             slew: header.slew()?,
             spec: cell_spec(cell)?,
-            netlist: load_cell(kit, library, cell)?,
+            netlist: kit.netlist(cell)?.clone(),
         })
     }
 
@@ -894,6 +901,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             ("time_step", number(VT_TIME_STEP)),
             ("stop_times", number_list(&vt_stop_times())),
             ("max_step", number(VT_MAX_STEP)),
+            ("vt_doublings", VT_DOUBLINGS.to_string()),
             ("input_half", number(0.5 * setup.vdd)),
         ],
     )?;

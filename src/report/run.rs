@@ -7,7 +7,7 @@ use std::fmt::Write as _;
 use std::path::PathBuf;
 
 use crate::kit::cells::HeldState;
-use crate::kit::corner::{Corner, Library};
+use crate::kit::corner::{Corner, Library, Process, MODEL_TEMPERATURE_LIMIT};
 use crate::measure::cell::CellReport;
 use crate::{fail, Result};
 
@@ -22,6 +22,7 @@ pub struct LeftOut {
 #[derive(Clone, Debug, PartialEq)]
 pub struct LibraryRun {
     pub library: Library,
+    pub corner: Corner,
     pub path: PathBuf,
     pub left_out: Vec<LeftOut>,
     pub reports: Vec<CellReport>,
@@ -31,6 +32,7 @@ pub struct LibraryRun {
 #[derive(Clone, Debug, PartialEq)]
 pub struct HoldingRow {
     pub library: Library,
+    pub process: Process,
     pub cell: String,
     pub state: HeldState,
     pub vector: String,
@@ -43,6 +45,7 @@ pub struct HoldingRow {
 #[derive(Clone, Debug, PartialEq)]
 pub struct FloatingRow {
     pub library: Library,
+    pub process: Process,
     pub cell: String,
     /// as in `A=0`
     pub level: String,
@@ -51,6 +54,15 @@ pub struct FloatingRow {
     /// the free output's operating point
     pub free_voltage: f64,
     pub mid_current: f64,
+}
+
+/// a temperature past the device models' range, flagged
+pub fn extrapolated_mark(temperature: f64) -> &'static str {
+    if temperature > MODEL_TEMPERATURE_LIMIT {
+        " (extrapolated)"
+    } else {
+        ""
+    }
 }
 
 pub fn write_corners(report: &mut String, present: &BTreeMap<Library, Vec<Corner>>) {
@@ -85,17 +97,22 @@ pub fn write_holding(report: &mut String, rows: &[HoldingRow]) {
          The last column is its difference from ngspice's small-signal output resistance of the same state.\n"
     )
     .unwrap();
-    writeln!(report, "| Library | Cell | State | Vector | Temperature (C) | Resistance (ohm) | Against .tf |\n|---|---|---|---|---|---|---|")
-        .unwrap();
+    writeln!(
+        report,
+        "| Library | Process | Cell | State | Vector | Temperature (C) | Resistance (ohm) | Against .tf |\n|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
     for row in rows {
         writeln!(
             report,
-            "| {} | {} | {} | {} | {} | {:.1} | {:+.2} % |",
+            "| {} | {} | {} | {} | {} | {}{} | {:.1} | {:+.2} % |",
             row.library.short(),
+            row.process.name(),
             row.cell,
             row.state.name(),
             row.vector,
             row.temperature,
+            extrapolated_mark(row.temperature),
             row.resistance,
             100.0 * row.difference
         )
@@ -120,18 +137,20 @@ pub fn write_floating(report: &mut String, rows: &[FloatingRow]) {
     .unwrap();
     writeln!(
         report,
-        "| Library | Cell | Input level | Temperature (C) | Floating level (V) | Free output (V) | Current at mid-supply (A) |\n\
-         |---|---|---|---|---|---|---|"
+        "| Library | Process | Cell | Input level | Temperature (C) | Floating level (V) | Free output (V) | Current at mid-supply (A) |\n\
+         |---|---|---|---|---|---|---|---|"
     )
         .unwrap();
     for row in rows {
         writeln!(
             report,
-            "| {} | {} | {} | {} | {:.3} | {:.3} | {:.3e} |",
+            "| {} | {} | {} | {} | {}{} | {:.3} | {:.3} | {:.3e} |",
             row.library.short(),
+            row.process.name(),
             row.cell,
             row.level,
             row.temperature,
+            extrapolated_mark(row.temperature),
             row.voltage,
             row.free_voltage,
             row.mid_current
@@ -152,17 +171,17 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     .unwrap();
     writeln!(
         report,
-        "| Library | Cell | Related pin | Timing type | Slews | Loads | Rounds that added points | Misses left | Worst error at unseen points |\n\
-         |---|---|---|---|---|---|---|---|---|"
+        "| Library | Corner | Cell | Related pin | Timing type | Slews | Loads | Rounds that added points | Misses left | Worst error at unseen points |\n\
+         |---|---|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
     for run in libraries {
-        let library = run.library;
+        let (library, corner) = (run.library, corner_label(&run.corner));
         for cell in &run.reports {
             for arc in &cell.arcs {
                 writeln!(
                     report,
-                    "| {} | {} | {} | {} | {} | {} | {} | {} | {:.0} % |",
+                    "| {} | {corner} | {} | {} | {} | {} | {} | {} | {} | {:.0} % |",
                     library.short(),
                     cell.cell,
                     arc.related_pin,
@@ -177,7 +196,7 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
             }
         }
         for out in &run.left_out {
-            writeln!(report, "| {} | {} | left out: {} | | | | | | |", library.short(), out.cell, out.reason).unwrap();
+            writeln!(report, "| {} | {corner} | {} | left out: {} | | | | | | |", library.short(), out.cell, out.reason).unwrap();
         }
     }
     writeln!(report).unwrap();
@@ -185,14 +204,15 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     writeln!(
         report,
         "The ngspice time of each cell-corner is given below: its NLDM decks, its pin capacitance and leakage deck, \
-         and its sweep deck, which serves every temperature of its process. The time of a deck taken from the cache is \
-         the time stored with its entry.\n"
+         and its share of its sweep deck, which serves every temperature of its process and is shared equally by the \
+         cell-corners of that process in this run. The time of a deck taken from the cache is the time stored with its \
+         entry.\n"
     )
     .unwrap();
     writeln!(
         report,
-        "| Library | Cell | NLDM decks | Points | NLDM (s) | Pin deck (s) | Sweep deck (s) | Total (s) | From cache |\n\
-         |---|---|---|---|---|---|---|---|---|"
+        "| Library | Corner | Cell | NLDM decks | Points | NLDM (s) | Pin deck (s) | Sweep share (s) | Total (s) | From cache |\n\
+         |---|---|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
     let mut totals = Vec::new();
@@ -205,8 +225,9 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
             totals.push(total);
             writeln!(
                 report,
-                "| {} | {} | {} | {points} | {nldm:.1} | {:.1} | {:.1} | {total:.1} | {cached} |",
+                "| {} | {} | {} | {} | {points} | {nldm:.1} | {:.1} | {:.1} | {total:.1} | {cached} |",
                 run.library.short(),
+                corner_label(&run.corner),
                 cell.cell,
                 cell.nldm_runs.len(),
                 cell.pin_seconds,
@@ -223,11 +244,11 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
 
     let ratios: Vec<String> = libraries
         .iter()
-        .flat_map(|run| run.reports.iter().map(move |cell| (run.library, cell)))
-        .flat_map(|(library, cell)| {
+        .flat_map(|run| run.reports.iter().map(move |cell| (run, cell)))
+        .flat_map(|(run, cell)| {
             cell.arcs.iter().filter(|arc| !arc.disable_hand_ratios.is_empty()).map(move |arc| {
                 let shown: Vec<String> = arc.disable_hand_ratios.iter().map(|r| format!("{r:.3}")).collect();
-                format!("| {} | {} | {} | {} |", library.short(), cell.cell, arc.related_pin, shown.join(", "))
+                format!("| {} | {} | {} | {} | {} |", run.library.short(), corner_label(&run.corner), cell.cell, arc.related_pin, shown.join(", "))
             })
         })
         .collect();
@@ -240,12 +261,17 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
              the job fails past a factor of 1.25 either way.\n"
         )
         .unwrap();
-        writeln!(report, "| Library | Cell | Related pin | Step over hand figure (0 to Z, 1 to Z) |\n|---|---|---|---|").unwrap();
+        writeln!(report, "| Library | Corner | Cell | Related pin | Step over hand figure (0 to Z, 1 to Z) |\n|---|---|---|---|---|").unwrap();
         for line in ratios {
             writeln!(report, "{line}").unwrap();
         }
         writeln!(report).unwrap();
     }
+}
+
+/// corner name, flagged past the device models' range
+fn corner_label(corner: &Corner) -> String {
+    format!("{}{}", corner.name(), extrapolated_mark(corner.temp))
 }
 
 /// A pending row: its key and its reason.
@@ -345,16 +371,18 @@ mod tests {
         ];
         let run = LibraryRun {
             library: Library::Hd,
+            corner: Corner { library: Library::Hd, process: Process::Ff, vdd: 1.95, temp: 150.0 },
             path: PathBuf::from("build/lib/hd/x.lib"),
             left_out: vec![LeftOut { cell: "sky130_fd_sc_hd__nand2_4".to_string(), reason: "arc B at 104 %".to_string() }],
             reports: vec![report],
         };
         let mut text = String::new();
         write_libraries(&mut text, &[run]);
-        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | 2 | 210 | 3.7 | 4.0 | 10.0 | 17.7 | 1 |"), "{text}");
+        let corner = "ff_150C_1v95 (extrapolated)";
+        assert!(text.contains(&format!("| hd | {corner} | sky130_fd_sc_hd__inv_2 | 2 | 210 | 3.7 | 4.0 | 10.0 | 17.7 | 1 |")), "{text}");
         assert!(text.contains("The mean over 1 cell-corners is 17.7 s of ngspice."), "{text}");
-        assert!(text.contains("| hd | sky130_fd_sc_hd__nand2_4 | left out: arc B at 104 % |"), "{text}");
-        assert!(text.contains("| hd | sky130_fd_sc_hd__inv_2 | A | combinational | 11 | 14 | 2 | 0 | 50 % |"), "{text}");
+        assert!(text.contains(&format!("| hd | {corner} | sky130_fd_sc_hd__nand2_4 | left out: arc B at 104 % |")), "{text}");
+        assert!(text.contains(&format!("| hd | {corner} | sky130_fd_sc_hd__inv_2 | A | combinational | 11 | 14 | 2 | 0 | 50 % |")), "{text}");
         assert!(text.contains("the time stored with its entry."), "{text}");
         assert!(!text.contains("Disable delays"), "{text}");
     }
@@ -363,6 +391,7 @@ mod tests {
     fn floating_levels_by_cell_level_and_temperature() {
         let row = |level: &str, temperature: f64, voltage: f64, mid_current: f64| FloatingRow {
             library: Library::Hd,
+            process: Process::Tt,
             cell: "ebufn_2".to_string(),
             level: level.to_string(),
             temperature,
@@ -373,8 +402,8 @@ mod tests {
         let mut text = String::new();
         write_floating(&mut text, &[row("A=0", 25.0, 0.43397, 1.2449e-13), row("A=1", 150.0, 1.78274, -1.38774e-10)]);
         assert!(text.starts_with("## Disabled outputs\n\nThe floating level is"), "{text}");
-        assert!(text.contains("| hd | ebufn_2 | A=0 | 25 | 0.434 | 0.436 | 1.245e-13 |\n"), "{text}");
-        assert!(text.contains("| hd | ebufn_2 | A=1 | 150 | 1.783 | 1.785 | -1.388e-10 |\n"), "{text}");
+        assert!(text.contains("| hd | tt | ebufn_2 | A=0 | 25 | 0.434 | 0.436 | 1.245e-13 |\n"), "{text}");
+        assert!(text.contains("| hd | tt | ebufn_2 | A=1 | 150 (extrapolated) | 1.783 | 1.785 | -1.388e-10 |\n"), "{text}");
 
         let mut none = String::new();
         write_floating(&mut none, &[]);
