@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
-// mod.rs                 Liberty writer and its noise groups
+// mod.rs                 Liberty writer, noise groups and Yosys proof
 // ---------------------------------------------------------------------------
 
 pub mod cell;
 pub mod liberty;
+pub mod mapping;
 pub mod noise;

@@ -1,0 +1,435 @@
+// ---------------------------------------------------------------------------
+// mapping.rs             Yosys mapping and proof of a written Liberty
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::io::ErrorKind as IoErrorKind;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::thread;
+use std::time::{Duration, Instant};
+
+use crate::error::{ErrorKind, IoPath};
+use crate::kit::cells::CELLS;
+use crate::kit::corner::Library;
+use crate::kit::Kit;
+use crate::{fail, Error, Result};
+
+// ---------------------------------------------------------------------------
+// Script, design and run folder
+// ---------------------------------------------------------------------------
+
+const SCRIPT: &str = include_str!("../../decks/yosys_map.ys");
+const DESIGN: &str = include_str!("../../tests/cases/yosys/bus_slice.v");
+
+// files of the run folder
+const LIBERTY_FILE: &str = "liberty.lib";
+const DESIGN_FILE: &str = "bus_slice.v";
+const MODELS_FILE: &str = "models.v";
+const CONSTRAINTS_FILE: &str = "abc.constr";
+const MAPPED_FILE: &str = "mapped.v";
+const SCRIPT_FILE: &str = "map.ys";
+const LOG_FILE: &str = "yosys.log";
+const CONSOLE_FILE: &str = "yosys.console";
+const TEMPORARY_FOLDER: &str = "tmp";
+
+/// A run takes about a second; a run this long has hung.
+pub const TIME_LIMIT: Duration = Duration::from_secs(120);
+
+/// the one line `sat -prove` prints for a proof
+pub const PROOF_PASSED: &str = "SAT proof finished - no model found: SUCCESS!";
+
+/// A written Liberty mapped and proven equal to the design.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mapping {
+    pub liberty: PathBuf,
+    /// instances by full cell name
+    pub cells_used: BTreeMap<String, usize>,
+    pub proof: String,
+    /// wall time of the Yosys run
+    pub seconds: f64,
+}
+
+impl Mapping {
+    /// one line for a report
+    pub fn summary(&self) -> String {
+        let cells: Vec<String> = self.cells_used.iter().map(|(cell, count)| format!("{cell} {count}")).collect();
+        format!("{}: proven equal in {:.1} s with {}", self.liberty.display(), self.seconds, cells.join(", "))
+    }
+}
+
+/// the kit's Verilog cell models
+pub fn verilog_models_path(kit: &Kit, library: Library) -> PathBuf {
+    match library {
+        Library::Hd => kit.pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"),
+        Library::Hdll => kit.pdk_root.join("sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v"),
+    }
+}
+
+/// Maps the bus slice with the Liberty and proves the mapped netlist equal to
+/// the source over the kit's cell models. `work` belongs to the run: its own
+/// files in it are replaced, nothing else is removed.
+pub fn map_and_prove(kit: &Kit, library: Library, liberty: &Path, work: &Path) -> Result<Mapping> {
+    let text = fs::read_to_string(liberty).at(liberty)?;
+    check_liberty_cells(&text, library).map_err(|e| e.context(liberty.display()))?;
+    let models_path = verilog_models_path(kit, library);
+    let models_text = fs::read_to_string(&models_path).at(&models_path)?;
+    let models = CELLS
+        .iter()
+        .map(|cell| functional_model(&models_text, &library.cell_name(cell), &models_path))
+        .collect::<Result<Vec<String>>>()?;
+
+    let work = std::path::absolute(work).at(work)?;
+    clear_run_files(&work)?;
+    let script = render(
+        SCRIPT,
+        &[
+            ("liberty", LIBERTY_FILE),
+            ("design", DESIGN_FILE),
+            ("models", MODELS_FILE),
+            ("constraints", CONSTRAINTS_FILE),
+            ("mapped", MAPPED_FILE),
+            ("prefix", library.prefix()),
+        ],
+    )?;
+    for (name, content) in [
+        (LIBERTY_FILE, text.as_str()),
+        (DESIGN_FILE, DESIGN),
+        (MODELS_FILE, &models.join("\n\n")),
+        (SCRIPT_FILE, &script),
+    ] {
+        let path = work.join(name);
+        fs::write(&path, content).at(&path)?;
+    }
+
+    let start = Instant::now();
+    let exit = run_yosys(&work).map_err(|e| e.context(liberty.display()))?;
+    let seconds = start.elapsed().as_secs_f64();
+    let read = |name: &str| -> Result<String> {
+        let path = work.join(name);
+        let bytes = fs::read(&path).map_err(|e| Error::new(format!("{}: yosys output {}: {e}", liberty.display(), path.display())))?;
+        Ok(String::from_utf8_lossy(&bytes).into_owned())
+    };
+    let proof = judge_run(liberty, exit, &read(LOG_FILE)?, &read(CONSOLE_FILE)?)?;
+    let netlist = read(MAPPED_FILE)?;
+    let cells_used = check_cells_used(count_cells(&netlist), library)
+        .map_err(|e| e.context(format!("{}: mapped netlist {}", liberty.display(), work.join(MAPPED_FILE).display())))?;
+    Ok(Mapping { liberty: liberty.to_path_buf(), cells_used, proof, seconds })
+}
+
+fn clear_run_files(work: &Path) -> Result<()> {
+    fs::create_dir_all(work).at(work)?;
+    for name in [LIBERTY_FILE, DESIGN_FILE, MODELS_FILE, CONSTRAINTS_FILE, MAPPED_FILE, SCRIPT_FILE, LOG_FILE, CONSOLE_FILE] {
+        let path = work.join(name);
+        match fs::remove_file(&path) {
+            Err(e) if e.kind() != IoErrorKind::NotFound => return Err(e).at(&path),
+            _ => {}
+        }
+    }
+    let temporary = work.join(TEMPORARY_FOLDER);
+    match fs::remove_dir_all(&temporary) {
+        Err(e) if e.kind() != IoErrorKind::NotFound => return Err(e).at(&temporary),
+        _ => {}
+    }
+    fs::create_dir(&temporary).at(&temporary)
+}
+
+/// exit code, none for a signal
+fn run_yosys(work: &Path) -> Result<Option<i32>> {
+    let console_path = work.join(CONSOLE_FILE);
+    let console = fs::File::create(&console_path).at(&console_path)?;
+    let mut command = Command::new("yosys");
+    command
+        .args(["-q", "-l", LOG_FILE, "-s", SCRIPT_FILE])
+        .current_dir(work)
+        // abc makes its folders under TMPDIR, so they stay in the run folder
+        .env("TMPDIR", work.join(TEMPORARY_FOLDER))
+        .stdin(Stdio::null())
+        .stdout(console.try_clone().at(&console_path)?)
+        .stderr(console);
+    let mut child = match command.spawn() {
+        Ok(child) => child,
+        Err(e) if e.kind() == IoErrorKind::NotFound => fail!("yosys is not installed or not on PATH"),
+        Err(e) => fail!("starting yosys: {e}"),
+    };
+    let start = Instant::now();
+    loop {
+        match child.try_wait() {
+            Ok(Some(status)) => return Ok(status.code()),
+            Ok(None) if start.elapsed() > TIME_LIMIT => {
+                let _ = child.kill();
+                let _ = child.wait();
+                fail!("yosys ran past its {} s limit and was ended", TIME_LIMIT.as_secs());
+            }
+            Ok(None) => thread::sleep(Duration::from_millis(20)),
+            Err(e) => fail!("waiting for yosys: {e}"),
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Script fields
+// ---------------------------------------------------------------------------
+
+/// Fills every `{{name}}`; an unknown, unused or unfilled field fails.
+pub fn render(template: &str, fields: &[(&str, &str)]) -> Result<String> {
+    let mut out = String::with_capacity(template.len());
+    let mut used = vec![false; fields.len()];
+    let mut rest = template;
+    while let Some(open) = rest.find("{{") {
+        out.push_str(&rest[..open]);
+        let after = &rest[open + 2..];
+        let Some(close) = after.find("}}") else { fail!("field {{{{ without }}}} in the script template") };
+        let name = &after[..close];
+        let Some(index) = fields.iter().position(|(field, _)| *field == name) else {
+            fail!("script template field {{{{{name}}}}} is not filled");
+        };
+        used[index] = true;
+        out.push_str(fields[index].1);
+        rest = &after[close + 2..];
+    }
+    out.push_str(rest);
+    if let Some(index) = used.iter().position(|u| !u) {
+        fail!("field {} is given but the script template has no {{{{{}}}}}", fields[index].0, fields[index].0);
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------------------
+// Liberty cells and kit models
+// ---------------------------------------------------------------------------
+
+/// names of the cell groups, in file order
+pub fn liberty_cells(text: &str) -> Vec<String> {
+    let mut cells = Vec::new();
+    for (at, _) in text.match_indices("cell") {
+        let before = text[..at].chars().next_back();
+        if before.is_some_and(|c| c.is_alphanumeric() || c == '_') {
+            continue;
+        }
+        let Some(rest) = text[at + "cell".len()..].trim_start().strip_prefix('(') else { continue };
+        let Some(close) = rest.find(')') else { continue };
+        let name = rest[..close].trim().trim_matches('"').trim();
+        if !name.is_empty() {
+            cells.push(name.to_string());
+        }
+    }
+    cells
+}
+
+/// each of the six cells once
+pub fn check_liberty_cells(text: &str, library: Library) -> Result<()> {
+    let cells = liberty_cells(text);
+    for cell in CELLS {
+        let name = library.cell_name(cell);
+        match cells.iter().filter(|c| **c == name).count() {
+            1 => {}
+            0 => return Err(Error::of_kind(ErrorKind::MissingCell, format!("no cell {name}, which the mapping design needs"))),
+            count => fail!("cell {name} is defined {count} times"),
+        }
+    }
+    Ok(())
+}
+
+/// The kit file holds four models of each cell: with and without power pins,
+/// each plain and with a specify block. Yosys reads the plain one without
+/// power pins, whose primitives need no user-defined ones.
+pub fn functional_model(text: &str, cell: &str, file: &Path) -> Result<String> {
+    let mut found = Vec::new();
+    for (at, _) in text.match_indices("module ") {
+        if at > 0 && !text[..at].ends_with('\n') {
+            continue;
+        }
+        let rest = &text[at + "module ".len()..];
+        let name: String = rest.trim_start().chars().take_while(|c| c.is_alphanumeric() || *c == '_' || *c == '$').collect();
+        if name != cell {
+            continue;
+        }
+        let Some(end) = rest.find("endmodule") else { fail!("{}: module {cell} has no endmodule", file.display()) };
+        let model = &text[at..at + "module ".len() + end + "endmodule".len()];
+        if !model.contains("VPWR") && !model.contains("specify") {
+            found.push(model);
+        }
+    }
+    match found.as_slice() {
+        [model] => Ok(format!("{model}\n")),
+        [] => Err(Error::of_kind(ErrorKind::MissingCell, format!("{}: no model of {cell} without power pins and timing", file.display()))),
+        _ => fail!("{}: {} models of {cell} without power pins and timing", file.display(), found.len()),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Run outcome
+// ---------------------------------------------------------------------------
+
+/// The passing proof line, or why there is none.
+pub fn proof_line(log: &str) -> Result<String> {
+    let lines: Vec<&str> = log.lines().map(str::trim).filter(|line| line.starts_with("SAT proof finished")).collect();
+    match lines.as_slice() {
+        [line] if *line == PROOF_PASSED => Ok(line.to_string()),
+        [line] => fail!("the mapped netlist is not proven equal to the design: {line}"),
+        [] => fail!("the log reports no proof"),
+        _ => fail!("the log reports {} proofs where one was run", lines.len()),
+    }
+}
+
+/// Any warning, a failed exit or a missing proof fails the Liberty.
+pub fn judge_run(liberty: &Path, exit: Option<i32>, log: &str, console: &str) -> Result<String> {
+    let mut warnings: Vec<&str> = Vec::new();
+    for line in log.lines().chain(console.lines()).map(str::trim) {
+        if line.to_ascii_lowercase().contains("warning") && !warnings.contains(&line) {
+            warnings.push(line);
+        }
+    }
+    let mut reasons = Vec::new();
+    if !warnings.is_empty() {
+        let shown: Vec<&str> = warnings.iter().take(3).copied().collect();
+        reasons.push(format!("yosys warns ({} lines): {}", warnings.len(), shown.join(" | ")));
+    }
+    match exit {
+        Some(0) => {}
+        Some(code) => {
+            let error = log.lines().chain(console.lines()).map(str::trim).find(|line| line.starts_with("ERROR"));
+            reasons.push(format!("yosys exited with code {code} ({})", error.unwrap_or("no ERROR line")));
+        }
+        None => reasons.push("yosys was ended by a signal".to_string()),
+    }
+    let proof = proof_line(log);
+    if let Err(e) = &proof {
+        reasons.push(e.message.clone());
+    }
+    if !reasons.is_empty() {
+        fail!("{}: {}", liberty.display(), reasons.join("; "));
+    }
+    proof
+}
+
+/// Instances by cell type in a netlist from `write_verilog -noexpr`, where
+/// every instance opens with a line `type name (`.
+pub fn count_cells(netlist: &str) -> BTreeMap<String, usize> {
+    let mut counts = BTreeMap::new();
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if let [cell, _, "("] = words.as_slice() {
+            *counts.entry(cell.trim_start_matches('\\').to_string()).or_insert(0) += 1;
+        }
+    }
+    counts
+}
+
+/// Only the six cells, each at least once: a cell left out has its function
+/// unproven.
+pub fn check_cells_used(counts: BTreeMap<String, usize>, library: Library) -> Result<BTreeMap<String, usize>> {
+    let names: Vec<String> = CELLS.iter().map(|cell| library.cell_name(cell)).collect();
+    let foreign: Vec<&str> = counts.keys().filter(|cell| !names.contains(cell)).map(String::as_str).collect();
+    if !foreign.is_empty() {
+        fail!("instances of {}, which are not among the six cells", foreign.join(", "));
+    }
+    let unused: Vec<&str> = names.iter().filter(|name| !counts.contains_key(*name)).map(String::as_str).collect();
+    if !unused.is_empty() {
+        fail!("no instance of {}, so the proof does not cover them", unused.join(", "));
+    }
+    Ok(counts)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PASSING: &str = "Solving problem with 13453 variables and 34722 clauses..\nSAT proof finished - no model found: SUCCESS!\n\nEnd of script.\n";
+    const FAILING: &str = "Solving problem with 13453 variables and 34722 clauses..\nSAT proof finished - model found: FAIL!\n\nERROR: Called with -verify and proof did fail!\n";
+
+    #[test]
+    fn proof_line_passes_only_the_success_line() {
+        assert_eq!(proof_line(PASSING).unwrap(), PROOF_PASSED);
+        assert!(proof_line(FAILING).unwrap_err().message.contains("model found: FAIL!"));
+        assert!(proof_line("").unwrap_err().message.contains("no proof"));
+        assert!(proof_line("SAT proof finished - no model \u{fffd}found: SUCC\n").is_err());
+        assert!(proof_line("SAT proof finished - no model found: SUCCESS!\nSAT proof finished - no model found: SUCCESS!\n").is_err());
+        assert!(proof_line("sat -verify -prove trigger 0\nSUCCESS!\n").is_err());
+    }
+
+    #[test]
+    fn judge_names_the_liberty_and_every_reason() {
+        let liberty = Path::new("/made/up/nokit.lib");
+        assert_eq!(judge_run(liberty, Some(0), PASSING, "").unwrap(), PROOF_PASSED);
+        let e = judge_run(liberty, Some(1), FAILING, "ERROR: Called with -verify and proof did fail!\n").unwrap_err();
+        assert!(e.message.starts_with("/made/up/nokit.lib: "), "{}", e.message);
+        assert!(e.message.contains("code 1") && e.message.contains("not proven equal"), "{}", e.message);
+        let warned = format!("Warning: Wire bus_slice.\\bus [7] is used but has no driver.\n{PASSING}");
+        let e = judge_run(liberty, Some(0), &warned, "Warning: Wire bus_slice.\\bus [7] is used but has no driver.\n").unwrap_err();
+        assert!(e.message.contains("yosys warns (1 lines)"), "{}", e.message);
+        assert!(judge_run(liberty, Some(0), PASSING, "ABC: Warning: The network is combinational\n").is_err());
+        assert!(judge_run(liberty, None, PASSING, "").unwrap_err().message.contains("signal"));
+        assert!(judge_run(liberty, Some(0), "\u{0}\u{1}garbled", "").is_err());
+    }
+
+    #[test]
+    fn cells_counted_in_either_order() {
+        let first = "module bus_slice(a, y);\n  sky130_fd_sc_hd__inv_2 _1_ (\n    .A(a),\n    .Y(n)\n  );\n  sky130_fd_sc_hd__nor2_1 _2_ (\n  );\n  sky130_fd_sc_hd__inv_2 _3_ (\n  );\nendmodule\n";
+        let second = "module bus_slice(a, y);\n  sky130_fd_sc_hd__nor2_1 _2_ (\n  );\n  sky130_fd_sc_hd__inv_2 _3_ (\n  );\n  sky130_fd_sc_hd__inv_2 _1_ (\n  );\nendmodule\n";
+        for netlist in [first, second] {
+            let counts = count_cells(netlist);
+            assert_eq!(counts.len(), 2);
+            assert_eq!((counts["sky130_fd_sc_hd__inv_2"], counts["sky130_fd_sc_hd__nor2_1"]), (2, 1));
+        }
+        assert_eq!(count_cells("  \\$_AND_  _4_ (\n")["$_AND_"], 1);
+    }
+
+    fn all_six(library: Library) -> BTreeMap<String, usize> {
+        CELLS.iter().map(|cell| (library.cell_name(cell), 1)).collect()
+    }
+
+    #[test]
+    fn every_cell_used_and_no_other() {
+        assert!(check_cells_used(all_six(Library::Hd), Library::Hd).is_ok());
+        let mut missing = all_six(Library::Hd);
+        missing.remove("sky130_fd_sc_hd__clkbuf_4");
+        assert!(check_cells_used(missing, Library::Hd).unwrap_err().message.contains("sky130_fd_sc_hd__clkbuf_4"));
+        let mut foreign = all_six(Library::Hd);
+        foreign.insert("$_AND_".to_string(), 1);
+        assert!(check_cells_used(foreign, Library::Hd).unwrap_err().message.contains("$_AND_"));
+        assert!(check_cells_used(all_six(Library::Hdll), Library::Hd).is_err());
+    }
+
+    #[test]
+    fn liberty_cells_listed_and_checked() {
+        let text = "library (x) {\n  cell (\"a__inv_2\") {\n  }\n  cell(b__nor2_1) {\n    test_cell (c) {}\n  }\n}\n";
+        assert_eq!(liberty_cells(text), vec!["a__inv_2", "b__nor2_1"]);
+        let six: String = CELLS.iter().map(|cell| format!("cell (\"{}\") {{ }}\n", Library::Hdll.cell_name(cell))).collect();
+        assert!(check_liberty_cells(&six, Library::Hdll).is_ok());
+        let e = check_liberty_cells(&six, Library::Hd).unwrap_err();
+        assert_eq!(e.kind, ErrorKind::MissingCell);
+        let twice = format!("{six}cell (\"sky130_fd_sc_hdll__nor2_1\") {{ }}\n");
+        assert!(check_liberty_cells(&twice, Library::Hdll).unwrap_err().message.contains("2 times"));
+    }
+
+    #[test]
+    fn plain_model_picked_from_four() {
+        let file = Path::new("/made/up/nokit.v");
+        let text = "module x__inv_2 (Y, A, VPWR);\nendmodule\nmodule x__inv_2 (Y, A, VPWR);\nspecify\nendspecify\nendmodule\nmodule x__inv_2 (Y, A);\n    not n (Y, A);\nendmodule\nmodule x__inv_2 (Y, A);\nspecify\nendspecify\nendmodule\nmodule x__inv_22 (Y, A);\nendmodule\n";
+        assert_eq!(functional_model(text, "x__inv_2", file).unwrap(), "module x__inv_2 (Y, A);\n    not n (Y, A);\nendmodule\n");
+        let e = functional_model(text, "x__nor2_1", file).unwrap_err();
+        assert!(e.kind == ErrorKind::MissingCell && e.message.contains("/made/up/nokit.v"));
+        let doubled = format!("{text}module x__inv_2 (Y, A);\nendmodule\n");
+        assert!(functional_model(&doubled, "x__inv_2", file).unwrap_err().message.contains("2 models"));
+        assert!(functional_model("module x__inv_2 (Y, A);\n", "x__inv_2", file).is_err());
+    }
+
+    #[test]
+    fn script_fields_all_filled_once_known() {
+        assert_eq!(render("read {{a}}; map {{b}} {{a}}", &[("a", "x.lib"), ("b", "y")]).unwrap(), "read x.lib; map y x.lib");
+        assert!(render("read {{a}}", &[]).is_err());
+        assert!(render("read {{a}}", &[("a", "x"), ("b", "y")]).is_err());
+        assert!(render("read {{a", &[("a", "x")]).is_err());
+    }
+
+    #[test]
+    fn template_fields_are_the_ones_filled() {
+        let fields = [("liberty", "l"), ("design", "d"), ("models", "m"), ("constraints", "c"), ("mapped", "n"), ("prefix", "p__")];
+        let script = render(SCRIPT, &fields).unwrap();
+        assert!(script.contains("read_liberty -lib l\n") && script.contains("-dont_use p__clkbuf_4"));
+        assert!(DESIGN.contains("`EBUFN"));
+    }
+}
