@@ -14,8 +14,6 @@ vgnd vgnd 0 0
 * ideal ramps drive the inputs directly, an ideal capacitor loads the output
 {{sources}}
 xdut {{nodes}} {{cell_name}}
-* current out of the cell's output pin
-vsense {{output}}_dut {{output}} 0
 cload {{output}} 0 1f
 
 * A conductance v(pull_g) pulls the output toward v(pull_v): it holds the

@@ -13,8 +13,6 @@ vgnd vgnd 0 0
 * the switching input carries the charge; others sit at non-controlling levels
 {{sources}}
 xdut {{nodes}} {{cell_name}}
-* the instance's output node joins the load through a 0 V source, as in the NLDM deck
-vsense {{output}}_dut {{output}} 0
 cload {{output}} 0 {{load}}
 
 .control

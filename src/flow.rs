@@ -20,13 +20,15 @@ use crate::measure::sweep::{
     sweep_deck, sweep_results, CapacitanceTables, DisabledOutput, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables,
 };
 use crate::report::run::{
-    unseen_point_miss, write_cells, write_corners, write_floating, write_holding, write_libraries, FloatingRow, HoldingRow, LeftOut,
-    LibraryRun,
+    unseen_point_miss, write_cells, write_corners, write_floating, write_holding, write_libraries, write_mappings, FloatingRow,
+    HoldingRow, LeftOut, LibraryRun, MappingRow,
 };
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
+use crate::write::mapping::map_and_prove;
 use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
+use rayon::prelude::*;
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
 use crate::stage::Stage;
@@ -61,8 +63,10 @@ pub struct Sample {
 }
 
 impl Sample {
-    /// All six cells at tt_025C_1v80, and the three cells of the widest
-    /// holding and enable spread at the slow-cold and fast-hot corners.
+    /// All six cells at tt_025C_1v80, and at the slow-cold and fast-hot
+    /// corners the three cells of the widest holding and enable spread with
+    /// clkbuf_4, the cheapest buffer, without which abc cannot map a design
+    /// with the corner's Liberty.
     pub fn ci() -> Sample {
         Sample {
             name: "ci",
@@ -71,7 +75,7 @@ impl Sample {
                 Group { config: "ci_{lib}", cells: CELLS.to_vec(), corners: vec!["tt_025C_1v80".to_string()] },
                 Group {
                     config: "ci_{lib}_extremes",
-                    cells: vec!["inv_2", "nor2_1", "ebufn_2"],
+                    cells: vec!["inv_2", "nor2_1", "ebufn_2", "clkbuf_4"],
                     corners: vec!["ss_n40C_1v44".to_string(), "ff_150C_1v95".to_string()],
                 },
             ],
@@ -505,6 +509,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
 
     // Liberty of each library and corner, cells in the sample's order
     let mut libraries = Vec::new();
+    let mut staged = Vec::new();
     let mut missing_rows = Vec::new();
     for plan in &plans {
         let (library, corner) = (plan.library, plan.corner);
@@ -524,7 +529,18 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         let published = build.join("lib").join(library.short()).join(name);
         missing_rows.extend(selection.missing_rows);
         libraries.push(LibraryRun { library, corner, path: published, left_out: selection.left_out, reports });
+        staged.push((library, corner, path));
     }
+
+    // Yosys maps a design with every written Liberty, proven equal to its source
+    let mappings: Vec<MappingRow> = staged
+        .par_iter()
+        .map(|(library, corner, path)| {
+            let work = stage.path("mapping").join(library.short()).join(corner.name());
+            let mapping = map_and_prove(&kit, *library, path, &work)?;
+            Ok(MappingRow { library: *library, corner: *corner, cells_used: mapping.cells_used, seconds: mapping.seconds })
+        })
+        .collect::<Result<_>>()?;
 
     // report
     let present: BTreeMap<Library, Vec<Corner>> = kits.iter().map(|(l, k)| (*l, k.corners.clone())).collect();
@@ -539,6 +555,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     write_holding(&mut report, &holding_rows(&sweeps));
     write_floating(&mut report, &floating_rows(&sweeps));
     write_libraries(&mut report, &libraries);
+    write_mappings(&mut report, &mappings);
     write_runs(&mut report, &runner, started, workers);
     let path = stage.path("reports").join(format!("{}.md", sample.name));
     fs::write(&path, &report).at(&path)?;

@@ -151,17 +151,9 @@ pub fn instance_nodes(
 }
 
 impl Bench {
-    /// The output pin's node is `node(output)_dut`, which the deck joins to
-    /// `node(output)` through a 0 V source that senses the output current.
     pub fn nodes(&self) -> Result<String> {
-        let pin_node = |pin: &str| {
-            if self.output == pin {
-                Some(format!("{}_dut", node(pin)))
-            } else {
-                self.inputs.iter().any(|p| p == pin).then(|| node(pin))
-            }
-        };
-        let nodes = instance_nodes(&self.cell_name, &self.ports, "vpwr", "vgnd", pin_node)?;
+        let is_pin = |pin: &str| self.inputs.iter().any(|p| p == pin) || self.output == pin;
+        let nodes = instance_nodes(&self.cell_name, &self.ports, "vpwr", "vgnd", |pin| is_pin(pin).then(|| node(pin)))?;
         Ok(nodes.join(" "))
     }
 

@@ -36,14 +36,13 @@ pub const ENABLE_RAMP_START: f64 = 80e-12;
 pub const PULL_TIME_CONSTANT: f64 = 5e-12;
 pub const PULL_OWN_CAPACITANCE: f64 = 20e-15;
 
-/// A disable edge is measured into this resistor to the opposite rail. Its
-/// delay runs to the time the current out of the cell has fallen to
-/// DISABLE_CURRENT of its enabled value, which leaves the delay free of the
-/// resistor's charging of the load, as the kit's own disable tables are. The
-/// time the output has moved DISABLE_MOVE of the supply from its enabled level
-/// is measured beside it, for the hand check of the resistor's charging.
+/// A disable edge is measured into this resistor to the opposite rail, to the
+/// time the output has moved DISABLE_MOVE of the supply from its enabled level.
+/// The enabled level must lie further than that move from the resistor's rail,
+/// or the move would not be defined: hd ebufn_2's stacked hvt pull-up holds
+/// 1.03 V against 10 kohm at tt and 25 C and 0.27 V at ss and -40 C, so the
+/// move is taken from the level and not from the rail.
 pub const DISABLE_RESISTANCE: f64 = 10e3;
-pub const DISABLE_CURRENT: f64 = 0.1;
 pub const DISABLE_MOVE: f64 = 0.1;
 
 /// transient line of one window and its print step
@@ -164,22 +163,12 @@ pub fn nldm_points(
                 Edge::Rise => DISABLE_MOVE * bench.vdd,
                 Edge::Fall => -DISABLE_MOVE * bench.vdd,
             };
-            // the current falls toward zero from either sign
-            let current_edge = match point.output_edge {
-                Edge::Rise => "rise",
-                Edge::Fall => "fall",
-            };
             lines.push(format!("meas tran {tag}_start find v({output}) at={:e}", 0.5 * start));
-            lines.push(format!("meas tran {tag}_on find i(vsense) at={:e}", 0.5 * start));
-            lines.push(format!("let {tag}_off = {tag}_on * {DISABLE_CURRENT:e}"));
-            lines.push(format!(
-                "meas tran {tag}_delay trig v({input}) val={half:e} {in_edge}=1 targ i(vsense) val=$&{tag}_off {current_edge}=1"
-            ));
             lines.push(format!("let {tag}_level = {tag}_start + {step:e}"));
             lines.push(format!(
-                "meas tran {tag}_move trig v({input}) val={half:e} {in_edge}=1 targ v({output}) val=$&{tag}_level {out_edge}=1"
+                "meas tran {tag}_delay trig v({input}) val={half:e} {in_edge}=1 targ v({output}) val=$&{tag}_level {out_edge}=1"
             ));
-            figures.extend([format!("{tag}_start"), format!("{tag}_on"), format!("{tag}_delay"), format!("{tag}_move")]);
+            figures.extend([format!("{tag}_start"), format!("{tag}_delay")]);
         } else {
             let (first, second) = match point.output_edge {
                 Edge::Rise => (lower, upper),
@@ -205,16 +194,14 @@ pub fn nldm_points(
     Ok((lines.join("\n"), figures, plans))
 }
 
-/// Table values of one run; a disable edge gives its delay, the enabled level
-/// it started from and the time of its output's move, and no transition or
-/// energy.
+/// Table values of one run; a disable edge gives its delay and the enabled
+/// level it started from, and no transition or energy.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PointValues {
     pub delay: f64,
     pub transition: Option<f64>,
     pub energy: Option<f64>,
     pub start: Option<f64>,
-    pub moved: Option<f64>,
 }
 
 /// The energy is the VPWR supply energy over the window less the leakage of the
@@ -237,20 +224,16 @@ pub fn point_values(
     let output_edge = plan.point.output_edge;
     let delay = get("delay")?;
     if plan.kind == ArcKind::ThreeStateDisable {
-        let (start, on) = (get("start")?, get("on")?);
-        // the resistor's rail, and the sign of the current a driver sends against it
-        let (rail, sign) = match output_edge {
-            Edge::Rise => (vdd, -1.0),
-            Edge::Fall => (0.0, 1.0),
+        let start = get("start")?;
+        // the resistor's rail
+        let rail = match output_edge {
+            Edge::Rise => vdd,
+            Edge::Fall => 0.0,
         };
-        let room = (start - rail).abs();
-        if room <= DISABLE_MOVE * vdd {
-            fail!("{}: the enabled output starts at {start} V against the resistor, within {DISABLE_MOVE} of the supply of its {rail} V rail", plan.tag);
+        if (start - rail).abs() <= DISABLE_MOVE * vdd {
+            fail!("{}: the enabled output starts at {start} V against the resistor, within the {DISABLE_MOVE} of the supply that it must move from the resistor's {rail} V rail", plan.tag);
         }
-        if sign * on <= 0.0 {
-            fail!("{}: the enabled cell carries {on:e} A out of its output, the wrong sense for a driver against a resistor to {rail} V", plan.tag);
-        }
-        return Ok(PointValues { delay, transition: None, energy: None, start: Some(start), moved: Some(get("move")?) });
+        return Ok(PointValues { delay, transition: None, energy: None, start: Some(start) });
     }
     let transition = get("transition")?;
     if transition <= 0.0 {
@@ -281,18 +264,15 @@ pub fn point_values(
         transition: Some(slew.table_from_measured(transition)),
         energy: Some(supply_energy - leakage - load_energy),
         start: None,
-        moved: None,
     })
 }
 
-/// The time of the output's move between two loads of a disable edge against
-/// the resistor's own charging: R (C2 - C1) ln((Vopp - V0) / (Vopp - V0 - move))
-/// for each load's enabled level V0; a ratio of simulated to hand figure.
+/// The delay between two loads of a disable edge against the resistor's own
+/// charging: R (C2 - C1) ln((Vopp - V0) / (Vopp - V0 - move)) for each load's
+/// enabled level V0; a ratio of simulated to hand figure.
 pub fn disable_hand_ratio(vdd: f64, output_edge: Edge, light: (f64, PointValues), heavy: (f64, PointValues)) -> Result<f64> {
-    let time_to_move = |load: f64, values: &PointValues| -> Result<(f64, f64)> {
-        let (Some(start), Some(moved)) = (values.start, values.moved) else {
-            fail!("disable point at {load:e} F has no enabled level or move time")
-        };
+    let time_to_move = |load: f64, values: &PointValues| -> Result<f64> {
+        let Some(start) = values.start else { fail!("disable point at {load:e} F has no enabled level") };
         let room = match output_edge {
             Edge::Rise => vdd - start,
             Edge::Fall => start,
@@ -301,14 +281,14 @@ pub fn disable_hand_ratio(vdd: f64, output_edge: Edge, light: (f64, PointValues)
         if room <= step {
             fail!("disable point at {load:e} F starts {room} V from the opposite rail, within the {step} V move");
         }
-        Ok((DISABLE_RESISTANCE * load * (room / (room - step)).ln(), moved))
+        Ok(DISABLE_RESISTANCE * load * (room / (room - step)).ln())
     };
     let ((c1, v1), (c2, v2)) = (light, heavy);
     if !(c2 > c1) {
         fail!("disable check needs a heavier second load, got {c1:e} and {c2:e} F");
     }
-    let ((hand1, moved1), (hand2, moved2)) = (time_to_move(c1, &v1)?, time_to_move(c2, &v2)?);
-    Ok((moved2 - moved1) / (hand2 - hand1))
+    let hand = time_to_move(c2, &v2)? - time_to_move(c1, &v1)?;
+    Ok((v2.delay - v1.delay) / hand)
 }
 
 /// simulated over hand delay step, both ways
@@ -687,7 +667,7 @@ mod tests {
         let (text, figures, plans) = nldm_points(&bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
         assert_eq!(figures.len(), 12);
         assert_eq!(figures[6], "p1_delay");
-        assert_eq!(bench().nodes().unwrap(), "n_a n_b vgnd vgnd vpwr vpwr n_y_dut");
+        assert_eq!(bench().nodes().unwrap(), "n_a n_b vgnd vgnd vpwr vpwr n_y");
         // hdll ramp: 0.75 * 100 ps / 0.6 = 125 ps from 20 ps
         assert!(text.contains("alter @v_b[pwl] = [ 0 0e0 2e-11 0e0 1.4500000000000002e-10 1.8e0 ]"), "{text}");
         assert!(text.contains("alter @v_a[pwl] = [ 0 1.8e0 1 1.8e0 ]"));
@@ -747,59 +727,43 @@ mod tests {
         assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
         assert!(text.contains("trig v(n_te_b) val=9e-1 fall=1 targ v(n_z) val=9e-1 rise=1"));
         assert!((plans[0].input_half - 130e-12).abs() < 1e-18);
-        // disable, 1 to Z: A high, TE_B rises, 10 kohm to ground; the current out of Z falls to a tenth,
-        // and the output moves 0.18 V below the enabled level
+        // disable, 1 to Z: A high, TE_B rises, 10 kohm to ground, 0.18 V below the enabled level
         assert!(text.contains("* p1: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{text}");
         assert!(text.contains("alter @v_te_b[pwl] = [ 0 0e0 2e-11 0e0 1.2e-10 1.8e0 ]"), "{text}");
         assert!(text.contains("alter @vpull_g[pwl] = [ 0 1e-4 1 1e-4 ]"));
         assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
-        assert!(text.contains("meas tran p1_start find v(n_z) at=1e-11\nmeas tran p1_on find i(vsense) at=1e-11\nlet p1_off = p1_on * 1e-1\n"), "{text}");
-        assert!(text.contains("trig v(n_te_b) val=9e-1 rise=1 targ i(vsense) val=$&p1_off fall=1"), "{text}");
-        assert!(text.contains("let p1_level = p1_start + -1.8000000000000002e-1\n"), "{text}");
-        assert!(text.contains("meas tran p1_move trig v(n_te_b) val=9e-1 rise=1 targ v(n_z) val=$&p1_level fall=1"), "{text}");
-        assert_eq!(&figures[6..], ["p1_start", "p1_on", "p1_delay", "p1_move"]);
-        // 0 to Z: the sunk current rises toward zero
-        let points = [NldmPoint { arc: 1, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15 }];
-        let (text, _, _) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
-        assert!(text.contains("targ i(vsense) val=$&p0_off rise=1"), "{text}");
+        assert!(text.contains("meas tran p1_start find v(n_z) at=1e-11\nlet p1_level = p1_start + -1.8000000000000002e-1\n"), "{text}");
+        assert!(text.contains("trig v(n_te_b) val=9e-1 rise=1 targ v(n_z) val=$&p1_level fall=1"));
+        assert_eq!(&figures[6..], ["p1_start", "p1_delay"]);
         assert_eq!(plans[1].kind, ArcKind::ThreeStateDisable);
     }
 
     #[test]
-    fn disable_values_need_a_driven_start() {
+    fn disable_values_need_room_for_the_move() {
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
         let mut plan = plan(Edge::Fall);
         plan.kind = ArcKind::ThreeStateDisable;
-        let figures = |start: f64, on: f64, delay: f64| -> BTreeMap<String, f64> {
-            [("p7_start", start), ("p7_on", on), ("p7_delay", delay), ("p7_move", delay + 20e-12)]
-                .into_iter()
-                .map(|(k, v)| (k.to_string(), v))
-                .collect()
+        let figures = |start: f64, delay: f64| -> BTreeMap<String, f64> {
+            [("p7_start".to_string(), start), ("p7_delay".to_string(), delay)].into_iter().collect()
         };
-        // 1 to Z against 10 kohm to 0 V: the level must lie more than 0.18 V above it, the current flow out
-        let values = point_values(&plan, &figures(0.181, 18.1e-6, 40e-12), 1.8, &slew).unwrap();
-        assert_eq!((values.delay, values.start, values.moved), (40e-12, Some(0.181), Some(60e-12)));
-        assert_eq!((values.transition, values.energy), (None, None));
-        let error = point_values(&plan, &figures(0.18, 18e-6, 40e-12), 1.8, &slew).unwrap_err();
+        // 1 to Z against 10 kohm to 0 V: the enabled level must lie more than 0.18 V above it
+        let values = point_values(&plan, &figures(0.181, 40e-12), 1.8, &slew).unwrap();
+        assert_eq!((values.delay, values.start, values.transition, values.energy), (40e-12, Some(0.181), None, None));
+        let error = point_values(&plan, &figures(0.18, 40e-12), 1.8, &slew).unwrap_err();
         assert!(error.message.contains("0.18 V"), "{error}");
-        let error = point_values(&plan, &figures(1.7, -1e-6, 40e-12), 1.8, &slew).unwrap_err();
-        assert!(error.message.contains("wrong sense"), "{error}");
-        // 0 to Z against 10 kohm to 1.8 V: the level must lie below 1.62 V, the current flow in
+        // 0 to Z against 10 kohm to 1.8 V: below 1.62 V
         plan.point.output_edge = Edge::Rise;
-        point_values(&plan, &figures(1.619, -18.1e-6, 40e-12), 1.8, &slew).unwrap();
-        assert!(point_values(&plan, &figures(1.62, -18e-6, 40e-12), 1.8, &slew).is_err());
-        assert!(point_values(&plan, &figures(0.1, 1e-6, 40e-12), 1.8, &slew).is_err());
+        point_values(&plan, &figures(1.619, 40e-12), 1.8, &slew).unwrap();
+        assert!(point_values(&plan, &figures(1.62, 40e-12), 1.8, &slew).is_err());
         // a slow edge lets the output go before its input's 50 % crossing
-        assert_eq!(point_values(&plan, &figures(0.1, -170e-6, -1e-12), 1.8, &slew).unwrap().delay, -1e-12);
-        for name in ["p7_start", "p7_on", "p7_move"] {
-            let mut missing = figures(0.1, -170e-6, 40e-12);
-            missing.remove(name);
-            assert!(point_values(&plan, &missing, 1.8, &slew).is_err(), "{name}");
-        }
+        assert_eq!(point_values(&plan, &figures(0.1, -1e-12), 1.8, &slew).unwrap().delay, -1e-12);
+        let mut missing = figures(0.1, 40e-12);
+        missing.remove("p7_start");
+        assert!(point_values(&plan, &missing, 1.8, &slew).is_err());
     }
 
-    fn disable_values(start: f64, moved: f64) -> PointValues {
-        PointValues { delay: 0.5 * moved, transition: None, energy: None, start: Some(start), moved: Some(moved) }
+    fn disable_values(start: f64, delay: f64) -> PointValues {
+        PointValues { delay, transition: None, energy: None, start: Some(start) }
     }
 
     #[test]
@@ -819,7 +783,6 @@ mod tests {
         assert!(disable_hand_ratio(1.8, Edge::Rise, (20e-15, disable_values(1.7, 1e-12)), heavy).is_err());
         assert!(disable_hand_ratio(1.8, Edge::Rise, heavy, light).is_err());
         assert!(disable_hand_ratio(1.8, Edge::Rise, (20e-15, PointValues { start: None, ..heavy.1 }), heavy).is_err());
-        assert!(disable_hand_ratio(1.8, Edge::Rise, (20e-15, PointValues { moved: None, ..heavy.1 }), heavy).is_err());
     }
 
     #[test]

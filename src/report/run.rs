@@ -274,6 +274,35 @@ fn corner_label(corner: &Corner) -> String {
     format!("{}{}", corner.name(), extrapolated_mark(corner.temp))
 }
 
+/// one written Liberty mapped by Yosys
+#[derive(Clone, Debug, PartialEq)]
+pub struct MappingRow {
+    pub library: Library,
+    pub corner: Corner,
+    /// instances by full cell name
+    pub cells_used: BTreeMap<String, usize>,
+    pub seconds: f64,
+}
+
+pub fn write_mappings(report: &mut String, rows: &[MappingRow]) {
+    writeln!(report, "## Yosys mapping\n").unwrap();
+    writeln!(
+        report,
+        "Yosys mapped the bus slice of `tests/cases/yosys/bus_slice.v` with each Liberty written, and a SAT proof over \
+         the kit's Verilog cell models found the mapped netlist equal to the source. The instances of each cell are \
+         given below.\n"
+    )
+    .unwrap();
+    writeln!(report, "| Library | Corner | Instances | Yosys (s) |\n|---|---|---|---|").unwrap();
+    for row in rows {
+        let prefix = row.library.prefix();
+        let cells: Vec<String> =
+            row.cells_used.iter().map(|(cell, count)| format!("{} {count}", cell.strip_prefix(prefix).unwrap_or(cell))).collect();
+        writeln!(report, "| {} | {} | {} | {:.1} |", row.library.short(), corner_label(&row.corner), cells.join(", "), row.seconds).unwrap();
+    }
+    writeln!(report).unwrap();
+}
+
 /// A pending row: its key and its reason.
 #[derive(Clone, Debug, PartialEq)]
 pub struct MissRow {
