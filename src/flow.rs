@@ -635,6 +635,99 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
 mod tests {
     use super::*;
 
+    fn kits(sample: &Sample) -> BTreeMap<Library, KitLibrary> {
+        let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+        sample.libraries.iter().map(|&l| (l, KitLibrary::read(&kit, l, &sample.cells()).unwrap())).collect()
+    }
+
+    fn plan_names(plans: &[LibertyPlan]) -> Vec<String> {
+        plans.iter().map(|p| format!("{} {} {} {}", p.config, p.library.short(), p.corner.name(), p.cells.join(","))).collect()
+    }
+
+    #[test]
+    fn ci_sample_plans_three_files_a_library() {
+        let sample = Sample::ci();
+        let names = plan_names(&liberty_plan(&sample, &kits(&sample)).unwrap());
+        let six = "inv_2,buf_8,nand2_4,nor2_1,ebufn_2,clkbuf_4";
+        let four = "inv_2,nor2_1,ebufn_2,clkbuf_4";
+        assert_eq!(
+            names,
+            [
+                format!("ci_hd hd tt_025C_1v80 {six}"),
+                format!("ci_hd_extremes hd ss_n40C_1v44 {four}"),
+                format!("ci_hd_extremes hd ff_150C_1v95 {four}"),
+                format!("ci_hdll hdll tt_025C_1v80 {six}"),
+                format!("ci_hdll_extremes hdll ss_n40C_1v44 {four}"),
+                format!("ci_hdll_extremes hdll ff_150C_1v95 {four}"),
+            ]
+        );
+    }
+
+    #[test]
+    fn full_sample_plans_every_corner_and_narrows_by_corner() {
+        let sample = Sample::full();
+        let plans = liberty_plan(&sample, &kits(&sample)).unwrap();
+        assert_eq!(plans.len(), 28);
+        assert!(plans.iter().all(|p| p.cells.len() == 6 && p.config == format!("full_{}", p.library.short())));
+        let narrowed = Sample::full().narrow(&["hdll".to_string()], &[], &["ss_n40C_1v44".to_string()]).unwrap();
+        assert_eq!(plan_names(&liberty_plan(&narrowed, &kits(&narrowed)).unwrap()), [format!("full_hdll hdll ss_n40C_1v44 {}", CELLS.join(","))]);
+        // a corner the kit headers do not give, a garbled name and a corner outside a named group fail
+        let unknown = Sample::full().narrow(&[], &[], &["ss_n40C_1v80".to_string()]).unwrap();
+        assert!(liberty_plan(&unknown, &kits(&unknown)).unwrap_err().message.contains("no corner ss_n40C_1v80"));
+        assert!(Sample::full().narrow(&[], &[], &["ss_n40_1v44".to_string()]).is_err());
+        assert!(Sample::ci().narrow(&[], &[], &["tt_100C_1v80".to_string()]).is_err());
+    }
+
+    #[test]
+    fn narrowing_drops_empty_groups() {
+        let sample = Sample::ci().narrow(&[], &["buf_8".to_string()], &[]).unwrap();
+        assert_eq!(sample.groups.len(), 1);
+        assert_eq!(sample.groups[0].cells, ["buf_8"]);
+        let sample = Sample::ci().narrow(&[], &["inv_2".to_string()], &["ff_150C_1v95".to_string()]).unwrap();
+        assert_eq!((sample.groups.len(), sample.groups[0].config), (1, "ci_{lib}_extremes"));
+        assert_eq!(sample.groups[0].corners, ["ff_150C_1v95"]);
+        assert!(sample.narrowed_note().contains("cells inv_2 at ff_150C_1v95"), "{}", sample.narrowed_note());
+        assert!(Sample::ci().narrow(&[], &["inv_9".to_string()], &[]).is_err());
+    }
+
+    #[test]
+    fn a_corner_in_two_groups_fails() {
+        let mut sample = Sample::ci();
+        sample.groups[1].corners.push("tt_025C_1v80".to_string());
+        let error = liberty_plan(&sample, &kits(&sample)).unwrap_err();
+        assert!(error.message.contains("in both ci_hd and ci_hd_extremes"), "{error}");
+    }
+
+    // each configuration of a sample names the corners, files and cells that the job writes
+    #[test]
+    fn sign_off_configurations_match_the_samples() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for sample in [Sample::ci(), Sample::full()] {
+            let plans = liberty_plan(&sample, &kits(&sample)).unwrap();
+            let configs: std::collections::BTreeSet<&str> = plans.iter().map(|p| p.config.as_str()).collect();
+            for config in configs {
+                let path = root.join("signoff").join(format!("{config}.toml"));
+                let text = fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+                let value: toml::Table = text.parse().unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+                let ours: Vec<&LibertyPlan> = plans.iter().filter(|p| p.config == config).collect();
+                let corners = value["corner"].as_array().unwrap();
+                assert_eq!(corners.len(), ours.len(), "{config}");
+                for (corner, plan) in corners.iter().zip(&ours) {
+                    let name = plan.corner.name();
+                    assert_eq!(corner["name"].as_str(), Some(name.as_str()), "{config}");
+                    assert_eq!(corner["process"].as_str(), Some(plan.corner.process.name()), "{config} {name}");
+                    assert_eq!(corner["vdd"].as_float(), Some(plan.corner.vdd), "{config} {name}");
+                    assert_eq!(corner["temp"].as_integer().map(|t| t as f64), Some(plan.corner.temp), "{config} {name}");
+                    let lib = format!("build/lib/{}/{}{name}.lib", plan.library.short(), plan.library.prefix());
+                    assert_eq!(corner["lib"].as_array().unwrap()[0].as_str(), Some(lib.as_str()), "{config} {name}");
+                }
+                let cells: Vec<String> = ours[0].cells.iter().map(|c| ours[0].library.cell_name(c)).collect();
+                let listed: Vec<&str> = value["library"]["cells"].as_array().unwrap().iter().map(|c| c.as_str().unwrap()).collect();
+                assert_eq!(listed, cells, "{config}");
+            }
+        }
+    }
+
     #[test]
     fn compare_netlists_fails_without_signoff_netlists() {
         let error = compare_netlists(&Sample::ci(), Path::new("target/no-such-signoff-folder")).unwrap_err();

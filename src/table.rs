@@ -153,6 +153,32 @@ mod tests {
         assert!(t.at(0.5, 24.5).is_err());
     }
 
+    // Three output voltages by the five tt temperatures, every value different:
+    // v(x, t) = 1 + x + t / 100 + x * t / 1000 except for a bend at 125 C, so that
+    // no interval is a copy of another.
+    fn over_temperature() -> Table2 {
+        let t = [-40.0, 25.0, 100.0, 125.0, 150.0];
+        let x = [0.0, 0.9, 1.8];
+        let value = |x: f64, t: f64| 1.0 + x + t / 100.0 + x * t / 1000.0 + if t == 125.0 { 0.3 } else { 0.0 };
+        Table2::new(x.to_vec(), t.to_vec(), x.iter().map(|&x| t.iter().map(|&t| value(x, t)).collect()).collect()).unwrap()
+    }
+
+    #[test]
+    fn temperature_axis_off_the_grid_and_in_its_last_interval() {
+        let table = over_temperature();
+        // grid corners: (0, -40) 0.6, (1.8, 150) 1 + 1.8 + 1.5 + 0.27 = 4.57
+        assert!(close(table.at(0.0, -40.0).unwrap(), 0.6));
+        assert!(close(table.at(1.8, 150.0).unwrap(), 4.57));
+        // 60 C, between 25 and 100 at x = 0.9: 35/75 of the way from 2.1725 to 2.99
+        assert!(close(table.at(0.9, 60.0).unwrap(), 2.1725 + (2.99 - 2.1725) * 35.0 / 75.0));
+        // 137.5 C, the last interval, halfway from 125 C (with its bend) to 150 C, at x = 1.35 halfway from 0.9
+        // to 1.8: the mean of 3.5625, 3.535, 4.575 and 4.57
+        assert!(close(table.at(1.35, 137.5).unwrap(), 4.060625), "{}", table.at(1.35, 137.5).unwrap());
+        // past either end of the temperature axis
+        assert!(table.at(0.9, 150.0 + 1e-9).is_err());
+        assert!(table.at(0.9, -40.0 - 1e-9).is_err());
+    }
+
     #[test]
     fn refuses_bad_tables() {
         assert!(Table2::new(vec![0.0, 0.0], vec![1.0], vec![vec![1.0], vec![2.0]]).is_err());
