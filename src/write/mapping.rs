@@ -68,31 +68,23 @@ pub fn verilog_models_path(kit: &Kit, library: Library) -> PathBuf {
 }
 
 /// Maps the bus slice with the Liberty and proves the mapped netlist equal to
-/// the source over the kit's cell models. `work` belongs to the run: its own
-/// files in it are replaced, nothing else is removed.
+/// the source over the kit's cell models. The Liberty may hold any of the six
+/// cells that include an inverter, a buffer and a two-input gate. `work`
+/// belongs to the run: its own files in it are replaced, nothing else is
+/// removed.
 pub fn map_and_prove(kit: &Kit, library: Library, liberty: &Path, work: &Path) -> Result<Mapping> {
     let text = fs::read_to_string(liberty).at(liberty)?;
-    check_liberty_cells(&text, library).map_err(|e| e.context(liberty.display()))?;
+    let cells = check_liberty_cells(&text, library).map_err(|e| e.context(liberty.display()))?;
     let models_path = verilog_models_path(kit, library);
     let models_text = fs::read_to_string(&models_path).at(&models_path)?;
-    let models = CELLS
+    let models = cells
         .iter()
         .map(|cell| functional_model(&models_text, &library.cell_name(cell), &models_path))
         .collect::<Result<Vec<String>>>()?;
 
     let work = std::path::absolute(work).at(work)?;
     clear_run_files(&work)?;
-    let script = render(
-        SCRIPT,
-        &[
-            ("liberty", LIBERTY_FILE),
-            ("design", DESIGN_FILE),
-            ("models", MODELS_FILE),
-            ("constraints", CONSTRAINTS_FILE),
-            ("mapped", MAPPED_FILE),
-            ("prefix", library.prefix()),
-        ],
-    )?;
+    let script = render_script(library, &cells)?;
     for (name, content) in [
         (LIBERTY_FILE, text.as_str()),
         (DESIGN_FILE, DESIGN),
@@ -113,7 +105,7 @@ pub fn map_and_prove(kit: &Kit, library: Library, liberty: &Path, work: &Path) -
     };
     let proof = judge_run(liberty, exit, &read(LOG_FILE)?, &read(CONSOLE_FILE)?)?;
     let netlist = read(MAPPED_FILE)?;
-    let cells_used = check_cells_used(count_cells(&netlist), library)
+    let cells_used = check_cells_used(count_cells(&netlist), library, &cells)
         .map_err(|e| e.context(format!("{}: mapped netlist {}", liberty.display(), work.join(MAPPED_FILE).display())))?;
     Ok(Mapping { liberty: liberty.to_path_buf(), cells_used, proof, seconds })
 }
@@ -172,6 +164,34 @@ fn run_yosys(work: &Path) -> Result<Option<i32>> {
 // Script fields
 // ---------------------------------------------------------------------------
 
+/// Fields of the script for the cells of the run. The design's three-state
+/// drivers need ebufn_2, and a buffer is barred in each half only while the
+/// other one is there to take its place.
+pub fn script_fields(library: Library, cells: &[&str]) -> Vec<(&'static str, String)> {
+    let prefix = library.prefix();
+    let defines = if cells.contains(&"ebufn_2") { format!("-DEBUFN={prefix}ebufn_2 ") } else { String::new() };
+    let both_buffers = cells.contains(&"buf_8") && cells.contains(&"clkbuf_4");
+    let dont_use = |cell: &str| if both_buffers { format!(" -dont_use {prefix}{cell}") } else { String::new() };
+    vec![
+        ("liberty", LIBERTY_FILE.to_string()),
+        ("design", DESIGN_FILE.to_string()),
+        ("models", MODELS_FILE.to_string()),
+        ("constraints", CONSTRAINTS_FILE.to_string()),
+        ("mapped", MAPPED_FILE.to_string()),
+        ("prefix", prefix.to_string()),
+        ("defines", defines),
+        ("select_dont_use", dont_use("clkbuf_4")),
+        ("drive_dont_use", dont_use("buf_8")),
+    ]
+}
+
+/// the script for the cells of the run
+pub fn render_script(library: Library, cells: &[&str]) -> Result<String> {
+    let fields = script_fields(library, cells);
+    let fields: Vec<(&str, &str)> = fields.iter().map(|(name, value)| (*name, value.as_str())).collect();
+    render(SCRIPT, &fields)
+}
+
 /// Fills every `{{name}}`; an unknown, unused or unfilled field fails.
 pub fn render(template: &str, fields: &[(&str, &str)]) -> Result<String> {
     let mut out = String::with_capacity(template.len());
@@ -218,18 +238,37 @@ pub fn liberty_cells(text: &str) -> Vec<String> {
     cells
 }
 
-/// each of the six cells once
-pub fn check_liberty_cells(text: &str, library: Library) -> Result<()> {
-    let cells = liberty_cells(text);
-    for cell in CELLS {
-        let name = library.cell_name(cell);
-        match cells.iter().filter(|c| **c == name).count() {
-            1 => {}
-            0 => return Err(Error::of_kind(ErrorKind::MissingCell, format!("no cell {name}, which the mapping design needs"))),
-            count => fail!("cell {name} is defined {count} times"),
+/// The cells of the six that the Liberty holds, in the order of `CELLS`. Each
+/// is defined once and no other cell is. inv_2 drives the inputs in the abc
+/// constraints, and abc refuses a library of fewer than three cell functions
+/// (three-state cells not counted), so a buffer and a NAND or NOR are needed
+/// as well.
+pub fn check_liberty_cells(text: &str, library: Library) -> Result<Vec<&'static str>> {
+    let names = liberty_cells(text);
+    for (index, name) in names.iter().enumerate() {
+        let count = names.iter().filter(|other| *other == name).count();
+        if count > 1 && !names[..index].contains(name) {
+            fail!("cell {name} is defined {count} times");
         }
     }
-    Ok(())
+    let cells: Vec<&'static str> = CELLS.iter().copied().filter(|cell| names.contains(&library.cell_name(cell))).collect();
+    let missing = |function: &str, wanted: &str| {
+        Err(Error::of_kind(ErrorKind::MissingCell, format!("no {function} ({wanted}), without which abc cannot map the design")))
+    };
+    if !cells.contains(&"inv_2") {
+        return missing("inverter", &format!("cell {}", library.cell_name("inv_2")));
+    }
+    for (function, either, or) in [("buffer", "buf_8", "clkbuf_4"), ("two-input gate", "nand2_4", "nor2_1")] {
+        if !cells.contains(&either) && !cells.contains(&or) {
+            return missing(function, &format!("cell {} or {}", library.cell_name(either), library.cell_name(or)));
+        }
+    }
+    let known: Vec<String> = cells.iter().map(|cell| library.cell_name(cell)).collect();
+    let foreign: Vec<&str> = names.iter().filter(|name| !known.contains(name)).map(String::as_str).collect();
+    if !foreign.is_empty() {
+        fail!("cells {}, which are not among the six {} cells of the mapping design", foreign.join(", "), library.short());
+    }
+    Ok(cells)
 }
 
 /// The kit file holds four models of each cell: with and without power pins,
@@ -318,13 +357,13 @@ pub fn count_cells(netlist: &str) -> BTreeMap<String, usize> {
     counts
 }
 
-/// Only the six cells, each at least once: a cell left out has its function
-/// unproven.
-pub fn check_cells_used(counts: BTreeMap<String, usize>, library: Library) -> Result<BTreeMap<String, usize>> {
-    let names: Vec<String> = CELLS.iter().map(|cell| library.cell_name(cell)).collect();
+/// Only the cells of the run, each at least once: a cell left out has its
+/// function unproven.
+pub fn check_cells_used(counts: BTreeMap<String, usize>, library: Library, cells: &[&str]) -> Result<BTreeMap<String, usize>> {
+    let names: Vec<String> = cells.iter().map(|cell| library.cell_name(cell)).collect();
     let foreign: Vec<&str> = counts.keys().filter(|cell| !names.contains(cell)).map(String::as_str).collect();
     if !foreign.is_empty() {
-        fail!("instances of {}, which are not among the six cells", foreign.join(", "));
+        fail!("instances of {}, which are not among the cells of the Liberty", foreign.join(", "));
     }
     let unused: Vec<&str> = names.iter().filter(|name| !counts.contains_key(*name)).map(String::as_str).collect();
     if !unused.is_empty() {
@@ -381,28 +420,70 @@ mod tests {
         CELLS.iter().map(|cell| (library.cell_name(cell), 1)).collect()
     }
 
+    const FOUR: [&str; 4] = ["inv_2", "nor2_1", "ebufn_2", "clkbuf_4"];
+
     #[test]
     fn every_cell_used_and_no_other() {
-        assert!(check_cells_used(all_six(Library::Hd), Library::Hd).is_ok());
+        assert!(check_cells_used(all_six(Library::Hd), Library::Hd, &CELLS).is_ok());
         let mut missing = all_six(Library::Hd);
         missing.remove("sky130_fd_sc_hd__clkbuf_4");
-        assert!(check_cells_used(missing, Library::Hd).unwrap_err().message.contains("sky130_fd_sc_hd__clkbuf_4"));
+        assert!(check_cells_used(missing, Library::Hd, &CELLS).unwrap_err().message.contains("sky130_fd_sc_hd__clkbuf_4"));
         let mut foreign = all_six(Library::Hd);
         foreign.insert("$_AND_".to_string(), 1);
-        assert!(check_cells_used(foreign, Library::Hd).unwrap_err().message.contains("$_AND_"));
-        assert!(check_cells_used(all_six(Library::Hdll), Library::Hd).is_err());
+        assert!(check_cells_used(foreign, Library::Hd, &CELLS).unwrap_err().message.contains("$_AND_"));
+        assert!(check_cells_used(all_six(Library::Hdll), Library::Hd, &CELLS).is_err());
+    }
+
+    #[test]
+    fn only_the_cells_of_the_liberty_used() {
+        let four: BTreeMap<String, usize> = FOUR.iter().map(|cell| (Library::Hd.cell_name(cell), 2)).collect();
+        assert_eq!(check_cells_used(four.clone(), Library::Hd, &FOUR).unwrap(), four);
+        let e = check_cells_used(all_six(Library::Hd), Library::Hd, &FOUR).unwrap_err();
+        assert!(e.message.contains("sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nand2_4"), "{}", e.message);
+        let mut missing = four.clone();
+        missing.remove("sky130_fd_sc_hd__ebufn_2");
+        assert!(check_cells_used(missing, Library::Hd, &FOUR).unwrap_err().message.contains("sky130_fd_sc_hd__ebufn_2"));
+    }
+
+    fn cell_groups(library: Library, cells: &[&str]) -> String {
+        cells.iter().map(|cell| format!("cell (\"{}\") {{ }}\n", library.cell_name(cell))).collect()
     }
 
     #[test]
     fn liberty_cells_listed_and_checked() {
         let text = "library (x) {\n  cell (\"a__inv_2\") {\n  }\n  cell(b__nor2_1) {\n    test_cell (c) {}\n  }\n}\n";
         assert_eq!(liberty_cells(text), vec!["a__inv_2", "b__nor2_1"]);
-        let six: String = CELLS.iter().map(|cell| format!("cell (\"{}\") {{ }}\n", Library::Hdll.cell_name(cell))).collect();
-        assert!(check_liberty_cells(&six, Library::Hdll).is_ok());
+        let six = cell_groups(Library::Hdll, &CELLS);
+        assert_eq!(check_liberty_cells(&six, Library::Hdll).unwrap(), CELLS);
         let e = check_liberty_cells(&six, Library::Hd).unwrap_err();
         assert_eq!(e.kind, ErrorKind::MissingCell);
         let twice = format!("{six}cell (\"sky130_fd_sc_hdll__nor2_1\") {{ }}\n");
         assert!(check_liberty_cells(&twice, Library::Hdll).unwrap_err().message.contains("2 times"));
+    }
+
+    #[test]
+    fn some_of_the_six_checked_for_what_abc_needs() {
+        let shuffled = cell_groups(Library::Hd, &["clkbuf_4", "ebufn_2", "nor2_1", "inv_2"]);
+        assert_eq!(check_liberty_cells(&shuffled, Library::Hd).unwrap(), FOUR);
+        let least = ["inv_2", "buf_8", "nand2_4"];
+        assert_eq!(check_liberty_cells(&cell_groups(Library::Hd, &least), Library::Hd).unwrap(), least);
+        for (cells, function, named) in [
+            (["buf_8", "nand2_4"], "no inverter", "sky130_fd_sc_hd__inv_2"),
+            (["inv_2", "nand2_4"], "no buffer", "sky130_fd_sc_hd__clkbuf_4"),
+            (["inv_2", "buf_8"], "no two-input gate", "sky130_fd_sc_hd__nor2_1"),
+        ] {
+            let e = check_liberty_cells(&cell_groups(Library::Hd, &cells), Library::Hd).unwrap_err();
+            assert_eq!(e.kind, ErrorKind::MissingCell, "{}", e.message);
+            assert!(e.message.contains(function) && e.message.contains(named), "{}", e.message);
+        }
+        let other = format!("{shuffled}cell (\"sky130_fd_sc_hd__clkbuf_16\") {{ }}\n");
+        let e = check_liberty_cells(&other, Library::Hd).unwrap_err();
+        assert!(e.kind == ErrorKind::Other && e.message.contains("sky130_fd_sc_hd__clkbuf_16"), "{}", e.message);
+        let mixed = format!("{shuffled}cell (\"sky130_fd_sc_hdll__buf_8\") {{ }}\n");
+        assert!(check_liberty_cells(&mixed, Library::Hd).unwrap_err().message.contains("sky130_fd_sc_hdll__buf_8"));
+        let twice = format!("{shuffled}{}", "cell (\"sky130_fd_sc_hd__inv_2\") { }\n".repeat(2));
+        assert!(check_liberty_cells(&twice, Library::Hd).unwrap_err().message.contains("sky130_fd_sc_hd__inv_2 is defined 3 times"));
+        assert_eq!(check_liberty_cells("library (x) {\n", Library::Hd).unwrap_err().kind, ErrorKind::MissingCell);
     }
 
     #[test]
@@ -427,9 +508,24 @@ mod tests {
 
     #[test]
     fn template_fields_are_the_ones_filled() {
-        let fields = [("liberty", "l"), ("design", "d"), ("models", "m"), ("constraints", "c"), ("mapped", "n"), ("prefix", "p__")];
-        let script = render(SCRIPT, &fields).unwrap();
-        assert!(script.contains("read_liberty -lib l\n") && script.contains("-dont_use p__clkbuf_4"));
-        assert!(DESIGN.contains("`EBUFN"));
+        let script = render_script(Library::Hd, &CELLS).unwrap();
+        assert!(script.contains("read_liberty -lib liberty.lib\n"), "{script}");
+        assert_eq!(script.matches("read_verilog -DEBUFN=sky130_fd_sc_hd__ebufn_2 bus_slice.v\n").count(), 2, "{script}");
+        assert!(script.contains("-constr abc.constr -dont_use sky130_fd_sc_hd__clkbuf_4 -script"), "{script}");
+        assert!(script.contains("-constr abc.constr -dont_use sky130_fd_sc_hd__buf_8 -script"), "{script}");
+        assert!(script.contains("set_driving_cell sky130_fd_sc_hd__inv_2\n"), "{script}");
+        assert!(DESIGN.contains("`ifdef EBUFN") && DESIGN.contains("`EBUFN slice"));
+    }
+
+    #[test]
+    fn buffers_barred_and_three_state_drivers_only_when_present() {
+        let script = |cells: &[&str]| render_script(Library::Hdll, cells).unwrap();
+        let four = script(&FOUR);
+        assert!(!four.contains("-dont_use") && four.contains("-constr abc.constr -script"), "{four}");
+        assert_eq!(four.matches("read_verilog -DEBUFN=sky130_fd_sc_hdll__ebufn_2 bus_slice.v\n").count(), 2, "{four}");
+        let no_ebufn = script(&["inv_2", "buf_8", "nand2_4", "nor2_1", "clkbuf_4"]);
+        assert!(!no_ebufn.contains("-DEBUFN=sky130") && no_ebufn.matches("-dont_use").count() == 2, "{no_ebufn}");
+        assert_eq!(no_ebufn.matches("read_verilog bus_slice.v\n").count(), 2, "{no_ebufn}");
+        assert!(no_ebufn.contains("set_driving_cell sky130_fd_sc_hdll__inv_2\n"));
     }
 }

@@ -3,9 +3,10 @@
 // ---------------------------------------------------------------------------
 
 // The mapping script defines EBUFN as the library's ebufn_2 cell, so one file
-// serves hd and hdll. Each half is mapped with one buffer cell barred, and a
-// net with more than four loads is buffered, so both buffer functions enter
-// the netlist that is proven.
+// serves hd and hdll; a Liberty without ebufn_2 leaves EBUFN undefined and the
+// bus is driven straight from the data. A net with more than four loads is
+// buffered, and with both buffer cells present each half is mapped with one
+// barred, so both buffer functions enter the netlist that is proven.
 
 // NAND or NOR of each bit pair, picked by one net that loads every bit
 module bus_slice_select (
@@ -44,6 +45,7 @@ module bus_slice (
     bus_slice_select select (.a(a), .b(b), .invert(invert), .y(y));
     bus_slice_drive drive (.y(y), .grant(grant), .request(request), .data(data), .drive_n(drive_n));
 
+`ifdef EBUFN
     // three-state drivers onto the bus
     genvar k;
     generate
@@ -51,4 +53,7 @@ module bus_slice (
             `EBUFN slice (.Z(bus[k]), .A(data[k]), .TE_B(drive_n));
         end
     endgenerate
+`else
+    assign bus = data;
+`endif
 endmodule
