@@ -14,7 +14,7 @@ use swank::write::liberty::{write_library, Arc, Cell, Header, InputPin, Leakage,
 use swank::write::mapping::{map_and_prove, PROOF_PASSED};
 
 // ---------------------------------------------------------------------------
-// A made-up library of the six cells
+// A made-up library of some of the six cells
 // ---------------------------------------------------------------------------
 
 fn header() -> Header {
@@ -64,8 +64,8 @@ fn made_up(cell: &str) -> (f64, [[f64; 2]; 2]) {
     }
 }
 
-fn made_up_library(library: KitLibrary) -> Library {
-    let cells = CELLS
+fn made_up_library(library: KitLibrary, cells: &[&str]) -> Library {
+    let cells = cells
         .iter()
         .map(|name| {
             let spec = cell_spec(name).unwrap();
@@ -124,11 +124,19 @@ fn kit() -> Kit {
     Kit::from_env().expect("the kit must be installed under $PDK_ROOT")
 }
 
-/// written Liberty text, edited, in its own folder
+/// written Liberty text of some cells in its own folder
+fn written_cells(name: &str, library: KitLibrary, cells: &[&str]) -> (PathBuf, PathBuf) {
+    let folder = scratch(name);
+    let path = folder.join(format!("{name}.lib"));
+    std::fs::write(&path, write_library(&made_up_library(library, cells)).unwrap()).unwrap();
+    (path, folder.join("work"))
+}
+
+/// written Liberty text of the six cells, edited, in its own folder
 fn written(name: &str, library: KitLibrary, edit: impl Fn(String) -> String) -> (PathBuf, PathBuf) {
     let folder = scratch(name);
     let path = folder.join(format!("{name}.lib"));
-    std::fs::write(&path, edit(write_library(&made_up_library(library)).unwrap())).unwrap();
+    std::fs::write(&path, edit(write_library(&made_up_library(library, &CELLS)).unwrap())).unwrap();
     (path, folder.join("work"))
 }
 
@@ -151,6 +159,55 @@ fn made_up_library_maps_and_proves_in_both_libraries() {
         assert_eq!(mapping.cells_used[&library.cell_name("ebufn_2")], 8);
         assert!(mapping.seconds > 0.0 && mapping.seconds < 30.0);
     }
+}
+
+#[test]
+fn four_cell_library_maps_and_proves_with_its_cells() {
+    let four = ["inv_2", "nor2_1", "ebufn_2", "clkbuf_4"];
+    for library in KitLibrary::all() {
+        let (path, work) = written_cells(&format!("four_{}", library.short()), library, &four);
+        let mapping = map_and_prove(&kit(), library, &path, &work).unwrap_or_else(|e| panic!("{e}"));
+        println!("{}", mapping.summary());
+        assert_eq!(mapping.proof, PROOF_PASSED);
+        let used: Vec<String> = mapping.cells_used.keys().cloned().collect();
+        let mut names: Vec<String> = four.iter().map(|cell| library.cell_name(cell)).collect();
+        names.sort();
+        assert_eq!(used, names);
+        assert_eq!(mapping.cells_used[&library.cell_name("ebufn_2")], 8);
+        let script = std::fs::read_to_string(work.join("map.ys")).unwrap();
+        assert!(!script.contains("-dont_use"), "{script}");
+        let models = std::fs::read_to_string(work.join("models.v")).unwrap();
+        assert_eq!(models.matches("module ").count(), 4, "{models}");
+    }
+}
+
+#[test]
+fn five_cell_library_without_ebufn_maps_and_proves_a_driven_bus() {
+    let five = ["inv_2", "buf_8", "nand2_4", "nor2_1", "clkbuf_4"];
+    let (path, work) = written_cells("no_ebufn", KitLibrary::Hdll, &five);
+    let mapping = map_and_prove(&kit(), KitLibrary::Hdll, &path, &work).unwrap_or_else(|e| panic!("{e}"));
+    println!("{}", mapping.summary());
+    assert_eq!(mapping.proof, PROOF_PASSED);
+    assert_eq!(mapping.cells_used.len(), 5, "{:?}", mapping.cells_used);
+    assert!(!mapping.cells_used.contains_key("sky130_fd_sc_hdll__ebufn_2"));
+    let netlist = std::fs::read_to_string(work.join("mapped.v")).unwrap();
+    assert!(!netlist.contains("ebufn") && !netlist.contains("'z") && !netlist.contains("1'bz"), "{netlist}");
+    let script = std::fs::read_to_string(work.join("map.ys")).unwrap();
+    assert_eq!(script.matches("read_verilog bus_slice.v\n").count(), 2, "{script}");
+    assert_eq!(script.matches("-dont_use").count(), 2, "{script}");
+}
+
+#[test]
+fn nand_written_as_and_without_ebufn_fails_the_proof() {
+    let folder = scratch("nand_as_and_no_ebufn");
+    let path = folder.join("nand_as_and_no_ebufn.lib");
+    let five = ["inv_2", "buf_8", "nand2_4", "nor2_1", "clkbuf_4"];
+    let text = write_library(&made_up_library(KitLibrary::Hd, &five)).unwrap();
+    assert_eq!(text.matches("function : \"(!(A&B))\";").count(), 1);
+    std::fs::write(&path, text.replace("function : \"(!(A&B))\";", "function : \"(A&B)\";")).unwrap();
+    let e = map_and_prove(&kit(), KitLibrary::Hd, &path, &folder.join("work")).unwrap_err();
+    assert!(e.message.starts_with(&format!("{}: ", path.display())), "{}", e.message);
+    assert!(e.message.contains("not proven equal") && e.message.contains("model found: FAIL!"), "{}", e.message);
 }
 
 /// the instance driving bus bit 0, by its pins
@@ -225,11 +282,25 @@ fn missing_liberty_fails_naming_the_path() {
 }
 
 #[test]
-fn liberty_without_a_needed_cell_fails_naming_both() {
-    let (path, work) = written("no_clkbuf", KitLibrary::Hd, |text| text.replace("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16"));
+fn liberty_with_a_cell_not_among_the_six_fails_naming_both() {
+    let (path, work) = written("clkbuf_16", KitLibrary::Hd, |text| text.replace("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16"));
     let e = map_and_prove(&kit(), KitLibrary::Hd, &path, &work).unwrap_err();
-    assert_eq!(e.kind, ErrorKind::MissingCell);
-    assert!(e.message.contains(&path.display().to_string()) && e.message.contains("sky130_fd_sc_hd__clkbuf_4"), "{}", e.message);
+    assert!(e.message.contains(&path.display().to_string()) && e.message.contains("sky130_fd_sc_hd__clkbuf_16"), "{}", e.message);
+}
+
+#[test]
+fn liberty_without_a_needed_function_fails_naming_it() {
+    for (name, cells, function, cell) in [
+        ("no_buffer", ["inv_2", "nand2_4", "nor2_1", "ebufn_2"], "no buffer", "sky130_fd_sc_hd__buf_8"),
+        ("no_inverter", ["buf_8", "nand2_4", "nor2_1", "clkbuf_4"], "no inverter", "sky130_fd_sc_hd__inv_2"),
+        ("no_gate", ["inv_2", "buf_8", "ebufn_2", "clkbuf_4"], "no two-input gate", "sky130_fd_sc_hd__nand2_4"),
+    ] {
+        let (path, work) = written_cells(name, KitLibrary::Hd, &cells);
+        let e = map_and_prove(&kit(), KitLibrary::Hd, &path, &work).unwrap_err();
+        assert_eq!(e.kind, ErrorKind::MissingCell, "{}", e.message);
+        assert!(e.message.starts_with(&format!("{}: ", path.display())), "{}", e.message);
+        assert!(e.message.contains(function) && e.message.contains(cell), "{}", e.message);
+    }
 }
 
 #[test]
