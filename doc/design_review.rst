@@ -42,18 +42,21 @@ of this project that covers it. A finding whose part is not built yet names its 
      - ebufn_2 with TE_B=1 floats near mid-rail, so enable and disable measures stay unresolved.
      - high
      - Enable edges from the opposite rail, disable edges into a resistor, disabled I-V for both levels of A.
-     - ``tests/liberty.rs``: ``every_ebufn_2_edge_resolves`` (every ebufn_2 edge of both libraries at tt_025C_1v80,
-       at the lightest and heaviest kit loads) and ``disable_edge_that_never_moves_fails_naming_its_arc``;
+     - ``tests/liberty.rs``: ``every_ebufn_2_edge_resolves`` (every ebufn_2 edge of both libraries at the three CI
+       corners tt_025C_1v80, ss_n40C_1v44 and ff_150C_1v95, at the lightest and heaviest kit loads) and
+       ``disable_edge_that_never_moves_fails_naming_its_arc``;
        ``src/measure/nldm.rs`` tests ``enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor``,
-       ``disable_values_need_a_start_on_its_rails_side``, ``disable_delay_step_by_hand`` and
+       ``disable_values_need_room_for_the_move``, ``disable_delay_step_by_hand`` and
        ``disable_check_limit_both_ways``. The CI sign-off re-simulates the A and enable arcs of ebufn_2 in both
        libraries; it does not simulate ``three_state_disable``, so every run holds the disable delay step between the
        two heaviest loads to the hand figure of the resistor's charging (run report). Disabled I-V and output
        capacitance at both levels of A: ``tests/sweeps.rs`` ``hd_ebufn_2_disabled_output_at_tt`` and the
        ``src/measure/sweep.rs`` tests ``disabled_tables_and_floating_levels``, ``floating_level_limits`` and
        ``free_level_check_just_past_its_limit_both_ways`` (the free output's operating point against the table's
-       zero crossing, in every sweep deck of a three-state cell). The CI
-       sample covers tt_025C_1v80 only; ss and ff are ``swank:corners:ci_sample``.
+       zero crossing, in every sweep deck of a three-state cell). hd ebufn_2's hvt pull-up holds only 0.27 V
+       against 10 kohm at ss and -40 C, so a disable edge needs its enabled level further than the 10 % move from the
+       resistor's rail rather than on its own rail's side of mid-supply. The CI sample writes ebufn_2 at
+       tt_025C_1v80, ss_n40C_1v44 and ff_150C_1v95, and the full run at all 14 corners (``reports/full.md``).
    * - 5
      - One deck for each search step would need 12,320 decks and 146 min on 8 cores.
      - high
@@ -83,8 +86,11 @@ of this project that covers it. A finding whose part is not built yet names its 
      - The CI corners had one temperature a process, so no temperature interpolation ran in CI.
      - medium
      - ff at 100 C and 150 C in one deck, a model at 125 C from interpolated tables, one-point axes refused.
-     - ``src/table.rs`` test ``one_point_axis_refuses_interpolation``; the CI sweeps at five tt temperatures in one
-       deck. The 125 C model is not built: ``swank:corners:ci_sample``.
+     - ``src/table.rs`` tests ``one_point_axis_refuses_interpolation`` and
+       ``temperature_axis_off_the_grid_and_in_its_last_interval`` (five temperatures, 60 C and 137.5 C against hand
+       figures). The CI sweeps run every temperature of tt, ss and ff in one deck a process and cell, and CI writes
+       Liberty at ss_n40C_1v44 and ff_150C_1v95 beside tt_025C_1v80 (``doc/ci_sample.rst``). The models built at
+       60 C and 137.5 C from interpolated tables are not built: ``swank:playback:interpolated_temperatures``.
    * - 10
      - The nand2_4 holding resistances nearly meet when hot, so the table-swap fault vanishes at 150 C.
      - medium
@@ -151,9 +157,10 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
        allows.
      - high
      - Cost target of about 100 s a cell-corner, cell-corners run side by side, error-controlled stepping.
-     - The ngspice time of each of the 12 cell-corners of the CI sample, old and new, and the summed ngspice time
-       over wall time over workers are in ``reports/ci.md`` (runs K and L). The full run of 168 cell-corners is the
-       next part: ``swank:budgets:full_run``.
+     - The ngspice time of each cell-corner of the CI sample and the summed ngspice time over wall time over
+       workers are in ``reports/ci.md``. The full run of all 168 cell-corners, ``swank run --sample full`` on 8
+       cores, gives its wall time, summed ngspice time, mean ngspice time a cell-corner, parallel efficiency, peak
+       memory and warm-cache time in ``reports/full.md``.
    * - 12
      - The job failed when any arc missed the unseen-point bound, so a staged publish would leave CI with no
        Liberty at all.

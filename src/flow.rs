@@ -26,7 +26,7 @@ use crate::report::run::{
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
-use crate::write::mapping::map_and_prove;
+use crate::write::mapping::map_with_models;
 use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use rayon::prelude::*;
 use crate::error::IoPath;
@@ -537,7 +537,8 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         .par_iter()
         .map(|(library, corner, path)| {
             let work = stage.path("mapping").join(library.short()).join(corner.name());
-            let mapping = map_and_prove(&kit, *library, path, &work)?;
+            let models = &kits[library];
+            let mapping = map_with_models(&models.verilog, &models.verilog_path, *library, path, &work)?;
             Ok(MappingRow { library: *library, corner: *corner, cells_used: mapping.cells_used, seconds: mapping.seconds })
         })
         .collect::<Result<_>>()?;

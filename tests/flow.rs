@@ -19,13 +19,14 @@ fn build_dir(test: &str) -> PathBuf {
     dir
 }
 
-/// The main job on hd inv_2 and clkbuf_4 at tt_025C_1v80, the cheapest cells of
-/// the sample and the least a Liberty needs for Yosys to map with it, started in
-/// a subfolder of the project so that it must find its pending list by itself.
+/// The main job on hd inv_2, nor2_1 and clkbuf_4 at tt_025C_1v80, the cheapest
+/// inverter, gate and buffer of the sample, which are the least a Liberty needs
+/// for Yosys to map with it, started in a subfolder of the project so that it
+/// must find its pending list by itself.
 fn job(build: &Path) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_swank"));
     command
-        .args(["run", "--sample", "ci", "--library", "hd", "--cell", "inv_2", "--cell", "clkbuf_4", "--corner", "tt_025C_1v80", "--workers", "2", "--build"])
+        .args(["run", "--sample", "ci", "--library", "hd", "--cell", "inv_2", "--cell", "nor2_1", "--cell", "clkbuf_4", "--corner", "tt_025C_1v80", "--workers", "2", "--build"])
         .arg(build)
         .current_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("src"))
         .stdin(Stdio::null())
@@ -122,7 +123,7 @@ fn two_jobs_at_once_succeed_and_a_failed_job_leaves_the_last_set() {
     let liberty = String::from_utf8(before[0].clone()).unwrap();
     assert!(liberty.contains("cell (\"sky130_fd_sc_hd__inv_2\")"));
     let report = String::from_utf8(before[1].clone()).unwrap();
-    assert!(report.contains("narrowed to libraries hd and cells inv_2, clkbuf_4 at tt_025C_1v80"), "{report}");
+    assert!(report.contains("narrowed to libraries hd and cells inv_2, nor2_1, clkbuf_4 at tt_025C_1v80"), "{report}");
     let list = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending").canonicalize().unwrap();
     assert!(report.contains(&format!("The pending list read is `{}`", list.display())), "{report}");
 

@@ -37,6 +37,9 @@ pub struct KitLibrary {
     pub models: BTreeMap<Process, Models>,
     /// cell areas from the LEF, um2
     pub areas: BTreeMap<String, f64>,
+    /// the kit's Verilog cell models and their file
+    pub verilog: String,
+    pub verilog_path: PathBuf,
     /// by index file corner, cell, related pin and timing type
     indexes: BTreeMap<(String, String, String, Option<String>), KitArcIndex>,
 }
@@ -80,6 +83,9 @@ impl KitLibrary {
             areas.insert(cell.clone(), width * height);
         }
 
+        let verilog_path = kit.verilog_path(library);
+        let verilog = std::fs::read_to_string(&verilog_path).map_err(|e| Error::new(format!("{}: {e}", verilog_path.display())))?;
+
         // each index file once, for every arc of every present cell
         let mut index_files: Vec<String> = corners.iter().map(|c| index_corner(c)).collect();
         index_files.sort();
@@ -100,7 +106,7 @@ impl KitLibrary {
                 }
             }
         }
-        Ok(KitLibrary { library, headers, corners, netlists, missing, models, areas, indexes })
+        Ok(KitLibrary { library, headers, corners, netlists, missing, models, areas, verilog, verilog_path, indexes })
     }
 
     /// present cells in the order asked

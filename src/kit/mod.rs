@@ -65,6 +65,14 @@ impl Kit {
         }
     }
 
+    /// the kit's Verilog cell models
+    pub fn verilog_path(&self, library: Library) -> PathBuf {
+        match library {
+            Library::Hd => self.pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"),
+            Library::Hdll => self.pdk_root.join("sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v"),
+        }
+    }
+
     /// none where not shipped
     pub fn shipped_liberty(&self, corner: &Corner) -> Option<PathBuf> {
         corner.kit_ships().then(|| self.liberty_path(corner.library, &corner.name()))

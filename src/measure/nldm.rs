@@ -45,6 +45,15 @@ pub const PULL_OWN_CAPACITANCE: f64 = 20e-15;
 pub const DISABLE_RESISTANCE: f64 = 10e3;
 pub const DISABLE_MOVE: f64 = 0.1;
 
+/// Times a driven point's window may double until the output has settled
+/// within SETTLED of the supply: the windows were sized at tt, and hd buf_8 into
+/// its largest kit load at ss and -40 C ends short of its rail.
+pub const WINDOW_DOUBLINGS: u32 = 3;
+pub const SETTLED: f64 = 0.01;
+
+/// relative rounding of a value that ngspice echoes to six digits
+pub const ECHO_PRECISION: f64 = 5e-6;
+
 /// transient line of one window and its print step
 pub fn transient(window: f64) -> (String, f64) {
     let print = window / PRINT_STEPS;
@@ -157,7 +166,31 @@ pub fn nldm_points(
         lines.extend(bench.drive_lines(&arc.related_pin, arc.sides(point.output_edge), input_edge, start, full_ramp)?);
         lines.extend(pull_lines(bench, arc, point));
         lines.push(format!("alter cload = {:e}", point.load));
-        lines.push(tran);
+        if arc.kind == ArcKind::ThreeStateDisable {
+            lines.push(tran);
+        } else {
+            // the window lives in the const plot, which every later plot reads
+            let target = match point.output_edge {
+                Edge::Rise => bench.vdd,
+                Edge::Fall => 0.0,
+            };
+            let longest = window * 2f64.powi(WINDOW_DOUBLINGS as i32) * 0.999;
+            let step = MAX_STEP_PRINTS * print;
+            lines.push("setplot const".to_string());
+            lines.push(format!("let {tag}_window = {window:e}"));
+            lines.push(format!("tran {print:e} $&{tag}_window 0 {step:e}"));
+            // the loop asks for half the settling that the figures are held to a print step earlier
+            lines.push(format!(
+                "while abs(v({output})[length(v({output})) - 1] - {target:e}) > {:e} and {tag}_window < {longest:e}",
+                0.5 * SETTLED * bench.vdd
+            ));
+            lines.push("  setplot const".to_string());
+            lines.push(format!("  let {tag}_window = {tag}_window * 2"));
+            lines.push(format!("  tran {print:e} $&{tag}_window 0 {step:e}"));
+            lines.push("end".to_string());
+            lines.push(format!("let {tag}_end = {tag}_window - {print:e}"));
+            lines.push(format!("echo \"{tag}_end = $&{tag}_end\""));
+        }
         if arc.kind == ArcKind::ThreeStateDisable {
             let step = match point.output_edge {
                 Edge::Rise => DISABLE_MOVE * bench.vdd,
@@ -180,11 +213,11 @@ pub fn nldm_points(
             lines.push(format!(
                 "meas tran {tag}_transition trig v({output}) val={first:e} {out_edge}=1 targ v({output}) val={second:e} {out_edge}=1"
             ));
-            lines.push(format!("meas tran {tag}_charge integ i(vpwr) from=0 to={end:e}"));
+            lines.push(format!("meas tran {tag}_charge integ i(vpwr) from=0 to=$&{tag}_end"));
             lines.push(format!("meas tran {tag}_leak_before find i(vpwr) at={:e}", 0.5 * start));
-            lines.push(format!("meas tran {tag}_leak_after find i(vpwr) at={end:e}"));
-            lines.push(format!("meas tran {tag}_final find v({output}) at={end:e}"));
-            for figure in ["delay", "transition", "charge", "leak_before", "leak_after", "final"] {
+            lines.push(format!("meas tran {tag}_leak_after find i(vpwr) at=$&{tag}_end"));
+            lines.push(format!("meas tran {tag}_final find v({output}) at=$&{tag}_end"));
+            for figure in ["end", "delay", "transition", "charge", "leak_before", "leak_after", "final"] {
                 figures.push(format!("{tag}_{figure}"));
             }
         }
@@ -248,13 +281,21 @@ pub fn point_values(
         fail!("{}: output ends at {last} V, not settled at {target} V", plan.tag);
     }
 
+    // the window the deck settled in: the planned one, doubled at most WINDOW_DOUBLINGS
+    // times; ngspice echoes it to six digits
+    let end = get("end")?;
+    let longest = plan.end * 2f64.powi(WINDOW_DOUBLINGS as i32 + 1);
+    if !(end >= plan.end * (1.0 - ECHO_PRECISION) && end < longest) {
+        fail!("{}: window end {end:e} s is not the planned {:e} s doubled at most {WINDOW_DOUBLINGS} times", plan.tag, plan.end);
+    }
+
     // i(vpwr) runs into the source, so the supply current is its negative
     let supply_energy = -vdd * get("charge")?;
     let output_half = plan.input_half + delay;
-    if !(output_half > 0.0 && output_half < plan.end) {
+    if !(output_half > 0.0 && output_half < end) {
         fail!("{}: output 50 % crossing at {output_half:e} s lies outside the window", plan.tag);
     }
-    let leakage = -vdd * (get("leak_before")? * output_half + get("leak_after")? * (plan.end - output_half));
+    let leakage = -vdd * (get("leak_before")? * output_half + get("leak_after")? * (end - output_half));
     let load_energy = match output_edge {
         Edge::Rise => plan.point.load * vdd * vdd,
         Edge::Fall => 0.0,
@@ -602,6 +643,7 @@ mod tests {
         let leakage = vdd * (1e-9 * 150e-12 + 2e-9 * 850e-12);
         let supplied = 5e-15 + 10e-15 * vdd * vdd + leakage;
         [
+            ("p7_end", 1e-9),
             ("p7_delay", 50e-12),
             ("p7_transition", 30e-12),
             ("p7_charge", -supplied / vdd),
@@ -626,6 +668,24 @@ mod tests {
         assert!((fall.energy.unwrap() - (5e-15 + 32.4e-15)).abs() < 1e-21, "{:?}", fall.energy);
     }
 
+    // the same energy over a window doubled once: 2 nA after the crossing for 1 ns more
+    #[test]
+    fn energy_over_a_doubled_window() {
+        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
+        let mut doubled = figures(1.8);
+        doubled.insert("p7_end".to_string(), 2e-9);
+        let charge = doubled["p7_charge"] - 2e-9 * 1e-9;
+        doubled.insert("p7_charge".to_string(), charge);
+        let rise = point_values(&plan(Edge::Rise), &doubled, 1.8, &slew).unwrap();
+        assert!((rise.energy.unwrap() - 5e-15).abs() < 1e-21, "{:?}", rise.energy);
+        // at most three doublings, and never shorter than planned
+        for (end, ok) in [(8e-9, true), (16e-9, false), (0.99999e-9, false), (0.999996e-9, true)] {
+            let mut figures = figures(1.8);
+            figures.insert("p7_end".to_string(), end);
+            assert_eq!(point_values(&plan(Edge::Rise), &figures, 1.8, &slew).is_ok(), ok, "{end:e}");
+        }
+    }
+
     #[test]
     fn unsettled_or_missing_figures_fail() {
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
@@ -633,6 +693,9 @@ mod tests {
         assert!(point_values(&plan(Edge::Fall), &figures(1.8), 1.8, &slew).is_err());
         let mut missing = figures(1.8);
         missing.remove("p7_leak_after");
+        assert!(point_values(&plan(Edge::Rise), &missing, 1.8, &slew).is_err());
+        let mut missing = figures(1.8);
+        missing.remove("p7_end");
         assert!(point_values(&plan(Edge::Rise), &missing, 1.8, &slew).is_err());
         let mut bad = figures(1.8);
         bad.insert("p7_transition".to_string(), -1e-12);
@@ -665,8 +728,14 @@ mod tests {
             NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 10e-12, load: 50e-15 },
         ];
         let (text, figures, plans) = nldm_points(&bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
-        assert_eq!(figures.len(), 12);
-        assert_eq!(figures[6], "p1_delay");
+        assert_eq!(figures.len(), 14);
+        assert_eq!((figures[0].as_str(), figures[8].as_str()), ("p0_end", "p1_delay"));
+        // the window of p0, 20 ps + 125 ps + 15 * (2 ns * 0.05 + 50 ps) = 2.395 ns, doubled while the output is
+        // more than 9 mV from 0 V, to at most 8 * 2.395 ns
+        assert!(text.contains("setplot const\nlet p0_window = 2.395e-9\ntran 1.1740196078431374e-11 $&p0_window 0 1.1740196078431373e-10\n"), "{text}");
+        assert!(text.contains("while abs(v(n_y)[length(v(n_y)) - 1] - 0e0) > 9.000000000000001e-3 and p0_window < 1.914084e-8\n  setplot const\n  let p0_window = p0_window * 2\n"), "{text}");
+        assert!(text.contains("end\nlet p0_end = p0_window - 1.1740196078431374e-11\necho \"p0_end = $&p0_end\"\n"), "{text}");
+        assert!(text.contains("meas tran p0_final find v(n_y) at=$&p0_end"), "{text}");
         assert_eq!(bench().nodes().unwrap(), "n_a n_b vgnd vgnd vpwr vpwr n_y");
         // hdll ramp: 0.75 * 100 ps / 0.6 = 125 ps from 20 ps
         assert!(text.contains("alter @v_b[pwl] = [ 0 0e0 2e-11 0e0 1.4500000000000002e-10 1.8e0 ]"), "{text}");
@@ -677,9 +746,10 @@ mod tests {
         // the pull stays off for a combinational arc
         assert_eq!(text.matches("alter @vpull_g[pwl] = [ 0 0 1 0 ]").count(), 2);
         assert!((plans[0].input_half - 82.5e-12).abs() < 1e-18);
-        // window 20 ps + 125 ps + 15 * (2 ns * 5/100 + 50 ps) = 1.895 ns: print step 1/204, largest ten of them
+        // window 20 ps + 125 ps + 15 * (2 ns * 5/100 + 50 ps) = 2.395 ns: print step 1/204, largest ten of them
         let window: f64 = 20e-12 + 125e-12 + 15.0 * (0.1e-9 + 50e-12);
-        assert!(text.contains(&transient(window).0), "{text}");
+        let (_, print) = transient(window);
+        assert!(text.contains(&format!("let p0_window = {window:e}\ntran {print:e} $&p0_window 0 {:e}", 10.0 * print)), "{text}");
         assert!(transient(204e-12).0 == "tran 1e-12 2.04e-10 0 1e-11", "{}", transient(204e-12).0);
         let bad = [ArcSpec::combinational("A", vec![], negative)];
         assert!(nldm_points(&bench(), &bad, &[1e-13], &points[1..], &slew).is_err());
@@ -734,7 +804,7 @@ mod tests {
         assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
         assert!(text.contains("meas tran p1_start find v(n_z) at=1e-11\nlet p1_level = p1_start + -1.8000000000000002e-1\n"), "{text}");
         assert!(text.contains("trig v(n_te_b) val=9e-1 rise=1 targ v(n_z) val=$&p1_level fall=1"));
-        assert_eq!(&figures[6..], ["p1_start", "p1_delay"]);
+        assert_eq!(&figures[7..], ["p1_start", "p1_delay"]);
         assert_eq!(plans[1].kind, ArcKind::ThreeStateDisable);
     }
 

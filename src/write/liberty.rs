@@ -586,6 +586,29 @@ mod tests {
         assert!(unit_scale("1nW", "A").is_err());
     }
 
+    // the header of a written file at three corners, from one kit header
+    #[test]
+    fn header_gives_the_corner_and_flags_150_c() {
+        use crate::kit::corner::Process;
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let kit = crate::kit::header::read_header(&path).unwrap();
+        let at = |process, vdd, temp| header_from_kit(&kit, &Corner { library: crate::kit::corner::Library::Hdll, process, vdd, temp }).unwrap();
+        let hot = at(Process::Ff, 1.95, 150.0);
+        assert_eq!(hot.library_name, "sky130_fd_sc_hdll__ff_150C_1v95");
+        assert_eq!((hot.nom_voltage, hot.nom_temperature, hot.operating_conditions.as_str()), (1.95, 150.0, "ff_150C_1v95"));
+        assert!(hot.comment.contains("extrapolated beyond the 125 C range of the device models"), "{}", hot.comment);
+        assert_eq!(hot.thresholds, kit.thresholds);
+        let text = write_library(&Library { header: hot, cells: vec![] }).unwrap();
+        assert!(text.contains("operating_conditions (\"ff_150C_1v95\")"), "{text}");
+        assert!(text.contains("temperature : 150;") && text.contains("voltage : 1.95;"), "{text}");
+        assert!(text.contains("nom_temperature : 150;") && text.contains("slew_derate_from_library"), "{text}");
+        // 125 C is inside the models' range, and -40 C at ss gives its own supply
+        assert!(!at(Process::Ff, 1.95, 125.0).comment.contains("extrapolated"));
+        let cold = at(Process::Ss, 1.44, -40.0);
+        assert_eq!((cold.operating_conditions.as_str(), cold.nom_voltage, cold.nom_temperature), ("ss_n40C_1v44", 1.44, -40.0));
+        assert!(!cold.comment.contains("extrapolated"));
+    }
+
     #[test]
     fn curve_from_a_table_between_temperatures() {
         // every entry different

@@ -61,10 +61,7 @@ impl Mapping {
 
 /// the kit's Verilog cell models
 pub fn verilog_models_path(kit: &Kit, library: Library) -> PathBuf {
-    match library {
-        Library::Hd => kit.pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"),
-        Library::Hdll => kit.pdk_root.join("sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v"),
-    }
+    kit.verilog_path(library)
 }
 
 /// Maps the bus slice with the Liberty and proves the mapped netlist equal to
@@ -73,13 +70,18 @@ pub fn verilog_models_path(kit: &Kit, library: Library) -> PathBuf {
 /// belongs to the run: its own files in it are replaced, nothing else is
 /// removed.
 pub fn map_and_prove(kit: &Kit, library: Library, liberty: &Path, work: &Path) -> Result<Mapping> {
-    let text = fs::read_to_string(liberty).at(liberty)?;
-    let cells = check_liberty_cells(&text, library).map_err(|e| e.context(liberty.display()))?;
     let models_path = verilog_models_path(kit, library);
     let models_text = fs::read_to_string(&models_path).at(&models_path)?;
+    map_with_models(&models_text, &models_path, library, liberty, work)
+}
+
+/// As `map_and_prove`, with the kit's Verilog models already read from `models_path`.
+pub fn map_with_models(models_text: &str, models_path: &Path, library: Library, liberty: &Path, work: &Path) -> Result<Mapping> {
+    let text = fs::read_to_string(liberty).at(liberty)?;
+    let cells = check_liberty_cells(&text, library).map_err(|e| e.context(liberty.display()))?;
     let models = cells
         .iter()
-        .map(|cell| functional_model(&models_text, &library.cell_name(cell), &models_path))
+        .map(|cell| functional_model(models_text, &library.cell_name(cell), models_path))
         .collect::<Result<Vec<String>>>()?;
 
     let work = std::path::absolute(work).at(work)?;

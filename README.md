@@ -23,7 +23,7 @@ The tools below must be on the machine. `.ci/run` checks each of them and instal
 | ngspice 45 | every simulation |
 | Rust (cargo, rustc) | building Swank |
 | `$PDK_ROOT` with sky130A and sky130_fd_sc_hdll | device models, netlists, kit Liberty headers and index ranges |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests; Yosys also maps a design with every Liberty the main job writes |
 | `signoff` | the project's sign-off |
 
 ## 2. Sign-off
@@ -35,7 +35,14 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed ite
 ```sh
 signoff run signoff/ci_hd.toml
 signoff run signoff/ci_hdll.toml
+signoff run signoff/ci_hd_extremes.toml
+signoff run signoff/ci_hdll_extremes.toml
 ```
+
+`signoff` judges every cell of a configuration at every corner of it, so the CI sample takes two configurations a
+library: `ci_hd` and `ci_hdll` hold all six cells at tt_025C_1v80, and `ci_hd_extremes` and `ci_hdll_extremes` hold
+inv_2, nor2_1, ebufn_2 and clkbuf_4 at ss_n40C_1v44 and ff_150C_1v95. `full_hd` and `full_hdll` hold all six cells
+at all 14 corners and judge the Liberty of `swank run --sample full`; they are not part of CI.
 
 `signoff/pending` lists every figure not yet met and every cell, corner, row and fault of the specification not yet
 built, with its reason. No release is made while it holds a row.
@@ -46,11 +53,13 @@ The options of `swank run` are listed below.
 
 | Option | Default | Meaning |
 |---|---|---|
-| `--sample ci` | `ci` | the fixed sample: inv_2, buf_8, nand2_4, nor2_1, ebufn_2 and clkbuf_4 of both libraries at tt_025C_1v80 |
+| `--sample ci` | `ci` | the CI sample: inv_2, buf_8, nand2_4, nor2_1, ebufn_2 and clkbuf_4 of both libraries at tt_025C_1v80, and inv_2, nor2_1, ebufn_2 and clkbuf_4 at ss_n40C_1v44 and ff_150C_1v95 |
+| `--sample full` | | the six cells of both libraries at all 14 corners: tt at -40, 25, 100, 125 and 150 C, ss at -40, 25, 125 and 150 C, ff at -40, 25, 100, 125 and 150 C |
 | `--build DIR` | `build` | build folder; its cache is shared by every job that uses it |
 | `--workers N` | the number of cores | parallel ngspice runs, one thread each |
 | `--library hd` | all of the sample | keep one library of the sample; may be repeated |
 | `--cell inv_2` | all of the sample | keep one cell of the sample; may be repeated |
+| `--corner ss_n40C_1v44` | all of the sample | keep one corner of the sample; may be repeated |
 | `--pending FILE` | `signoff/pending` of the project that holds the working folder | list of open items read by the job |
 
 A job stages its outputs under `build/stage/` and publishes them in one step when every run has succeeded, by
@@ -61,6 +70,14 @@ job runs ngspice in run folders of its own under `build/runs/`, and a run that f
 the signal. A cell whose arc misses the timing bound between grid points is left out of the written Liberty, and
 the job fails unless `signoff/pending` holds the row that it prints.
 
+Each process's sweeps run in one deck a cell, with its temperatures looped inside, and serve every corner of that
+process. One Liberty is written for each library and corner, named in the kit's form
+(`build/lib/hd/sky130_fd_sc_hd__ss_n40C_1v44.lib`); its header repeats the kit header's units, thresholds and derate
+and gives the corner's voltage and temperature, and a 150 C file says in its comment that it extrapolates the device
+models, as the run report does. Yosys then maps the bus slice of `tests/cases/yosys/bus_slice.v` with every written
+Liberty, and a SAT proof over the kit's Verilog cell models must find the mapped netlist equal to the source; a Yosys
+warning, a failed or undecided proof, or a Liberty without an inverter, a buffer and a two-input gate fails the job.
+
 ## 4. Measurements
 
 The conventions of the written figures are listed below; the run report gives the figures of each run.
@@ -69,7 +86,8 @@ The conventions of the written figures are listed below; the run report gives th
 |---|---|
 | NLDM delay and transition | straight input ramps whose 20 to 80 % time is the index slew with the header's derate; delay at 50 %, transition at the header's thresholds; error-controlled stepping with a print step of 1/204 of the window and a largest step of ten print steps |
 | `three_state_enable` | the output is pulled to the opposite rail until 40 ps, released by 60 ps and left floating there when the enable ramp starts at 80 ps |
-| `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
+| `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level, which must lie further than that move from the resistor's rail; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
+| Output V-t | the times of the 5 to 95 % output crossings; each load's window is its share of 100 ns at 1600 fF, at least 2 ns, doubled up to three times in the deck until the output has passed 95 % of its swing |
 | Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at nine output biases from 0 to Vdd, for every held and disabled state, checked against the charge of a 20 mV output step at one point |
 | `steady_state_current_tristate` | the disabled output, A=0 or A=1, with the least current at mid-supply; its floating level is checked against the operating point of the free output |
 | Three-state pin capacitance | charge over the swing from 0 to Vdd of the disabled output capacitance, averaged over A=0 and A=1 |
@@ -84,13 +102,13 @@ The folders of the repository are listed below.
 | `src/spice/` | deck rendering, ngspice runner, cache, stop on signals, progress |
 | `src/measure/` | sweeps, NLDM testbench with three-state arcs, grid and refinement, pin capacitance, leakage |
 | `src/fit/` | holding resistance and its second opinions |
-| `src/write/` | Liberty writer, its cells and noise groups |
+| `src/write/` | Liberty writer, its cells and noise groups, Yosys mapping and proof |
 | `src/report/` | run report and the pending list |
 | `src/flow.rs`, `src/stage.rs` | the main job, and its staged and published outputs |
-| `decks/` | SPICE deck templates, with fields written `{{name}}` |
+| `decks/` | SPICE deck templates and the Yosys script, with fields written `{{name}}` |
 | `signoff/` | sign-off configurations and the pending list |
-| `doc/` | design review table |
-| `reports/` | short reports, each naming the command and commit that made it |
+| `doc/` | design review table, and the CI sample against section 9 of the design |
+| `reports/` | short reports, each naming the command and commit that made it: `ci.md` for CI, `full.md` for the full run and its sign-off |
 | `models/samples/` | Liberty of tt_025C_1v80 for both libraries, generated by `swank run --sample ci` and copied from `build/lib/`; the sign-off's `rebuilt` check holds them equal to each new build |
 | `tests/cases/` | test inputs written for Swank; `tests/fixtures/` holds files from elsewhere |
 
