@@ -8,10 +8,11 @@ use std::fs;
 use std::path::Path;
 use std::time::Instant;
 
+use rayon::prelude::*;
+
 use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
-use crate::kit::cells::{ArcKind, CellSpec, HeldState};
+use crate::kit::cells::{ArcKind, CellSpec, HeldState, CELLS};
 use crate::kit::corner::{Corner, Library, Process};
-use crate::kit::cells::CELLS;
 use crate::kit::library::KitLibrary;
 use crate::kit::Kit;
 use crate::measure::cell::{cell_job, measure_cell, CellMeasurement, CellReport};
@@ -28,7 +29,6 @@ use crate::write::cell::liberty_cell;
 use crate::write::liberty;
 use crate::write::mapping::map_with_models;
 use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
-use rayon::prelude::*;
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
 use crate::stage::Stage;
@@ -146,6 +146,9 @@ impl Sample {
         if !cells.is_empty() || !corners.is_empty() {
             self.groups.retain(|g| !g.cells.is_empty() && !g.corners.is_empty());
             self.narrowed = true;
+        }
+        if self.groups.is_empty() {
+            fail!("sample {} holds none of these cells at these corners", self.name);
         }
         Ok(self)
     }
@@ -689,6 +692,8 @@ mod tests {
         assert_eq!(sample.groups[0].corners, ["ff_150C_1v95"]);
         assert!(sample.narrowed_note().contains("cells inv_2 at ff_150C_1v95"), "{}", sample.narrowed_note());
         assert!(Sample::ci().narrow(&[], &["inv_9".to_string()], &[]).is_err());
+        let error = Sample::ci().narrow(&[], &["buf_8".to_string()], &["ss_n40C_1v44".to_string()]).unwrap_err();
+        assert!(error.message.contains("holds none of these cells at these corners"), "{error}");
     }
 
     #[test]

@@ -2,6 +2,8 @@
 // lef.rs                 Cell area from the kit LEF macro size
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
+
 use crate::kit::corner::Library;
 use crate::kit::Kit;
 use crate::{fail, Error, Result};
@@ -57,12 +59,16 @@ pub fn macro_size(text: &str, file: &str, macro_name: &str) -> Result<(f64, f64)
     Ok(size)
 }
 
-/// area in square micrometres
-pub fn cell_area(kit: &Kit, library: Library, cell_short: &str) -> Result<f64> {
+/// areas in square micrometres, from one read of the LEF
+pub fn cell_areas(kit: &Kit, library: Library, cells: &[&str]) -> Result<BTreeMap<String, f64>> {
     let path = kit.lef_path(library);
     let text = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
-    let (w, h) = macro_size(&text, &path.display().to_string(), &library.cell_name(cell_short))?;
-    Ok(w * h)
+    let mut areas = BTreeMap::new();
+    for cell in cells {
+        let (w, h) = macro_size(&text, &path.display().to_string(), &library.cell_name(cell))?;
+        areas.insert(cell.to_string(), w * h);
+    }
+    Ok(areas)
 }
 
 #[cfg(test)]
@@ -110,15 +116,15 @@ END made_up__inv_3
     #[test]
     fn kit_inv_2_area() {
         let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
-        let area = cell_area(&kit, Library::Hd, "inv_2").unwrap();
+        let area = cell_areas(&kit, Library::Hd, &["inv_2"]).unwrap()["inv_2"];
         assert!((area - 1.38 * 2.72).abs() < 1e-12, "{area}");
         assert!((area - 3.7536).abs() < 1e-9);
-        for cell in crate::kit::cells::CELLS {
-            for library in Library::all() {
-                assert!(cell_area(&kit, library, cell).unwrap() > 1.0, "{library:?} {cell}");
-            }
+        for library in Library::all() {
+            let areas = cell_areas(&kit, library, &crate::kit::cells::CELLS).unwrap();
+            assert_eq!(areas.len(), 6);
+            assert!(areas.values().all(|&area| area > 1.0), "{library:?} {areas:?}");
         }
-        let e = cell_area(&kit, Library::Hdll, "inv_999").unwrap_err();
+        let e = cell_areas(&kit, Library::Hdll, &["inv_2", "inv_999"]).unwrap_err();
         assert!(e.message.contains("sky130_fd_sc_hdll__inv_999"), "{}", e.message);
     }
 }

@@ -5,13 +5,12 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::error::ErrorKind;
 use crate::kit::cells::cell_spec;
 use crate::kit::corner::{Corner, Library, Process};
-use crate::kit::header::{read_header, LibertyHeader};
-use crate::kit::lef::macro_size;
-use crate::kit::netlist::{parse_cell, CellNetlist};
-use crate::kit::{Kit, KitArcIndex, KitLiberty};
+use crate::kit::header::LibertyHeader;
+use crate::kit::lef::cell_areas;
+use crate::kit::netlist::{load_cells, CellNetlist};
+use crate::kit::{headers_and_corners, Kit, KitArcIndex, KitLiberty};
 use crate::{fail, Error, Result};
 
 /// one process's model section
@@ -48,41 +47,15 @@ impl KitLibrary {
     /// Each kit file is read once. A missing cell is listed, never replaced;
     /// any other failure fails the read.
     pub fn read(kit: &Kit, library: Library, cells: &[&str]) -> Result<KitLibrary> {
-        let mut headers = BTreeMap::new();
-        let mut corners = Vec::new();
+        let (headers, corners) = headers_and_corners(kit, library)?;
         let mut models = BTreeMap::new();
         for process in Process::all() {
-            let header = read_header(&kit.liberty_path(library, process.header_corner()))?;
-            let vdd = header.vdd()?;
-            for &temp in process.temperatures() {
-                corners.push(Corner { library, process, vdd, temp });
-            }
-            headers.insert(process, header);
             models.insert(process, Models { lines: kit.model_lines(process)?, files: kit.model_files(process)? });
         }
 
-        // netlists from one read of the file
-        let path = kit.netlist_path(library);
-        let text = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
-        let (mut netlists, mut missing) = (BTreeMap::new(), Vec::new());
-        for cell in cells {
-            match parse_cell(&text, &path.display().to_string(), library, &library.cell_name(cell)) {
-                Ok(netlist) => {
-                    netlists.insert(cell.to_string(), netlist);
-                }
-                Err(error) if error.kind == ErrorKind::MissingCell => missing.push((cell.to_string(), error.message)),
-                Err(error) => return Err(error.context(format!("{} cell {cell}", library.short()))),
-            }
-        }
-
-        let path = kit.lef_path(library);
-        let lef = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
-        let mut areas = BTreeMap::new();
-        for cell in netlists.keys() {
-            let (width, height) = macro_size(&lef, &path.display().to_string(), &library.cell_name(cell))?;
-            areas.insert(cell.clone(), width * height);
-        }
-
+        let (netlists, missing) = load_cells(kit, library, cells)?;
+        let present: Vec<&str> = netlists.keys().map(String::as_str).collect();
+        let areas = cell_areas(kit, library, &present)?;
         let verilog_path = kit.verilog_path(library);
         let verilog = std::fs::read_to_string(&verilog_path).map_err(|e| Error::new(format!("{}: {e}", verilog_path.display())))?;
 

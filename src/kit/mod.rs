@@ -10,11 +10,11 @@ pub mod library;
 pub mod netlist;
 pub mod slew;
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::kit::corner::{Corner, Library, Process};
-use crate::kit::header::{library_items, parse_group, parse_header, read_header, read_liberty_text, Item};
+use crate::kit::header::{library_items, parse_group, parse_header, read_header, read_liberty_text, Item, LibertyHeader};
 use crate::table::Table2;
 use crate::{fail, Error, Result};
 
@@ -195,8 +195,10 @@ fn collect_model_files(file: &Path, section: Option<&str>, files: &mut Vec<PathB
 // Corners
 // ---------------------------------------------------------------------------
 
-/// supplies from checked kit headers
-pub fn corners(kit: &Kit, library: Library) -> Result<Vec<Corner>> {
+/// The header of each process, checked against its corner, and the corners
+/// whose supplies they give.
+pub fn headers_and_corners(kit: &Kit, library: Library) -> Result<(BTreeMap<Process, LibertyHeader>, Vec<Corner>)> {
+    let mut headers = BTreeMap::new();
     let mut corners = Vec::new();
     for process in Process::all() {
         let header = read_header(&kit.liberty_path(library, process.header_corner()))?;
@@ -204,8 +206,9 @@ pub fn corners(kit: &Kit, library: Library) -> Result<Vec<Corner>> {
         for &temp in process.temperatures() {
             corners.push(Corner { library, process, vdd, temp });
         }
+        headers.insert(process, header);
     }
-    Ok(corners)
+    Ok((headers, corners))
 }
 
 // ---------------------------------------------------------------------------
@@ -518,7 +521,7 @@ mod tests {
     fn kit_corners() {
         let kit = kit();
         for library in Library::all() {
-            let list = corners(&kit, library).unwrap();
+            let list = headers_and_corners(&kit, library).unwrap().1;
             assert_eq!(list.len(), 14);
             let names: Vec<String> = list.iter().map(Corner::name).collect();
             for name in ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "ff_150C_1v95", "ss_150C_1v44", "tt_n40C_1v80"] {
@@ -553,7 +556,7 @@ mod tests {
     #[test]
     fn corners_follow_headers_that_agree_with_their_names() {
         let (kit, _) = made_up_kit("agreeing", "", "");
-        let list = corners(&kit, Library::Hd);
+        let list = headers_and_corners(&kit, Library::Hd).map(|(_, corners)| corners);
         std::fs::remove_dir_all(&kit.pdk_root).unwrap();
         let supplies: BTreeSet<String> = list.unwrap().iter().map(|c| format!("{} {}", c.process.name(), c.vdd)).collect();
         assert_eq!(supplies.into_iter().collect::<Vec<_>>(), ["ff 1.95", "ss 1.44", "tt 1.8"]);
@@ -562,7 +565,7 @@ mod tests {
     #[test]
     fn corners_refuse_a_header_that_disagrees_with_its_name() {
         let (kit, tt_path) = made_up_kit("disagreeing", "1.8000000000", "1.6");
-        let result = corners(&kit, Library::Hd);
+        let result = headers_and_corners(&kit, Library::Hd);
         std::fs::remove_dir_all(&kit.pdk_root).unwrap();
         let e = result.unwrap_err();
         assert!(e.message.contains(&tt_path.display().to_string()) && e.message.contains("nom_voltage"), "{}", e.message);

@@ -214,12 +214,22 @@ pub fn parse_cell(text: &str, file: &str, library: Library, full_name: &str) -> 
     fail!("{file}: cell {full_name} has no .ends")
 }
 
-/// kit cell by short name
-pub fn load_cell(kit: &Kit, library: Library, cell_short: &str) -> Result<CellNetlist> {
+/// Kit cells by short name from one read of the netlist file; a cell the file
+/// lacks is listed with the reason, never replaced, and any other failure fails.
+pub fn load_cells(kit: &Kit, library: Library, cells: &[&str]) -> Result<(BTreeMap<String, CellNetlist>, Vec<(String, String)>)> {
     let path = kit.netlist_path(library);
     let text = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
-    parse_cell(&text, &path.display().to_string(), library, &library.cell_name(cell_short))
-        .map_err(|e| e.context(format!("cell {cell_short}")))
+    let (mut found, mut missing) = (BTreeMap::new(), Vec::new());
+    for cell in cells {
+        match parse_cell(&text, &path.display().to_string(), library, &library.cell_name(cell)) {
+            Ok(netlist) => {
+                found.insert(cell.to_string(), netlist);
+            }
+            Err(error) if error.kind == ErrorKind::MissingCell => missing.push((cell.to_string(), error.message)),
+            Err(error) => return Err(error.context(format!("{} cell {cell}", library.short()))),
+        }
+    }
+    Ok((found, missing))
 }
 
 // ---------------------------------------------------------------------------
@@ -381,12 +391,12 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
     #[test]
     fn kit_inv_2() {
         let kit = kit();
-        let hd = load_cell(&kit, Library::Hd, "inv_2").unwrap();
+        let hd = load_cell(&kit, Library::Hd, "inv_2");
         assert_eq!(hd.name, "sky130_fd_sc_hd__inv_2");
         assert_eq!(hd.ports, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
         assert_eq!(hd.devices.len(), 4);
         assert!(hd.devices.iter().all(|d| d.name.starts_with('X')));
-        let hdll = load_cell(&kit, Library::Hdll, "inv_2").unwrap();
+        let hdll = load_cell(&kit, Library::Hdll, "inv_2");
         assert_eq!(hdll.devices.len(), 2);
         assert!(hdll.devices.iter().all(|d| d.params["m"] == 2.0 && d.name.starts_with("XMMI")));
         assert_eq!(count_by_model(&hd), count_by_model(&hdll));
@@ -396,13 +406,19 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
     #[test]
     fn kit_nand2_4() {
         let kit = kit();
-        let hd = load_cell(&kit, Library::Hd, "nand2_4").unwrap();
+        let hd = load_cell(&kit, Library::Hd, "nand2_4");
         assert_eq!(hd.devices.len(), 16);
-        let hdll = load_cell(&kit, Library::Hdll, "nand2_4").unwrap();
+        let hdll = load_cell(&kit, Library::Hdll, "nand2_4");
         assert_eq!(hdll.devices.len(), 4);
         assert!(hdll.devices.iter().all(|d| d.params["m"] == 4.0));
         assert_eq!(count_by_model(&hd), count_by_model(&hdll));
         assert_eq!(device_list(&hdll).len(), 4);
+    }
+
+    fn load_cell(kit: &Kit, library: Library, cell: &str) -> CellNetlist {
+        let (mut found, missing) = load_cells(kit, library, &[cell]).unwrap();
+        assert!(missing.is_empty(), "{missing:?}");
+        found.remove(cell).unwrap()
     }
 
     #[test]
@@ -410,7 +426,7 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
         let kit = kit();
         for library in Library::all() {
             for cell in ["inv_2", "buf_8", "nand2_4", "nor2_1", "ebufn_2", "clkbuf_4"] {
-                let netlist = load_cell(&kit, library, cell).unwrap();
+                let netlist = load_cell(&kit, library, cell);
                 assert!(!netlist.devices.is_empty(), "{library:?} {cell}");
             }
         }
@@ -420,9 +436,10 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
     fn kit_missing_cell_is_named() {
         let kit = kit();
         for library in Library::all() {
-            let e = load_cell(&kit, library, "inv_999").unwrap_err();
-            assert!(e.message.contains("inv_999"), "{}", e.message);
-            assert_eq!(e.kind, ErrorKind::MissingCell, "{}", e.message);
+            let (found, missing) = load_cells(&kit, library, &["inv_2", "inv_999"]).unwrap();
+            assert_eq!(found.keys().collect::<Vec<_>>(), ["inv_2"]);
+            assert_eq!(missing.len(), 1);
+            assert!(missing[0].0 == "inv_999" && missing[0].1.contains(&library.cell_name("inv_999")), "{missing:?}");
         }
         assert!(Library::from_name("nokit").is_err());
     }
@@ -431,7 +448,7 @@ MMP1 Y A VPWR VPB pfet_01v8_hvt m=3 w=1.0 l=0.18 mult=1 sa=0.265
     #[test]
     fn kit_converted_device_matches_reference() {
         let kit = kit();
-        let inv = load_cell(&kit, Library::Hdll, "inv_2").unwrap();
+        let inv = load_cell(&kit, Library::Hdll, "inv_2");
         let folder = std::env::temp_dir().join(format!("swank_netlist_test_{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         std::fs::write(folder.join(".spiceinit"), crate::spice::runner::SPICEINIT).unwrap();
