@@ -445,25 +445,13 @@ fn run_points(job: &CellJob, points: &[NldmPoint]) -> Vec<PointValues> {
 fn run_points_in(job: &CellJob, points: &[NldmPoint], test: &str) -> Vec<PointValues> {
     let largest: Vec<f64> = job.kit_index.iter().map(|(_, loads)| *loads.last().unwrap()).collect();
     let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, points, &job.slew).unwrap();
-    let fields = vec![
-        ("cell", job.bench.cell_name.clone()),
-        ("corner", job.corner.clone()),
-        ("models", job.models.clone()),
-        ("netlist", job.bench.netlist.clone()),
-        ("vdd", "1.8".to_string()),
-        ("sources", job.bench.pwl_sources()),
-        ("nodes", job.bench.nodes().unwrap()),
-        ("cell_name", job.bench.cell_name.clone()),
-        ("output", node(&job.bench.output)),
-        ("temperature", "25".to_string()),
-        ("points", text),
-    ];
-    let text = swank::spice::deck::render("nldm", &fields).unwrap();
-    let deck = Deck { name: "nldm_test_hd_inv_2".to_string(), text, includes: job.includes.clone(), figures };
+    // the deck as the product builds it, with the job's own supply and temperature
+    let extra = vec![("output", node(&job.bench.output)), ("points", text)];
+    let deck = job.deck("nldm", "nldm_test", job.bench.pwl_sources(), extra, figures).unwrap();
     let outcome = runner(test).run(&deck).unwrap();
     plans
         .iter()
-        .map(|plan| point_values(plan, &outcome.figures, 1.8, &job.slew).unwrap())
+        .map(|plan| point_values(plan, &outcome.figures, job.bench.vdd, &job.slew).unwrap())
         .collect()
 }
 
