@@ -318,19 +318,19 @@ impl MissRow {
 
 /// pending row of a cell's worst arc past the bound
 pub fn unseen_point_miss(config: &str, corner: &str, cell: &CellReport) -> Result<Option<MissRow>> {
-    let mut worst: Option<(&str, f64)> = None;
+    let mut worst: Option<(&str, &str, f64)> = None;
     for arc in &cell.arcs {
         let share = arc.worst_share_of_bound;
         if !share.is_finite() || share < 0.0 {
             fail!("{} arc {}: worst error share {share} is not a measured figure", cell.cell, arc.related_pin);
         }
-        if share > 1.0 && worst.is_none_or(|(_, w)| share > w) {
-            worst = Some((&arc.related_pin, share));
+        if share > 1.0 && worst.is_none_or(|(_, _, w)| share > w) {
+            worst = Some((&arc.related_pin, &arc.timing_type, share));
         }
     }
-    Ok(worst.map(|(pin, share)| MissRow {
+    Ok(worst.map(|(pin, timing_type, share)| MissRow {
         key: format!("{config}:liberty:{}/{corner}/present", cell.cell),
-        reason: format!("arc {pin} misses the 5 % or 2 ps bound between grid points at {:.0} % of it", 100.0 * share),
+        reason: format!("arc {pin} ({timing_type}) misses the 5 % or 2 ps bound between grid points at {:.0} % of it", 100.0 * share),
     }))
 }
 
@@ -377,6 +377,20 @@ mod tests {
             let rows: Vec<String> = miss.iter().map(MissRow::line).collect();
             assert_eq!(rows.len(), 1);
             assert!(rows[0].contains("arc B") && rows[0].contains("150 %"), "{}", rows[0]);
+        }
+    }
+
+    // two arcs from one pin are told apart by their timing type
+    #[test]
+    fn unseen_points_gate_names_the_timing_type_in_either_order() {
+        for (enable, disable) in [(1.3, 1.1), (1.1, 1.3)] {
+            let mut report = cell("sky130_fd_sc_hd__ebufn_2", &[("TE_B", enable), ("TE_B", disable)]);
+            report.arcs[0].timing_type = "three_state_enable".to_string();
+            report.arcs[1].timing_type = "three_state_disable".to_string();
+            let row = unseen_point_miss("ci_hd_extremes", "ss_n40C_1v44", &report).unwrap().unwrap();
+            let worst = if enable > disable { "three_state_enable" } else { "three_state_disable" };
+            assert!(row.reason.starts_with(&format!("arc TE_B ({worst}) misses")), "{}", row.reason);
+            assert!(row.reason.contains("130 %"), "{}", row.reason);
         }
     }
 
