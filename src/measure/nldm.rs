@@ -27,11 +27,19 @@ pub const PRINT_STEPS: f64 = 204.0;
 pub const MAX_STEP_PRINTS: f64 = 10.0;
 
 /// Before an enable edge the output is pulled to the opposite rail until
-/// PULL_HOLD, released by PULL_RELEASE, and left floating at that rail when
-/// the enable ramp starts at ENABLE_RAMP_START, as the sign-off starts it.
+/// PULL_HOLD and released by PULL_RELEASE; it then floats for ENABLE_FLOAT and
+/// half the input's full ramp before the enable ramp starts, as the sign-off's
+/// own enable decks let it float. At 150 C the floating output drifts toward
+/// its leakage level meanwhile: hd ebufn_2 at tt_150C_1v80 rose 6.5 % slower
+/// into 4.6 fF from a 1288 ps input when it floated for 20 ps only.
 pub const PULL_HOLD: f64 = 40e-12;
 pub const PULL_RELEASE: f64 = 60e-12;
-pub const ENABLE_RAMP_START: f64 = 80e-12;
+pub const ENABLE_FLOAT: f64 = 40e-12;
+
+/// start of an enable ramp of the given full (0 to 100 %) time
+pub fn enable_ramp_start(full_ramp: f64) -> f64 {
+    PULL_RELEASE + ENABLE_FLOAT + 0.5 * full_ramp
+}
 /// pull time constant over the load and an allowance for the cell's own
 pub const PULL_TIME_CONSTANT: f64 = 5e-12;
 pub const PULL_OWN_CAPACITANCE: f64 = 20e-15;
@@ -148,11 +156,11 @@ pub fn nldm_points(
         if !(point.slew > 0.0 && point.load > 0.0) {
             fail!("point {n}: slew {:e} and load {:e} must be positive", point.slew, point.load);
         }
+        let full_ramp = slew.full_ramp_from_table(point.slew);
         let start = match arc.kind {
-            ArcKind::ThreeStateEnable => ENABLE_RAMP_START,
+            ArcKind::ThreeStateEnable => enable_ramp_start(full_ramp),
             _ => RAMP_START,
         };
-        let full_ramp = slew.full_ramp_from_table(point.slew);
         let window = start + full_ramp + 15.0 * settle_time(point.load, largest);
         let (tran, print) = transient(window);
         let end = window - print;
@@ -789,14 +797,16 @@ mod tests {
             NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
         ];
         let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
-        // enable, Z to 1: A high, TE_B falls from 80 ps over 100 ps, Z held at 0 V by 20 fS/fF until 40 ps
+        // enable, Z to 1: A high, Z held at 0 V by 20 fS/fF until 40 ps and released by 60 ps; TE_B falls over
+        // 100 ps from 60 + 40 + 50 = 150 ps
         assert!(text.contains("* p0: TE_B three_state_enable arc from TE_B fall (A=1, output Z to 1)"), "{text}");
         assert!(text.contains("alter @v_a[pwl] = [ 0 1.8e0 1 1.8e0 ]"));
-        assert!(text.contains("alter @v_te_b[pwl] = [ 0 1.8e0 8e-11 1.8e0 1.8e-10 0e0 ]"), "{text}");
+        assert!(text.contains("alter @v_te_b[pwl] = [ 0 1.8e0 1.5e-10 1.8e0 2.5e-10 0e0 ]"), "{text}");
         assert!(text.contains("alter @vpull_g[pwl] = [ 0 2e-2 4e-11 2e-2 6e-11 0 ]"), "{text}");
         assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
         assert!(text.contains("trig v(n_te_b) val=9e-1 fall=1 targ v(n_z) val=9e-1 rise=1"));
-        assert!((plans[0].input_half - 130e-12).abs() < 1e-18);
+        assert!((plans[0].input_half - 200e-12).abs() < 1e-18);
+        assert!((enable_ramp_start(2146e-12) - 1173e-12).abs() < 1e-18);
         // disable, 1 to Z: A high, TE_B rises, 10 kohm to ground, 0.18 V below the enabled level
         assert!(text.contains("* p1: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{text}");
         assert!(text.contains("alter @v_te_b[pwl] = [ 0 0e0 2e-11 0e0 1.2e-10 1.8e0 ]"), "{text}");
