@@ -26,14 +26,18 @@ pub const RAMP_START: f64 = 20e-12;
 pub const PRINT_STEPS: f64 = 204.0;
 pub const MAX_STEP_PRINTS: f64 = 10.0;
 
-/// Before an enable edge the output is pulled to the opposite rail until
-/// PULL_HOLD and released by PULL_RELEASE; it then floats for ENABLE_FLOAT and
-/// half the input's full ramp before the enable ramp starts, as the sign-off's
-/// own enable decks let it float. At 150 C the floating output drifts toward
-/// its leakage level meanwhile: hd ebufn_2 at tt_150C_1v80 rose 6.5 % slower
-/// into 4.6 fF from a 1288 ps input when it floated for 20 ps only.
-pub const PULL_HOLD: f64 = 40e-12;
-pub const PULL_RELEASE: f64 = 60e-12;
+/// An enable edge starts from the disabled cell's operating point, its output
+/// floating at its leakage level. The output is pulled to the opposite rail
+/// from PULL_START (the pull rising by PULL_ON) until PULL_HOLD, released by
+/// PULL_RELEASE, and then floats for ENABLE_FLOAT and half the input's full
+/// ramp before the enable ramp starts, as the sign-off's own enable decks run
+/// it. The history matters: hd ebufn_2 at tt_150C_1v80, held at 0 V from its
+/// operating point instead, rose 6.5 % slower into 4.6 fF from a 1288 ps input,
+/// its stack node left lower than a pull from the floating level leaves it.
+pub const PULL_START: f64 = 430e-12;
+pub const PULL_ON: f64 = 460e-12;
+pub const PULL_HOLD: f64 = 1930e-12;
+pub const PULL_RELEASE: f64 = 1960e-12;
 pub const ENABLE_FLOAT: f64 = 40e-12;
 
 /// start of an enable ramp of the given full (0 to 100 %) time
@@ -41,7 +45,7 @@ pub fn enable_ramp_start(full_ramp: f64) -> f64 {
     PULL_RELEASE + ENABLE_FLOAT + 0.5 * full_ramp
 }
 /// pull time constant over the load and an allowance for the cell's own
-pub const PULL_TIME_CONSTANT: f64 = 5e-12;
+pub const PULL_TIME_CONSTANT: f64 = 130e-12;
 pub const PULL_OWN_CAPACITANCE: f64 = 20e-15;
 
 /// A disable edge is measured into this resistor to the opposite rail, to the
@@ -124,7 +128,7 @@ fn pull_lines(bench: &Bench, arc: &ArcSpec, point: &NldmPoint) -> Vec<String> {
         ArcKind::Combinational => ("[ 0 0 1 0 ]".to_string(), 0.0),
         ArcKind::ThreeStateEnable => {
             let g = (point.load + PULL_OWN_CAPACITANCE) / PULL_TIME_CONSTANT;
-            (format!("[ 0 {g:e} {PULL_HOLD:e} {g:e} {PULL_RELEASE:e} 0 ]"), opposite)
+            (format!("[ 0 0 {PULL_START:e} 0 {PULL_ON:e} {g:e} {PULL_HOLD:e} {g:e} {PULL_RELEASE:e} 0 ]"), opposite)
         }
         // the resistor pulls toward the rail the output does not hold
         ArcKind::ThreeStateDisable => {
@@ -797,16 +801,16 @@ mod tests {
             NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
         ];
         let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
-        // enable, Z to 1: A high, Z held at 0 V by 20 fS/fF until 40 ps and released by 60 ps; TE_B falls over
-        // 100 ps from 60 + 40 + 50 = 150 ps
+        // enable, Z to 1: A high, Z pulled to 0 V by (80 + 20) fF / 130 ps from 430 to 1930 ps and released by
+        // 1960 ps; TE_B falls over 100 ps from 1960 + 40 + 50 = 2050 ps
         assert!(text.contains("* p0: TE_B three_state_enable arc from TE_B fall (A=1, output Z to 1)"), "{text}");
         assert!(text.contains("alter @v_a[pwl] = [ 0 1.8e0 1 1.8e0 ]"));
-        assert!(text.contains("alter @v_te_b[pwl] = [ 0 1.8e0 1.5e-10 1.8e0 2.5e-10 0e0 ]"), "{text}");
-        assert!(text.contains("alter @vpull_g[pwl] = [ 0 2e-2 4e-11 2e-2 6e-11 0 ]"), "{text}");
+        assert!(text.contains("alter @v_te_b[pwl] = [ 0 1.8e0 2.0499999999999997e-9 1.8e0 2.15e-9 0e0 ]"), "{text}");
+        assert!(text.contains("alter @vpull_g[pwl] = [ 0 0 4.3e-10 0 4.6e-10 7.692307692307693e-4 1.93e-9 7.692307692307693e-4 1.96e-9 0 ]"), "{text}");
         assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
         assert!(text.contains("trig v(n_te_b) val=9e-1 fall=1 targ v(n_z) val=9e-1 rise=1"));
-        assert!((plans[0].input_half - 200e-12).abs() < 1e-18);
-        assert!((enable_ramp_start(2146e-12) - 1173e-12).abs() < 1e-18);
+        assert!((plans[0].input_half - 2100e-12).abs() < 1e-18);
+        assert!((enable_ramp_start(2146e-12) - 3073e-12).abs() < 1e-18);
         // disable, 1 to Z: A high, TE_B rises, 10 kohm to ground, 0.18 V below the enabled level
         assert!(text.contains("* p1: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{text}");
         assert!(text.contains("alter @v_te_b[pwl] = [ 0 0e0 2e-11 0e0 1.2e-10 1.8e0 ]"), "{text}");
