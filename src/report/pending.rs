@@ -426,8 +426,8 @@ mod tests {
         for key in [
             "swank:cells",
             "swank:cell:buf_8",
-            "full_*:arcs",
-            "ci_hd_*:arcs",
+            "fill_*:arcs",
+            "ci_hd_extremes_*:arcs",
             "ci_hd:lock",
             "ci_hd:*",
             "ci_hd:Arcs",
