@@ -1035,6 +1035,10 @@ mod tests {
         assert!(text.contains("let from = level_{$pin}[0]\n"));
         assert!(text.contains("\n    compose wave values 0 8.9e-1 2e-11 8.9e-1 4e-11 9.1e-1\n"), "{text}");
         assert!(text.contains("(v(out) - 8.9e-1) / 2e-2\n"));
+        // a V-t window doubles at most three times while the output has not passed 95 % of its swing
+        assert!(text.contains("let last_level = (rises[j] * 19 + (1 - rises[j])) * 1.8e0 / 20\n"), "{text}");
+        assert!(text.contains("(final > last_level)) > 0 and longer < 3\n"), "{text}");
+        assert_eq!(text.matches("let vt_stop = vt_stop * 2\n").count(), 1);
     }
 
     #[test]
