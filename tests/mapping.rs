@@ -161,6 +161,18 @@ fn made_up_library_maps_and_proves_in_both_libraries() {
     }
 }
 
+// CI starts its jobs without TERM. Under yosys 0.69 the abc pass then waited for ever on its reused abc process
+// when the job spawned it (both processes blocked reading a pipe), so the mapping must not hang without one.
+#[test]
+fn maps_without_a_terminal_type() {
+    std::env::remove_var("TERM");
+    let library = KitLibrary::Hd;
+    let (path, work) = written("no_terminal", library, |text| text);
+    let mapping = map_and_prove(&kit(), library, &path, &work).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(mapping.proof, PROOF_PASSED);
+    assert!(mapping.seconds < 30.0, "{}", mapping.seconds);
+}
+
 #[test]
 fn four_cell_library_maps_and_proves_with_its_cells() {
     let four = ["inv_2", "nor2_1", "ebufn_2", "clkbuf_4"];

@@ -139,6 +139,13 @@ fn run_yosys(work: &Path) -> Result<Option<i32>> {
         .current_dir(work)
         // abc makes its folders under TMPDIR, so they stay in the run folder
         .env("TMPDIR", work.join(TEMPORARY_FOLDER))
+        // Yosys 0.69 reuses one abc process through pipes and waits for its
+        // prompt, which yosys-abc flushed here only under a terminal type that
+        // readline drives: without TERM, or with TERM=dumb, both processes
+        // blocked reading for ever (YosysHQ/yosys pull request 5671, "Only
+        // reuse ABC processes if we're using yosys-abc and it was built with
+        // ENABLE_READLINE")
+        .env("TERM", "xterm")
         .stdin(Stdio::null())
         .stdout(console.try_clone().at(&console_path)?)
         .stderr(console);
