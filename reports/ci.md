@@ -7,7 +7,9 @@ the run that made it. The CI runs were made from clean clones of main with an em
 `bash .ci/run` under `/usr/bin/time -v`, one after the other. `.ci/run` builds the tests first and runs
 `cargo test --release` beside the main job. The 2-core runs were pinned to two cores with `taskset -c 0,1`, so their
 rayon pool had two workers. Runs G to K are of the first slice (inv_2 and nand2_4 of both libraries); runs L to N are
-of the six cells of both libraries at tt_025C_1v80.
+of the six cells of both libraries at tt_025C_1v80; runs Q to S are of the present sample (`doc/ci_sample.rst`): the
+six cells at tt_025C_1v80 and inv_2, nor2_1, ebufn_2 and clkbuf_4 at ss_n40C_1v44 and ff_150C_1v95, 28 cell-corners
+and four sign-off configurations.
 
 | Run | Commit | Command |
 |---|---|---|
@@ -19,14 +21,34 @@ of the six cells of both libraries at tt_025C_1v80.
 | L | 63728d6 | `/usr/bin/time -v bash .ci/run`, 8 cores, six cells |
 | M | 63728d6 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, six cells; no other job on cores 0 and 1 |
 | N | 63728d6 | `taskset -c 2-7 target/release/swank run --sample ci` again in the clone of run L, warm cache |
+| Q | 1c58ebd | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners |
+| R | 1c58ebd | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, 28 cell-corners; run S beside it on cores 2 to 7 |
+| S | 1c58ebd | `taskset -c 2-7 target/release/swank run --sample ci` again in the clone of run Q, warm cache |
 
 ## 2. Results
 
-The results of the six-cell sample are listed below. The budgets of the design are 15 min of CI on 8 cores, 60 min
-on 2 cores, 100 s of ngspice a cell-corner on average, and a parallel efficiency (summed ngspice time over wall time
-over workers) of 0.8 on 8 workers, which the design sets for the full run.
+The results of the present sample are listed first, then those of the six-cell sample of runs L to N. The budgets
+of the design are 15 min of CI on 8 cores, 60 min on 2 cores, 100 s of ngspice a cell-corner on average, and a
+parallel efficiency (summed ngspice time over wall time over workers) of 0.8 on 8 workers, which the design sets for
+the full run.
 
 | Figure | Value | Run |
+|---|---|---|
+| Wall time of `.ci/run`, 8 cores | 305 s (5 min 4 s under `time`) | Q |
+| Wall time of `.ci/run`, 2 cores | 977 s (16 min 17 s under `time`) | R |
+| Main job wall time, 8 cores and 2 cores | 202.6 s and 768.3 s in the run report | Q, R |
+| Decks and ngspice runs of the main job | 437 and 437 | Q |
+| Summed ngspice time of the main job | 1534.4 s (8 workers) and 1513.2 s (2 workers) | Q, R |
+| Summed ngspice time over wall time over workers | 0.95 (8 workers) and 0.98 (2 workers) | Q, R |
+| Mean ngspice time a cell-corner, 28 cell-corners | 54.8 s and 54.0 s | Q, R |
+| Runner overhead over ngspice time | 0.69 % | Q |
+| Second run with a warm cache | 3.50 s under `time`, 437 cache hits, no ngspice run, six workers | S |
+| Largest resident set of one process in `.ci/run` | 529 MB; 122 MB for the main job | Q |
+| Liberty at tt_025C_1v80 against `models/samples/` | equal (`signoff`'s `rebuilt` check) | Q, R |
+| Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four | Q, R |
+| Yosys mapping and proof of the six Liberty files | proven equal, 0.6 to 0.7 s each | Q |
+
+| Figure, six cells at tt_025C_1v80 | Value | Run |
 |---|---|---|
 | Wall time of `.ci/run`, 8 cores | 164 s (2 min 44 s under `time`; 165 s as `.ci/run` prints it) | L |
 | Wall time of `.ci/run`, 2 cores | 448 s (7 min 28 s under `time`) | M |
@@ -40,30 +62,49 @@ over workers) of 0.8 on 8 workers, which the design sets for the full run.
 | Runner overhead (runner time of the decks less ngspice time, over ngspice time) | 0.63 % and 0.35 % | L, M |
 | Second run with a warm cache | 4.32 s, 190 cache hits, no ngspice run | N |
 | Largest resident set of one process in the main job | 108 MB | L |
-| Liberty of both libraries against `models/samples/` | equal byte for byte (`signoff`'s `rebuilt` check) | L, M |
-| Sign-off of `ci_hd` and `ci_hdll` | SIGNOFF PASS, both | L, M |
 | Kit median error of delays and slews, hd tt_025C_1v80 | 9.87 % (`build/signoff/ci_hd/report.json`) | L |
 
 ## 3. ngspice time of each cell-corner
 
-The ngspice time of each cell-corner of run L is given below from its run report, beside the NLDM time of run K
-where the cell was built then. The sweep deck serves every tt temperature of its cell. In run L the tests ran beside
-the main job on the same cores.
+The ngspice time of each cell-corner of run Q is given below from its run report. A sweep deck serves every
+temperature of its process, and its time is shared equally by the cell-corners of that process in the run. The tests
+ran beside the main job on the same cores, which lengthens each ngspice run; the full run of `reports/full.md`, alone
+on its cores, spent a mean of 38.7 s a cell-corner.
 
-| Library | Cell | NLDM, run K (s) | NLDM decks, run L | Points | NLDM, run L (s) | Pin deck (s) | Sweep deck (s) | Total, run L (s) |
+| Library | Corner | Cell | NLDM decks | Points | NLDM (s) | Pin deck (s) | Sweep share (s) | Total (s) |
 |---|---|---|---|---|---|---|---|---|
-| hd | inv_2 | 66.6 | 13 | 1134 | 26.1 | 0.4 | 4.4 | 31.0 |
-| hd | buf_8 | | 14 | 1250 | 88.1 | 0.8 | 14.8 | 103.7 |
-| hd | nand2_4 | 475.9 | 26 | 2484 | 108.9 | 0.8 | 16.5 | 126.2 |
-| hd | nor2_1 | | 21 | 2024 | 36.3 | 1.0 | 9.7 | 46.9 |
-| hd | ebufn_2 | | 18 | 1578 | 78.1 | 0.9 | 12.3 | 91.4 |
-| hd | clkbuf_4 | | 6 | 494 | 20.1 | 0.5 | 8.0 | 28.7 |
-| hdll | inv_2 | 41.0 | 11 | 966 | 13.4 | 0.5 | 3.2 | 17.1 |
-| hdll | buf_8 | | 6 | 442 | 11.3 | 0.5 | 4.7 | 16.4 |
-| hdll | nand2_4 | 120.5 | 18 | 1764 | 35.1 | 0.4 | 8.8 | 44.3 |
-| hdll | nor2_1 | | 13 | 1144 | 23.2 | 0.8 | 9.6 | 33.6 |
-| hdll | ebufn_2 | | 16 | 1374 | 54.7 | 1.1 | 9.7 | 65.5 |
-| hdll | clkbuf_4 | | 4 | 338 | 10.0 | 0.5 | 5.0 | 15.5 |
+| hd | tt_025C_1v80 | inv_2 | 13 | 1134 | 23.9 | 0.7 | 5.0 | 29.6 |
+| hd | tt_025C_1v80 | buf_8 | 14 | 1250 | 112.9 | 1.2 | 21.7 | 135.7 |
+| hd | tt_025C_1v80 | nand2_4 | 26 | 2484 | 127.1 | 1.0 | 23.7 | 151.8 |
+| hd | tt_025C_1v80 | nor2_1 | 21 | 2024 | 43.9 | 0.6 | 11.1 | 55.7 |
+| hd | tt_025C_1v80 | ebufn_2 | 18 | 1578 | 97.9 | 1.3 | 13.2 | 112.4 |
+| hd | tt_025C_1v80 | clkbuf_4 | 6 | 494 | 23.5 | 1.0 | 9.6 | 34.1 |
+| hd | ss_n40C_1v44 | inv_2 | 11 | 966 | 24.3 | 0.5 | 4.7 | 29.5 |
+| hd | ss_n40C_1v44 | nor2_1 | 12 | 1144 | 27.8 | 0.8 | 10.7 | 39.4 |
+| hd | ss_n40C_1v44 | ebufn_2 | 16 | 1378 | 81.9 | 0.9 | 13.5 | 96.4 |
+| hd | ss_n40C_1v44 | clkbuf_4 | 5 | 390 | 19.1 | 1.2 | 7.9 | 28.2 |
+| hd | ff_150C_1v95 (extrapolated) | inv_2 | 13 | 1134 | 24.4 | 0.6 | 5.5 | 30.5 |
+| hd | ff_150C_1v95 (extrapolated) | nor2_1 | 24 | 2316 | 44.2 | 1.0 | 9.5 | 54.7 |
+| hd | ff_150C_1v95 (extrapolated) | ebufn_2 | 33 | 3090 | 151.6 | 1.4 | 13.1 | 166.1 |
+| hd | ff_150C_1v95 (extrapolated) | clkbuf_4 | 5 | 390 | 20.1 | 0.7 | 8.7 | 29.6 |
+| hdll | tt_025C_1v80 | inv_2 | 11 | 966 | 16.3 | 0.5 | 3.7 | 20.5 |
+| hdll | tt_025C_1v80 | buf_8 | 6 | 442 | 13.4 | 1.0 | 5.7 | 20.1 |
+| hdll | tt_025C_1v80 | nand2_4 | 18 | 1764 | 40.0 | 1.1 | 11.9 | 53.0 |
+| hdll | tt_025C_1v80 | nor2_1 | 13 | 1144 | 28.7 | 0.5 | 7.7 | 36.9 |
+| hdll | tt_025C_1v80 | ebufn_2 | 16 | 1374 | 63.8 | 0.9 | 11.4 | 76.1 |
+| hdll | tt_025C_1v80 | clkbuf_4 | 4 | 338 | 9.1 | 1.0 | 7.0 | 17.1 |
+| hdll | ss_n40C_1v44 | inv_2 | 11 | 966 | 20.8 | 0.5 | 4.4 | 25.7 |
+| hdll | ss_n40C_1v44 | nor2_1 | 13 | 1196 | 27.2 | 1.0 | 11.0 | 39.2 |
+| hdll | ss_n40C_1v44 | ebufn_2 | 13 | 1118 | 45.5 | 1.2 | 8.0 | 54.6 |
+| hdll | ss_n40C_1v44 | clkbuf_4 | 5 | 390 | 12.0 | 0.9 | 5.0 | 17.8 |
+| hdll | ff_150C_1v95 (extrapolated) | inv_2 | 12 | 1050 | 15.6 | 0.6 | 4.6 | 20.9 |
+| hdll | ff_150C_1v95 (extrapolated) | nor2_1 | 17 | 1644 | 36.7 | 0.5 | 8.8 | 45.9 |
+| hdll | ff_150C_1v95 (extrapolated) | ebufn_2 | 21 | 1986 | 81.5 | 1.3 | 11.9 | 94.8 |
+| hdll | ff_150C_1v95 (extrapolated) | clkbuf_4 | 4 | 338 | 11.2 | 0.9 | 6.1 | 18.2 |
+
+The ngspice time of the twelve cell-corners of tt_025C_1v80 in run K (fd54b48), before the cost levers, was 66.6,
+475.9, 41.0 and 120.5 s of NLDM for hd inv_2, hd nand2_4, hdll inv_2 and hdll nand2_4; run L gave 31.0, 126.2, 17.1
+and 44.3 s in total.
 
 ## 4. Notes
 
@@ -80,12 +121,13 @@ cell-corner is within the 100 s target, and the main job of twelve cell-corners 
 where that of four took 527.5 s in run K.
 
 The V-t transients of the sweep deck stop at each load's share of a 100 ns window at 1600 fF, and no sooner than
-2 ns. The 100 ns bound came from hd inv_2 at ss; ebufn_2 and nor2_1 hold their outputs about three times more weakly
-than inv_2, so the ss sweeps of the next part must show that their 95 % crossings fall inside these windows (a
-crossing that is not found fails the job).
+2 ns; the ss sweeps of hd ebufn_2 and nor2_1 and hdll nor2_1 ended before their 95 % crossings in these windows, so a
+window now doubles in the deck, at most three times, until the output has passed 95 % of its swing. An NLDM window
+doubles in the same way until the output has settled within 1 % of the supply, which hd buf_8 into its largest kit
+load at ss_n40C_1v44 needed. Neither count of doublings is reported.
 
-The parallel efficiency target is the full run's; the CI sample gives 0.85 on 8 workers in run L, and its figure for
-all 168 cell-corners stands on `signoff/pending` under `swank:budgets:full_run`. The peak resident set is that of one
-process, as `/usr/bin/time` reports it; the 508 MB peak of the whole `.ci/run` in run L is that of a process other
-than the main job, and the peaks of ngspice processes running at the same time are not summed. The other results of
-runs G to K are in this report as it stood at f04e3b4.
+The parallel efficiency target is the full run's; `reports/full.md` gives 0.96 on 8 workers for all 168
+cell-corners. The peak resident set is that of one process, as `/usr/bin/time` reports it; the 529 MB peak of the
+whole `.ci/run` in run Q is that of a process other than the main job (122 MB), and the peaks of ngspice processes
+running at the same time are not summed. The other results of runs G to K are in this report as it stood at
+f04e3b4.
