@@ -346,17 +346,6 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
 // Cells and libraries
 // ---------------------------------------------------------------------------
 
-/// noise data at one corner
-pub fn cell_noise(runner: &Runner, kit: &KitLibrary, corner: &Corner, cell: &str) -> Result<liberty::Noise> {
-    let setup = SweepSetup::from_kit(kit, corner.process, cell)?;
-    if (setup.vdd - corner.vdd).abs() > 1e-9 {
-        fail!("{}: sweep supply {} V differs from the corner's {} V", setup.label(), setup.vdd, corner.vdd);
-    }
-    let outcome = runner.run(&sweep_deck(&setup)?)?;
-    let tables = sweep_results(&setup, &outcome.figures)?.iv;
-    noise_from_iv(&tables, corner.vdd, corner.temp).map_err(|e| e.context(setup.label()))
-}
-
 /// one cell at one corner, ready to run
 pub struct CornerCell {
     pub library: Library,
@@ -609,7 +598,7 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
     let mut lines = String::new();
     let mut differ = 0;
     for &library in &sample.libraries {
-        let read = KitLibrary::read(&kit, library, &sample.cells())?;
+        let (netlists, _) = crate::kit::netlist::load_cells(&kit, library, &sample.cells())?;
         for group in &sample.groups {
             let config = group.config(library);
             for cell in &group.cells {
@@ -618,7 +607,7 @@ pub fn compare_netlists(sample: &Sample, signoff_dir: &Path) -> Result<String> {
                 let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
                 // the sign-off netlist is plain SPICE with X devices, as the hd kit file is
                 let theirs = crate::kit::netlist::parse_cell(&text, &path.display().to_string(), Library::Hd, &name)?;
-                let ours = read.netlist(cell)?;
+                let Some(ours) = netlists.get(*cell) else { fail!("{name}: not in the kit netlist") };
                 let (a, b) = (crate::kit::netlist::device_list(ours), crate::kit::netlist::device_list(&theirs));
                 if a == b {
                     writeln!(lines, "{config} {name}: {} devices agree", a.len()).unwrap();

@@ -513,7 +513,11 @@ fn hd_inv_2_cell_reads_back_without_warning() {
     assert_eq!(job.kit_index[0].0.len(), 7);
     assert!((job.kit_index[0].1[6] - 0.331431e-12).abs() < 1e-18);
     let runner = runner("hd_inv_2");
-    let noise = swank::flow::cell_noise(&runner, &kit, &tt_corner(library), "inv_2").unwrap();
+    // the noise groups from the cell's sweep deck, as the main job takes them
+    let setup = swank::measure::sweep::SweepSetup::from_kit(&kit, swank::kit::corner::Process::Tt, "inv_2").unwrap();
+    let outcome = runner.run(&swank::measure::sweep::sweep_deck(&setup).unwrap()).unwrap();
+    let tables = swank::measure::sweep::sweep_results(&setup, &outcome.figures).unwrap().iv;
+    let noise = swank::write::noise::noise_from_iv(&tables, 1.8, 25.0).unwrap();
     // held high, the pin pulled below its rail sources current: negative into the pin
     assert!(noise.high.currents[0] < 0.0 && noise.low.currents[noise.low.currents.len() - 1] > 0.0);
     assert!(noise.high.resistance > 100.0 && noise.high.resistance < 100e3);

@@ -11,7 +11,7 @@ use swank::kit::header::Thresholds;
 use swank::kit::Kit;
 use swank::table::Table2;
 use swank::write::liberty::{write_library, Arc, Cell, Header, InputPin, Leakage, Library, OutputPin};
-use swank::write::mapping::{map_and_prove, PROOF_PASSED};
+use swank::write::mapping::{map_with_models, Mapping, PROOF_PASSED};
 
 // ---------------------------------------------------------------------------
 // A made-up library of some of the six cells
@@ -118,6 +118,13 @@ fn scratch(name: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("mapping").join(name);
     std::fs::create_dir_all(&folder).unwrap();
     folder
+}
+
+/// the kit's Verilog models read for one mapping, as the main job reads them once for all
+fn map_and_prove(kit: &Kit, library: KitLibrary, liberty: &Path, work: &Path) -> swank::Result<Mapping> {
+    let models_path = kit.verilog_path(library);
+    let models = std::fs::read_to_string(&models_path).map_err(|e| swank::Error::new(format!("{}: {e}", models_path.display())))?;
+    map_with_models(&models, &models_path, library, liberty, work)
 }
 
 fn kit() -> Kit {

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use swank::kit::corner::{Library, Process};
-use swank::kit::{read_arc_index, Kit};
+use swank::kit::{Kit, KitLiberty};
 use swank::kit::header::read_header;
 use swank::kit::slew::SlewConvention;
 
@@ -27,7 +27,7 @@ fn hdll_inv_2_hand_calculation() {
 
     // the kit's first index slew, 10 ps, is a 7.5 ps 20-80 % time and a 12.5 ps ramp
     let path = kit.liberty_path(Library::Hdll, Process::Tt.header_corner());
-    let index = read_arc_index(&path, "sky130_fd_sc_hdll__inv_2", "Y", "A", None).unwrap();
+    let index = KitLiberty::read(&path).unwrap().arc_index("sky130_fd_sc_hdll__inv_2", "Y", "A", None).unwrap();
     let first = index.slews[0];
     assert!((first - 10e-12).abs() < 1e-18, "first hdll inv_2 index slew is {first:e}");
     assert!((hdll.full_ramp_from_table(first) - 12.5e-12).abs() < 1e-18);

@@ -111,6 +111,11 @@ impl Process {
 /// device model limit, Celsius
 pub const MODEL_TEMPERATURE_LIMIT: f64 = 125.0;
 
+/// a temperature past the device models' range
+pub fn extrapolated(temperature: f64) -> bool {
+    temperature > MODEL_TEMPERATURE_LIMIT
+}
+
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Corner {
     pub library: Library,
@@ -188,7 +193,7 @@ impl Corner {
 
     /// above the model limit
     pub fn extrapolated(&self) -> bool {
-        self.temp > MODEL_TEMPERATURE_LIMIT
+        extrapolated(self.temp)
     }
 
     /// kit ships this exact corner

@@ -362,31 +362,29 @@ impl KitLiberty {
     }
 }
 
-/// one table from a file read for it alone
-pub fn read_kit_table_of_type(
-    path: &Path,
-    cell: &str,
-    pin: &str,
-    related_pin: &str,
-    timing_type: Option<&str>,
-    table_name: &str,
-) -> Result<Table2> {
-    KitLiberty::read(path)?.table(cell, pin, related_pin, timing_type, table_name)
-}
-
-/// one timing group per related pin
-pub fn read_kit_table(path: &Path, cell: &str, pin: &str, related_pin: &str, table_name: &str) -> Result<Table2> {
-    read_kit_table_of_type(path, cell, pin, related_pin, None, table_name)
-}
-
-/// index of the cell_rise table; `timing_type` picks among groups of one related pin
-pub fn read_arc_index(path: &Path, cell_full_name: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
-    KitLiberty::read(path)?.arc_index(cell_full_name, pin, related_pin, timing_type)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // one table or index from a file read for it alone
+    fn read_kit_table_of_type(
+        path: &Path,
+        cell: &str,
+        pin: &str,
+        related_pin: &str,
+        timing_type: Option<&str>,
+        table_name: &str,
+    ) -> Result<Table2> {
+        KitLiberty::read(path)?.table(cell, pin, related_pin, timing_type, table_name)
+    }
+
+    fn read_kit_table(path: &Path, cell: &str, pin: &str, related_pin: &str, table_name: &str) -> Result<Table2> {
+        read_kit_table_of_type(path, cell, pin, related_pin, None, table_name)
+    }
+
+    fn read_arc_index(path: &Path, cell: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
+        KitLiberty::read(path)?.arc_index(cell, pin, related_pin, timing_type)
+    }
 
     fn case() -> PathBuf {
         PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")

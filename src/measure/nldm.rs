@@ -792,14 +792,20 @@ mod tests {
         }
     }
 
-    #[test]
-    fn enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor() {
+    // an enable point rising and a disable point leaving 1, at 60 ps into 80 fF
+    fn three_state_points() -> ([ArcSpec; 2], crate::kit::slew::SlewConvention, [NldmPoint; 2]) {
         let arcs = [three_state(ArcKind::ThreeStateEnable, true), three_state(ArcKind::ThreeStateDisable, false)];
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
         let points = [
             NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15 },
             NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
         ];
+        (arcs, slew, points)
+    }
+
+    #[test]
+    fn enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor() {
+        let (arcs, slew, points) = three_state_points();
         let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
         // enable, Z to 1: A high, Z pulled to 0 V by (80 + 20) fF / 130 ps from 430 to 1930 ps and released by
         // 1960 ps; TE_B falls over 100 ps from 1960 + 40 + 50 = 2050 ps
@@ -908,12 +914,7 @@ mod tests {
 
     #[test]
     fn a_failed_measure_names_its_arc() {
-        let arcs = [three_state(ArcKind::ThreeStateEnable, true), three_state(ArcKind::ThreeStateDisable, false)];
-        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
-        let points = [
-            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15 },
-            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
-        ];
+        let (arcs, slew, points) = three_state_points();
         let (_, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
         let error = Error::new("ngspice error (failed!): Error: measure  p1_delay  (targ) failed!");
         let named = name_failed_point(error, "nldm_r0_hd", &plans, &arcs);

@@ -7,7 +7,7 @@ use std::fmt::Write as _;
 use std::path::PathBuf;
 
 use crate::kit::cells::HeldState;
-use crate::kit::corner::{Corner, Library, Process, MODEL_TEMPERATURE_LIMIT};
+use crate::kit::corner::{extrapolated, Corner, Library, Process};
 use crate::measure::cell::CellReport;
 use crate::{fail, Result};
 
@@ -58,7 +58,7 @@ pub struct FloatingRow {
 
 /// a temperature past the device models' range, flagged
 pub fn extrapolated_mark(temperature: f64) -> &'static str {
-    if temperature > MODEL_TEMPERATURE_LIMIT {
+    if extrapolated(temperature) {
         " (extrapolated)"
     } else {
         ""

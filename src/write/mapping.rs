@@ -13,7 +13,6 @@ use std::time::{Duration, Instant};
 use crate::error::{ErrorKind, IoPath};
 use crate::kit::cells::CELLS;
 use crate::kit::corner::Library;
-use crate::kit::Kit;
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
@@ -59,23 +58,11 @@ impl Mapping {
     }
 }
 
-/// the kit's Verilog cell models
-pub fn verilog_models_path(kit: &Kit, library: Library) -> PathBuf {
-    kit.verilog_path(library)
-}
-
 /// Maps the bus slice with the Liberty and proves the mapped netlist equal to
-/// the source over the kit's cell models. The Liberty may hold any of the six
-/// cells that include an inverter, a buffer and a two-input gate. `work`
-/// belongs to the run: its own files in it are replaced, nothing else is
-/// removed.
-pub fn map_and_prove(kit: &Kit, library: Library, liberty: &Path, work: &Path) -> Result<Mapping> {
-    let models_path = verilog_models_path(kit, library);
-    let models_text = fs::read_to_string(&models_path).at(&models_path)?;
-    map_with_models(&models_text, &models_path, library, liberty, work)
-}
-
-/// As `map_and_prove`, with the kit's Verilog models already read from `models_path`.
+/// the source over the kit's cell models, read from `models_path` into
+/// `models_text`. The Liberty may hold any of the six cells that include an
+/// inverter, a buffer and a two-input gate. `work` belongs to the run: its own
+/// files in it are replaced, nothing else is removed.
 pub fn map_with_models(models_text: &str, models_path: &Path, library: Library, liberty: &Path, work: &Path) -> Result<Mapping> {
     let text = fs::read_to_string(liberty).at(liberty)?;
     let cells = check_liberty_cells(&text, library).map_err(|e| e.context(liberty.display()))?;
