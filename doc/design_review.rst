@@ -198,3 +198,51 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
        build folder from an empty cache, both succeed, one whole set is published). ``src/stage.rs`` tests:
        a staged set is not visible before its publish, a dropped stage leaves nothing, and a folder of an older
        layout is replaced.
+
+4. Findings of the review of the wire, glitch and pushout work items
+====================================================================
+
+The review of the work items that follow the ramp fits (wire tables and cases, glitch playback with the closed
+forms, and the macromodel with the alignment search) raised findings 16 to 20. None of their parts is built yet, so
+each names the rows of ``signoff/pending`` that stand for it until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 16
+     - A TE_B disable edge of hd ebufn_2 gave 5.0 mV of glitch on an inv_2 victim at 1 mm of met2, far below the
+       100 mV that the covering rule asked of every aggressor edge.
+     - high
+     - Disable edges leave the aggressor and switching-victim coverage; the disabled output is covered as a held
+       victim at A=0 and A=1.
+     - Not built: ``swank:cases:covering_rule``, ``swank:playback:glitch``.
+   * - 17
+     - OpenRCX interpolates between the distances of its rule table, and a plain spacing grid put 4.8 % on the met2
+       coupling at its 0.35 um breakpoint.
+     - high
+     - The spacing grid of each layer is made of its rule table's distances; met2 is the rule file's Metal 3.
+     - Not built: ``swank:wires:model``, ``swank:wires:check``.
+   * - 18
+     - An hd nor2_1 victim held high on 2 mm of met2 dipped below half the supply, and its last 50 % crossing
+       followed every later aggressor edge, so the search found no worst skew inside its window.
+     - high
+     - The last crossing is taken within the quiet crossing plus the output transition; a held glitch past the
+       threshold is a noise failure.
+     - Not built: ``swank:pushout:last_crossing``, ``swank:search:alignment``.
+   * - 19
+     - The kit's OpenRCX rule files hold one width a layer, so a width axis could not fail its own test.
+     - medium
+     - Lines keep the minimum width, other widths are refused, and the width row stays on the list.
+     - Not built: ``swank:wires:width_axis``.
+   * - 20
+     - ``alter`` of a parameter on a subcircuit instance fails in ngspice 45, and ``alterparam`` with ``reset``
+       undid an earlier ``alter`` of a capacitor.
+     - medium
+     - The search alters a voltage source, the aggressor's input ``pwl`` or the ramp source inside its subcircuit.
+     - Not built: ``swank:search:alignment``.
