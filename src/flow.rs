@@ -467,7 +467,17 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     runner.expect(jobs.len());
     let (sweeps, measured) = std::thread::scope(|scope| {
         let (runner, stage, kits, plans) = (&runner, &stage, &kits, &plans);
-        let handles: Vec<_> = jobs.iter().map(|cell| scope.spawn(move || measure_cell(runner, &cell.job))).collect();
+        // refinement rounds add decks until each cell's last round
+        let handles: Vec<_> = jobs
+            .iter()
+            .map(|cell| {
+                let growing = runner.growing();
+                scope.spawn(move || {
+                    let _growing = growing;
+                    measure_cell(runner, &cell.job)
+                })
+            })
+            .collect();
         let sweeps = scope.spawn(move || -> Result<Vec<CellSweeps>> {
             let sweeps = sweep_all(kits, runner, plans)?;
             write_tables(&stage.path("tables"), &sweeps)?;

@@ -93,6 +93,8 @@ fn main() -> ExitCode {
                     println!("{summary}");
                     ExitCode::SUCCESS
                 }
+                // a stopped job's errors are those of the runs it cut short, and the stop says why it ended
+                Err(_) if swank::spice::stop::stopping() => ExitCode::FAILURE,
                 Err(error) => {
                     eprintln!("swank: {error}");
                     ExitCode::FAILURE

@@ -3,7 +3,8 @@
 // ---------------------------------------------------------------------------
 
 use std::fs;
-use std::os::unix::fs::PermissionsExt;
+use std::io::Read;
+use std::os::unix::fs::{symlink, PermissionsExt};
 use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Output, Stdio};
@@ -62,6 +63,74 @@ fn ngspice_under(build: &Path) -> Vec<u32> {
         }
     }
     found
+}
+
+/// Live processes of a test: working under `build`, or naming it in their
+/// command line, zombies left out.
+fn processes_under(build: &Path) -> Vec<(u32, String, String)> {
+    let marker = build.display().to_string();
+    let mut found = Vec::new();
+    for entry in fs::read_dir("/proc").unwrap().flatten() {
+        let Ok(pid) = entry.file_name().to_string_lossy().parse::<u32>() else { continue };
+        let Ok(stat) = fs::read_to_string(entry.path().join("stat")) else { continue };
+        if stat.rsplit_once(") ").is_none_or(|(_, rest)| rest.starts_with('Z')) {
+            continue;
+        }
+        let command = fs::read_to_string(entry.path().join("comm")).unwrap_or_default().trim().to_string();
+        let line = fs::read(entry.path().join("cmdline")).map(|b| String::from_utf8_lossy(&b).replace('\0', " ")).unwrap_or_default();
+        let under = fs::read_link(entry.path().join("cwd")).is_ok_and(|cwd| cwd.starts_with(build));
+        if under || line.contains(&marker) {
+            found.push((pid, command, line));
+        }
+    }
+    found
+}
+
+/// true once a process of that name works under `build`, within 60 s
+fn started(child: &mut Child, build: &Path, command: &str) -> bool {
+    for _ in 0..600 {
+        if processes_under(build).iter().any(|(_, name, _)| name == command) {
+            return true;
+        }
+        assert!(child.try_wait().unwrap().is_none(), "the job ended before a {command} process started");
+        std::thread::sleep(Duration::from_millis(100));
+    }
+    false
+}
+
+/// Fails naming the processes of the test left 5 s after its job ended, and ends them.
+fn assert_none_left(build: &Path) {
+    let mut left = processes_under(build);
+    for _ in 0..50 {
+        if left.is_empty() {
+            return;
+        }
+        std::thread::sleep(Duration::from_millis(100));
+        left = processes_under(build);
+    }
+    for (pid, _, _) in &left {
+        unsafe { libc::kill(*pid as libc::pid_t, libc::SIGKILL) };
+    }
+    panic!("processes left running after the job: {left:?}");
+}
+
+/// PATH with a stand-in from tests/cases/runner first, named `tool`, in a folder under `build`
+fn stand_in(build: &Path, tool: &str, case: &str) -> String {
+    let bin = build.join("bin");
+    fs::create_dir_all(&bin).unwrap();
+    symlink(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/runner").join(case), bin.join(tool)).unwrap();
+    format!("{}:{}", bin.display(), std::env::var("PATH").unwrap())
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    fs::create_dir_all(to).unwrap();
+    for entry in fs::read_dir(from).unwrap().flatten() {
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &to.join(entry.file_name()));
+        } else {
+            fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
+        }
+    }
 }
 
 /// An ngspice that fails every NLDM deck and runs the real one for the rest.
@@ -171,7 +240,7 @@ fn sighup_ends_the_job_and_its_ngspice_runs() {
 
 fn stopped_by(signal: &str, number: i32) {
     let build = build_dir(&format!("signal_{signal}"));
-    let mut child = job(&build).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
+    let mut child = job(&build).stdout(Stdio::null()).spawn().unwrap();
 
     // wait for the first ngspice of the job, 60 s at the most
     let mut started = false;
@@ -190,6 +259,15 @@ fn stopped_by(signal: &str, number: i32) {
     let status = wait_with_limit(&mut child, 300).expect("the job did not end within 30 s of the signal");
     assert_eq!(status.signal(), Some(number), "{status:?}");
 
+    // one line says why the job ended, after progress lines that count no deck as failed
+    let mut stderr = String::new();
+    child.stderr.take().unwrap().read_to_string(&mut stderr).unwrap();
+    let lines: Vec<&str> = stderr.lines().collect();
+    assert_eq!(lines.last().copied(), Some(format!("swank: stopped by SIG{signal}").as_str()), "{stderr}");
+    for line in &lines[..lines.len() - 1] {
+        assert!(line.starts_with("swank: decks ") && !line.contains("failed"), "{stderr}");
+    }
+
     // its ngspice runs end with it, and nothing is published or left staged
     let mut left = ngspice_under(&build);
     for _ in 0..50 {
@@ -204,6 +282,57 @@ fn stopped_by(signal: &str, number: i32) {
     assert!(entries(&build.join("stage")).is_empty());
     let runs: Vec<String> = entries(&build.join("runs")).into_iter().filter(|n| n != "failed" && n != ".lock").collect();
     assert!(runs.is_empty(), "run folders left: {runs:?}");
+}
+
+// ---------------------------------------------------------------------------
+// No run outlives its job
+// ---------------------------------------------------------------------------
+
+// Decks that never end, each with a helper process of its own, as the stand-in ngspice runs them.
+#[test]
+fn sigkill_during_ngspice_runs_leaves_no_run() {
+    ended_during_runs("KILL", 9);
+}
+
+#[test]
+fn sigterm_during_ngspice_runs_leaves_no_run() {
+    ended_during_runs("TERM", 15);
+}
+
+fn ended_during_runs(signal: &str, number: i32) {
+    let build = build_dir(&format!("runs_{signal}"));
+    let path = stand_in(&build, "ngspice", "ngspice_hangs");
+    let mut child = job(&build).env("PATH", path).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
+    assert!(started(&mut child, &build, "sleep"), "no deck started under {}", build.display());
+
+    let sent = Command::new("kill").args(["-s", signal, &child.id().to_string()]).status().unwrap();
+    assert!(sent.success());
+    let status = wait_with_limit(&mut child, 300).expect("the job did not end within 30 s of the signal");
+    assert_eq!(status.signal(), Some(number), "{status:?}");
+    assert_none_left(&build);
+}
+
+// The decks come from the cache of a first job, so the second reaches Yosys, which never ends here and has a
+// child of its own.
+#[test]
+fn sigterm_and_sigkill_during_mapping_leave_no_yosys() {
+    let filled = build_dir("mapping_cache");
+    let first = job(&filled).output().unwrap();
+    assert!(first.status.success(), "{}", text(&first));
+
+    for (signal, number) in [("TERM", 15), ("KILL", 9)] {
+        let build = build_dir(&format!("mapping_{signal}"));
+        copy_folder(&filled.join("cache"), &build.join("cache"));
+        let path = stand_in(&build, "yosys", "yosys_hangs");
+        let mut child = job(&build).env("PATH", path).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
+        assert!(started(&mut child, &build, "sleep"), "Yosys never started under {}", build.display());
+
+        let sent = Command::new("kill").args(["-s", signal, &child.id().to_string()]).status().unwrap();
+        assert!(sent.success());
+        let status = wait_with_limit(&mut child, 300).expect("the job did not end within 30 s of the signal");
+        assert_eq!(status.signal(), Some(number), "{status:?}");
+        assert_none_left(&build);
+    }
 }
 
 // ---------------------------------------------------------------------------

@@ -4,6 +4,8 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::mpsc;
+use std::time::{Duration, Instant};
 
 use swank::spice::deck::{render, Deck};
 use swank::spice::runner::{Runner, OWNER_LOCK};
@@ -241,12 +243,73 @@ fn failed_runs_leave_no_cache_entry() {
 }
 
 // ---------------------------------------------------------------------------
-// ngspice version
+// A deck that never ends
 // ---------------------------------------------------------------------------
 
 fn fake_ngspice(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/runner").join(name)
 }
+
+/// live processes working under `folder`
+fn processes_under(folder: &Path) -> Vec<u32> {
+    let mut found = Vec::new();
+    for entry in fs::read_dir("/proc").unwrap().flatten() {
+        let Ok(pid) = entry.file_name().to_string_lossy().parse::<u32>() else { continue };
+        let Ok(stat) = fs::read_to_string(entry.path().join("stat")) else { continue };
+        let zombie = stat.rsplit_once(") ").is_some_and(|(_, rest)| rest.starts_with('Z'));
+        let Ok(cwd) = fs::read_link(entry.path().join("cwd")) else { continue };
+        if !zombie && cwd.starts_with(folder) {
+            found.push(pid);
+        }
+    }
+    found
+}
+
+// The run goes on its own thread, so that a run the limit misses fails the test instead of hanging it.
+#[test]
+fn a_deck_whose_ngspice_never_ends_fails_at_the_time_limit() {
+    let dir = build_dir("never_ends");
+    let mut runner = Runner::with_ngspice(&dir, 1, &fake_ngspice("ngspice_hangs")).unwrap();
+    runner.time_limit = Duration::from_secs(1);
+    let folder = runner.folder().to_path_buf();
+    let deck = rc_deck("rc never ends", 1e3, 1e-12);
+    let (sender, receiver) = mpsc::channel();
+    let start = Instant::now();
+    std::thread::spawn(move || {
+        let result = runner.run(&deck);
+        sender.send((result, runner.progress())).unwrap();
+    });
+    let Ok((result, progress)) = receiver.recv_timeout(Duration::from_secs(30)) else {
+        panic!("the run had not ended 30 s after its 1 s limit");
+    };
+    let seconds = start.elapsed().as_secs_f64();
+    assert!((1.0..5.0).contains(&seconds), "{seconds} s");
+
+    let error = result.expect_err("a run past its limit passed");
+    assert!(error.message.contains("deck rc never ends"), "{error}");
+    assert!(error.message.contains("ngspice ran past its 1 s limit and was ended"), "{error}");
+    let log = error.message.split("log ").nth(1).and_then(|rest| rest.split(':').next()).unwrap();
+    assert!(log.contains("runs/failed/"), "{error}");
+    let kept = fs::read_to_string(log).unwrap();
+    assert!(kept.contains("Circuit: a deck that never ends"), "{kept}");
+    assert!(Path::new(log).with_file_name("deck.sp").is_file(), "{error}");
+    assert_eq!((progress.done, progress.failed, progress.runs), (1, 1, 1));
+
+    // the fake ngspice and its helper end with the run, once they next run to take their SIGKILL
+    let mut left = processes_under(&folder);
+    for _ in 0..20 {
+        if left.is_empty() {
+            break;
+        }
+        std::thread::sleep(Duration::from_millis(50));
+        left = processes_under(&folder);
+    }
+    assert!(left.is_empty(), "processes left in the run folder: {left:?}");
+}
+
+// ---------------------------------------------------------------------------
+// ngspice version
+// ---------------------------------------------------------------------------
 
 #[test]
 fn ngspice_44_is_refused() {

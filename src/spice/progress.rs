@@ -4,7 +4,9 @@
 
 use std::fmt::Write as _;
 use std::io::IsTerminal;
-use std::sync::Mutex;
+use std::sync::{Mutex, MutexGuard};
+
+use crate::spice::stop;
 
 // ---------------------------------------------------------------------------
 // Counts and line
@@ -28,6 +30,8 @@ pub struct Counts {
     /// ended processes, failed included
     pub runs: usize,
     pub ngspice_seconds: f64,
+    /// holders that may still add decks
+    pub growing: usize,
 }
 
 impl Counts {
@@ -72,11 +76,15 @@ pub fn duration(seconds: f64) -> String {
     }
 }
 
+/// While refinement may still add decks the total is a floor, so no time is given.
 pub fn line(counts: &Counts, workers: usize) -> String {
+    let unknown = counts.expected == 0 || counts.done > counts.expected;
     let mut line = if counts.expected == 0 {
         format!("swank: decks {} of a total not given", counts.done)
     } else if counts.done > counts.expected {
         format!("swank: decks {}, more than the {} expected", counts.done, counts.expected)
+    } else if counts.growing > 0 {
+        format!("swank: decks {} of {} so far", counts.done, counts.expected)
     } else {
         format!("swank: decks {} of about {}", counts.done, counts.expected)
     };
@@ -85,8 +93,10 @@ pub fn line(counts: &Counts, workers: usize) -> String {
         write!(line, ", {} failed", counts.failed).unwrap();
     }
     write!(line, ", ngspice {:.0} s", counts.ngspice_seconds).unwrap();
-    if counts.expected == 0 || counts.done > counts.expected {
+    if unknown {
         line.push_str(", time left unknown");
+    } else if counts.growing > 0 {
+        line.push_str(", refinement under way, time left unknown");
     } else if counts.done == counts.expected {
         line.push_str(", none left expected");
     } else {
@@ -99,10 +109,51 @@ pub fn line(counts: &Counts, workers: usize) -> String {
 }
 
 // ---------------------------------------------------------------------------
+// stderr
+// ---------------------------------------------------------------------------
+
+/// true while a terminal line waits for its end
+static LINE_OPEN: Mutex<bool> = Mutex::new(false);
+
+fn line_open() -> MutexGuard<'static, bool> {
+    LINE_OPEN.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+/// A stop of the job is checked under the same lock as `say` prints, so no
+/// progress line follows the stop's message.
+fn print_progress(line: &str, terminal: bool) {
+    let mut open = line_open();
+    if stop::stopping() {
+        return;
+    }
+    if terminal {
+        eprint!("\r{line}\x1b[K");
+    } else {
+        eprintln!("{line}");
+    }
+    *open = terminal;
+}
+
+fn end_line(open: &mut bool) {
+    if *open {
+        eprintln!();
+        *open = false;
+    }
+}
+
+/// one line on stderr, after an open progress line
+pub fn say(message: &str) {
+    let mut open = line_open();
+    end_line(&mut open);
+    eprintln!("{message}");
+}
+
+// ---------------------------------------------------------------------------
 // Reporter
 // ---------------------------------------------------------------------------
 
-/// stderr line after every deck
+/// A terminal line is redrawn after every deck. A log gets a line each time
+/// the decks done have grown by a twentieth of the total, and one at the end.
 pub struct Progress {
     workers: usize,
     terminal: bool,
@@ -112,7 +163,41 @@ pub struct Progress {
 #[derive(Default)]
 struct Shown {
     counts: Counts,
-    printed: bool,
+    /// decks done at the last log line
+    logged: usize,
+}
+
+impl Shown {
+    /// the line to print after a deck
+    fn next_line(&mut self, terminal: bool, workers: usize) -> Option<String> {
+        if !terminal {
+            if (self.counts.done - self.logged) * 20 < self.counts.expected.max(1) {
+                return None;
+            }
+            self.logged = self.counts.done;
+        }
+        Some(line(&self.counts, workers))
+    }
+
+    /// a log's line for decks done since its last
+    fn last_line(&mut self, terminal: bool, workers: usize) -> Option<String> {
+        if terminal || self.counts.done == self.logged {
+            return None;
+        }
+        self.logged = self.counts.done;
+        Some(line(&self.counts, workers))
+    }
+}
+
+/// held while its holder may still add decks
+pub struct Growing<'a> {
+    progress: &'a Progress,
+}
+
+impl Drop for Growing<'_> {
+    fn drop(&mut self) {
+        self.progress.shown().counts.growing -= 1;
+    }
 }
 
 impl Progress {
@@ -120,33 +205,44 @@ impl Progress {
         Progress { workers, terminal: std::io::stderr().is_terminal(), shown: Mutex::new(Shown::default()) }
     }
 
+    fn shown(&self) -> MutexGuard<'_, Shown> {
+        self.shown.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+
     pub fn expect(&self, decks: usize) {
-        self.shown.lock().unwrap().counts.expected += decks;
+        self.shown().counts.expected += decks;
     }
 
+    pub fn growing(&self) -> Growing<'_> {
+        self.shown().counts.growing += 1;
+        Growing { progress: self }
+    }
+
+    /// A deck that ends once the job is stopping was cut short by the stop,
+    /// so it is neither counted nor shown.
     pub fn finished(&self, finished: Finished) {
-        let mut shown = self.shown.lock().unwrap();
-        shown.counts.add(finished);
-        let line = line(&shown.counts, self.workers);
-        // printed under the lock, so that lines keep the order of the counts
-        if self.terminal {
-            eprint!("\r{line}\x1b[K");
-        } else {
-            eprintln!("{line}");
+        let mut shown = self.shown();
+        if stop::stopping() {
+            return;
         }
-        shown.printed = true;
+        shown.counts.add(finished);
+        // printed under the lock, so that lines keep the order of the counts
+        if let Some(line) = shown.next_line(self.terminal, self.workers) {
+            print_progress(&line, self.terminal);
+        }
     }
 
-    /// ends a terminal line
+    /// ends a terminal line, or gives a log its last
     pub fn end(&self) {
-        let shown = self.shown.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-        if self.terminal && shown.printed {
-            eprintln!();
+        let mut shown = self.shown();
+        if let Some(line) = shown.last_line(self.terminal, self.workers) {
+            print_progress(&line, false);
         }
+        end_line(&mut line_open());
     }
 
     pub fn counts(&self) -> Counts {
-        self.shown.lock().unwrap().counts.clone()
+        self.shown().counts.clone()
     }
 }
 
@@ -235,5 +331,86 @@ mod tests {
         progress.finished(Finished::Cached);
         let counts = progress.counts();
         assert_eq!((counts.expected, counts.done, counts.cached), (7, 1, 1));
+    }
+
+    /// Lines printed for a run of decks: `totals` adds to the expected total
+    /// before the deck of each listed index, and the end follows the last.
+    fn printed(terminal: bool, decks: usize, totals: &[(usize, usize)]) -> Vec<String> {
+        let mut shown = Shown::default();
+        let mut lines = Vec::new();
+        for deck in 0..decks {
+            for &(at, total) in totals {
+                if at == deck {
+                    shown.counts.expected += total;
+                }
+            }
+            shown.counts.add(Finished::Ran { ngspice_seconds: 1.0 });
+            lines.extend(shown.next_line(terminal, 4));
+        }
+        lines.extend(shown.last_line(terminal, 4));
+        lines
+    }
+
+    fn decks_done(line: &str) -> usize {
+        line.strip_prefix("swank: decks ").unwrap().split(' ').next().unwrap().trim_end_matches(',').parse().unwrap()
+    }
+
+    #[test]
+    fn a_log_gets_a_line_each_twentieth_of_the_decks() {
+        let lines = printed(false, 2000, &[(0, 2000)]);
+        assert_eq!(lines.len(), 20, "{lines:?}");
+        assert!(lines[0].starts_with("swank: decks 100 of about 2000,"), "{}", lines[0]);
+        assert!(lines[19].starts_with("swank: decks 2000 of about 2000,"), "{}", lines[19]);
+
+        // one deck short of each twentieth, then the end's line
+        let lines = printed(false, 2010, &[(0, 2010)]);
+        assert_eq!(lines.len(), 20, "{lines:?}");
+        assert_eq!((decks_done(&lines[0]), decks_done(&lines[18]), decks_done(&lines[19])), (101, 1919, 2010));
+        assert_eq!(printed(false, 3, &[(0, 3)]).len(), 3);
+        assert!(printed(false, 0, &[(0, 3)]).is_empty());
+    }
+
+    // the full run's total grew from 1,240 to over 2,200 in refinement rounds
+    #[test]
+    fn a_growing_total_keeps_a_log_to_a_line_each_twentieth_of_the_total() {
+        let totals = [(0, 1240), (1000, 400), (1500, 400), (2000, 200)];
+        let lines = printed(false, 2240, &totals);
+        let expected = |done: usize| totals.iter().filter(|(at, _)| *at < done).map(|(_, total)| total).sum::<usize>();
+        let mut last = 0;
+        for line in &lines[..lines.len() - 1] {
+            let done = decks_done(line);
+            assert!((done - last) * 20 >= expected(done), "{line} after {last}");
+            last = done;
+        }
+        assert_eq!(decks_done(lines.last().unwrap()), 2240);
+        assert!(lines.len() <= 2240 * 20 / 1240 + 1, "{} lines", lines.len());
+    }
+
+    #[test]
+    fn a_terminal_gets_a_line_each_deck() {
+        let lines = printed(true, 2000, &[(0, 2000)]);
+        assert_eq!(lines.len(), 2000);
+        assert!(lines[0].starts_with("swank: decks 1 of about 2000,"), "{}", lines[0]);
+        assert!(lines[1999].starts_with("swank: decks 2000 of about 2000,"), "{}", lines[1999]);
+        assert_eq!(printed(true, 3, &[(0, 2), (2, 1)]).len(), 3);
+    }
+
+    #[test]
+    fn refinement_under_way_gives_no_time() {
+        let progress = Progress::new(2);
+        progress.expect(10);
+        let first = progress.growing();
+        let second = progress.growing();
+        progress.finished(Finished::Ran { ngspice_seconds: 3.0 });
+        assert_eq!(progress.counts().growing, 2);
+        assert_eq!(
+            line(&progress.counts(), 2),
+            "swank: decks 1 of 10 so far, 0 from cache, ngspice 3 s, refinement under way, time left unknown"
+        );
+        drop(first);
+        assert!(line(&progress.counts(), 2).ends_with("refinement under way, time left unknown"));
+        drop(second);
+        assert_eq!(progress.counts().growing, 0);
+        assert_eq!(line(&progress.counts(), 2), "swank: decks 1 of about 10, 0 from cache, ngspice 3 s, about 15 s left");
     }
 }

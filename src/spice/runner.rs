@@ -9,14 +9,14 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
-use std::time::Instant;
+use std::time::{Duration, Instant};
 
 use rayon::prelude::*;
 
 use crate::spice::cache::{self, Cache, Entry};
 use crate::spice::deck::Deck;
-use crate::spice::progress::{Counts, Finished, Progress};
-use crate::spice::stop;
+use crate::spice::progress::{self, Counts, Finished, Growing, Progress};
+use crate::spice::stop::{self, Ended};
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
@@ -237,6 +237,10 @@ fn make_run_folder(runs: &Path) -> Result<(PathBuf, fs::File)> {
 // Runner
 // ---------------------------------------------------------------------------
 
+/// An ngspice run this long has hung, as the longest decks (the sweeps of a
+/// full-sample process) take minutes.
+pub const TIME_LIMIT: Duration = Duration::from_secs(30 * 60);
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub figures: BTreeMap<String, f64>,
@@ -265,6 +269,8 @@ pub struct Runner {
     pub build_dir: PathBuf,
     pub workers: usize,
     pub version_line: String,
+    /// an ngspice run past it is ended and fails
+    pub time_limit: Duration,
     ngspice: PathBuf,
     stdbuf: Option<PathBuf>,
     folder: PathBuf,
@@ -310,6 +316,7 @@ impl Runner {
             build_dir: build_dir.to_path_buf(),
             workers,
             version_line,
+            time_limit: TIME_LIMIT,
             ngspice: ngspice.to_path_buf(),
             stdbuf: find_program("stdbuf"),
             folder,
@@ -337,6 +344,11 @@ impl Runner {
 
     pub fn progress(&self) -> Counts {
         self.progress.counts()
+    }
+
+    /// held while its holder may still add decks
+    pub fn growing(&self) -> Growing<'_> {
+        self.progress.growing()
     }
 
     pub fn stats(&self) -> RunStats {
@@ -422,13 +434,21 @@ impl Runner {
         let start = Instant::now();
         let running = stop::spawn(&mut command).map_err(|e| e.context(format!("ngspice {}", self.ngspice.display())))?;
         self.ngspice_runs.fetch_add(1, Ordering::SeqCst);
-        let status = running.wait()?;
+        let ended = running.wait_within(self.time_limit)?;
         let ngspice_seconds = start.elapsed().as_secs_f64();
         self.seconds.lock().unwrap().0 += ngspice_seconds;
         *ran = Some(ngspice_seconds);
         if stop::stopping() {
             fail!("ngspice ended by the stop of the job");
         }
+        let status = match ended {
+            Ended::Exited(status) => status,
+            Ended::TimedOut => {
+                let kept = self.keep_failed(&folder, &key)?;
+                let limit = progress::duration(self.time_limit.as_secs_f64());
+                fail!("log {}: ngspice ran past its {limit} limit and was ended", kept.join("ngspice.log").display());
+            }
+        };
 
         let text = String::from_utf8_lossy(&fs::read(&log_path).map_err(|e| in_file(&log_path, e))?).into_owned();
         let checked = judge_log(status, &text, &deck.figures);
@@ -506,10 +526,12 @@ fn read_version(ngspice: &Path) -> Result<String> {
     let running = stop::spawn(&mut command)?;
     // the command holds the pipe's writing ends; the read below ends only once they are closed
     drop(command);
+    // the few lines printed fit in the pipe, so the wait comes first and a hung program meets the limit
+    let Ended::Exited(status) = running.wait_within(TIME_LIMIT)? else {
+        fail!("ran past its {} limit and was ended", progress::duration(TIME_LIMIT.as_secs_f64()));
+    };
     let mut printed = Vec::new();
-    let read = reader.read_to_end(&mut printed);
-    let status = running.wait()?;
-    read.map_err(|e| Error::new(format!("reading its output: {e}")))?;
+    reader.read_to_end(&mut printed).map_err(|e| Error::new(format!("reading its output: {e}")))?;
     if !status.success() {
         fail!("exited with {status}");
     }

@@ -7,12 +7,12 @@ use std::fs;
 use std::io::ErrorKind as IoErrorKind;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::thread;
 use std::time::{Duration, Instant};
 
 use crate::error::{ErrorKind, IoPath};
 use crate::kit::cells::CELLS;
 use crate::kit::corner::Library;
+use crate::spice::stop::{self, Ended};
 use crate::{fail, Error, Result};
 
 // ---------------------------------------------------------------------------
@@ -33,7 +33,8 @@ const LOG_FILE: &str = "yosys.log";
 const CONSOLE_FILE: &str = "yosys.console";
 const TEMPORARY_FOLDER: &str = "tmp";
 
-/// A run takes about a second; a run this long has hung.
+/// A run takes about a second; a run this long has hung. The limit ends the
+/// run's process group, yosys-abc with it.
 pub const TIME_LIMIT: Duration = Duration::from_secs(120);
 
 /// the one line `sat -prove` prints for a proof
@@ -136,22 +137,11 @@ fn run_yosys(work: &Path) -> Result<Option<i32>> {
         .stdin(Stdio::null())
         .stdout(console.try_clone().at(&console_path)?)
         .stderr(console);
-    let mut child = match command.spawn() {
-        Ok(child) => child,
-        Err(e) if e.kind() == IoErrorKind::NotFound => fail!("yosys is not installed or not on PATH"),
-        Err(e) => fail!("starting yosys: {e}"),
-    };
-    let start = Instant::now();
-    loop {
-        match child.try_wait() {
-            Ok(Some(status)) => return Ok(status.code()),
-            Ok(None) if start.elapsed() > TIME_LIMIT => {
-                let _ = child.kill();
-                let _ = child.wait();
-                fail!("yosys ran past its {} s limit and was ended", TIME_LIMIT.as_secs());
-            }
-            Ok(None) => thread::sleep(Duration::from_millis(20)),
-            Err(e) => fail!("waiting for yosys: {e}"),
+    let running = stop::spawn(&mut command)?;
+    match running.wait_within(TIME_LIMIT)? {
+        Ended::Exited(status) => Ok(status.code()),
+        Ended::TimedOut => {
+            fail!("log {}: yosys ran past its {} s limit and was ended", work.join(LOG_FILE).display(), TIME_LIMIT.as_secs())
         }
     }
 }

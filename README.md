@@ -66,9 +66,28 @@ A job stages its outputs under `build/stage/` and publishes them in one step whe
 renaming the staged set into `build/published/` and swapping the link `build/current` to it. `build/lib`,
 `build/tables` and `build/reports` are links into `build/current`, so a reader sees the whole set of one job. Each
 job runs ngspice in run folders of its own under `build/runs/`, and a run that fails keeps its deck and log under
-`build/runs/failed/`. SIGINT, SIGTERM or SIGHUP ends the job, its ngspice runs and its staged files, and the job exits with
-the signal. A cell whose arc misses the timing bound between grid points is left out of the written Liberty, and
-the job fails unless `signoff/pending` holds the row that it prints.
+`build/runs/failed/`. A cell whose arc misses the timing bound between grid points is left out of the written
+Liberty, and the job fails unless `signoff/pending` holds the row that it prints.
+
+Every ngspice and Yosys run starts in a process group of its own, so that ending a run also ends its helpers (such
+as `yosys-abc`). SIGINT, SIGTERM or SIGHUP ends the job, every run's process group and its staged files. The job then
+prints one line that names the signal (`swank: stopped by SIGINT`), gives no error for the runs it cut short and
+exits with the signal. A job killed outright (SIGKILL) takes its runs with it too: the kernel sends each run SIGKILL
+when the job dies, and a small guard process started by the job ends the process groups still open.
+
+A run past its time limit is ended with its process group and fails the job with an error that names the deck or
+Liberty and the run's log. The limits are fixed, never change a figure, and are listed below.
+
+| Run | Limit | Reason |
+|---|---|---|
+| ngspice deck | 30 min | The longest decks are the sweep decks, which loop over every temperature of a process. The longest sweep deck of run Q in `reports/ci.md` took 23.7 s for one temperature, so a full-sample sweep of five takes about 2 min on the project's machine and about 6 min on a 2-core CI machine, which is about three times slower. The limit is five times that. |
+| Yosys mapping and proof | 120 s | A run takes under a second (0.6 to 0.7 s in run Q). |
+
+The job prints its progress on stderr: the decks done and expected, cache hits, ngspice time and the time left. On
+a terminal the line is redrawn after every deck. In a log (stderr not a terminal) a line is printed each time the
+decks done have grown by 5 % of the total, and once at the end. NLDM refinement adds rounds of decks until each
+cell's last round, and the rounds to come are not known in advance. While it is under way the total is the count so
+far, and the line says `refinement under way, time left unknown` in place of a time.
 
 Each process's sweeps run in one deck a cell, with its temperatures looped inside, and serve every corner of that
 process. One Liberty is written for each library and corner, named in the kit's form
@@ -99,7 +118,7 @@ The folders of the repository are listed below.
 | Folder | Contents |
 |---|---|
 | `src/kit/` | corners, cell specifications, netlists, LEF, Liberty headers and kit tables |
-| `src/spice/` | deck rendering, ngspice runner, cache, stop on signals, progress |
+| `src/spice/` | deck rendering, ngspice runner, cache, child runs with their time limits and stop on signals, progress |
 | `src/measure/` | sweeps, NLDM testbench with three-state arcs, grid and refinement, pin capacitance, leakage |
 | `src/fit/` | holding resistance and its second opinions |
 | `src/write/` | Liberty writer, its cells and noise groups, Yosys mapping and proof |
