@@ -4,9 +4,8 @@
 
 use std::fmt::Write as _;
 use std::io::IsTerminal;
+use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::{Mutex, MutexGuard};
-
-use crate::spice::stop;
 
 // ---------------------------------------------------------------------------
 // Counts and line
@@ -115,15 +114,28 @@ pub fn line(counts: &Counts, workers: usize) -> String {
 /// true while a terminal line waits for its end
 static LINE_OPEN: Mutex<bool> = Mutex::new(false);
 
+/// set when the job starts to stop, before its runs are ended
+static SILENCED: AtomicBool = AtomicBool::new(false);
+
 fn line_open() -> MutexGuard<'static, bool> {
     LINE_OPEN.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
-/// A stop of the job is checked under the same lock as `say` prints, so no
+/// Decks that end after this were cut short by the stop, so they are neither
+/// counted nor shown.
+pub fn silence() {
+    SILENCED.store(true, Ordering::SeqCst);
+}
+
+fn silenced() -> bool {
+    SILENCED.load(Ordering::SeqCst)
+}
+
+/// The silence is checked under the lock that `say` prints under, so no
 /// progress line follows the stop's message.
 fn print_progress(line: &str, terminal: bool) {
     let mut open = line_open();
-    if stop::stopping() {
+    if silenced() {
         return;
     }
     if terminal {
@@ -218,11 +230,9 @@ impl Progress {
         Growing { progress: self }
     }
 
-    /// A deck that ends once the job is stopping was cut short by the stop,
-    /// so it is neither counted nor shown.
     pub fn finished(&self, finished: Finished) {
         let mut shown = self.shown();
-        if stop::stopping() {
+        if silenced() {
             return;
         }
         shown.counts.add(finished);

@@ -403,6 +403,7 @@ pub fn install() -> Result<()> {
         .name("stop".to_string())
         .spawn(move || {
             if let Some(signal) = signals.forever().next() {
+                progress::silence();
                 STOPPER.sweep();
                 progress::say(&format!("swank: stopped by {}", signal_name(signal)));
                 let _ = signal_hook::low_level::emulate_default_handler(signal);
