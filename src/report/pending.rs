@@ -2,39 +2,42 @@
 // pending.rs             Rows of signoff/pending and the accuracy gate
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use crate::kit::cells::{cell_spec, ArcKind, CELLS};
+use crate::kit::corner::{Corner, Library};
 use crate::{fail, Error, Result};
 
 /// checks of kind models
 pub const MODELS_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"];
 
-/// PART of swank:PART:ITEM
-pub const PARTS: [&str; 22] = [
-    "accuracy",
-    "budgets",
-    "cases",
-    "cells",
-    "closed_forms",
-    "corners",
-    "ebufn_2",
-    "faults",
-    "fits",
-    "kit",
-    "liberty",
-    "playback",
-    "pushout",
-    "release",
-    "reports",
-    "scale_out",
-    "search",
-    "signoff",
-    "subcircuits",
-    "sweeps",
-    "tools",
-    "wires",
+/// Parts of swank:PART:ITEM and their items. A new project row adds its item
+/// here; the part cells takes LIBRARY/CELL, as the main job writes it.
+pub const PROJECT_ITEMS: [(&str, &[&str]); 18] = [
+    ("accuracy", &["glitch", "delay", "pushout", "timed_paths", "ramp_delay_median"]),
+    ("cases", &["covering_rule"]),
+    ("cells", &[]),
+    ("closed_forms", &["devgan", "2pirc"]),
+    ("faults", &["nand2_4_table_swap", "coupling_scaled", "nor2_1_holding_length", "doc"]),
+    ("fits", &["thevenin", "macromodel", "input_slew"]),
+    ("kit", &["ccs_noise_comparison", "ramp_delay_median"]),
+    ("liberty", &["steady_state_current_sign"]),
+    ("playback", &["glitch", "delay", "pushout", "interpolated_temperatures"]),
+    ("pushout", &["last_crossing", "ramp_family_role"]),
+    ("release", &["ibis"]),
+    ("reports", &["per_twin", "miss_lists"]),
+    ("scale_out", &["emit_collect"]),
+    ("search", &["alignment"]),
+    ("subcircuits", &["holding", "ramp", "macromodel"]),
+    ("sweeps", &["stage_iv", "held_state_ties", "capacitance_frequency"]),
+    ("tools", &["timed_paths", "spef"]),
+    ("wires", &["model", "check", "width_axis"]),
 ];
+
+/// least words of a reason, as signoff asks
+pub const REASON_WORDS: usize = 3;
 
 /// one open item
 #[derive(Clone, Debug, PartialEq)]
@@ -52,13 +55,22 @@ pub struct List {
 }
 
 /// one signoff/ configuration
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct Configuration {
     pub name: String,
     pub path: PathBuf,
     pub kind: String,
+    pub kit: Option<String>,
     pub corners: Vec<String>,
     pub cells: Vec<String>,
+    /// committed and built files of each [[rebuilt]]
+    pub rebuilt: Vec<String>,
+    /// figures of each [[goal]]
+    pub goals: Vec<String>,
+    /// names of each [[fault]]
+    pub faults: Vec<String>,
+    /// names of each [[spec]] row
+    pub specs: Vec<String>,
 }
 
 // ---------------------------------------------------------------------------
@@ -80,23 +92,27 @@ pub fn find_root(start: &Path) -> Result<PathBuf> {
         })
 }
 
-/// keys checked against configurations
+/// keys checked against the configurations beside the list
 pub fn read(path: &Path) -> Result<List> {
     let path = path.canonicalize().map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
     let text = fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
     let rows = parse_file(&text, &path)?;
     let Some(folder) = path.parent() else { fail!("{}: not a file in a folder", path.display()) };
-    check(&rows, &configurations(folder)?, &path)?;
+    let configurations = configurations(folder)?;
+    if configurations.is_empty() {
+        fail!("{}: {} holds no configuration (NAME.toml), so no key of the list can be checked", path.display(), folder.display());
+    }
+    check(&rows, &configurations, &path)?;
     Ok(List { path, rows })
 }
 
-/// reasonless or malformed rows fail
+/// reasonless, short-reasoned, repeated or malformed rows fail
 pub fn parse(text: &str) -> Result<Vec<Row>> {
     parse_file(text, Path::new("signoff/pending"))
 }
 
 fn parse_file(text: &str, file: &Path) -> Result<Vec<Row>> {
-    let mut rows = Vec::new();
+    let mut rows: Vec<Row> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = raw.trim();
         if line.is_empty() || line.starts_with('#') {
@@ -106,12 +122,20 @@ fn parse_file(text: &str, file: &Path) -> Result<Vec<Row>> {
             Some((key, reason)) => (key, reason.trim()),
             None => (line, ""),
         };
+        let at = format!("{} line {}", file.display(), index + 1);
         if reason.is_empty() {
-            fail!("{} line {}: row {key} gives no reason", file.display(), index + 1);
+            fail!("{at}: row {key} gives no reason");
+        }
+        let words = reason.split_whitespace().count();
+        if words < REASON_WORDS {
+            fail!("{at}: row {key}: reason {reason} has {words} word{}, and a reason takes at least three", if words == 1 { "" } else { "s" });
         }
         let parts: Vec<&str> = key.split(':').collect();
         if !(2..=3).contains(&parts.len()) || parts.iter().any(|p| p.is_empty()) {
-            fail!("{} line {}: key {key} is not NAME:CHECK or NAME:CHECK:ITEM", file.display(), index + 1);
+            fail!("{at}: key {key} is not NAME:CHECK or NAME:CHECK:ITEM");
+        }
+        if let Some(first) = rows.iter().find(|row| row.key == key) {
+            fail!("{at}: key {key} repeats line {}", first.line);
         }
         rows.push(Row { line: index + 1, key: key.to_string(), reason: reason.to_string() });
     }
@@ -138,10 +162,7 @@ fn check_key(key: &str, configurations: &[Configuration]) -> std::result::Result
         return Err("not NAME:CHECK or NAME:CHECK:ITEM".to_string());
     }
     if fields[0] == "swank" {
-        if fields.len() != 3 || !PARTS.contains(&fields[1]) {
-            return Err(format!("the project's own rows are swank:PART:ITEM, PART one of {}", PARTS.join(", ")));
-        }
-        return Ok(());
+        return project_key(&fields);
     }
     let named: Vec<&Configuration> = configurations.iter().filter(|c| matches(fields[0], &c.name)).collect();
     if named.is_empty() {
@@ -160,9 +181,66 @@ fn check_key(key: &str, configurations: &[Configuration]) -> std::result::Result
     if fields[1] == "lock" {
         return Err("the lock can't be left open".to_string());
     }
-    match fields.get(2) {
-        Some(item) if fields[1] == "liberty" && item.rsplit('/').next() == Some("present") => present(fields[0], item, &named),
-        _ => Ok(()),
+    let using: Vec<&Configuration> = named.iter().copied().filter(|c| uses(c, fields[1])).collect();
+    if using.is_empty() {
+        let names: Vec<&str> = named.iter().map(|c| c.name.as_str()).collect();
+        let entry = match fields[1] {
+            "goals" => "goal",
+            "faults" => "fault",
+            other => other,
+        };
+        return Err(format!("{} judges nothing in {}, as no [[{entry}]] is listed there", fields[1], names.join(", ")));
+    }
+    let Some(item) = fields.get(2) else { return Ok(()) };
+    if fields[1] == "liberty" && item.rsplit('/').next() == Some("present") {
+        present(fields[0], item, &named)?;
+    }
+    let mut first_error = None;
+    for configuration in using {
+        match known_item(configuration, fields[1], item) {
+            Ok(()) => return Ok(()),
+            Err(error) => {
+                first_error.get_or_insert(error);
+            }
+        }
+    }
+    Err(first_error.unwrap_or_default())
+}
+
+/// swank:PART:ITEM against the project's own parts and items
+fn project_key(fields: &[&str]) -> std::result::Result<(), String> {
+    let parts: Vec<&str> = PROJECT_ITEMS.iter().map(|(part, _)| *part).collect();
+    let (Some(part), Some(item)) = (fields.get(1), fields.get(2)) else {
+        return Err(format!("the project's own rows are swank:PART:ITEM, PART one of {}", parts.join(", ")));
+    };
+    if !parts.contains(part) {
+        return Err(format!("the project's own rows are swank:PART:ITEM, PART one of {}", parts.join(", ")));
+    }
+    let items = project_items(part);
+    if items.iter().any(|known| matches(item, known)) {
+        return Ok(());
+    }
+    if *part == "cells" {
+        return Err(format!("{item} is no item of part cells, which takes LIBRARY/CELL of hd or hdll and one of {}", CELLS.join(", ")));
+    }
+    Err(format!("{item} is no item of part {part} (items: {})", items.join(", ")))
+}
+
+fn project_items(part: &str) -> Vec<String> {
+    if part == "cells" {
+        return Library::all().iter().flat_map(|library| CELLS.iter().map(move |cell| format!("{}/{cell}", library.short()))).collect();
+    }
+    PROJECT_ITEMS.iter().filter(|(p, _)| *p == part).flat_map(|(_, items)| items.iter().map(|i| i.to_string())).collect()
+}
+
+/// checks that judge something in a configuration
+fn uses(configuration: &Configuration, check: &str) -> bool {
+    match check {
+        "rebuilt" => !configuration.rebuilt.is_empty(),
+        "goals" => !configuration.goals.is_empty(),
+        "faults" => !configuration.faults.is_empty(),
+        "spec" => !configuration.specs.is_empty(),
+        _ => true,
     }
 }
 
@@ -218,6 +296,119 @@ fn matches(pattern: &str, name: &str) -> bool {
 }
 
 // ---------------------------------------------------------------------------
+// Items of the sign-off checks
+// ---------------------------------------------------------------------------
+
+/// An item must be one that the check gives for this configuration, in the
+/// forms that `signoff run -v` prints, or a pattern matching one of them.
+fn known_item(configuration: &Configuration, check: &str, item: &str) -> std::result::Result<(), String> {
+    let items = items_of(configuration, check);
+    if items.iter().any(|known| matches(item, known)) {
+        return Ok(());
+    }
+    let path = configuration.path.display();
+    let parts: Vec<&str> = item.split('/').collect();
+    let is_cell = |part: &str| configuration.cells.iter().any(|c| c == part);
+    let is_corner = |part: &str| configuration.corners.iter().any(|c| c == part);
+    match check {
+        "rebuilt" => Err(format!("{item} is no committed or built file of a [[rebuilt]] of {path}")),
+        "goals" => Err(format!("{item} is no figure of a [[goal]] of {path}")),
+        "faults" => Err(format!("{item} is no [[fault]] name of {path}")),
+        "spec" => Err(format!("{item} is no [[spec]] row of {path}")),
+        _ if !item.contains('*') && !is_cell(parts[0]) && !is_corner(parts[0]) => {
+            Err(format!("{} is no cell or corner of {path} (cells: {}; corners: {})", parts[0], configuration.cells.join(", "), configuration.corners.join(", ")))
+        }
+        _ if !item.contains('*') && is_cell(parts[0]) && !parts.get(1).is_some_and(|p| is_corner(p)) => {
+            Err(format!("{} is no corner of {path} (corners: {})", parts.get(1).unwrap_or(&""), configuration.corners.join(", ")))
+        }
+        _ => Err(format!("{item} is no item of check {check} of {path}, whose items take the forms {}", forms(check))),
+    }
+}
+
+fn forms(check: &str) -> &'static str {
+    match check {
+        "liberty" => "CORNER/opensta, yosys, conditions, listed or present, and CELL/CORNER/pins, tables, senses or present",
+        "logic" => "CELL/CORNER/liberty/OUTPUT and CELL/CORNER/verilog/OUTPUT",
+        "arcs" => "CELL/CORNER/ then leakage/mean, leakage/STATE, capacitance/INPUT, energy/OUTPUT, \
+                   or delay or slew/INPUT-OUTPUT/rise or fall, with ~neg or ~pos on a three-state arc and /between after",
+        "reference" => "CORNER/plain and CORNER/extracted, at the corners the kit ships",
+        _ => "of its entries",
+    }
+}
+
+/// every item a check can give for a configuration
+fn items_of(configuration: &Configuration, check: &str) -> Vec<String> {
+    let library = configuration.kit.as_deref().and_then(|kit| Library::from_name(kit).ok());
+    let mut items = Vec::new();
+    match check {
+        "rebuilt" => items.extend(configuration.rebuilt.iter().cloned()),
+        "goals" => items.extend(configuration.goals.iter().cloned()),
+        "faults" => items.extend(configuration.faults.iter().cloned()),
+        "spec" => items.extend(configuration.specs.iter().cloned()),
+        "reference" => {
+            for corner in &configuration.corners {
+                let ships = library.is_none_or(|l| Corner::parse(l, corner).is_ok_and(|c| c.kit_ships()));
+                if ships {
+                    items.extend(["plain", "extracted"].map(|form| format!("{corner}/{form}")));
+                }
+            }
+        }
+        _ => {
+            for corner in &configuration.corners {
+                if check == "liberty" {
+                    items.extend(["opensta", "yosys", "conditions", "listed", "present"].map(|form| format!("{corner}/{form}")));
+                }
+                for cell in &configuration.cells {
+                    let at = format!("{cell}/{corner}");
+                    let spec = library.and_then(|l| cell.strip_prefix(l.prefix())).and_then(|short| cell_spec(short).ok());
+                    match (check, spec) {
+                        ("liberty", _) => items.extend(["pins", "tables", "senses", "present"].map(|form| format!("{at}/{form}"))),
+                        ("logic", Some(spec)) => items.extend(["liberty", "verilog"].map(|view| format!("{at}/{view}/{}", spec.output))),
+                        ("arcs", Some(spec)) => items.extend(arc_items(&at, &spec)),
+                        _ => {}
+                    }
+                }
+            }
+        }
+    }
+    items
+}
+
+fn arc_items(at: &str, spec: &crate::kit::cells::CellSpec) -> Vec<String> {
+    let mut items = vec![format!("{at}/leakage/mean"), format!("{at}/energy/{}", spec.output)];
+    // every input state, pins in the cell's order
+    let mut states: Vec<Vec<String>> = vec![Vec::new()];
+    for pin in &spec.inputs {
+        states = states.into_iter().flat_map(|state| [false, true].map(|level| {
+            let mut next = state.clone();
+            next.push(if level { pin.clone() } else { format!("!{pin}") });
+            next
+        })).collect();
+    }
+    items.extend(states.iter().map(|state| format!("{at}/leakage/{}", state.join("&"))));
+    items.extend(spec.inputs.iter().map(|pin| format!("{at}/capacitance/{pin}")));
+    let mut arcs: BTreeMap<String, ()> = BTreeMap::new();
+    for arc in &spec.arcs {
+        let base = format!("{}-{}", arc.related_pin, spec.output);
+        if arc.kind == ArcKind::Combinational {
+            arcs.insert(base, ());
+        } else {
+            arcs.insert(format!("{base}~neg"), ());
+            arcs.insert(format!("{base}~pos"), ());
+        }
+    }
+    for arc in arcs.keys() {
+        for table in ["delay", "slew"] {
+            for edge in ["rise", "fall"] {
+                items.push(format!("{at}/{table}/{arc}/{edge}"));
+                items.push(format!("{at}/{table}/{arc}/{edge}/between"));
+            }
+        }
+    }
+    items
+}
+
+// ---------------------------------------------------------------------------
 // Configurations
 // ---------------------------------------------------------------------------
 
@@ -233,36 +424,34 @@ pub fn configurations(folder: &Path) -> Result<Vec<Configuration>> {
         if name.ends_with(".limits") {
             continue;
         }
-        let mut parts = Parts::default();
-        gather(&path, root, &mut parts, &mut Vec::new())?;
-        let Some(kind) = parts.kind else { fail!("{}: no kind", path.display()) };
-        found.push(Configuration { name: name.to_string(), path, kind, corners: parts.corners, cells: parts.cells });
+        let mut configuration = Configuration { name: name.to_string(), path: path.clone(), ..Configuration::default() };
+        let mut kind = None;
+        gather(&path, root, &mut configuration, &mut kind, &mut Vec::new())?;
+        let Some(kind) = kind else { fail!("{}: no kind", path.display()) };
+        configuration.kind = kind;
+        found.push(configuration);
     }
     found.sort_by(|a, b| a.name.cmp(&b.name));
     Ok(found)
 }
 
-#[derive(Default)]
-struct Parts {
-    kind: Option<String>,
-    corners: Vec<String>,
-    cells: Vec<String>,
-}
-
 /// one file and its includes
-fn gather(path: &Path, root: &Path, parts: &mut Parts, within: &mut Vec<PathBuf>) -> Result<()> {
+fn gather(path: &Path, root: &Path, parts: &mut Configuration, kind: &mut Option<String>, within: &mut Vec<PathBuf>) -> Result<()> {
     let garbled = |what: &str| Error::new(format!("{}: {what}", path.display()));
     if within.iter().any(|p| p == path) {
         return Err(garbled("includes itself"));
     }
     let text = fs::read_to_string(path).map_err(|e| garbled(&e.to_string()))?;
     let table: toml::Table = text.parse().map_err(|e: toml::de::Error| garbled(e.to_string().trim_end()))?;
-    if let Some(kind) = table.get("kind") {
-        let kind = kind.as_str().ok_or_else(|| garbled("kind is not a string"))?;
-        if let Some(other) = parts.kind.as_deref().filter(|&k| k != kind) {
-            return Err(garbled(&format!("kind {kind} differs from the kind {other} of another file")));
+    if let Some(value) = table.get("kind") {
+        let value = value.as_str().ok_or_else(|| garbled("kind is not a string"))?;
+        if let Some(other) = kind.as_deref().filter(|&k| k != value) {
+            return Err(garbled(&format!("kind {value} differs from the kind {other} of another file")));
         }
-        parts.kind = Some(kind.to_string());
+        *kind = Some(value.to_string());
+    }
+    if let Some(value) = table.get("kit") {
+        parts.kit = Some(value.as_str().ok_or_else(|| garbled("kit is not a string"))?.to_string());
     }
     if let Some(corners) = table.get("corner") {
         let corners = corners.as_array().ok_or_else(|| garbled("corner is not a list of [[corner]] tables"))?;
@@ -278,6 +467,22 @@ fn gather(path: &Path, root: &Path, parts: &mut Parts, within: &mut Vec<PathBuf>
             parts.cells.push(cell.to_string());
         }
     }
+    for (list, keys, into) in [
+        ("rebuilt", &["committed", "built"][..], &mut parts.rebuilt),
+        ("goal", &["figure"][..], &mut parts.goals),
+        ("fault", &["name", "patch"][..], &mut parts.faults),
+        ("spec", &["name"][..], &mut parts.specs),
+    ] {
+        let Some(entries) = table.get(list) else { continue };
+        let entries = entries.as_array().ok_or_else(|| garbled(&format!("{list} is not a list of [[{list}]] tables")))?;
+        for entry in entries {
+            for key in keys {
+                if let Some(value) = entry.get(*key) {
+                    into.push(value.as_str().ok_or_else(|| garbled(&format!("a [[{list}]] {key} is not a string")))?.to_string());
+                }
+            }
+        }
+    }
     let included: Vec<&str> = match table.get("include") {
         None => Vec::new(),
         Some(toml::Value::String(one)) => vec![one],
@@ -286,7 +491,7 @@ fn gather(path: &Path, root: &Path, parts: &mut Parts, within: &mut Vec<PathBuf>
     };
     within.push(path.to_path_buf());
     for include in included {
-        gather(&root.join(include), root, parts, within)?;
+        gather(&root.join(include), root, parts, kind, within)?;
     }
     within.pop();
     Ok(())
@@ -369,17 +574,17 @@ mod tests {
 
     #[test]
     fn rows_with_reasons() {
-        let rows = parse("# title\n\nswank:cells:buf_8   not built yet\nci_hd:arcs:x/y  7 % off\n").unwrap();
+        let rows = parse("# title\n\nswank:cells:hd/buf_8   not built yet\nci_hd:arcs:x/y  7 % off\n").unwrap();
         assert_eq!(rows.len(), 2);
-        assert_eq!(rows[0].key, "swank:cells:buf_8");
+        assert_eq!(rows[0].key, "swank:cells:hd/buf_8");
         assert_eq!(rows[0].reason, "not built yet");
         assert_eq!(rows[1].line, 4);
     }
 
     #[test]
     fn garbled_rows_fail() {
-        assert!(parse("swank:cells:buf_8\n").is_err());
-        assert!(parse("swank:cells:buf_8   \n").is_err());
+        assert!(parse("swank:cells:hd/buf_8\n").is_err());
+        assert!(parse("swank:cells:hd/buf_8   \n").is_err());
         assert!(parse("nokey   reason\n").is_err());
         assert!(parse("swank::buf_8   reason\n").is_err());
         assert!(parse(":cells   reason\n").is_err());
@@ -411,11 +616,13 @@ mod tests {
     fn keys_just_inside_pass() {
         checked(
             "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/rise  7 % off\n\
-             ci_hdll:reference  median 26 %\n\
-             ci_*:goals:kit_median_error_tt_025C_1v80_plain_pct  over the bound\n\
+             ci_hdll:reference  median 26 % off\n\
+             ci_*:reference:tt_025C_1v80/plain  median 26 % off\n\
              *:rebuilt  not built yet\n\
              ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  left out, 7 % off\n\
-             swank:cells:buf_8  not built yet\n\
+             ci_hd_extremes:arcs:sky130_fd_sc_hd__ebufn_2/ff_150C_1v95/slew/TE_B-Z~neg/fall/between  9 % off between points\n\
+             ci_hdll_extremes:reference:ss_n40C_1v44/plain  median 26 % off\n\
+             swank:cells:hdll/buf_8  the kit lacks it\n\
              swank:accuracy:ramp_delay_median  over the bound\n",
         )
         .unwrap();
@@ -426,6 +633,24 @@ mod tests {
         for key in [
             "swank:cells",
             "swank:cell:buf_8",
+            "swank:cells:buf_8",
+            "swank:cells:hd/buf_9",
+            "swank:cells:hdl/buf_8",
+            "swank:fits:thevenin/x",
+            "swank:fit:thevenin",
+            "ci_*:goals:kit_median_error_tt_025C_1v80_plain_pct",
+            "ci_hd_extremes:rebuilt",
+            "ci_hd:rebuilt:models/samples/sky130_fd_sc_hdll__tt_025C_1v80.lib",
+            "ci_hd:reference:tt_025C_1v80/plan",
+            "ci_hd_extremes:reference:ff_150C_1v95/plain",
+            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-X/rise",
+            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/up",
+            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y~neg/rise",
+            "ci_hd:arcs:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/leakage/A&C",
+            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/ss_n40C_1v44/delay/A-Y/rise",
+            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/q*",
+            "ci_hd:logic:sky130_fd_sc_hd__inv_2/tt_025C_1v80/liberty/A",
+            "ci_hd:liberty:tt_025C_1v80/openSTA",
             "fill_*:arcs",
             "ci_hd_extremes_*:arcs",
             "ci_hd:lock",
@@ -459,8 +684,7 @@ mod tests {
             name: "ci_hd".to_string(),
             path: PathBuf::from("signoff/ci_hd.toml"),
             kind: "block".to_string(),
-            corners: Vec::new(),
-            cells: Vec::new(),
+            ..Configuration::default()
         };
         let rows = parse("ci_hd:arcs  a reason for it\n").unwrap();
         let error = check(&rows, &[block], Path::new("signoff/pending")).unwrap_err().message;
@@ -472,6 +696,42 @@ mod tests {
         let list = read(&manifest().join("signoff/pending")).unwrap();
         assert!(list.path.ends_with("signoff/pending"));
         assert!(!list.rows.is_empty());
+    }
+
+    // each case file holds one bad row after a good one
+    #[test]
+    fn strict_rows_fail_naming_file_line_and_reason() {
+        for (file, line, says) in [
+            ("one_word_reason", 6, "reason pending has 1 word, and a reason takes at least three"),
+            ("duplicate_key", 7, "key swank:fits:thevenin repeats line 5"),
+            ("unknown_present", 6, "inv_2 is no cell or corner of"),
+            ("unknown_rebuilt", 6, "inv_9 is no committed or built file of a [[rebuilt]] of"),
+            ("unknown_swank", 6, "thevenz is no item of part fits"),
+        ] {
+            let path = case(&format!("strict/signoff/{file}"));
+            let error = match read(&path) {
+                Ok(list) => panic!("{file}: read {} rows without an error", list.rows.len()),
+                Err(error) => error.message,
+            };
+            let at = format!("{} line {line}: ", path.canonicalize().unwrap().display());
+            assert!(error.starts_with(&at) && error.contains(says), "{file}: {error}");
+        }
+    }
+
+    #[test]
+    fn strict_rows_of_every_known_form_pass() {
+        let list = read(&case("strict/signoff/known")).unwrap();
+        assert_eq!(list.rows.len(), 16);
+    }
+
+    #[test]
+    fn list_without_configuration_fails() {
+        let path = case("no_configuration/signoff/pending");
+        let error = match read(&path) {
+            Ok(list) => panic!("read {} rows without an error", list.rows.len()),
+            Err(error) => error.message,
+        };
+        assert!(error.contains("no_configuration/signoff/pending: ") && error.contains("holds no configuration"), "{error}");
     }
 
     #[test]
@@ -527,14 +787,14 @@ mod tests {
     #[test]
     fn accuracy_rows_are_found() {
         let rows = parse(
-            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/rise  off\n\
-             ci_hdll:reference  median 26 %\n\
-             ci_hd:goals:kit_median_error_tt_025C_1v80_plain_pct  over\n\
-             swank:accuracy:ramp_delay_median  over\n\
+            "ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/rise  7 % off\n\
+             ci_hdll:reference  median 26 % off\n\
+             ci_hd:goals:kit_median_error_tt_025C_1v80_plain_pct  over the bound\n\
+             swank:accuracy:ramp_delay_median  over the bound\n\
              ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  left out, 7 % off\n\
-             swank:cells:buf_8  not built yet\n\
+             swank:cells:hd/buf_8  not built yet\n\
              swank:arcsx:y  a check named like arcs but not arcs\n\
-             ci_hd:goals  every goal\n\
+             ci_hd:goals  every goal open\n\
              ci_hd:goals:kit_*  goals by pattern\n\
              ci_hd:goals:area_um2  a goal that is no accuracy figure\n",
         )
@@ -557,10 +817,10 @@ mod tests {
     fn left_out_reads_present_rows() {
         let rows = parse(
             "ci_hd:liberty:sky130_fd_sc_hd__nand2_4/tt_025C_1v80/present  delay 7 % off at the between point\n\
-             ci_hdll:liberty:sky130_fd_sc_hdll__inv_2/tt_025C_1v80/present  other library\n\
-             ci_hd:liberty:sky130_fd_sc_hd__inv_2/ss_n40C_1v44/present  other corner\n\
+             ci_hdll:liberty:sky130_fd_sc_hdll__inv_2/tt_025C_1v80/present  in another library\n\
+             ci_hd:liberty:sky130_fd_sc_hd__inv_2/ss_n40C_1v44/present  at another corner\n\
              ci_hd:liberty:tt_025C_1v80/present  a whole corner\n\
-             swank:cells:buf_8  not built yet\n",
+             swank:cells:hd/buf_8  not built yet\n",
         )
         .unwrap();
         assert_eq!(left_out(&rows, "ci_hd", "tt_025C_1v80"), vec!["sky130_fd_sc_hd__nand2_4".to_string()]);
