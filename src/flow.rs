@@ -9,6 +9,7 @@ use std::path::Path;
 use std::time::Instant;
 
 use rayon::prelude::*;
+use sha2::{Digest, Sha256};
 
 use crate::fit::holding::{check_iv_table, check_output_resistance, holding_resistance};
 use crate::kit::cells::{ArcKind, CellSpec, HeldState, CELLS};
@@ -22,8 +23,9 @@ use crate::measure::sweep::{
 };
 use crate::report::run::{
     unseen_point_miss, write_cells, write_corners, write_floating, write_holding, write_libraries, write_mappings, FloatingRow,
-    HoldingRow, LeftOut, LibraryRun, MappingRow,
+    HoldingRow, LeftOut, LibraryRun, MappingRow, MissRow,
 };
+use crate::spice::cache::hex;
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
@@ -31,7 +33,7 @@ use crate::write::mapping::map_with_models;
 use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
-use crate::stage::Stage;
+use crate::stage::{Kind, Output, Stage};
 use crate::{fail, Error, Result};
 
 /// Cells at corners, signed off in one configuration for each library, since
@@ -177,6 +179,8 @@ pub struct LibertyPlan {
     pub corner: Corner,
     pub config: String,
     pub cells: Vec<String>,
+    /// cells of the group that the kit lacks
+    pub missing: Vec<String>,
 }
 
 /// The Liberty files of a sample, each corner of a library in one group only,
@@ -196,7 +200,8 @@ pub fn liberty_plan(sample: &Sample, kits: &BTreeMap<Library, KitLibrary>) -> Re
                 if let Some(other) = plans.iter().find(|p| p.library == library && p.corner.name() == corner.name()) {
                     fail!("{} {}: corner is in both {} and {}; a Liberty file belongs to one configuration", library.short(), corner.name(), other.config, config);
                 }
-                plans.push(LibertyPlan { library, corner, config, cells: kit.present(&group.cells) });
+                let missing = group.cells.iter().filter(|c| kit.missing.iter().any(|(m, _)| m == *c)).map(|c| c.to_string()).collect();
+                plans.push(LibertyPlan { library, corner, config, cells: kit.present(&group.cells), missing });
             }
         }
     }
@@ -416,16 +421,19 @@ pub struct Selection {
     pub left_out: Vec<LeftOut>,
     /// rows to add to the list
     pub missing_rows: Vec<String>,
+    /// keys of the rows of every cell left out for a miss
+    pub rows: Vec<String>,
 }
 
 pub fn select_cells(config: &str, corner: &str, cells: Vec<(liberty::Cell, CellReport)>, pending: &[Row]) -> Result<Selection> {
     let listed = left_out(pending, config, corner);
-    let mut selection = Selection { written: Vec::new(), left_out: Vec::new(), missing_rows: Vec::new() };
+    let mut selection = Selection { written: Vec::new(), left_out: Vec::new(), missing_rows: Vec::new(), rows: Vec::new() };
     for (cell, report) in cells {
         if let Some(row) = unseen_point_miss(config, corner, &report)? {
             if !pending.iter().any(|r| r.key == row.key) {
                 selection.missing_rows.push(row.line());
             }
+            selection.rows.push(row.key.clone());
             selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: row.reason });
         } else if listed.contains(&cell.name) {
             selection.left_out.push(LeftOut { cell: cell.name.clone(), reason: "left out by the pending list".to_string() });
@@ -437,12 +445,57 @@ pub fn select_cells(config: &str, corner: &str, cells: Vec<(liberty::Cell, CellR
 }
 
 // ---------------------------------------------------------------------------
+// Cells the kit lacks
+// ---------------------------------------------------------------------------
+
+/// pending row of a cell that a library's kit netlist lacks
+pub fn missing_cell_row(kit: &Kit, library: Library, cell: &str) -> MissRow {
+    let path = kit.netlist_path(library);
+    let file = path.file_name().map(|f| f.to_string_lossy().into_owned()).unwrap_or_else(|| path.display().to_string());
+    MissRow {
+        key: format!("swank:cells:{}/{cell}", library.short()),
+        reason: format!("the kit netlist {file} has no cell {}", library.cell_name(cell)),
+    }
+}
+
+/// A cell of the sample that a kit netlist lacks is printed on stderr, and the
+/// job stops before its runs unless the pending list holds the cell's row. A
+/// Liberty file that would hold no cell stops the job whatever the list says.
+pub fn missing_cells(kit: &Kit, kits: &BTreeMap<Library, KitLibrary>, plans: &[LibertyPlan], pending: &[Row]) -> Result<()> {
+    let mut rows = Vec::new();
+    for (library, read) in kits {
+        for (cell, message) in &read.missing {
+            eprintln!("swank: {} lacks cell {cell}: {message}", library.short());
+            rows.push(missing_cell_row(kit, *library, cell));
+        }
+    }
+    if let Some(plan) = plans.iter().find(|p| p.cells.is_empty()) {
+        let lacking: Vec<&str> =
+            kits[&plan.library].missing.iter().filter(|(cell, _)| plan.missing.contains(cell)).map(|(_, message)| message.as_str()).collect();
+        fail!(
+            "{} {}: no cell of the job is in the kit, so no Liberty can be written: {}",
+            plan.library.short(),
+            plan.corner.name(),
+            lacking.join("; ")
+        );
+    }
+    let absent: Vec<String> = rows.iter().filter(|row| !pending.iter().any(|r| r.key == row.key)).map(MissRow::line).collect();
+    if !absent.is_empty() {
+        fail!(
+            "{}\nThe kit lacks these cells of the sample; add the rows above to the pending list to run without them",
+            absent.join("\n")
+        );
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
 // Main job
 // ---------------------------------------------------------------------------
 
 /// Outputs are published in one step, and only when every run succeeded and
 /// every cell left out for a miss has its pending row.
-pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -> Result<String> {
+pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, replace: bool) -> Result<String> {
     let started = Instant::now();
     let kit = Kit::from_env()?;
     if build.exists() && !build.is_dir() {
@@ -461,6 +514,14 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         kits.insert(library, KitLibrary::read(&kit, library, &cells)?);
     }
     let plans = liberty_plan(sample, &kits)?;
+    missing_cells(&kit, &kits, &plans, &pending)?;
+
+    // what the outputs are made with, to tell a carried output from a stale one
+    let program = program_digest()?;
+    let mut fingerprints = BTreeMap::new();
+    for &library in &sample.libraries {
+        fingerprints.insert(library, fingerprint(&kit, library, &program, &runner.version_line)?);
+    }
 
     // every deck of the job side by side: cells the most arcs first, then the sweeps
     let jobs = corner_cells(&kits, &plans)?;
@@ -503,6 +564,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     let mut libraries = Vec::new();
     let mut staged = Vec::new();
     let mut missing_rows = Vec::new();
+    let mut outputs = Vec::new();
     for plan in &plans {
         let (library, corner) = (plan.library, plan.corner);
         let header = liberty::header_from_kit(kits[&library].header(corner.process)?, &corner)?;
@@ -518,7 +580,16 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
         let path = folder.join(&name);
         let text = liberty::write_library(&liberty::Library { header, cells: selection.written })?;
         fs::write(&path, text).at(&path)?;
-        let published = build.join("lib").join(library.short()).join(name);
+        let published = build.join("lib").join(library.short()).join(&name);
+        let mut output = Output::new(Kind::Liberty, &format!("lib/{}/{name}", library.short()), &stage.id, sample.name);
+        output.library = library.short().to_string();
+        output.fingerprint = fingerprints[&library].clone();
+        output.config = plan.config.clone();
+        output.corner = corner.name();
+        output.cells = plan.cells.iter().map(|c| library.cell_name(c)).collect();
+        output.left_out = left_out(&pending, &plan.config, &corner.name());
+        output.rows = plan.missing.iter().map(|cell| missing_cell_row(&kit, library, cell).key).chain(selection.rows).collect();
+        outputs.push(output);
         missing_rows.extend(selection.missing_rows);
         libraries.push(LibraryRun { library, corner, path: published, left_out: selection.left_out, reports });
         staged.push((library, corner, path));
@@ -552,6 +623,13 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
     write_runs(&mut report, &runner, started, workers);
     let path = stage.path("reports").join(format!("{}.md", sample.name));
     fs::write(&path, &report).at(&path)?;
+    outputs.push(Output::new(Kind::Report, &format!("reports/{}.md", sample.name), &stage.id, sample.name));
+    for s in &sweeps {
+        let mut output = Output::new(Kind::Tables, &format!("tables/{}/{}/{}", s.library.short(), s.setup.process.name(), s.cell), &stage.id, sample.name);
+        output.library = s.library.short().to_string();
+        output.fingerprint = fingerprints[&s.library].clone();
+        outputs.push(output);
+    }
 
     // cells missing their rows
     if !missing_rows.is_empty() {
@@ -562,8 +640,85 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path) -
             pending_path.display()
         );
     }
-    stage.publish()?;
-    Ok(report)
+    let mut stale = |output: &Output| stale_reason(output, &kit, &program, &runner.version_line, &pending, &mut fingerprints);
+    let published = stage.publish(outputs, replace, &mut stale)?;
+    if !published.carried.is_empty() {
+        eprintln!(
+            "swank: carried {} outputs that this job did not make from the last published set; reports/{}.md lists them",
+            published.carried.len(),
+            sample.name
+        );
+    }
+    if !published.dropped.is_empty() {
+        eprintln!("swank: --replace dropped {} outputs of the last published set; reports/{}.md lists them", published.dropped.len(), sample.name);
+    }
+    Ok(report + &published.section)
+}
+
+// ---------------------------------------------------------------------------
+// Carried outputs
+// ---------------------------------------------------------------------------
+
+/// SHA-256 of the running swank program
+fn program_digest() -> Result<String> {
+    let path = std::env::current_exe().map_err(|e| Error::new(format!("the running program: {e}")))?;
+    let bytes = fs::read(&path).at(&path)?;
+    Ok(hex(&Sha256::digest(&bytes)))
+}
+
+/// The swank program, the ngspice version and the kit files of a library as
+/// one digest. An output of an earlier job is carried only into a job of the
+/// same digest, so it is what this job would have made.
+pub fn fingerprint(kit: &Kit, library: Library, program: &str, ngspice: &str) -> Result<String> {
+    let mut hasher = Sha256::new();
+    for part in [program, ngspice, &kit.library_digest(library)?] {
+        hasher.update((part.len() as u64).to_le_bytes());
+        hasher.update(part.as_bytes());
+    }
+    Ok(hex(&hasher.finalize()))
+}
+
+/// Why an output of the last set can't be carried into this job, if so: it
+/// was made with another program, ngspice or kit, or the pending list now
+/// leaves out other cells of its Liberty or lacks a row it stands on.
+pub fn stale_reason(
+    output: &Output,
+    kit: &Kit,
+    program: &str,
+    ngspice: &str,
+    pending: &[Row],
+    fingerprints: &mut BTreeMap<Library, String>,
+) -> Option<String> {
+    let library = match Library::from_name(&output.library) {
+        Ok(library) => library,
+        Err(error) => return Some(format!("its record names {error}")),
+    };
+    let current = match fingerprints.entry(library) {
+        std::collections::btree_map::Entry::Occupied(known) => known.into_mut(),
+        std::collections::btree_map::Entry::Vacant(unknown) => match fingerprint(kit, library, program, ngspice) {
+            Ok(digest) => unknown.insert(digest),
+            Err(error) => return Some(format!("and the kit files of {} can't be read to compare: {error}", library.short())),
+        },
+    };
+    if output.fingerprint != *current {
+        return Some(format!("with another swank program, ngspice or kit files of {} than this job", library.short()));
+    }
+    if output.kind != Kind::Liberty {
+        return None;
+    }
+    let mut now = left_out(pending, &output.config, &output.corner);
+    let mut then = output.left_out.clone();
+    now.sort();
+    then.sort();
+    if now != then {
+        let shown = |cells: &[String]| if cells.is_empty() { "no cell".to_string() } else { cells.join(", ") };
+        return Some(format!("and the pending list now leaves out {} of it, where it left out {}", shown(&now), shown(&then)));
+    }
+    let absent: Vec<&str> = output.rows.iter().filter(|key| !pending.iter().any(|r| &r.key == *key)).map(String::as_str).collect();
+    if !absent.is_empty() {
+        return Some(format!("and the pending list no longer holds its rows {}", absent.join(", ")));
+    }
+    None
 }
 
 fn write_runs(report: &mut String, runner: &Runner, started: Instant, workers: usize) {
@@ -721,6 +876,48 @@ mod tests {
                 assert_eq!(listed, cells, "{config}");
             }
         }
+    }
+
+    #[test]
+    fn stale_outputs_are_told_apart() {
+        let kit = Kit { pdk_root: std::path::PathBuf::from("/nonexistent/nokit") };
+        let mut fingerprints = BTreeMap::from([(Library::Hd, "digest of hd".to_string())]);
+        let pending = crate::report::pending::parse(
+            "ci_hd:liberty:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/present  left out, 7 % off\n\
+             ci_hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  left out, 6 % off\n\
+             swank:cells:hd/buf_8  the kit lacks it\n",
+        )
+        .unwrap();
+        let mut output = Output::new(Kind::Liberty, "lib/hd/sky130_fd_sc_hd__tt_025C_1v80.lib", "1-2-3", "ci");
+        (output.library, output.fingerprint) = ("hd".to_string(), "digest of hd".to_string());
+        (output.config, output.corner) = ("ci_hd".to_string(), "tt_025C_1v80".to_string());
+        output.left_out = vec!["sky130_fd_sc_hd__nor2_1".to_string(), "sky130_fd_sc_hd__inv_2".to_string()];
+        output.rows = vec!["swank:cells:hd/buf_8".to_string()];
+        let mut reason = |output: &Output, pending: &[Row]| stale_reason(output, &kit, "program", "ngspice", pending, &mut fingerprints);
+        assert_eq!(reason(&output, &pending), None);
+
+        // the left-out cells in the other order
+        let mut swapped = output.clone();
+        swapped.left_out.reverse();
+        assert_eq!(reason(&swapped, &pending), None);
+
+        let mut other = output.clone();
+        other.fingerprint = "digest of another kit".to_string();
+        assert!(reason(&other, &pending).unwrap().contains("another swank program, ngspice or kit files of hd"));
+        let mut fewer = output.clone();
+        fewer.left_out.pop();
+        assert!(reason(&fewer, &pending).unwrap().contains("now leaves out sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nor2_1 of it"));
+        assert!(reason(&output, &pending[..2]).unwrap().contains("no longer holds its rows swank:cells:hd/buf_8"));
+        let mut tables = Output::new(Kind::Tables, "tables/hd/tt/inv_2", "1-2-3", "ci");
+        (tables.library, tables.fingerprint) = ("hd".to_string(), "digest of hd".to_string());
+        assert_eq!(reason(&tables, &[]), None);
+
+        // a library whose kit can't be read, and one that is no library
+        let mut hdll = tables.clone();
+        hdll.library = "hdll".to_string();
+        assert!(reason(&hdll, &pending).unwrap().contains("kit files of hdll can't be read"));
+        hdll.library = "nokit".to_string();
+        assert!(reason(&hdll, &pending).unwrap().contains("unknown library 'nokit'"));
     }
 
     #[test]

@@ -39,6 +39,9 @@ enum Command {
         /// Pending list (default: signoff/pending of the project that holds the working folder)
         #[arg(long)]
         pending: Option<PathBuf>,
+        /// Publish this job's outputs alone, dropping those of the last set that it did not make
+        #[arg(long)]
+        replace: bool,
     },
     /// Print signoff/pending; fail when an accuracy check stands on it or a row is garbled
     Pending {
@@ -78,7 +81,7 @@ fn main() -> ExitCode {
     unsafe { libc::signal(libc::SIGPIPE, libc::SIG_DFL) };
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { sample, build, workers, libraries, cells, corners, pending } => {
+        Command::Run { sample, build, workers, libraries, cells, corners, pending, replace } => {
             let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
             let sample = sample.fixed();
             if let Err(error) = swank::spice::stop::install() {
@@ -86,7 +89,7 @@ fn main() -> ExitCode {
                 return ExitCode::FAILURE;
             }
             let job = sample.narrow(&libraries, &cells, &corners).and_then(|sample| {
-                swank::flow::run(&sample, &build, workers, &pending_path(pending)?)
+                swank::flow::run(&sample, &build, workers, &pending_path(pending)?, replace)
             });
             match job {
                 Ok(summary) => {

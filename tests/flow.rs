@@ -35,6 +35,21 @@ fn job(build: &Path) -> Command {
     command
 }
 
+/// The main job of the CI sample narrowed by the options given.
+fn narrowed(build: &Path, options: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_swank"));
+    command
+        .args(["run", "--sample", "ci", "--workers", "2"])
+        .args(options)
+        .arg("--build")
+        .arg(build)
+        .current_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("src"))
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped());
+    command
+}
+
 fn text(output: &Output) -> String {
     format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
 }
@@ -219,4 +234,185 @@ fn build_folder_that_is_a_file_is_named() {
     assert!(!output.status.success());
     let message = text(&output);
     assert!(message.contains(&file.display().to_string()), "{message}");
+}
+
+// ---------------------------------------------------------------------------
+// A cell that the kit netlist lacks
+// ---------------------------------------------------------------------------
+
+/// A kit tree of links to $PDK_ROOT whose hd netlist is a copy without buf_8.
+fn kit_without_buf_8(folder: &Path) -> PathBuf {
+    let real = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
+    let root = folder.join("pdk");
+    let hd = "sky130A/libs.ref/sky130_fd_sc_hd";
+    fs::create_dir_all(root.join(hd).join("spice")).unwrap();
+    for entry in fs::read_dir(&real).unwrap().flatten() {
+        if entry.file_name() != "sky130A" {
+            std::os::unix::fs::symlink(entry.path(), root.join(entry.file_name())).unwrap();
+        }
+    }
+    for entry in fs::read_dir(real.join("sky130A")).unwrap().flatten() {
+        if entry.file_name() != "libs.ref" {
+            std::os::unix::fs::symlink(entry.path(), root.join("sky130A").join(entry.file_name())).unwrap();
+        }
+    }
+    for entry in fs::read_dir(real.join("sky130A/libs.ref")).unwrap().flatten() {
+        if entry.file_name() != "sky130_fd_sc_hd" {
+            std::os::unix::fs::symlink(entry.path(), root.join("sky130A/libs.ref").join(entry.file_name())).unwrap();
+        }
+    }
+    for entry in fs::read_dir(real.join(hd)).unwrap().flatten() {
+        if entry.file_name() != "spice" {
+            std::os::unix::fs::symlink(entry.path(), root.join(hd).join(entry.file_name())).unwrap();
+        }
+    }
+
+    // the netlist without the subcircuit of buf_8
+    let netlist = fs::read_to_string(real.join(hd).join("spice/sky130_fd_sc_hd.spice")).unwrap();
+    let mut kept = String::new();
+    let mut inside = false;
+    for line in netlist.lines() {
+        let upper = line.trim_start().to_ascii_uppercase();
+        if upper.starts_with(".SUBCKT SKY130_FD_SC_HD__BUF_8 ") {
+            inside = true;
+        }
+        if !inside {
+            kept.push_str(line);
+            kept.push('\n');
+        }
+        if inside && upper.starts_with(".ENDS") {
+            inside = false;
+        }
+    }
+    assert!(kept.len() < netlist.len() && !kept.contains("sky130_fd_sc_hd__buf_8 "), "buf_8 was not cut from the copy");
+    fs::write(root.join(hd).join("spice/sky130_fd_sc_hd.spice"), kept).unwrap();
+    root
+}
+
+fn missing_cell_case() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pending/missing_cell/signoff/pending")
+}
+
+#[test]
+fn missing_cell_fails_without_its_row_and_when_asked_alone() {
+    let build = build_dir("missing_cell_fails");
+    let pdk = kit_without_buf_8(&build_dir("missing_cell_fails_kit"));
+
+    // without its row, before any ngspice run
+    let output = job(&build).args(["--cell", "buf_8"]).env("PDK_ROOT", &pdk).output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(!output.status.success(), "the job passed without buf_8: {}", text(&output));
+    assert!(stderr.contains("swank:cells:hd/buf_8  the kit netlist sky130_fd_sc_hd.spice has no cell sky130_fd_sc_hd__buf_8"), "{stderr}");
+    assert!(!build.join("current").exists());
+
+    // asked alone, with and without its row
+    for pending in [None, Some(missing_cell_case())] {
+        let mut command = narrowed(&build, &["--library", "hd", "--cell", "buf_8"]);
+        if let Some(pending) = &pending {
+            command.arg("--pending").arg(pending);
+        }
+        let output = command.env("PDK_ROOT", &pdk).output().unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+        assert!(!output.status.success(), "buf_8 alone passed: {}", text(&output));
+        let netlist = pdk.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+        assert!(stderr.contains(&netlist.display().to_string()) && stderr.contains("sky130_fd_sc_hd__buf_8"), "{stderr}");
+        assert!(!stderr.contains("mapping") && !stderr.contains("stage"), "{stderr}");
+        assert!(!build.join("current").exists());
+    }
+}
+
+#[test]
+fn missing_cell_with_its_row_is_left_out_and_named() {
+    let build = build_dir("missing_cell_row");
+    let pdk = kit_without_buf_8(&build_dir("missing_cell_row_kit"));
+    let output = job(&build).args(["--cell", "buf_8", "--pending"]).arg(missing_cell_case()).env("PDK_ROOT", &pdk).output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(stderr.contains("hd lacks cell buf_8") && stderr.contains("sky130_fd_sc_hd__buf_8"), "{stderr}");
+    let liberty = fs::read_to_string(build.join(LIBERTY)).unwrap();
+    assert!(liberty.contains("cell (\"sky130_fd_sc_hd__inv_2\")") && !liberty.contains("buf_8"), "{liberty}");
+    let report = fs::read_to_string(build.join("reports/ci.md")).unwrap();
+    assert!(report.contains("| hd | inv_2, nor2_1, clkbuf_4 | buf_8 |"), "{report}");
+}
+
+// ---------------------------------------------------------------------------
+// A narrowed job on a build folder that holds a wider set
+// ---------------------------------------------------------------------------
+
+fn current_job(build: &Path) -> String {
+    fs::read_link(build.join("current")).unwrap().file_name().unwrap().to_string_lossy().into_owned()
+}
+
+/// the published record, edited as a wider or older set would have it
+fn edit_record(build: &Path, edit: impl Fn(&mut toml::Table)) {
+    let path = build.join("current/outputs.toml");
+    let mut record: toml::Table = fs::read_to_string(&path).unwrap().parse().unwrap();
+    edit(&mut record);
+    fs::write(&path, toml::to_string(&record).unwrap()).unwrap();
+}
+
+fn record_output<'a>(record: &'a mut toml::Table, path: &str) -> &'a mut toml::Table {
+    let outputs = record.get_mut("output").and_then(|o| o.as_array_mut()).expect("outputs.toml holds no [[output]]");
+    let found = outputs.iter_mut().find(|o| o.get("path").and_then(|p| p.as_str()) == Some(path));
+    found.and_then(|o| o.as_table_mut()).unwrap_or_else(|| panic!("outputs.toml holds no output {path}"))
+}
+
+#[test]
+fn narrowed_job_carries_what_it_did_not_run() {
+    let build = build_dir("narrowed");
+    let cells = ["--library", "hd", "--cell", "inv_2", "--cell", "nor2_1", "--cell", "clkbuf_4"];
+    let hot = "lib/hd/sky130_fd_sc_hd__ff_150C_1v95.lib";
+
+    // the wider set: two corners
+    let wide = narrowed(&build, &[&cells[..], &["--corner", "tt_025C_1v80", "--corner", "ff_150C_1v95"]].concat()).output().unwrap();
+    assert!(wide.status.success(), "{}", text(&wide));
+    let first = current_job(&build);
+    let hot_liberty = fs::read(build.join(hot)).unwrap();
+
+    // one corner again: the other is carried, and the report names its job
+    let typical = [&cells[..], &["--corner", "tt_025C_1v80"]].concat();
+    let output = narrowed(&build, &typical).output().unwrap();
+    assert!(output.status.success(), "{}", text(&output));
+    assert_ne!(current_job(&build), first);
+    assert!(fs::read(build.join(hot)).is_ok_and(|carried| carried == hot_liberty), "{hot} was not carried whole");
+    assert!(build.join("tables/hd/ff/inv_2/iv_high.csv").is_file());
+    let report = fs::read_to_string(build.join("reports/ci.md")).unwrap();
+    assert!(report.contains(&format!("| `{hot}` | {first} |")), "{report}");
+    assert!(report.contains(&format!("| `tables/hd/ff/inv_2` | {first} |")), "{report}");
+    assert!(build.join(format!("reports/carried/{first}/ci.md")).is_file());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("carried"), "{}", text(&output));
+
+    // a published Liberty that holds a cell the job did not run is not dropped
+    let second = current_job(&build);
+    edit_record(&build, |record| {
+        let liberty = record_output(record, LIBERTY);
+        liberty["cells"].as_array_mut().unwrap().push("sky130_fd_sc_hd__buf_8".into());
+    });
+    let output = narrowed(&build, &typical).output().unwrap();
+    assert!(!output.status.success(), "{}", text(&output));
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(stderr.contains("sky130_fd_sc_hd__buf_8") && stderr.contains(LIBERTY) && stderr.contains("--replace"), "{stderr}");
+    assert_eq!(current_job(&build), second);
+    edit_record(&build, |record| {
+        let liberty = record_output(record, LIBERTY);
+        liberty["cells"].as_array_mut().unwrap().retain(|c| c.as_str() != Some("sky130_fd_sc_hd__buf_8"));
+    });
+
+    // an output made from other kit files or by another program is not carried
+    edit_record(&build, |record| {
+        record_output(record, hot)["fingerprint"] = "0".repeat(64).into();
+    });
+    let output = narrowed(&build, &typical).output().unwrap();
+    assert!(!output.status.success(), "{}", text(&output));
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(stderr.contains(hot) && stderr.contains(&first) && stderr.contains("--replace"), "{stderr}");
+    assert_eq!(current_job(&build), second);
+
+    // --replace publishes the job's own set alone, and its report lists what it dropped
+    let output = narrowed(&build, &[&typical[..], &["--replace"]].concat()).output().unwrap();
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(!build.join(hot).exists() && !build.join("tables/hd/ff").exists());
+    let report = fs::read_to_string(build.join("reports/ci.md")).unwrap();
+    assert!(report.contains(&format!("| `{hot}` | {first} |")) && report.contains("--replace"), "{report}");
+    assert!(!build.join("reports/carried").exists());
 }

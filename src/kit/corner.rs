@@ -198,11 +198,15 @@ impl Corner {
 
     /// kit ships this exact corner
     pub fn kit_ships(&self) -> bool {
-        let name = self.name();
-        match self.library {
-            Library::Hd => SHIPPED_HD.contains(&name.as_str()),
-            Library::Hdll => SHIPPED_HDLL.contains(&name.as_str()),
-        }
+        shipped(self.library).contains(&self.name().as_str())
+    }
+}
+
+/// corners whose Liberty the kit ships
+pub fn shipped(library: Library) -> &'static [&'static str] {
+    match library {
+        Library::Hd => &SHIPPED_HD,
+        Library::Hdll => &SHIPPED_HDLL,
     }
 }
 

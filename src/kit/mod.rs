@@ -13,7 +13,9 @@ pub mod slew;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use crate::kit::corner::{Corner, Library, Process};
+use sha2::{Digest, Sha256};
+
+use crate::kit::corner::{shipped, Corner, Library, Process};
 use crate::kit::header::{library_items, parse_group, parse_header, read_header, read_liberty_text, Item, LibertyHeader};
 use crate::table::Table2;
 use crate::{fail, Error, Result};
@@ -95,6 +97,36 @@ impl Kit {
         let mut seen = BTreeSet::new();
         collect_model_files(&self.model_library(), Some(process.name()), &mut files, &mut seen)?;
         Ok(files)
+    }
+
+    /// Every kit file that a job of the library reads: netlist, LEF, Verilog
+    /// models, each shipped Liberty (headers and indexes come from these) and
+    /// the model files of every process.
+    pub fn library_files(&self, library: Library) -> Result<Vec<PathBuf>> {
+        let mut files = vec![self.netlist_path(library), self.lef_path(library), self.verilog_path(library)];
+        files.extend(shipped(library).iter().map(|name| self.liberty_path(library, name)));
+        for process in Process::all() {
+            for file in self.model_files(process)? {
+                if !files.contains(&file) {
+                    files.push(file);
+                }
+            }
+        }
+        Ok(files)
+    }
+
+    /// SHA-256 over the path and content of every kit file of a library, so
+    /// that two equal digests mean that two jobs read the same kit.
+    pub fn library_digest(&self, library: Library) -> Result<String> {
+        let mut hasher = Sha256::new();
+        for file in self.library_files(library)? {
+            let bytes = std::fs::read(&file).map_err(|e| Error::new(format!("{}: {e}", file.display())))?;
+            let path = file.display().to_string();
+            hasher.update((path.len() as u64).to_le_bytes());
+            hasher.update(path.as_bytes());
+            hasher.update(Sha256::digest(&bytes));
+        }
+        Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
     }
 }
 
@@ -365,6 +397,23 @@ impl KitLiberty {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn library_digests_cover_the_kit_files_read() {
+        let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+        let files = kit.library_files(Library::Hd).unwrap();
+        assert!(files.contains(&kit.netlist_path(Library::Hd)) && files.contains(&kit.liberty_path(Library::Hd, "ff_n40C_1v95")));
+        assert!(files.contains(&kit.model_library()));
+        assert_eq!(files.iter().filter(|f| f.to_string_lossy().ends_with(".lib")).count(), 5);
+        let (hd, hdll) = (kit.library_digest(Library::Hd).unwrap(), kit.library_digest(Library::Hdll).unwrap());
+        assert_eq!(hd.len(), 64);
+        assert_ne!(hd, hdll);
+        assert_eq!(kit.library_digest(Library::Hd).unwrap(), hd);
+
+        // a kit that lacks a file fails naming it
+        let error = Kit { pdk_root: PathBuf::from("/nonexistent/nokit") }.library_digest(Library::Hd).unwrap_err();
+        assert!(error.message.contains("/nonexistent/nokit/"), "{error}");
+    }
 
     // one table or index from a file read for it alone
     fn read_kit_table_of_type(

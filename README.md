@@ -47,6 +47,15 @@ at all 14 corners and judge the Liberty of `swank run --sample full`; they are n
 `signoff/pending` lists every figure not yet met and every cell, corner, row and fault of the specification not yet
 built, with its reason. No release is made while it holds a row.
 
+Every row is a key followed by a reason of at least three words, and no key may appear twice. A sign-off key
+`NAME:CHECK:ITEM` must name a configuration beside the list, a check that the configuration uses (`rebuilt`, `goals`,
+`faults` and `spec` only where it lists such entries) and an item in the form that `signoff run -v` prints for the
+configuration's cells, corners, arcs and entries (`ci_hd:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/rise`).
+A pattern item must match at least one such item. A project key `swank:PART:ITEM` must name a part and an item listed
+in `src/report/pending.rs`, where a new row first adds its item, and a cell that the kit lacks takes the key
+`swank:cells:LIBRARY/CELL`. A list whose folder holds no configuration is refused. `swank pending` and every job read
+the list in this way and fail naming the file, the line and the reason.
+
 ## 3. Running a job
 
 The options of `swank run` are listed below.
@@ -61,14 +70,31 @@ The options of `swank run` are listed below.
 | `--cell inv_2` | all of the sample | keep one cell of the sample; may be repeated |
 | `--corner ss_n40C_1v44` | all of the sample | keep one corner of the sample; may be repeated |
 | `--pending FILE` | `signoff/pending` of the project that holds the working folder | list of open items read by the job |
+| `--replace` | off | publish this job's outputs alone, dropping those of the last published set that it did not make |
 
 A job stages its outputs under `build/stage/` and publishes them in one step when every run has succeeded, by
 renaming the staged set into `build/published/` and swapping the link `build/current` to it. `build/lib`,
-`build/tables` and `build/reports` are links into `build/current`, so a reader sees the whole set of one job. Each
+`build/tables` and `build/reports` are links into `build/current`, so a reader sees one whole published set. Each
 job runs ngspice in run folders of its own under `build/runs/`, and a run that fails keeps its deck and log under
 `build/runs/failed/`. SIGINT, SIGTERM or SIGHUP ends the job, its ngspice runs and its staged files, and the job exits with
 the signal. A cell whose arc misses the timing bound between grid points is left out of the written Liberty, and
-the job fails unless `signoff/pending` holds the row that it prints.
+the job fails unless `signoff/pending` holds the row that it prints. A cell of the sample that the kit netlist lacks
+is printed on stderr with its row (`swank:cells:hd/buf_8`), and the job stops before its runs unless the list holds
+that row. A Liberty file that would hold no cell stops the job, naming the cells and the kit file that lacks them.
+
+A narrowed job does not drop what it did not run. `build/current/outputs.toml` records each Liberty file, each
+table folder of a cell at a process and each report of the set, with the job that made it. When a job publishes,
+every Liberty file and table folder of the last set that the job did not make is copied into its set, with the report
+of the job that made it under `reports/carried/JOB/`, and the job's own report lists each carried output and its job
+in its section "Carried outputs". An output is carried only when it was made by the same swank program (by the digest
+of the binary), the same ngspice version line and the same kit files of its library (by the digest of the netlist,
+LEF, Verilog models, shipped Liberty and model files) as the new job, and for a Liberty file only when the pending
+list still leaves out the same cells of it and holds every row that it stands on. Carried outputs therefore come only
+from earlier jobs on the same build folder, and a carried output is what the new job would have made. The job is
+refused, naming each output, when an output of the last set can't be carried, when a file of the last set has no
+record, or when it rewrites a Liberty file that holds cells it did not run. The decks already run stay in the cache,
+so the wider job can then be run again, or `--replace` publishes the job's own outputs alone and its report lists what
+was dropped.
 
 Each process's sweeps run in one deck a cell, with its temperatures looped inside, and serve every corner of that
 process. One Liberty is written for each library and corner, named in the kit's form
