@@ -33,7 +33,7 @@ use crate::write::mapping::map_with_models;
 use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
-use crate::stage::{Kind, Output, Stage};
+use crate::stage::{copy_tree, Kind, Output, Stage};
 use crate::{fail, Error, Result};
 
 /// Cells at corners, signed off in one configuration for each library, since
@@ -611,7 +611,8 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
         .map(|(library, corner, path)| {
             let work = stage.path("mapping").join(library.short()).join(corner.name());
             let models = &kits[library];
-            let mapping = map_with_models(&models.verilog, &models.verilog_path, *library, path, &work)?;
+            let mapping = map_with_models(&models.verilog, &models.verilog_path, *library, path, &work)
+                .map_err(|e| keep_failed_mapping(build, &work, *library, *corner, e))?;
             Ok(MappingRow { library: *library, corner: *corner, cells_used: mapping.cells_used, seconds: mapping.seconds })
         })
         .collect::<Result<_>>()?;
@@ -670,6 +671,21 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
 // ---------------------------------------------------------------------------
 
 /// SHA-256 of the running swank program
+/// The staged set is removed when the job fails, so the files of a failed
+/// mapping are copied under build/runs/failed/ and the error names the copy.
+fn keep_failed_mapping(build: &Path, work: &Path, library: Library, corner: Corner, error: Error) -> Error {
+    let kept = build.join("runs").join("failed").join("mapping").join(library.short()).join(corner.name());
+    if kept.exists() {
+        if let Err(e) = fs::remove_dir_all(&kept) {
+            return error.context(format!("mapping files not kept, {}: {e}", kept.display()));
+        }
+    }
+    match copy_tree(work, &kept) {
+        Ok(()) => error.context(format!("mapping of {} {} failed, its files are kept in {}", library.short(), corner.name(), kept.display())),
+        Err(e) => error.context(format!("mapping files not kept: {e}")),
+    }
+}
+
 fn program_digest() -> Result<String> {
     let path = std::env::current_exe().map_err(|e| Error::new(format!("the running program: {e}")))?;
     let bytes = fs::read(&path).at(&path)?;

@@ -404,7 +404,7 @@ fn files_under(last: &Path, name: &str, found: &mut Vec<String>) -> Result<()> {
 }
 
 /// a file, or a folder with everything in it
-fn copy_tree(from: &Path, to: &Path) -> Result<()> {
+pub fn copy_tree(from: &Path, to: &Path) -> Result<()> {
     if let Some(parent) = to.parent() {
         fs::create_dir_all(parent).at(parent)?;
     }

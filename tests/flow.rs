@@ -348,6 +348,19 @@ fn sigterm_and_sigkill_during_mapping_leave_no_yosys() {
         assert_eq!(status.signal(), Some(number), "{status:?}");
         assert_none_left(&build);
     }
+
+    // a failed mapping names the copy of its files, which outlives the staged set
+    let build = build_dir("mapping_failed");
+    copy_folder(&filled.join("cache"), &build.join("cache"));
+    let path = stand_in(&build, "yosys", "yosys_fails");
+    let failed = job(&build).env("PATH", path).output().unwrap();
+    let said = text(&failed);
+    assert!(!failed.status.success(), "{said}");
+    let kept = build.join("runs/failed/mapping/hd/tt_025C_1v80");
+    assert!(said.contains(&kept.display().to_string()), "{said}");
+    for name in ["map.ys", "liberty.lib", "yosys.console"] {
+        assert!(kept.join(name).is_file(), "{name} not kept in {}", kept.display());
+    }
 }
 
 // ---------------------------------------------------------------------------

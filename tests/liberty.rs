@@ -359,7 +359,7 @@ const MISS_KEY: &str = "ci_hd:liberty:swank_test__nand2_1/tt_025C_1v80/present";
 // the arc just past the bound leaves its cell out, and the job needs the row with the measured error
 #[test]
 fn arc_past_the_bound_is_left_out_and_needs_its_row() {
-    let pending = swank::report::pending::parse("swank:cells:buf_8  not built yet\n").unwrap();
+    let pending = swank::report::pending::parse("swank:cells:hd/buf_8  the kit netlist lacks it\n").unwrap();
     let selection = swank::flow::select_cells("ci_hd", "tt_025C_1v80", two_cells(1.004), &pending).unwrap();
     let written: Vec<&str> = selection.written.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(written, ["swank_test__inv_1"]);
@@ -390,7 +390,7 @@ fn arc_past_the_bound_is_left_out_and_needs_its_row() {
 
 #[test]
 fn unmeasured_share_fails_the_selection() {
-    let pending = swank::report::pending::parse("swank:cells:buf_8  not built yet\n").unwrap();
+    let pending = swank::report::pending::parse("swank:cells:hd/buf_8  the kit netlist lacks it\n").unwrap();
     assert!(swank::flow::select_cells("ci_hd", "tt_025C_1v80", two_cells(f64::NAN), &pending).is_err());
 }
 
