@@ -29,7 +29,7 @@ use crate::spice::cache::hex;
 use crate::spice::runner::Runner;
 use crate::write::cell::liberty_cell;
 use crate::write::liberty;
-use crate::write::mapping::map_with_models;
+use crate::write::mapping::{check_mappable, map_with_models};
 use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
@@ -515,6 +515,11 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     }
     let plans = liberty_plan(sample, &kits)?;
     missing_cells(&kit, &kits, &plans, &pending)?;
+    for plan in &plans {
+        let cells: Vec<&str> = plan.cells.iter().map(String::as_str).collect();
+        check_mappable(&cells, plan.library)
+            .map_err(|e| e.context(format!("{} {} with cells {}, before any run", plan.library.short(), plan.corner.name(), cells.join(", "))))?;
+    }
 
     // what the outputs are made with, to tell a carried output from a stale one
     let program = program_digest()?;

@@ -558,3 +558,14 @@ fn narrowed_job_carries_what_it_did_not_run() {
     assert!(report.contains(&format!("| `{hot}` | {first} |")) && report.contains("--replace"), "{report}");
     assert!(!build.join("reports/carried").exists());
 }
+
+// a narrowing that leaves a Liberty unmappable fails before it runs a deck
+#[test]
+fn unmappable_narrowing_fails_before_any_run() {
+    let build = build_dir("unmappable");
+    let failed = narrowed(&build, &["--library", "hd", "--cell", "buf_8", "--corner", "tt_025C_1v80"]).output().unwrap();
+    let said = text(&failed);
+    assert!(!failed.status.success(), "{said}");
+    assert!(said.contains("hd tt_025C_1v80 with cells buf_8, before any run: no inverter (cell sky130_fd_sc_hd__inv_2)"), "{said}");
+    assert!(!build.join("cache").exists() || entries(&build.join("cache")).is_empty(), "{:?}", entries(&build.join("cache")));
+}

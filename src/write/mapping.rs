@@ -238,6 +238,18 @@ pub fn check_liberty_cells(text: &str, library: Library) -> Result<Vec<&'static 
         }
     }
     let cells: Vec<&'static str> = CELLS.iter().copied().filter(|cell| names.contains(&library.cell_name(cell))).collect();
+    check_mappable(&cells, library)?;
+    let known: Vec<String> = cells.iter().map(|cell| library.cell_name(cell)).collect();
+    let foreign: Vec<&str> = names.iter().filter(|name| !known.contains(name)).map(String::as_str).collect();
+    if !foreign.is_empty() {
+        fail!("cells {}, which are not among the six {} cells of the mapping design", foreign.join(", "), library.short());
+    }
+    Ok(cells)
+}
+
+/// The cells, by their short names, hold an inverter, a buffer and a
+/// two-input gate, as the mapping needs.
+pub fn check_mappable(cells: &[&str], library: Library) -> Result<()> {
     let missing = |function: &str, wanted: &str| {
         Err(Error::of_kind(ErrorKind::MissingCell, format!("no {function} ({wanted}), without which abc cannot map the design")))
     };
@@ -249,12 +261,7 @@ pub fn check_liberty_cells(text: &str, library: Library) -> Result<Vec<&'static 
             return missing(function, &format!("cell {} or {}", library.cell_name(either), library.cell_name(or)));
         }
     }
-    let known: Vec<String> = cells.iter().map(|cell| library.cell_name(cell)).collect();
-    let foreign: Vec<&str> = names.iter().filter(|name| !known.contains(name)).map(String::as_str).collect();
-    if !foreign.is_empty() {
-        fail!("cells {}, which are not among the six {} cells of the mapping design", foreign.join(", "), library.short());
-    }
-    Ok(cells)
+    Ok(())
 }
 
 /// The kit file holds four models of each cell: with and without power pins,
