@@ -336,6 +336,7 @@ fn report_of(cell: &str, shares: &[(&str, f64)]) -> swank::measure::cell::CellRe
                 misses: vec![],
                 worst_share_of_bound: share,
                 disable_hand_ratios: vec![],
+                enable_spread: None,
             })
             .collect(),
         nldm_runs: vec![],
@@ -400,7 +401,7 @@ fn unmeasured_share_fails_the_selection() {
 
 
 use swank::measure::bench::{node, Edge};
-use swank::measure::nldm::{nldm_points, point_values, CellJob, NldmPoint, PointValues};
+use swank::measure::nldm::{nldm_points, point_values, CellJob, History, NldmPoint, PointValues};
 use swank::spice::deck::Deck;
 use swank::spice::runner::Runner;
 
@@ -443,8 +444,7 @@ fn run_points(job: &CellJob, points: &[NldmPoint]) -> Vec<PointValues> {
 }
 
 fn run_points_in(job: &CellJob, points: &[NldmPoint], test: &str) -> Vec<PointValues> {
-    let largest: Vec<f64> = job.kit_index.iter().map(|(_, loads)| *loads.last().unwrap()).collect();
-    let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, points, &job.slew).unwrap();
+    let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &job.index_ends().unwrap(), points, &job.slew).unwrap();
     // the deck as the product builds it, with the job's own supply and temperature
     let extra = vec![("output", node(&job.bench.output)), ("points", text)];
     let deck = job.deck("nldm", "nldm_test", job.bench.pwl_sources(), extra, figures).unwrap();
@@ -459,7 +459,7 @@ fn run_points_in(job: &CellJob, points: &[NldmPoint], test: &str) -> Vec<PointVa
 #[test]
 fn inline_model_section_equals_the_lib_call() {
     let job = inv_2_job();
-    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 80e-12, load };
+    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 80e-12, load, history: History::Turnaround };
     let points = [point(Edge::Rise, 30e-15), point(Edge::Fall, 7e-15)];
     let inline = run_points_in(&job, &points, "inline");
     assert!(job.models.contains(".include ") && !job.models.contains(".lib /"), "{}", job.models);
@@ -473,7 +473,7 @@ fn inline_model_section_equals_the_lib_call() {
 fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
     let job = inv_2_job();
     // output edges: A rises into a falling output
-    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 100e-12, load };
+    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 100e-12, load, history: History::Turnaround };
     let points =
         [point(Edge::Fall, 20e-15), point(Edge::Rise, 10e-15), point(Edge::Rise, 100e-15), point(Edge::Fall, 100e-15)];
     let values = run_points(&job, &points);
@@ -570,7 +570,7 @@ fn disable_edge_that_never_moves_fails_naming_its_arc() {
 }
 
 // Every ebufn_2 edge resolves at the three CI corners in both libraries, at the lightest and heaviest kit
-// loads: enable edges from the opposite rail, disable edges into the resistor.
+// loads: enable edges after a bus turnaround, disable edges into the resistor.
 #[test]
 fn every_ebufn_2_edge_resolves() {
     for (library, corner) in swank::kit::corner::Library::all()
@@ -584,7 +584,7 @@ fn every_ebufn_2_edge_resolves() {
         for (arc, (slews, loads)) in job.kit_index.iter().enumerate() {
             for load in [loads[0], *loads.last().unwrap()] {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    points.push(NldmPoint { arc, output_edge: edge, slew: slews[2], load });
+                    points.push(NldmPoint { arc, output_edge: edge, slew: slews[2], load, history: History::Turnaround });
                 }
             }
         }
@@ -598,4 +598,97 @@ fn every_ebufn_2_edge_resolves() {
         let enable: Vec<f64> = values[4..8].iter().map(|v| v.delay).collect();
         assert!(enable[2] > enable[0] && enable[3] > enable[1], "{} enable delays {enable:?}", library.short());
     }
+}
+
+// ---------------------------------------------------------------------------
+// Review deck of the enable history
+// ---------------------------------------------------------------------------
+
+// Renders tests/cases/review/enable_history.sp for hd and hdll ebufn_2 at tt (25 and 150 C), ss (-40 C) and
+// ff (150 C), from the kit as the product reads it, at the lightest and heaviest slew and load of the enable
+// arc; the decks are run by hand as the deck's header says.
+#[test]
+fn enable_history_review_decks() {
+    use swank::kit::cells::ArcKind;
+    let template = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/review/enable_history.sp")).unwrap();
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("review/enable_history");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), swank::spice::runner::SPICEINIT).unwrap();
+    for library in swank::kit::corner::Library::all() {
+        let kit = kit_of(library, &["ebufn_2"]);
+        let (up, down) = match library {
+            swank::kit::corner::Library::Hd => ("xdut.a_320_309#", "xdut.a_392_47#"),
+            swank::kit::corner::Library::Hdll => ("xdut.sndteb", "xdut.snda"),
+        };
+        for (corner, temperatures) in [("tt_025C_1v80", "25 150"), ("ss_n40C_1v44", "-40"), ("ff_150C_1v95", "150")] {
+            let job = swank::measure::cell::cell_job(&kit, &kit.corner(corner).unwrap(), "ebufn_2").unwrap().0;
+            let enable = job.arcs.iter().position(|arc| arc.kind == ArcKind::ThreeStateEnable).unwrap();
+            let (slews, loads) = &job.kit_index[enable];
+            let ends = |values: &[f64], scale: &dyn Fn(f64) -> f64| format!("{:e} {:e}", scale(values[0]), scale(*values.last().unwrap()));
+            let fields = vec![
+                ("vdd", format!("{:e}", job.bench.vdd)),
+                ("models", job.models.clone()),
+                ("netlist", job.bench.netlist.clone()),
+                ("options", swank::spice::deck::OPTIONS.to_string()),
+                ("nodes", job.bench.nodes().unwrap()),
+                ("cell_name", job.bench.cell_name.clone()),
+                ("temperatures", temperatures.to_string()),
+                ("ramps", ends(slews, &|s| job.slew.full_ramp_from_table(s))),
+                ("loads", ends(loads, &|c| c)),
+                ("largest", format!("{:e}", loads.last().unwrap())),
+                ("cycle", format!("{:e}", job.slew.full_ramp_from_table(*slews.last().unwrap()))),
+                ("fast", format!("{:e}", job.slew.full_ramp_from_table(slews[0]))),
+                ("stack_up", up.to_string()),
+                ("stack_down", down.to_string()),
+                ("library", library.short().to_string()),
+            ];
+            let text = swank::spice::deck::render_text(&template, &fields).unwrap();
+            assert!(text.contains(&format!("xdut n_a n_te_b vgnd vgnd vpwr vpwr n_z sky130_fd_sc_{}__ebufn_2", library.short())), "{text}");
+            let name = format!("{}_{}.sp", library.short(), &corner[..2]);
+            std::fs::write(folder.join(&name), text).unwrap();
+        }
+    }
+    eprintln!("review decks in {}", folder.display());
+}
+
+// The spread of hd ebufn_2 at tt_025C_1v80, Z rising as TE_B falls over the slowest kit slew into the lightest
+// kit load, against tests/cases/liberty/ebufn_2_enable.sp, which builds both histories with a switch: the spread
+// near 7 ps must agree within a fifth, which a factor of 2 or a run of the other edge (some 40 ps slower) misses.
+#[test]
+fn enable_spread_against_a_separate_deck() {
+    use swank::kit::cells::ArcKind;
+    let library = swank::kit::corner::Library::Hd;
+    let job = swank::measure::cell::cell_job(&kit_of(library, &["ebufn_2"]), &tt_corner(library), "ebufn_2").unwrap().0;
+    let enable = job.arcs.iter().position(|arc| arc.kind == ArcKind::ThreeStateEnable).unwrap();
+    let (slews, loads) = &job.kit_index[enable];
+    let (slowest, lightest) = (*slews.last().unwrap(), loads[0]);
+    let near = |value: f64, hand: f64| (value - hand).abs() < 1e-9 * hand;
+    assert!(near(slowest, 1.5e-9) && near(lightest, 3.2537e-15) && near(slews[0], 10e-12), "{slews:?} {loads:?}");
+    let point = |history| NldmPoint { arc: enable, output_edge: Edge::Rise, slew: slowest, load: lightest, history };
+    let values = run_points_in(&job, &[point(History::Turnaround), point(History::Held)], "enable_spread");
+    let spread = swank::measure::nldm::Spread {
+        output_edge: Edge::Rise,
+        slew: slowest,
+        load: lightest,
+        turnaround: values[0].delay,
+        held: values[1].delay,
+    };
+
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/ebufn_2_enable.sp");
+    let template = std::fs::read_to_string(&path).unwrap();
+    let text = swank::spice::deck::render_text(&template, &[("pdk_root", pdk_root().display().to_string())]).unwrap();
+    let deck = Deck {
+        name: "ebufn_2_enable".to_string(),
+        text,
+        includes: vec![model_library(), hd_spice()],
+        figures: vec!["turnaround_delay".to_string(), "held_delay".to_string()],
+    };
+    let separate = runner("enable_separate").run(&deck).unwrap().figures;
+    let (turnaround, held) = (separate["turnaround_delay"], separate["held_delay"]);
+    eprintln!("turnaround {:e} against {turnaround:e}, held {:e} against {held:e}", spread.turnaround, spread.held);
+    assert!((spread.turnaround - turnaround).abs() <= 0.01 * turnaround, "turnaround {:e} against {turnaround:e}", spread.turnaround);
+    assert!((spread.held - held).abs() <= 0.01 * held, "held {:e} against {held:e}", spread.held);
+    let hand = held - turnaround;
+    assert!(hand > 3e-12, "separate spread {hand:e}");
+    assert!((spread.moved() - hand).abs() <= 0.2 * hand, "spread {:e} against {hand:e}", spread.moved());
 }

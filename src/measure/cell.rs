@@ -7,7 +7,7 @@ use crate::kit::corner::Corner;
 use crate::kit::library::KitLibrary;
 use crate::measure::bench::{ArcSpec, Bench, Edge};
 use crate::measure::grid::Miss;
-use crate::measure::nldm::{characterise_nldm, ArcTables, CellJob, RoundRun};
+use crate::measure::nldm::{characterise_nldm, ArcTables, CellJob, RoundRun, Spread};
 use crate::measure::pins::{characterise_pins, PinCapacitance};
 use crate::spice::runner::Runner;
 use crate::{fail, Result};
@@ -26,6 +26,8 @@ pub struct ArcReport {
     pub worst_share_of_bound: f64,
     /// disable delay steps over the hand figure
     pub disable_hand_ratios: Vec<f64>,
+    /// an enable arc's widest spread to a held output
+    pub enable_spread: Option<Spread>,
 }
 
 /// how one cell went
@@ -74,6 +76,7 @@ pub fn measure_cell(runner: &Runner, job: &CellJob) -> Result<CellMeasurement> {
             // the refinement measures against half the bound
             worst_share_of_bound: table.worst_midpoint / 2.0,
             disable_hand_ratios: table.disable_hand_ratios.clone(),
+            enable_spread: table.enable_spread,
         });
     }
     Ok(CellMeasurement { tables, capacitances, leakage, report })

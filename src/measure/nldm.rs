@@ -26,27 +26,95 @@ pub const RAMP_START: f64 = 20e-12;
 pub const PRINT_STEPS: f64 = 204.0;
 pub const MAX_STEP_PRINTS: f64 = 10.0;
 
-/// An enable edge starts from the disabled cell's operating point, its output
-/// floating at its leakage level. The output is pulled to the opposite rail
-/// from PULL_START (the pull rising by PULL_ON) until PULL_HOLD, released by
-/// PULL_RELEASE, and then floats for ENABLE_FLOAT and half the input's full
-/// ramp before the enable ramp starts, as the sign-off's own enable decks run
-/// it. The history matters: hd ebufn_2 at tt_150C_1v80, held at 0 V from its
-/// operating point instead, rose 6.5 % slower into 4.6 fF from a 1288 ps input,
-/// its stack node left lower than a pull from the floating level leaves it.
-pub const PULL_START: f64 = 430e-12;
-pub const PULL_ON: f64 = 460e-12;
-pub const PULL_HOLD: f64 = 1930e-12;
-pub const PULL_RELEASE: f64 = 1960e-12;
-pub const ENABLE_FLOAT: f64 = 40e-12;
+// ---------------------------------------------------------------------------
+// Enable history
+// ---------------------------------------------------------------------------
 
-/// start of an enable ramp of the given full (0 to 100 %) time
-pub fn enable_ramp_start(full_ramp: f64) -> f64 {
-    PULL_RELEASE + ENABLE_FLOAT + 0.5 * full_ramp
+/// An enable edge follows a bus turnaround. The bus holds the level that the
+/// cell is about to drive until RAMP_START, when another driver switches it to
+/// the opposite rail within one fast ramp, through a conductance of the load
+/// over that ramp. The other driver holds the bus for one cycle from its
+/// switch and lets go within one fast ramp, and the enable ramp starts as it
+/// lets go. The fast ramp is the full ramp of the arc's smallest index slew,
+/// the fastest edge that the table serves, and the cycle is that of its
+/// largest, the shortest cycle that holds the slowest edge. The stack node of
+/// the output stage follows the bus to about a threshold from it and then
+/// creeps on below threshold, about 30 mV for each doubling of the time (hd at
+/// tt and 25 C), so no cycle settles it. A bus that idles longer comes nearer
+/// an output held from the operating point, whose spread is measured at the
+/// corners of the index.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Turnaround {
+    /// full ramp of the smallest index slew, s
+    pub fast: f64,
+    /// full ramp of the largest index slew, s
+    pub cycle: f64,
 }
-/// pull time constant over the load and an allowance for the cell's own
-pub const PULL_TIME_CONSTANT: f64 = 130e-12;
-pub const PULL_OWN_CAPACITANCE: f64 = 20e-15;
+
+impl Turnaround {
+    pub fn new(ends: &IndexEnds, slew: &SlewConvention) -> Result<Turnaround> {
+        let fast = slew.full_ramp_from_table(ends.smallest_slew);
+        let cycle = slew.full_ramp_from_table(ends.largest_slew);
+        if !(fast > 0.0 && cycle >= fast && cycle.is_finite()) {
+            fail!("bus turnaround needs index slews 0 < {:e} <= {:e} s", ends.smallest_slew, ends.largest_slew);
+        }
+        Ok(Turnaround { fast, cycle })
+    }
+
+    /// the other driver starts to let go
+    pub fn hold_end(&self) -> f64 {
+        RAMP_START + self.cycle
+    }
+
+    /// the bus floats and the enable ramp starts
+    pub fn release_end(&self) -> f64 {
+        self.hold_end() + self.fast
+    }
+
+    /// other driver's conductance, S
+    pub fn conductance(&self, load: f64) -> f64 {
+        load / self.fast
+    }
+}
+
+/// the bus before an enable edge
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum History {
+    /// switched by another driver one cycle earlier, as every table point runs
+    Turnaround,
+    /// held at the opposite rail from the operating point, for the spread only
+    Held,
+}
+
+/// index ends of one arc, SI
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct IndexEnds {
+    pub smallest_slew: f64,
+    pub largest_slew: f64,
+    pub largest_load: f64,
+}
+
+/// Enable delays after a held output and after a turnaround at one point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Spread {
+    pub output_edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+    pub turnaround: f64,
+    pub held: f64,
+}
+
+impl Spread {
+    /// held less turnaround, s
+    pub fn moved(&self) -> f64 {
+        self.held - self.turnaround
+    }
+
+    /// share of the 5 % or 2 ps timing bound of the turnaround delay
+    pub fn share_of_bound(&self) -> f64 {
+        self.moved().abs() / (2.0 * HALF_TIMING_BOUND.allowed(self.turnaround))
+    }
+}
 
 /// A disable edge is measured into this resistor to the opposite rail, to the
 /// time the output has moved DISABLE_MOVE of the supply from its enabled level.
@@ -79,6 +147,8 @@ pub struct NldmPoint {
     /// table slew, s
     pub slew: f64,
     pub load: f64,
+    /// the bus before an enable edge; every other arc runs Turnaround
+    pub history: History,
 }
 
 /// times of one run
@@ -88,6 +158,8 @@ pub struct PointPlan {
     pub kind: ArcKind,
     pub tag: String,
     pub input_half: f64,
+    /// the supply charge is taken from here, after an enable's turnaround
+    pub quiet: f64,
     pub end: f64,
 }
 
@@ -106,8 +178,12 @@ pub fn point_label(arc: &ArcSpec, point: &NldmPoint) -> String {
         (ArcKind::ThreeStateDisable, Edge::Rise) => "output 0 to Z".to_string(),
         (ArcKind::ThreeStateDisable, Edge::Fall) => "output 1 to Z".to_string(),
     };
+    let held = match point.history {
+        History::Turnaround => "",
+        History::Held => ", held from the operating point",
+    };
     format!(
-        "{} {} arc from {} {} ({}, {output}) at slew {:e} s, load {:e} F",
+        "{} {} arc from {} {} ({}, {output}{held}) at slew {:e} s, load {:e} F",
         arc.related_pin,
         arc.kind.timing_type(),
         arc.related_pin,
@@ -118,32 +194,40 @@ pub fn point_label(arc: &ArcSpec, point: &NldmPoint) -> String {
     )
 }
 
-/// pull conductance and target of one point
-fn pull_lines(bench: &Bench, arc: &ArcSpec, point: &NldmPoint) -> Vec<String> {
-    let opposite = match point.output_edge {
-        Edge::Rise => 0.0,
-        Edge::Fall => bench.vdd,
+/// pull conductance and level of one point
+fn pull_lines(bench: &Bench, arc: &ArcSpec, point: &NldmPoint, turnaround: Option<&Turnaround>) -> Result<Vec<String>> {
+    let (target, opposite) = match point.output_edge {
+        Edge::Rise => (bench.vdd, 0.0),
+        Edge::Fall => (0.0, bench.vdd),
     };
-    let (conductance, target) = match arc.kind {
-        ArcKind::Combinational => ("[ 0 0 1 0 ]".to_string(), 0.0),
-        ArcKind::ThreeStateEnable => {
-            let g = (point.load + PULL_OWN_CAPACITANCE) / PULL_TIME_CONSTANT;
-            (format!("[ 0 0 {PULL_START:e} 0 {PULL_ON:e} {g:e} {PULL_HOLD:e} {g:e} {PULL_RELEASE:e} 0 ]"), opposite)
+    let constant = |v: f64| format!("[ 0 {v:e} 1 {v:e} ]");
+    let (conductance, level) = match (arc.kind, turnaround) {
+        (ArcKind::Combinational, _) => ("[ 0 0 1 0 ]".to_string(), constant(0.0)),
+        // the other driver on the bus, off once the enable ramp starts
+        (ArcKind::ThreeStateEnable, Some(bus)) => {
+            let g = bus.conductance(point.load);
+            let conductance = format!("[ 0 {g:e} {:e} {g:e} {:e} 0 ]", bus.hold_end(), bus.release_end());
+            let level = match point.history {
+                History::Turnaround => format!("[ 0 {target:e} {RAMP_START:e} {target:e} {:e} {opposite:e} ]", RAMP_START + bus.fast),
+                History::Held => constant(opposite),
+            };
+            (conductance, level)
         }
+        (ArcKind::ThreeStateEnable, None) => fail!("an enable point needs its bus turnaround"),
         // the resistor pulls toward the rail the output does not hold
-        ArcKind::ThreeStateDisable => {
+        (ArcKind::ThreeStateDisable, _) => {
             let g = 1.0 / DISABLE_RESISTANCE;
-            (format!("[ 0 {g:e} 1 {g:e} ]"), bench.vdd - opposite)
+            (format!("[ 0 {g:e} 1 {g:e} ]"), constant(target))
         }
     };
-    vec![format!("alter @vpull_g[pwl] = {conductance}"), format!("alter @vpull_v[pwl] = [ 0 {target:e} 1 {target:e} ]")]
+    Ok(vec![format!("alter @vpull_g[pwl] = {conductance}"), format!("alter @vpull_v[pwl] = {level}")])
 }
 
 /// points block and its figures
 pub fn nldm_points(
     bench: &Bench,
     arcs: &[ArcSpec],
-    largest_loads: &[f64],
+    index_ends: &[IndexEnds],
     points: &[NldmPoint],
     slew: &crate::kit::slew::SlewConvention,
 ) -> Result<(String, Vec<String>, Vec<PointPlan>)> {
@@ -156,14 +240,24 @@ pub fn nldm_points(
     let mut plans = Vec::new();
     for (n, point) in points.iter().enumerate() {
         let Some(arc) = arcs.get(point.arc) else { fail!("point {n} names arc {} of {}", point.arc, arcs.len()) };
-        let Some(&largest) = largest_loads.get(point.arc) else { fail!("point {n}: no largest load for arc {}", point.arc) };
+        let Some(ends) = index_ends.get(point.arc) else { fail!("point {n}: no index ends for arc {}", point.arc) };
+        let largest = ends.largest_load;
         if !(point.slew > 0.0 && point.load > 0.0) {
             fail!("point {n}: slew {:e} and load {:e} must be positive", point.slew, point.load);
         }
         let full_ramp = slew.full_ramp_from_table(point.slew);
-        let start = match arc.kind {
-            ArcKind::ThreeStateEnable => enable_ramp_start(full_ramp),
-            _ => RAMP_START,
+        let turnaround = match arc.kind {
+            ArcKind::ThreeStateEnable => Some(Turnaround::new(ends, slew)?),
+            _ if point.history == History::Held => fail!("point {n}: only an enable point can be held from the operating point"),
+            _ => None,
+        };
+        let start = match &turnaround {
+            Some(bus) => bus.release_end(),
+            None => RAMP_START,
+        };
+        let quiet = match &turnaround {
+            Some(_) => start,
+            None => 0.0,
         };
         let window = start + full_ramp + 15.0 * settle_time(point.load, largest);
         let (tran, print) = transient(window);
@@ -176,7 +270,7 @@ pub fn nldm_points(
 
         lines.push(format!("* {tag}: {}", point_label(arc, point)));
         lines.extend(bench.drive_lines(&arc.related_pin, arc.sides(point.output_edge), input_edge, start, full_ramp)?);
-        lines.extend(pull_lines(bench, arc, point));
+        lines.extend(pull_lines(bench, arc, point, turnaround.as_ref())?);
         lines.push(format!("alter cload = {:e}", point.load));
         if arc.kind == ArcKind::ThreeStateDisable {
             lines.push(tran);
@@ -225,16 +319,22 @@ pub fn nldm_points(
             lines.push(format!(
                 "meas tran {tag}_transition trig v({output}) val={first:e} {out_edge}=1 targ v({output}) val={second:e} {out_edge}=1"
             ));
-            lines.push(format!("meas tran {tag}_charge integ i(vpwr) from=0 to=$&{tag}_end"));
+            // from the start, or from the enable ramp
+            let from = if quiet == 0.0 { "0".to_string() } else { format!("{quiet:e}") };
+            lines.push(format!("meas tran {tag}_charge integ i(vpwr) from={from} to=$&{tag}_end"));
             lines.push(format!("meas tran {tag}_leak_before find i(vpwr) at={:e}", 0.5 * start));
             lines.push(format!("meas tran {tag}_leak_after find i(vpwr) at=$&{tag}_end"));
             lines.push(format!("meas tran {tag}_final find v({output}) at=$&{tag}_end"));
             for figure in ["end", "delay", "transition", "charge", "leak_before", "leak_after", "final"] {
                 figures.push(format!("{tag}_{figure}"));
             }
+            if turnaround.is_some() {
+                lines.push(format!("meas tran {tag}_bus find v({output}) at={start:e}"));
+                figures.push(format!("{tag}_bus"));
+            }
         }
         let input_half = start + 0.5 * full_ramp;
-        plans.push(PointPlan { point: point.clone(), kind: arc.kind, tag, input_half, end });
+        plans.push(PointPlan { point: point.clone(), kind: arc.kind, tag, input_half, quiet, end });
     }
     Ok((lines.join("\n"), figures, plans))
 }
@@ -249,9 +349,10 @@ pub struct PointValues {
     pub start: Option<f64>,
 }
 
-/// The energy is the VPWR supply energy over the window less the leakage of the
-/// state before and after the output's 50 % crossing; an output rise also loses
-/// the C Vdd^2 that the supply puts into the load.
+/// The energy is the VPWR supply energy over the window, from the enable ramp
+/// after a turnaround, less the leakage of the state before and after the
+/// output's 50 % crossing; an output rise also loses the C Vdd^2 that the
+/// supply puts into the load.
 pub fn point_values(
     plan: &PointPlan,
     figures: &BTreeMap<String, f64>,
@@ -288,6 +389,12 @@ pub fn point_values(
         Edge::Rise => vdd,
         Edge::Fall => 0.0,
     };
+    if plan.kind == ArcKind::ThreeStateEnable {
+        let bus = get("bus")?;
+        if (bus - (vdd - target)).abs() > SETTLED * vdd {
+            fail!("{}: the bus stands at {bus} V as the enable ramp starts, further than {SETTLED} of the supply from its {} V rail", plan.tag, vdd - target);
+        }
+    }
     let last = get("final")?;
     if (last - target).abs() > 0.01 * vdd {
         fail!("{}: output ends at {last} V, not settled at {target} V", plan.tag);
@@ -304,10 +411,10 @@ pub fn point_values(
     // i(vpwr) runs into the source, so the supply current is its negative
     let supply_energy = -vdd * get("charge")?;
     let output_half = plan.input_half + delay;
-    if !(output_half > 0.0 && output_half < end) {
-        fail!("{}: output 50 % crossing at {output_half:e} s lies outside the window", plan.tag);
+    if !(output_half > plan.quiet && output_half < end) {
+        fail!("{}: output 50 % crossing at {output_half:e} s lies outside the window from {:e} s", plan.tag, plan.quiet);
     }
-    let leakage = -vdd * (get("leak_before")? * output_half + get("leak_after")? * (end - output_half));
+    let leakage = -vdd * (get("leak_before")? * (output_half - plan.quiet) + get("leak_after")? * (end - output_half));
     let load_energy = match output_edge {
         Edge::Rise => plan.point.load * vdd * vdd,
         Edge::Fall => 0.0,
@@ -387,8 +494,15 @@ impl CellJob {
         Ok(Deck { name, text, includes: self.includes.clone(), figures })
     }
 
-    pub fn largest_loads(&self) -> Vec<f64> {
-        self.kit_index.iter().map(|(_, loads)| loads.last().copied().unwrap_or(0.0)).collect()
+    pub fn index_ends(&self) -> Result<Vec<IndexEnds>> {
+        let mut ends = Vec::new();
+        for (slews, loads) in &self.kit_index {
+            let (Some(&smallest_slew), Some(&largest_slew), Some(&largest_load)) = (slews.first(), slews.last(), loads.last()) else {
+                fail!("{}: empty kit index", self.bench.cell_name)
+            };
+            ends.push(IndexEnds { smallest_slew, largest_slew, largest_load });
+        }
+        Ok(ends)
     }
 }
 
@@ -415,6 +529,8 @@ pub struct ArcTables {
     pub worst_midpoint: f64,
     /// disable delay steps over the hand figure, rise and fall
     pub disable_hand_ratios: Vec<f64>,
+    /// an enable arc's widest spread to a held output
+    pub enable_spread: Option<Spread>,
 }
 
 /// one deck of a refinement round
@@ -517,6 +633,60 @@ fn disable_checks(a: usize, slews: &[f64], loads: &[f64], vdd: f64, memo: &BTree
     Ok(ratios)
 }
 
+/// held points of an enable arc at the four corners of its index
+fn spread_points(a: usize, slews: &[f64], loads: &[f64]) -> Result<Vec<NldmPoint>> {
+    let (Some(&s0), Some(&s1), Some(&c0), Some(&c1)) = (slews.first(), slews.last(), loads.first(), loads.last()) else {
+        fail!("spread points need an index")
+    };
+    let mut points = Vec::new();
+    for slew in [s0, s1] {
+        for load in [c0, c1] {
+            for output_edge in [Edge::Rise, Edge::Fall] {
+                points.push(NldmPoint { arc: a, output_edge, slew, load, history: History::Held });
+            }
+        }
+    }
+    Ok(points)
+}
+
+/// the spread with the largest share of the bound, the first of equals
+pub fn widest_spread(spreads: &[Spread]) -> Result<Spread> {
+    let mut widest: Option<Spread> = None;
+    for spread in spreads {
+        let share = spread.share_of_bound();
+        if !share.is_finite() {
+            fail!("enable spread at slew {:e} s, load {:e} F is {share}", spread.slew, spread.load);
+        }
+        if widest.is_none_or(|w| share > w.share_of_bound()) {
+            widest = Some(*spread);
+        }
+    }
+    match widest {
+        Some(spread) => Ok(spread),
+        None => fail!("no enable spread measured"),
+    }
+}
+
+/// spreads of one enable arc, from its turnaround and held runs
+fn enable_spread(a: usize, points: &[NldmPoint], memo: &BTreeMap<PointKey, PointValues>, held: &BTreeMap<PointKey, PointValues>) -> Result<Spread> {
+    let mut spreads = Vec::new();
+    for point in points {
+        let at = |map: &BTreeMap<PointKey, PointValues>, history: &str| {
+            map.get(&key(a, point.output_edge, point.slew, point.load)).map(|v| v.delay).ok_or_else(|| {
+                Error::new(format!("no {history} enable run at slew {:e} s, load {:e} F, output {}", point.slew, point.load, point.output_edge.name()))
+            })
+        };
+        spreads.push(Spread {
+            output_edge: point.output_edge,
+            slew: point.slew,
+            load: point.load,
+            turnaround: at(memo, "turnaround")?,
+            held: at(held, "held")?,
+        });
+    }
+    widest_spread(&spreads)
+}
+
 /// Refinement rounds in order; each round's points run in decks side by side.
 pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTables>, Vec<RoundRun>)> {
     if job.kit_index.len() != job.arcs.len() {
@@ -529,8 +699,16 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
         };
         axes.push((log_axis(s0, s1, START_POINTS)?, log_axis(c0, c1, START_POINTS)?));
     }
-    let largest = job.largest_loads();
+    let ends = job.index_ends()?;
     let mut memo: BTreeMap<PointKey, PointValues> = BTreeMap::new();
+    // the spread runs, in the first round's decks
+    let mut held: BTreeMap<PointKey, PointValues> = BTreeMap::new();
+    let mut spread_plan = BTreeMap::new();
+    for (a, arc) in job.arcs.iter().enumerate() {
+        if arc.kind == ArcKind::ThreeStateEnable {
+            spread_plan.insert(a, spread_points(a, &axes[a].0, &axes[a].1)?);
+        }
+    }
     let mut done: Vec<Option<ArcTables>> = vec![None; job.arcs.len()];
     let mut runs = Vec::new();
 
@@ -544,12 +722,15 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             let grid = slews.iter().flat_map(|&s| loads.iter().map(move |&c| (s, c)));
             for (s, c) in grid.chain(midpoints(slews, loads)).chain(centres(slews, loads)) {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let point = NldmPoint { arc: a, output_edge: edge, slew: s, load: c };
+                    let point = NldmPoint { arc: a, output_edge: edge, slew: s, load: c, history: History::Turnaround };
                     if !memo.contains_key(&key(a, edge, s, c)) && !points.contains(&point) {
                         points.push(point);
                     }
                 }
             }
+        }
+        if round == 0 {
+            points.extend(spread_plan.values().flatten().cloned());
         }
         if !points.is_empty() {
             let shares = split_points(points, MAX_POINTS_PER_DECK)?;
@@ -557,7 +738,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             let mut decks = Vec::new();
             let mut all_plans = Vec::new();
             for (d, share) in shares.iter().enumerate() {
-                let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &largest, share, &job.slew)?;
+                let (text, figures, plans) = nldm_points(&job.bench, &job.arcs, &ends, share, &job.slew)?;
                 let stem = if shares.len() == 1 { format!("nldm_r{round}") } else { format!("nldm_r{round}d{d}") };
                 let extra = vec![("output", node(&job.bench.output)), ("points", text)];
                 decks.push(job.deck("nldm", &stem, job.bench.pwl_sources(), extra, figures)?);
@@ -570,7 +751,12 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                     let arc = &job.arcs[plan.point.arc];
                     let values = point_values(plan, &outcome.figures, job.bench.vdd, &job.slew)
                         .map_err(|e| e.context(format!("{}: {}", deck.name, point_label(arc, &plan.point))))?;
-                    memo.insert(key(plan.point.arc, plan.point.output_edge, plan.point.slew, plan.point.load), values);
+                    let point = &plan.point;
+                    let map = match point.history {
+                        History::Turnaround => &mut memo,
+                        History::Held => &mut held,
+                    };
+                    map.insert(key(point.arc, point.output_edge, point.slew, point.load), values);
                 }
                 runs.push(RoundRun { round, points: plans.len(), ngspice_seconds: outcome.ngspice_seconds, from_cache: outcome.from_cache });
             }
@@ -596,6 +782,13 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                         .map_err(|e| e.context(format!("{} {} disable arc from {}", job.corner, job.bench.cell_name, arc.related_pin)))?,
                     _ => Vec::new(),
                 };
+                let enable_spread = match spread_plan.get(&a) {
+                    Some(points) => Some(
+                        enable_spread(a, points, &memo, &held)
+                            .map_err(|e| e.context(format!("{} {} enable arc from {}", job.corner, job.bench.cell_name, arc.related_pin)))?,
+                    ),
+                    None => None,
+                };
                 let [rise_transition, fall_transition, rise_energy, fall_energy] = match rest {
                     Some(rest) => rest.map(Some),
                     None => [None, None, None, None],
@@ -611,6 +804,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                     misses: refinement.left,
                     worst_midpoint: refinement.worst,
                     disable_hand_ratios,
+                    enable_spread,
                 });
             } else {
                 axes[a] = (refinement.slews, refinement.loads);
@@ -645,8 +839,8 @@ mod tests {
     use crate::kit::cells::TimingSense;
 
     fn plan(output_edge: Edge) -> PointPlan {
-        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15 };
-        PointPlan { point, kind: ArcKind::Combinational, tag: "p7".to_string(), input_half: 100e-12, end: 1e-9 }
+        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15, history: History::Turnaround };
+        PointPlan { point, kind: ArcKind::Combinational, tag: "p7".to_string(), input_half: 100e-12, quiet: 0.0, end: 1e-9 }
     }
 
     // 5 fJ internal, 10 fF load at 1.8 V, 1 nA leakage before and 2 nA after a crossing at 150 ps
@@ -736,10 +930,10 @@ mod tests {
         ];
         let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         let points = [
-            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 100e-12, load: 5e-15 },
-            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 10e-12, load: 50e-15 },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 100e-12, load: 5e-15, history: History::Turnaround },
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 10e-12, load: 50e-15, history: History::Turnaround },
         ];
-        let (text, figures, plans) = nldm_points(&bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
+        let (text, figures, plans) = nldm_points(&bench(), &arcs, &[ends(100e-15), ends(100e-15)], &points, &slew).unwrap();
         assert_eq!(figures.len(), 14);
         assert_eq!((figures[0].as_str(), figures[8].as_str()), ("p0_end", "p1_delay"));
         // the window of p0, 20 ps + 125 ps + 15 * (2 ns * 0.05 + 50 ps) = 2.395 ns, doubled while the output is
@@ -748,6 +942,8 @@ mod tests {
         assert!(text.contains("while abs(v(n_y)[length(v(n_y)) - 1] - 0e0) > 9.000000000000001e-3 and p0_window < 1.914084e-8\n  setplot const\n  let p0_window = p0_window * 2\n"), "{text}");
         assert!(text.contains("end\nlet p0_end = p0_window - 1.1740196078431374e-11\necho \"p0_end = $&p0_end\"\n"), "{text}");
         assert!(text.contains("meas tran p0_final find v(n_y) at=$&p0_end"), "{text}");
+        assert!(text.contains("meas tran p0_charge integ i(vpwr) from=0 to=$&p0_end"), "{text}");
+        assert!(!text.contains("_bus"), "{text}");
         assert_eq!(bench().nodes().unwrap(), "n_a n_b vgnd vgnd vpwr vpwr n_y");
         // hdll ramp: 0.75 * 100 ps / 0.6 = 125 ps from 20 ps
         assert!(text.contains("alter @v_b[pwl] = [ 0 0e0 2e-11 0e0 1.4500000000000002e-10 1.8e0 ]"), "{text}");
@@ -764,7 +960,11 @@ mod tests {
         assert!(text.contains(&format!("let p0_window = {window:e}\ntran {print:e} $&p0_window 0 {:e}", 10.0 * print)), "{text}");
         assert!(transient(204e-12).0 == "tran 1e-12 2.04e-10 0 1e-11", "{}", transient(204e-12).0);
         let bad = [ArcSpec::combinational("A", vec![], negative)];
-        assert!(nldm_points(&bench(), &bad, &[1e-13], &points[1..], &slew).is_err());
+        assert!(nldm_points(&bench(), &bad, &[ends(1e-13)], &points[1..], &slew).is_err());
+        assert!(nldm_points(&bench(), &arcs, &[ends(1e-13)], &points, &slew).unwrap_err().message.contains("no index ends for arc 1"));
+        // only an enable point runs a held output
+        let held = [NldmPoint { history: History::Held, ..points[1].clone() }];
+        assert!(nldm_points(&bench(), &arcs, &[ends(1e-13)], &held, &slew).is_err());
     }
 
     fn ebufn_bench() -> Bench {
@@ -797,26 +997,48 @@ mod tests {
         let arcs = [three_state(ArcKind::ThreeStateEnable, true), three_state(ArcKind::ThreeStateDisable, false)];
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
         let points = [
-            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15 },
-            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15 },
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15, history: History::Turnaround },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15, history: History::Turnaround },
         ];
         (arcs, slew, points)
+    }
+
+    // an index from 12 ps to 1.5 ns
+    fn ends(largest_load: f64) -> IndexEnds {
+        IndexEnds { smallest_slew: 12e-12, largest_slew: 1.5e-9, largest_load }
+    }
+
+    /// the times and values of a pwl source that the block alters
+    fn pwl(text: &str, source: &str) -> Vec<f64> {
+        let start = format!("alter @{source}[pwl] = [ ");
+        let line = text.lines().find(|line| line.starts_with(&start)).unwrap_or_else(|| panic!("no {source} in {text}"));
+        line[start.len()..].trim_end_matches(" ]").split(' ').map(|v| v.parse().unwrap()).collect()
+    }
+
+    fn close(values: &[f64], hand: &[f64]) -> bool {
+        values.len() == hand.len() && values.iter().zip(hand).all(|(v, h)| (v - h).abs() <= 1e-9 * h.abs().max(1e-12))
     }
 
     #[test]
     fn enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor() {
         let (arcs, slew, points) = three_state_points();
-        let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
-        // enable, Z to 1: A high, Z pulled to 0 V by (80 + 20) fF / 130 ps from 430 to 1930 ps and released by
-        // 1960 ps; TE_B falls over 100 ps from 1960 + 40 + 50 = 2050 ps
+        let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[ends(100e-15), ends(100e-15)], &points, &slew).unwrap();
+        // enable, Z to 1: A high. The fast ramp is 12 ps / 0.6 = 20 ps and the cycle 1.5 ns / 0.6 = 2.5 ns. The
+        // other driver holds Z at 1.8 V, switches it to 0 V from 20 to 40 ps through 80 fF / 20 ps = 4 mS, holds
+        // it until 20 ps + 2.5 ns = 2.52 ns and lets go by 2.54 ns, when TE_B falls over 60 ps / 0.6 = 100 ps.
         assert!(text.contains("* p0: TE_B three_state_enable arc from TE_B fall (A=1, output Z to 1)"), "{text}");
         assert!(text.contains("alter @v_a[pwl] = [ 0 1.8e0 1 1.8e0 ]"));
-        assert!(text.contains("alter @v_te_b[pwl] = [ 0 1.8e0 2.0499999999999997e-9 1.8e0 2.15e-9 0e0 ]"), "{text}");
-        assert!(text.contains("alter @vpull_g[pwl] = [ 0 0 4.3e-10 0 4.6e-10 7.692307692307693e-4 1.93e-9 7.692307692307693e-4 1.96e-9 0 ]"), "{text}");
-        assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
+        let first: String = text.split("* p1:").next().unwrap().to_string();
+        assert!(close(&pwl(&first, "v_te_b"), &[0.0, 1.8, 2540e-12, 1.8, 2640e-12, 0.0]), "{first}");
+        assert!(close(&pwl(&first, "vpull_g"), &[0.0, 4e-3, 2520e-12, 4e-3, 2540e-12, 0.0]), "{first}");
+        assert!(close(&pwl(&first, "vpull_v"), &[0.0, 1.8, 20e-12, 1.8, 40e-12, 0.0]), "{first}");
         assert!(text.contains("trig v(n_te_b) val=9e-1 fall=1 targ v(n_z) val=9e-1 rise=1"));
-        assert!((plans[0].input_half - 2100e-12).abs() < 1e-18);
-        assert!((enable_ramp_start(2146e-12) - 3073e-12).abs() < 1e-18);
+        assert!((plans[0].input_half - 2590e-12).abs() < 1e-18);
+        // the supply charge is taken from the enable ramp, and the bus level as it starts
+        assert!((plans[0].quiet - 2540e-12).abs() < 1e-18);
+        assert!(first.contains("meas tran p0_charge integ i(vpwr) from=2.54"), "{first}");
+        assert!(first.contains("meas tran p0_bus find v(n_z) at=2.54"), "{first}");
+        assert_eq!(&figures[..8], ["p0_end", "p0_delay", "p0_transition", "p0_charge", "p0_leak_before", "p0_leak_after", "p0_final", "p0_bus"]);
         // disable, 1 to Z: A high, TE_B rises, 10 kohm to ground, 0.18 V below the enabled level
         assert!(text.contains("* p1: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{text}");
         assert!(text.contains("alter @v_te_b[pwl] = [ 0 0e0 2e-11 0e0 1.2e-10 1.8e0 ]"), "{text}");
@@ -824,8 +1046,134 @@ mod tests {
         assert!(text.contains("alter @vpull_v[pwl] = [ 0 0e0 1 0e0 ]"));
         assert!(text.contains("meas tran p1_start find v(n_z) at=1e-11\nlet p1_level = p1_start + -1.8000000000000002e-1\n"), "{text}");
         assert!(text.contains("trig v(n_te_b) val=9e-1 rise=1 targ v(n_z) val=$&p1_level fall=1"));
-        assert_eq!(&figures[7..], ["p1_start", "p1_delay"]);
-        assert_eq!(plans[1].kind, ArcKind::ThreeStateDisable);
+        assert_eq!(&figures[8..], ["p1_start", "p1_delay"]);
+        assert_eq!((plans[1].kind, plans[1].quiet), (ArcKind::ThreeStateDisable, 0.0));
+    }
+
+    // Z to 0 after a turnaround from 0 V, and held at 1.8 V from the operating point with the same release
+    #[test]
+    fn enable_falls_after_a_turnaround_or_a_held_output() {
+        let (arcs, slew, _) = three_state_points();
+        let point = NldmPoint { arc: 0, output_edge: Edge::Fall, slew: 60e-12, load: 20e-15, history: History::Turnaround };
+        let held = NldmPoint { history: History::Held, ..point.clone() };
+        let (text, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[ends(100e-15), ends(100e-15)], &[point, held], &slew).unwrap();
+        let (first, second) = text.split_once("* p1:").unwrap();
+        assert!(first.contains("(A=0, output Z to 0) at slew"), "{first}");
+        assert!(second.contains("(A=0, output Z to 0, held from the operating point) at slew"), "{second}");
+        // 20 fF / 20 ps = 1 mS
+        for block in [first, second] {
+            assert!(close(&pwl(block, "vpull_g"), &[0.0, 1e-3, 2520e-12, 1e-3, 2540e-12, 0.0]), "{block}");
+            assert!(close(&pwl(block, "v_te_b"), &[0.0, 1.8, 2540e-12, 1.8, 2640e-12, 0.0]), "{block}");
+        }
+        assert!(close(&pwl(first, "vpull_v"), &[0.0, 0.0, 20e-12, 0.0, 40e-12, 1.8]), "{first}");
+        assert!(close(&pwl(second, "vpull_v"), &[0.0, 1.8, 1.0, 1.8]), "{second}");
+        assert_eq!(plans[0].input_half, plans[1].input_half);
+    }
+
+    #[test]
+    fn turnaround_needs_a_cycle_no_shorter_than_its_fast_ramp() {
+        let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
+        // hdll: 1.5 ns * 0.75 / 0.6 = 1.875 ns and 10 ps * 0.75 / 0.6 = 12.5 ps
+        let hdll = Turnaround::new(&IndexEnds { smallest_slew: 10e-12, largest_slew: 1.5e-9, largest_load: 1e-13 }, &slew).unwrap();
+        assert!((hdll.cycle - 1.875e-9).abs() < 1e-21 && (hdll.fast - 12.5e-12).abs() < 1e-24, "{hdll:?}");
+        assert!((hdll.release_end() - (20e-12 + 1.875e-9 + 12.5e-12)).abs() < 1e-21);
+        assert!((hdll.conductance(25e-15) - 2e-3).abs() < 1e-15);
+        let one = IndexEnds { smallest_slew: 10e-12, largest_slew: 10e-12, largest_load: 1e-13 };
+        assert!(Turnaround::new(&one, &slew).is_ok());
+        assert!(Turnaround::new(&IndexEnds { largest_slew: 9.999e-12, ..one }, &slew).is_err());
+        assert!(Turnaround::new(&IndexEnds { smallest_slew: 0.0, ..one }, &slew).is_err());
+        assert!(Turnaround::new(&IndexEnds { largest_slew: f64::INFINITY, ..one }, &slew).is_err());
+    }
+
+    fn enable_plan(output_edge: Edge) -> PointPlan {
+        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15, history: History::Turnaround };
+        PointPlan { point, kind: ArcKind::ThreeStateEnable, tag: "p7".to_string(), input_half: 400e-12, quiet: 300e-12, end: 1.3e-9 }
+    }
+
+    // an enable edge counts leakage from the enable ramp: 1 nA for 150 ps and 2 nA for 850 ps, as the
+    // combinational plan counts it from 0
+    #[test]
+    fn enable_energy_from_the_ramp_and_the_bus_at_its_rail() {
+        let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
+        let mut rising = figures(1.8);
+        rising.insert("p7_end".to_string(), 1.3e-9);
+        rising.insert("p7_bus".to_string(), 0.0179);
+        let values = point_values(&enable_plan(Edge::Rise), &rising, 1.8, &slew).unwrap();
+        assert!((values.energy.unwrap() - 5e-15).abs() < 1e-21, "{:?}", values.energy);
+        // the bus must stand within 1 % of the supply of its opposite rail
+        rising.insert("p7_bus".to_string(), 0.0181);
+        let error = point_values(&enable_plan(Edge::Rise), &rising, 1.8, &slew).unwrap_err();
+        assert!(error.message.contains("the bus stands at 0.0181 V"), "{error}");
+        rising.insert("p7_bus".to_string(), -0.0181);
+        assert!(point_values(&enable_plan(Edge::Rise), &rising, 1.8, &slew).is_err());
+        let mut falling = figures(0.0);
+        falling.insert("p7_end".to_string(), 1.3e-9);
+        for (bus, ok) in [(1.7821, true), (1.7819, false), (1.8179, true), (1.8181, false)] {
+            falling.insert("p7_bus".to_string(), bus);
+            assert_eq!(point_values(&enable_plan(Edge::Fall), &falling, 1.8, &slew).is_ok(), ok, "{bus}");
+        }
+        falling.remove("p7_bus");
+        assert!(point_values(&enable_plan(Edge::Fall), &falling, 1.8, &slew).is_err());
+        // the output's 50 % crossing must come after the enable ramp starts
+        let mut early = enable_plan(Edge::Fall);
+        falling.insert("p7_bus".to_string(), 1.8);
+        early.input_half = 250e-12;
+        assert!(point_values(&early, &falling, 1.8, &slew).unwrap_err().message.contains("outside the window from 3e-10 s"));
+        early.input_half = 250.001e-12;
+        assert!(point_values(&early, &falling, 1.8, &slew).is_ok());
+    }
+
+    fn spread(turnaround: f64, held: f64) -> Spread {
+        Spread { output_edge: Edge::Rise, slew: 1.5e-9, load: 3e-15, turnaround, held }
+    }
+
+    // 6.4 ps on 15.6 ps is 3.2 times the 2 ps floor; 11 ps on 700 ps is 11 / 35 of 5 %; the floor ends at 40 ps
+    #[test]
+    fn spread_share_of_the_bound_by_hand() {
+        assert!((spread(15.6e-12, 22.0e-12).share_of_bound() - 3.2).abs() < 1e-9);
+        assert!((spread(700e-12, 689e-12).share_of_bound() - 11.0 / 35.0).abs() < 1e-9);
+        assert!((spread(700e-12, 689e-12).moved() + 11e-12).abs() < 1e-21);
+        assert!((spread(40e-12, 42e-12).share_of_bound() - 1.0).abs() < 1e-9);
+        assert!((spread(41e-12, 43e-12).share_of_bound() - 2.0 / 2.05).abs() < 1e-9);
+    }
+
+    // the eight held points of an index from 10 ps to 1.5 ns and 3 to 130 fF, paired with their turnaround runs
+    #[test]
+    fn enable_spread_pairs_each_held_point_with_its_turnaround() {
+        let points = spread_points(2, &[10e-12, 0.3e-9, 1.5e-9], &[3e-15, 20e-15, 130e-15]).unwrap();
+        assert_eq!(points.len(), 8);
+        assert!(points.iter().all(|p| p.arc == 2 && p.history == History::Held && [10e-12, 1.5e-9].contains(&p.slew)));
+        assert!(points.iter().all(|p| [3e-15, 130e-15].contains(&p.load)));
+        assert!(spread_points(2, &[], &[3e-15]).is_err());
+        let values = |delay: f64| PointValues { delay, transition: Some(1e-12), energy: Some(0.0), start: None };
+        // every held run 1 ps slower, but 6 ps on the slow rise into 3 fF
+        let (mut memo, mut held) = (BTreeMap::new(), BTreeMap::new());
+        for point in &points {
+            let base = if point.output_edge == Edge::Rise { 300e-12 } else { 250e-12 };
+            let slower = if point.output_edge == Edge::Rise && point.slew == 1.5e-9 && point.load == 3e-15 { 6e-12 } else { 1e-12 };
+            memo.insert(key(2, point.output_edge, point.slew, point.load), values(base));
+            held.insert(key(2, point.output_edge, point.slew, point.load), values(base + slower));
+        }
+        let widest = enable_spread(2, &points, &memo, &held).unwrap();
+        assert_eq!((widest.output_edge, widest.slew, widest.load), (Edge::Rise, 1.5e-9, 3e-15));
+        assert!((widest.moved() - 6e-12).abs() < 1e-18 && widest.turnaround == 300e-12);
+        // the same spread on the fall edge, where the delay is less, takes a larger share of the bound
+        held.insert(key(2, Edge::Fall, 10e-12, 130e-15), values(256e-12));
+        assert_eq!(enable_spread(2, &points, &memo, &held).unwrap().output_edge, Edge::Fall);
+        held.remove(&key(2, Edge::Fall, 10e-12, 3e-15));
+        assert!(enable_spread(2, &points, &memo, &held).unwrap_err().message.contains("no held enable run"));
+        memo.remove(&key(2, Edge::Rise, 10e-12, 3e-15));
+        assert!(enable_spread(2, &points, &memo, &held).is_err());
+    }
+
+    #[test]
+    fn widest_spread_in_either_order() {
+        let (narrow, wide) = (spread(700e-12, 711e-12), spread(15.6e-12, 14e-12));
+        for order in [[narrow, wide], [wide, narrow]] {
+            assert_eq!(widest_spread(&order).unwrap(), wide);
+        }
+        assert!(widest_spread(&[]).is_err());
+        assert!(widest_spread(&[narrow, spread(f64::NAN, 1e-12)]).is_err());
     }
 
     #[test]
@@ -900,7 +1248,9 @@ mod tests {
     #[test]
     fn rounds_split_into_even_decks() {
         let points = |n: usize| -> Vec<NldmPoint> {
-            (0..n).map(|k| NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 1e-12 * (k + 1) as f64, load: 1e-15 }).collect()
+            (0..n)
+                .map(|k| NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 1e-12 * (k + 1) as f64, load: 1e-15, history: History::Turnaround })
+                .collect()
         };
         let sizes = |n: usize, most: usize| -> Vec<usize> { split_points(points(n), most).unwrap().iter().map(Vec::len).collect() };
         assert_eq!(sizes(100, MAX_POINTS_PER_DECK), [100]);
@@ -915,7 +1265,7 @@ mod tests {
     #[test]
     fn a_failed_measure_names_its_arc() {
         let (arcs, slew, points) = three_state_points();
-        let (_, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[100e-15, 100e-15], &points, &slew).unwrap();
+        let (_, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[ends(100e-15), ends(100e-15)], &points, &slew).unwrap();
         let error = Error::new("ngspice error (failed!): Error: measure  p1_delay  (targ) failed!");
         let named = name_failed_point(error, "nldm_r0_hd", &plans, &arcs);
         assert!(named.message.contains("nldm_r0_hd: TE_B three_state_disable arc from TE_B rise (A=1, output 1 to Z)"), "{named}");

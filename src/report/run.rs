@@ -267,6 +267,57 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
         }
         writeln!(report).unwrap();
     }
+    write_enable_spreads(report, libraries);
+}
+
+/// An enable arc's widest move of its delay when the output is held from the
+/// operating point instead of turned around.
+pub fn write_enable_spreads(report: &mut String, libraries: &[LibraryRun]) {
+    let mut rows = Vec::new();
+    for run in libraries {
+        for cell in &run.reports {
+            for arc in &cell.arcs {
+                let Some(spread) = &arc.enable_spread else { continue };
+                rows.push(format!(
+                    "| {} | {} | {} | {} | {} | {:.1} | {:.2} | {:.1} | {:.1} | {:+.1} | {:.0} % |",
+                    run.library.short(),
+                    corner_label(&run.corner),
+                    cell.cell,
+                    arc.related_pin,
+                    spread.output_edge.name(),
+                    1e12 * spread.slew,
+                    1e15 * spread.load,
+                    1e12 * spread.turnaround,
+                    1e12 * spread.held,
+                    1e12 * spread.moved(),
+                    100.0 * spread.share_of_bound()
+                ));
+            }
+        }
+    }
+    if rows.is_empty() {
+        return;
+    }
+    writeln!(
+        report,
+        "An enable edge is measured after a bus turnaround: another driver switches the bus to the opposite rail, \
+         holds it for one cycle and lets it go as the enable ramp starts. The enable delay moves when the output is \
+         instead held at the opposite rail from the operating point, because the stack node of the output stage is \
+         left in another state. The widest move of each enable arc over both output edges at the four corners of its \
+         index is given below, held less turnaround, with its share of the 5 % or 2 ps timing bound of the turnaround \
+         delay. The slew is the table slew.\n"
+    )
+    .unwrap();
+    writeln!(
+        report,
+        "| Library | Corner | Cell | Related pin | Output edge | Slew (ps) | Load (fF) | After turnaround (ps) | Held (ps) | Spread (ps) | Share of bound |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    for row in rows {
+        writeln!(report, "{row}").unwrap();
+    }
+    writeln!(report).unwrap();
 }
 
 /// corner name, flagged past the device models' range
@@ -352,6 +403,7 @@ mod tests {
                     misses: vec![],
                     worst_share_of_bound: share,
                     disable_hand_ratios: vec![],
+                    enable_spread: None,
                 })
                 .collect(),
             nldm_runs: vec![],
@@ -428,6 +480,46 @@ mod tests {
         assert!(text.contains(&format!("| hd | {corner} | sky130_fd_sc_hd__inv_2 | A | combinational | 11 | 14 | 2 | 0 | 50 % |")), "{text}");
         assert!(text.contains("the time stored with its entry."), "{text}");
         assert!(!text.contains("Disable delays"), "{text}");
+    }
+
+    // one enable arc 6.4 ps slower held than after its turnaround, at 1500 ps and 3.25 fF, and a disable arc without
+    #[test]
+    fn enable_spread_row_by_hand() {
+        use crate::measure::bench::Edge;
+        use crate::measure::nldm::Spread;
+        let mut report = cell("sky130_fd_sc_hd__ebufn_2", &[("TE_B", 0.4), ("TE_B", 0.3)]);
+        report.arcs[0].timing_type = "three_state_enable".to_string();
+        report.arcs[1].timing_type = "three_state_disable".to_string();
+        let spread = Spread { output_edge: Edge::Rise, slew: 1.5e-9, load: 3.2537e-15, turnaround: 15.6e-12, held: 22.0e-12 };
+        report.arcs[0].enable_spread = Some(spread);
+        let run = LibraryRun {
+            library: Library::Hd,
+            corner: Corner { library: Library::Hd, process: Process::Tt, vdd: 1.8, temp: 150.0 },
+            path: PathBuf::from("build/lib/hd/x.lib"),
+            left_out: vec![],
+            reports: vec![report.clone()],
+        };
+        let mut text = String::new();
+        write_enable_spreads(&mut text, &[run.clone()]);
+        assert!(text.starts_with("An enable edge is measured after a bus turnaround"), "{text}");
+        let row = "| hd | tt_150C_1v80 (extrapolated) | sky130_fd_sc_hd__ebufn_2 | TE_B | rise | 1500.0 | 3.25 | 15.6 | 22.0 | +6.4 | 320 % |\n";
+        assert!(text.contains(row), "{text}");
+        assert_eq!(text.matches("| hd |").count(), 1, "{text}");
+        // a held output that is faster gives a negative spread
+        let mut faster = run.clone();
+        faster.reports[0].arcs[0].enable_spread = Some(Spread { held: 689e-12, turnaround: 700e-12, ..spread });
+        let mut text = String::new();
+        write_enable_spreads(&mut text, &[faster]);
+        assert!(text.contains("| 700.0 | 689.0 | -11.0 | 31 % |"), "{text}");
+        // the libraries section carries the table, and a run without enable arcs has none
+        let mut libraries = String::new();
+        write_libraries(&mut libraries, &[run.clone()]);
+        assert!(libraries.contains(row), "{libraries}");
+        let mut none = run;
+        none.reports[0].arcs[0].enable_spread = None;
+        let mut text = String::new();
+        write_enable_spreads(&mut text, &[none]);
+        assert_eq!(text, "");
     }
 
     #[test]

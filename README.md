@@ -85,7 +85,7 @@ The conventions of the written figures are listed below; the run report gives th
 | Figure | Convention |
 |---|---|
 | NLDM delay and transition | straight input ramps whose 20 to 80 % time is the index slew with the header's derate; delay at 50 %, transition at the header's thresholds; error-controlled stepping with a print step of 1/204 of the window and a largest step of ten print steps; a window doubles in the deck, at most three times, until the output has settled within 1 % of the supply |
-| `three_state_enable` | the disabled cell starts from its operating point, its output at its floating level; the output is pulled to the opposite rail through (C + 20 fF) / 130 ps from 430 to 1930 ps, released by 1960 ps, and floats for 40 ps and half the full input ramp before the enable ramp starts, as `signoff`'s own enable decks run it |
+| `three_state_enable` | the edge follows a bus turnaround. The bus holds the level that the cell is about to drive until another driver switches it to the opposite rail at 20 ps, through a conductance of C over the full ramp of the arc's smallest index slew. That driver holds the bus for one cycle, the full ramp of the largest index slew and so the shortest cycle that holds the slowest edge, and lets go within the smallest full ramp, when the enable ramp starts. The bus must then stand within 1 % of the supply of its rail, and the supply energy is taken from the enable ramp. The run report gives each enable arc's widest delay move when the output is instead held at the rail from the operating point, over both edges at the four corners of the index |
 | `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level, which must lie further than that move from the resistor's rail; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
 | Output V-t | the times of the 5 to 95 % output crossings; each load's window is its share of 100 ns at 1600 fF, at least 2 ns, doubled up to three times in the deck until the output has passed 95 % of its swing |
 | Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at nine output biases from 0 to Vdd, for every held and disabled state, checked against the charge of a 20 mV output step at one point |
