@@ -653,7 +653,8 @@ fn enable_history_review_decks() {
 
 // The spread of hd ebufn_2 at tt_025C_1v80, Z rising as TE_B falls over the slowest kit slew into the lightest
 // kit load, against tests/cases/liberty/ebufn_2_enable.sp, which builds both histories with a switch: the spread
-// near 7 ps must agree within a fifth, which a factor of 2 or a run of the other edge (some 40 ps slower) misses.
+// near 7 ps must agree within a tenth, which a factor of 2, a bus cycle twice as long (1.2 ps less) or a run of
+// the other edge (some 40 ps slower) misses.
 #[test]
 fn enable_spread_against_a_separate_deck() {
     use swank::kit::cells::ArcKind;
@@ -690,5 +691,5 @@ fn enable_spread_against_a_separate_deck() {
     assert!((spread.held - held).abs() <= 0.01 * held, "held {:e} against {held:e}", spread.held);
     let hand = held - turnaround;
     assert!(hand > 3e-12, "separate spread {hand:e}");
-    assert!((spread.moved() - hand).abs() <= 0.2 * hand, "spread {:e} against {hand:e}", spread.moved());
+    assert!((spread.moved() - hand).abs() <= 0.1 * hand, "spread {:e} against {hand:e}", spread.moved());
 }

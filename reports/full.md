@@ -123,6 +123,47 @@ measurement rather than left out.
    failed the job. A driven NLDM point now doubles its window in the deck, at most three times, until its output has
    settled.
 2. `signoff` failed one enable item in each library (hd ebufn_2 at tt_150C_1v80, +6.5 %; hdll ebufn_2 at
-   ss_025C_1v44, -5.1 %). Swank held the output at the opposite rail from the operating point, where the sign-off's
-   enable decks pull the floating output there from 430 to 1930 ps and release it. The stack node of the output
-   stage keeps a different charge in the two histories. Swank's enable bench now runs the same history.
+   ss_025C_1v44, -5.1 %). Swank held the output at the opposite rail from the operating point. A held output leaves
+   the stack node of the output stage further discharged than a bus that has just switched, which slows the enable
+   edge. Runs F to I used an enable bench that copied the history of the sign-off's own enable decks. The enable
+   bench now follows a bus turnaround defined from the cell's index (README section 4), which section 8 judges.
+
+## 8. Enable bench after a bus turnaround
+
+The enable bench of commit 8551b90 was judged by the runs listed below. Run J characterised ebufn_2 with inv_2,
+clkbuf_4 and nor2_1, which the Yosys mapping of every written Liberty needs. For runs K and L the link `build/lib`
+of the clone pointed at the Liberty of run J. Both configurations judge all six cells, so their `liberty` check failed
+on the 28 absent cell-corners of buf_8 and nand2_4 in each library, and only the ebufn_2 enable items were read.
+
+| Run | Commit | Command |
+|---|---|---|
+| J | 8551b90 | `swank run --sample full --cell ebufn_2 --cell inv_2 --cell clkbuf_4 --cell nor2_1` with each of the 14 corners named by `--corner`, `--workers 3 --build build-full` |
+| K | 8551b90 | `signoff run signoff/full_hd.toml` on the Liberty of run J |
+| L | 8551b90 | `signoff run signoff/full_hdll.toml` on the Liberty of run J |
+
+All 112 enable items of each library passed (`arcs` passed 986 of 986 items in run K and 1000 of 1000 in run L).
+The worst enable item of each corner is listed below as a share of the 5 % or 2 ps bound, computed from `table_ps`
+and the `ngspice_ps` farthest from it.
+
+| Corner | hd worst | hd item | hdll worst | hdll item |
+|---|---|---|---|---|
+| tt_n40C_1v80 | 4 % | delay fall between, -0.40 ps | 5 % | slew fall between, -0.12 ps |
+| tt_025C_1v80 | 31 % | delay rise between, -5.15 ps | 3 % | slew rise, -0.46 ps |
+| tt_100C_1v80 | 16 % | slew rise between, +8.93 ps | 25 % | delay rise between, -2.54 ps |
+| tt_125C_1v80 | 40 % | delay rise between, -6.95 ps | 6 % | delay rise, +0.54 ps |
+| tt_150C_1v80 | 32 % | delay rise, +1.32 ps | 16 % | delay fall between, -1.36 ps |
+| ss_n40C_1v44 | 27 % | slew rise between, +14.04 ps | 12 % | slew rise between, +3.44 ps |
+| ss_025C_1v44 | 28 % | slew rise, -4.51 ps | 40 % | slew rise, -5.76 ps |
+| ss_125C_1v44 | 45 % | slew rise, -12.69 ps | 21 % | delay fall between, -9.77 ps |
+| ss_150C_1v44 | 17 % | delay rise between, +1.39 ps | 13 % | slew rise between, +2.54 ps |
+| ff_n40C_1v95 | 8 % | slew rise, -0.52 ps | 8 % | delay fall between, -1.13 ps |
+| ff_025C_1v95 | 37 % | delay rise between, -8.78 ps | 7 % | slew fall between, -0.18 ps |
+| ff_100C_1v95 | 14 % | delay rise between, -0.50 ps | 2 % | delay fall between, +0.07 ps |
+| ff_125C_1v95 | 4 % | slew fall, -0.10 ps | 5 % | delay rise, +0.41 ps |
+| ff_150C_1v95 | 4 % | slew fall between, -0.11 ps | 24 % | delay fall between, -1.94 ps |
+
+The run report of run J gives the widest spread of each enable arc to an output held at the opposite rail from the
+operating point. It ranged from 32 % of the bound (hd ff_150C_1v95, 0.8 ps) to 322 % (hd tt_150C_1v80, Z rising from
+a 1500 ps slew into 3.25 fF, 15.6 ps after the turnaround and 22.0 ps held). The held output was slower at every
+widest point. The review deck `tests/cases/review/enable_history.sp` moves each choice of the turnaround apart, and
+the length of the other driver's cycle is the only one that moved a delay past half the bound.
