@@ -300,8 +300,8 @@ pub fn write_enable_spreads(report: &mut String, libraries: &[LibraryRun]) {
     }
     writeln!(
         report,
-        "An enable edge is measured after a bus turnaround: another driver switches the bus to the opposite rail, \
-         holds it for one cycle and lets it go as the enable ramp starts. The enable delay moves when the output is \
+        "An enable edge is measured after a bus turnaround, in which another driver switches the bus to the opposite \
+         rail, holds it for one cycle and lets it go as the enable ramp starts. The enable delay moves when the output is \
          instead held at the opposite rail from the operating point, because the stack node of the output stage is \
          left in another state. The widest move of each enable arc over both output edges at the four corners of its \
          index is given below, held less turnaround, with its share of the 5 % or 2 ps timing bound of the turnaround \
