@@ -146,7 +146,8 @@ impl Sample {
             }
         }
         if !cells.is_empty() || !corners.is_empty() {
-            self.groups.retain(|g| !g.cells.is_empty() && !g.corners.is_empty());
+            // a group with no corners listed serves every corner, unless a corner narrowing emptied it
+            self.groups.retain(|g| !g.cells.is_empty() && (corners.is_empty() || !g.corners.is_empty()));
             self.narrowed = true;
         }
         if self.groups.is_empty() {
@@ -869,6 +870,17 @@ mod tests {
         assert!(Sample::ci().narrow(&[], &["inv_9".to_string()], &[]).is_err());
         let error = Sample::ci().narrow(&[], &["buf_8".to_string()], &["ss_n40C_1v44".to_string()]).unwrap_err();
         assert!(error.message.contains("holds none of these cells at these corners"), "{error}");
+    }
+
+    #[test]
+    fn full_sample_narrowed_by_cell_keeps_every_corner() {
+        let narrowed = Sample::full().narrow(&[], &["ebufn_2".to_string()], &[]).unwrap();
+        let plans = liberty_plan(&narrowed, &kits(&narrowed)).unwrap();
+        assert_eq!(plans.len(), 28);
+        assert!(plans.iter().all(|p| p.cells == ["ebufn_2"]));
+        // the ci sample's explicit corners narrow as before
+        let narrowed = Sample::ci().narrow(&[], &["nor2_1".to_string()], &[]).unwrap();
+        assert_eq!(liberty_plan(&narrowed, &kits(&narrowed)).unwrap().len(), 6);
     }
 
     #[test]
