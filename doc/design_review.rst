@@ -246,3 +246,99 @@ each names the rows of ``signoff/pending`` that stand for it until it is.
      - medium
      - The search alters a voltage source, the aggressor's input ``pwl`` or the ramp source inside its subcircuit.
      - Not built: ``swank:search:alignment``.
+
+5. Findings of the review of a0d4051
+====================================
+
+A review of commit a0d4051 ran the project as a new user would and probed its failure modes. Its findings are
+numbered 21 to 30 and kept below with the test or run that covers each here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 21
+     - A deck whose ngspice never ends hung the job with its progress line frozen.
+     - high
+     - Every child run has a fixed time limit (ngspice 30 min, Yosys 120 s), past which its process group is ended
+       and the job fails naming the deck or Liberty and the kept log.
+     - ``tests/runner.rs``: ``a_deck_whose_ngspice_never_ends_fails_at_the_time_limit`` (a sleeping stand-in with a
+       1 s limit set by the test). ``src/spice/stop.rs`` tests ``a_child_past_its_limit_is_ended_with_its_group``
+       and ``a_child_that_ignores_sigterm_past_its_limit_gets_sigkill``. The Yosys limit runs through the same
+       wait; no test reaches it end to end. A failed mapping keeps its files under ``build/runs/failed/mapping/``:
+       the last step of ``tests/flow.rs`` ``sigterm_and_sigkill_during_mapping_leave_no_yosys``.
+   * - 22
+     - Yosys outlived a SIGTERM of the job, and ngspice runs outlived a SIGKILL of it.
+     - high
+     - One spawn path for every child: its own process group, ``PR_SET_PDEATHSIG`` set before exec, and a guard
+       process that ends the groups still open when the job dies.
+     - ``tests/flow.rs``: ``sigkill_during_ngspice_runs_leaves_no_run``, ``sigterm_during_ngspice_runs_leaves_no_run``
+       and ``sigterm_and_sigkill_during_mapping_leave_no_yosys`` (a stand-in Yosys with a child of its own).
+       ``src/spice/stop.rs`` tests ``helpers_of_a_child_that_ended_end_with_it``,
+       ``the_guard_ends_the_groups_still_open_when_its_input_closes`` and ``the_guard_ends_only_the_groups_left_open``.
+   * - 23
+     - A job narrowed to one corner replaced the whole published set, so ``build/lib`` lost the Liberty that
+       sign-off reads.
+     - high
+     - A job carries the Liberty files and tables of the last set that it did not make, when the same program,
+       ngspice and kit files made them; it refuses to drop cells of a file it rewrites unless ``--replace`` is
+       given. A narrowing that leaves a Liberty without an inverter, a buffer and a two-input gate fails before
+       any run, and a full sample narrowed by cell keeps every corner.
+     - ``tests/flow.rs``: ``narrowed_job_carries_what_it_did_not_run`` and
+       ``unmappable_narrowing_fails_before_any_run``. ``src/stage.rs`` tests
+       ``outputs_not_made_are_carried_with_their_job_and_report``,
+       ``a_rewritten_liberty_without_cells_of_the_last_set_is_refused``,
+       ``a_stale_output_is_refused_and_replace_drops_it``, ``files_no_record_names_are_refused`` and
+       ``a_garbled_or_partial_record_fails_naming_it``. ``src/flow.rs`` tests ``stale_outputs_are_told_apart`` and
+       ``full_sample_narrowed_by_cell_keeps_every_corner``.
+   * - 24
+     - A cell missing from the kit netlist was published around with exit 0; asked alone it failed naming a
+       deleted staged file.
+     - high
+     - A missing cell is printed on stderr with its row ``swank:cells:LIB/CELL``, and the job stops before its runs
+       unless the list holds that row; a Liberty that would hold no cell fails naming the cell and the kit file.
+     - ``tests/flow.rs``: ``missing_cell_fails_without_its_row_and_when_asked_alone`` and
+       ``missing_cell_with_its_row_is_left_out_and_named``, on a copied kit whose hd netlist lacks buf_8.
+   * - 25
+     - The pending list accepted a one-word reason, a repeated key, items naming no known cell, corner or arc, and
+       a list with no configuration beside it.
+     - medium
+     - Each is refused with the file, line and reason; project items come from one list in
+       ``src/report/pending.rs``.
+     - ``src/report/pending.rs`` tests ``strict_rows_fail_naming_file_line_and_reason`` (cases under
+       ``tests/cases/pending/strict/``), ``list_without_configuration_fails`` and
+       ``strict_rows_of_every_known_form_pass``.
+   * - 26
+     - After SIGINT the last line blamed an unrelated deck, and stopped decks were counted as failed.
+     - medium
+     - A stopped job prints one line naming its signal and counts nothing as failed.
+     - ``tests/flow.rs``: ``sigterm_ends_the_job_and_its_ngspice_runs``, ``sigint_ends_the_job_and_its_ngspice_runs``
+       and ``sighup_ends_the_job_and_its_ngspice_runs`` read the job's stderr.
+   * - 27
+     - In a log the progress line was printed for every deck, and its time left misled while refinement added
+       decks.
+     - medium
+     - In a log a line each 5 % of the total and one at the end; while refinement is under way the line gives no
+       time left.
+     - ``src/spice/progress.rs`` tests ``a_log_gets_a_line_each_twentieth_of_the_decks``,
+       ``a_growing_total_keeps_a_log_to_a_line_each_twentieth_of_the_total``, ``refinement_under_way_gives_no_time``
+       and ``a_terminal_gets_a_line_each_deck``.
+   * - 28
+     - The enable bench copied the timing of the sign-off's own enable decks.
+     - high
+     - An enable edge follows a bus turnaround defined from the arc's own index, and the run report gives each enable
+       arc's widest delay spread to an output held at the rail from the operating point.
+     - ``src/measure/nldm.rs`` tests ``enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor``,
+       ``enable_falls_after_a_turnaround_or_a_held_output``,
+       ``turnaround_needs_a_cycle_no_shorter_than_its_fast_ramp``,
+       ``enable_energy_from_the_ramp_and_the_bus_at_its_rail``, ``spread_share_of_the_bound_by_hand`` and
+       ``widest_spread_in_either_order``; ``src/report/run.rs`` ``enable_spread_row_by_hand``;
+       ``tests/liberty.rs`` ``enable_spread_against_a_separate_deck`` (a second deck,
+       ``tests/cases/liberty/ebufn_2_enable.sp``). The review deck ``tests/cases/review/enable_history.sp`` moves
+       each choice of the turnaround. Sign-off of every enable item at all 14 corners: ``reports/full.md``,
+       sections 3 and 8.
