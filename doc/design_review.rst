@@ -126,11 +126,11 @@ worked by hand from its own figures (a 1.8 V/ns victim, a 0.4 V dip at 1.3 V, 22
    * - 3
      - Driver models are fitted and played back at one input slew only.
      - held; not built yet
-     - The deck ``tests/cases/review/input_slew.sp`` (hd inv_2, tt, 25 C) shows it. From a 20 ps to a 600 ps input
-       (20 to 80 %), the output rise into 5 fF moves from 37 to 199 ps of delay and from 32 to 119 ps of 20 to 80 %
-       time. Into 100 fF the delay moves from 389 to 659 ps and the edge stays near 535 ps. Driver subcircuits must
-       take an input-slew parameter, ramps are fitted over several NLDM slews and the covering rule spreads input
-       slews. ``swank:fits:input_slew``.
+     - The deck ``tests/cases/review/input_slew.sp`` (hd inv_2, tt, 25 C), which ``tests/review.rs`` renders and runs,
+       shows it. From a 20 ps to a 600 ps input (20 to 80 %), the output rise into 5 fF moves from 37 to 199 ps of delay
+       and from 32 to 119 ps of 20 to 80 % time. Into 100 fF the delay moves from 389 to 659 ps and the edge from 531 to
+       539 ps. Driver subcircuits must take an input-slew parameter, ramps are fitted over several NLDM slews and the
+       covering rule spreads input slews. ``swank:fits:input_slew``.
    * - 4
      - Test cases have a width but the wire tables hold minimum width only.
      - not built yet

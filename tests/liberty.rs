@@ -469,8 +469,24 @@ fn inline_model_section_equals_the_lib_call() {
     assert_eq!(inline, by_call);
 }
 
+/// tests/cases/liberty/inv_2_point.sp with the tt model section and the cell
+/// from the kit netlist, as the product's decks take them
+fn inv_2_point_deck() -> Deck {
+    let kit = swank::kit::Kit::from_env().unwrap();
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/inv_2_point.sp");
+    let template = std::fs::read_to_string(&path).unwrap();
+    let process = swank::kit::corner::Process::Tt;
+    let (cells, missing) = swank::kit::netlist::load_cells(&kit, swank::kit::corner::Library::Hd, &["inv_2"]).unwrap();
+    assert!(missing.is_empty(), "{missing:?}");
+    let fields = [("models", kit.model_lines(process).unwrap()), ("netlist", cells["inv_2"].to_spice())];
+    let text = swank::spice::deck::render_text(&template, &fields).unwrap();
+    let mut includes = kit.model_files(process).unwrap();
+    includes.push(hd_spice());
+    Deck { name: "inv_2_point".to_string(), text, includes, figures: vec!["point_delay".to_string()] }
+}
+
 #[test]
-fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
+fn inv_2_point_deck_against_nldm_and_energy_by_hand() {
     let job = inv_2_job();
     // output edges: A rises into a falling output
     let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 100e-12, load };
@@ -478,16 +494,10 @@ fn inv_2_delay_against_a_separate_deck_and_energy_by_hand() {
         [point(Edge::Fall, 20e-15), point(Edge::Rise, 10e-15), point(Edge::Rise, 100e-15), point(Edge::Fall, 100e-15)];
     let values = run_points(&job, &points);
 
-    // the separately written deck at A rising, 100 ps, 20 fF
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/inv_2_point.sp");
-    let text = std::fs::read_to_string(&path).unwrap();
-    let deck = Deck {
-        name: "inv_2_point".to_string(),
-        text,
-        includes: vec![model_library(), hd_spice()],
-        figures: vec!["point_delay".to_string()],
-    };
-    let separate = runner("separate").run(&deck).unwrap().figures["point_delay"];
+    // the separately written deck at A rising, 100 ps, 20 fF, rendered from the kit under $PDK_ROOT
+    let separate = runner("separate").run(&inv_2_point_deck()).unwrap().figures["point_delay"];
+    // the delay its header quotes
+    assert_eq!(format!("{:.1}", separate / 1e-12), "75.3", "inv_2_point delay {separate:e}");
     let delay = values[0].delay;
     assert!((delay - separate).abs() <= 0.01 * separate, "nldm {delay:e} against separate {separate:e}");
 

@@ -4,9 +4,11 @@ hd inv_2 single point, written apart from the nldm template
 * ---------------------------------------------------------------------------
 * The input is a pulse whose 0-100 % rise is 100 ps / 0.6 = 166.7 ps, which is a
 * 20-80 % time of 100 ps; delay is A at 0.9 V rising to Y at 0.9 V falling.
+* tests/liberty.rs renders the tt model section and the cell from the kit
+* under $PDK_ROOT into its two fields, and the deck prints a delay of 75.3 ps.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+{{models}}
+{{netlist}}
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 
 vdd  supply 0 1.8

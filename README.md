@@ -114,3 +114,22 @@ The folders of the repository are listed below.
 
 A folder of `src/` imports only the folders of earlier stages in the order of the table, and `flow.rs` calls them
 in that order.
+
+## 6. Review decks
+
+The decks under `tests/cases/review/` and `tests/cases/liberty/inv_2_point.sp` are templates, as the decks of
+`decks/` are. Their `{{models}}` field takes the model section of their process from the kit under `$PDK_ROOT`, and
+their `{{netlist}}` field the subcircuits of their cells from the kit netlist, converted as the main job converts
+them, so they run wherever the kit lies. The commands below render and run them.
+
+```sh
+cargo test --release --test review
+cargo test --release --test liberty inv_2_point
+SPICE_USERINIT_DIR=target/tmp/review/rendered ngspice -b target/tmp/review/rendered/input_slew.sp
+```
+
+The first command renders each review deck, runs it and holds its figures to those that its header,
+`doc/design_review.rst`, `signoff/pending` or `reports/full.md` quotes, to the digits quoted. It leaves every
+rendered deck in `target/tmp/review/rendered/` with the `.spiceinit` of the runner, where the third command runs one
+by hand. The kit grid of `slow_cold_grid.sp` takes about four minutes from a cold cache on three workers and keeps
+its cache in `target/tmp/review/runs/slow_cold_grid/`. The other decks run afresh each time, in under a minute.
