@@ -76,8 +76,8 @@ is listed below (`kit_median_error_CORNER_plain_pct` of each `report.json`). The
 | hdll | ss_n40C_1v44 | 19.36 % | I |
 | hdll | ff_100C_1v95 | 9.61 % | I |
 
-The ss_n40C_1v44 medians are about twice those of the other corners in both libraries. The cause was not looked
-into in these runs.
+The ss_n40C_1v44 medians are about twice those of the other corners in both libraries. Section 8 gives their
+cause, from later runs.
 
 ## 5. Worst arc error of each corner
 
@@ -126,3 +126,209 @@ measurement rather than left out.
    ss_025C_1v44, -5.1 %). Swank held the output at the opposite rail from the operating point, where the sign-off's
    enable decks pull the floating output there from 430 to 1930 ps and release it. The stack node of the output
    stage keeps a different charge in the two histories. Swank's enable bench now runs the same history.
+
+## 8. Cause of the slow-cold kit medians
+
+The slow-cold medians of section 4 come from the ss section of the kit's model library, which Swank and `signoff`
+both load. Against its own tt section, that ss section slows the nfet_01v8 less than the kit's slow-cold tables
+show. At 1.44 V and -40 C the nfet drive resistance of hd inv_2 lies 18 % below the kit's, where at tt it agrees
+within 1 %, and the gap grows as the supply falls, as a threshold difference does. No supply or temperature
+reproduces both output edges of the kit's tables. With the nfet_01v8 threshold raised by a further 25 mV and the
+pfet_01v8_hvt threshold by a further 10 mV, the slow-cold median over the kit's own grid falls back to the level of
+tt in both libraries. In hdll a pre-driven input, as the hdll headers name it, removes a further part. The kit does
+not ship the setup that made its tables, so these runs locate the cause in the ss corner of the models and measure
+how much of the medians it accounts for. They do not show which models the kit was made with.
+
+### 8.1 Runs
+
+The figures of this section come from the runs below, made on this project's 8-core machine. Runs J to N used an
+empty build folder of their own, and run P an emptied `target/tmp/review/`.
+
+| Run | Commit | Command |
+|---|---|---|
+| J | a0d4051 | `target/release/swank run --sample ci --workers 3`, empty build folder, 469.4 s of wall time |
+| K | a0d4051 | `signoff run signoff/ci_hd.toml` on the Liberty of run J |
+| L | a0d4051 | `signoff run signoff/ci_hdll.toml` on the Liberty of run J |
+| M | a0d4051 | `signoff run signoff/ci_hd_extremes.toml` on the Liberty of run J |
+| N | a0d4051 | `signoff run signoff/ci_hdll_extremes.toml` on the Liberty of run J |
+| P | 050ee89 | `cargo test --release --test review`, which renders and runs the decks named below, 208.8 s of wall time |
+
+Every sign-off run ended in `SIGNOFF PASS`. The decks of run P are templates under `tests/cases/review/`, rendered
+from the kit under `$PDK_ROOT` (section 6 of the README), and the test holds every figure of this section that comes
+from them to the digits given here.
+
+### 8.2 Medians of the sign-off
+
+The medians of the CI sample are listed below beside those of the full run. The CI sample holds six cells at tt and
+four at ss (inv_2, nor2_1, ebufn_2, clkbuf_4), where the full run holds six at both.
+
+| Library | tt_025C_1v80, CI | ss_n40C_1v44, CI | tt_025C_1v80, full | ss_n40C_1v44, full |
+|---|---|---|---|---|
+| hd | 9.91 % (K) | 14.39 % (M) | 9.91 % (H) | 18.35 % (H) |
+| hdll | 11.74 % (L) | 16.03 % (N) | 11.74 % (I) | 19.36 % (I) |
+
+In runs M and N the sign-off names clkbuf_4 as the cell furthest from the kit, at 20.7 % (hd) and 29.4 % (hdll). The
+sign-off's own ngspice runs stand where Swank's tables stand. Over the 48 delay and slew items at ss_n40C_1v44 of
+each of runs M and N, the table differs from the largest `ngspice_ps` of its item by a median of 0.11 % (hd) and
+0.06 % (hdll), and by at most 2.88 % and 1.89 %. The comparison with the kit below is therefore one of ngspice with
+the kit.
+
+### 8.3 Error over the kit's own grid
+
+Run P runs the kit's own index of each of the six cells at both corners, with a straight ramp, one arc a cell (A to
+the output, the other inputs enabling) and both output edges. The error is Swank's figure over the kit's, less one,
+for delays and transitions. This grid takes one arc a cell at the kit's points, where the sign-off takes every arc
+at Swank's points against the kit's tables interpolated, so its six-cell medians lie 1.2 to 1.8 points above those
+of runs H, I, K and L. The medians of |error| of each cell are listed below (run P).
+
+| Cell | hd tt | hd ss | hdll tt | hdll ss |
+|---|---|---|---|---|
+| inv_2 | 7.9 % | 10.5 % | 5.5 % | 11.3 % |
+| buf_8 | 16.6 % | 27.1 % | 24.7 % | 38.5 % |
+| nand2_4 | 11.9 % | 21.8 % | 19.8 % | 24.5 % |
+| nor2_1 | 10.6 % | 14.9 % | 8.4 % | 16.5 % |
+| ebufn_2 | 6.1 % | 15.0 % | 7.0 % | 18.2 % |
+| clkbuf_4 | 13.6 % | 21.0 % | 18.9 % | 29.9 % |
+| all six | 11.7 % | 19.5 % | 13.3 % | 20.8 % |
+
+Every cell is further from the kit at ss than at tt, and Swank's figures lie below the kit's. The signed medians of
+each table are listed below (run P).
+
+| Table | hd tt | hd ss | hdll tt | hdll ss |
+|---|---|---|---|---|
+| cell_rise | -9.3 % | -15.7 % | -16.1 % | -23.0 % |
+| cell_fall | -8.5 % | -22.1 % | -5.5 % | -19.0 % |
+| rise_transition | -7.3 % | -17.5 % | -18.1 % | -30.1 % |
+| fall_transition | -10.4 % | -20.3 % | -8.5 % | -17.6 % |
+
+In both libraries the slow-cold error grows most on the falling output, which the nfet drives. From tt to ss,
+cell_fall moves by 13.6 points in hd and 13.5 in hdll, and cell_rise by 6.4 and 6.9. The signed medians at the
+fastest, middle and slowest index slew and at the lightest, middle and heaviest index load are listed below (run P).
+The kit indexes its tt tables up to 1.5 ns and its ss tables up to 5 ns, and the raised columns are those of section
+8.4.
+
+| Index | hd tt | hd ss | hd ss raised | hdll tt | hdll ss | hdll ss raised |
+|---|---|---|---|---|---|---|
+| slew 0 (10 ps) | -11.3 % | -25.4 % | -10.4 % | -16.2 % | -28.8 % | -18.6 % |
+| slew 3 | -8.4 % | -19.7 % | -8.0 % | -13.0 % | -23.2 % | -12.7 % |
+| slew 6 | -6.4 % | -11.4 % | -2.7 % | -9.7 % | -14.9 % | -5.5 % |
+| load 0 (0.5 fF) | -17.4 % | -22.2 % | -14.1 % | -20.5 % | -25.4 % | -18.5 % |
+| load 3 | -8.3 % | -20.1 % | -6.3 % | -10.0 % | -18.7 % | -8.7 % |
+| load 6 (heaviest) | -5.9 % | -18.5 % | -3.7 % | -4.2 % | -18.3 % | -2.4 % |
+
+At tt the error shrinks from the lightest load to the heaviest, which is the form of a fixed delay missing at light
+load, as the layout parasitics absent from the plain netlists would give. At ss the error stays between
+-18 and -26 % at every load. The slow-cold excess is largest at the heaviest load, where the drive sets the delay
+(12.6 points in hd and 14.1 in hdll), and smallest at the lightest (4.8 and 4.9), so it scales the drive much as a
+uniform ratio would and is not a slope with load. It is largest at the fastest inputs and smallest at the slowest,
+where the input ramp makes much of the delay, so it is not confined to slow inputs. Both libraries show the same
+form.
+
+### 8.4 Drive of hd inv_2 against supply, temperature and thresholds
+
+The decks `slow_cold_drive.sp`, `slow_cold_threshold.sp` and `slow_cold_typical.sp` drive hd inv_2 with a 10 ps
+input into 0.5 fF and into the kit's two heaviest loads of the corner (121.13 and 363.169 fF at ss, 112.242 and
+331.431 fF at tt). The drive resistance of an edge is its delay step between the two heavy loads over their
+difference, and the intrinsic delay is its delay into 0.5 fF. The kit's figures are taken from its tables of the
+same corner at the same points. The kit's 1.28 and 1.76 V files index other heavy loads (71.3 and 192.271 fF, 77.472
+and 212.412 fF), which moved Swank's slope by less than 1 % in trial runs. The figures are listed below (run P, kit
+figures from the kit's tables).
+
+| Deck | Supply, temperature | R fall (kohm) | Kit | R rise (kohm) | Kit | D fall (ps) | Kit | D rise (ps) | Kit |
+|---|---|---|---|---|---|---|---|---|---|
+| `slow_cold_typical.sp` | 1.80 V, 25 C | 1.61 | 1.61 | 3.68 | 3.09 | 9.3 | 11.9 | 15.0 | 17.6 |
+| `slow_cold_drive.sp` | 1.28 V, -40 C | 3.30 | 4.57 | 24.5 | 19.0 | 16.1 | 26.9 | 75.5 | 83.0 |
+| `slow_cold_drive.sp` | 1.44 V, -40 C | 2.46 | 3.01 | 11.1 | 10.1 | 13.1 | 20.0 | 37.9 | 47.9 |
+| `slow_cold_drive.sp` | 1.76 V, -40 C | 1.75 | 1.90 | 5.17 | 5.05 | 10.1 | 14.3 | 20.1 | 26.5 |
+| `slow_cold_drive.sp` | 1.44 V, 25 C | 2.67 | | 8.43 | | 13.9 | | 30.7 | |
+| `slow_cold_drive.sp` | 1.44 V, 100 C | 2.89 | | 6.64 | | 14.7 | | 25.5 | |
+| `slow_cold_drive.sp` | 1.44 V, 150 C | 3.03 | | 5.85 | | 15.2 | | 23.0 | |
+| `slow_cold_threshold.sp` | 1.28 V, -40 C | 4.29 | 4.57 | 30.4 | 19.0 | 19.2 | 26.9 | 91.8 | 83.0 |
+| `slow_cold_threshold.sp` | 1.44 V, -40 C | 2.96 | 3.01 | 12.7 | 10.1 | 14.8 | 20.0 | 42.4 | 47.9 |
+| `slow_cold_threshold.sp` | 1.76 V, -40 C | 1.96 | 1.90 | 5.58 | 5.05 | 11.0 | 14.3 | 21.5 | 26.5 |
+
+The nfet drive resistance matches the kit's at tt and lies below it by 8 % at 1.76 V, 18 % at 1.44 V and 28 % at
+1.28 V. The gap grows as the overdrive shrinks, which a threshold difference does and a supply or mobility error
+does not. Temperature does not reproduce the kit's slow-cold figure. At 1.44 V the nfet reaches the kit's -40 C
+figure only near 150 C, where the pfet resistance lies 42 % below the kit's. Supply does not reproduce it either,
+because at 1.28 V the nfet is within 10 % of the kit's 1.44 V figure while the pfet is 2.4 times it.
+
+`slow_cold_threshold.sp` sets the nfet_01v8 threshold shift of the ss section from +15 to +40 mV and the
+pfet_01v8_hvt shift from -20 to -30 mV. The nfet then matches the kit within 7 % from 1.28 to 1.76 V. The pfet shift
+was chosen to bring the pfet back to its tt ratio at 1.44 V (+26 % against +19 % at tt), and away from that supply
+it does not hold, since the pfet resistance is 60 % above the kit's at 1.28 V. Both shifts were picked from a few
+trial values in exploratory runs, not by a fit. The falling intrinsic delay stays 23 to 29 % short with the raised
+thresholds, against 22 % at tt, which is the light-load offset of section 8.3. The rising one moves from 19 % short
+at 1.76 V to 11 % long at 1.28 V.
+
+### 8.5 Grid with the raised thresholds and with the original models
+
+Run P repeats the grid of section 8.3 with the raised thresholds, and with the original binned models of
+`sky130A/libs.tech/ngspice/sky130.lib.spice`, whose ss and tt sections `slow_cold_original.sp` and
+`slow_cold_original_typical.sp` also run at the inv_2 points of section 8.4. The medians over the six cells are
+listed below (run P).
+
+| Models | hd tt | hd ss | hdll tt | hdll ss |
+|---|---|---|---|---|
+| kit's model library | 11.7 % | 19.5 % | 13.3 % | 20.8 % |
+| kit's model library, raised thresholds at ss | | 10.6 % | | 12.9 % |
+| original binned models | 16.8 % | 14.4 % | 19.6 % | 17.0 % |
+
+The raised thresholds bring the slow-cold medians back to the tt medians of both libraries, and they restore the tt
+form of the error, which falls with load (section 8.3). With the original models the ss medians lie below the tt
+medians. With them the nfet drive resistance of hd inv_2 is 1.42 kohm at tt and 2.58 kohm at ss, a slow-down of 1.82
+against 1.87 in the kit's tables and 1.53 with the kit's model library, but they miss the kit's tt tables by 16.8
+and 19.6 %. The kit's tables thus follow neither model set closely. The slow-cold excess arises because the ss
+section of the continuous models stands closer to their tt section than the kit's slow-cold tables stand to its tt
+tables.
+
+### 8.6 Pre-driven input in hdll
+
+The hdll headers name `driver_model : "snps_predriver"` with `snps_predriver_ratio : "0.5"` and give neither the
+pre-driver nor how the ratio applies. `slow_cold_predriver.sp` drives hdll inv_2 through the kit's hdll inv_8,
+itself driven by a straight ramp of half the full time of the index slew's ramp, and sets a capacitor on the
+pre-driver's output by secant steps until the cell's input edge has the index's 20 to 80 % time with the derate of
+0.75, within 0.1 %. A second inv_2 takes the straight ramp in the same run. The delays are listed below (run P,
+1.44 V, -40 C, kit figures from the kit's tables).
+
+| Index slew | Load | Edge | Straight ramp (ps) | Pre-driven (ps) | Kit (ps) |
+|---|---|---|---|---|---|
+| 79.3701 ps | 4.0836 fF | fall | 50.9 | 56.4 | 59.2 |
+| 79.3701 ps | 4.0836 fF | rise | 98.7 | 110.2 | 119.5 |
+| 79.3701 ps | 95.3103 fF | fall | 298.2 | 309.9 | 333.2 |
+| 79.3701 ps | 95.3103 fF | rise | 948.1 | 960.1 | 1052.4 |
+| 629.961 ps | 4.0836 fF | fall | 197.0 | 200.0 | 236.7 |
+| 629.961 ps | 4.0836 fF | rise | 347.9 | 373.7 | 379.3 |
+| 629.961 ps | 95.3103 fF | fall | 518.2 | 574.8 | 564.2 |
+| 629.961 ps | 95.3103 fF | rise | 1204.1 | 1289.2 | 1317.8 |
+
+The pre-driven input lengthens each delay by 1 to 12 %, toward the kit, and past it at one point. The pre-driver
+cannot make the two fastest index slews at ss (20 to 80 % times of 7.5 and 21.1 ps), so the grid of run P takes the
+other five at both corners. Over them the hdll medians are listed below (run P).
+
+| Drive | hdll tt | hdll ss | hdll ss, raised thresholds |
+|---|---|---|---|
+| straight ramp | 12.7 % | 18.5 % | 10.9 % |
+| pre-driven | 12.4 % | 15.7 % | 9.6 % |
+
+The pre-driven input moves the slow-cold median by 2.8 points and the tt median by 0.3 point, so part of the hdll
+slow-cold excess is the input waveform. The hd headers name a straight ramp, which Swank and `signoff` drive, so the
+hd medians owe nothing to the waveform.
+
+### 8.7 What was run and what was not
+
+The cause rests on the CI sample's Liberty (run J), its sign-off (runs K to N) and the decks of run P. The full
+run's slow-cold Liberty was not judged again, and its medians of section 4 are compared only through the grid, which
+holds the same six cells. The items below were not run.
+
+1. Extracted netlists (the sign-off's `parasitics = "c"`) were not run, so the light-load offset of section 8.3 is
+   ascribed to layout parasitics by its form only.
+2. Supply and temperature were swept for hd inv_2 alone, and the threshold shifts were tried on the grid of six
+   cells but chosen at one supply.
+3. The pre-driver is one cell (hdll inv_8) with one reading of the ratio, since the header defines neither.
+4. The ff and other tt corners were not examined.
+5. The exploratory runs that chose the points, the threshold shifts and the pre-driver were made with scripts that
+   are not committed, and no figure of this section is taken from them except the load-index check of section 8.4.
+
+Swank keeps loading the kit's ss section unchanged. The raised thresholds are a diagnosis of the gap and not a
+model, since tuning the device models to the kit's tables would copy the kit's figures into the method.
