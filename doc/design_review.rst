@@ -342,3 +342,23 @@ numbered 21 to 30 and kept below with the test or run that covers each here.
        ``tests/cases/liberty/ebufn_2_enable.sp``). The review deck ``tests/cases/review/enable_history.sp`` moves
        each choice of the turnaround. Sign-off of every enable item at all 14 corners: ``reports/full.md``,
        sections 3 and 8.
+   * - 29
+     - The slow-cold kit medians (18.4 % hd, 19.4 % hdll) were about twice those of the other corners, and their
+       cause was not looked into.
+     - medium
+     - Measured: the ss section of the model library slows the nfet less, against its tt section, than the kit's
+       slow-cold tables do; a pre-driven input removes a further part in hdll. Swank's figures and the sign-off's
+       own ngspice runs agree at ss.
+     - ``reports/full.md`` section 9, runs Q to W. ``tests/review.rs`` renders and runs the slow-cold decks and holds
+       their figures: ``slow_cold_drive_keeps_its_figures``, ``slow_cold_threshold_keeps_its_figures``,
+       ``slow_cold_typical_keeps_its_figures``, ``slow_cold_original_models_keep_their_figures``,
+       ``slow_cold_predriver_keeps_its_figures`` and ``slow_cold_grid_keeps_its_medians``.
+   * - 30
+     - The committed test decks named the kit by the absolute path where it lies on one machine.
+     - medium
+     - The decks are templates whose ``{{models}}`` and ``{{netlist}}`` fields are filled from ``$PDK_ROOT`` as the
+       main job fills its own.
+     - ``tests/review.rs``: ``committed_decks_load_no_file_of_their_own`` and
+       ``review_deck_runs_from_a_kit_elsewhere`` (a kit under a linked root), with the figures of each earlier review
+       deck held by ``input_slew_keeps_the_figures_of_review_case_3``, ``held_state_ties_keeps_its_figures`` and
+       ``capacitance_frequency_keeps_its_figures``.

@@ -176,6 +176,6 @@ SPICE_USERINIT_DIR=target/tmp/review/rendered ngspice -b target/tmp/review/rende
 The first command renders each review deck, runs it and holds its figures to those that its header,
 `doc/design_review.rst`, `signoff/pending` or `reports/full.md` quotes, to the digits quoted. It leaves every
 rendered deck in `target/tmp/review/rendered/` with the `.spiceinit` of the runner, where the third command runs one
-by hand. From a cold cache the first command took 208.8 s (run P of `reports/full.md`), most of it the kit grid of
+by hand. From a cold cache the first command took 208.8 s (run W of `reports/full.md`), most of it the kit grid of
 `slow_cold_grid.sp` on three workers, which keeps its cache in `target/tmp/review/runs/slow_cold_grid/`. The other
 decks run afresh each time.
