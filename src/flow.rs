@@ -524,10 +524,11 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
 
     // what the outputs are made with, to tell a carried output from a stale one
     let program = program_digest()?;
-    let mut fingerprints = BTreeMap::new();
-    for &library in &sample.libraries {
-        fingerprints.insert(library, fingerprint(&kit, library, &program, &runner.version_line)?);
-    }
+    let mut fingerprints: BTreeMap<Library, String> = sample
+        .libraries
+        .par_iter()
+        .map(|&library| Ok((library, fingerprint(&kit, library, &program, &runner.version_line)?)))
+        .collect::<Result<_>>()?;
 
     // every deck of the job side by side: cells the most arcs first, then the sweeps
     let jobs = corner_cells(&kits, &plans)?;

@@ -13,6 +13,7 @@ pub mod slew;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
+use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::kit::corner::{shipped, Corner, Library, Process};
@@ -118,13 +119,21 @@ impl Kit {
     /// SHA-256 over the path and content of every kit file of a library, so
     /// that two equal digests mean that two jobs read the same kit.
     pub fn library_digest(&self, library: Library) -> Result<String> {
+        // files digested side by side, combined in their listed order
+        let files = self.library_files(library)?;
+        let digests = files
+            .par_iter()
+            .map(|file| {
+                let bytes = std::fs::read(file).map_err(|e| Error::new(format!("{}: {e}", file.display())))?;
+                Ok(Sha256::digest(&bytes))
+            })
+            .collect::<Result<Vec<_>>>()?;
         let mut hasher = Sha256::new();
-        for file in self.library_files(library)? {
-            let bytes = std::fs::read(&file).map_err(|e| Error::new(format!("{}: {e}", file.display())))?;
+        for (file, digest) in files.iter().zip(digests) {
             let path = file.display().to_string();
             hasher.update((path.len() as u64).to_le_bytes());
             hasher.update(path.as_bytes());
-            hasher.update(Sha256::digest(&bytes));
+            hasher.update(digest);
         }
         Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
     }

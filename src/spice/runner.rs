@@ -237,8 +237,8 @@ fn make_run_folder(runs: &Path) -> Result<(PathBuf, fs::File)> {
 // Runner
 // ---------------------------------------------------------------------------
 
-/// An ngspice run this long has hung, as the longest decks (the sweeps of a
-/// full-sample process) take minutes.
+/// An ngspice run this long has hung, as the longest deck of a full run (a
+/// sweep deck of five temperatures) takes under 20 s on 8 workers.
 pub const TIME_LIMIT: Duration = Duration::from_secs(30 * 60);
 
 #[derive(Debug, Clone, PartialEq)]

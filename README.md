@@ -92,7 +92,7 @@ Liberty and the run's log. The limits are fixed, never change a figure, and are 
 
 | Run | Limit | Reason |
 |---|---|---|
-| ngspice deck | 30 min | The longest decks are the sweep decks, which loop over every temperature of a process. The longest sweep deck of run Q in `reports/ci.md` took 23.7 s for one temperature, so a full-sample sweep of five takes about 2 min on the project's machine and about 6 min on a 2-core CI machine, which is about three times slower. The limit is five times that. |
+| ngspice deck | 30 min | The longest deck of the full run M in `reports/full.md` (the sweep deck of hd nand2_4 at ff, five temperatures) took 18.5 s of ngspice on 8 workers, and a 2-core CI machine is about three times slower. The limit is about 30 times that, so that a loaded machine does not end a sound run. |
 | Yosys mapping and proof | 120 s | A run takes under a second (0.6 to 0.7 s in run Q). |
 
 The job prints its progress on stderr: the decks done and expected, cache hits, ngspice time and the time left. On

@@ -373,3 +373,63 @@ holds the same six cells. The items below were not run.
 
 Swank keeps loading the kit's ss section unchanged. The raised thresholds are a diagnosis of the gap and not a
 model, since tuning the device models to the kit's tables would copy the kit's figures into the method.
+
+## 10. Rerun after the repairs of a0d4051
+
+The full sample was run again after the repairs of the review of a0d4051 (doc/design_review.rst, section 5) and the
+enable bench of section 8, and judged by both full configurations. The runs are listed below. Run M started from an
+empty build folder. Other work shared the machine for part of run M (the tests of the slow-cold decks, on up to
+three cores), and the two-core CI run of `reports/ci.md` ran beside run P, so their times are upper figures.
+
+| Run | Commit | Command |
+|---|---|---|
+| M | cb5829c | `/usr/bin/time -v target/release/swank run --sample full --build /work/full4`, 8 workers, empty build folder |
+| N | cb5829c | `signoff run signoff/full_hd.toml` on the Liberty of run M |
+| O | cb5829c | `signoff run signoff/full_hdll.toml` on the Liberty of run M, beside run N |
+| P | cb5829c | the command of run M again on the same build folder, warm cache |
+
+Run M wrote the Liberty of all 168 cell-corners, with no cell left out, and both configurations ended in
+`SIGNOFF PASS`. The figures of runs M to O are given below beside those of runs F, H and I.
+
+| Figure | Run F, H, I (1e09b17) | Run M, N, O (cb5829c) |
+|---|---|---|
+| Wall time, all 168 cell-corners | 14 min 7 s | 17 min 50 s (1070.3 s in the run report) |
+| Decks and ngspice runs | 2482 and 2482 | 2482 and 2482 |
+| Summed ngspice time | 6505.4 s | 8360.6 s |
+| Mean ngspice time a cell-corner | 38.7 s | 49.8 s |
+| Summed ngspice time over wall time over workers | 0.96 | 0.98 |
+| Runner overhead over ngspice time | 0.48 % | 0.59 % |
+| Peak resident set of the main job | 410 MB | 394 MB |
+| `full_hd`: liberty, logic, arcs, reference | 308, 84, 1487, 5 of as many | 308, 84, 1487, 5 of as many |
+| `full_hdll`: liberty, logic, arcs, reference | 308, 84, 1498, 3 of as many | 308, 84, 1498, 3 of as many |
+
+The summed ngspice time grew by 29 %. ebufn_2 now takes a mean of 92.4 s a cell-corner, up to 202.4 s (hd at
+ff_150C_1v95), because its enable decks carry eight held points a arc for the spread figure and each turnaround holds
+the bus for the full ramp of the largest index slew. The other cells' means are 15.0 s (clkbuf_4) to 78.4 s (nand2_4).
+The wall time and memory stay within the budgets of section 2. The second run with a warm cache (run P) took
+10.28 s under `time`, past the 10 s budget, with the two-core CI run using two of the eight cores; section 10.1 gives
+the figure on a quiet machine.
+
+The kit medians of runs N and O equal those of section 4 to the second decimal, but for hdll at tt_025C_1v80 (11.73 %)
+and ss_n40C_1v44 (19.33 %), where the enable tables moved. The worst arc error of each corner, as a share of the 5 % or
+2 ps bound, is listed below, computed as in section 5 from the `arcs` items of each `report.json`.
+
+| Corner | hd worst | hd item | hdll worst | hdll item |
+|---|---|---|---|---|
+| tt_n40C_1v80 | 33 % | clkbuf_4 delay A-X rise between | 44 % | clkbuf_4 delay A-X rise between |
+| tt_025C_1v80 | 41 % | ebufn_2 slew A-Z fall between | 54 % | buf_8 delay A-X rise between |
+| tt_100C_1v80 | 60 % | inv_2 delay A-Y fall between | 46 % | clkbuf_4 delay A-X rise between |
+| tt_125C_1v80 | 44 % | nor2_1 delay B-Y fall between | 76 % | nand2_4 slew A-Y rise between |
+| tt_150C_1v80 | 54 % | clkbuf_4 delay A-X rise between | 60 % | nand2_4 delay B-Y rise between |
+| ss_n40C_1v44 | 58 % | inv_2 delay A-Y fall between | 38 % | nor2_1 delay B-Y fall between |
+| ss_025C_1v44 | 34 % | nor2_1 delay A-Y fall between | 40 % | ebufn_2 slew TE_B-Z~neg rise |
+| ss_125C_1v44 | 45 % | ebufn_2 slew TE_B-Z~neg rise | 44 % | nand2_4 slew B-Y rise between |
+| ss_150C_1v44 | 49 % | nor2_1 delay B-Y fall between | 44 % | nor2_1 delay B-Y rise between |
+| ff_n40C_1v95 | 43 % | nor2_1 delay A-Y fall between | 53 % | clkbuf_4 slew A-X fall between |
+| ff_025C_1v95 | 52 % | nand2_4 delay A-Y fall between | 51 % | clkbuf_4 delay A-X rise between |
+| ff_100C_1v95 | 48 % | nor2_1 delay A-Y fall between | 45 % | clkbuf_4 delay A-X fall between |
+| ff_125C_1v95 | 60 % | inv_2 delay A-Y fall between | 51 % | nand2_4 slew A-Y rise between |
+| ff_150C_1v95 | 61 % | inv_2 slew A-Y rise between | 49 % | nand2_4 delay A-Y fall between |
+
+Every worst item but two lies between grid points; the two are ebufn_2 enable transitions (`TE_B-Z~neg`) at a
+grid point, at 40 % (hdll ss_025C_1v44) and 45 % (hd ss_125C_1v44) of the bound.
