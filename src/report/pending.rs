@@ -15,11 +15,12 @@ pub const MODELS_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "refer
 
 /// Parts of swank:PART:ITEM and their items. A new project row adds its item
 /// here; the part cells takes LIBRARY/CELL, as the main job writes it.
-pub const PROJECT_ITEMS: [(&str, &[&str]); 18] = [
+pub const PROJECT_ITEMS: [(&str, &[&str]); 19] = [
     ("accuracy", &["glitch", "delay", "pushout", "timed_paths", "ramp_delay_median"]),
     ("cases", &["covering_rule"]),
     ("cells", &[]),
     ("closed_forms", &["devgan", "2pirc"]),
+    ("doc", &["design_description"]),
     ("faults", &["nand2_4_table_swap", "coupling_scaled", "nor2_1_holding_length", "doc"]),
     ("fits", &["thevenin", "macromodel", "input_slew"]),
     ("kit", &["ccs_noise_comparison", "ramp_delay_median"]),
