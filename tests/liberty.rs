@@ -687,11 +687,18 @@ fn enable_spread_against_a_separate_deck() {
 
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/ebufn_2_enable.sp");
     let template = std::fs::read_to_string(&path).unwrap();
-    let text = swank::spice::deck::render_text(&template, &[("pdk_root", pdk_root().display().to_string())]).unwrap();
+    let kit = swank::kit::Kit::from_env().unwrap();
+    let process = swank::kit::corner::Process::Tt;
+    let (cells, missing) = swank::kit::netlist::load_cells(&kit, library, &["ebufn_2"]).unwrap();
+    assert!(missing.is_empty(), "{missing:?}");
+    let fields = [("models", kit.model_lines(process).unwrap()), ("netlist", cells["ebufn_2"].to_spice())];
+    let text = swank::spice::deck::render_text(&template, &fields).unwrap();
+    let mut includes = kit.model_files(process).unwrap();
+    includes.push(hd_spice());
     let deck = Deck {
         name: "ebufn_2_enable".to_string(),
         text,
-        includes: vec![model_library(), hd_spice()],
+        includes,
         figures: vec!["turnaround_delay".to_string(), "held_delay".to_string()],
     };
     let separate = runner("enable_separate").run(&deck).unwrap().figures;

@@ -2,16 +2,17 @@ hd ebufn_2 enable after a bus turnaround and after a held output, written apart 
 * ---------------------------------------------------------------------------
 * ebufn_2_enable.sp      hd ebufn_2, Z rising into 3.2537 fF, two histories
 * ---------------------------------------------------------------------------
-* The test `enable_spread_against_a_separate_deck` of tests/liberty.rs fills
-* {{pdk_root}} from $PDK_ROOT. A is high, so Z rises when TE_B falls over the
+* The test `enable_spread_against_a_separate_deck` of tests/liberty.rs renders
+* the tt model section and the cell from the kit under $PDK_ROOT into its two
+* fields. A is high, so Z rises when TE_B falls over the
 * kit's slowest slew, 1.5 ns / 0.6 = 2.5 ns from 0 to 100 %. The other driver is
 * a switch of 16.6667 ps / 3.2537 fF = 5122.4 ohm to the node bus. In the first
 * run bus falls from 1.8 V to 0 V from 20 to 36.667 ps, the switch opens halfway
 * through its control ramp from 2520 to 2536.667 ps, and TE_B starts to fall at
 * 2536.667 ps. The second run holds bus at 0 V from the operating point.
 
-.lib {{pdk_root}}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include {{pdk_root}}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+{{models}}
+{{netlist}}
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 
 vdd   supply 0 1.8
