@@ -387,6 +387,7 @@ three cores), and the two-core CI run of `reports/ci.md` ran beside run P, so th
 | N | cb5829c | `signoff run signoff/full_hd.toml` on the Liberty of run M |
 | O | cb5829c | `signoff run signoff/full_hdll.toml` on the Liberty of run M, beside run N |
 | P | cb5829c | the command of run M again on the same build folder, warm cache |
+| X | 5097427 | the command of run M three times more on the same build folder, warm cache, no other work on the machine |
 
 Run M wrote the Liberty of all 168 cell-corners, with no cell left out, and both configurations ended in
 `SIGNOFF PASS`. The figures of runs M to O are given below beside those of runs F, H and I.
@@ -407,8 +408,10 @@ The summed ngspice time grew by 29 %. ebufn_2 now takes a mean of 92.4 s a cell-
 ff_150C_1v95), because its enable decks carry eight held points a arc for the spread figure and each turnaround holds
 the bus for the full ramp of the largest index slew. The other cells' means are 15.0 s (clkbuf_4) to 78.4 s (nand2_4).
 The wall time and memory stay within the budgets of section 2. The second run with a warm cache (run P) took
-10.28 s under `time`, past the 10 s budget, with the two-core CI run using two of the eight cores; section 10.1 gives
-the figure on a quiet machine.
+10.28 s under `time`, past the 10 s budget, with the two-core CI run using two of the eight cores. On a quiet machine
+the same command took 8.13 to 8.74 s in three tries (run X, at commit 5097427, whose program digests the kit files side
+by side and differs from cb5829c in no figure), against 6.99 s in run G. The job now digests the program and the kit
+files of each library to tell a carried output from a stale one.
 
 The kit medians of runs N and O equal those of section 4 to the second decimal, but for hdll at tt_025C_1v80 (11.73 %)
 and ss_n40C_1v44 (19.33 %), where the enable tables moved. The worst arc error of each corner, as a share of the 5 % or
