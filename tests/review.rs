@@ -278,7 +278,7 @@ fn capacitance_frequency_keeps_its_figures() {
 }
 
 // ---------------------------------------------------------------------------
-// Slow-cold drive decks, quoted in reports/full.md section 8
+// Slow-cold drive decks, quoted in reports/full.md section 9
 // ---------------------------------------------------------------------------
 
 fn drive_figures(cases: &[&str]) -> Vec<String> {
@@ -405,7 +405,7 @@ fn slow_cold_predriver_keeps_its_figures() {
 }
 
 // ---------------------------------------------------------------------------
-// Kit grid, quoted in reports/full.md section 8
+// Kit grid, quoted in reports/full.md section 9
 // ---------------------------------------------------------------------------
 
 /// one arc of a grid cell, the other inputs tied to enable it

@@ -24,6 +24,8 @@ and four sign-off configurations.
 | Q | 1c58ebd | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners |
 | R | 1c58ebd | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, 28 cell-corners; run S beside it on cores 2 to 7 |
 | S | 1c58ebd | `taskset -c 2-7 target/release/swank run --sample ci` again in the clone of run Q, warm cache |
+| T | cf86839 | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, 28 cell-corners; run U beside it on cores 0 and 1 |
+| U | cf86839 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, 28 cell-corners |
 
 ## 2. Results
 
@@ -63,6 +65,27 @@ the full run.
 | Second run with a warm cache | 4.32 s, 190 cache hits, no ngspice run | N |
 | Largest resident set of one process in the main job | 108 MB | L |
 | Kit median error of delays and slews, hd tt_025C_1v80 | 9.87 % (`build/signoff/ci_hd/report.json`) | L |
+
+Runs T and U judge the sample after the repairs of the review of a0d4051 and the enable bench that follows a bus
+turnaround (`reports/full.md`, section 8), whose enable decks carry eight held points an arc for the spread figure.
+They were made side by side, one on six cores and one on two, so T had six workers rather than eight.
+
+| Figure, after the repairs | Value | Run |
+|---|---|---|
+| Wall time of `.ci/run`, 6 cores | 593 s (9 min 53 s under `time`) | T |
+| Wall time of `.ci/run`, 2 cores | 1404 s (23 min 24 s under `time`) | U |
+| Main job wall time, 6 cores and 2 cores | 325.6 s and 1177.6 s in the run report | T, U |
+| Decks and ngspice runs of the main job | 437 and 437 | T, U |
+| Summed ngspice time of the main job | 1867.7 s (6 workers) and 2326.2 s (2 workers) | T, U |
+| Summed ngspice time over wall time over workers | 0.96 (6 workers) and 0.99 (2 workers) | T, U |
+| Runner overhead over ngspice time | 0.53 % and 0.40 % | T, U |
+| Largest resident set of one process in `.ci/run`; the main job | 568 MB; 137 MB | T |
+| Liberty at tt_025C_1v80 against `models/samples/` | equal (`signoff`'s `rebuilt` check) | T, U |
+| Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four | T, U |
+| Rows of `signoff/pending` printed | 36 | T, U |
+
+The summed ngspice time grew by 22 % over run Q, most of it the enable decks of ebufn_2. `cargo test --release`, run
+beside the main job, now also renders and runs the review decks of `tests/review.rs` (229.6 s in run T).
 
 ## 3. ngspice time of each cell-corner
 
