@@ -11,6 +11,7 @@ pub mod measure;
 pub mod fit;
 pub mod write;
 pub mod report;
+pub mod playback;
 
 pub mod flow;
 pub mod stage;

@@ -6,3 +6,4 @@ pub mod cell;
 pub mod liberty;
 pub mod mapping;
 pub mod noise;
+pub mod subckt;

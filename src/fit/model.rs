@@ -1,0 +1,230 @@
+// ---------------------------------------------------------------------------
+// model.rs               Holding models: current and charge over pin voltage
+// ---------------------------------------------------------------------------
+
+use crate::kit::cells::HeldState;
+use crate::measure::sweep::{CapacitanceTables, DisabledOutput, IvTables};
+use crate::fit::holding::{currents_at, holding_resistance};
+use crate::table::Table2;
+use crate::{fail, Result};
+
+// ---------------------------------------------------------------------------
+// Model
+// ---------------------------------------------------------------------------
+
+/// What a holding model stands for.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Hold {
+    /// driven to a rail by the input vector
+    Held { state: HeldState, rail: f64, resistance: f64 },
+    /// three-state output turned off, left at its floating level
+    Disabled { level: String },
+}
+
+/// The output pin of one cell in one state at one temperature: the current
+/// into the pin and the charge on it, each over the pin voltage.
+#[derive(Clone, Debug, PartialEq)]
+pub struct HoldingModel {
+    /// full cell name
+    pub cell: String,
+    /// output pin name
+    pub pin: String,
+    /// as in `held_low` or `disabled_a0`
+    pub key: String,
+    /// as in `A=1` or `A=0 TE_B=1`
+    pub vector: String,
+    pub hold: Hold,
+    pub temperature: f64,
+    /// volts and amperes into the pin
+    pub current: Vec<(f64, f64)>,
+    /// volts and coulombs, zero at 0 V
+    pub charge: Vec<(f64, f64)>,
+}
+
+impl HoldingModel {
+    /// subcircuit name
+    pub fn name(&self) -> String {
+        format!("{}__{}", self.cell, self.key)
+    }
+
+    /// as in `held low by A=1`
+    pub fn label(&self) -> String {
+        match &self.hold {
+            Hold::Held { state, .. } => format!("{} by {}", state.name(), self.vector),
+            Hold::Disabled { .. } => format!("disabled with {}", self.vector),
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Charge
+// ---------------------------------------------------------------------------
+
+/// capacitance held flat past the table
+fn capacitance_at(voltages: &[f64], capacitances: &[f64], v: f64) -> f64 {
+    let last = voltages.len() - 1;
+    if v <= voltages[0] {
+        return capacitances[0];
+    }
+    if v >= voltages[last] {
+        return capacitances[last];
+    }
+    let upper = voltages.partition_point(|&x| x < v).clamp(1, last);
+    let (v0, v1) = (voltages[upper - 1], voltages[upper]);
+    let (c0, c1) = (capacitances[upper - 1], capacitances[upper]);
+    c0 + (c1 - c0) * (v - v0) / (v1 - v0)
+}
+
+/// Integral of C from 0 V to `v`, exact for a capacitance that is straight
+/// between its table points and flat past its ends.
+fn charge_at(voltages: &[f64], capacitances: &[f64], v: f64) -> f64 {
+    let (low, high, sign) = if v >= 0.0 { (0.0, v, 1.0) } else { (v, 0.0, -1.0) };
+    let mut cuts = vec![low];
+    cuts.extend(voltages.iter().copied().filter(|&x| x > low && x < high));
+    cuts.push(high);
+    let sum: f64 = cuts
+        .windows(2)
+        .map(|w| 0.5 * (capacitance_at(voltages, capacitances, w[0]) + capacitance_at(voltages, capacitances, w[1])) * (w[1] - w[0]))
+        .sum();
+    sign * sum
+}
+
+/// charge at each voltage
+pub fn charge_table(capacitance: &Table2, temperature: f64, voltages: &[f64]) -> Result<Vec<(f64, f64)>> {
+    let values = capacitance.column_at(temperature)?;
+    if let Some(c) = values.iter().find(|c| !(c.is_finite() && **c > 0.0)) {
+        fail!("capacitance {c:e} F at {temperature} C is not a positive capacitance");
+    }
+    if voltages.is_empty() || voltages.iter().any(|v| !v.is_finite()) {
+        fail!("the charge table needs finite voltages, {} given", voltages.len());
+    }
+    Ok(voltages.iter().map(|&v| (v, charge_at(&capacitance.x, &values, v))).collect())
+}
+
+// ---------------------------------------------------------------------------
+// Fits
+// ---------------------------------------------------------------------------
+
+/// I-V column with its voltages
+fn current_column(iv: &Table2, temperature: f64) -> Result<Vec<(f64, f64)>> {
+    let currents = currents_at(iv, temperature)?;
+    Ok(iv.x.iter().copied().zip(currents).collect())
+}
+
+/// held state of a cell
+pub fn held_model(
+    cell: &str,
+    pin: &str,
+    state: HeldState,
+    iv: &IvTables,
+    capacitance: &CapacitanceTables,
+    vdd: f64,
+    temperature: f64,
+) -> Result<HoldingModel> {
+    let label = format!("{cell} {} at {temperature} C", state.name());
+    let in_model = |e: crate::Error| e.context(&label);
+    let table = iv.table(state);
+    let resistance = holding_resistance(table, state, vdd, temperature).map_err(in_model)?;
+    let current = current_column(table, temperature).map_err(in_model)?;
+    let voltages: Vec<f64> = current.iter().map(|p| p.0).collect();
+    let charge = charge_table(capacitance.table(state), temperature, &voltages).map_err(in_model)?;
+    let vector = match state {
+        HeldState::Low => &iv.held_low_vector,
+        HeldState::High => &iv.held_high_vector,
+    };
+    Ok(HoldingModel {
+        cell: cell.to_string(),
+        pin: pin.to_string(),
+        key: format!("held_{}", state.short()),
+        vector: vector.clone(),
+        hold: Hold::Held { state, rail: state.rail(vdd), resistance },
+        temperature,
+        current,
+        charge,
+    })
+}
+
+/// Both held states of a cell; the fault patches of `tests/faults/` edit here.
+pub fn held_models(
+    cell: &str,
+    pin: &str,
+    iv: &IvTables,
+    capacitance: &CapacitanceTables,
+    vdd: f64,
+    temperature: f64,
+) -> Result<Vec<HoldingModel>> {
+    HeldState::all().iter().map(|&state| held_model(cell, pin, state, iv, capacitance, vdd, temperature)).collect()
+}
+
+/// one disabled vector of a three-state cell
+pub fn disabled_model(cell: &str, pin: &str, output: &DisabledOutput, temperature: f64) -> Result<HoldingModel> {
+    let label = format!("{cell} disabled with {} at {temperature} C", output.vector);
+    let in_model = |e: crate::Error| e.context(&label);
+    let current = current_column(&output.iv, temperature).map_err(in_model)?;
+    let voltages: Vec<f64> = current.iter().map(|p| p.0).collect();
+    let charge = charge_table(&output.capacitance, temperature, &voltages).map_err(in_model)?;
+    Ok(HoldingModel {
+        cell: cell.to_string(),
+        pin: pin.to_string(),
+        key: output.key.replace("off_", "disabled_"),
+        vector: output.vector.clone(),
+        hold: Hold::Disabled { level: output.level.clone() },
+        temperature,
+        current,
+        charge,
+    })
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(a: f64, b: f64, tolerance: f64) -> bool {
+        (a - b).abs() <= tolerance
+    }
+
+    /// 1 fF at 0 V rising to 3 fF at 1 V, 2 fF at 2 V; corners all differ
+    fn table() -> Table2 {
+        Table2::new(
+            vec![0.0, 1.0, 2.0],
+            vec![25.0, 125.0],
+            vec![vec![1e-15, 2e-15], vec![3e-15, 5e-15], vec![2e-15, 4e-15]],
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn charge_of_a_straight_capacitance() {
+        // from 0 to 0.5 V: mean of 1 and 2 fF times 0.5 V
+        let q = charge_table(&table(), 25.0, &[0.5]).unwrap();
+        assert!(close(q[0].1, 0.75e-15, 1e-24), "{q:?}");
+    }
+
+    #[test]
+    fn charge_in_the_last_interval_and_between_temperatures() {
+        // at 75 C the column is 1.5, 4 and 3 fF; to 1.5 V: 2.75 fC then 0.5 * (4 + 3.5) * 0.5
+        let q = charge_table(&table(), 75.0, &[1.5]).unwrap();
+        assert!(close(q[0].1, 2.75e-15 + 1.875e-15, 1e-24), "{q:?}");
+    }
+
+    #[test]
+    fn charge_past_the_ends_is_flat_capacitance() {
+        // below 0 V the capacitance stays 1 fF, above 2 V it stays 2 fF
+        let q = charge_table(&table(), 25.0, &[-0.5, 2.5]).unwrap();
+        assert!(close(q[0].1, -0.5e-15, 1e-24), "{q:?}");
+        assert!(close(q[1].1, 2.0e-15 + 2.5e-15 + 1.0e-15, 1e-24), "{q:?}");
+    }
+
+    #[test]
+    fn charge_needs_a_positive_capacitance_and_a_grid_temperature() {
+        let bad = Table2::new(vec![0.0, 1.0], vec![25.0], vec![vec![1e-15], vec![0.0]]).unwrap();
+        assert!(charge_table(&bad, 25.0, &[0.5]).is_err());
+        assert!(charge_table(&table(), 150.0, &[0.5]).is_err());
+        assert!(charge_table(&table(), 25.0, &[]).is_err());
+        assert!(charge_table(&table(), 25.0, &[f64::NAN]).is_err());
+    }
+}
