@@ -34,6 +34,10 @@ use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
 use crate::stage::{copy_tree, Kind, Output, Stage};
+use crate::playback::run::{judge, play_all, Judgement, Place, Played, INTERPOLATED_TEMPERATURES};
+use crate::playback::AGGRESSOR_CELL;
+use crate::report::run::write_holding_playback;
+use crate::write::subckt::{file_name, load_deck, subckt_file, FileHeader};
 use crate::{fail, Error, Result};
 
 /// Cells at corners, signed off in one configuration for each library, since
@@ -60,6 +64,8 @@ pub struct Sample {
     pub name: &'static str,
     pub libraries: Vec<Library>,
     pub groups: Vec<Group>,
+    /// processes whose holding models are also played back between grid temperatures
+    pub interpolated: Vec<Process>,
     /// cut by `narrow`
     pub narrowed: bool,
 }
@@ -81,6 +87,7 @@ impl Sample {
                     corners: vec!["ss_n40C_1v44".to_string(), "ff_150C_1v95".to_string()],
                 },
             ],
+            interpolated: vec![Process::Tt],
             narrowed: false,
         }
     }
@@ -91,6 +98,7 @@ impl Sample {
             name: "full",
             libraries: Library::all().to_vec(),
             groups: vec![Group { config: "full_{lib}", cells: CELLS.to_vec(), corners: vec![] }],
+            interpolated: Process::all().to_vec(),
             narrowed: false,
         }
     }
@@ -144,6 +152,10 @@ impl Sample {
                     group.corners.retain(|c| corners.contains(c));
                 }
             }
+        }
+        if !corners.is_empty() {
+            // a job of named corners plays back at those alone
+            self.interpolated.clear();
         }
         if !cells.is_empty() || !corners.is_empty() {
             // a group with no corners listed serves every corner, unless a corner narrowing emptied it
@@ -510,11 +522,17 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
 
     // the kit of each library, read once
     let cells = sample.cells();
+    let mut read_cells = cells.clone();
+    if !read_cells.contains(&AGGRESSOR_CELL) {
+        read_cells.push(AGGRESSOR_CELL);
+    }
     let mut kits = BTreeMap::new();
     for &library in &sample.libraries {
-        kits.insert(library, KitLibrary::read(&kit, library, &cells)?);
+        kits.insert(library, KitLibrary::read(&kit, library, &read_cells)?);
+        kits[&library].netlist(AGGRESSOR_CELL).map_err(|e| e.context("the aggressor of the holding playback"))?;
     }
     let plans = liberty_plan(sample, &kits)?;
+    let places = playback_places(sample, &plans);
     missing_cells(&kit, &kits, &plans, &pending)?;
     for plan in &plans {
         let cells: Vec<&str> = plan.cells.iter().map(String::as_str).collect();
@@ -534,7 +552,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     let jobs = corner_cells(&kits, &plans)?;
     runner.expect(jobs.len());
     let (sweeps, measured) = std::thread::scope(|scope| {
-        let (runner, stage, kits, plans) = (&runner, &stage, &kits, &plans);
+        let (runner, stage, kits, plans, places) = (&runner, &stage, &kits, &plans, &places);
         // refinement rounds add decks until each cell's last round
         let handles: Vec<_> = jobs
             .iter()
@@ -546,18 +564,21 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
                 })
             })
             .collect();
-        let sweeps = scope.spawn(move || -> Result<Vec<CellSweeps>> {
+        let sweeps = scope.spawn(move || -> Result<(Vec<CellSweeps>, Vec<Played>)> {
             let sweeps = sweep_all(kits, runner, plans)?;
             write_tables(&stage.path("tables"), &sweeps)?;
-            Ok(sweeps)
+            let played = play_all(kits, runner, places, &sweeps)?;
+            Ok((sweeps, played))
         });
         let measured: Vec<Result<CellMeasurement>> = handles
             .into_iter()
             .map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a cell characterisation panicked"))))
             .collect();
-        (sweeps.join().unwrap_or_else(|_| Err(Error::new("the sweeps panicked"))), measured)
+        (sweeps.join().unwrap_or_else(|_| Err(Error::new("the sweeps and playback panicked"))), measured)
     });
-    let sweeps = sweeps?;
+    let (sweeps, played) = sweeps?;
+    let all_corners = sample.name == "full" && !sample.narrowed;
+    let judgement = judge(&played, &pending, all_corners)?;
 
     // a sweep deck serves every corner of its process, so each cell-corner carries its share
     let mut sharing: BTreeMap<(Library, Process, String), usize> = BTreeMap::new();
@@ -612,6 +633,20 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
         staged.push((library, corner, path));
     }
 
+    // holding subcircuits of each library and corner, without the models left out
+    let mut loads = Vec::new();
+    for plan in &plans {
+        let (mut output, load) = write_subcircuits(&stage, sample, plan, &played, &judgement)?;
+        output.fingerprint = fingerprints[&plan.library].clone();
+        outputs.push(output);
+        loads.extend(load);
+    }
+    // ngspice loads every written file with no error or warning
+    runner.expect(loads.len());
+    for (deck, outcome) in loads.iter().zip(runner.run_all(&loads)) {
+        outcome.map_err(|e| e.context(format!("loading {}", deck.name)))?;
+    }
+
     // Yosys maps a design with every written Liberty, proven equal to its source
     let mappings: Vec<MappingRow> = staged
         .par_iter()
@@ -636,6 +671,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     write_cells(&mut report, &found, &missing);
     write_holding(&mut report, &holding_rows(&sweeps));
     write_floating(&mut report, &floating_rows(&sweeps));
+    write_holding_playback(&mut report, &played, &judgement);
     write_libraries(&mut report, &libraries);
     write_mappings(&mut report, &mappings);
     write_runs(&mut report, &runner, started, workers);
@@ -658,6 +694,9 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
             pending_path.display()
         );
     }
+    if let Some(error) = judgement.error(&pending_path.display().to_string()) {
+        return Err(error);
+    }
     let mut stale = |output: &Output| stale_reason(output, &kit, &program, &runner.version_line, &pending, &mut fingerprints);
     let published = stage.publish(outputs, replace, &mut stale)?;
     if !published.carried.is_empty() {
@@ -671,6 +710,97 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
         eprintln!("swank: --replace dropped {} outputs of the last published set; reports/{}.md lists them", published.dropped.len(), sample.name);
     }
     Ok(report + &published.section)
+}
+
+// ---------------------------------------------------------------------------
+// Holding subcircuits
+// ---------------------------------------------------------------------------
+
+/// Each Liberty file's corner, and the sample's processes between grid
+/// temperatures with the cells swept there.
+fn playback_places(sample: &Sample, plans: &[LibertyPlan]) -> Vec<Place> {
+    let mut places: Vec<Place> = plans
+        .iter()
+        .map(|plan| Place {
+            library: plan.library,
+            process: plan.corner.process,
+            vdd: plan.corner.vdd,
+            temperature: plan.corner.temp,
+            corner: Some(plan.corner.name()),
+            cells: plan.cells.clone(),
+        })
+        .collect();
+    let mut between = Vec::new();
+    for plan in plans.iter().filter(|p| sample.interpolated.contains(&p.corner.process)) {
+        for &temperature in &INTERPOLATED_TEMPERATURES {
+            let place = between.iter_mut().find(|p: &&mut Place| {
+                p.library == plan.library && p.process == plan.corner.process && p.temperature == temperature
+            });
+            match place {
+                Some(place) => {
+                    for cell in &plan.cells {
+                        if !place.cells.contains(cell) {
+                            place.cells.push(cell.clone());
+                        }
+                    }
+                }
+                None => between.push(Place {
+                    library: plan.library,
+                    process: plan.corner.process,
+                    vdd: plan.corner.vdd,
+                    temperature,
+                    corner: None,
+                    cells: plan.cells.clone(),
+                }),
+            }
+        }
+    }
+    places.extend(between);
+    places
+}
+
+/// one file of subcircuits, staged
+fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played: &[Played], judgement: &Judgement) -> Result<(Output, Option<crate::spice::deck::Deck>)> {
+    let (library, corner) = (plan.library, plan.corner);
+    let name = corner.name();
+    let here: Vec<&Played> = played.iter().filter(|p| p.library == library && p.corner.as_deref() == Some(name.as_str())).collect();
+    let mut models = Vec::new();
+    let mut left_out = Vec::new();
+    for cell in &plan.cells {
+        for p in here.iter().filter(|p| &p.cell == cell) {
+            let key = p.miss_key().unwrap_or_default();
+            if judgement.left_out.contains(&key) {
+                left_out.push(format!("{key}  glitch error {:+.1} mV", 1e3 * p.playback.worst()?.table_error()));
+            } else {
+                models.push(p.model.clone());
+            }
+        }
+    }
+    let library_name = library.prefix().trim_end_matches('_').to_string();
+    let header = FileHeader {
+        library: library_name.clone(),
+        corner: name.clone(),
+        process: corner.process.name().to_string(),
+        vdd: corner.vdd,
+        temperature: corner.temp,
+        extrapolated: corner.extrapolated(),
+        tables: format!("tables/{}/{}", library.short(), corner.process.name()),
+        command: format!("swank run --sample {}", sample.name),
+        left_out: left_out.clone(),
+    };
+    let text = subckt_file(&header, &models)?;
+    let folder = stage.path("models").join(library.short());
+    fs::create_dir_all(&folder).at(&folder)?;
+    let file = file_name(&library_name, &name);
+    let path = folder.join(&file);
+    fs::write(&path, text).at(&path)?;
+    let mut output = Output::new(Kind::Subcircuits, &format!("models/{}/{file}", library.short()), &stage.id, sample.name);
+    output.library = library.short().to_string();
+    output.config = plan.config.clone();
+    output.corner = name;
+    output.rows = left_out.iter().map(|row| row.split_whitespace().next().unwrap_or_default().to_string()).collect();
+    let load = if models.is_empty() { None } else { Some(load_deck(&path, &models, corner.vdd)?) };
+    Ok((output, load))
 }
 
 // ---------------------------------------------------------------------------
@@ -735,6 +865,13 @@ pub fn stale_reason(
     };
     if output.fingerprint != *current {
         return Some(format!("with another swank program, ngspice or kit files of {} than this job", library.short()));
+    }
+    if output.kind == Kind::Subcircuits {
+        let absent: Vec<&str> = output.rows.iter().filter(|key| !pending.iter().any(|r| &r.key == *key)).map(String::as_str).collect();
+        if !absent.is_empty() {
+            return Some(format!("and the pending list no longer holds its rows {}", absent.join(", ")));
+        }
+        return None;
     }
     if output.kind != Kind::Liberty {
         return None;

@@ -15,7 +15,7 @@ use crate::spice::stop;
 use crate::{fail, Error, Result};
 
 /// seen through build/current
-pub const OUTPUTS: [&str; 3] = ["lib", "reports", "tables"];
+pub const OUTPUTS: [&str; 4] = ["lib", "models", "reports", "tables"];
 
 /// record of a set's outputs, at its root
 pub const RECORD: &str = "outputs.toml";
@@ -45,6 +45,7 @@ pub enum Kind {
     Liberty,
     Tables,
     Report,
+    Subcircuits,
 }
 
 impl Kind {
@@ -53,11 +54,12 @@ impl Kind {
             Kind::Liberty => "liberty",
             Kind::Tables => "tables",
             Kind::Report => "report",
+            Kind::Subcircuits => "subcircuits",
         }
     }
 
     fn from_name(name: &str) -> Option<Kind> {
-        [Kind::Liberty, Kind::Tables, Kind::Report].into_iter().find(|kind| kind.name() == name)
+        [Kind::Liberty, Kind::Tables, Kind::Report, Kind::Subcircuits].into_iter().find(|kind| kind.name() == name)
     }
 }
 
@@ -163,7 +165,7 @@ pub fn read_record(path: &Path) -> Result<Vec<Output>> {
             }
         };
         let kind = text("kind")?;
-        let Some(kind) = Kind::from_name(&kind) else { return Err(garbled(format!("{at} has kind {kind}, not liberty, tables or report"))) };
+        let Some(kind) = Kind::from_name(&kind) else { return Err(garbled(format!("{at} has kind {kind}, not liberty, tables, report or subcircuits"))) };
         let path = text("path")?;
         if path.is_empty() || path.starts_with('/') || path.split('/').any(|part| part == ".." || part.is_empty()) {
             return Err(garbled(format!("{at} has path {path:?}, which is not a plain path below the set")));
@@ -304,7 +306,7 @@ impl Stage {
             Err(error) => return Err(error),
         };
         let mut files = Vec::new();
-        for name in ["lib", "tables"] {
+        for name in ["lib", "models", "tables"] {
             files_under(last, name, &mut files)?;
         }
         // files that neither the last record nor this job names, by Liberty file or table folder

@@ -15,7 +15,7 @@ pub const MODELS_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "refer
 
 /// Parts of swank:PART:ITEM and their items. A new project row adds its item
 /// here; the part cells takes LIBRARY/CELL, as the main job writes it.
-pub const PROJECT_ITEMS: [(&str, &[&str]); 19] = [
+pub const PROJECT_ITEMS: [(&str, &[&str]); 21] = [
     ("accuracy", &["glitch", "delay", "pushout", "timed_paths", "ramp_delay_median"]),
     ("cases", &["covering_rule"]),
     ("cells", &[]),
@@ -23,6 +23,8 @@ pub const PROJECT_ITEMS: [(&str, &[&str]); 19] = [
     ("doc", &["design_description"]),
     ("faults", &["nand2_4_table_swap", "coupling_scaled", "nor2_1_holding_length", "doc"]),
     ("fits", &["thevenin", "macromodel", "input_slew"]),
+    ("holding", &[]),
+    ("holding_share", &[]),
     ("kit", &["ccs_noise_comparison", "ramp_delay_median"]),
     ("liberty", &["steady_state_current_sign"]),
     ("playback", &["glitch", "delay", "pushout", "interpolated_temperatures"]),
@@ -221,10 +223,38 @@ fn project_key(fields: &[&str]) -> std::result::Result<(), String> {
     if items.iter().any(|known| matches(item, known)) {
         return Ok(());
     }
+    if *part == "holding" || *part == "holding_share" {
+        return holding_item(part, item);
+    }
     if *part == "cells" {
         return Err(format!("{item} is no item of part cells, which takes LIBRARY/CELL of hd or hdll and one of {}", CELLS.join(", ")));
     }
     Err(format!("{item} is no item of part {part} (items: {})", items.join(", ")))
+}
+
+/// Holding rows: LIBRARY/CORNER/CELL/MODEL for a model left out at a corner,
+/// LIBRARY/CELL/MODEL for a missed share; MODEL is held_low, held_high or
+/// disabled_PIN0 or _PIN1.
+fn holding_item(part: &str, item: &str) -> std::result::Result<(), String> {
+    let fields: Vec<&str> = item.split('/').collect();
+    let form = if part == "holding" { "LIBRARY/CORNER/CELL/MODEL" } else { "LIBRARY/CELL/MODEL" };
+    let wanted = if part == "holding" { 4 } else { 3 };
+    let bad = || Err(format!("{item} is no item of part {part}, which takes {form} of hd or hdll, one of {}", CELLS.join(", ")));
+    if fields.len() != wanted {
+        return bad();
+    }
+    let Ok(library) = Library::from_name(fields[0]) else { return bad() };
+    if part == "holding" && crate::kit::corner::Corner::parse(library, fields[1]).is_err() {
+        return bad();
+    }
+    let (cell, model) = (fields[wanted - 2], fields[wanted - 1]);
+    let model_ok = model == "held_low"
+        || model == "held_high"
+        || model.strip_prefix("disabled_").is_some_and(|pin| pin.len() >= 2 && (pin.ends_with('0') || pin.ends_with('1')));
+    if !CELLS.contains(&cell) || !model_ok {
+        return bad();
+    }
+    Ok(())
 }
 
 fn project_items(part: &str) -> Vec<String> {

@@ -16,7 +16,12 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("sweeps",      include_str!("../../decks/sweeps.sp")),
     ("nldm",        include_str!("../../decks/nldm.sp")),
     ("pins",        include_str!("../../decks/pins.sp")),
+    ("holding_playback", include_str!("../../decks/holding_playback.sp")),
+    ("subckt_load", include_str!("../../decks/subckt_load.sp")),
 ];
+
+/// A deck that holds this line fails on any ngspice warning too.
+pub const STRICT_MARK: &str = "* swank: any warning fails this deck";
 
 /// filled in by the renderer
 pub const OPTIONS: &str = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";

@@ -157,6 +157,14 @@ pub fn check_log(log: &str) -> Result<()> {
     Ok(())
 }
 
+/// any warning line, for decks that must load cleanly
+pub fn check_warnings(log: &str) -> Result<()> {
+    match log.lines().find(|line| line.to_ascii_lowercase().contains("warning")) {
+        Some(line) => fail!("ngspice warning in a deck that must load cleanly: {}", line.trim()),
+        None => Ok(()),
+    }
+}
+
 // ---------------------------------------------------------------------------
 // Run folders
 // ---------------------------------------------------------------------------
@@ -451,7 +459,8 @@ impl Runner {
         };
 
         let text = String::from_utf8_lossy(&fs::read(&log_path).map_err(|e| in_file(&log_path, e))?).into_owned();
-        let checked = judge_log(status, &text, &deck.figures);
+        let strict = deck.text.lines().any(|line| line.trim() == crate::spice::deck::STRICT_MARK);
+        let checked = judge_log(status, &text, &deck.figures).and_then(|figures| if strict { check_warnings(&text).map(|()| figures) } else { Ok(figures) });
         let figures = match checked {
             Ok(figures) => figures,
             Err(error) => {

@@ -22,6 +22,12 @@ fn number(value: f64) -> String {
     format!("{value:e}")
 }
 
+/// Grid voltages are sums of steps; 1 nV, far below any table's accuracy,
+/// prints them as the grid means them.
+fn voltage(value: f64) -> String {
+    number((value * 1e9).round() / 1e9 + 0.0)
+}
+
 /// pwl argument list, after the controlling expression
 fn pwl_pairs(points: &[(f64, f64)], scale: f64) -> Result<String> {
     if points.len() < 2 {
@@ -35,7 +41,7 @@ fn pwl_pairs(points: &[(f64, f64)], scale: f64) -> Result<String> {
     }
     let lines: Vec<String> = points
         .chunks(PAIRS_PER_LINE)
-        .map(|chunk| chunk.iter().map(|(v, y)| format!("{}, {}", number(*v), number(y / scale))).collect::<Vec<_>>().join(", "))
+        .map(|chunk| chunk.iter().map(|(v, y)| format!("{}, {}", voltage(*v), number(y / scale))).collect::<Vec<_>>().join(", "))
         .collect();
     Ok(lines.join(",\n+ "))
 }
@@ -131,6 +137,7 @@ pub fn subckt_file(header: &FileHeader, models: &[HoldingModel]) -> Result<Strin
     .unwrap();
     writeln!(text, "* Each subcircuit has the output pin and VGND. bcurrent is the current into the pin as a pwl of the").unwrap();
     writeln!(text, "* pin voltage; the charge beside it is integrated from the output capacitance, flat past its table.").unwrap();
+    writeln!(text, "* Run with .option method=gear: under the trapezoidal rule the charge current rings at each table point.").unwrap();
     if header.left_out.is_empty() {
         writeln!(text, "* Left out: none.").unwrap();
     } else {
@@ -146,7 +153,8 @@ pub fn subckt_file(header: &FileHeader, models: &[HoldingModel]) -> Result<Strin
         text.push('\n');
         text += &table_subckt(model)?;
     }
-    text += "\n.end\n";
+    // no .end: the file is read by .include
+    text += "\n* end of file\n";
     Ok(text)
 }
 
@@ -222,8 +230,43 @@ mod tests {
         let text = subckt_file(&header, &[m.clone()]).unwrap();
         assert!(text.starts_with("* swank_sky130_fd_sc_hd__tt_150C_1v80.sp\n"), "{text}");
         assert!(text.contains("extrapolated"), "{text}");
-        assert!(text.ends_with(".end\n"));
+        assert!(text.ends_with("* end of file\n") && !text.contains("\n.end\n"), "{text}");
         m.temperature = 25.0;
         assert!(subckt_file(&header, &[m]).is_err());
     }
+}
+
+// ---------------------------------------------------------------------------
+// Load deck
+// ---------------------------------------------------------------------------
+
+/// A deck that includes a written file, biases each of its subcircuits and
+/// prints the current into each pin.
+pub fn load_deck(path: &std::path::Path, models: &[HoldingModel], vdd: f64) -> Result<crate::spice::deck::Deck> {
+    let mut instances = String::new();
+    let mut prints = String::new();
+    let mut figures = Vec::new();
+    for (k, model) in models.iter().enumerate() {
+        let bias = match model.hold {
+            Hold::Held { rail, .. } => rail,
+            Hold::Disabled { .. } => 0.5 * vdd,
+        };
+        writeln!(instances, "vpin{k} pin{k} 0 {}\nx{k} pin{k} 0 {}", number(bias), model.name()).unwrap();
+        writeln!(prints, "let current = -vpin{k}#branch\necho \"current_{k} = $&current\"").unwrap();
+        figures.push(format!("current_{k}"));
+    }
+    if figures.is_empty() {
+        fail!("{}: no subcircuit to load", path.display());
+    }
+    let text = crate::spice::deck::render(
+        "subckt_load",
+        &[
+            ("title", format!("swank load {}", path.display())),
+            ("file", path.display().to_string()),
+            ("instances", instances),
+            ("prints", prints),
+        ],
+    )?;
+    let name = format!("load_{}", path.file_stem().and_then(|s| s.to_str()).unwrap_or("subcircuits"));
+    Ok(crate::spice::deck::Deck { name, text, includes: vec![path.to_path_buf()], figures })
 }

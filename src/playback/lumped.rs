@@ -1,0 +1,482 @@
+// ---------------------------------------------------------------------------
+// lumped.rs              Holding playback on lumped coupling and load
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::PathBuf;
+
+use crate::fit::model::{Hold, HoldingModel};
+use crate::kit::netlist::CellNetlist;
+use crate::measure::bench::{instance_nodes, pin_key, Edge};
+use crate::playback::{AGGRESSOR_CELL, EDGE_RAMP, EDGE_START, GLITCH_BOUND, HOLDING_SHARE};
+use crate::spice::deck::{render, Deck};
+use crate::write::subckt::{linear_subckt, table_subckt};
+use crate::{fail, Result};
+
+// ---------------------------------------------------------------------------
+// Settings
+// ---------------------------------------------------------------------------
+
+/// Victim load beside the coupling. The coupling ladder ends at 1.5 times
+/// the load, so that charge sharing alone, the largest glitch any holder lets
+/// through, stays at 0.6 Vdd.
+pub const VICTIM_LOAD: f64 = 20e-15;
+pub const COUPLINGS: [f64; 6] = [1.25e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 30e-15];
+
+/// aggressor's own load
+pub const AGGRESSOR_LOAD: f64 = 10e-15;
+
+/// Time step and largest step: 2 ps moved the inv_2 table error by under
+/// 0.01 mV against 1 ps, where 5 ps moved a peak by 3 mV.
+pub const TIME_STEP: f64 = 2e-12;
+
+/// The window runs past the edge by this many time constants of the held
+/// victim at the largest coupling, and no less than SHORTEST_SETTLE.
+pub const SETTLE_TIME_CONSTANTS: f64 = 4.0;
+pub const SHORTEST_SETTLE: f64 = 1e-9;
+
+/// A held victim must have come back by this share of its glitch at the
+/// window's end, which shows that its peak lies inside the window.
+pub const RECOVERY: f64 = 0.5;
+
+/// Solver settings of a disabled victim, as in the disabled I-V sweep: the
+/// default gmin of 1e-12 S moves a floating level by up to 140 mV.
+pub const DISABLED_GMIN: f64 = 1e-18;
+pub const DISABLED_ABSTOL: f64 = 1e-16;
+
+fn number(value: f64) -> String {
+    format!("{value:e}")
+}
+
+// ---------------------------------------------------------------------------
+// Bench
+// ---------------------------------------------------------------------------
+
+/// One holding model with what its playback needs.
+pub struct Bench<'a> {
+    /// as in `hd tt_025C_1v80`
+    pub place: String,
+    pub vdd: f64,
+    pub models: String,
+    pub model_files: Vec<PathBuf>,
+    pub aggressor: &'a CellNetlist,
+    pub victim: &'a CellNetlist,
+    pub model: &'a HoldingModel,
+}
+
+impl Bench<'_> {
+    pub fn label(&self) -> String {
+        format!("{} {} {} at {} C", self.place, self.model.cell, self.model.label(), self.model.temperature)
+    }
+
+    fn deck_name(&self) -> String {
+        let place = self.place.replace(' ', "_");
+        format!("holding_{place}_{}_{}_{}", self.model.cell, self.model.key, self.model.temperature)
+    }
+
+    /// input levels of the victim, from the model's vector
+    fn levels(&self) -> Result<Vec<(String, bool)>> {
+        let mut levels = Vec::new();
+        for pair in self.model.vector.split_whitespace() {
+            match pair.split_once('=') {
+                Some((pin, "0")) => levels.push((pin.to_string(), false)),
+                Some((pin, "1")) => levels.push((pin.to_string(), true)),
+                _ => fail!("{}: vector {:?} is not a list of PIN=0 or PIN=1", self.label(), self.model.vector),
+            }
+        }
+        Ok(levels)
+    }
+
+    /// window past the edge
+    fn settle(&self) -> f64 {
+        match self.model.hold {
+            Hold::Held { resistance, .. } => {
+                let largest = COUPLINGS[COUPLINGS.len() - 1] + VICTIM_LOAD;
+                (SETTLE_TIME_CONSTANTS * resistance * largest).max(SHORTEST_SETTLE)
+            }
+            Hold::Disabled { .. } => SHORTEST_SETTLE,
+        }
+    }
+
+    pub fn stop_time(&self) -> f64 {
+        EDGE_START + EDGE_RAMP + self.settle()
+    }
+}
+
+fn edges() -> [Edge; 2] {
+    [Edge::Rise, Edge::Fall]
+}
+
+/// node and figure suffix of one bench
+fn tag(edge: Edge, k: usize) -> String {
+    format!("{}_c{k}", edge.name())
+}
+
+/// linear model name
+fn linear_name(model: &HoldingModel) -> String {
+    format!("{}__linear", model.name())
+}
+
+// ---------------------------------------------------------------------------
+// Deck
+// ---------------------------------------------------------------------------
+
+fn instance(netlist: &CellNetlist, name: &str, pin_node: impl Fn(&str) -> Option<String>) -> Result<String> {
+    let nodes = instance_nodes(&netlist.name, &netlist.ports, "vdd", "0", pin_node)?;
+    Ok(format!("{name} {} {}", nodes.join(" "), netlist.name))
+}
+
+fn benches(bench: &Bench, levels: &[(String, bool)]) -> Result<String> {
+    let model = bench.model;
+    let aggressor_output = match bench.aggressor.ports.iter().find(|p| ["X", "Y"].contains(&p.as_str())) {
+        Some(pin) => pin.clone(),
+        None => fail!("aggressor {}: no output X or Y among its ports", bench.aggressor.name),
+    };
+    let held = matches!(model.hold, Hold::Held { .. });
+    let mut text = String::new();
+    for edge in edges() {
+        for (k, coupling) in COUPLINGS.iter().enumerate() {
+            let t = tag(edge, k);
+            let input = format!("edge_{}", edge.name());
+            writeln!(text, "* {} aggressor, {} F coupling", edge.name(), number(*coupling)).unwrap();
+            let aggressor = instance(bench.aggressor, &format!("xagg_{t}"), |pin| {
+                if pin == aggressor_output {
+                    Some(format!("agg_{t}"))
+                } else if pin == "A" {
+                    Some(input.clone())
+                } else {
+                    None
+                }
+            })?;
+            writeln!(text, "{aggressor}").unwrap();
+            writeln!(text, "cagg_{t} agg_{t} 0 {}", number(AGGRESSOR_LOAD)).unwrap();
+            writeln!(text, "ecopy_{t} copy_{t} 0 agg_{t} 0 1").unwrap();
+            let victim = instance(bench.victim, &format!("xref_{t}"), |pin| {
+                if pin == model.pin {
+                    Some(format!("ref_{t}"))
+                } else {
+                    levels.iter().any(|(p, _)| p == pin).then(|| format!("hold_{}", pin_key(pin)))
+                }
+            })?;
+            writeln!(text, "{victim}").unwrap();
+            writeln!(text, "ccref_{t} agg_{t} ref_{t} {}", number(*coupling)).unwrap();
+            writeln!(text, "clref_{t} ref_{t} 0 {}", number(VICTIM_LOAD)).unwrap();
+            writeln!(text, "xtab_{t} tab_{t} 0 {}", model.name()).unwrap();
+            writeln!(text, "cctab_{t} copy_{t} tab_{t} {}", number(*coupling)).unwrap();
+            writeln!(text, "cltab_{t} tab_{t} 0 {}", number(VICTIM_LOAD)).unwrap();
+            if held {
+                writeln!(text, "xlin_{t} lin_{t} 0 {}", linear_name(model)).unwrap();
+                writeln!(text, "cclin_{t} copy_{t} lin_{t} {}", number(*coupling)).unwrap();
+                writeln!(text, "cllin_{t} lin_{t} 0 {}", number(VICTIM_LOAD)).unwrap();
+            }
+        }
+    }
+    Ok(text)
+}
+
+/// figures of one bench, by victim
+fn bench_figures(edge: Edge, k: usize, held: bool) -> Vec<String> {
+    let t = tag(edge, k);
+    let mut names = vec![
+        format!("ref_quiet_{t}"),
+        format!("ref_peak_{t}"),
+        format!("ref_end_{t}"),
+        format!("tab_peak_{t}"),
+        format!("tab_end_{t}"),
+        format!("tab_low_{t}"),
+        format!("tab_high_{t}"),
+    ];
+    if held {
+        names.push(format!("lin_peak_{t}"));
+    }
+    names
+}
+
+fn measures(bench: &Bench) -> String {
+    let held = matches!(bench.model.hold, Hold::Held { .. });
+    // a measure exactly at the stop time falls outside the run's interval
+    let stop = number(bench.stop_time() - TIME_STEP);
+    let from = number(EDGE_START);
+    let mut text = String::new();
+    for edge in edges() {
+        let extreme = match edge {
+            Edge::Rise => "max",
+            Edge::Fall => "min",
+        };
+        for k in 0..COUPLINGS.len() {
+            let t = tag(edge, k);
+            writeln!(text, "meas tran ref_quiet_{t} find v(ref_{t}) at={from}").unwrap();
+            writeln!(text, "meas tran ref_peak_{t} {extreme} v(ref_{t}) from={from} to={stop}").unwrap();
+            writeln!(text, "meas tran ref_end_{t} find v(ref_{t}) at={stop}").unwrap();
+            writeln!(text, "meas tran tab_peak_{t} {extreme} v(tab_{t}) from={from} to={stop}").unwrap();
+            writeln!(text, "meas tran tab_end_{t} find v(tab_{t}) at={stop}").unwrap();
+            writeln!(text, "meas tran tab_low_{t} min v(tab_{t}) from=0 to={stop}").unwrap();
+            writeln!(text, "meas tran tab_high_{t} max v(tab_{t}) from=0 to={stop}").unwrap();
+            if held {
+                writeln!(text, "meas tran lin_peak_{t} {extreme} v(lin_{t}) from={from} to={stop}").unwrap();
+            }
+        }
+    }
+    text
+}
+
+/// deck of one holding model
+pub fn playback_deck(bench: &Bench) -> Result<Deck> {
+    let label = bench.label();
+    let in_bench = |e: crate::Error| e.context(&label);
+    let levels = bench.levels()?;
+    let held = matches!(bench.model.hold, Hold::Held { .. });
+    let mut subckts = table_subckt(bench.model).map_err(in_bench)?;
+    if held {
+        subckts += &linear_subckt(bench.model, &linear_name(bench.model)).map_err(in_bench)?;
+    }
+    let mut netlists = bench.aggressor.to_spice();
+    if bench.victim.name != bench.aggressor.name {
+        netlists += &bench.victim.to_spice();
+    }
+    let inputs: Vec<String> = levels
+        .iter()
+        .map(|(pin, high)| format!("vhold_{0} hold_{0} 0 {1}", pin_key(pin), number(if *high { bench.vdd } else { 0.0 })))
+        .collect();
+    let solver = if held {
+        "* held victims use the default solver settings".to_string()
+    } else {
+        format!(".option gmin={} abstol={}", number(DISABLED_GMIN), number(DISABLED_ABSTOL))
+    };
+    let text = render(
+        "holding_playback",
+        &[
+            ("title", format!("swank holding playback {label}")),
+            ("solver_options", solver),
+            ("models", bench.models.clone()),
+            ("cell_netlists", netlists),
+            ("model_subckts", subckts),
+            ("vdd", number(bench.vdd)),
+            ("victim_inputs", inputs.join("\n")),
+            ("edge_start", number(EDGE_START)),
+            ("edge_end", number(EDGE_START + EDGE_RAMP)),
+            ("benches", benches(bench, &levels).map_err(in_bench)?),
+            ("temperature", format!("{}", bench.model.temperature)),
+            ("time_step", number(TIME_STEP)),
+            ("stop_time", number(bench.stop_time())),
+            ("measures", measures(bench)),
+        ],
+    )?;
+    let mut figures = Vec::new();
+    for edge in edges() {
+        for k in 0..COUPLINGS.len() {
+            figures.extend(bench_figures(edge, k, held));
+        }
+    }
+    Ok(Deck { name: bench.deck_name(), text, includes: bench.model_files.clone(), figures })
+}
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+/// One bench: peak voltages of the three victims.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub edge: Edge,
+    pub coupling: f64,
+    /// reference before the edge
+    pub quiet: f64,
+    pub reference: f64,
+    pub table: f64,
+    pub linear: Option<f64>,
+}
+
+impl Point {
+    /// reference glitch height
+    pub fn glitch(&self) -> f64 {
+        self.reference - self.quiet
+    }
+
+    pub fn table_error(&self) -> f64 {
+        self.table - self.reference
+    }
+
+    pub fn linear_error(&self) -> Option<f64> {
+        self.linear.map(|v| v - self.reference)
+    }
+}
+
+/// Playback of one holding model.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Playback {
+    pub label: String,
+    pub points: Vec<Point>,
+}
+
+/// index of the largest magnitude; the first of equal ones
+pub fn largest_magnitude(values: &[f64]) -> Result<usize> {
+    if values.is_empty() {
+        fail!("no value to take the largest of");
+    }
+    if let Some(v) = values.iter().find(|v| !v.is_finite()) {
+        fail!("value {v} is not finite");
+    }
+    let mut best = 0;
+    for (k, v) in values.iter().enumerate() {
+        if v.abs() > values[best].abs() {
+            best = k;
+        }
+    }
+    Ok(best)
+}
+
+impl Playback {
+    /// point of the worst table error
+    pub fn worst(&self) -> Result<&Point> {
+        let errors: Vec<f64> = self.points.iter().map(Point::table_error).collect();
+        Ok(&self.points[largest_magnitude(&errors).map_err(|e| e.context(&self.label))?])
+    }
+
+    /// worst linear error, for held states
+    pub fn worst_linear(&self) -> Result<Option<f64>> {
+        let errors: Option<Vec<f64>> = self.points.iter().map(Point::linear_error).collect();
+        match errors {
+            Some(errors) => Ok(Some(errors[largest_magnitude(&errors).map_err(|e| e.context(&self.label))?])),
+            None => Ok(None),
+        }
+    }
+
+    /// within the specification's bound
+    pub fn passes(&self) -> Result<bool> {
+        Ok(self.worst()?.table_error().abs() <= GLITCH_BOUND)
+    }
+
+    /// within the design's share for the holding model
+    pub fn meets_share(&self) -> Result<bool> {
+        Ok(self.worst()?.table_error().abs() <= HOLDING_SHARE)
+    }
+
+    /// least and largest reference glitch magnitudes
+    pub fn glitch_range(&self) -> (f64, f64) {
+        let magnitudes = self.points.iter().map(|p| p.glitch().abs());
+        magnitudes.fold((f64::INFINITY, 0.0), |(low, high), g| (low.min(g), high.max(g)))
+    }
+}
+
+fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
+    match figures.get(name) {
+        Some(value) => Ok(*value),
+        None => fail!("figure {name} is missing"),
+    }
+}
+
+/// results of `playback_deck`
+pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Result<Playback> {
+    let label = bench.label();
+    let model = bench.model;
+    let held = matches!(model.hold, Hold::Held { .. });
+    let (first, last) = (model.current[0].0, model.current[model.current.len() - 1].0);
+    let mut points = Vec::new();
+    for edge in edges() {
+        for (k, &coupling) in COUPLINGS.iter().enumerate() {
+            let t = tag(edge, k);
+            let at = |e: crate::Error| e.context(format!("{label}, {} aggressor, coupling {coupling:e} F", edge.name()));
+            let get = |name: &str| figure(figures, &format!("{name}_{t}")).map_err(at);
+            let point = Point {
+                edge,
+                coupling,
+                quiet: get("ref_quiet")?,
+                reference: get("ref_peak")?,
+                table: get("tab_peak")?,
+                linear: if held { Some(get("lin_peak")?) } else { None },
+            };
+            // the model victim stays on its table
+            let (low, high) = (get("tab_low")?, get("tab_high")?);
+            if low < first || high > last {
+                return Err(at(crate::Error::new(format!(
+                    "the holding subcircuit's pin went from {low:.3} to {high:.3} V, off its table of {first} to {last} V"
+                ))));
+            }
+            // the glitch sense follows the edge
+            let glitch = point.glitch();
+            let expected = match edge {
+                Edge::Rise => glitch > 0.0,
+                Edge::Fall => glitch < 0.0,
+            };
+            if !expected {
+                return Err(at(crate::Error::new(format!("the reference glitch {glitch:e} V has the wrong sense"))));
+            }
+            // a held victim comes back inside the window
+            if let Hold::Held { rail, .. } = model.hold {
+                for (name, end, peak) in [("reference", get("ref_end")?, point.reference), ("model", get("tab_end")?, point.table)] {
+                    if (end - rail).abs() > RECOVERY * (peak - rail).abs() {
+                        return Err(at(crate::Error::new(format!(
+                            "the {name} victim is still {:.1} mV from its rail at the window's end, past {:.0} % of its \
+                             {:.1} mV glitch, so its peak may lie past the window",
+                            1e3 * (end - rail).abs(),
+                            100.0 * RECOVERY,
+                            1e3 * (peak - rail).abs()
+                        ))));
+                    }
+                }
+            }
+            points.push(point);
+        }
+    }
+    Ok(Playback { label, points })
+}
+
+/// the aggressor cell's short name, for reports
+pub fn aggressor_cell() -> &'static str {
+    AGGRESSOR_CELL
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(reference: f64, table: f64) -> Point {
+        Point { edge: Edge::Rise, coupling: 1e-15, quiet: 0.0, reference, table, linear: Some(reference) }
+    }
+
+    fn playback(points: Vec<Point>) -> Playback {
+        Playback { label: "test".to_string(), points }
+    }
+
+    #[test]
+    fn bound_just_inside_and_just_past() {
+        assert!(playback(vec![point(0.5, 0.5 + 14.99e-3)]).passes().unwrap());
+        assert!(!playback(vec![point(0.5, 0.5 + 15.01e-3)]).passes().unwrap());
+        assert!(!playback(vec![point(0.5, 0.5 - 15.01e-3)]).passes().unwrap());
+    }
+
+    #[test]
+    fn share_just_inside_and_just_past() {
+        assert!(playback(vec![point(0.5, 0.5 + 0.99e-3)]).meets_share().unwrap());
+        assert!(!playback(vec![point(0.5, 0.5 - 1.01e-3)]).meets_share().unwrap());
+    }
+
+    #[test]
+    fn worst_of_unequal_errors_in_both_orders() {
+        let small = point(0.2, 0.201);
+        let large = point(0.4, 0.397);
+        assert_eq!(playback(vec![small.clone(), large.clone()]).worst().unwrap(), &large);
+        assert_eq!(playback(vec![large.clone(), small]).worst().unwrap(), &large);
+    }
+
+    #[test]
+    fn largest_magnitude_fails_on_nothing_or_nan() {
+        assert!(largest_magnitude(&[]).is_err());
+        assert!(largest_magnitude(&[1.0, f64::NAN]).is_err());
+        assert_eq!(largest_magnitude(&[-3.0, 2.0]).unwrap(), 0);
+        assert_eq!(largest_magnitude(&[2.0, -3.0]).unwrap(), 1);
+    }
+
+    #[test]
+    fn glitch_range_of_both_senses() {
+        let mut fall = point(-0.3, -0.3);
+        fall.edge = Edge::Fall;
+        assert_eq!(playback(vec![point(0.1, 0.1), fall]).glitch_range(), (0.1, 0.3));
+    }
+}
