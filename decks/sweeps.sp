@@ -43,6 +43,16 @@ let k = 0
 let b = 0
 let j = 0
 let l = 0
+
+* the biases as read, checked against those written
+let bias_points = length(biases)
+echo "bias_points = $&bias_points"
+while b < bias_points
+  let bias = biases[b]
+  echo "bias_v$&b = $&bias"
+  let b = b + 1
+end
+
 foreach t {{temperatures}}
   set temp = $t
   set tname = "t$&ti"
@@ -88,8 +98,10 @@ foreach t {{temperatures}}
   option abstol = 1e-12
 
   * Output capacitance C = Im(I)/(2 pi f) of the current into the output pin
-  * under the ac drive, at each bias of each output state. cload is set to
-  * 0 F so that it does not count; the transients set it again.
+  * under the ac drive, at each bias of each output state. The biases span
+  * the I-V sweep, so below 0 V and above vdd the output junctions are
+  * forward biased. cload is set to 0 F so that it does not count; the
+  * transients set it again.
   alter cload = 0
   let k = 0
   foreach s {{output_states}}

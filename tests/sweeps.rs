@@ -11,7 +11,8 @@ use swank::kit::library::KitLibrary;
 use swank::kit::Kit;
 use swank::spice::runner::Runner;
 use swank::measure::sweep::{
-    sweep_deck, sweep_results, Edge, IvTables, OutputResistances, StepCheck, SweepSetup, CAPACITANCE_POINTS, VT_LOADS,
+    sweep_deck, sweep_results, DisabledOutput, Edge, IvTables, OutputResistances, StepCheck, SweepSetup, CAPACITANCE_POINTS,
+    VT_LOADS,
 };
 use swank::table::Table2;
 use swank::write::noise::{off_capacitance, tristate_curve, weaker_disabled};
@@ -31,13 +32,19 @@ fn log_step(cell: &str, step: &StepCheck) {
     eprintln!("{cell} step at {} V, {} C: {ours:.3} fF against {ac:.3} fF, {:+.2} %", step.bias, step.temperature, 100.0 * step.difference);
 }
 
-/// positive everywhere, logged at 0, vdd/2 and vdd at 25 C
-fn check_capacitance(label: &str, table: &Table2) {
+/// Positive everywhere over the I-V table's span, logged at both ends, both
+/// rails and mid-supply at 25 C.
+fn check_capacitance(label: &str, setup: &SweepSetup, table: &Table2) {
     assert_eq!((table.x.len(), table.y.len()), (CAPACITANCE_POINTS, 5), "{label}");
+    let iv = setup.iv_voltages();
+    assert!((table.x[0] - iv[0]).abs() < 1e-12 && (table.x[CAPACITANCE_POINTS - 1] - iv[iv.len() - 1]).abs() < 1e-12, "{label}: {:?}", table.x);
     assert!(table.values.iter().flatten().all(|&c| c > 0.0 && c < 1e-12), "{label}: {table:?}");
-    let at = |v: f64| table.at(v, 25.0).unwrap() * 1e15;
-    let vdd = table.x[CAPACITANCE_POINTS - 1];
-    eprintln!("{label} at 25 C: {:.3} fF at 0 V, {:.3} fF at {} V, {:.3} fF at {vdd} V", at(0.0), at(0.5 * vdd), 0.5 * vdd, at(vdd));
+    let vdd = setup.vdd;
+    let points: Vec<String> = [-0.5 * vdd, 0.0, 0.5 * vdd, vdd, 1.5 * vdd]
+        .iter()
+        .map(|&v| format!("{:.3} fF at {v} V", table.at(v, 25.0).unwrap() * 1e15))
+        .collect();
+    eprintln!("{label} at 25 C: {}", points.join(", "));
 }
 
 fn runner(name: &str) -> Runner {
@@ -86,7 +93,7 @@ fn hd_inv_2_sweeps_at_tt() {
 
     // output capacitance of both held states and the step against it
     for state in HeldState::all() {
-        check_capacitance(&format!("hd inv_2 {} capacitance", state.name()), sweeps.capacitance.table(state));
+        check_capacitance(&format!("hd inv_2 {} capacitance", state.name()), &setup, sweeps.capacitance.table(state));
     }
     assert!(sweeps.disabled.is_empty());
     let step = &sweeps.step;
@@ -129,7 +136,7 @@ fn hd_ebufn_2_disabled_output_at_tt() {
     let levels: Vec<(&str, &str)> = sweeps.disabled.iter().map(|d| (d.key.as_str(), d.level.as_str())).collect();
     assert_eq!(levels, [("off_a0", "A=0"), ("off_a1", "A=1")]);
     for output in &sweeps.disabled {
-        check_capacitance(&format!("hd ebufn_2 disabled {} capacitance", output.level), &output.capacitance);
+        check_capacitance(&format!("hd ebufn_2 disabled {} capacitance", output.level), &setup, &output.capacitance);
         assert_eq!(output.floating.len(), 5);
         for level in &output.floating {
             eprintln!(
@@ -144,12 +151,17 @@ fn hd_ebufn_2_disabled_output_at_tt() {
     log_step("hd ebufn_2", step);
 
     // Liberty figures at 25 C: the tristate curve is the weaker output's, and
-    // the driver-off capacitance lies within the tables
+    // the driver-off capacitance lies within the tables from 0 to vdd
     let weaker = weaker_disabled(&sweeps.disabled, setup.vdd, 25.0).unwrap();
     let curve = tristate_curve(&sweeps.disabled, setup.vdd, 25.0).unwrap();
     assert_eq!(curve.currents, weaker.iv.column_at(25.0).unwrap());
     let off = off_capacitance(&sweeps.disabled, setup.vdd, 25.0).unwrap();
-    let all: Vec<f64> = sweeps.disabled.iter().flat_map(|d| d.capacitance.column_at(25.0).unwrap()).collect();
+    let swing = |d: &DisabledOutput| -> Vec<f64> {
+        let column = d.capacitance.column_at(25.0).unwrap();
+        d.capacitance.x.iter().zip(column).filter(|(v, _)| **v >= 0.0 && **v <= setup.vdd).map(|(_, c)| c).collect()
+    };
+    let all: Vec<f64> = sweeps.disabled.iter().flat_map(swing).collect();
+    assert_eq!(all.len(), 2 * 9);
     assert!(all.iter().any(|&c| c < off) && all.iter().any(|&c| c > off), "{off:e} against {all:?}");
     eprintln!(
         "hd ebufn_2 at 25 C: tristate curve of {}, {:.3e} ohm at mid-supply, driver-off capacitance {:.3} fF",

@@ -71,8 +71,11 @@ pub const FORCE_FREE: f64 = 1e21;
 pub const DISABLED_GMIN: f64 = 1e-18;
 pub const DISABLED_ABSTOL: f64 = 1e-16;
 
-/// capacitance biases, 0 to vdd in eighths
-pub const CAPACITANCE_POINTS: usize = 9;
+/// Capacitance biases, -0.5 vdd to 1.5 vdd in vdd/8 steps: the span of the
+/// I-V table, which the holding subcircuit's charge table must cover.
+pub const CAPACITANCE_STEPS_PER_VDD: usize = 8;
+pub const CAPACITANCE_STEPS_BELOW_ZERO: usize = 4;
+pub const CAPACITANCE_POINTS: usize = 17;
 
 /// Frequency of the capacitance, low enough for weakly held internal nodes to
 /// follow the output: hd nor2_1 and ebufn_2 gave figures within 0.02 % of
@@ -92,7 +95,7 @@ pub const STEP_MAX_STEP: f64 = 20e-12;
 pub const STEP_STOP: f64 = 200e-9;
 
 /// step bias, the mid-supply capacitance bias
-const STEP_BIAS_INDEX: usize = (CAPACITANCE_POINTS - 1) / 2;
+const STEP_BIAS_INDEX: usize = CAPACITANCE_STEPS_BELOW_ZERO + CAPACITANCE_STEPS_PER_VDD / 2;
 
 /// step against ac limit
 pub const STEP_LIMIT: f64 = 0.15;
@@ -168,9 +171,11 @@ impl SweepSetup {
         (0..IV_POINTS).map(|k| IV_LOW_END * self.vdd + k as f64 * step).collect()
     }
 
-    /// capacitance biases
+    /// Capacitance biases; a step of vdd/8 keeps 0 V and vdd exact grid
+    /// points.
     pub fn capacitance_voltages(&self) -> Vec<f64> {
-        (0..CAPACITANCE_POINTS).map(|b| b as f64 * self.vdd / (CAPACITANCE_POINTS - 1) as f64).collect()
+        let step = self.vdd / CAPACITANCE_STEPS_PER_VDD as f64;
+        (0..CAPACITANCE_POINTS).map(|b| (b as f64 - CAPACITANCE_STEPS_BELOW_ZERO as f64) * step).collect()
     }
 
     fn instance(&self, name: &str, output_node: &str) -> Result<String> {
@@ -195,8 +200,11 @@ fn pin_level(setup: &SweepSetup, vector: &InputVector, pin: &str, what: &str) ->
     }
 }
 
+/// Values of a `compose` line. compose reads `-9e-1 -6.75e-1` as one
+/// difference, so a negative value is put in parentheses.
 fn number_list(values: &[f64]) -> String {
-    values.iter().map(|&v| number(v)).collect::<Vec<_>>().join(" ")
+    let value = |v: f64| if v < 0.0 { format!("({})", number(v)) } else { number(v) };
+    values.iter().map(|&v| value(v)).collect::<Vec<_>>().join(" ")
 }
 
 /// exact as ngspice reads it
@@ -562,8 +570,26 @@ impl CapacitanceTables {
     }
 }
 
+/// Biases as ngspice read them: echo prints six digits, so each must lie
+/// within 1e-4 of a step of its written value.
+fn check_biases(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<()> {
+    let points = figure(figures, "bias_points")?;
+    if points != CAPACITANCE_POINTS as f64 {
+        fail!("ngspice read {points} capacitance biases, {CAPACITANCE_POINTS} expected");
+    }
+    let limit = 1e-4 * setup.vdd / CAPACITANCE_STEPS_PER_VDD as f64;
+    for (b, written) in setup.capacitance_voltages().iter().enumerate() {
+        let read = figure(figures, &format!("bias_v{b}"))?;
+        if !((read - written).abs() <= limit) {
+            fail!("ngspice read capacitance bias v{b} as {read} V, {written} V written");
+        }
+    }
+    Ok(())
+}
+
 /// capacitance table of one state key
 fn capacitance_table(setup: &SweepSetup, figures: &BTreeMap<String, f64>, key: &str) -> Result<Table2> {
+    check_biases(setup, figures)?;
     let count = setup.temperatures.len();
     let mut values = vec![vec![0.0; count]; CAPACITANCE_POINTS];
     for (b, row) in values.iter_mut().enumerate() {
@@ -825,7 +851,8 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     let states = iv_states(setup)?;
     let outputs = output_states(setup)?;
     let probes = vt_probes(setup)?;
-    let mut figures = Vec::new();
+    let mut figures = vec!["bias_points".to_string()];
+    figures.extend((0..CAPACITANCE_POINTS).map(|b| format!("bias_v{b}")));
     for t in 0..setup.temperatures.len() {
         figures.push(format!("temp_t{t}"));
         for (_, key, _) in &outputs {
@@ -981,6 +1008,10 @@ mod tests {
     /// figure equal to the ac figure at its point.
     fn capacitance_and_disabled_figures(setup: &SweepSetup) -> BTreeMap<String, f64> {
         let mut figures = BTreeMap::new();
+        figures.insert("bias_points".to_string(), CAPACITANCE_POINTS as f64);
+        for (b, bias) in setup.capacitance_voltages().iter().enumerate() {
+            figures.insert(format!("bias_v{b}"), *bias);
+        }
         for t in 0..setup.temperatures.len() {
             for (d, state) in disabled_states(setup).unwrap().iter().enumerate() {
                 let (key, floating) = (&state.key, 0.3 + 0.6 * d as f64 + 0.1 * t as f64);
@@ -1007,7 +1038,7 @@ mod tests {
         let setup = setup("nand2_4", 1.0);
         let deck = sweep_deck(&setup).unwrap();
         assert_eq!(deck.name, "sweeps_hdll_tt_nand2_4");
-        assert_eq!(deck.figures.len(), 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAPACITANCE_POINTS) + 2 * 2 * 5 * VT_FRACTIONS) + 1);
+        assert_eq!(deck.figures.len(), 1 + CAPACITANCE_POINTS + 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAPACITANCE_POINTS) + 2 * 2 * 5 * VT_FRACTIONS) + 1);
         deck.check().unwrap();
         let text = &deck.text;
         assert!(text.starts_with("swank sweeps hdll tt nand2_4\n* ----"), "{text}");
@@ -1027,7 +1058,9 @@ mod tests {
         assert!(text.contains("foreach t 25 150\n"));
         assert!(text.contains("dc vforce -9e-1 2.7e0 4.5e-2\n"));
         assert_eq!(text.matches("foreach s low_a1_b1 high_a0_b1 high_a1_b0\n").count(), 3);
-        assert!(text.contains("\ncompose biases values 0e0 2.25e-1 4.5e-1 6.75e-1 9e-1 1.125e0 1.35e0 1.575e0 1.8e0\n"));
+        let biases = "(-9e-1) (-6.75e-1) (-4.5e-1) (-2.25e-1) 0e0 2.25e-1 4.5e-1 6.75e-1 9e-1 1.125e0 1.35e0 1.575e0 1.8e0 2.025e0 2.25e0 2.475e0 2.7e0";
+        assert!(text.contains(&format!("\ncompose biases values {biases}\n")), "{text}");
+        assert!(text.contains("\n    while b < 17\n"));
         assert!(text.contains("\n      ac lin 1 1e2 1e2\n"));
         assert!(text.contains("\n    if k = 3\n      option gmin = 1e-18\n      option abstol = 1e-16\n"));
         // held low A=1 B=1 at 0.9 V and 25 C
@@ -1055,7 +1088,8 @@ mod tests {
         // the step runs on the first disabled vector
         assert!(text.contains("let from = level_{$pin}[2]\n"));
         assert!(deck.figures.contains(&"iv_off_a1_t1_p80".to_string()));
-        assert!(deck.figures.contains(&"cout_off_a0_t1_v8".to_string()));
+        assert!(deck.figures.contains(&"cout_off_a0_t1_v16".to_string()));
+        assert!(!deck.figures.contains(&"cout_off_a0_t1_v17".to_string()));
         assert!(!deck.figures.contains(&"rout_off_a0_t0".to_string()));
 
         let states = disabled_states(&setup).unwrap();
@@ -1098,6 +1132,59 @@ mod tests {
     }
 
     #[test]
+    fn capacitance_biases_span_the_iv_table() {
+        for vdd in [1.44, 1.6, 1.8, 1.95] {
+            let mut setup = setup("inv_2", 1.0);
+            setup.vdd = vdd;
+            let (biases, iv) = (setup.capacitance_voltages(), setup.iv_voltages());
+            assert_eq!(biases.len(), 17);
+            assert!((biases[0] - iv[0]).abs() < 1e-12 && (biases[16] - iv[IV_POINTS - 1]).abs() < 1e-12, "{vdd} V: {biases:?}");
+            assert!(biases.windows(2).all(|b| (b[1] - b[0] - vdd / 8.0).abs() < 1e-12), "{vdd} V: {biases:?}");
+            // the rails are exact grid points, and the step sits at mid-supply
+            assert_eq!((biases[4], biases[12]), (0.0, vdd));
+            assert_eq!(biases[STEP_BIAS_INDEX], 0.5 * vdd);
+        }
+    }
+
+    #[test]
+    fn negative_compose_values_are_parenthesised() {
+        assert_eq!(number_list(&[-0.9, -0.225, 0.0, 1.8]), "(-9e-1) (-2.25e-1) 0e0 1.8e0");
+        assert_eq!(number_list(&[5e-15, 2e-14]), "5e-15 2e-14");
+    }
+
+    #[test]
+    fn biases_read_by_ngspice_are_checked() {
+        // a step at 1.8 V is 0.225 V, so the limit is 22.5 uV
+        let setup = setup("ebufn_2", 1.0);
+        let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
+        figures.extend(vt_figures(&setup));
+        figures.extend(capacitance_and_disabled_figures(&setup));
+        sweep_results(&setup, &figures).unwrap();
+        for shift in [22e-6, -22e-6] {
+            let mut near = figures.clone();
+            near.insert("bias_v0".into(), -0.9 + shift);
+            sweep_results(&setup, &near).unwrap();
+        }
+        for shift in [23e-6, -23e-6] {
+            let mut off = figures.clone();
+            off.insert("bias_v0".into(), -0.9 + shift);
+            let error = sweep_results(&setup, &off).unwrap_err();
+            assert!(error.message.contains("hdll tt ebufn_2") && error.message.contains("bias v0"), "{error}");
+        }
+
+        // compose reading the four negative biases as one difference
+        let mut garbled = figures.clone();
+        garbled.insert("bias_points".into(), 14.0);
+        assert!(sweep_results(&setup, &garbled).unwrap_err().message.contains("read 14 capacitance biases, 17 expected"));
+        let mut missing = figures.clone();
+        missing.remove("bias_v16");
+        assert!(sweep_results(&setup, &missing).unwrap_err().message.contains("bias_v16"));
+        let mut not_a_number = figures;
+        not_a_number.insert("bias_v3".into(), f64::NAN);
+        assert!(sweep_results(&setup, &not_a_number).unwrap_err().message.contains("bias v3"));
+    }
+
+    #[test]
     fn weaker_held_high_vector_is_chosen_in_both_orders() {
         let setup = setup("nand2_4", 1.0);
         for (first, second, chosen) in [(-4e-4, -5e-4, "A=0 B=1"), (-5e-4, -4e-4, "A=1 B=0")] {
@@ -1130,10 +1217,10 @@ mod tests {
             let picked: Vec<(&str, bool)> = sweeps.candidates.iter().map(|c| (c.vector.as_str(), c.chosen)).collect();
             assert!(picked.contains(&(chosen, true)) && picked.contains(&(other, false)), "{picked:?}");
             assert!((sweeps.output_resistance.held_low[0] - (0.9 / 4e-4 + 2.0)).abs() < 1e-9);
-            // capacitance of the chosen vector: 1 fF a state in loop order, low_a1_b0 first
+            // capacitance of the chosen vector: 1 fF a state in loop order, low_a1_b0 first, and 0 V the fifth bias
             let state = if chosen == "A=1 B=0" { 0.0 } else { 1.0 };
             let c = sweeps.capacitance.held_low.at(0.0, 25.0).unwrap();
-            assert!((c - (1.0 + state) * 1e-15).abs() < 1e-27, "{c:e}");
+            assert!((c - (1.4 + state) * 1e-15).abs() < 1e-27, "{c:e}");
         }
     }
 
@@ -1303,10 +1390,13 @@ mod tests {
         assert_eq!(sweeps.vt.tables.len(), 20);
         assert_eq!(sweeps.candidates.len(), 3);
         assert!(sweeps.disabled.is_empty());
-        // held high A=0 B=1 is the second state in loop order
-        assert!((sweeps.capacitance.held_high.at(1.8, 150.0).unwrap() - 3.3e-15).abs() < 1e-27);
+        // held high A=0 B=1 is the second state in loop order, and 1.8 V the thirteenth bias
+        assert!((sweeps.capacitance.held_high.at(1.8, 150.0).unwrap() - 3.7e-15).abs() < 1e-27);
+        assert!((sweeps.capacitance.held_high.at(-0.9, 25.0).unwrap() - 2e-15).abs() < 1e-27);
+        assert!((sweeps.capacitance.held_high.at(2.7, 25.0).unwrap() - 3.6e-15).abs() < 1e-27);
         assert_eq!(sweeps.step.state, "held low A=1 B=1");
-        assert!((sweeps.step.ac - 1.4e-15).abs() < 1e-27 && sweeps.step.difference == 0.0, "{:?}", sweeps.step);
+        assert_eq!(sweeps.step.bias, 0.9);
+        assert!((sweeps.step.ac - 1.8e-15).abs() < 1e-27 && sweeps.step.difference == 0.0, "{:?}", sweeps.step);
 
         let mut no_capacitance = figures.clone();
         no_capacitance.remove("cout_high_a0_b1_t1_v3");
@@ -1348,7 +1438,7 @@ mod tests {
         assert!((sweeps.disabled[0].floating[0].voltage - 0.3).abs() < 1e-12);
         // the step runs on A=0 TE_B=1, the third state in loop order
         assert_eq!(sweeps.step.state, "disabled A=0 TE_B=1");
-        assert!((sweeps.step.ac - 3.4e-15).abs() < 1e-27, "{:?}", sweeps.step);
+        assert!((sweeps.step.ac - 3.8e-15).abs() < 1e-27, "{:?}", sweeps.step);
 
         // A=1 at 150 C pushed below zero everywhere
         let mut never = figures.clone();
@@ -1422,10 +1512,10 @@ mod tests {
         let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
         figures.extend(vt_figures(&setup));
         figures.extend(capacitance_and_disabled_figures(&setup));
-        figures.insert("step_capacitance".into(), 6.8e-15);
+        figures.insert("step_capacitance".into(), 7.6e-15);
         let error = sweep_results(&setup, &figures).unwrap_err();
         let message = &error.message;
         assert!(message.contains("hdll tt ebufn_2 disabled A=0 TE_B=1 at 0.9 V and 25 C"), "{message}");
-        assert!(message.contains("6.8e-15 F") && message.contains("3.4e-15 F"), "{message}");
+        assert!(message.contains("7.6e-15 F") && message.contains("3.8e-15 F"), "{message}");
     }
 }
