@@ -34,9 +34,9 @@ use crate::write::noise::{noise_from_iv, off_capacitance, tristate_curve};
 use crate::error::IoPath;
 use crate::report::pending::{left_out, Row};
 use crate::stage::{copy_tree, Kind, Output, Stage};
-use crate::playback::run::{judge, play_all, Judgement, Place, Played, INTERPOLATED_TEMPERATURES};
+use crate::playback::run::{judge, play_all, Judgement, Place, Played, Tables, INTERPOLATED_TEMPERATURES};
 use crate::playback::AGGRESSOR_CELL;
-use crate::report::run::write_holding_playback;
+use crate::playback::report::write_holding_playback;
 use crate::write::subckt::{file_name, load_deck, subckt_file, FileHeader};
 use crate::{fail, Error, Result};
 
@@ -567,7 +567,20 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
         let sweeps = scope.spawn(move || -> Result<(Vec<CellSweeps>, Vec<Played>)> {
             let sweeps = sweep_all(kits, runner, plans)?;
             write_tables(&stage.path("tables"), &sweeps)?;
-            let played = play_all(kits, runner, places, &sweeps)?;
+            let tables: Vec<Tables> = sweeps
+                .iter()
+                .map(|s| Tables {
+                    library: s.library,
+                    process: s.setup.process,
+                    cell: &s.cell,
+                    pin: &s.setup.spec.output,
+                    vdd: s.setup.vdd,
+                    iv: &s.iv,
+                    capacitance: &s.capacitance,
+                    disabled: &s.disabled,
+                })
+                .collect();
+            let played = play_all(kits, runner, places, &tables)?;
             Ok((sweeps, played))
         });
         let measured: Vec<Result<CellMeasurement>> = handles

@@ -7,7 +7,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 /// Stages in the order of the data flow; a file may import its own stage and earlier ones.
-const STAGES: [(&str, usize); 11] = [
+const STAGES: [(&str, usize); 12] = [
     ("error", 0),
     ("table", 0),
     ("kit", 1),
@@ -16,9 +16,10 @@ const STAGES: [(&str, usize); 11] = [
     ("fit", 4),
     ("write", 5),
     ("report", 6),
-    ("stage", 7),
-    ("flow", 8),
-    ("main", 9),
+    ("playback", 7),
+    ("stage", 8),
+    ("flow", 9),
+    ("main", 10),
 ];
 
 fn stage(name: &str) -> Option<usize> {

@@ -27,7 +27,8 @@ fn model_scaled(scale: f64) -> HoldingModel {
         hold: Hold::Held { state: HeldState::Low, rail: 0.0, resistance: 5000.0 },
         temperature: 25.0,
         current,
-        charge: charge_table(&capacitance, 25.0, &voltages).unwrap(),
+        charge: charge_table(&capacitance, 25.0, &voltages, (0.0, 1.0)).unwrap().0,
+        charge_span: (0.0, 1.0),
     }
 }
 
@@ -44,8 +45,12 @@ fn run(test: &str, deck: &Deck) -> BTreeMap<String, f64> {
 }
 
 fn deck(name: &str, model: &HoldingModel, body: &str, figures: &[&str]) -> Deck {
-    // under the trapezoidal rule the charge current rings at each table point
-    let text = format!("swank {name}\n.option method=gear\n{}\n{body}\n.end\n", table_subckt(model).unwrap());
+    deck_with(name, "gear", model, body, figures)
+}
+
+/// under the trapezoidal rule the charge current rings at each table point
+fn deck_with(name: &str, method: &str, model: &HoldingModel, body: &str, figures: &[&str]) -> Deck {
+    let text = format!("swank {name}\n.option method={method}\n{}\n{body}\n.end\n", table_subckt(model).unwrap());
     Deck { name: name.to_string(), text, includes: vec![], figures: figures.iter().map(|f| f.to_string()).collect() }
 }
 
@@ -68,6 +73,18 @@ fn charge_current_on_a_ramp_against_a_hand_figure() {
     let figures = run("charge_current", &deck("charge_current", &model_scaled(1e-3), body, &["current"]));
     let hand = 2.05e-15 * 1e9 + 1e-3 * (1e-4 + 6e-4 * 0.025);
     assert!((figures["current"] - hand).abs() < 0.01 * 2.05e-6, "{} A against {hand} A", figures["current"]);
+}
+
+#[test]
+fn the_trapezoidal_rule_rings_on_the_charge_current() {
+    // the bench above under the trapezoidal rule, which the file header warns of
+    let body = "vpin pin 0 pwl(0 0 1n 1)\nx1 pin 0 sky130_fd_sc_hd__inv_2__held_low\n.control\ntran 1p 1n\n\
+                meas tran i find i(vpin) at=0.525n\nlet current = -i\necho \"current = $&current\"\n.endc";
+    let figures = run("charge_trapezoidal", &deck_with("charge_trapezoidal", "trap", &model_scaled(1e-3), body, &["current"]));
+    let hand = 2.05e-15 * 1e9 + 1e-3 * (1e-4 + 6e-4 * 0.025);
+    let off = (figures["current"] - hand).abs() / 2.05e-6;
+    println!("trapezoidal charge current off by {:.1} % of the charge current", 100.0 * off);
+    assert!(off > 0.05, "{} A against {hand} A", figures["current"]);
 }
 
 #[test]

@@ -39,6 +39,8 @@ pub struct HoldingModel {
     pub current: Vec<(f64, f64)>,
     /// volts and coulombs, zero at 0 V
     pub charge: Vec<(f64, f64)>,
+    /// volts between which the charge follows a measured capacitance
+    pub charge_span: (f64, f64),
 }
 
 impl HoldingModel {
@@ -89,16 +91,43 @@ fn charge_at(voltages: &[f64], capacitances: &[f64], v: f64) -> f64 {
     sign * sum
 }
 
-/// charge at each voltage
-pub fn charge_table(capacitance: &Table2, temperature: f64, voltages: &[f64]) -> Result<Vec<(f64, f64)>> {
-    let values = capacitance.column_at(temperature)?;
-    if let Some(c) = values.iter().find(|c| !(c.is_finite() && **c > 0.0)) {
-        fail!("capacitance {c:e} F at {temperature} C is not a positive capacitance");
+/// The span of the capacitance table that the charge follows: the points
+/// about `inside` out to the last positive figure each way, since a
+/// forward-biased junction past a rail may read non-positive.
+pub fn positive_span(voltages: &[f64], capacitances: &[f64], inside: f64) -> Result<(usize, usize)> {
+    let Some(start) = voltages.iter().position(|&v| v >= inside) else {
+        fail!("no capacitance point at or above {inside} V")
+    };
+    if !(capacitances[start].is_finite() && capacitances[start] > 0.0) {
+        fail!("capacitance {:e} F at {} V is not a positive capacitance", capacitances[start], voltages[start]);
     }
+    let positive = |k: usize| capacitances[k].is_finite() && capacitances[k] > 0.0;
+    let mut low = start;
+    while low > 0 && positive(low - 1) {
+        low -= 1;
+    }
+    let mut high = start;
+    while high + 1 < voltages.len() && positive(high + 1) {
+        high += 1;
+    }
+    Ok((low, high))
+}
+
+/// Charge at each voltage, with the span of the capacitance it follows.
+/// The span must hold `swing` (the rails).
+pub fn charge_table(capacitance: &Table2, temperature: f64, voltages: &[f64], swing: (f64, f64)) -> Result<(Vec<(f64, f64)>, (f64, f64))> {
+    let values = capacitance.column_at(temperature)?;
     if voltages.is_empty() || voltages.iter().any(|v| !v.is_finite()) {
         fail!("the charge table needs finite voltages, {} given", voltages.len());
     }
-    Ok(voltages.iter().map(|&v| (v, charge_at(&capacitance.x, &values, v))).collect())
+    let (low, high) = positive_span(&capacitance.x, &values, swing.0)?;
+    let (first, last) = (capacitance.x[low], capacitance.x[high]);
+    let slack = 1e-9 * (swing.1 - swing.0).abs().max(1.0);
+    if first > swing.0 + slack || last < swing.1 - slack {
+        fail!("capacitance at {temperature} C is positive only from {first} to {last} V, not over {} to {} V", swing.0, swing.1);
+    }
+    let (x, c) = (&capacitance.x[low..=high], &values[low..=high]);
+    Ok((voltages.iter().map(|&v| (v, charge_at(x, c, v))).collect(), (first, last)))
 }
 
 // ---------------------------------------------------------------------------
@@ -127,7 +156,7 @@ pub fn held_model(
     let resistance = holding_resistance(table, state, vdd, temperature).map_err(in_model)?;
     let current = current_column(table, temperature).map_err(in_model)?;
     let voltages: Vec<f64> = current.iter().map(|p| p.0).collect();
-    let charge = charge_table(capacitance.table(state), temperature, &voltages).map_err(in_model)?;
+    let (charge, charge_span) = charge_table(capacitance.table(state), temperature, &voltages, (0.0, vdd)).map_err(in_model)?;
     let vector = match state {
         HeldState::Low => &iv.held_low_vector,
         HeldState::High => &iv.held_high_vector,
@@ -141,6 +170,7 @@ pub fn held_model(
         temperature,
         current,
         charge,
+        charge_span,
     })
 }
 
@@ -157,12 +187,12 @@ pub fn held_models(
 }
 
 /// one disabled vector of a three-state cell
-pub fn disabled_model(cell: &str, pin: &str, output: &DisabledOutput, temperature: f64) -> Result<HoldingModel> {
+pub fn disabled_model(cell: &str, pin: &str, output: &DisabledOutput, vdd: f64, temperature: f64) -> Result<HoldingModel> {
     let label = format!("{cell} disabled with {} at {temperature} C", output.vector);
     let in_model = |e: crate::Error| e.context(&label);
     let current = current_column(&output.iv, temperature).map_err(in_model)?;
     let voltages: Vec<f64> = current.iter().map(|p| p.0).collect();
-    let charge = charge_table(&output.capacitance, temperature, &voltages).map_err(in_model)?;
+    let (charge, charge_span) = charge_table(&output.capacitance, temperature, &voltages, (0.0, vdd)).map_err(in_model)?;
     Ok(HoldingModel {
         cell: cell.to_string(),
         pin: pin.to_string(),
@@ -172,6 +202,7 @@ pub fn disabled_model(cell: &str, pin: &str, output: &DisabledOutput, temperatur
         temperature,
         current,
         charge,
+        charge_span,
     })
 }
 
@@ -200,21 +231,21 @@ mod tests {
     #[test]
     fn charge_of_a_straight_capacitance() {
         // from 0 to 0.5 V: mean of 1 and 2 fF times 0.5 V
-        let q = charge_table(&table(), 25.0, &[0.5]).unwrap();
+        let q = charge_table(&table(), 25.0, &[0.5], (0.0, 2.0)).unwrap().0;
         assert!(close(q[0].1, 0.75e-15, 1e-24), "{q:?}");
     }
 
     #[test]
     fn charge_in_the_last_interval_and_between_temperatures() {
         // at 75 C the column is 1.5, 4 and 3 fF; to 1.5 V: 2.75 fC then 0.5 * (4 + 3.5) * 0.5
-        let q = charge_table(&table(), 75.0, &[1.5]).unwrap();
+        let q = charge_table(&table(), 75.0, &[1.5], (0.0, 2.0)).unwrap().0;
         assert!(close(q[0].1, 2.75e-15 + 1.875e-15, 1e-24), "{q:?}");
     }
 
     #[test]
     fn charge_past_the_ends_is_flat_capacitance() {
         // below 0 V the capacitance stays 1 fF, above 2 V it stays 2 fF
-        let q = charge_table(&table(), 25.0, &[-0.5, 2.5]).unwrap();
+        let q = charge_table(&table(), 25.0, &[-0.5, 2.5], (0.0, 2.0)).unwrap().0;
         assert!(close(q[0].1, -0.5e-15, 1e-24), "{q:?}");
         assert!(close(q[1].1, 2.0e-15 + 2.5e-15 + 1.0e-15, 1e-24), "{q:?}");
     }
@@ -222,9 +253,25 @@ mod tests {
     #[test]
     fn charge_needs_a_positive_capacitance_and_a_grid_temperature() {
         let bad = Table2::new(vec![0.0, 1.0], vec![25.0], vec![vec![1e-15], vec![0.0]]).unwrap();
-        assert!(charge_table(&bad, 25.0, &[0.5]).is_err());
-        assert!(charge_table(&table(), 150.0, &[0.5]).is_err());
-        assert!(charge_table(&table(), 25.0, &[]).is_err());
-        assert!(charge_table(&table(), 25.0, &[f64::NAN]).is_err());
+        assert!(charge_table(&bad, 25.0, &[0.5], (0.0, 1.0)).is_err());
+        assert!(charge_table(&table(), 150.0, &[0.5], (0.0, 2.0)).is_err());
+        assert!(charge_table(&table(), 25.0, &[], (0.0, 2.0)).is_err());
+        assert!(charge_table(&table(), 25.0, &[f64::NAN], (0.0, 2.0)).is_err());
+    }
+
+    #[test]
+    fn charge_stops_short_of_a_non_positive_figure_past_the_rails() {
+        // -1 V reads -1 fF and 3 V reads 0: the charge follows 0 to 2 V only, flat past it
+        let t = Table2::new(
+            vec![-1.0, 0.0, 1.0, 2.0, 3.0],
+            vec![25.0],
+            vec![vec![-1e-15], vec![1e-15], vec![3e-15], vec![2e-15], vec![0.0]],
+        )
+        .unwrap();
+        let (q, span) = charge_table(&t, 25.0, &[-0.5, 2.5], (0.0, 2.0)).unwrap();
+        assert_eq!(span, (0.0, 2.0));
+        assert!(close(q[0].1, -0.5e-15, 1e-24) && close(q[1].1, 5.5e-15, 1e-24), "{q:?}");
+        // a span that misses a rail fails
+        assert!(charge_table(&t, 25.0, &[0.5], (0.0, 3.0)).is_err());
     }
 }

@@ -592,10 +592,15 @@ fn capacitance_table(setup: &SweepSetup, figures: &BTreeMap<String, f64>, key: &
     check_biases(setup, figures)?;
     let count = setup.temperatures.len();
     let mut values = vec![vec![0.0; count]; CAPACITANCE_POINTS];
+    let biases = setup.capacitance_voltages();
+    let swing = |v: f64| v >= -1e-9 * setup.vdd && v <= setup.vdd * (1.0 + 1e-9);
     for (b, row) in values.iter_mut().enumerate() {
         for (t, value) in row.iter_mut().enumerate() {
             *value = figure(figures, &format!("cout_{key}_t{t}_v{b}"))?;
-            if !(*value > 0.0) {
+            // Past the rails a forward-biased junction may read non-positive
+            // (hd buf_8 held low at -0.5 Vdd and -40 C gave -0.56 fF); the
+            // holding model's charge stops short of such a bias.
+            if !value.is_finite() || (swing(biases[b]) && !(*value > 0.0)) {
                 fail!("cout_{key}_t{t}_v{b} = {value:e} F is not a positive capacitance");
             }
         }
@@ -1401,9 +1406,13 @@ mod tests {
         let mut no_capacitance = figures.clone();
         no_capacitance.remove("cout_high_a0_b1_t1_v3");
         assert!(sweep_results(&setup, &no_capacitance).unwrap_err().message.contains("cout_high_a0_b1_t1_v3"));
+        // at 0 V, the lowest bias of the swing, a negative figure fails; at -0.5 Vdd it is kept
         let mut negative_capacitance = figures.clone();
-        negative_capacitance.insert("cout_low_a1_b1_t0_v0".into(), -1e-16);
+        negative_capacitance.insert("cout_low_a1_b1_t0_v4".into(), -1e-16);
         assert!(sweep_results(&setup, &negative_capacitance).unwrap_err().message.contains("not a positive capacitance"));
+        let mut forward_biased = figures.clone();
+        forward_biased.insert("cout_low_a1_b1_t0_v0".into(), -1e-16);
+        assert!(sweep_results(&setup, &forward_biased).is_ok());
         let mut no_step = figures.clone();
         no_step.remove("step_capacitance");
         assert!(sweep_results(&setup, &no_step).unwrap_err().message.contains("step_capacitance"));

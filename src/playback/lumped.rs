@@ -372,7 +372,9 @@ pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Resul
     let label = bench.label();
     let model = bench.model;
     let held = matches!(model.hold, Hold::Held { .. });
-    let (first, last) = (model.current[0].0, model.current[model.current.len() - 1].0);
+    // on its current table and on the span of its measured capacitance
+    let first = model.current[0].0.max(model.charge_span.0);
+    let last = model.current[model.current.len() - 1].0.min(model.charge_span.1);
     let mut points = Vec::new();
     for edge in edges() {
         for (k, &coupling) in COUPLINGS.iter().enumerate() {
@@ -391,7 +393,7 @@ pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Resul
             let (low, high) = (get("tab_low")?, get("tab_high")?);
             if low < first || high > last {
                 return Err(at(crate::Error::new(format!(
-                    "the holding subcircuit's pin went from {low:.3} to {high:.3} V, off its table of {first} to {last} V"
+                    "the holding subcircuit's pin went from {low:.3} to {high:.3} V, off its tables, which hold from {first} to {last} V"
                 ))));
             }
             // the glitch sense follows the edge

@@ -5,8 +5,8 @@
 use std::collections::BTreeMap;
 
 use crate::fit::model::{disabled_model, held_models, HoldingModel};
-use crate::flow::CellSweeps;
 use crate::kit::corner::{Library, Process};
+use crate::measure::sweep::{CapacitanceTables, DisabledOutput, IvTables};
 use crate::kit::library::KitLibrary;
 use crate::playback::lumped::{playback_deck, playback_results, Bench, Playback};
 use crate::playback::AGGRESSOR_CELL;
@@ -65,19 +65,31 @@ impl Played {
     }
 }
 
+/// The sweep tables of one cell at one process, that its models are fitted from.
+pub struct Tables<'a> {
+    pub library: Library,
+    pub process: Process,
+    /// short name, as in `inv_2`
+    pub cell: &'a str,
+    pub pin: &'a str,
+    pub vdd: f64,
+    pub iv: &'a IvTables,
+    pub capacitance: &'a CapacitanceTables,
+    pub disabled: &'a [DisabledOutput],
+}
+
 /// every holding model of a cell at a temperature
-pub fn cell_models(sweeps: &CellSweeps, temperature: f64) -> Result<Vec<HoldingModel>> {
-    let cell = sweeps.library.cell_name(&sweeps.cell);
-    let pin = &sweeps.setup.spec.output;
-    let mut models = held_models(&cell, pin, &sweeps.iv, &sweeps.capacitance, sweeps.setup.vdd, temperature)?;
-    for output in &sweeps.disabled {
-        models.push(disabled_model(&cell, pin, output, temperature)?);
+pub fn cell_models(tables: &Tables, temperature: f64) -> Result<Vec<HoldingModel>> {
+    let cell = tables.library.cell_name(tables.cell);
+    let mut models = held_models(&cell, tables.pin, tables.iv, tables.capacitance, tables.vdd, temperature)?;
+    for output in tables.disabled {
+        models.push(disabled_model(&cell, tables.pin, output, tables.vdd, temperature)?);
     }
     Ok(models)
 }
 
-fn sweeps_for<'a>(sweeps: &'a [CellSweeps], library: Library, process: Process, cell: &str) -> Result<&'a CellSweeps> {
-    match sweeps.iter().find(|s| s.library == library && s.setup.process == process && s.cell == cell) {
+fn sweeps_for<'a, 'b>(sweeps: &'b [Tables<'a>], library: Library, process: Process, cell: &str) -> Result<&'b Tables<'a>> {
+    match sweeps.iter().find(|s| s.library == library && s.process == process && s.cell == cell) {
         Some(found) => Ok(found),
         None => fail!("{} {} {cell}: no sweeps to fit a holding model from", library.short(), process.name()),
     }
@@ -85,15 +97,15 @@ fn sweeps_for<'a>(sweeps: &'a [CellSweeps], library: Library, process: Process, 
 
 /// Fit every holding model of every place and play each back, one deck a
 /// model, all side by side.
-pub fn play_all(kits: &BTreeMap<Library, KitLibrary>, runner: &Runner, places: &[Place], sweeps: &[CellSweeps]) -> Result<Vec<Played>> {
+pub fn play_all(kits: &BTreeMap<Library, KitLibrary>, runner: &Runner, places: &[Place], sweeps: &[Tables]) -> Result<Vec<Played>> {
     let mut fitted = Vec::new();
     for place in places {
         let kit = &kits[&place.library];
         let aggressor = kit.netlist(AGGRESSOR_CELL)?;
         for cell in &place.cells {
             let found = sweeps_for(sweeps, place.library, place.process, cell)?;
-            if (found.setup.vdd - place.vdd).abs() > 1e-9 {
-                fail!("{} {cell}: sweep supply {} V differs from {} V", place.name(), found.setup.vdd, place.vdd);
+            if (found.vdd - place.vdd).abs() > 1e-9 {
+                fail!("{} {cell}: sweep supply {} V differs from {} V", place.name(), found.vdd, place.vdd);
             }
             for model in cell_models(found, place.temperature).map_err(|e| e.context(place.name()))? {
                 fitted.push((place, cell.clone(), model, aggressor, kit.netlist(cell)?, kit.models(place.process)?));
@@ -243,6 +255,7 @@ mod tests {
             temperature: 25.0,
             current: vec![],
             charge: vec![],
+            charge_span: (0.0, 1.8),
         };
         let point = Point { edge: Edge::Fall, coupling: 1e-15, quiet: 1.8, reference: 1.5, table: 1.5 + error, linear: None };
         Played {
@@ -291,6 +304,16 @@ mod tests {
         assert!(j.stale.is_empty(), "a job of some corners cannot tell: {j:?}");
         let j = judge(&[played(Some("tt_025C_1v80"), 0.00099)], &[row(SHARE)], true).unwrap();
         assert_eq!(j.stale, [SHARE]);
+    }
+
+    #[test]
+    fn a_share_row_gives_the_worst_corner_in_both_orders() {
+        let (a, b) = (played(Some("tt_025C_1v80"), 0.002), played(Some("ss_n40C_1v44"), -0.003));
+        for pair in [[a.clone(), b.clone()], [b, a]] {
+            let j = judge(&pair, &[], false).unwrap();
+            assert_eq!(j.unlisted_shares.len(), 1, "{j:?}");
+            assert!(j.unlisted_shares[0].contains("-3.00 mV"), "{j:?}");
+        }
     }
 
     #[test]

@@ -244,8 +244,12 @@ fn holding_item(part: &str, item: &str) -> std::result::Result<(), String> {
         return bad();
     }
     let Ok(library) = Library::from_name(fields[0]) else { return bad() };
-    if part == "holding" && crate::kit::corner::Corner::parse(library, fields[1]).is_err() {
-        return bad();
+    if part == "holding" {
+        // one of the library's corners: a grid temperature of its process
+        match Corner::parse(library, fields[1]) {
+            Ok(corner) if corner.process.temperatures().contains(&corner.temp) => {}
+            _ => return bad(),
+        }
     }
     let (cell, model) = (fields[wanted - 2], fields[wanted - 1]);
     let model_ok = model == "held_low"
@@ -654,6 +658,9 @@ mod tests {
              ci_hd_extremes:arcs:sky130_fd_sc_hd__ebufn_2/ff_150C_1v95/slew/TE_B-Z~neg/fall/between  9 % off between points\n\
              ci_hdll_extremes:reference:ss_n40C_1v44/plain  median 26 % off\n\
              swank:cells:hdll/buf_8  the kit lacks it\n\
+             swank:holding:hd/tt_025C_1v80/nor2_1/held_high  glitch error 16 mV\n\
+             swank:holding:hdll/ff_150C_1v95/ebufn_2/disabled_a1  glitch error 16 mV\n\
+             swank:holding_share:hd/inv_2/held_low  worst error 1.2 mV\n\
              swank:accuracy:ramp_delay_median  over the bound\n",
         )
         .unwrap();
@@ -668,6 +675,13 @@ mod tests {
             "swank:cells:hd/buf_9",
             "swank:cells:hdl/buf_8",
             "swank:fits:thevenin/x",
+            "swank:holding:hd/nor2_1/held_high",
+            "swank:holding:hd/tt_026C_1v80/nor2_1/held_high",
+            "swank:holding:hd/tt_025C_1v80/nor2_2/held_high",
+            "swank:holding:hd/tt_025C_1v80/nor2_1/held_middle",
+            "swank:holding:hd/tt_025C_1v80/ebufn_2/disabled_a",
+            "swank:holding_share:hd/tt_025C_1v80/inv_2/held_low",
+            "swank:holding_share:nokit/inv_2/held_low",
             "swank:fit:thevenin",
             "ci_*:goals:kit_median_error_tt_025C_1v80_plain_pct",
             "ci_hd_extremes:rebuilt",

@@ -65,6 +65,13 @@ fn charge_lines(model: &HoldingModel, pin: &str) -> Result<String> {
 pub fn table_subckt(model: &HoldingModel) -> Result<String> {
     let pin = &model.pin;
     let mut text = format!("* {} {}, at {} C\n", model.cell, model.label(), model.temperature);
+    writeln!(
+        text,
+        "* charge from the capacitance measured between {} and {} V, flat past them",
+        voltage(model.charge_span.0),
+        voltage(model.charge_span.1)
+    )
+    .unwrap();
     writeln!(text, ".subckt {} {pin} VGND", model.name()).unwrap();
     let pairs = pwl_pairs(&model.current, 1.0).map_err(|e| e.context(model.name()))?;
     writeln!(text, "bcurrent {pin} VGND i = pwl(v({pin}, VGND),\n+ {pairs})").unwrap();
@@ -177,6 +184,7 @@ mod tests {
             temperature: 25.0,
             current: (0..9).map(|k| (k as f64 * 0.25 - 0.5, (k as f64 * 0.25 - 0.5) / 700.0)).collect(),
             charge: (0..9).map(|k| (k as f64 * 0.25 - 0.5, 1e-15 * (k as f64 * 0.25 - 0.5))).collect(),
+            charge_span: (-0.5, 1.5),
         }
     }
 

@@ -152,9 +152,10 @@ The folders of the repository are listed below.
 | `src/kit/` | corners, cell specifications, netlists, LEF, Liberty headers and kit tables |
 | `src/spice/` | deck rendering, ngspice runner, cache, child runs with their time limits and stop on signals, progress |
 | `src/measure/` | sweeps, NLDM testbench with three-state arcs, grid and refinement, pin capacitance, leakage |
-| `src/fit/` | holding resistance and its second opinions |
-| `src/write/` | Liberty writer, its cells and noise groups, Yosys mapping and proof |
+| `src/fit/` | holding resistance and its second opinions, holding models of current and charge over pin voltage |
+| `src/write/` | Liberty writer, its cells and noise groups, Yosys mapping and proof, holding subcircuit files |
 | `src/report/` | run report and the pending list |
+| `src/playback/` | holding playback against the transistor cells on a lumped bench, and its judgement against the pending list and its report section |
 | `src/flow.rs`, `src/stage.rs` | the main job, and its staged and published outputs |
 | `decks/` | SPICE deck templates and the Yosys script, with fields written `{{name}}` |
 | `signoff/` | sign-off configurations and the pending list |
@@ -185,3 +186,43 @@ rendered deck in `target/tmp/review/rendered/` with the `.spiceinit` of the runn
 by hand. From a cold cache the first command took 208.8 s (run W of `reports/full.md`), most of it the kit grid of
 `slow_cold_grid.sp` on three workers, which keeps its cache in `target/tmp/review/runs/slow_cold_grid/`. The other
 decks run afresh each time.
+
+## 7. Holding subcircuits and their playback
+
+Each job fits a holding model for every cell, held state and corner of its Liberty files, and for each disabled
+level of A of ebufn_2, and writes them as ngspice subcircuits, one file a library and corner:
+`build/models/hd/swank_sky130_fd_sc_hd__tt_025C_1v80.sp`. Each subcircuit has the output pin and VGND. It carries the
+I-V table of its state at the corner's temperature as a behavioural current source, a `pwl` of the pin voltage, and
+beside it the pin's charge: a `pwl` of the pin voltage sets a node to Q / 1 fF, whose 1 fF capacitor draws dQ/dt,
+and a current-controlled source draws the same current from the pin. The charge is integrated from the output
+capacitance over the I-V table's span (section 4), straight between its points and flat past its ends. The file
+header names the corner, the source tables and, at 150 C, the extrapolation, and lists each model left out with its
+row. ngspice loads every written file, one instance of each subcircuit biased at its rail, with no error or warning,
+or the job fails. The file is read by `.include` and needs `.option method=gear`: under the trapezoidal rule the
+charge current rings at each table point, 9.4 % off the charge current of the ramp bench of `tests/subcircuits.rs` (`the_trapezoidal_rule_rings_on_the_charge_current`).
+
+Every model is played back against its own transistor-level cell, held by the same input vector, on a lumped bench.
+The library's transistor-level buf_8, the strongest driver of the sample, switches once up and once down with a
+100 ps input ramp into 10 fF, and reaches the victim through a coupling capacitance of 1.25, 2.5, 5, 10, 20 or 30 fF
+beside a 20 fF victim load. The ladder ends at 1.5 times the load, so that charge sharing alone, the most that any
+holder lets through, stays at 0.6 Vdd. An ideal copy of the aggressor's output drives the same coupling into the
+holding subcircuit and into its linear form, the holding resistance beside the same charge, so that the three victims
+see one aggressor waveform. The error of a bench is the model's peak voltage less the transistor's. A held victim
+must come back within half its glitch by the window's end, and the subcircuit's pin must stay on its table; either
+failure fails the job. A disabled victim runs with the solver settings of the disabled I-V sweep (gmin 1e-18 S,
+abstol 1e-16 A).
+
+The limits of the playback are listed below.
+
+| Limit | Value | Source | On a miss |
+|---|---|---|---|
+| Peak glitch against the transistor cell | 15 mV | the specification's glitch bound | the model is left out of its corner's file and stands on `signoff/pending` as `swank:holding:LIB/CORNER/CELL/MODEL` with its error; without that row the job fails |
+| Holding model's share of the bound | 1 mV | the design's allocation of the 15 mV | reported; the model stays written and the miss stands on `signoff/pending` as `swank:holding_share:LIB/CELL/MODEL`, which the accuracy gate does not count; without that row the job fails |
+
+The holding models are also played back between grid temperatures, at 60 C and at 137.5 C, from tables
+interpolated over temperature against the transistor cell run at the same temperature, to the same bound: at tt in
+the CI sample and at every process in the full run. A miss there fails the job, as no file holds those models. The
+run report's section "Holding playback" gives, for each model, the range of the reference glitch, the worst error of
+the table model and of the linear form side by side, where it fell, and whether the bound and the share were met.
+A share row is judged stale only by a job of every corner (the full sample), since a narrower job plays back only
+some of the corners that the row covers.
