@@ -9,7 +9,6 @@
 * into the holding subcircuit and into its linear form, each with the same
 * victim load, so the three victims see one aggressor waveform.
 {{options}}
-{{solver_options}}
 {{models}}
 
 {{cell_netlists}}
@@ -20,6 +19,7 @@ vvdd       vdd       0        {{vdd}}
 {{victim_inputs}}
 vedge_rise edge_rise 0        pwl(0 0 {{edge_start}} 0 {{edge_end}} {{vdd}})
 vedge_fall edge_fall 0        pwl(0 {{vdd}} {{edge_start}} {{vdd}} {{edge_end}} 0)
+{{victim_start}}
 
 {{benches}}
 

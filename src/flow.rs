@@ -812,7 +812,7 @@ fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played:
     output.config = plan.config.clone();
     output.corner = name;
     output.rows = left_out.iter().map(|row| row.split_whitespace().next().unwrap_or_default().to_string()).collect();
-    let load = if models.is_empty() { None } else { Some(load_deck(&path, &models, corner.vdd)?) };
+    let load = if models.is_empty() { None } else { Some(load_deck(&path, &models)?) };
     Ok((output, load))
 }
 

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::kit::cells::HeldState;
-use crate::measure::sweep::{CapacitanceTables, DisabledOutput, IvTables};
+use crate::measure::sweep::{floating_level, CapacitanceTables, DisabledOutput, IvTables};
 use crate::fit::holding::{currents_at, holding_resistance};
 use crate::table::Table2;
 use crate::{fail, Result};
@@ -17,8 +17,9 @@ use crate::{fail, Result};
 pub enum Hold {
     /// driven to a rail by the input vector
     Held { state: HeldState, rail: f64, resistance: f64 },
-    /// three-state output turned off, left at its floating level
-    Disabled { level: String },
+    /// three-state output turned off, left at its floating level, where the
+    /// table's current crosses zero
+    Disabled { level: String, floating: f64 },
 }
 
 /// The output pin of one cell in one state at one temperature: the current
@@ -192,13 +193,15 @@ pub fn disabled_model(cell: &str, pin: &str, output: &DisabledOutput, vdd: f64, 
     let in_model = |e: crate::Error| e.context(&label);
     let current = current_column(&output.iv, temperature).map_err(in_model)?;
     let voltages: Vec<f64> = current.iter().map(|p| p.0).collect();
+    let currents: Vec<f64> = current.iter().map(|p| p.1).collect();
+    let floating = floating_level(&voltages, &currents).map_err(in_model)?;
     let (charge, charge_span) = charge_table(&output.capacitance, temperature, &voltages, (0.0, vdd)).map_err(in_model)?;
     Ok(HoldingModel {
         cell: cell.to_string(),
         pin: pin.to_string(),
         key: output.key.replace("off_", "disabled_"),
         vector: output.vector.clone(),
-        hold: Hold::Disabled { level: output.level.clone() },
+        hold: Hold::Disabled { level: output.level.clone(), floating },
         temperature,
         current,
         charge,

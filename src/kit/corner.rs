@@ -128,6 +128,10 @@ pub struct Corner {
 const SHIPPED_HD: [&str; 5] = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_100C_1v80", "ff_n40C_1v95"];
 const SHIPPED_HDLL: [&str; 3] = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"];
 
+/// Temperatures between grid points at which models are also played back,
+/// one in an inner interval and one in the last, extrapolated, one.
+pub const INTERPOLATED_TEMPERATURES: [f64; 2] = [60.0, 137.5];
+
 fn temperature_field(temp: f64) -> String {
     let magnitude = temp.abs();
     let digits = if magnitude.fract() == 0.0 {

@@ -40,10 +40,6 @@ pub const SHORTEST_SETTLE: f64 = 1e-9;
 /// window's end, which shows that its peak lies inside the window.
 pub const RECOVERY: f64 = 0.5;
 
-/// Solver settings of a disabled victim, as in the disabled I-V sweep: the
-/// default gmin of 1e-12 S moves a floating level by up to 140 mV.
-pub const DISABLED_GMIN: f64 = 1e-18;
-pub const DISABLED_ABSTOL: f64 = 1e-16;
 
 fn number(value: f64) -> String {
     format!("{value:e}")
@@ -239,16 +235,28 @@ pub fn playback_deck(bench: &Bench) -> Result<Deck> {
         .iter()
         .map(|(pin, high)| format!("vhold_{0} hold_{0} 0 {1}", pin_key(pin), number(if *high { bench.vdd } else { 0.0 })))
         .collect();
-    let solver = if held {
-        "* held victims use the default solver settings".to_string()
-    } else {
-        format!(".option gmin={} abstol={}", number(DISABLED_GMIN), number(DISABLED_ABSTOL))
+    // A disabled output floats on leakage of 1e-15 A or less, which the
+    // solver's default gmin and abstol swamp, and which moves it by under a
+    // nanovolt within the window; both victims start at the table's floating
+    // level instead.
+    let start = match bench.model.hold {
+        Hold::Held { .. } => "* held victims start from the operating point".to_string(),
+        Hold::Disabled { floating, .. } => {
+            let mut lines = Vec::new();
+            for edge in edges() {
+                for k in 0..COUPLINGS.len() {
+                    let t = tag(edge, k);
+                    lines.push(format!(".ic v(ref_{t})={0} v(tab_{t})={0}", number(floating)));
+                }
+            }
+            lines.join("\n")
+        }
     };
     let text = render(
         "holding_playback",
         &[
             ("title", format!("swank holding playback {label}")),
-            ("solver_options", solver),
+            ("victim_start", start),
             ("models", bench.models.clone()),
             ("cell_netlists", netlists),
             ("model_subckts", subckts),
@@ -372,9 +380,10 @@ pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Resul
     let label = bench.label();
     let model = bench.model;
     let held = matches!(model.hold, Hold::Held { .. });
-    // on its current table and on the span of its measured capacitance
-    let first = model.current[0].0.max(model.charge_span.0);
-    let last = model.current[model.current.len() - 1].0.min(model.charge_span.1);
+    // On its current table, which ngspice would extrapolate past its ends.
+    // Past the span of its measured capacitance the charge is flat, which
+    // the glitch error itself judges; the report gives that span.
+    let (first, last) = (model.current[0].0, model.current[model.current.len() - 1].0);
     let mut points = Vec::new();
     for edge in edges() {
         for (k, &coupling) in COUPLINGS.iter().enumerate() {
@@ -393,7 +402,7 @@ pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Resul
             let (low, high) = (get("tab_low")?, get("tab_high")?);
             if low < first || high > last {
                 return Err(at(crate::Error::new(format!(
-                    "the holding subcircuit's pin went from {low:.3} to {high:.3} V, off its tables, which hold from {first} to {last} V"
+                    "the holding subcircuit's pin went from {low:.3} to {high:.3} V, off its current table of {first} to {last} V"
                 ))));
             }
             // the glitch sense follows the edge

@@ -23,7 +23,9 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
          falling, through coupling capacitances of {} fF into a {:.0} fF victim load. The error is the model's peak \
          voltage less the transistor's, worst over the {} benches; the linear column puts the holding resistance in place of \
          the I-V table, with the same charge. The bound is the specification's {:.0} mV; the share is the design's {:.0} mV \
-         for the holding model. A model past the bound at a corner is left out of that corner's subcircuit file.\n",
+         for the holding model. A model past the bound at a corner is left out of that corner's subcircuit file. The charge \
+         follows the output capacitance over its span, out to the last positive figure each side of the rails, and is \
+         flat past it.\n",
         1e12 * EDGE_RAMP,
         1e15 * AGGRESSOR_LOAD,
         COUPLINGS.iter().map(|c| format!("{}", 1e15 * c)).collect::<Vec<_>>().join(", "),
@@ -35,7 +37,7 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
     .unwrap();
     writeln!(
         report,
-        "| Library | Corner | Cell | State | Glitch range (mV) | Worst error (mV) | At | Linear worst (mV) | Bound | Share |\n|---|---|---|---|---|---|---|---|---|---|"
+        "| Library | Corner | Cell | State | Glitch range (mV) | Charge span (V) | Worst error (mV) | At | Linear worst (mV) | Bound | Share |\n|---|---|---|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
     for p in played {
@@ -61,14 +63,16 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
         };
         writeln!(
             report,
-            "| {} | {}{} | {} | {} | {:.0} to {:.0} | {worst} | {at} | {linear} | {bound} | {share} |",
+            "| {} | {}{} | {} | {} | {:.0} to {:.0} | {:.3} to {:.3} | {worst} | {at} | {linear} | {bound} | {share} |",
             p.library.short(),
             p.place,
             extrapolated_mark(p.model.temperature),
             p.cell,
             p.model.label(),
             1e3 * low,
-            1e3 * high
+            1e3 * high,
+            p.model.charge_span.0,
+            p.model.charge_span.1
         )
         .unwrap();
     }

@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 
 use crate::fit::model::{disabled_model, held_models, HoldingModel};
-use crate::kit::corner::{Library, Process};
+use crate::kit::corner::{Corner, Library, Process};
 use crate::measure::sweep::{CapacitanceTables, DisabledOutput, IvTables};
 use crate::kit::library::KitLibrary;
 use crate::playback::lumped::{playback_deck, playback_results, Bench, Playback};
@@ -14,9 +14,7 @@ use crate::report::pending::Row;
 use crate::spice::runner::Runner;
 use crate::{fail, Error, Result};
 
-/// Temperatures between grid points at which holding models are also played
-/// back, one in an inner interval and one in the last, extrapolated, one.
-pub const INTERPOLATED_TEMPERATURES: [f64; 2] = [60.0, 137.5];
+pub use crate::kit::corner::INTERPOLATED_TEMPERATURES;
 
 /// One library, process and temperature, and the cells played there.
 #[derive(Clone, Debug, PartialEq)]
@@ -31,11 +29,11 @@ pub struct Place {
 }
 
 impl Place {
-    /// as in `tt_025C_1v80` or `tt at 60 C`
+    /// as in `tt_025C_1v80`, or `tt_060C_1v80` between grid temperatures
     pub fn name(&self) -> String {
         match &self.corner {
             Some(corner) => corner.clone(),
-            None => format!("{} at {} C", self.process.name(), self.temperature),
+            None => Corner { library: self.library, process: self.process, vdd: self.vdd, temp: self.temperature }.name(),
         }
     }
 }
@@ -53,10 +51,10 @@ pub struct Played {
 }
 
 impl Played {
-    /// row key of a model left out at a corner
+    /// Row key of a model past the bound: left out at a kit corner, and only
+    /// listed between grid temperatures, where no file holds it.
     pub fn miss_key(&self) -> Option<String> {
-        let corner = self.corner.as_ref()?;
-        Some(format!("swank:holding:{}/{corner}/{}/{}", self.library.short(), self.cell, self.model.key))
+        Some(format!("swank:holding:{}/{}/{}/{}", self.library.short(), self.place, self.cell, self.model.key))
     }
 
     /// row key of a missed share, one for every corner
@@ -187,18 +185,12 @@ pub fn judge(played: &[Played], rows: &[Row], all_corners: bool) -> Result<Judge
         match (p.miss_key(), passes) {
             (Some(key), false) if listed(rows, &key) => judgement.left_out.push(key),
             (Some(key), false) => judgement.unlisted.push(format!(
-                "{key}  glitch error {:+.1} mV at {}, past the 15 mV bound; left out of the subcircuit file",
+                "{key}  glitch error {:+.1} mV at {}, past the 15 mV bound; {}",
                 1e3 * worst,
-                p.place
-            )),
-            (None, false) => fail!(
-                "{} {} {} at {}: glitch error {:+.1} mV, past the 15 mV bound",
-                p.library.short(),
-                p.cell,
-                p.model.label(),
                 p.place,
-                1e3 * worst
-            ),
+                if p.corner.is_some() { "left out of the subcircuit file" } else { "between grid temperatures, in no file" }
+            )),
+            (None, false) => fail!("{} {}: no row key", p.cell, p.model.label()),
             (Some(key), true) if listed(rows, &key) => judgement.stale.push(key),
             _ => {}
         }
@@ -260,7 +252,7 @@ mod tests {
         let point = Point { edge: Edge::Fall, coupling: 1e-15, quiet: 1.8, reference: 1.5, table: 1.5 + error, linear: None };
         Played {
             library: Library::Hd,
-            place: corner.unwrap_or("tt at 60 C").to_string(),
+            place: corner.unwrap_or("tt_060C_1v80").to_string(),
             corner: corner.map(str::to_string),
             cell: "nor2_1".to_string(),
             model,
@@ -291,9 +283,13 @@ mod tests {
     }
 
     #[test]
-    fn a_miss_between_grid_temperatures_fails_the_job() {
-        assert!(judge(&[played(None, 0.016)], &[row(SHARE)], false).is_err());
-        assert!(judge(&[played(None, 0.014)], &[row(SHARE)], false).is_ok());
+    fn a_miss_between_grid_temperatures_needs_its_row() {
+        let between = "swank:holding:hd/tt_060C_1v80/nor2_1/held_high";
+        let j = judge(&[played(None, 0.016)], &[row(SHARE)], false).unwrap();
+        assert!(j.unlisted[0].starts_with(between) && j.unlisted[0].contains("in no file"), "{j:?}");
+        let j = judge(&[played(None, 0.016)], &[row(SHARE), row(between)], false).unwrap();
+        assert!(j.error("pending").is_none(), "{j:?}");
+        assert!(judge(&[played(None, 0.014)], &[row(SHARE)], false).unwrap().error("pending").is_none());
     }
 
     #[test]

@@ -245,9 +245,11 @@ fn holding_item(part: &str, item: &str) -> std::result::Result<(), String> {
     }
     let Ok(library) = Library::from_name(fields[0]) else { return bad() };
     if part == "holding" {
-        // one of the library's corners: a grid temperature of its process
+        // a grid temperature of its process, or one the playback takes between them
         match Corner::parse(library, fields[1]) {
-            Ok(corner) if corner.process.temperatures().contains(&corner.temp) => {}
+            Ok(corner)
+                if corner.process.temperatures().contains(&corner.temp)
+                    || crate::kit::corner::INTERPOLATED_TEMPERATURES.contains(&corner.temp) => {}
             _ => return bad(),
         }
     }
@@ -660,6 +662,7 @@ mod tests {
              swank:cells:hdll/buf_8  the kit lacks it\n\
              swank:holding:hd/tt_025C_1v80/nor2_1/held_high  glitch error 16 mV\n\
              swank:holding:hdll/ff_150C_1v95/ebufn_2/disabled_a1  glitch error 16 mV\n\
+             swank:holding:hd/tt_137p5C_1v80/nor2_1/held_high  glitch error 16 mV\n\
              swank:holding_share:hd/inv_2/held_low  worst error 1.2 mV\n\
              swank:accuracy:ramp_delay_median  over the bound\n",
         )

@@ -216,7 +216,7 @@ mod tests {
     fn linear_needs_a_held_state() {
         let mut m = model();
         assert!(linear_subckt(&m, "lin").unwrap().contains("rhold Y rail 7e2\nvrail rail VGND 0e0\n"));
-        m.hold = Hold::Disabled { level: "A=0".to_string() };
+        m.hold = Hold::Disabled { level: "A=0".to_string(), floating: 0.45 };
         assert!(linear_subckt(&m, "lin").is_err());
     }
 
@@ -250,14 +250,14 @@ mod tests {
 
 /// A deck that includes a written file, biases each of its subcircuits and
 /// prints the current into each pin.
-pub fn load_deck(path: &std::path::Path, models: &[HoldingModel], vdd: f64) -> Result<crate::spice::deck::Deck> {
+pub fn load_deck(path: &std::path::Path, models: &[HoldingModel]) -> Result<crate::spice::deck::Deck> {
     let mut instances = String::new();
     let mut prints = String::new();
     let mut figures = Vec::new();
     for (k, model) in models.iter().enumerate() {
         let bias = match model.hold {
             Hold::Held { rail, .. } => rail,
-            Hold::Disabled { .. } => 0.5 * vdd,
+            Hold::Disabled { floating, .. } => floating,
         };
         writeln!(instances, "vpin{k} pin{k} 0 {}\nx{k} pin{k} 0 {}", number(bias), model.name()).unwrap();
         writeln!(prints, "let current = -vpin{k}#branch\necho \"current_{k} = $&current\"").unwrap();

@@ -209,8 +209,9 @@ holder lets through, stays at 0.6 Vdd. An ideal copy of the aggressor's output d
 holding subcircuit and into its linear form, the holding resistance beside the same charge, so that the three victims
 see one aggressor waveform. The error of a bench is the model's peak voltage less the transistor's. A held victim
 must come back within half its glitch by the window's end, and the subcircuit's pin must stay on its table; either
-failure fails the job. A disabled victim runs with the solver settings of the disabled I-V sweep (gmin 1e-18 S,
-abstol 1e-16 A).
+failure fails the job. A disabled output floats on leakage of 1e-15 A or less, which the solver's default gmin and
+abstol swamp and which moves it by under a nanovolt in the window, so both disabled victims start from the table's
+floating level by `.ic`.
 
 The limits of the playback are listed below.
 
@@ -221,7 +222,9 @@ The limits of the playback are listed below.
 
 The holding models are also played back between grid temperatures, at 60 C and at 137.5 C, from tables
 interpolated over temperature against the transistor cell run at the same temperature, to the same bound: at tt in
-the CI sample and at every process in the full run. A miss there fails the job, as no file holds those models. The
+the CI sample and at every process in the full run. No file holds those models, so a miss there stands on
+`signoff/pending` under the corner name of its temperature (`swank:holding:hd/tt_060C_1v80/nor2_1/held_high`), and
+the row `swank:playback:interpolated_temperatures` stays until none does. The
 run report's section "Holding playback" gives, for each model, the range of the reference glitch, the worst error of
 the table model and of the linear form side by side, where it fell, and whether the bound and the share were met.
 A share row is judged stale only by a job of every corner (the full sample), since a narrower job plays back only
