@@ -49,6 +49,21 @@ enum Command {
         #[arg(long)]
         file: Option<PathBuf>,
     },
+    /// Play back the named holding cases; exit 1 when a glitch error is past its bound
+    Cases {
+        /// Run only this case; may be repeated
+        #[arg(long = "name")]
+        names: Vec<String>,
+        /// Case file
+        #[arg(long, default_value = "tests/cases/holding_faults.toml")]
+        file: PathBuf,
+        /// Build folder of the run whose tables the models are fitted from
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Parallel ngspice runs (default: the number of cores)
+        #[arg(long)]
+        workers: Option<usize>,
+    },
     /// Compare the sample's netlists with those a sign-off run wrote
     Netlists {
         #[arg(long, value_enum, default_value = "ci")]
@@ -111,6 +126,22 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
+        Command::Cases { names, file, build, workers } => {
+            let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            if let Err(error) = swank::spice::stop::install() {
+                eprintln!("swank: {error}");
+                return ExitCode::FAILURE;
+            }
+            match cases(&names, &file, &build, workers) {
+                Ok(true) => ExitCode::SUCCESS,
+                Ok(false) => ExitCode::FAILURE,
+                Err(_) if swank::spice::stop::stopping() => ExitCode::FAILURE,
+                Err(error) => {
+                    eprintln!("swank: {error}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
         Command::Netlists { sample, signoff } => {
             match swank::flow::compare_netlists(&sample.fixed(), &signoff) {
                 Ok(lines) => {
@@ -139,6 +170,26 @@ fn pending(file: Option<PathBuf>) -> swank::Result<()> {
         return Err(swank::Error::new(format!("accuracy checks stand on {}: {}", list.path.display(), keys.join(", "))));
     }
     Ok(())
+}
+
+/// One line a case, and a miss line for each case past its bound; true when every case passes.
+fn cases(names: &[String], file: &std::path::Path, build: &std::path::Path, workers: usize) -> swank::Result<bool> {
+    use swank::playback::case::{read_cases, run_cases, select};
+    let here = std::env::current_dir().map_err(|e| swank::Error::new(format!("working folder: {e}")))?;
+    let root = swank::report::pending::find_root(&here)?;
+    let chosen = select(&read_cases(file, &root)?, names, file)?;
+    let runner = swank::spice::runner::Runner::new(build, workers)?;
+    let results = run_cases(build, &runner, &chosen)?;
+    for result in &results {
+        eprintln!("{}", result.detail());
+        println!("{}", result.line());
+    }
+    let mut every = true;
+    for result in results.iter().filter(|result| !result.passes()) {
+        println!("{}", result.miss_line());
+        every = false;
+    }
+    Ok(every)
 }
 
 /// named list or project default

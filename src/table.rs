@@ -87,6 +87,47 @@ impl Table2 {
     pub fn column_at(&self, y: f64) -> Result<Vec<f64>> {
         self.x.iter().map(|&x| self.at(x, y)).collect()
     }
+
+    /// The CSV of `to_csv` read back, with its names as given; a line out of
+    /// that form fails naming its number.
+    pub fn from_csv(text: &str, x_name: &str, y_name: &str, value_name: &str) -> Result<Table2> {
+        let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line));
+        let title = format!("# {value_name} over {x_name} (rows) and {y_name} (columns)");
+        match lines.next() {
+            Some((_, line)) if line == title => {}
+            Some((_, line)) => fail!("line 1 is {line:?}, not {title:?}"),
+            None => fail!("the table is empty"),
+        }
+        let Some((_, axis)) = lines.next() else { fail!("line 2, the {y_name} axis, is missing") };
+        let mut fields = axis.split(',');
+        if fields.next() != Some(x_name) {
+            fail!("line 2 does not start with {x_name}");
+        }
+        let y = fields.map(|field| csv_number(field, 2)).collect::<Result<Vec<f64>>>()?;
+
+        // one row an x point
+        let (mut x, mut values) = (Vec::new(), Vec::new());
+        for (number, line) in lines {
+            let row = line.split(',').map(|field| csv_number(field, number)).collect::<Result<Vec<f64>>>()?;
+            if row.len() != y.len() + 1 {
+                fail!("line {number} holds {} values, {} expected", row.len(), y.len() + 1);
+            }
+            x.push(row[0]);
+            values.push(row[1..].to_vec());
+        }
+        if x.is_empty() {
+            fail!("the table has no rows");
+        }
+        Table2::new(x, y, values)
+    }
+}
+
+/// one finite CSV field
+fn csv_number(field: &str, line: usize) -> Result<f64> {
+    match field.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => fail!("line {line}: {field:?} is not a finite number"),
+    }
 }
 
 #[cfg(test)]
@@ -197,6 +238,34 @@ mod tests {
         assert_eq!(lines[1], "v,0e0,1e1");
         assert_eq!(lines[2], "0e0,1e0,2e0");
         assert_eq!(lines[4], "3e0,5e0,1.1e1");
+    }
+
+    #[test]
+    fn csv_reads_back_exactly() {
+        let table = over_temperature();
+        let csv = table.to_csv("output_voltage_V", "temperature_C", "current_into_pin_A");
+        let back = Table2::from_csv(&csv, "output_voltage_V", "temperature_C", "current_into_pin_A").unwrap();
+        assert_eq!(back, table);
+    }
+
+    #[test]
+    fn garbled_csv_fails_naming_its_line() {
+        let csv = table().to_csv("v", "t", "i");
+        let read = |text: &str| Table2::from_csv(text, "v", "t", "i").map_err(|e| e.message);
+        assert!(read(&csv).is_ok());
+        // other names, an empty file, a missing axis or rows
+        assert!(read(&csv.replace("# i over", "# q over")).unwrap_err().contains("line 1"));
+        assert!(Table2::from_csv(&csv, "v", "t", "q").is_err());
+        assert!(read("").unwrap_err().contains("empty"));
+        assert!(read("# i over v (rows) and t (columns)\n").unwrap_err().contains("line 2"));
+        assert!(read("# i over v (rows) and t (columns)\nv,0e0,1e1\n").unwrap_err().contains("no rows"));
+        // a bad number, a short row, a row out of order
+        assert!(read(&csv.replace("4e0,8e0", "4e0,eight")).unwrap_err().contains("line 4"));
+        assert!(read(&csv.replace("4e0,8e0", "4e0")).unwrap_err().contains("line 4"));
+        assert!(read(&csv.replace("1e0,2e0\n", "1e0,2e0,3e0\n")).unwrap_err().contains("line 3"));
+        assert!(read(&csv.replace("2e0,4e0,8e0", "0e0,4e0,8e0")).unwrap_err().contains("not strictly increasing"));
+        assert!(read(&csv.replace("v,0e0", "x,0e0")).unwrap_err().contains("line 2"));
+        assert!(read(&csv.replace("4e0,8e0", "4e0,NaN")).is_err());
     }
 
     #[test]

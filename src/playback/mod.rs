@@ -2,6 +2,8 @@
 // mod.rs                 Playback of fitted models against the transistors
 // ---------------------------------------------------------------------------
 
+pub mod case;
+
 /// Aggressor driver of every holding playback: the library's own buf_8, the
 /// strongest driver of the sample, so that its edge is the steepest.
 pub const AGGRESSOR_CELL: &str = "buf_8";
