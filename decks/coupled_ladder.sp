@@ -20,6 +20,11 @@ vgnd vgnd 0 0
 * first, so that one run gives the ladder's discretisation.
 {{copies}}
 
+* The operating point starts from the held and the aggressor's first level on
+* every line node: from zero, the model deck of 32 sections found it only by
+* source stepping, and ngspice warned of a singular matrix on the way.
+{{nodesets}}
+
 .control
 set temp = {{temperature}}
 tran {{print_step}} {{stop_time}} 0 {{max_step}}

@@ -235,6 +235,7 @@ fn decks_of_both_sides() {
     assert!(reference.text.contains("meas tran c1_driver_time min_at v(v1_0)\n"));
     // 80 and 20 % of 1.8 V, to the last bit of 0.8 * 1.8 and 0.2 * 1.8
     assert!(reference.text.contains("meas tran c0_aggressor_ramp trig v(a0_8) val=1.4400000000000002e0 fall=1 targ v(a0_8) val=3.6000000000000004e-1 fall=1\n"), "{}", reference.text);
+    assert!(reference.text.contains(".nodeset v(v1_32)=1.8e0 v(a1_32)=1.8e0\n"));
     assert!(!reference.text.contains("__held_high"));
     assert_eq!(reference.figures.len(), 12);
 

@@ -534,6 +534,18 @@ impl Circuit {
         Ok(lines)
     }
 
+    /// the held level on the victim line, the first aggressor level on its own
+    fn nodesets(&self, copy: usize, sections: usize) -> Vec<String> {
+        let held = self.case.held.rail(self.vdd);
+        let first = match self.case.aggressor_edge {
+            Edge::Rise => 0.0,
+            Edge::Fall => self.vdd,
+        };
+        (0..=sections)
+            .map(|k| format!(".nodeset v({})={} v({})={}", line_node("v", copy, k), number(held), line_node("a", copy, k), number(first)))
+            .collect()
+    }
+
     /// Measures of one copy: the extreme of each victim site in the aggressor's
     /// direction and its time, the aggressor's far end at the window end and
     /// its 20 to 80 % time at the middle of its line.
@@ -584,8 +596,10 @@ impl Circuit {
         };
         let subcircuits = format!("{subcircuits}{}{}", self.aggressor_netlist.to_spice(), self.receiver_netlist.to_spice());
         let (mut copies, mut measures, mut figures) = (Vec::new(), Vec::new(), Vec::new());
+        let mut nodesets = Vec::new();
         for (copy, &n) in sections.iter().enumerate() {
             copies.extend(self.copy_lines(side, copy, n)?);
+            nodesets.extend(self.nodesets(copy, n));
             let (lines, names) = self.measures(copy, n);
             measures.extend(lines);
             figures.extend(names);
@@ -599,6 +613,7 @@ impl Circuit {
             ("vdd", number(self.vdd)),
             ("sources", self.sources(side)?.join("\n")),
             ("copies", copies.join("\n")),
+            ("nodesets", nodesets.join("\n")),
             ("temperature", format!("{}", case.corner.temp)),
             ("print_step", number(PRINT_STEP)),
             ("stop_time", number(STOP_TIME)),
