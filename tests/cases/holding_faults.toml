@@ -18,11 +18,13 @@
 # 512.38 mV), at the edge of that share, and 16 against 32 by up to 0.12 mV
 # (the same site, 512.38 against 512.50 mV). The cases take 16 sections.
 #
-# nand2_4 case. In run F3 of doc/faults.rst the table swap moved the glitch
-# error of the four held states and edges by -126.3 mV (held high, falling
-# aggressor, driver output), +113.0 mV (held low, rising), +92.6 mV (held
-# low, falling) and -82.7 mV (held high, rising). The case is held high under
-# a falling aggressor.
+# nand2_4 case. In run F3 of doc/faults.rst the table swap gave glitch errors
+# of -126.3 mV held high under a falling aggressor, +113.0 mV held low under a
+# rising one, +92.6 mV held low under a falling one and -82.7 mV held high
+# under a rising one (each at the driver output, from errors of -1.0 to
+# +0.5 mV without the fault in run F2). The case is held high under a falling
+# aggressor. Its inputs are the held-high vector of run F1, whose tables the
+# model is fitted from.
 
 [[case]]
 name                       = "nor2_1_held_high"
