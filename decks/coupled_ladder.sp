@@ -7,7 +7,7 @@ swank coupled ladder {{case}} {{side}}
 
 {{subcircuits}}
 
-* supplies; wells tie to their rails
+* supplies, wells tied to their rails
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 
@@ -20,9 +20,10 @@ vgnd vgnd 0 0
 * first, so that one run gives the ladder's discretisation.
 {{copies}}
 
-* The operating point starts from the held and the aggressor's first level on
-* every line node: from zero, the model deck of 32 sections found it only by
-* source stepping, and ngspice warned of a singular matrix on the way.
+* Newton starts from the held level on every victim node and the aggressor's
+* first level on every aggressor node. From zero, the model deck of nor2_1 at
+* 32 sections reached its operating point only by source stepping, past a
+* singular-matrix warning.
 {{nodesets}}
 
 .control

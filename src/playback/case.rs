@@ -36,8 +36,8 @@ pub const RECEIVER_CELL: &str = "inv_2";
 pub const LADDER_SHARE: f64 = 0.5e-3;
 
 /// Transient window and steps. The glitches of the named cases peak between
-/// 0.35 and 0.59 ns, faulted or not, and a step of a quarter of these moved no
-/// peak by more than 0.01 mV.
+/// 0.35 and 0.59 ns, faulted or not, and steps of 0.25 ps moved no peak by
+/// more than 0.01 mV.
 pub const STOP_TIME: f64 = 10e-9;
 pub const PRINT_STEP: f64 = 1e-12;
 pub const MAX_STEP: f64 = 1e-12;
