@@ -39,10 +39,12 @@ The sample differs from section 9 in the points below.
 2. ``signoff`` judges every cell of a configuration at every corner of it, so the sample takes two configurations a
    library where section 9 names one.
 3. Section 9 also names models at 60 C and 137.5 C built from interpolated tables and played back in CI, and the
-   named CI cases. Neither is built: they stand on ``signoff/pending`` as
+   named CI cases. The holding models at 60 C and 137.5 C are built and played back at tt in CI (README section 7);
+   the switching models there and the cases of the covering rule are not built, and stand on ``signoff/pending`` as
    ``swank:playback:interpolated_temperatures`` and ``swank:cases:covering_rule``.
-4. The planted faults of section 9 are not entries of ``signoff/ci_hd.toml`` yet; each stands on
-   ``signoff/pending`` under ``swank:faults:*``.
+4. The two holding faults of section 9 are ``[[fault]]`` entries of ``signoff/ci_hd.toml``, each caught by its named
+   1 mm case of ``tests/cases/holding_faults.toml`` (``doc/faults.rst``). The third fault, coupling scaled by 1000,
+   comes with the wire model and stands on ``signoff/pending`` as ``swank:faults:coupling_scaled``.
 
 The sweeps of each process run at all of its temperatures in one deck a cell, so the CI sweeps cover -40, 25, 100,
 125 and 150 C at tt, -40, 25, 125 and 150 C at ss and -40, 25, 100, 125 and 150 C at ff, although Liberty is written

@@ -89,8 +89,10 @@ of this project that covers it. A finding whose part is not built yet names its 
      - ``src/table.rs`` tests ``one_point_axis_refuses_interpolation`` and
        ``temperature_axis_off_the_grid_and_in_its_last_interval`` (five temperatures, 60 C and 137.5 C against hand
        figures). The CI sweeps run every temperature of tt, ss and ff in one deck a process and cell, and CI writes
-       Liberty at ss_n40C_1v44 and ff_150C_1v95 beside tt_025C_1v80 (``doc/ci_sample.rst``). The models built at
-       60 C and 137.5 C from interpolated tables are not built: ``swank:playback:interpolated_temperatures``.
+       Liberty at ss_n40C_1v44 and ff_150C_1v95 beside tt_025C_1v80 (``doc/ci_sample.rst``). The holding models at
+       60 C and 137.5 C from interpolated tables are played back at tt in CI (README section 7); four miss the
+       bound at 60 C and stand on ``signoff/pending`` as ``swank:holding:*/tt_060C_1v80/*``, and the switching half
+       is not built: ``swank:playback:interpolated_temperatures``.
    * - 10
      - The nand2_4 holding resistances nearly meet when hot, so the table-swap fault vanishes at 150 C.
      - medium
@@ -177,17 +179,28 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
      - The planted holding faults had no work item, and a lumped bench moved the nor2_1 peak by only 14.6 mV.
      - high
      - Both holding faults on a named 1 mm coupled ladder, with the hand calculation.
-     - Not built: ``swank:faults:nand2_4_table_swap``, ``swank:faults:nor2_1_holding_length``,
-       ``swank:faults:doc``.
+     - ``[[fault]]`` entries ``nand2_4_table_swap`` and ``nor2_1_holding_length`` of ``signoff/ci_hd.toml``, each a
+       patch of ``tests/faults/`` caught by its named case of ``tests/cases/holding_faults.toml`` on a 1 mm met2
+       ladder (1237.8 ohm, 52.1 fF to ground, 104.5 fF coupling) at tt_025C_1v80; only the nor2_1 case's reference
+       deck reads the copied netlist ``tests/fixtures/sky130_fd_sc_hd__nor2_1.spice``. ``doc/faults.rst`` gives the
+       hand calculation of each case and the runs F1 to F8 that confirm it (clean +0.5 and +0.2 mV, faulted -126.3
+       and -43.3 mV); ``tests/cases.rs`` ``fixture_equals_the_kit_cell``. CI runs ``swank cases`` clean and the
+       sign-off's faults check runs both patches (run V of ``reports/ci.md``). The third fault stands on
+       ``swank:faults:coupling_scaled`` and ``swank:faults:doc``.
    * - 14
      - A holding model with one output capacitance at the rail erred by up to 5.9 mV.
      - medium
      - Output capacitance over output voltage and a charge table in the holding model.
-     - Output capacitance at nine biases from 0 to Vdd for every held and disabled state, over temperature:
-       ``src/measure/sweep.rs`` tests ``step_check_holds_its_limit_both_ways`` and
-       ``step_past_the_limit_fails_the_results`` (the ac figure against the charge of a 20 mV output step, in every
-       sweep deck), ``tests/sweeps.rs`` ``hd_inv_2_sweeps_at_tt``. The charge table and the holding subcircuit are
-       not built: ``swank:subcircuits:holding``.
+     - Output capacitance at 17 biases from -0.5 Vdd to 1.5 Vdd for every held and disabled state, over
+       temperature (README section 4): ``src/measure/sweep.rs`` tests ``step_check_holds_its_limit_both_ways``,
+       ``step_past_the_limit_fails_the_results`` and ``capacitance_biases_span_the_iv_table``,
+       ``tests/sweeps.rs`` ``hd_inv_2_sweeps_at_tt``. The charge table of ``src/fit/model.rs`` (tests
+       ``charge_*``) and the holding subcircuit of ``src/write/subckt.rs``; ``tests/subcircuits.rs``
+       ``charge_current_on_a_ramp_against_a_hand_figure`` and ``pwl_current_off_its_grid_against_a_hand_figure``
+       hold the written subcircuit in ngspice to hand figures. Every run plays each model back against its
+       transistor cell and reports the table model beside the linear form (section "Holding playback" of the run
+       report, run V of ``reports/ci.md``). The 1 mV share is missed by every model of the CI sample, by 1.9 to
+       28.0 mV, and each miss stands on ``signoff/pending`` as ``swank:holding_share:*`` with its figure.
    * - 15
      - Two jobs that both succeed could move ``tables/`` and ``lib/`` in turn, so sign-off would read one job's
        tables beside the other's Liberty.

@@ -529,11 +529,19 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     let mut kits = BTreeMap::new();
     for &library in &sample.libraries {
         kits.insert(library, KitLibrary::read(&kit, library, &read_cells)?);
-        kits[&library].netlist(AGGRESSOR_CELL).map_err(|e| e.context("the aggressor of the holding playback"))?;
     }
     let plans = liberty_plan(sample, &kits)?;
     let places = playback_places(sample, &plans);
     missing_cells(&kit, &kits, &plans, &pending)?;
+    for (library, found) in &kits {
+        if found.netlist(AGGRESSOR_CELL).is_err() {
+            fail!(
+                "the holding playback's aggressor {} is not in the kit netlist {}",
+                library.cell_name(AGGRESSOR_CELL),
+                kit.netlist_path(*library).display()
+            );
+        }
+    }
     for plan in &plans {
         let cells: Vec<&str> = plan.cells.iter().map(String::as_str).collect();
         check_mappable(&cells, plan.library)

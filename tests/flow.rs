@@ -382,8 +382,8 @@ fn build_folder_that_is_a_file_is_named() {
 // A cell that the kit netlist lacks
 // ---------------------------------------------------------------------------
 
-/// A kit tree of links to $PDK_ROOT whose hd netlist is a copy without buf_8.
-fn kit_without_buf_8(folder: &Path) -> PathBuf {
+/// A kit tree of links to $PDK_ROOT whose hd netlist is a copy without `cell`.
+fn kit_without(folder: &Path, cell: &str) -> PathBuf {
     let real = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
     let root = folder.join("pdk");
     let hd = "sky130A/libs.ref/sky130_fd_sc_hd";
@@ -409,13 +409,14 @@ fn kit_without_buf_8(folder: &Path) -> PathBuf {
         }
     }
 
-    // the netlist without the subcircuit of buf_8
+    // the netlist without the subcircuit of the cell
+    let full = format!("sky130_fd_sc_hd__{cell}");
     let netlist = fs::read_to_string(real.join(hd).join("spice/sky130_fd_sc_hd.spice")).unwrap();
     let mut kept = String::new();
     let mut inside = false;
     for line in netlist.lines() {
         let upper = line.trim_start().to_ascii_uppercase();
-        if upper.starts_with(".SUBCKT SKY130_FD_SC_HD__BUF_8 ") {
+        if upper.starts_with(&format!(".SUBCKT {} ", full.to_ascii_uppercase())) {
             inside = true;
         }
         if !inside {
@@ -426,7 +427,7 @@ fn kit_without_buf_8(folder: &Path) -> PathBuf {
             inside = false;
         }
     }
-    assert!(kept.len() < netlist.len() && !kept.contains("sky130_fd_sc_hd__buf_8 "), "buf_8 was not cut from the copy");
+    assert!(kept.len() < netlist.len() && !kept.contains(&format!("{full} ")), "{cell} was not cut from the copy");
     fs::write(root.join(hd).join("spice/sky130_fd_sc_hd.spice"), kept).unwrap();
     root
 }
@@ -438,7 +439,7 @@ fn missing_cell_case() -> PathBuf {
 #[test]
 fn missing_cell_fails_without_its_row_and_when_asked_alone() {
     let build = build_dir("missing_cell_fails");
-    let pdk = kit_without_buf_8(&build_dir("missing_cell_fails_kit"));
+    let pdk = kit_without(&build_dir("missing_cell_fails_kit"), "buf_8");
 
     // without its row, before any ngspice run
     let output = job(&build).args(["--cell", "buf_8"]).env("PDK_ROOT", &pdk).output().unwrap();
@@ -465,16 +466,35 @@ fn missing_cell_fails_without_its_row_and_when_asked_alone() {
 
 #[test]
 fn missing_cell_with_its_row_is_left_out_and_named() {
+    // buf_8 is the holding playback's aggressor, so the kit keeps it and loses nand2_4
     let build = build_dir("missing_cell_row");
-    let pdk = kit_without_buf_8(&build_dir("missing_cell_row_kit"));
-    let output = job(&build).args(["--cell", "buf_8", "--pending"]).arg(missing_cell_case()).env("PDK_ROOT", &pdk).output().unwrap();
+    let pdk = kit_without(&build_dir("missing_cell_row_kit"), "nand2_4");
+    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pending/missing_nand2_4/signoff/pending");
+    let output = job(&build).args(["--cell", "nand2_4", "--pending"]).arg(case).env("PDK_ROOT", &pdk).output().unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr).to_string();
     assert!(output.status.success(), "{}", text(&output));
-    assert!(stderr.contains("hd lacks cell buf_8") && stderr.contains("sky130_fd_sc_hd__buf_8"), "{stderr}");
+    assert!(stderr.contains("hd lacks cell nand2_4") && stderr.contains("sky130_fd_sc_hd__nand2_4"), "{stderr}");
     let liberty = fs::read_to_string(build.join(LIBERTY)).unwrap();
-    assert!(liberty.contains("cell (\"sky130_fd_sc_hd__inv_2\")") && !liberty.contains("buf_8"), "{liberty}");
+    assert!(liberty.contains("cell (\"sky130_fd_sc_hd__inv_2\")") && !liberty.contains("nand2_4"), "{liberty}");
     let report = fs::read_to_string(build.join("reports/ci.md")).unwrap();
-    assert!(report.contains("| hd | inv_2, nor2_1, clkbuf_4 | buf_8 |"), "{report}");
+    assert!(report.contains("| hd | inv_2, nor2_1, clkbuf_4 | nand2_4 |"), "{report}");
+}
+
+#[test]
+fn kit_without_the_aggressor_fails_naming_it() {
+    // buf_8 left out by its row, but the holding playback needs it as the aggressor
+    let build = build_dir("missing_aggressor");
+    let pdk = kit_without(&build_dir("missing_aggressor_kit"), "buf_8");
+    let output = job(&build).args(["--cell", "buf_8", "--pending"]).arg(missing_cell_case()).env("PDK_ROOT", &pdk).output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(!output.status.success(), "the job passed without its aggressor: {}", text(&output));
+    let netlist = pdk.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    assert!(
+        stderr.contains("the holding playback's aggressor sky130_fd_sc_hd__buf_8 is not in the kit netlist")
+            && stderr.contains(&netlist.display().to_string()),
+        "{stderr}"
+    );
+    assert!(!build.join("current").exists());
 }
 
 // ---------------------------------------------------------------------------
