@@ -277,6 +277,34 @@ fn capacitance_frequency_keeps_its_figures() {
     assert_quotes(&values, &[("capacitance_at_100", FF, "2.23"), ("capacitance_at_1e8", FF, "1.29")]);
 }
 
+// signoff/pending, swank:holding_share:hd/buf_8/held_high
+#[test]
+fn holding_gate_feedback_keeps_its_figures() {
+    let template =
+        Template { file: "review/holding_gate_feedback.sp", library: Library::Hd, models: Models::Kit(Process::Tt), cells: &["buf_8"] };
+    let (found, _) = load_cells(&kit(), Library::Hd, &["buf_8"]).unwrap();
+    let mut held = found["buf_8"].clone();
+    // the gate of the devices on the output, the output stage's input
+    let gates: BTreeSet<String> =
+        held.devices.iter().filter(|d| d.nodes[0] == "X" || d.nodes[2] == "X").map(|d| d.nodes[1].clone()).collect();
+    assert_eq!(gates.len(), 1, "buf_8's output stage has one gate node: {gates:?}");
+    let gate = gates.into_iter().next().unwrap();
+    held.name = "buf_8_gate_held".to_string();
+    for device in &mut held.devices {
+        for node in &mut device.nodes {
+            if *node == gate {
+                *node = "G".to_string();
+            }
+        }
+    }
+    held.ports.push("G".to_string());
+    let figures = names(&["peak_kit", "peak_gate_held", "gate_dip"]);
+    let extra = vec![("gate_held", held.to_spice()), ("gate_node", gate.clone())];
+    let values = run_one("holding_gate_feedback", &render(&template, extra, "holding_gate_feedback", &figures).unwrap());
+    const MV: f64 = 1e-3;
+    assert_quotes(&values, &[("peak_kit", MV, "1340.1"), ("peak_gate_held", MV, "1333.4"), ("gate_dip", MV, "-26.3")]);
+}
+
 // ---------------------------------------------------------------------------
 // Slow-cold drive decks, quoted in reports/full.md section 9
 // ---------------------------------------------------------------------------
