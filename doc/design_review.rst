@@ -191,7 +191,7 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
      - A holding model with one output capacitance at the rail erred by up to 5.9 mV.
      - medium
      - Output capacitance over output voltage and a charge table in the holding model.
-     - Output capacitance at 17 biases from -0.5 Vdd to 1.5 Vdd for every held and disabled state, over
+     - Output capacitance at the 81 points of the I-V table, -0.5 Vdd to 1.5 Vdd, for every held and disabled state, over
        temperature (README section 4): ``src/measure/sweep.rs`` tests ``step_check_holds_its_limit_both_ways``,
        ``step_past_the_limit_fails_the_results`` and ``capacitance_biases_span_the_iv_table``,
        ``tests/sweeps.rs`` ``hd_inv_2_sweeps_at_tt``. The charge table of ``src/fit/model.rs`` (tests

@@ -71,11 +71,13 @@ pub const FORCE_FREE: f64 = 1e21;
 pub const DISABLED_GMIN: f64 = 1e-18;
 pub const DISABLED_ABSTOL: f64 = 1e-16;
 
-/// Capacitance biases, -0.5 vdd to 1.5 vdd in vdd/8 steps: the span of the
-/// I-V table, which the holding subcircuit's charge table must cover.
-pub const CAPACITANCE_STEPS_PER_VDD: usize = 8;
-pub const CAPACITANCE_STEPS_BELOW_ZERO: usize = 4;
-pub const CAPACITANCE_POINTS: usize = 17;
+/// Capacitance biases, -0.5 vdd to 1.5 vdd in vdd/40 steps: the points of the
+/// I-V table, which the holding subcircuit's charge table must cover. In
+/// vdd/8 steps the straight capacitance between points put -1.73 mV on the
+/// playback of hd inv_2 held high at tt_025C_1v80 (CI run at a46382e).
+pub const CAPACITANCE_STEPS_PER_VDD: usize = 40;
+pub const CAPACITANCE_STEPS_BELOW_ZERO: usize = 20;
+pub const CAPACITANCE_POINTS: usize = 81;
 
 /// Frequency of the capacitance, low enough for weakly held internal nodes to
 /// follow the output: hd nor2_1 and ebufn_2 gave figures within 0.02 % of
@@ -171,11 +173,12 @@ impl SweepSetup {
         (0..IV_POINTS).map(|k| IV_LOW_END * self.vdd + k as f64 * step).collect()
     }
 
-    /// Capacitance biases; a step of vdd/8 keeps 0 V and vdd exact grid
-    /// points.
+    /// Capacitance biases, the I-V table's voltages; 0 V and vdd are exact
+    /// grid points.
     pub fn capacitance_voltages(&self) -> Vec<f64> {
-        let step = self.vdd / CAPACITANCE_STEPS_PER_VDD as f64;
-        (0..CAPACITANCE_POINTS).map(|b| (b as f64 - CAPACITANCE_STEPS_BELOW_ZERO as f64) * step).collect()
+        // steps times vdd, then divided, so that 0, vdd/2 and vdd come out exact
+        let steps = CAPACITANCE_STEPS_PER_VDD as f64;
+        (0..CAPACITANCE_POINTS).map(|b| (b as f64 - CAPACITANCE_STEPS_BELOW_ZERO as f64) * self.vdd / steps).collect()
     }
 
     fn instance(&self, name: &str, output_node: &str) -> Result<String> {
@@ -1009,8 +1012,8 @@ mod tests {
 
     /// Disabled currents rising straight through zero at 0.3 V, plus 0.6 V a
     /// disabled vector and 0.1 V a temperature; capacitance of 1 fF a state
-    /// in loop order, 0.1 fF a bias and 0.5 fF a temperature, and a step
-    /// figure equal to the ac figure at its point.
+    /// in loop order, 0.1 fF each vdd/8 of bias and 0.5 fF a temperature, and
+    /// a step figure equal to the ac figure at its point.
     fn capacitance_and_disabled_figures(setup: &SweepSetup) -> BTreeMap<String, f64> {
         let mut figures = BTreeMap::new();
         figures.insert("bias_points".to_string(), CAPACITANCE_POINTS as f64);
@@ -1028,7 +1031,8 @@ mod tests {
             }
             for (s, (_, key, _)) in output_states(setup).unwrap().iter().enumerate() {
                 for b in 0..CAPACITANCE_POINTS {
-                    figures.insert(format!("cout_{key}_t{t}_v{b}"), (1.0 + s as f64 + 0.1 * b as f64 + 0.5 * t as f64) * 1e-15);
+                    let eighths = 8.0 * b as f64 / CAPACITANCE_STEPS_PER_VDD as f64;
+                    figures.insert(format!("cout_{key}_t{t}_v{b}"), (1.0 + s as f64 + 0.1 * eighths + 0.5 * t as f64) * 1e-15);
                 }
             }
         }
@@ -1063,9 +1067,10 @@ mod tests {
         assert!(text.contains("foreach t 25 150\n"));
         assert!(text.contains("dc vforce -9e-1 2.7e0 4.5e-2\n"));
         assert_eq!(text.matches("foreach s low_a1_b1 high_a0_b1 high_a1_b0\n").count(), 3);
-        let biases = "(-9e-1) (-6.75e-1) (-4.5e-1) (-2.25e-1) 0e0 2.25e-1 4.5e-1 6.75e-1 9e-1 1.125e0 1.35e0 1.575e0 1.8e0 2.025e0 2.25e0 2.475e0 2.7e0";
+        let biases = number_list(&setup.capacitance_voltages());
+        assert!(biases.starts_with("(-9e-1) (-8.55") && biases.ends_with(" 2.7e0") && biases.matches(' ').count() == 80, "{biases}");
         assert!(text.contains(&format!("\ncompose biases values {biases}\n")), "{text}");
-        assert!(text.contains("\n    while b < 17\n"));
+        assert!(text.contains("\n    while b < 81\n"));
         assert!(text.contains("\n      ac lin 1 1e2 1e2\n"));
         assert!(text.contains("\n    if k = 3\n      option gmin = 1e-18\n      option abstol = 1e-16\n"));
         // held low A=1 B=1 at 0.9 V and 25 C
@@ -1093,8 +1098,8 @@ mod tests {
         // the step runs on the first disabled vector
         assert!(text.contains("let from = level_{$pin}[2]\n"));
         assert!(deck.figures.contains(&"iv_off_a1_t1_p80".to_string()));
-        assert!(deck.figures.contains(&"cout_off_a0_t1_v16".to_string()));
-        assert!(!deck.figures.contains(&"cout_off_a0_t1_v17".to_string()));
+        assert!(deck.figures.contains(&"cout_off_a0_t1_v80".to_string()));
+        assert!(!deck.figures.contains(&"cout_off_a0_t1_v81".to_string()));
         assert!(!deck.figures.contains(&"rout_off_a0_t0".to_string()));
 
         let states = disabled_states(&setup).unwrap();
@@ -1142,11 +1147,13 @@ mod tests {
             let mut setup = setup("inv_2", 1.0);
             setup.vdd = vdd;
             let (biases, iv) = (setup.capacitance_voltages(), setup.iv_voltages());
-            assert_eq!(biases.len(), 17);
-            assert!((biases[0] - iv[0]).abs() < 1e-12 && (biases[16] - iv[IV_POINTS - 1]).abs() < 1e-12, "{vdd} V: {biases:?}");
-            assert!(biases.windows(2).all(|b| (b[1] - b[0] - vdd / 8.0).abs() < 1e-12), "{vdd} V: {biases:?}");
+            assert_eq!(biases.len(), IV_POINTS);
+            let last = CAPACITANCE_POINTS - 1;
+            assert!((biases[0] - iv[0]).abs() < 1e-12 && (biases[last] - iv[IV_POINTS - 1]).abs() < 1e-12, "{vdd} V: {biases:?}");
+            assert!(biases.windows(2).all(|b| (b[1] - b[0] - vdd / 40.0).abs() < 1e-12), "{vdd} V: {biases:?}");
+            assert!(biases.iter().zip(&iv).all(|(b, v)| (b - v).abs() < 1e-12), "{vdd} V: the I-V points");
             // the rails are exact grid points, and the step sits at mid-supply
-            assert_eq!((biases[4], biases[12]), (0.0, vdd));
+            assert_eq!((biases[20], biases[60]), (0.0, vdd));
             assert_eq!(biases[STEP_BIAS_INDEX], 0.5 * vdd);
         }
     }
@@ -1159,18 +1166,18 @@ mod tests {
 
     #[test]
     fn biases_read_by_ngspice_are_checked() {
-        // a step at 1.8 V is 0.225 V, so the limit is 22.5 uV
+        // a step at 1.8 V is 45 mV, so the limit is 4.5 uV
         let setup = setup("ebufn_2", 1.0);
         let mut figures = iv_figures(&setup, &[("low_a0_te_b0", 6e-4), ("high_a1_te_b0", -4e-4)]);
         figures.extend(vt_figures(&setup));
         figures.extend(capacitance_and_disabled_figures(&setup));
         sweep_results(&setup, &figures).unwrap();
-        for shift in [22e-6, -22e-6] {
+        for shift in [4.4e-6, -4.4e-6] {
             let mut near = figures.clone();
             near.insert("bias_v0".into(), -0.9 + shift);
             sweep_results(&setup, &near).unwrap();
         }
-        for shift in [23e-6, -23e-6] {
+        for shift in [4.6e-6, -4.6e-6] {
             let mut off = figures.clone();
             off.insert("bias_v0".into(), -0.9 + shift);
             let error = sweep_results(&setup, &off).unwrap_err();
@@ -1180,7 +1187,7 @@ mod tests {
         // compose reading the four negative biases as one difference
         let mut garbled = figures.clone();
         garbled.insert("bias_points".into(), 14.0);
-        assert!(sweep_results(&setup, &garbled).unwrap_err().message.contains("read 14 capacitance biases, 17 expected"));
+        assert!(sweep_results(&setup, &garbled).unwrap_err().message.contains("read 14 capacitance biases, 81 expected"));
         let mut missing = figures.clone();
         missing.remove("bias_v16");
         assert!(sweep_results(&setup, &missing).unwrap_err().message.contains("bias_v16"));
@@ -1408,7 +1415,7 @@ mod tests {
         assert!(sweep_results(&setup, &no_capacitance).unwrap_err().message.contains("cout_high_a0_b1_t1_v3"));
         // at 0 V, the lowest bias of the swing, a negative figure fails; at -0.5 Vdd it is kept
         let mut negative_capacitance = figures.clone();
-        negative_capacitance.insert("cout_low_a1_b1_t0_v4".into(), -1e-16);
+        negative_capacitance.insert(format!("cout_low_a1_b1_t0_v{CAPACITANCE_STEPS_BELOW_ZERO}"), -1e-16);
         assert!(sweep_results(&setup, &negative_capacitance).unwrap_err().message.contains("not a positive capacitance"));
         let mut forward_biased = figures.clone();
         forward_biased.insert("cout_low_a1_b1_t0_v0".into(), -1e-16);

@@ -48,7 +48,11 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
                 let bound = if error.abs() <= GLITCH_BOUND {
                     "met"
                 } else if p.miss_key().is_some_and(|k| judgement.left_out.contains(&k)) {
-                    "missed, left out"
+                    if p.corner.is_some() {
+                        "missed, left out"
+                    } else {
+                        "missed, listed"
+                    }
                 } else {
                     "missed"
                 };

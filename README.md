@@ -133,12 +133,14 @@ The conventions of the written figures are listed below; the run report gives th
 | `three_state_enable` | the edge follows a bus turnaround. The bus holds the level that the cell is about to drive until another driver switches it to the opposite rail at 20 ps, through a conductance of C over the full ramp of the arc's smallest index slew. That driver holds the bus for one cycle, the full ramp of the largest index slew and so the shortest cycle that holds the slowest edge, and lets go within the smallest full ramp, when the enable ramp starts. The bus must then stand within 1 % of the supply of its rail, and the supply energy is taken from the enable ramp. The run report gives each enable arc's widest delay move when the output is instead held at the rail from the operating point, over both edges at the four corners of the index |
 | `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level, which must lie further than that move from the resistor's rail; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
 | Output V-t | the times of the 5 to 95 % output crossings; each load's window is its share of 100 ns at 1600 fF, at least 2 ns, doubled up to three times in the deck until the output has passed 95 % of its swing |
-| Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at 17 output biases from -0.5 Vdd to 1.5 Vdd in Vdd/8 steps, for every held and disabled state, checked against the charge of a 20 mV output step at Vdd/2 |
+| Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at the 81 output voltages of the I-V table, -0.5 Vdd to 1.5 Vdd in Vdd/40 steps, for every held and disabled state, checked against the charge of a 20 mV output step at Vdd/2 |
 | `steady_state_current_tristate` | the disabled output, A=0 or A=1, with the least current at mid-supply; its floating level is checked against the operating point of the free output |
 | Three-state pin capacitance | charge over the swing from 0 to Vdd of the disabled output capacitance, averaged over A=0 and A=1 |
 
-The output capacitance spans the output I-V table, because a glitch takes a held output past its rails and the charge
-table of the holding subcircuit must cover the I-V table that it is placed beside. Below 0 V and above Vdd the figure
+The output capacitance is taken at every point of the output I-V table, because a glitch takes a held output past its
+rails and the charge table of the holding subcircuit must cover the I-V table that it is placed beside. In Vdd/8 steps
+the straight capacitance between points put -1.73 mV on the playback of hd inv_2 held high at tt_025C_1v80 (the CI
+run of commit a46382e), where Vdd/40 steps put -0.45 mV (run V of `reports/ci.md`). Below 0 V and above Vdd the figure
 is the small-signal capacitance at 100 Hz with the output's diffusion junctions forward biased (the n diffusions below
 0 V, the p diffusions above Vdd), and not a figure of any Liberty attribute. The three-state pin capacitance takes
 only the points from 0 to Vdd.
