@@ -90,9 +90,11 @@ of this project that covers it. A finding whose part is not built yet names its 
        ``temperature_axis_off_the_grid_and_in_its_last_interval`` (five temperatures, 60 C and 137.5 C against hand
        figures). The CI sweeps run every temperature of tt, ss and ff in one deck a process and cell, and CI writes
        Liberty at ss_n40C_1v44 and ff_150C_1v95 beside tt_025C_1v80 (``doc/ci_sample.rst``). The holding models at
-       60 C and 137.5 C from interpolated tables are played back at tt in CI (README section 7); four miss the
-       bound at 60 C and stand on ``signoff/pending`` as ``swank:holding:*/tt_060C_1v80/*``, and the switching half
-       is not built: ``swank:playback:interpolated_temperatures``.
+       60 C and 137.5 C from interpolated tables are played back at tt in CI and at every process in the full run
+       (README section 7), with the current's logarithm straight in 1/T between grid temperatures
+       (``src/fit/model.rs`` tests ``current_off_the_grid_in_an_inner_and_the_last_interval`` and
+       ``current_on_the_grid_is_its_column_and_off_the_table_fails``); the switching half is not built:
+       ``swank:playback:interpolated_temperatures``.
    * - 10
      - The nand2_4 holding resistances nearly meet when hot, so the table-swap fault vanishes at 150 C.
      - medium
@@ -199,8 +201,10 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
        ``charge_current_on_a_ramp_against_a_hand_figure`` and ``pwl_current_off_its_grid_against_a_hand_figure``
        hold the written subcircuit in ngspice to hand figures. Every run plays each model back against its
        transistor cell and reports the table model beside the linear form (section "Holding playback" of the run
-       report, run V of ``reports/ci.md``). The 1 mV share is missed by every model of the CI sample, by 1.9 to
-       28.0 mV, and each miss stands on ``signoff/pending`` as ``swank:holding_share:*`` with its figure.
+       report, run V of ``reports/ci.md``). The 1 mV share is met at 39 of the 124 places played in CI, and each
+       model that misses it somewhere stands on ``signoff/pending`` as ``swank:holding_share:*`` with its worst
+       figure; in the two-stage cells the output stage's gate feedback is most of the error
+       (``tests/cases/review/holding_gate_feedback.sp``).
    * - 15
      - Two jobs that both succeed could move ``tables/`` and ``lib/`` in turn, so sign-off would read one job's
        tables beside the other's Liberty.

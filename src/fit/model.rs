@@ -135,10 +135,46 @@ pub fn charge_table(capacitance: &Table2, temperature: f64, voltages: &[f64], sw
 // Fits
 // ---------------------------------------------------------------------------
 
-/// I-V column with its voltages
-fn current_column(iv: &Table2, temperature: f64) -> Result<Vec<(f64, f64)>> {
-    let currents = currents_at(iv, temperature)?;
-    Ok(iv.x.iter().copied().zip(currents).collect())
+/// kelvin of a temperature in C
+const ZERO_CELSIUS: f64 = 273.15;
+
+/// Current between two grid temperatures. Where both currents have one sign,
+/// the logarithm of the current is taken as straight in 1/T, as a junction's
+/// or a leaking device's current is; elsewhere the current is straight in T.
+/// Straight in T, hd ebufn_2 disabled with A=1 erred by -25.8 mV at 60 C in
+/// the CI playback of commit f88d24f, and hd nor2_1 held high by -16.4 mV.
+pub fn current_between(low: (f64, f64), high: (f64, f64), temperature: f64) -> Result<f64> {
+    let ((t0, i0), (t1, i1)) = (low, high);
+    if !(t0 < t1 && temperature >= t0 && temperature <= t1) {
+        fail!("{temperature} C lies outside the interval {t0} to {t1} C");
+    }
+    if ![i0, i1, t0, t1, temperature].iter().all(|v| v.is_finite()) {
+        fail!("a current or temperature is not finite");
+    }
+    if i0 * i1 > 0.0 {
+        let inverse = |t: f64| 1.0 / (t + ZERO_CELSIUS);
+        let u = (inverse(temperature) - inverse(t0)) / (inverse(t1) - inverse(t0));
+        Ok(i0.signum() * ((1.0 - u) * i0.abs().ln() + u * i1.abs().ln()).exp())
+    } else {
+        let w = (temperature - t0) / (t1 - t0);
+        Ok((1.0 - w) * i0 + w * i1)
+    }
+}
+
+/// I-V column with its voltages; off the grid, by `current_between`
+pub fn current_column(iv: &Table2, temperature: f64) -> Result<Vec<(f64, f64)>> {
+    if iv.y.contains(&temperature) {
+        let currents = currents_at(iv, temperature)?;
+        return Ok(iv.x.iter().copied().zip(currents).collect());
+    }
+    let Some(upper) = iv.y.iter().position(|&t| t > temperature).filter(|&k| k > 0) else {
+        fail!("{temperature} C lies outside the table's temperatures {:?}", iv.y)
+    };
+    let (t0, t1) = (iv.y[upper - 1], iv.y[upper]);
+    iv.x.iter()
+        .zip(&iv.values)
+        .map(|(&v, row)| Ok((v, current_between((t0, row[upper - 1]), (t1, row[upper]), temperature)?)))
+        .collect()
 }
 
 /// held state of a cell
@@ -154,8 +190,10 @@ pub fn held_model(
     let label = format!("{cell} {} at {temperature} C", state.name());
     let in_model = |e: crate::Error| e.context(&label);
     let table = iv.table(state);
-    let resistance = holding_resistance(table, state, vdd, temperature).map_err(in_model)?;
     let current = current_column(table, temperature).map_err(in_model)?;
+    // the linear form's resistance from the same column
+    let column = Table2::new(current.iter().map(|p| p.0).collect(), vec![temperature], current.iter().map(|p| vec![p.1]).collect())?;
+    let resistance = holding_resistance(&column, state, vdd, temperature).map_err(in_model)?;
     let voltages: Vec<f64> = current.iter().map(|p| p.0).collect();
     let (charge, charge_span) = charge_table(capacitance.table(state), temperature, &voltages, (0.0, vdd)).map_err(in_model)?;
     let vector = match state {
@@ -260,6 +298,46 @@ mod tests {
         assert!(charge_table(&table(), 150.0, &[0.5], (0.0, 2.0)).is_err());
         assert!(charge_table(&table(), 25.0, &[], (0.0, 2.0)).is_err());
         assert!(charge_table(&table(), 25.0, &[f64::NAN], (0.0, 2.0)).is_err());
+    }
+
+    /// currents at -40, 25 and 150 C, all differing, one row changing sign
+    fn iv() -> Table2 {
+        Table2::new(
+            vec![-0.5, 0.0, 1.0],
+            vec![-40.0, 25.0, 150.0],
+            vec![vec![-1e-9, -4e-9, -6.4e-8], vec![-1e-6, 2e-6, 3e-6], vec![2e-4, 3e-4, 5e-4]],
+        )
+        .unwrap()
+    }
+
+    fn arrhenius(i0: f64, i1: f64, t0: f64, t1: f64, t: f64) -> f64 {
+        let k = |t: f64| 1.0 / (t + 273.15);
+        let u = (k(t) - k(t0)) / (k(t1) - k(t0));
+        i0.signum() * (i0.abs().ln() * (1.0 - u) + i1.abs().ln() * u).exp()
+    }
+
+    #[test]
+    fn current_off_the_grid_in_an_inner_and_the_last_interval() {
+        let inner = current_column(&iv(), 0.0).unwrap();
+        assert!((inner[0].1 - arrhenius(-1e-9, -4e-9, -40.0, 25.0, 0.0)).abs() < 1e-21, "{inner:?}");
+        // a sign change between the grid points mixes straight in T: 40/65 of the way
+        assert!((inner[1].1 - (-1e-6 + 3e-6 * 40.0 / 65.0)).abs() < 1e-18, "{inner:?}");
+        let last = current_column(&iv(), 137.5).unwrap();
+        assert!((last[2].1 - arrhenius(3e-4, 5e-4, 25.0, 150.0, 137.5)).abs() < 1e-16, "{last:?}");
+        assert!((last[0].1 - arrhenius(-4e-9, -6.4e-8, 25.0, 150.0, 137.5)).abs() < 1e-20, "{last:?}");
+        // between the straight and the geometric mean, and below the straight mix for a growing current
+        let straight = 4e-9 + (6.4e-8 - 4e-9) * 112.5 / 125.0;
+        assert!(last[0].1.abs() < straight && last[0].1.abs() > 4e-9, "{last:?}");
+    }
+
+    #[test]
+    fn current_on_the_grid_is_its_column_and_off_the_table_fails() {
+        let on = current_column(&iv(), 25.0).unwrap();
+        assert_eq!(on, vec![(-0.5, -4e-9), (0.0, 2e-6), (1.0, 3e-4)]);
+        assert!(current_column(&iv(), 150.5).is_err());
+        assert!(current_column(&iv(), -40.5).is_err());
+        assert!(current_between((25.0, 1.0), (25.0, 2.0), 25.0).is_err());
+        assert!(current_between((25.0, f64::NAN), (100.0, 2.0), 50.0).is_err());
     }
 
     #[test]

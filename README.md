@@ -223,7 +223,12 @@ The limits of the playback are listed below.
 | Holding model's share of the bound | 1 mV | the design's allocation of the 15 mV | reported; the model stays written and the miss stands on `signoff/pending` as `swank:holding_share:LIB/CELL/MODEL`, which the accuracy gate does not count; without that row the job fails |
 
 The holding models are also played back between grid temperatures, at 60 C and at 137.5 C, from tables
-interpolated over temperature against the transistor cell run at the same temperature, to the same bound: at tt in
+interpolated over temperature against the transistor cell run at the same temperature, to the same bound. Between
+grid temperatures a current whose two grid figures have one sign is interpolated with its logarithm straight in 1/T,
+as a junction's or a leaking device's current is, and straight in T elsewhere; the capacitance is straight in T.
+Straight in T alone, the current put -25.8 mV on hd ebufn_2 disabled with A=1 at 60 C and -16.4 mV on hd nor2_1
+held high (the CI run of commit f88d24f), both on the outward edge of the largest coupling. The models are played
+back there at tt in
 the CI sample and at every process in the full run. No file holds those models, so a miss there stands on
 `signoff/pending` under the corner name of its temperature (`swank:holding:hd/tt_060C_1v80/nor2_1/held_high`), and
 the row `swank:playback:interpolated_temperatures` stays until none does. The
