@@ -12,6 +12,7 @@ use swank::kit::Kit;
 use swank::spice::runner::Runner;
 use swank::measure::sweep::{
     sweep_deck, sweep_results, DisabledOutput, Edge, IvTables, OutputResistances, StepCheck, SweepSetup, CAPACITANCE_POINTS,
+    CAPACITANCE_STEPS_PER_VDD,
     VT_LOADS,
 };
 use swank::table::Table2;
@@ -161,7 +162,7 @@ fn hd_ebufn_2_disabled_output_at_tt() {
         d.capacitance.x.iter().zip(column).filter(|(v, _)| **v >= 0.0 && **v <= setup.vdd).map(|(_, c)| c).collect()
     };
     let all: Vec<f64> = sweeps.disabled.iter().flat_map(swing).collect();
-    assert_eq!(all.len(), 2 * 9);
+    assert_eq!(all.len(), 2 * (CAPACITANCE_STEPS_PER_VDD + 1));
     assert!(all.iter().any(|&c| c < off) && all.iter().any(|&c| c > off), "{off:e} against {all:?}");
     eprintln!(
         "hd ebufn_2 at 25 C: tristate curve of {}, {:.3e} ohm at mid-supply, driver-off capacitance {:.3} fF",
