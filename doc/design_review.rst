@@ -186,7 +186,8 @@ run that covers it here, or the row of ``signoff/pending`` where its part is not
        ladder (1237.8 ohm, 52.1 fF to ground, 104.5 fF coupling) at tt_025C_1v80; only the nor2_1 case's reference
        deck reads the copied netlist ``tests/fixtures/sky130_fd_sc_hd__nor2_1.spice``. ``doc/faults.rst`` gives the
        hand calculation of each case and the runs F1 to F8 that confirm it (clean +0.5 and +0.2 mV, faulted -126.3
-       and -43.3 mV); ``tests/cases.rs`` ``fixture_equals_the_kit_cell``. CI runs ``swank cases`` clean and the
+       and -43.3 mV; clean +0.3 and +0.1 mV in run V of ``reports/ci.md``, after the capacitance moved to the I-V
+       table's points); ``tests/cases.rs`` ``fixture_equals_the_kit_cell``. CI runs ``swank cases`` clean and the
        sign-off's faults check runs both patches (run V of ``reports/ci.md``). The third fault stands on
        ``swank:faults:coupling_scaled`` and ``swank:faults:doc``.
    * - 14

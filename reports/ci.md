@@ -26,8 +26,8 @@ and four sign-off configurations.
 | S | 1c58ebd | `taskset -c 2-7 target/release/swank run --sample ci` again in the clone of run Q, warm cache |
 | T | cf86839 | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, 28 cell-corners; run U beside it on cores 0 and 1 |
 | U | cf86839 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, 28 cell-corners |
-| V | a46382e | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners with the holding playback, alone on the machine |
-| W | 06ea5c4 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside the full run Y of `reports/full.md` on cores 2 to 7 |
+| V | 7f00425 | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners with the holding playback, alone on the machine |
+| W | 7f00425 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside the full run Y of `reports/full.md` on cores 2 to 7 |
 
 ## 2. Results
 
@@ -91,39 +91,41 @@ beside the main job, now also renders and runs the review decks of `tests/review
 
 Runs V and W add the holding models of every cell, held state and corner of the sample, the disabled ebufn_2 at
 both levels of A, their playback against the transistor cells at the three corners and at 60 C and 137.5 C at tt
-(README section 7), the subcircuit files and their load check, the output capacitance at 17 biases, and the named
-cases of the two holding faults, which the sign-off of `ci_hd` plants. Commit 06ea5c4 differs from a46382e in a
-review deck, its test and the reasons of `signoff/pending`.
+(README section 7), the subcircuit files and their load check, the output capacitance at the 81 points of the I-V
+table, and the named cases of the two holding faults, which the sign-off of `ci_hd` plants.
 
 | Figure, with the holding playback | Value | Run |
 |---|---|---|
-| Wall time of `.ci/run`, 8 cores | 790 s as `.ci/run` prints it (13 min 10 s under `time`) | V |
+| Wall time of `.ci/run`, 8 cores | 706 s as `.ci/run` prints it (11 min 46 s under `time`) | V |
 | Wall time of `.ci/run`, 2 cores | see below | W |
-| Main job wall time, 8 cores | 444.4 s in the run report | V |
+| Main job wall time, 8 cores | 358.7 s in the run report | V |
 | Decks and ngspice runs of the main job | 567 and 567 | V |
-| Summed ngspice time of the main job | 3405.5 s | V |
-| Holding playback decks and their ngspice time | 124 decks, 983.0 s, the longest 22.7 s | V |
-| Sweep decks and their ngspice time | 28 decks, 451.9 s, the longest 38.1 s | V |
+| Summed ngspice time of the main job | 2755.2 s | V |
+| Holding playback decks and their ngspice time | 124 decks, 836.7 s, the longest 20.4 s | V |
+| Sweep decks and their ngspice time | 28 decks, 400.9 s, the longest 30.2 s | V |
 | Subcircuit files written and loaded by ngspice with no error or warning | 6 of 6 | V |
 | Summed ngspice time over wall time over workers | 0.96 | V |
-| Runner overhead over ngspice time | 0.48 % | V |
-| Largest resident set of one process in `.ci/run`; the main job | 633 MB; 382 MB | V |
+| Runner overhead over ngspice time | 0.49 % | V |
+| Largest resident set of one process in `.ci/run`; the main job | 640 MB; 382 MB | V |
 | Liberty at tt_025C_1v80 and the hd holding subcircuits against `models/samples/` | equal (`signoff`'s `rebuilt` check) | V |
 | Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four; `faults` 2 of 2 in `ci_hd` | V |
-| Named fault cases, clean, glitch error | +0.5 mV (nand2_4 held high), +0.2 mV (nor2_1 held high) | V |
-| Holding models played back; within 15 mV; within the 1 mV share | 124; 119; 13 | V |
-| Rows of `signoff/pending` printed | 66 | V |
+| Named fault cases, clean, glitch error | +0.3 mV (nand2_4 held high), +0.1 mV (nor2_1 held high) | V |
+| Holding models played back; within 15 mV; within the 1 mV share | 124; 123; 39 | V |
+| Rows of `signoff/pending` printed | 58 | V |
 
-The five misses of the 15 mV bound are hdll ebufn_2 disabled with A=0 at ff_150C_1v95 (-16.5 mV), left out of its
-subcircuit file, and four models at 60 C (hd and hdll nor2_1 held high, -16.7 and -15.1 mV; hd and hdll ebufn_2
-disabled with A=1, -24.7 and -28.0 mV), which no file holds. Each stands on `signoff/pending` under `swank:holding:`.
-The 1 mV share is met at 13 places, all by held-low models (inv_2 at every place but 60 C, nor2_1 at
-ss_n40C_1v44, hd nand2_4 at tt_025C_1v80, hdll clkbuf_4 at ff_150C_1v95 and 137.5 C), and by no model at every place
-it was played, so each model stands on the list under `swank:holding_share:` with its worst figure. In the two-stage cells the error is mostly the output stage's gate following the output through its Miller
-capacitance, which the review deck `tests/cases/review/holding_gate_feedback.sp` shows on hd buf_8 held high: with
-that gate held by an ideal source the transistor peak moves by 6.7 mV and lies within 1 mV of the model. The main
-job's peak resident set grew from 137 MB (run T) to 382 MB, and the summed ngspice time by 82 %, of which the
-playback is 983 s.
+The one miss of the 15 mV bound is hdll ebufn_2 disabled with A=0 at ff_150C_1v95 (-15.1 mV), which is left out of
+its subcircuit file and stands on `signoff/pending` under `swank:holding:`. Each model that misses the 1 mV share at
+some place of the sample stands on the list under `swank:holding_share:` with its worst figure. In the two-stage
+cells the error is mostly the output stage's gate following the output through its Miller capacitance, which the
+review deck `tests/cases/review/holding_gate_feedback.sp` shows on hd buf_8 held high: with that gate held by an
+ideal source the transistor peak moves by 6.7 mV and lies within 1 mV of the model. The main job's peak resident set
+grew from 137 MB (run T) to 382 MB.
+
+Two changes of this work were measured by CI runs of the same bench before run V, made as run V was; their run
+reports are not committed, and their figures are quoted here. With the output capacitance in Vdd/8 steps (commit a46382e), hd inv_2 held high erred
+by -1.73 mV at tt_025C_1v80, and -0.45 mV in Vdd/40 steps (run V). With the current straight in T between grid
+temperatures (commit f88d24f), hd ebufn_2 disabled with A=1 erred by -25.8 mV at 60 C and hd nor2_1 held high by
+-16.4 mV, past the bound; with its logarithm straight in 1/T they are +6.7 and -10.6 mV, within it (run V).
 
 ## 3. ngspice time of each cell-corner
 
