@@ -484,6 +484,107 @@ mod tests {
         assert_eq!(largest_magnitude(&[2.0, -3.0]).unwrap(), 1);
     }
 
+    fn held_model() -> HoldingModel {
+        HoldingModel {
+            cell: "sky130_fd_sc_hd__inv_2".to_string(),
+            pin: "Y".to_string(),
+            key: "held_low".to_string(),
+            vector: "A=1".to_string(),
+            hold: Hold::Held { state: crate::kit::cells::HeldState::Low, rail: 0.0, resistance: 700.0 },
+            temperature: 25.0,
+            current: vec![(-0.9, -1e-3), (0.0, 0.0), (2.7, 4e-3)],
+            charge: vec![(-0.9, -1e-15), (0.0, 0.0), (2.7, 3e-15)],
+            charge_span: (-0.9, 2.7),
+        }
+    }
+
+    fn netlist(name: &str, output: &str) -> CellNetlist {
+        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", output].map(String::from).to_vec();
+        CellNetlist { name: name.to_string(), ports, devices: vec![] }
+    }
+
+    /// figures of a sound run: glitches of 0.1 V a bench that come back to a tenth
+    fn sound_figures() -> BTreeMap<String, f64> {
+        let mut figures = BTreeMap::new();
+        for edge in edges() {
+            let sign = if edge == Edge::Rise { 1.0 } else { -1.0 };
+            for k in 0..COUPLINGS.len() {
+                let t = tag(edge, k);
+                for (name, value) in [
+                    ("ref_quiet", 0.0),
+                    ("ref_peak", 0.1 * sign),
+                    ("ref_end", 0.01 * sign),
+                    ("tab_peak", 0.1002 * sign),
+                    ("tab_end", 0.01 * sign),
+                    ("tab_low", -0.1),
+                    ("tab_high", 0.1),
+                    ("lin_peak", 0.09 * sign),
+                ] {
+                    figures.insert(format!("{name}_{t}"), value);
+                }
+            }
+        }
+        figures
+    }
+
+    #[test]
+    fn results_need_every_figure_a_sense_a_recovery_and_the_table() {
+        let (model, aggressor, victim) = (held_model(), netlist("sky130_fd_sc_hd__buf_8", "X"), netlist("sky130_fd_sc_hd__inv_2", "Y"));
+        let bench = Bench {
+            place: "hd tt_025C_1v80".to_string(),
+            vdd: 1.8,
+            models: String::new(),
+            model_files: vec![],
+            aggressor: &aggressor,
+            victim: &victim,
+            model: &model,
+        };
+        let playback = playback_results(&bench, &sound_figures()).unwrap();
+        assert_eq!(playback.points.len(), 2 * COUPLINGS.len());
+        assert!((playback.worst().unwrap().table_error().abs() - 0.2e-3).abs() < 1e-12);
+        // a missing figure, a glitch of the wrong sense, no recovery, a pin off its table
+        let mut missing = sound_figures();
+        missing.remove("tab_peak_fall_c3");
+        assert!(playback_results(&bench, &missing).unwrap_err().message.contains("tab_peak_fall_c3"));
+        let mut sense = sound_figures();
+        sense.insert("ref_peak_rise_c0".to_string(), -0.1);
+        assert!(playback_results(&bench, &sense).unwrap_err().message.contains("wrong sense"));
+        let mut late = sound_figures();
+        late.insert("ref_end_fall_c2".to_string(), -0.051);
+        assert!(playback_results(&bench, &late).unwrap_err().message.contains("still"));
+        let mut off = sound_figures();
+        off.insert("tab_high_rise_c5".to_string(), 2.71);
+        assert!(playback_results(&bench, &off).unwrap_err().message.contains("off its current table"));
+        // just inside the recovery limit
+        let mut inside = sound_figures();
+        inside.insert("ref_end_fall_c2".to_string(), -0.049);
+        assert!(playback_results(&bench, &inside).is_ok());
+    }
+
+    #[test]
+    fn deck_declares_every_figure_it_measures() {
+        let (model, aggressor, victim) = (held_model(), netlist("sky130_fd_sc_hd__buf_8", "X"), netlist("sky130_fd_sc_hd__inv_2", "Y"));
+        let bench = Bench {
+            place: "hd tt_025C_1v80".to_string(),
+            vdd: 1.8,
+            models: "* models".to_string(),
+            model_files: vec![],
+            aggressor: &aggressor,
+            victim: &victim,
+            model: &model,
+        };
+        let deck = playback_deck(&bench).unwrap();
+        deck.check().unwrap();
+        for figure in &deck.figures {
+            assert!(deck.text.contains(&format!("meas tran {figure} ")), "{figure} is never measured");
+        }
+        assert_eq!(deck.figures.len(), 2 * COUPLINGS.len() * 8);
+        // the aggressor takes the edge, the victim its held level
+        assert!(deck.text.contains("\nxagg_rise_c0 edge_rise 0 0 vdd vdd agg_rise_c0 sky130_fd_sc_hd__buf_8\n"), "{}", deck.text);
+        assert!(deck.text.contains("\nxref_rise_c0 hold_a 0 0 vdd vdd ref_rise_c0 sky130_fd_sc_hd__inv_2\n"), "{}", deck.text);
+        assert!(deck.text.contains("\nvhold_a hold_a 0 1.8e0\n"), "{}", deck.text);
+    }
+
     #[test]
     fn glitch_range_of_both_senses() {
         let mut fall = point(-0.3, -0.3);
