@@ -16,7 +16,7 @@ use crate::kit::Kit;
 use crate::measure::bench::{instance_nodes, level, pin_key, Edge};
 use crate::measure::sweep::{vector_label, CapacitanceTables, IvTables};
 use crate::playback::{AGGRESSOR_CELL, EDGE_RAMP, EDGE_START, GLITCH_BOUND};
-use crate::spice::deck::{render_text, Deck, OPTIONS};
+use crate::spice::deck::{render, Deck};
 use crate::spice::runner::Runner;
 use crate::table::Table2;
 use crate::write::subckt::table_subckt;
@@ -27,7 +27,6 @@ use crate::{fail, Error, Result};
 // ---------------------------------------------------------------------------
 
 /// the deck of every case
-const TEMPLATE: &str = include_str!("../../decks/coupled_ladder.sp");
 
 /// receiver at both far ends
 pub const RECEIVER_CELL: &str = "inv_2";
@@ -607,7 +606,6 @@ impl Circuit {
         let fields = [
             ("case", case.name.clone()),
             ("side", side.name().to_string()),
-            ("options", OPTIONS.to_string()),
             ("models", self.models.clone()),
             ("subcircuits", subcircuits),
             ("vdd", number(self.vdd)),
@@ -620,7 +618,7 @@ impl Circuit {
             ("max_step", number(MAX_STEP)),
             ("measures", measures.join("\n")),
         ];
-        let text = render_text(TEMPLATE, &fields).map_err(|e| e.context("template coupled_ladder"))?;
+        let text = render("coupled_ladder", &fields)?;
         let name = format!("case_{}_{}", case.name, side.name());
         let deck = Deck { name, text, includes: self.model_files.clone(), figures };
         deck.check()?;
@@ -988,9 +986,10 @@ mod tests {
 
     #[test]
     fn template_takes_the_options_once() {
-        assert_eq!(TEMPLATE.matches("{{options}}").count(), 1);
-        assert!(!TEMPLATE.contains(".option"));
-        assert!(TEMPLATE.starts_with("swank coupled ladder {{case}} {{side}}\n"));
+        let text = crate::spice::deck::template("coupled_ladder").unwrap();
+        assert_eq!(text.matches("{{options}}").count(), 1);
+        assert!(!text.contains(".option"));
+        assert!(text.starts_with("swank coupled ladder {{case}} {{side}}\n"));
     }
 
     #[test]

@@ -18,6 +18,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("pins",        include_str!("../../decks/pins.sp")),
     ("holding_playback", include_str!("../../decks/holding_playback.sp")),
     ("subckt_load", include_str!("../../decks/subckt_load.sp")),
+    ("coupled_ladder", include_str!("../../decks/coupled_ladder.sp")),
 ];
 
 /// A deck that holds this line fails on any ngspice warning too.
