@@ -98,6 +98,28 @@ impl Bench<'_> {
     pub fn stop_time(&self) -> f64 {
         EDGE_START + EDGE_RAMP + self.settle()
     }
+
+    /// The ladder's couplings of one edge, with their indexes. A disabled
+    /// victim floats with no holder, so its ladder stops where charge sharing
+    /// alone would take it off its I-V table (hd ebufn_2 disabled with A=0
+    /// floats at 0.08 V at ss and 125 C, and 30 fF took its transistor cell to
+    /// -0.733 V, past the table's -0.72 V). A held victim is clamped by its
+    /// holder and runs the whole ladder; should it leave its table, the run
+    /// fails.
+    pub fn couplings(&self, edge: Edge) -> Vec<(usize, f64)> {
+        let all = COUPLINGS.iter().copied().enumerate();
+        match self.model.hold {
+            Hold::Held { .. } => all.collect(),
+            Hold::Disabled { floating, .. } => {
+                let (first, last) = (self.model.current[0].0, self.model.current[self.model.current.len() - 1].0);
+                let room = match edge {
+                    Edge::Rise => last - floating,
+                    Edge::Fall => floating - first,
+                };
+                all.filter(|(_, c)| self.vdd * c / (c + VICTIM_LOAD) <= room).collect()
+            }
+        }
+    }
 }
 
 fn edges() -> [Edge; 2] {
@@ -132,7 +154,8 @@ fn benches(bench: &Bench, levels: &[(String, bool)]) -> Result<String> {
     let held = matches!(model.hold, Hold::Held { .. });
     let mut text = String::new();
     for edge in edges() {
-        for (k, coupling) in COUPLINGS.iter().enumerate() {
+        for (k, coupling) in &bench.couplings(edge) {
+            let (k, coupling) = (*k, coupling);
             let t = tag(edge, k);
             let input = format!("edge_{}", edge.name());
             writeln!(text, "* {} aggressor, {} F coupling", edge.name(), number(*coupling)).unwrap();
@@ -200,7 +223,7 @@ fn measures(bench: &Bench) -> String {
             Edge::Rise => "max",
             Edge::Fall => "min",
         };
-        for k in 0..COUPLINGS.len() {
+        for (k, _) in bench.couplings(edge) {
             let t = tag(edge, k);
             writeln!(text, "meas tran ref_quiet_{t} find v(ref_{t}) at={from}").unwrap();
             writeln!(text, "meas tran ref_peak_{t} {extreme} v(ref_{t}) from={from} to={stop}").unwrap();
@@ -244,7 +267,7 @@ pub fn playback_deck(bench: &Bench) -> Result<Deck> {
         Hold::Disabled { floating, .. } => {
             let mut lines = Vec::new();
             for edge in edges() {
-                for k in 0..COUPLINGS.len() {
+                for (k, _) in bench.couplings(edge) {
                     let t = tag(edge, k);
                     lines.push(format!(".ic v(ref_{t})={0} v(tab_{t})={0}", number(floating)));
                 }
@@ -273,7 +296,7 @@ pub fn playback_deck(bench: &Bench) -> Result<Deck> {
     )?;
     let mut figures = Vec::new();
     for edge in edges() {
-        for k in 0..COUPLINGS.len() {
+        for (k, _) in bench.couplings(edge) {
             figures.extend(bench_figures(edge, k, held));
         }
     }
@@ -386,7 +409,7 @@ pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Resul
     let (first, last) = (model.current[0].0, model.current[model.current.len() - 1].0);
     let mut points = Vec::new();
     for edge in edges() {
-        for (k, &coupling) in COUPLINGS.iter().enumerate() {
+        for (k, coupling) in bench.couplings(edge) {
             let t = tag(edge, k);
             let at = |e: crate::Error| e.context(format!("{label}, {} aggressor, coupling {coupling:e} F", edge.name()));
             let get = |name: &str| figure(figures, &format!("{name}_{t}")).map_err(at);
@@ -583,6 +606,36 @@ mod tests {
         assert!(deck.text.contains("\nxagg_rise_c0 edge_rise 0 0 vdd vdd agg_rise_c0 sky130_fd_sc_hd__buf_8\n"), "{}", deck.text);
         assert!(deck.text.contains("\nxref_rise_c0 hold_a 0 0 vdd vdd ref_rise_c0 sky130_fd_sc_hd__inv_2\n"), "{}", deck.text);
         assert!(deck.text.contains("\nvhold_a hold_a 0 1.8e0\n"), "{}", deck.text);
+    }
+
+    #[test]
+    fn a_floating_victim_runs_only_the_couplings_that_keep_it_on_its_table() {
+        let (aggressor, victim) = (netlist("sky130_fd_sc_hd__buf_8", "X"), netlist("sky130_fd_sc_hd__ebufn_2", "Z"));
+        let mut model = held_model();
+        let bench = |model: &HoldingModel| -> Vec<Vec<(usize, f64)>> {
+            let bench = Bench {
+                place: "hd ss_125C_1v44".to_string(),
+                vdd: 1.8,
+                models: String::new(),
+                model_files: vec![],
+                aggressor: &aggressor,
+                victim: &victim,
+                model,
+            };
+            edges().iter().map(|&e| bench.couplings(e)).collect()
+        };
+        assert!(bench(&model).iter().all(|c| c.len() == COUPLINGS.len()), "a held victim runs the whole ladder");
+        // floating at 0.08 V on a table from -0.9 V: 0.98 V of room below; 1.8 * 20/40 = 0.9 V fits, 1.8 * 30/50 = 1.08 V does not
+        model.hold = Hold::Disabled { level: "A=0".to_string(), floating: 0.08 };
+        let [rise, fall] = <[Vec<(usize, f64)>; 2]>::try_from(bench(&model)).unwrap();
+        assert_eq!(rise.len(), COUPLINGS.len());
+        assert_eq!(fall.len(), COUPLINGS.len() - 1);
+        assert_eq!(fall.last().unwrap().0, COUPLINGS.len() - 2);
+        // just past and just inside: 0.9 V of room takes 20 fF, 0.8999 V does not
+        model.hold = Hold::Disabled { level: "A=0".to_string(), floating: 0.0 };
+        assert_eq!(bench(&model)[1].len(), COUPLINGS.len() - 1);
+        model.hold = Hold::Disabled { level: "A=0".to_string(), floating: -0.0001 };
+        assert_eq!(bench(&model)[1].len(), COUPLINGS.len() - 2);
     }
 
     #[test]

@@ -21,7 +21,8 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
         "Each holding model is played back against its transistor-level cell, held by the same vector, under the \
          library's transistor-level {AGGRESSOR_CELL} switching with a {:.0} ps input ramp into {:.0} fF, once rising and once \
          falling, through coupling capacitances of {} fF into a {:.0} fF victim load. The error is the model's peak \
-         voltage less the transistor's, worst over the {} benches; the linear column puts the holding resistance in place of \
+         voltage less the transistor's, worst over the {} benches of a held state; a disabled state floats, and its \
+         ladder stops where charge sharing alone would take it off its I-V table; the linear column puts the holding resistance in place of \
          the I-V table, with the same charge. The bound is the specification's {:.0} mV; the share is the design's {:.0} mV \
          for the holding model. A model past the bound at a corner is left out of that corner's subcircuit file. The charge \
          follows the output capacitance over its span, out to the last positive figure each side of the rails, and is \

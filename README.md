@@ -211,7 +211,9 @@ holder lets through, stays at 0.6 Vdd. An ideal copy of the aggressor's output d
 holding subcircuit and into its linear form, the holding resistance beside the same charge, so that the three victims
 see one aggressor waveform. The error of a bench is the model's peak voltage less the transistor's. A held victim
 must come back within half its glitch by the window's end, and the subcircuit's pin must stay on its table; either
-failure fails the job. A disabled output floats on leakage of 1e-15 A or less, which the solver's default gmin and
+failure fails the job. A disabled victim floats with no holder, so its ladder stops, edge by edge, where charge
+sharing alone would take it off its I-V table: hd ebufn_2 disabled with A=0 floats at 0.08 V at ss and 125 C, and
+30 fF took its transistor cell to -0.733 V, past the table's -0.72 V (the full run of commit af69454). A disabled output floats on leakage of 1e-15 A or less, which the solver's default gmin and
 abstol swamp and which moves it by under a nanovolt in the window, so both disabled victims start from the table's
 floating level by `.ic`.
 
