@@ -3,11 +3,14 @@
 * subckt_load.sp         A written subcircuit file, loaded and biased
 * ---------------------------------------------------------------------------
 * swank: any warning fails this deck
-* Each subcircuit of the file is instantiated once with its pin held by a
-* source at its own rail, or at mid-supply for a disabled output, and one
-* operating point is solved, so ngspice parses and evaluates every table.
+* The file's text is taken in whole, so that a job whose file is unchanged
+* finds this deck in the cache. Each subcircuit of the file is instantiated
+* once with its pin held by a source at its own rail, or at the floating
+* level for a disabled output, and one operating point is solved, so ngspice
+* parses and evaluates every table.
 {{options}}
-.include {{file}}
+* {{file}}, as written
+{{subcircuits}}
 
 {{instances}}
 

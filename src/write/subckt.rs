@@ -266,15 +266,18 @@ pub fn load_deck(path: &std::path::Path, models: &[HoldingModel]) -> Result<crat
     if figures.is_empty() {
         fail!("{}: no subcircuit to load", path.display());
     }
+    let file = path.file_name().and_then(|s| s.to_str()).unwrap_or("subcircuits").to_string();
+    let subcircuits = std::fs::read_to_string(path).map_err(|e| crate::Error::new(format!("{}: {e}", path.display())))?;
     let text = crate::spice::deck::render(
         "subckt_load",
         &[
-            ("title", format!("swank load {}", path.display())),
-            ("file", path.display().to_string()),
+            ("title", format!("swank load {file}")),
+            ("file", file.clone()),
+            ("subcircuits", subcircuits),
             ("instances", instances),
             ("prints", prints),
         ],
     )?;
-    let name = format!("load_{}", path.file_stem().and_then(|s| s.to_str()).unwrap_or("subcircuits"));
-    Ok(crate::spice::deck::Deck { name, text, includes: vec![path.to_path_buf()], figures })
+    let name = format!("load_{}", file.trim_end_matches(".sp"));
+    Ok(crate::spice::deck::Deck { name, text, includes: vec![], figures })
 }

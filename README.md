@@ -199,8 +199,9 @@ beside it the pin's charge: a `pwl` of the pin voltage sets a node to Q / 1 fF, 
 and a current-controlled source draws the same current from the pin. The charge is integrated from the output
 capacitance over the I-V table's span (section 4), straight between its points and flat past its ends. The file
 header names the corner, the source tables and, at 150 C, the extrapolation, and lists each model left out with its
-row. ngspice loads every written file, one instance of each subcircuit biased at its rail, with no error or warning,
-or the job fails. The file is read by `.include` and needs `.option method=gear`: under the trapezoidal rule the
+row. ngspice loads every written file, one instance of each subcircuit biased at its rail (a disabled one at its floating
+level), with no error or warning, or the job fails; the check takes the file's text whole, so that an unchanged file
+comes from the cache. The file is read by `.include` and needs `.option method=gear`: under the trapezoidal rule the
 charge current rings at each table point, 9.4 % off the charge current of the ramp bench of `tests/subcircuits.rs` (`the_trapezoidal_rule_rings_on_the_charge_current`).
 
 Every model is played back against its own transistor-level cell, held by the same input vector, on a lumped bench.
