@@ -102,7 +102,7 @@ impl Bench<'_> {
     /// The ladder's couplings of one edge, with their indexes. A disabled
     /// victim floats with no holder, so its ladder stops where charge sharing
     /// alone would take it off its I-V table (hd ebufn_2 disabled with A=0
-    /// floats at 0.08 V at ss and 125 C, and 30 fF took its transistor cell to
+    /// floats at 0.08 V at ss and 125 C, and 30 fF took its model's pin to
     /// -0.733 V, past the table's -0.72 V). A held victim is clamped by its
     /// holder and runs the whole ladder; should it leave its table, the run
     /// fails.

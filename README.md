@@ -92,7 +92,7 @@ Liberty and the run's log. The limits are fixed, never change a figure, and are 
 
 | Run | Limit | Reason |
 |---|---|---|
-| ngspice deck | 30 min | The longest deck of the full run M in `reports/full.md` (the sweep deck of hd nand2_4 at ff, five temperatures) took 18.5 s of ngspice on 8 workers, and a 2-core CI machine is about three times slower. The limit is about 30 times that, so that a loaded machine does not end a sound run. |
+| ngspice deck | 30 min | The longest deck of the full run Y in `reports/full.md` (the sweep deck of hd nand2_4 at tt, five temperatures and 81 capacitance biases a state) took 17.2 s of ngspice on 6 workers, and a 2-core CI machine is about three times slower. The limit is about 30 times that, so that a loaded machine does not end a sound run. |
 | Yosys mapping and proof | 120 s | A run takes under a second (0.6 to 0.7 s in run Q). |
 
 The job prints its progress on stderr: the decks done and expected, cache hits, ngspice time and the time left. On
@@ -214,7 +214,7 @@ see one aggressor waveform. The error of a bench is the model's peak voltage les
 must come back within half its glitch by the window's end, and the subcircuit's pin must stay on its table; either
 failure fails the job. A disabled victim floats with no holder, so its ladder stops, edge by edge, where charge
 sharing alone would take it off its I-V table: hd ebufn_2 disabled with A=0 floats at 0.08 V at ss and 125 C, and
-30 fF took its transistor cell to -0.733 V, past the table's -0.72 V (the full run of commit af69454). A disabled output floats on leakage of 1e-15 A or less, which the solver's default gmin and
+30 fF took its holding subcircuit's pin to -0.733 V, past the table's -0.72 V (run Y of `reports/full.md`). A disabled output floats on leakage of 1e-15 A or less, which the solver's default gmin and
 abstol swamp and which moves it by under a nanovolt in the window, so both disabled victims start from the table's
 floating level by `.ic`.
 

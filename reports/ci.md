@@ -27,7 +27,7 @@ and four sign-off configurations.
 | T | cf86839 | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, 28 cell-corners; run U beside it on cores 0 and 1 |
 | U | cf86839 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, 28 cell-corners |
 | V | 7f00425 | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners with the holding playback, alone on the machine |
-| W | 7f00425 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside the full run Y of `reports/full.md` on cores 2 to 7 |
+| W | 7f00425 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside the full run Y of `reports/full.md` on cores 2 to 7 and its sign-off Y4, which were not pinned |
 
 ## 2. Results
 
@@ -97,7 +97,7 @@ table, and the named cases of the two holding faults, which the sign-off of `ci_
 | Figure, with the holding playback | Value | Run |
 |---|---|---|
 | Wall time of `.ci/run`, 8 cores | 706 s as `.ci/run` prints it (11 min 46 s under `time`) | V |
-| Wall time of `.ci/run`, 2 cores | see below | W |
+| Wall time of `.ci/run`, 2 cores | 2152 s as `.ci/run` prints it (35 min 53 s under `time`); main job 1780.9 s, 3528.9 s of ngspice | W |
 | Main job wall time, 8 cores | 358.7 s in the run report | V |
 | Decks and ngspice runs of the main job | 567 and 567 | V |
 | Summed ngspice time of the main job | 2755.2 s | V |

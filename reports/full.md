@@ -436,3 +436,54 @@ and ss_n40C_1v44 (19.33 %), where the enable tables moved. The worst arc error o
 
 Every worst item but two lies between grid points; the two are ebufn_2 enable transitions (`TE_B-Z~neg`) at a
 grid point, at 40 % (hdll ss_025C_1v44) and 45 % (hd ss_125C_1v44) of the bound.
+
+## 11. Holding subcircuits and their playback
+
+The full sample was run with the holding models of README section 7: a subcircuit for every cell, held state and
+corner and for ebufn_2 disabled at both levels of A, each played back against its transistor cell at every corner
+and at 60 C and 137.5 C of every process, with the output capacitance at the 81 points of the I-V table. The runs
+are listed below. Run Y ran on cores 2 to 7 with six workers, beside the two-core CI run W of `reports/ci.md` on
+cores 0 and 1, so its time is that of six cores. It ran every deck, then stopped on hd ebufn_2 disabled with A=0
+at ss_125C_1v44, whose holding subcircuit's pin the largest coupling took to -0.733 V, past the -0.72 V end of its
+I-V table. A disabled victim's ladder now stops where charge sharing alone would take it off its table (README
+section 7), and runs Y2 and Y3 ran the changed decks and then the job whole.
+
+| Run | Commit | Command |
+|---|---|---|
+| Y | 7f00425 | `/usr/bin/time -v taskset -c 2-7 target/release/swank run --sample full --workers 6 --build /work/full5`, empty build folder |
+| Y2 | b1c13d9 | the same command on the same build folder: the disabled playback decks ran again, the rest came from the cache; it listed three share rows to add |
+| Y3 | 9f251d4 | the same command with those rows and every share row taken from the report of Y2, warm cache but for the load decks |
+| Y4 | 9f251d4 | `signoff run signoff/full_hd.toml` and `signoff run signoff/full_hdll.toml` on the Liberty of run Y3, side by side |
+| Y5 | 0452007 | the command of run Y with eight workers, on all eight cores, once to run the load decks, whose text changed, then three times timed, warm cache, no other work on the machine |
+
+Both configurations ended in `SIGNOFF PASS` (run Y4): `full_hd` with liberty 308, logic 84, arcs 1487 and
+reference 5 of as many, and `full_hdll` with 308, 84, 1498 and 3, the counts of run M. The figures of the runs are
+given below.
+
+| Figure | Value | Run |
+|---|---|---|
+| Wall time, every deck of the 168 cell-corners and the playback, six cores | 27 min 17 s under `time` | Y |
+| Summed ngspice time | 9604 s, as the job's last progress line gave it | Y |
+| Decks of the job | 3070: 2278 NLDM, 168 pin, 36 sweep, 560 playback and 28 load decks | Y3 |
+| ngspice time of the playback decks | 3139.2 s over 606 runs, 46 of them the disabled decks of run Y that run Y2 replaced | Y, Y2 |
+| Longest deck | 17.2 s, the sweep deck of hd nand2_4 at tt | Y |
+| Peak resident set of the main job | 464 MB | Y |
+| Subcircuit files written and loaded by ngspice | 28 of 28, one for each library and corner | Y3 |
+| Holding models played back; within 15 mV; within the 1 mV share | 560; 559; 194 | Y3 |
+| Reference glitch of each model, least and largest | from 4 to 109 mV, and from 93 to 1137 mV | Y3 |
+| Worst table error of held states | 12.5 mV, hd ebufn_2 held high at ff_060C_1v95 | Y3 |
+| Worst table error, hd and hdll | +14.4 mV (ebufn_2 disabled with A=1 at ss_060C_1v44); -15.1 mV (ebufn_2 disabled with A=0 at ff_150C_1v95) | Y3 |
+| Worst error of the linear form, hd and hdll | +178.1 mV and +158.4 mV, nor2_1 held high at ff_n40C_1v95 | Y3 |
+
+The one model past the 15 mV bound, hdll ebufn_2 disabled with A=0 at ff_150C_1v95 (-15.1 mV), is left out of its
+subcircuit file and stands on `signoff/pending`; every other model of every corner is written. The linear form,
+the holding resistance in place of the I-V table, errs by up to 178 mV, which is what the table model saves. The
+1 mV share is met at 194 of the 560 places, and each model that misses it somewhere stands on the list with its worst
+figure. The largest glitch reaches 0.6 Vdd only for the weaker holders: the ladder ends where charge sharing alone
+gives 0.6 Vdd, and 196 models, of the stronger cells buf_8, clkbuf_4, nand2_4 and inv_2, stay below 0.3 Vdd, since
+the library's buf_8 cannot push a strong holder further through these loads.
+
+The time of run Y is past run M's 17 min 50 s on eight cores by the playback, the wider capacitance sweep and the two
+cores left to run W; it stays within the 45 min budget of section 2 on six cores. A second run with a warm cache took
+8.15 to 8.47 s under `time` in three tries, with 3070 cache hits and no ngspice run, and a peak of 428 MB (run Y5),
+within the 10 s budget.
