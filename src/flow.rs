@@ -789,7 +789,7 @@ fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played:
     let mut left_out = Vec::new();
     for cell in &plan.cells {
         for p in here.iter().filter(|p| &p.cell == cell) {
-            let key = p.miss_key().unwrap_or_default();
+            let key = p.miss_key();
             if judgement.left_out.contains(&key) {
                 left_out.push(format!("{key}  glitch error {:+.1} mV", 1e3 * p.playback.worst()?.table_error()));
             } else {

@@ -7,7 +7,8 @@ use std::path::PathBuf;
 
 use crate::kit::cells::{cell_spec, evaluate, ArcKind, CellSpec, InputVector};
 use crate::kit::corner::{Library, Process};
-use crate::spice::deck::{render, Deck};
+use crate::spice::deck::{number, render, Deck};
+use crate::spice::runner::figure;
 use crate::kit::cells::HeldState;
 use crate::kit::library::KitLibrary;
 use crate::kit::netlist::CellNetlist;
@@ -210,11 +211,6 @@ fn number_list(values: &[f64]) -> String {
     values.iter().map(|&v| value(v)).collect::<Vec<_>>().join(" ")
 }
 
-/// exact as ngspice reads it
-fn number(value: f64) -> String {
-    format!("{value:e}")
-}
-
 fn temperature_list(temperatures: &[f64]) -> String {
     temperatures.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")
 }
@@ -228,13 +224,6 @@ pub fn vector_label(vector: &InputVector) -> String {
 pub fn state_key(state: HeldState, vector: &InputVector) -> String {
     let pins: Vec<String> = vector.iter().map(|(pin, high)| format!("{}{}", pin_key(pin), *high as u8)).collect();
     format!("{}_{}", state.short(), pins.join("_"))
-}
-
-fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
-    match figures.get(name) {
-        Some(value) => Ok(*value),
-        None => fail!("figure {name} is missing"),
-    }
 }
 
 fn check_temperatures(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<()> {

@@ -16,8 +16,8 @@ use crate::kit::Kit;
 use crate::measure::bench::{instance_nodes, level, pin_key, Edge};
 use crate::measure::sweep::{vector_label, CapacitanceTables, IvTables};
 use crate::playback::{AGGRESSOR_CELL, EDGE_RAMP, EDGE_START, GLITCH_BOUND};
-use crate::spice::deck::{render, Deck};
-use crate::spice::runner::Runner;
+use crate::spice::deck::{number, render, Deck};
+use crate::spice::runner::{figure, Runner};
 use crate::table::Table2;
 use crate::write::subckt::table_subckt;
 use crate::{fail, Error, Result};
@@ -361,11 +361,6 @@ impl Site {
 }
 
 const SITES: [Site; 2] = [Site::Receiver, Site::Driver];
-
-/// exact as ngspice reads it
-fn number(value: f64) -> String {
-    format!("{value:e}")
-}
 
 /// node k of a copy's victim or aggressor line
 fn line_node(line: &str, copy: usize, k: usize) -> String {
@@ -735,13 +730,6 @@ impl CaseResult {
         }
         write!(text, " reference aggressor 20 to 80 % at mid-line {:.1} ps", 1e12 * self.aggressor_ramp).unwrap();
         text
-    }
-}
-
-fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
-    match figures.get(name) {
-        Some(value) => Ok(*value),
-        None => fail!("figure {name} is missing"),
     }
 }
 

@@ -9,8 +9,9 @@ use std::path::PathBuf;
 use crate::fit::model::{Hold, HoldingModel};
 use crate::kit::netlist::CellNetlist;
 use crate::measure::bench::{instance_nodes, pin_key, Edge};
-use crate::playback::{AGGRESSOR_CELL, EDGE_RAMP, EDGE_START, GLITCH_BOUND, HOLDING_SHARE};
-use crate::spice::deck::{render, Deck};
+use crate::playback::{EDGE_RAMP, EDGE_START, GLITCH_BOUND, HOLDING_SHARE};
+use crate::spice::deck::{number, render, Deck};
+use crate::spice::runner::figure;
 use crate::write::subckt::{linear_subckt, table_subckt};
 use crate::{fail, Result};
 
@@ -40,10 +41,6 @@ pub const SHORTEST_SETTLE: f64 = 1e-9;
 /// window's end, which shows that its peak lies inside the window.
 pub const RECOVERY: f64 = 0.5;
 
-
-fn number(value: f64) -> String {
-    format!("{value:e}")
-}
 
 // ---------------------------------------------------------------------------
 // Bench
@@ -391,13 +388,6 @@ impl Playback {
     }
 }
 
-fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
-    match figures.get(name) {
-        Some(value) => Ok(*value),
-        None => fail!("figure {name} is missing"),
-    }
-}
-
 /// results of `playback_deck`
 pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Result<Playback> {
     let label = bench.label();
@@ -455,11 +445,6 @@ pub fn playback_results(bench: &Bench, figures: &BTreeMap<String, f64>) -> Resul
         }
     }
     Ok(Playback { label, points })
-}
-
-/// the aggressor cell's short name, for reports
-pub fn aggressor_cell() -> &'static str {
-    AGGRESSOR_CELL
 }
 
 // ---------------------------------------------------------------------------

@@ -48,7 +48,7 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
                 let error = point.table_error();
                 let bound = if error.abs() <= GLITCH_BOUND {
                     "met"
-                } else if p.miss_key().is_some_and(|k| judgement.left_out.contains(&k)) {
+                } else if judgement.left_out.contains(&p.miss_key()) {
                     if p.corner.is_some() {
                         "missed, left out"
                     } else {

@@ -53,8 +53,8 @@ pub struct Played {
 impl Played {
     /// Row key of a model past the bound: left out at a kit corner, and only
     /// listed between grid temperatures, where no file holds it.
-    pub fn miss_key(&self) -> Option<String> {
-        Some(format!("swank:holding:{}/{}/{}/{}", self.library.short(), self.place, self.cell, self.model.key))
+    pub fn miss_key(&self) -> String {
+        format!("swank:holding:{}/{}/{}/{}", self.library.short(), self.place, self.cell, self.model.key)
     }
 
     /// row key of a missed share, one for every corner
@@ -183,16 +183,15 @@ pub fn judge(played: &[Played], rows: &[Row], all_corners: bool) -> Result<Judge
         }
         let passes = p.playback.passes()?;
         match (p.miss_key(), passes) {
-            (Some(key), false) if listed(rows, &key) => judgement.left_out.push(key),
-            (Some(key), false) => judgement.unlisted.push(format!(
+            (key, false) if listed(rows, &key) => judgement.left_out.push(key),
+            (key, false) => judgement.unlisted.push(format!(
                 "{key}  glitch error {:+.1} mV at {}, past the 15 mV bound; {}",
                 1e3 * worst,
                 p.place,
                 if p.corner.is_some() { "left out of the subcircuit file" } else { "between grid temperatures, in no file" }
             )),
-            (None, false) => fail!("{} {}: no row key", p.cell, p.model.label()),
-            (Some(key), true) if listed(rows, &key) => judgement.stale.push(key),
-            _ => {}
+            (key, true) if listed(rows, &key) => judgement.stale.push(key),
+            (_, true) => {}
         }
     }
     for (key, worst) in &share_missed {

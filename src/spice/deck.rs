@@ -21,6 +21,11 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("coupled_ladder", include_str!("../../decks/coupled_ladder.sp")),
 ];
 
+/// A number as ngspice reads it back exactly.
+pub fn number(value: f64) -> String {
+    format!("{value:e}")
+}
+
 /// A deck that holds this line fails on any ngspice warning too.
 pub const STRICT_MARK: &str = "* swank: any warning fails this deck";
 

@@ -141,6 +141,14 @@ pub fn parse_figures(log: &str, figures: &[String]) -> Result<BTreeMap<String, f
     Ok(found)
 }
 
+/// one figure of a run, by name
+pub fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
+    match figures.get(name) {
+        Some(value) => Ok(*value),
+        None => fail!("figure {name} is missing"),
+    }
+}
+
 /// sign of a read start-up file
 pub const STARTUP_NOTE: &str = "Compatibility modes selected: hs a";
 

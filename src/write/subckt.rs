@@ -5,6 +5,7 @@
 use std::fmt::Write;
 
 use crate::fit::model::{Hold, HoldingModel};
+use crate::spice::deck::number;
 use crate::{fail, Result};
 
 // ---------------------------------------------------------------------------
@@ -16,11 +17,6 @@ pub const CHARGE_UNIT: f64 = 1e-15;
 
 /// pwl pairs a continuation line
 const PAIRS_PER_LINE: usize = 4;
-
-/// exact as ngspice reads it
-fn number(value: f64) -> String {
-    format!("{value:e}")
-}
 
 /// Grid voltages are sums of steps; 1 nV, far below any table's accuracy,
 /// prints them as the grid means them.
