@@ -4,3 +4,4 @@
 
 pub mod holding;
 pub mod model;
+pub mod thevenin;

@@ -5,6 +5,9 @@
 use std::fmt::Write;
 
 use crate::fit::model::{Hold, HoldingModel};
+use crate::fit::thevenin::RampModel;
+use crate::measure::bench::Edge;
+use crate::table::Table2;
 use crate::spice::deck::number;
 use crate::{fail, Result};
 
@@ -15,8 +18,13 @@ use crate::{fail, Result};
 /// Unit capacitor of the charge: the charge node carries Q / CHARGE_UNIT volts.
 pub const CHARGE_UNIT: f64 = 1e-15;
 
-/// pwl pairs a continuation line
+/// pwl pairs, or table terms, a continuation line
 const PAIRS_PER_LINE: usize = 4;
+
+/// Defaults of a ramp's slew and ceff: the grid points nearest 100 ps and
+/// 100 fF, the fixed load of the V-t sweep.
+const DEFAULT_SLEW: f64 = 100e-12;
+const DEFAULT_CEFF: f64 = 100e-15;
 
 /// Grid voltages are sums of steps; 1 nV, far below any table's accuracy,
 /// prints them as the grid means them.
@@ -88,6 +96,97 @@ pub fn linear_subckt(model: &HoldingModel, name: &str) -> Result<String> {
     writeln!(text, "rhold {pin} rail {}", number(resistance)).unwrap();
     writeln!(text, "vrail rail VGND {}", number(rail)).unwrap();
     text += &charge_lines(model, pin).map_err(|e| e.context(model.name()))?;
+    text += ".ends\n";
+    Ok(text)
+}
+
+// ---------------------------------------------------------------------------
+// Ramp subcircuits
+// ---------------------------------------------------------------------------
+
+/// Linear interpolation weights of `variable` on a grid, one per point: each
+/// is 1 at its point and falls straight to 0 at its neighbours, so their sum
+/// over a table is its bilinear interpolation inside the grid.
+fn hat_weights(prefix: &str, variable: &str, grid: &[f64]) -> Vec<String> {
+    let n = grid.len();
+    (0..n)
+        .map(|i| {
+            let up = if i == 0 { "1".to_string() } else { format!("({variable} - {}) / {}", number(grid[i - 1]), number(grid[i] - grid[i - 1])) };
+            let down = if i == n - 1 { "1".to_string() } else { format!("({} - {variable}) / {}", number(grid[i + 1]), number(grid[i + 1] - grid[i])) };
+            format!(".param {prefix}{i} = {{max(0, min({up}, {down}))}}")
+        })
+        .collect()
+}
+
+/// one parameter as the weighted sum over its table
+fn table_param(name: &str, table: &Table2) -> Result<String> {
+    if table.values.iter().flatten().any(|v| !v.is_finite()) {
+        fail!("{name}: a table value is not finite");
+    }
+    let mut terms = Vec::new();
+    for (i, row) in table.values.iter().enumerate() {
+        for (j, value) in row.iter().enumerate() {
+            terms.push(format!("{} * wc{i} * ws{j}", number(*value)));
+        }
+    }
+    let lines: Vec<String> = terms.chunks(PAIRS_PER_LINE).map(|chunk| chunk.join(" + ")).collect();
+    Ok(format!(".param {name} = {{inside * (\n+ {})}}", lines.join("\n+ + ")))
+}
+
+/// Ramp model: a pwl source from rail to rail, started td + t0 and lasting
+/// dt, behind r_th, with t0, dt and r_th interpolated at the parameters
+/// slew (input table slew) and ceff (load or effective capacitance).
+pub fn ramp_subckt(model: &RampModel) -> Result<String> {
+    let name = model.name();
+    let table = &model.table;
+    let (loads, slews) = (table.loads(), table.slews());
+    if loads.len() < 2 || slews.len() < 2 {
+        fail!("{name}: a ramp table needs two loads and two slews");
+    }
+    let (from, to) = match model.edge {
+        Edge::Rise => (0.0, model.vdd),
+        Edge::Fall => (model.vdd, 0.0),
+    };
+    let least_td = model.least_td();
+    let default_slew = slews.iter().copied().min_by(|a, b| (a.ln() - DEFAULT_SLEW.ln()).abs().total_cmp(&(b.ln() - DEFAULT_SLEW.ln()).abs())).unwrap_or(slews[0]);
+    let default_ceff = loads.iter().copied().min_by(|a, b| (a - DEFAULT_CEFF).abs().total_cmp(&(b - DEFAULT_CEFF).abs())).unwrap_or(loads[0]);
+    let pin = &model.pin;
+    let mut text = format!("* {} {}, at {} C\n", model.cell, model.label(), model.temperature);
+    writeln!(text, "* td: time of the input's 50 % crossing, at least {} s here so that the ramp starts after 0", number(least_td)).unwrap();
+    writeln!(
+        text,
+        "* slew: input table slew, {} to {} s; ceff: load, {} to {} F; outside them a parameter is infinite and ngspice refuses it",
+        number(slews[0]),
+        number(slews[slews.len() - 1]),
+        number(loads[0]),
+        number(loads[loads.len() - 1])
+    )
+    .unwrap();
+    writeln!(
+        text,
+        ".subckt {name} {pin} VGND params: td={} slew={} ceff={}",
+        number((least_td * 1e12).ceil() / 1e12),
+        number(default_slew),
+        number(default_ceff)
+    )
+    .unwrap();
+    writeln!(
+        text,
+        ".param inside = {{(ceff >= {} && ceff <= {} && slew >= {} && slew <= {}) ? 1 : 1 / 0}}",
+        number(loads[0]),
+        number(loads[loads.len() - 1]),
+        number(slews[0]),
+        number(slews[slews.len() - 1])
+    )
+    .unwrap();
+    for line in hat_weights("wc", "ceff", loads).into_iter().chain(hat_weights("ws", "slew", slews)) {
+        writeln!(text, "{line}").unwrap();
+    }
+    for (param, values) in [("ramp_t0", &table.t0), ("ramp_dt", &table.dt), ("ramp_r", &table.r_th)] {
+        writeln!(text, "{}", table_param(param, values).map_err(|e| e.context(&name))?).unwrap();
+    }
+    writeln!(text, "vramp ramp VGND pwl(0 {0} {{td + ramp_t0}} {0} {{td + ramp_t0 + ramp_dt}} {1})", number(from), number(to)).unwrap();
+    writeln!(text, "rth ramp {pin} {{ramp_r}}").unwrap();
     text += ".ends\n";
     Ok(text)
 }
