@@ -6,8 +6,9 @@
 * The file's text is taken in whole, so that a job whose file is unchanged
 * finds this deck in the cache. Each subcircuit of the file is instantiated
 * once with its pin held by a source at its own rail, or at the floating
-* level for a disabled output, and one operating point is solved, so ngspice
-* parses and evaluates every table.
+* level for a disabled output. Each ramp is placed once with its default
+* td, slew and ceff and nothing on its pin. One operating point is
+* solved, so ngspice parses and evaluates every table.
 {{options}}
 * {{file}}, as written
 {{subcircuits}}

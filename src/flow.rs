@@ -36,7 +36,8 @@ use crate::report::pending::{left_out, Row};
 use crate::stage::{copy_tree, Kind, Output, Stage};
 use crate::playback::run::{judge, play_all, Judgement, Place, Played, Tables, INTERPOLATED_TEMPERATURES};
 use crate::playback::AGGRESSOR_CELL;
-use crate::playback::report::write_holding_playback;
+use crate::playback::ramp::{judge_ramps, play_ramps, PlayedRamp, RampJudgement, RampSweeps};
+use crate::playback::report::{write_holding_playback, write_ramp_playback};
 use crate::write::subckt::{file_name, load_deck, subckt_file, FileHeader};
 use crate::{fail, Error, Result};
 
@@ -572,7 +573,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
                 })
             })
             .collect();
-        let sweeps = scope.spawn(move || -> Result<(Vec<CellSweeps>, Vec<Played>)> {
+        let sweeps = scope.spawn(move || -> Result<(Vec<CellSweeps>, Vec<Played>, Vec<PlayedRamp>)> {
             let sweeps = sweep_all(kits, runner, plans)?;
             write_tables(&stage.path("tables"), &sweeps)?;
             let tables: Vec<Tables> = sweeps
@@ -588,8 +589,17 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
                     disabled: &s.disabled,
                 })
                 .collect();
-            let played = play_all(kits, runner, places, &tables)?;
-            Ok((sweeps, played))
+            let ramp_sweeps: Vec<RampSweeps> = sweeps
+                .iter()
+                .map(|s| RampSweeps { library: s.library, process: s.setup.process, cell: &s.cell, vdd: s.setup.vdd, vt: &s.vt })
+                .collect();
+            // the holding and ramp playbacks side by side
+            let (played, ramps) = std::thread::scope(|inner| {
+                let holding = inner.spawn(|| play_all(kits, runner, places, &tables));
+                let ramps = play_ramps(kits, runner, places, &ramp_sweeps);
+                (holding.join().unwrap_or_else(|_| Err(Error::new("the holding playback panicked"))), ramps)
+            });
+            Ok((sweeps, played?, ramps?))
         });
         let measured: Vec<Result<CellMeasurement>> = handles
             .into_iter()
@@ -597,9 +607,10 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
             .collect();
         (sweeps.join().unwrap_or_else(|_| Err(Error::new("the sweeps and playback panicked"))), measured)
     });
-    let (sweeps, played) = sweeps?;
+    let (sweeps, played, ramps) = sweeps?;
     let all_corners = sample.name == "full" && !sample.narrowed;
     let judgement = judge(&played, &pending, all_corners)?;
+    let ramp_judgement = judge_ramps(&ramps, &pending)?;
 
     // a sweep deck serves every corner of its process, so each cell-corner carries its share
     let mut sharing: BTreeMap<(Library, Process, String), usize> = BTreeMap::new();
@@ -657,7 +668,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     // holding subcircuits of each library and corner, without the models left out
     let mut loads = Vec::new();
     for plan in &plans {
-        let (mut output, load) = write_subcircuits(&stage, sample, plan, &played, &judgement)?;
+        let (mut output, load) = write_subcircuits(&stage, sample, plan, (&played, &judgement), (&ramps, &ramp_judgement))?;
         output.fingerprint = fingerprints[&plan.library].clone();
         outputs.push(output);
         loads.extend(load);
@@ -693,6 +704,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     write_holding(&mut report, &holding_rows(&sweeps));
     write_floating(&mut report, &floating_rows(&sweeps));
     write_holding_playback(&mut report, &played, &judgement);
+    write_ramp_playback(&mut report, &ramps, &ramp_judgement);
     write_libraries(&mut report, &libraries);
     write_mappings(&mut report, &mappings);
     write_runs(&mut report, &runner, started, workers);
@@ -715,8 +727,12 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
             pending_path.display()
         );
     }
-    if let Some(error) = judgement.error(&pending_path.display().to_string()) {
-        return Err(error);
+    let errors: Vec<Error> = [judgement.error(&pending_path.display().to_string()), ramp_judgement.error(&pending_path.display().to_string())]
+        .into_iter()
+        .flatten()
+        .collect();
+    if !errors.is_empty() {
+        fail!("{}", errors.iter().map(|e| e.message.as_str()).collect::<Vec<_>>().join("\n"));
     }
     let mut stale = |output: &Output| stale_reason(output, &kit, &program, &runner.version_line, &pending, &mut fingerprints);
     let published = stage.publish(outputs, replace, &mut stale)?;
@@ -781,7 +797,13 @@ fn playback_places(sample: &Sample, plans: &[LibertyPlan]) -> Vec<Place> {
 }
 
 /// one file of subcircuits, staged
-fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played: &[Played], judgement: &Judgement) -> Result<(Output, Option<crate::spice::deck::Deck>)> {
+fn write_subcircuits(
+    stage: &Stage,
+    sample: &Sample,
+    plan: &LibertyPlan,
+    (played, judgement): (&[Played], &Judgement),
+    (ramps, ramp_judgement): (&[PlayedRamp], &RampJudgement),
+) -> Result<(Output, Option<crate::spice::deck::Deck>)> {
     let (library, corner) = (plan.library, plan.corner);
     let name = corner.name();
     let here: Vec<&Played> = played.iter().filter(|p| p.library == library && p.corner.as_deref() == Some(name.as_str())).collect();
@@ -797,6 +819,18 @@ fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played:
             }
         }
     }
+    // ramps after the holding models, by cell, arc and edge
+    let mut written_ramps = Vec::new();
+    for cell in &plan.cells {
+        for r in ramps.iter().filter(|r| r.library == library && r.corner.as_deref() == Some(name.as_str()) && &r.cell == cell) {
+            let key = r.miss_key();
+            if ramp_judgement.left_out.contains(&key) {
+                left_out.push(format!("{key}  {}", r.worst_words()?));
+            } else {
+                written_ramps.push(r.model.clone());
+            }
+        }
+    }
     let library_name = library.prefix().trim_end_matches('_').to_string();
     let header = FileHeader {
         library: library_name.clone(),
@@ -809,7 +843,7 @@ fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played:
         command: format!("swank run --sample {}", sample.name),
         left_out: left_out.clone(),
     };
-    let text = subckt_file(&header, &models)?;
+    let text = subckt_file(&header, &models, &written_ramps)?;
     let folder = stage.path("models").join(library.short());
     fs::create_dir_all(&folder).at(&folder)?;
     let file = file_name(&library_name, &name);
@@ -820,7 +854,7 @@ fn write_subcircuits(stage: &Stage, sample: &Sample, plan: &LibertyPlan, played:
     output.config = plan.config.clone();
     output.corner = name;
     output.rows = left_out.iter().map(|row| row.split_whitespace().next().unwrap_or_default().to_string()).collect();
-    let load = if models.is_empty() { None } else { Some(load_deck(&path, &models)?) };
+    let load = if models.is_empty() && written_ramps.is_empty() { None } else { Some(load_deck(&path, &models, &written_ramps)?) };
     Ok((output, load))
 }
 

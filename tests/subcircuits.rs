@@ -94,7 +94,7 @@ fn a_written_file_loads_with_no_warning() {
     std::fs::create_dir_all(&folder).unwrap();
     let path = folder.join("models.sp");
     std::fs::write(&path, table_subckt(&model()).unwrap()).unwrap();
-    let figures = run("load", &load_deck(&path, &[model()]).unwrap());
+    let figures = run("load", &load_deck(&path, &[model()], &[]).unwrap());
     // held at its rail, the pin carries no current
     assert!(figures["current_0"].abs() < 1e-12, "{figures:?}");
 }
@@ -107,5 +107,5 @@ fn a_garbled_file_fails_to_load() {
     let path = folder.join("models.sp");
     std::fs::write(&path, table_subckt(&model()).unwrap().replace("bcurrent", "qcurrent")).unwrap();
     let runner = Runner::new(&folder.join("runs"), 1).unwrap();
-    assert!(runner.run(&load_deck(&path, &[model()]).unwrap()).is_err());
+    assert!(runner.run(&load_deck(&path, &[model()], &[]).unwrap()).is_err());
 }

@@ -22,3 +22,4 @@ pub const HOLDING_SHARE: f64 = 1e-3;
 pub mod lumped;
 pub mod run;
 pub mod report;
+pub mod ramp;

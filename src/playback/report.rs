@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
-// report.rs              Run report section of the holding playback
+// report.rs              Run report sections of the holding and ramp playbacks
 // ---------------------------------------------------------------------------
 
 use std::fmt::Write as _;
 
 use crate::playback::lumped::{AGGRESSOR_LOAD, COUPLINGS, VICTIM_LOAD};
+use crate::playback::ramp::{PlayedRamp, RampJudgement, DELAY_FLOOR, DELAY_SHARE};
 use crate::playback::run::{Judgement, Played};
 use crate::playback::{AGGRESSOR_CELL, EDGE_RAMP, GLITCH_BOUND, HOLDING_SHARE};
 use crate::report::run::extrapolated_mark;
@@ -78,6 +79,83 @@ pub fn write_holding_playback(report: &mut String, played: &[Played], judgement:
             1e3 * high,
             p.model.charge_span.0,
             p.model.charge_span.1
+        )
+        .unwrap();
+    }
+    writeln!(report).unwrap();
+}
+
+/// Worst ramp delay error of each library, cell, arc and edge over the
+/// corners played, with the count of models played and within the bound.
+pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement: &RampJudgement) {
+    writeln!(report, "## Ramp playback\n").unwrap();
+    if played.is_empty() {
+        writeln!(report, "No ramp model was played back in this run.\n").unwrap();
+        return;
+    }
+    let points = played.iter().map(|p| p.playback.points.len()).max().unwrap_or(0);
+    writeln!(
+        report,
+        "Each ramp model is played back at up to {points} loads and input slews that its fit never saw. They are the geometric \
+         midpoints of the intervals of its load and slew axes, paired so that every interval of each axis is played, the last \
+         interval of both included. The reference is the transistor-level cell driven as in the V-t sweep, with the related \
+         input a straight ramp whose 20 to 80 % time is the table slew under the library's slew convention, into a lumped \
+         capacitor. The model is the written ramp subcircuit with td at the input's 50 % crossing, into the same capacitor. \
+         The delay runs from the input's 50 % crossing to the output's, and the error is the model's delay less the \
+         reference's. The bound is the specification's {:.0} % of the reference delay or {:.0} ps, whichever is larger, \
+         at each point, and the worst error below is the one furthest past its own bound or nearest it. A model past the \
+         bound at a kit corner is left out of that corner's subcircuit file.\n",
+        100.0 * DELAY_SHARE,
+        1e12 * DELAY_FLOOR,
+    )
+    .unwrap();
+    let within = played.iter().filter(|p| p.playback.passes().unwrap_or(false)).count();
+    writeln!(report, "Of the {} ramp models played, {within} are within the bound.\n", played.len()).unwrap();
+    writeln!(
+        report,
+        "| Library | Cell | Arc | Edge | Worst error (ps) | Of reference (%) | Corner | Load (fF) | Slew (ps) | Played | Within | Left out |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    let mut groups: Vec<Vec<&PlayedRamp>> = Vec::new();
+    for p in played {
+        let same = |q: &&PlayedRamp| q.library == p.library && q.cell == p.cell && q.model.related_pin == p.model.related_pin && q.model.edge == p.model.edge;
+        match groups.iter_mut().find(|g| same(&g[0])) {
+            Some(group) => group.push(p),
+            None => groups.push(vec![p]),
+        }
+    }
+    for group in groups {
+        let first = group[0];
+        let arc = format!("{} to {}", first.model.related_pin, first.model.pin);
+        let mut worst: Option<(&PlayedRamp, crate::playback::ramp::RampPoint)> = None;
+        let mut judged = true;
+        for p in &group {
+            match p.playback.worst() {
+                Ok(point) if worst.as_ref().is_none_or(|(_, w)| point.share() > w.share()) => worst = Some((p, *point)),
+                Ok(_) => {}
+                Err(_) => judged = false,
+            }
+        }
+        let within = group.iter().filter(|p| p.playback.passes().unwrap_or(false)).count();
+        let left = group.iter().filter(|p| judgement.left_out.contains(&p.miss_key())).count();
+        let (error, share, at, load, slew) = match (judged, worst) {
+            (true, Some((p, point))) => (
+                format!("{:+.2}", 1e12 * point.error()),
+                format!("{:+.1}", 100.0 * point.error() / point.reference.abs()),
+                format!("{}{}", p.place, extrapolated_mark(p.model.temperature)),
+                format!("{:.1}", 1e15 * point.load),
+                format!("{:.1}", 1e12 * point.slew),
+            ),
+            _ => ["not judged"; 5].map(str::to_string).into(),
+        };
+        writeln!(
+            report,
+            "| {} | {} | {arc} | {} | {error} | {share} | {at} | {load} | {slew} | {} | {within} | {left} |",
+            first.library.short(),
+            first.cell,
+            first.model.edge.name(),
+            group.len()
         )
         .unwrap();
     }

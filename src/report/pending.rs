@@ -15,20 +15,21 @@ pub const MODELS_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "refer
 
 /// Parts of swank:PART:ITEM and their items. A new project row adds its item
 /// here; the part cells takes LIBRARY/CELL, as the main job writes it.
-pub const PROJECT_ITEMS: [(&str, &[&str]); 21] = [
+pub const PROJECT_ITEMS: [(&str, &[&str]); 22] = [
     ("accuracy", &["glitch", "delay", "pushout", "timed_paths", "ramp_delay_median"]),
     ("cases", &["covering_rule"]),
     ("cells", &[]),
     ("closed_forms", &["devgan", "2pirc"]),
     ("doc", &["design_description"]),
     ("faults", &["nand2_4_table_swap", "coupling_scaled", "nor2_1_holding_length", "doc"]),
-    ("fits", &["thevenin", "macromodel", "input_slew"]),
+    ("fits", &["thevenin", "macromodel", "input_slew", "enable_ramps"]),
     ("holding", &[]),
     ("holding_share", &[]),
     ("kit", &["ccs_noise_comparison", "ramp_delay_median"]),
     ("liberty", &["steady_state_current_sign"]),
     ("playback", &["glitch", "delay", "pushout", "interpolated_temperatures"]),
     ("pushout", &["last_crossing", "ramp_family_role"]),
+    ("ramp", &[]),
     ("release", &["ibis"]),
     ("reports", &["per_twin", "miss_lists"]),
     ("scale_out", &["emit_collect"]),
@@ -226,6 +227,9 @@ fn project_key(fields: &[&str]) -> std::result::Result<(), String> {
     if *part == "holding" || *part == "holding_share" {
         return holding_item(part, item);
     }
+    if *part == "ramp" {
+        return ramp_item(item);
+    }
     if *part == "cells" {
         return Err(format!("{item} is no item of part cells, which takes LIBRARY/CELL of hd or hdll and one of {}", CELLS.join(", ")));
     }
@@ -244,20 +248,42 @@ fn holding_item(part: &str, item: &str) -> std::result::Result<(), String> {
         return bad();
     }
     let Ok(library) = Library::from_name(fields[0]) else { return bad() };
-    if part == "holding" {
-        // a grid temperature of its process, or one the playback takes between them
-        match Corner::parse(library, fields[1]) {
-            Ok(corner)
-                if corner.process.temperatures().contains(&corner.temp)
-                    || crate::kit::corner::INTERPOLATED_TEMPERATURES.contains(&corner.temp) => {}
-            _ => return bad(),
-        }
+    if part == "holding" && !played_corner(library, fields[1]) {
+        return bad();
     }
     let (cell, model) = (fields[wanted - 2], fields[wanted - 1]);
     let model_ok = model == "held_low"
         || model == "held_high"
         || model.strip_prefix("disabled_").is_some_and(|pin| pin.len() >= 2 && (pin.ends_with('0') || pin.ends_with('1')));
     if !CELLS.contains(&cell) || !model_ok {
+        return bad();
+    }
+    Ok(())
+}
+
+/// A grid temperature of its process, or one the playback takes between them.
+fn played_corner(library: Library, name: &str) -> bool {
+    match Corner::parse(library, name) {
+        Ok(corner) => {
+            corner.process.temperatures().contains(&corner.temp) || crate::kit::corner::INTERPOLATED_TEMPERATURES.contains(&corner.temp)
+        }
+        Err(_) => false,
+    }
+}
+
+/// Ramp rows: LIBRARY/CORNER/CELL/PIN_EDGE for a ramp model past the delay
+/// bound, PIN the related pin of a combinational arc and EDGE the output's.
+fn ramp_item(item: &str) -> std::result::Result<(), String> {
+    let bad = || Err(format!("{item} is no item of part ramp, which takes LIBRARY/CORNER/CELL/PIN_EDGE of hd or hdll, one of {}, a combinational arc's pin and rise or fall", CELLS.join(", ")));
+    let fields: Vec<&str> = item.split('/').collect();
+    let [library, corner, cell, arc] = fields[..] else { return bad() };
+    let Ok(library) = Library::from_name(library) else { return bad() };
+    if !played_corner(library, corner) || !CELLS.contains(&cell) {
+        return bad();
+    }
+    let Some((pin, edge)) = arc.rsplit_once('_') else { return bad() };
+    let combinational = cell_spec(cell).is_ok_and(|spec| spec.arcs.iter().any(|a| a.kind == ArcKind::Combinational && a.related_pin == pin));
+    if !combinational || !(edge == "rise" || edge == "fall") {
         return bad();
     }
     Ok(())
@@ -664,6 +690,10 @@ mod tests {
              swank:holding:hdll/ff_150C_1v95/ebufn_2/disabled_a1  glitch error 16 mV\n\
              swank:holding:hd/tt_137p5C_1v80/nor2_1/held_high  glitch error 16 mV\n\
              swank:holding_share:hd/inv_2/held_low  worst error 1.2 mV\n\
+             swank:ramp:hd/tt_025C_1v80/inv_2/A_rise  delay error 6 %\n\
+             swank:ramp:hdll/tt_137p5C_1v80/nand2_4/B_fall  delay error 6 %\n\
+             swank:ramp:hd/ss_n40C_1v44/ebufn_2/A_fall  delay error 6 %\n\
+             swank:fits:enable_ramps  not built yet\n\
              swank:accuracy:ramp_delay_median  over the bound\n",
         )
         .unwrap();
@@ -685,6 +715,13 @@ mod tests {
             "swank:holding:hd/tt_025C_1v80/ebufn_2/disabled_a",
             "swank:holding_share:hd/tt_025C_1v80/inv_2/held_low",
             "swank:holding_share:nokit/inv_2/held_low",
+            "swank:ramp:hd/inv_2/A_rise",
+            "swank:ramp:hd/tt_026C_1v80/inv_2/A_rise",
+            "swank:ramp:hd/tt_025C_1v80/inv_2/B_rise",
+            "swank:ramp:hd/tt_025C_1v80/inv_2/A_up",
+            "swank:ramp:hd/tt_025C_1v80/inv_2/A",
+            "swank:ramp:hd/tt_025C_1v80/ebufn_2/TE_B_rise",
+            "swank:ramp:nokit/tt_025C_1v80/inv_2/A_rise",
             "swank:fit:thevenin",
             "ci_*:goals:kit_median_error_tt_025C_1v80_plain_pct",
             "ci_hd_extremes:rebuilt",

@@ -19,6 +19,8 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("holding_playback", include_str!("../../decks/holding_playback.sp")),
     ("subckt_load", include_str!("../../decks/subckt_load.sp")),
     ("coupled_ladder", include_str!("../../decks/coupled_ladder.sp")),
+    ("ramp_reference", include_str!("../../decks/ramp_reference.sp")),
+    ("ramp_model",  include_str!("../../decks/ramp_model.sp")),
 ];
 
 /// A number as ngspice reads it back exactly.
