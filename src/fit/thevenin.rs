@@ -4,7 +4,11 @@
 
 use nalgebra::{DMatrix, DVector, Matrix2, Vector2};
 
+use std::collections::BTreeMap;
+
 use crate::measure::bench::Edge;
+use crate::spice::deck::{number, render, Deck};
+use crate::spice::runner::figure;
 use crate::table::Table2;
 use crate::{fail, Result};
 
@@ -408,6 +412,86 @@ pub fn ramp_model(cell: &str, pin: &str, vdd: f64, temperature: f64, source: &Ra
     let table = RampTable::fit(source.loads, source.slews, source.fractions, &source.times)
         .map_err(|e| e.context(format!("{cell} {} to {pin} {} at {temperature} C", source.related_pin, source.edge.name())))?;
     Ok(RampModel { cell: cell.to_string(), pin: pin.to_string(), related_pin: source.related_pin.to_string(), edge: source.edge, temperature, vdd, table })
+}
+
+// ---------------------------------------------------------------------------
+// Fitter check
+// ---------------------------------------------------------------------------
+
+/// Ideal ramps and loads of the fitter check, with r_th * c from 0.5 to 0.8 of
+/// dt, where the crossings carry all three parameters.
+pub const CHECK_CASES: [(Ramp, f64); 3] = [
+    (Ramp { t0: 100e-12, dt: 200e-12, r_th: 1000.0 }, 100e-15),
+    (Ramp { t0: 40e-12, dt: 80e-12, r_th: 3000.0 }, 20e-15),
+    (Ramp { t0: 300e-12, dt: 1e-9, r_th: 500.0 }, 1600e-15),
+];
+
+/// transient of the check; crossings moved by under 0.01 ps against 0.1 ps
+const CHECK_TIME_STEP: f64 = 0.1e-12;
+const CHECK_MAX_STEP: f64 = 0.5e-12;
+
+/// crossing fractions of every fit: 5 to 95 % in 5 % steps
+pub fn fit_fractions() -> Vec<f64> {
+    (1..=19).map(|f| f as f64 / 20.0).collect()
+}
+
+/// the ngspice deck of the fitter check
+pub fn check_deck() -> Result<Deck> {
+    let mut circuits = String::new();
+    let mut measures = String::new();
+    let mut figures = Vec::new();
+    let mut stop: f64 = 0.0;
+    for (k, (ramp, load)) in CHECK_CASES.iter().enumerate() {
+        circuits += &format!(
+            "vramp{k} ramp{k} 0 pwl(0 0 {} 0 {} 1)\nrth{k} ramp{k} y{k} {}\ncload{k} y{k} 0 {}\n",
+            number(ramp.t0),
+            number(ramp.t0 + ramp.dt),
+            number(ramp.r_th),
+            number(*load)
+        );
+        stop = stop.max(ramp.t0 + ramp.dt + 12.0 * ramp.r_th * load);
+        for (f, fraction) in fit_fractions().iter().enumerate() {
+            let name = format!("case{k}_f{}", f + 1);
+            measures += &format!("meas tran {name} when v(y{k})={} cross=1 > /dev/null\n", number(*fraction));
+            measures += &format!("echo \"{name} = $&{name}\"\n");
+            figures.push(name);
+        }
+    }
+    let text = render(
+        "ramp_check",
+        &[
+            ("title", "swank ramp fitter check".to_string()),
+            ("circuits", circuits),
+            ("measures", measures),
+            ("time_step", number(CHECK_TIME_STEP)),
+            ("max_step", number(CHECK_MAX_STEP)),
+            ("stop", number(stop)),
+        ],
+    )?;
+    Ok(Deck { name: "ramp_check".to_string(), text, includes: vec![], figures })
+}
+
+/// one case of the check: the ramp made, the ramp fitted, the worst share
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CheckCase {
+    pub made: Ramp,
+    pub load: f64,
+    pub fitted: Ramp,
+    pub worst: f64,
+}
+
+/// Fits each case from the deck's crossings; a parameter past RECOVERY_LIMIT
+/// or a missing crossing fails.
+pub fn check_results(figures: &BTreeMap<String, f64>) -> Result<Vec<CheckCase>> {
+    let mut cases = Vec::new();
+    for (k, (made, load)) in CHECK_CASES.iter().enumerate() {
+        let in_case = |e: crate::Error| e.context(format!("ramp fitter check, case {k}"));
+        let times = (1..=19).map(|f| figure(figures, &format!("case{k}_f{f}"))).collect::<Result<Vec<f64>>>().map_err(in_case)?;
+        let fitted = fit_ramp(*load, &fit_fractions(), &times).map_err(in_case)?.ramp;
+        let worst = check_recovery(made, &fitted).map_err(in_case)?;
+        cases.push(CheckCase { made: *made, load: *load, fitted, worst });
+    }
+    Ok(cases)
 }
 
 // ---------------------------------------------------------------------------

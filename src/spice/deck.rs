@@ -19,6 +19,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("holding_playback", include_str!("../../decks/holding_playback.sp")),
     ("subckt_load", include_str!("../../decks/subckt_load.sp")),
     ("coupled_ladder", include_str!("../../decks/coupled_ladder.sp")),
+    ("ramp_check",  include_str!("../../decks/ramp_check.sp")),
 ];
 
 /// A number as ngspice reads it back exactly.
