@@ -110,11 +110,21 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
     )
     .unwrap();
     let within = played.iter().filter(|p| p.playback.passes().unwrap_or(false)).count();
-    writeln!(report, "Of the {} ramp models played, {within} are within the bound.\n", played.len()).unwrap();
+    writeln!(report, "Within the bound: {within} of the {} ramp models played.\n", played.len()).unwrap();
+    let listed = |at_corner: bool| -> Vec<String> {
+        played.iter().filter(|p| p.corner.is_some() == at_corner && judgement.left_out.contains(&p.miss_key())).map(PlayedRamp::miss_key).collect()
+    };
+    let (left_out, between) = (listed(true), listed(false));
+    if !left_out.is_empty() {
+        writeln!(report, "Left out of their corners' subcircuit files, with their rows: {}.\n", left_out.join(", ")).unwrap();
+    }
+    if !between.is_empty() {
+        writeln!(report, "Missed between grid temperatures, in no file, with their rows: {}.\n", between.join(", ")).unwrap();
+    }
     writeln!(
         report,
-        "| Library | Cell | Arc | Edge | Worst error (ps) | Of reference (%) | Corner | Load (fF) | Slew (ps) | Played | Within | Left out |\n\
-         |---|---|---|---|---|---|---|---|---|---|---|---|"
+        "| Library | Cell | Arc | Edge | Worst error (ps) | Of reference (%) | Corner | Load (fF) | Slew (ps) | Played | Within |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
     let mut groups: Vec<Vec<&PlayedRamp>> = Vec::new();
@@ -138,7 +148,6 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
             }
         }
         let within = group.iter().filter(|p| p.playback.passes().unwrap_or(false)).count();
-        let left = group.iter().filter(|p| judgement.left_out.contains(&p.miss_key())).count();
         let (error, share, at, load, slew) = match (judged, worst) {
             (true, Some((p, point))) => (
                 format!("{:+.2}", 1e12 * point.error()),
@@ -151,7 +160,7 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
         };
         writeln!(
             report,
-            "| {} | {} | {arc} | {} | {error} | {share} | {at} | {load} | {slew} | {} | {within} | {left} |",
+            "| {} | {} | {arc} | {} | {error} | {share} | {at} | {load} | {slew} | {} | {within} |",
             first.library.short(),
             first.cell,
             first.model.edge.name(),
@@ -160,4 +169,50 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
         .unwrap();
     }
     writeln!(report).unwrap();
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::fit::thevenin::{RampModel, RampTable};
+    use crate::kit::corner::Library;
+    use crate::measure::bench::Edge;
+    use crate::playback::ramp::{RampPlayback, RampPoint};
+    use crate::table::Table2;
+
+    fn played(corner: &str, load: f64, reference: f64, model: f64) -> PlayedRamp {
+        let table = Table2::new(vec![5e-15, 20e-15], vec![10e-12, 20e-12], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
+        let ramp = RampModel {
+            cell: "sky130_fd_sc_hd__inv_2".to_string(),
+            pin: "Y".to_string(),
+            related_pin: "A".to_string(),
+            edge: Edge::Fall,
+            temperature: 25.0,
+            vdd: 1.8,
+            table: RampTable { t0: table.clone(), dt: table.clone(), r_th: table.clone(), rms: table },
+        };
+        let point = RampPoint { load, slew: 15e-12, reference, model };
+        PlayedRamp {
+            library: Library::Hd,
+            place: corner.to_string(),
+            corner: Some(corner.to_string()),
+            cell: "inv_2".to_string(),
+            model: ramp,
+            playback: RampPlayback { label: "test".to_string(), points: vec![point] },
+        }
+    }
+
+    #[test]
+    fn ramp_section_gives_the_worst_corner_in_both_orders() {
+        let a = played("tt_025C_1v80", 10e-15, 100e-12, 103e-12);
+        let b = played("ss_n40C_1v44", 12e-15, 300e-12, 284e-12);
+        for pair in [[a.clone(), b.clone()], [b, a]] {
+            let mut report = String::new();
+            let judgement = RampJudgement { left_out: vec!["swank:ramp:hd/ss_n40C_1v44/inv_2/A_fall".to_string()], ..Default::default() };
+            write_ramp_playback(&mut report, &pair, &judgement);
+            assert!(report.contains("| hd | inv_2 | A to Y | fall | -16.00 | -5.3 | ss_n40C_1v44 | 12.0 | 15.0 | 2 | 1 |\n"), "{report}");
+            assert!(report.contains("Within the bound: 1 of the 2 ramp models played."), "{report}");
+            assert!(report.contains("Left out of their corners' subcircuit files, with their rows: swank:ramp:hd/ss_n40C_1v44/inv_2/A_fall."), "{report}");
+        }
+    }
 }
