@@ -665,7 +665,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
         staged.push((library, corner, path));
     }
 
-    // holding subcircuits of each library and corner, without the models left out
+    // holding and ramp subcircuits of each library and corner, without the models left out
     let mut loads = Vec::new();
     for plan in &plans {
         let (mut output, load) = write_subcircuits(&stage, sample, plan, (&played, &judgement), (&ramps, &ramp_judgement))?;
