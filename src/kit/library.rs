@@ -5,12 +5,13 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::kit::cells::cell_spec;
-use crate::kit::corner::{Corner, Library, Process};
+use crate::kit::cells::{cell_spec, ArcKind};
+use crate::kit::corner::{shipped, Corner, Library, Process};
 use crate::kit::header::LibertyHeader;
 use crate::kit::lef::cell_areas;
 use crate::kit::netlist::{load_cells, CellNetlist};
 use crate::kit::{headers_and_corners, Kit, KitArcIndex, KitLiberty};
+use crate::table::Table2;
 use crate::{fail, Error, Result};
 
 /// one process's model section
@@ -23,8 +24,10 @@ pub struct Models {
 }
 
 /// Headers of the three processes, the corners they give, the netlists of the
-/// sample's cells, the model sections and the kit index of every arc at every
-/// corner. Every stage of a job takes this value and none reopens a kit file.
+/// sample's cells, the model sections, the kit index of every arc at every
+/// corner and the kit delay tables of every combinational arc at every corner
+/// the kit ships. Every stage of a job takes this value and none reopens a kit
+/// file.
 #[derive(Clone, Debug)]
 pub struct KitLibrary {
     pub library: Library,
@@ -41,6 +44,9 @@ pub struct KitLibrary {
     pub verilog_path: PathBuf,
     /// by index file corner, cell, related pin and timing type
     indexes: BTreeMap<(String, String, String, Option<String>), KitArcIndex>,
+    /// Kit cell_rise (true) and cell_fall tables by shipped corner, cell and
+    /// related pin, read only to be compared with.
+    delays: BTreeMap<(String, String, String, bool), Table2>,
 }
 
 impl KitLibrary {
@@ -64,22 +70,32 @@ impl KitLibrary {
         index_files.sort();
         index_files.dedup();
         let mut indexes = BTreeMap::new();
+        let mut delays = BTreeMap::new();
         for file_corner in index_files {
             let liberty = KitLiberty::read(&kit.liberty_path(library, &file_corner))?;
+            let ships = shipped(library).contains(&file_corner.as_str());
             for cell in netlists.keys() {
                 let spec = cell_spec(cell)?;
+                let full_name = library.cell_name(cell);
                 for arc in &spec.arcs {
                     let timing_type = match arc.kind {
-                        crate::kit::cells::ArcKind::Combinational => None,
+                        ArcKind::Combinational => None,
                         kind => Some(kind.timing_type().to_string()),
                     };
-                    let index =
-                        liberty.arc_index(&library.cell_name(cell), &spec.output, &arc.related_pin, timing_type.as_deref())?;
+                    let index = liberty.arc_index(&full_name, &spec.output, &arc.related_pin, timing_type.as_deref())?;
                     indexes.insert((file_corner.clone(), cell.clone(), arc.related_pin.clone(), timing_type), index);
+
+                    // kit delays for the ramp comparison
+                    if ships && arc.kind == ArcKind::Combinational {
+                        for (rises, table_name) in [(true, "cell_rise"), (false, "cell_fall")] {
+                            let table = liberty.table(&full_name, &spec.output, &arc.related_pin, None, table_name)?;
+                            delays.insert((file_corner.clone(), cell.clone(), arc.related_pin.clone(), rises), table);
+                        }
+                    }
                 }
             }
         }
-        Ok(KitLibrary { library, headers, corners, netlists, missing, models, areas, verilog, verilog_path, indexes })
+        Ok(KitLibrary { library, headers, corners, netlists, missing, models, areas, verilog, verilog_path, indexes, delays })
     }
 
     /// present cells in the order asked
@@ -135,6 +151,31 @@ impl KitLibrary {
             None => fail!("{}: no kit index read for {cell} from {related_pin} at {}", self.library.short(), corner.name()),
         }
     }
+
+    /// The kit's cell_rise (`rises`) or cell_fall table of a combinational
+    /// arc, over input slew (x) and load (y). None where the kit ships no
+    /// Liberty of the corner, and an error where it ships one but the table
+    /// was not read.
+    pub fn kit_delay(&self, corner: &Corner, cell: &str, related_pin: &str, rises: bool) -> Result<Option<&Table2>> {
+        if corner.library != self.library {
+            fail!("{}: kit delay asked for a corner of {}", self.library.short(), corner.library.short());
+        }
+        if !corner.kit_ships() {
+            return Ok(None);
+        }
+        let key = (corner.name(), cell.to_string(), related_pin.to_string(), rises);
+        match self.delays.get(&key) {
+            Some(table) => Ok(Some(table)),
+            None => {
+                let table_name = if rises { "cell_rise" } else { "cell_fall" };
+                fail!(
+                    "{}: no kit {table_name} read for {cell} from {related_pin} at {}, which the kit ships",
+                    self.library.short(),
+                    corner.name()
+                )
+            }
+        }
+    }
 }
 
 /// kit Liberty corner that gives a corner's index
@@ -170,6 +211,49 @@ mod tests {
             let enable = read.arc_index(&ss, "ebufn_2", "TE_B", Some("three_state_enable")).unwrap();
             assert!(!enable.slews.is_empty() && !enable.loads.is_empty());
             assert!(read.arc_index(&ss, "ebufn_2", "TE_B", None).is_err());
+        }
+    }
+
+    #[test]
+    fn kit_delays_at_shipped_corners_only() {
+        let kit = kit();
+        for library in Library::all() {
+            let read = KitLibrary::read(&kit, library, &["inv_2", "nand2_4", "ebufn_2"]).unwrap();
+            let mut compared = Vec::new();
+            for corner in &read.corners {
+                let rise = read.kit_delay(corner, "inv_2", "A", true).unwrap();
+                let fall = read.kit_delay(corner, "inv_2", "A", false).unwrap();
+                let (Some(rise), Some(fall)) = (rise, fall) else {
+                    assert!(!corner.kit_ships() && rise.is_none() && fall.is_none(), "{}", corner.name());
+                    continue;
+                };
+                compared.push(corner.name());
+
+                // the tables of the kit file, rise and fall apart
+                let liberty = KitLiberty::read(&kit.liberty_path(library, &corner.name())).unwrap();
+                let cell = library.cell_name("inv_2");
+                assert_eq!(rise, &liberty.table(&cell, "Y", "A", None, "cell_rise").unwrap());
+                assert_eq!(fall, &liberty.table(&cell, "Y", "A", None, "cell_fall").unwrap());
+                assert_ne!(rise.values, fall.values);
+                for pin in ["A", "B"] {
+                    assert!(read.kit_delay(corner, "nand2_4", pin, false).unwrap().is_some());
+                }
+                assert!(read.kit_delay(corner, "ebufn_2", "A", true).unwrap().is_some());
+
+                // not read: a three-state arc, an unknown pin or cell
+                assert!(read.kit_delay(corner, "ebufn_2", "TE_B", true).is_err());
+                assert!(read.kit_delay(corner, "inv_2", "B", true).is_err());
+                assert!(read.kit_delay(corner, "buf_8", "A", true).is_err());
+            }
+            let mut expected: Vec<String> = shipped(library).iter().map(|name| name.to_string()).collect();
+            compared.sort();
+            expected.sort();
+            assert_eq!(compared, expected, "{library:?}");
+
+            // a corner of the other library
+            let other_library = if library == Library::Hd { Library::Hdll } else { Library::Hd };
+            let other = Corner { library: other_library, ..read.corner("tt_025C_1v80").unwrap() };
+            assert!(read.kit_delay(&other, "inv_2", "A", true).is_err());
         }
     }
 

@@ -19,6 +19,7 @@ pub const GLITCH_BOUND: f64 = 15e-3;
 /// the design's share of that bound for the holding model
 pub const HOLDING_SHARE: f64 = 1e-3;
 
+pub mod kit_delay;
 pub mod lumped;
 pub mod run;
 pub mod report;

@@ -253,3 +253,20 @@ hand calculation of each case.
 target/release/swank cases                       # every named case
 target/release/swank cases --name nor2_1_held_high
 ```
+
+## 8. Kit ramp delay
+
+Each fitted Thevenin ramp is compared with the kit's delay tables at every corner where the kit ships a Liberty
+(tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in both libraries, and tt_100C_1v80 and ff_n40C_1v95 in hd). The ramp's
+delay into a lumped capacitor, input 50 % to output 50 %, is taken at each index load of the kit table of its arc
+(`cell_rise` for an output rise, `cell_fall` for a fall) and at each input slew of the fit, and the kit delay is that
+table interpolated at the same slew and load. A kit load outside the fitted loads takes the ramp parameters of the
+nearest fitted load, and the capacitor is still the kit load. A fitted slew outside the kit table's slews, a missing
+kit table or a delay that is not finite fails the job. The kit tables are read only for this comparison and are never
+copied into a model. The run report's section "Kit ramp delay" gives, for each library and corner, the median of the
+error's magnitude over every cell, arc, edge, slew and load, the worst point and the count of points with held
+parameters, and it names the corners where the kit ships no Liberty. The limit is listed below.
+
+| Limit | Value | Source | On a miss |
+|---|---|---|---|
+| Median delay error against the kit | 25 % | the design's bound for plain netlists | the job fails; the miss never stands on `signoff/pending` |
