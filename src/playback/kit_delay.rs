@@ -388,12 +388,20 @@ mod tests {
         }
     }
 
+    /// Kit delay of a base at a slew and load, bilinear so that the table
+    /// gives it exactly: base (1 + slew / 1 ns) (1 + load / 1000 fF).
+    fn kit_value(base: f64, slew: f64, load: f64) -> f64 {
+        base * (1.0 + slew / 1e-9) * (1.0 + load / (1000.0 * FF))
+    }
+
     /// kit tables of inv_2 at tt over 10 to 500 ps and 1, 100 and 2000 fF, rise and fall apart
     fn kit(rise: f64, fall: f64) -> MadeUpKit {
         let (slews, loads) = ([10.0 * PS, 500.0 * PS], [1.0 * FF, 100.0 * FF, 2000.0 * FF]);
         let mut tables = BTreeMap::new();
-        for (rises, value) in [(true, rise), (false, fall)] {
-            tables.insert(("tt_025C_1v80".to_string(), "inv_2".to_string(), "A".to_string(), rises), constant(&slews, &loads, value));
+        for (rises, base) in [(true, rise), (false, fall)] {
+            let values = slews.iter().map(|&s| loads.iter().map(|&l| kit_value(base, s, l)).collect()).collect();
+            let table = Table2::new(slews.to_vec(), loads.to_vec(), values).unwrap();
+            tables.insert(("tt_025C_1v80".to_string(), "inv_2".to_string(), "A".to_string(), rises), table);
         }
         MadeUpKit { library: Library::Hd, tables }
     }
@@ -508,26 +516,28 @@ mod tests {
         // crossing is t0 + dt (1 + ln(2 (1 - 1/e))) = 10 + 123.447 = 133.447 ps.
         let (t0, dt) = (10.0 * PS, 100.0 * PS);
         let expected = t0 + dt * (1.0 + (2.0 * (1.0 - (-1.0f64).exp())).ln());
-        let (kit_rise, kit_fall) = (120.0 * PS, 60.0 * PS);
+        // cell_rise at 200 ps and 100 fF is 100 ps 1.2 1.1 = 132 ps, an error of +1.0964 %
+        let (rise_base, fall_base) = (100.0 * PS, 50.0 * PS);
         let mut comparison = KitComparison::default();
         let models = [model(Edge::Rise, t0, dt, 1e3), model(Edge::Fall, t0, dt, 0.0)];
-        comparison.add_corner(&kit(kit_rise, kit_fall), &tt(), &models).unwrap();
+        comparison.add_corner(&kit(rise_base, fall_base), &tt(), &models).unwrap();
         let row = &comparison.compared[0];
 
         // two edges, two fitted slews, three kit loads
         assert_eq!((row.points.len(), row.cells(), row.held()), (12, 1, 8));
         let rise = row.points.iter().find(|p| p.edge == Edge::Rise && p.load == 100.0 * FF && p.slew == 200.0 * PS).unwrap();
         assert!((rise.ramp_delay - expected).abs() < 1e-16, "{:e} against {expected:e}", rise.ramp_delay);
-        assert_eq!(rise.kit_delay, kit_rise);
-        assert!((rise.error - (expected - kit_rise) / kit_rise).abs() < 1e-9, "{}", rise.error);
-        assert!((rise.error - 0.112058).abs() < 1e-5, "{}", rise.error);
+        assert!((rise.kit_delay - 132.0 * PS).abs() < 1e-16, "{:e}", rise.kit_delay);
+        assert!((rise.error - (expected - 132.0 * PS) / (132.0 * PS)).abs() < 1e-9, "{}", rise.error);
+        assert!((rise.error - 0.0109637).abs() < 1e-6, "{}", rise.error);
         assert!(!rise.held);
 
         // with no resistance the fall delay is t0 + dt / 2 at every load, against cell_fall
         for fall in row.points.iter().filter(|p| p.edge == Edge::Fall) {
+            let kit_fall = kit_value(fall_base, fall.slew, fall.load);
             assert!((fall.ramp_delay - 60.0 * PS).abs() < 1e-16, "{:e}", fall.ramp_delay);
-            assert_eq!(fall.kit_delay, kit_fall);
-            assert!(fall.error.abs() < 1e-9, "{}", fall.error);
+            assert!((fall.kit_delay - kit_fall).abs() < 1e-16, "{:e} against {kit_fall:e}", fall.kit_delay);
+            assert!((fall.error - (60.0 * PS - kit_fall) / kit_fall).abs() < 1e-9, "{}", fall.error);
         }
     }
 
@@ -587,7 +597,7 @@ mod tests {
         assert!(report.starts_with("## Kit ramp delay\n\nThe delay of each fitted Thevenin ramp"), "{report}");
         assert!(report.contains("| hd | tt_025C_1v80 | 1 | 6 | 4 | "), "{report}");
         // 1 kohm into 2000 fF is a 2 ns time constant behind a 100 ps ramp
-        assert!(report.contains("| 39.00 | +1346.50 | inv_2 A to Y rise, ") && report.contains(" ps, 2000.00 fF | missed |"), "{report}");
+        assert!(report.contains("| 44.74 | +372.71 | inv_2 A to Y rise, ") && report.contains(" ps, 2000.00 fF | missed |"), "{report}");
         assert!(report.contains("The kit ships no Liberty at hd tt_150C_1v80, so the ramps there are not compared."), "{report}");
     }
 
