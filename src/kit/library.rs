@@ -76,19 +76,19 @@ impl KitLibrary {
             let ships = shipped(library).contains(&file_corner.as_str());
             for cell in netlists.keys() {
                 let spec = cell_spec(cell)?;
-                let full_name = library.cell_name(cell);
+                let kit_cell = liberty.cell(&library.cell_name(cell))?;
                 for arc in &spec.arcs {
                     let timing_type = match arc.kind {
                         ArcKind::Combinational => None,
                         kind => Some(kind.timing_type().to_string()),
                     };
-                    let index = liberty.arc_index(&full_name, &spec.output, &arc.related_pin, timing_type.as_deref())?;
+                    let index = kit_cell.arc_index(&spec.output, &arc.related_pin, timing_type.as_deref())?;
                     indexes.insert((file_corner.clone(), cell.clone(), arc.related_pin.clone(), timing_type), index);
 
                     // kit delays for the ramp comparison
                     if ships && arc.kind == ArcKind::Combinational {
                         for (rises, table_name) in [(true, "cell_rise"), (false, "cell_fall")] {
-                            let table = liberty.table(&full_name, &spec.output, &arc.related_pin, None, table_name)?;
+                            let table = kit_cell.table(&spec.output, &arc.related_pin, None, table_name)?;
                             delays.insert((file_corner.clone(), cell.clone(), arc.related_pin.clone(), rises), table);
                         }
                     }

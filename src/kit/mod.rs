@@ -326,17 +326,42 @@ impl KitLiberty {
         Ok(KitLiberty { file, text, header, head_items })
     }
 
+    /// one cell's group, parsed once for many tables
+    pub fn cell(&self, cell: &str) -> Result<KitCell<'_>> {
+        let file = &self.file;
+        let Item::Group { items, .. } = parse_group(cell_text(&self.text, cell, file)?, &format!("{file}: cell {cell}"))? else {
+            fail!("{file}: cell {cell} is not a group");
+        };
+        Ok(KitCell { liberty: self, cell: cell.to_string(), items })
+    }
+
     /// A group without timing_type counts as combinational, and a timing_type
     /// also matches the _rise and _fall groups that hdll splits it into.
     pub fn table(&self, cell: &str, pin: &str, related_pin: &str, timing_type: Option<&str>, table_name: &str) -> Result<Table2> {
-        let file = &self.file;
+        self.cell(cell)?.table(pin, related_pin, timing_type, table_name)
+    }
+
+    /// index of the cell_rise table; `timing_type` picks among groups of one related pin
+    pub fn arc_index(&self, cell_full_name: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
+        self.cell(cell_full_name)?.arc_index(pin, related_pin, timing_type)
+    }
+}
+
+/// A kit cell group parsed once, for many tables.
+pub struct KitCell<'a> {
+    liberty: &'a KitLiberty,
+    cell: String,
+    items: Vec<Item>,
+}
+
+impl KitCell<'_> {
+    /// as `KitLiberty::table`, from the parsed group
+    pub fn table(&self, pin: &str, related_pin: &str, timing_type: Option<&str>, table_name: &str) -> Result<Table2> {
+        let (file, cell, cell_items) = (&self.liberty.file, &self.cell, &self.items);
         let what = format!("{file}: {cell} pin {pin} related_pin {related_pin} {table_name}");
         if !TIME_TABLES.contains(&table_name) {
             fail!("{what}: not one of the tables {}", TIME_TABLES.join(", "));
         }
-        let Item::Group { items: cell_items, .. } = parse_group(cell_text(&self.text, cell, file)?, &format!("{file}: cell {cell}"))? else {
-            fail!("{what}: cell is not a group");
-        };
 
         let pins: Vec<&[Item]> =
             groups(&cell_items, "pin").filter(|(args, _)| args.first().map(String::as_str) == Some(pin)).map(|(_, items)| items).collect();
@@ -369,7 +394,7 @@ impl KitLiberty {
         };
 
         // axes follow the template's variables
-        let variables = groups(&self.head_items, "lu_table_template")
+        let variables = groups(&self.liberty.head_items, "lu_table_template")
             .find(|(args, _)| args.first() == Some(&template))
             .map(|(_, items)| (simple(items, "variable_1"), simple(items, "variable_2")));
         if variables != Some((Some("input_net_transition"), Some("total_output_net_capacitance"))) {
@@ -382,8 +407,8 @@ impl KitLiberty {
                 _ => fail!("{what}: {name} is missing or not one quoted list"),
             }
         };
-        let time = self.header.time_unit.si;
-        let load = self.header.capacitive_load_unit.si;
+        let time = self.liberty.header.time_unit.si;
+        let load = self.liberty.header.capacitive_load_unit.si;
         let slews: Vec<f64> = axis("index_1")?.iter().map(|v| v * time).collect();
         let loads: Vec<f64> = axis("index_2")?.iter().map(|v| v * load).collect();
         let Some(rows) = complex(table, "values") else {
@@ -396,9 +421,9 @@ impl KitLiberty {
         Table2::new(slews, loads, values).map_err(|e| e.context(&what))
     }
 
-    /// index of the cell_rise table; `timing_type` picks among groups of one related pin
-    pub fn arc_index(&self, cell_full_name: &str, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
-        let table = self.table(cell_full_name, pin, related_pin, timing_type, "cell_rise")?;
+    /// as `KitLiberty::arc_index`, from the parsed group
+    pub fn arc_index(&self, pin: &str, related_pin: &str, timing_type: Option<&str>) -> Result<KitArcIndex> {
+        let table = self.table(pin, related_pin, timing_type, "cell_rise")?;
         Ok(KitArcIndex { slews: table.x, loads: table.y })
     }
 }
