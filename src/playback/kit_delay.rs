@@ -516,7 +516,7 @@ mod tests {
         // crossing is t0 + dt (1 + ln(2 (1 - 1/e))) = 10 + 123.447 = 133.447 ps.
         let (t0, dt) = (10.0 * PS, 100.0 * PS);
         let expected = t0 + dt * (1.0 + (2.0 * (1.0 - (-1.0f64).exp())).ln());
-        // cell_rise at 200 ps and 100 fF is 100 ps 1.2 1.1 = 132 ps, an error of +1.0964 %
+        // cell_rise at 200 ps and 100 fF is 100 ps times 1.2 times 1.1, 132 ps, an error of +1.0964 %
         let (rise_base, fall_base) = (100.0 * PS, 50.0 * PS);
         let mut comparison = KitComparison::default();
         let models = [model(Edge::Rise, t0, dt, 1e3), model(Edge::Fall, t0, dt, 0.0)];
@@ -591,6 +591,10 @@ mod tests {
         assert!(comparison.add_corner(&made_up, &tt(), &[ramp(25.0)]).is_err());
         assert_eq!(comparison.not_compared, [(Library::Hd, "tt_150C_1v80".to_string())]);
         check_kit_medians(&comparison).unwrap_err();
+
+        // a run of unshipped corners alone passes and names them
+        let unshipped = KitComparison { compared: vec![], not_compared: comparison.not_compared.clone() };
+        check_kit_medians(&unshipped).unwrap();
 
         let mut report = String::new();
         write_kit_comparison(&mut report, &comparison);
