@@ -31,7 +31,8 @@ cload      y       0       {{first_load}}
 {{state_levels}}
 {{probe_levels}}
 compose loads values {{loads}}
-compose stops values {{stop_times}}
+compose ramp_ends values {{ramp_ends}}
+compose stops values {{stops}}
 compose biases values {{biases}}
 
 * Counters that outlive an analysis must be made before the first one, in
@@ -42,6 +43,7 @@ let ti = 0
 let k = 0
 let b = 0
 let j = 0
+let si = 0
 let l = 0
 
 * the biases as read, checked against those written
@@ -163,48 +165,74 @@ foreach t {{temperatures}}
   end
 
   * output crossings, fraction f/20 of the swing from the rail the output
-  * leaves, for each arc, output edge and load
+  * leaves, for each arc, output edge, input slew and load; the input ramp
+  * and the first window of probe j are ramp_ends[j] and stops[j]
   let j = 0
   foreach arc {{arcs}}
     foreach edge rise fall
-      let l = 0
-      while l < {{load_count}}
-        foreach pin {{pins}}
-          let from = from_{$pin}[j]
-          let to = to_{$pin}[j]
-          compose wave values 0 $&from {{ramp_start}} $&from {{ramp_end}} $&to
-          alter @vin_{$pin}[pwl] = wave
-        end
-        alter cload = loads[l]
-        * A window that ends before the output passes 95 % of its swing is
-        * doubled, at most {{vt_doublings}} times; a weak cell at ss and -40 C
-        * needs more than the window sized from hd inv_2.
-        let vt_stop = stops[l]
-        let longer = 0
-        tran {{time_step}} $&vt_stop 0 {{max_step}}
-        let last_level = (rises[j] * 19 + (1 - rises[j])) * {{vdd}} / 20
-        let final = v(y)[length(v(y)) - 1]
-        while (rises[j] * (final < last_level) + (1 - rises[j]) * (final > last_level)) > 0 and longer < {{vt_doublings}}
-          destroy all
-          let vt_stop = vt_stop * 2
-          let longer = longer + 1
+      let si = 0
+      while si < {{slew_count}}
+        set sname = "s$&si"
+        let l = 0
+        while l < {{load_count}}
+          * the ramp end goes in by index, as $& prints six digits only
+          foreach pin {{pins}}
+            let from = from_{$pin}[j]
+            let to = to_{$pin}[j]
+            compose wave values 0 $&from {{ramp_start}} $&from 0 $&to
+            let wave[4] = ramp_ends[j]
+            alter @vin_{$pin}[pwl] = wave
+          end
+          alter cload = loads[l]
+          * The transient stops at its first point past 95 % of the swing and
+          * past the input ramp, so that a strong cell's settled tail is not run
+          * out to the window's end; ngspice notes each stop as "tran simulation
+          * interrupted". A buffer at ff passes 95 % before its slowest input
+          * reaches 50 %.
+          let last_level = (rises[j] * 19 + (1 - rises[j])) * {{vdd}} / 20
+          let ramp_end = ramp_ends[j]
+          if rises[j] > 0.5
+            stop when v(y) > $&last_level when time > $&ramp_end
+          else
+            stop when v(y) < $&last_level when time > $&ramp_end
+          end
+          * A window that ends before the output passes 95 % of its swing is
+          * doubled, at most {{vt_doublings}} times; a weak cell at ss and -40 C
+          * needs more than the window sized from hd inv_2.
+          let vt_stop = stops[j]
+          let longer = 0
           tran {{time_step}} $&vt_stop 0 {{max_step}}
           let last_level = (rises[j] * 19 + (1 - rises[j])) * {{vdd}} / 20
           let final = v(y)[length(v(y)) - 1]
+          while (rises[j] * (final < last_level) + (1 - rises[j]) * (final > last_level)) > 0 and longer < {{vt_doublings}}
+            destroy all
+            let vt_stop = vt_stop * 2
+            let longer = longer + 1
+            tran {{time_step}} $&vt_stop 0 {{max_step}}
+            let last_level = (rises[j] * 19 + (1 - rises[j])) * {{vdd}} / 20
+            let final = v(y)[length(v(y)) - 1]
+          end
+          set p = "{$arc}_{$edge}_{$sname}_l$&l"
+          let f = 1
+          while f < 20
+            let level = (rises[j] * f + (1 - rises[j]) * (20 - f)) * {{vdd}} / 20
+            let crossing = 0
+            unlet crossing
+            meas tran crossing trig v(in_{$arc}) val={{input_half}} cross=1 targ v(y) val=$&level cross=1 > /dev/null
+            echo "vt_{$p}_{$tname}_f$&f = $&crossing"
+            let f = f + 1
+          end
+          destroy all
+          * A stop met at a window's last point leaves a pause pending, which
+          * the next analysis would take at its first point; a 1 ps transient
+          * takes it here.
+          delete all
+          tran {{time_step}} {{time_step}}
+          destroy all
+          let l = l + 1
+          let j = j + 1
         end
-        set p = "{$arc}_{$edge}_l$&l"
-        let f = 1
-        while f < 20
-          let level = (rises[j] * f + (1 - rises[j]) * (20 - f)) * {{vdd}} / 20
-          let crossing = 0
-          unlet crossing
-          meas tran crossing trig v(in_{$arc}) val={{input_half}} cross=1 targ v(y) val=$&level cross=1 > /dev/null
-          echo "vt_{$p}_{$tname}_f$&f = $&crossing"
-          let f = f + 1
-        end
-        destroy all
-        let l = l + 1
-        let j = j + 1
+        let si = si + 1
       end
     end
   end

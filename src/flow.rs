@@ -19,7 +19,7 @@ use crate::kit::Kit;
 use crate::measure::cell::{cell_job, measure_cell, CellMeasurement, CellReport};
 use crate::measure::nldm::CellJob;
 use crate::measure::sweep::{
-    sweep_deck, sweep_results, CapacitanceTables, DisabledOutput, IvTables, OutputResistances, SweepSetup, Sweeps, VtTables,
+    sweep_deck, sweep_results, CapacitanceTables, DisabledOutput, IvTables, OutputResistances, SweepSetup, Sweeps, VtTable, VtTables,
 };
 use crate::report::run::{
     unseen_point_miss, write_cells, write_corners, write_floating, write_holding, write_libraries, write_mappings, FloatingRow,
@@ -332,6 +332,15 @@ fn floating_rows(sweeps: &[CellSweeps]) -> Vec<FloatingRow> {
     rows
 }
 
+/// V-t file, as in `vt_A_rise_s1_53ps_100fF.csv`: the slew's place among the
+/// arc's slews keeps apart two slews that round to the same picoseconds.
+pub fn vt_file_name(vt: &VtTable, slews: &[f64]) -> Result<String> {
+    let Some(s) = slews.iter().position(|&slew| slew == vt.slew) else {
+        fail!("V-t slew {:e} s of {} is not one of {slews:?}", vt.slew, vt.related_pin)
+    };
+    Ok(format!("vt_{}_{}_s{s}_{:.0}ps_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.slew * 1e12, vt.load * 1e15))
+}
+
 /// CSV under tables/LIBRARY/PROCESS/CELL
 fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
     for s in sweeps {
@@ -351,8 +360,7 @@ fn write_tables(tables: &Path, sweeps: &[CellSweeps]) -> Result<()> {
             fs::write(&path, output.capacitance.to_csv("output_voltage_V", "temperature_C", "output_capacitance_F")).at(&path)?;
         }
         for vt in &s.vt.tables {
-            let name = format!("vt_{}_{}_{:.0}fF.csv", vt.related_pin, vt.edge.name(), vt.load * 1e15);
-            let path = folder.join(name);
+            let path = folder.join(vt_file_name(vt, &s.vt.slews(&vt.related_pin)?)?);
             fs::write(&path, vt.table.to_csv("output_fraction", "temperature_C", "time_after_input_50pct_s")).at(&path)?;
         }
     }
@@ -1120,6 +1128,18 @@ mod tests {
         assert!(reason(&hdll, &pending).unwrap().contains("kit files of hdll can't be read"));
         hdll.library = "nokit".to_string();
         assert!(reason(&hdll, &pending).unwrap().contains("unknown library 'nokit'"));
+    }
+
+    #[test]
+    fn vt_file_names_keep_close_slews_apart() {
+        let table = crate::table::Table2::new(vec![0.05, 0.95], vec![25.0, 150.0], vec![vec![1e-12, 2e-12], vec![3e-12, 4e-12]]).unwrap();
+        let vt = |slew: f64| VtTable { related_pin: "A".to_string(), edge: crate::measure::bench::Edge::Fall, slew, load: 100e-15, table: table.clone() };
+        // 10.2 and 10.4 ps both round to 10 ps
+        let slews = [10.2e-12, 10.4e-12, 53.13e-12, 1.5e-9];
+        let names: Vec<String> = slews.iter().map(|&slew| vt_file_name(&vt(slew), &slews).unwrap()).collect();
+        assert_eq!(names, ["vt_A_fall_s0_10ps_100fF.csv", "vt_A_fall_s1_10ps_100fF.csv", "vt_A_fall_s2_53ps_100fF.csv", "vt_A_fall_s3_1500ps_100fF.csv"]);
+        let error = vt_file_name(&vt(20e-12), &slews).unwrap_err();
+        assert!(error.message.contains("2e-11 s of A"), "{error}");
     }
 
     #[test]

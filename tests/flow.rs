@@ -11,7 +11,7 @@ use std::process::{Child, Command, Output, Stdio};
 use std::time::Duration;
 
 const LIBERTY: &str = "lib/hd/sky130_fd_sc_hd__tt_025C_1v80.lib";
-const OUTPUTS: [&str; 4] = [LIBERTY, "reports/ci.md", "tables/hd/tt/inv_2/iv_high.csv", "tables/hd/tt/inv_2/vt_A_rise_100fF.csv"];
+const OUTPUTS: [&str; 4] = [LIBERTY, "reports/ci.md", "tables/hd/tt/inv_2/iv_high.csv", "tables/hd/tt/inv_2/vt_A_rise_s0_10ps_100fF.csv"];
 
 fn build_dir(test: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("flow").join(test);

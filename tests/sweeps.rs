@@ -9,11 +9,11 @@ use swank::fit::holding::{check_iv_table, check_output_resistance, holding_resis
 use swank::kit::cells::HeldState;
 use swank::kit::library::KitLibrary;
 use swank::kit::Kit;
+use swank::spice::deck::Deck;
 use swank::spice::runner::Runner;
 use swank::measure::sweep::{
     sweep_deck, sweep_results, DisabledOutput, Edge, IvTables, OutputResistances, StepCheck, SweepSetup, CAPACITANCE_POINTS,
-    CAPACITANCE_STEPS_PER_VDD,
-    VT_LOADS,
+    CAPACITANCE_STEPS_PER_VDD, VT_LOADS, VT_SLEW_COUNT,
 };
 use swank::table::Table2;
 use swank::write::noise::{off_capacitance, tristate_curve, weaker_disabled};
@@ -101,17 +101,55 @@ fn hd_inv_2_sweeps_at_tt() {
     assert_eq!(step.state, "held low A=1");
     log_step("hd inv_2", step);
 
-    // V-t: one arc, two edges, five loads, later crossings into larger loads
-    assert_eq!(sweeps.vt.tables.len(), 10);
+    // V-t: one arc, two edges, four slews, five loads, later crossings into
+    // larger loads, and into 5 fF a slow input's own spread from 5 to 95 %
+    assert_eq!(sweeps.vt.tables.len(), 2 * VT_SLEW_COUNT * VT_LOADS.len());
+    let slews = sweeps.vt.slews("A").unwrap();
+    assert_eq!(slews, setup.vt_slews["A"]);
     for edge in [Edge::Rise, Edge::Fall] {
-        let mut previous = 0.0;
-        for load in VT_LOADS {
-            let half = sweeps.vt.get("A", edge, load).unwrap().at(0.5, 25.0).unwrap();
-            eprintln!("hd inv_2 tt 25 C: {} into {:.0} fF, 50 % at {:.2} ps", edge.name(), load * 1e15, half * 1e12);
-            assert!(half > previous, "{} into {load:e} F: {half:e} s", edge.name());
-            previous = half;
+        let mut spreads = Vec::new();
+        for &slew in &slews {
+            let mut previous = f64::NEG_INFINITY;
+            for load in VT_LOADS {
+                let table = sweeps.vt.get("A", edge, slew, load).unwrap();
+                let (first, half, last) = (table.at(0.05, 25.0).unwrap(), table.at(0.5, 25.0).unwrap(), table.at(0.95, 25.0).unwrap());
+                eprintln!(
+                    "hd inv_2 tt 25 C: {} at {:.1} ps into {:.0} fF, 5 % at {:.2} ps, 50 % at {:.2} ps, 95 % at {:.2} ps",
+                    edge.name(),
+                    slew * 1e12,
+                    load * 1e15,
+                    first * 1e12,
+                    half * 1e12,
+                    last * 1e12
+                );
+                assert!(half > previous, "{} at {slew:e} s into {load:e} F: {half:e} s", edge.name());
+                previous = half;
+                if load == VT_LOADS[0] {
+                    spreads.push(last - first);
+                }
+            }
         }
+        assert!(spreads[VT_SLEW_COUNT - 1] > 2.0 * spreads[0], "{} into 5 fF: {spreads:?}", edge.name());
     }
+}
+
+/// The kit index of each arc at the header corner, in seconds.
+#[test]
+fn vt_slews_span_the_kit_index() {
+    let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b;
+    let kit = KitLibrary::read(&Kit::from_env().unwrap(), Library::Hd, &["inv_2", "buf_8"]).unwrap();
+    for (cell, process, last) in [("inv_2", Process::Tt, 1.5e-9), ("inv_2", Process::Ss, 5e-9), ("buf_8", Process::Tt, 5e-9), ("buf_8", Process::Ss, 5e-9)] {
+        let setup = SweepSetup::from_kit(&kit, process, cell).unwrap();
+        let slews = &setup.vt_slews["A"];
+        eprintln!("hd {cell} {}: V-t slews {:?} ps", process.name(), slews.iter().map(|s| s * 1e12).collect::<Vec<_>>());
+        assert_eq!(setup.vt_slews.len(), 1);
+        assert_eq!(slews.len(), VT_SLEW_COUNT);
+        assert!(close(slews[0], 10e-12) && close(slews[VT_SLEW_COUNT - 1], last), "{cell} {}: {slews:?}", process.name());
+    }
+    let nand = cell_setup(Library::Hdll, "nand2_4");
+    assert_eq!(nand.vt_slews.keys().collect::<Vec<_>>(), ["A", "B"]);
+    let ebufn = cell_setup(Library::Hd, "ebufn_2");
+    assert_eq!(ebufn.vt_slews.keys().collect::<Vec<_>>(), ["A"]);
 }
 
 #[test]
@@ -122,7 +160,7 @@ fn hdll_inv_2_sweeps_at_tt() {
     eprintln!("hdll inv_2 tt: sweep deck {:.1} s", outcome.ngspice_seconds);
     let sweeps = sweep_results(&setup, &outcome.figures).unwrap();
     second_opinions(&setup, &sweeps.iv, &sweeps.output_resistance);
-    assert_eq!(sweeps.vt.tables.len(), 10);
+    assert_eq!(sweeps.vt.tables.len(), 2 * VT_SLEW_COUNT * VT_LOADS.len());
 }
 
 #[test]
@@ -170,4 +208,28 @@ fn hd_ebufn_2_disabled_output_at_tt() {
         curve.resistance,
         off * 1e15
     );
+}
+
+/// The V-t transients stop past 95 % of the swing and past the input ramp,
+/// which must leave the crossings as the whole window gives them; a stop met
+/// at a window's last point leaves a pause that a 1 ps transient must take.
+#[test]
+fn early_stop_keeps_the_crossings_and_its_pause_is_taken() {
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sweeps/stop_when.sp");
+    let names = ["full_crossing", "full_points", "stopped_crossing", "stopped_end", "pending_points", "window_points", "flushed_points"];
+    let deck = Deck {
+        name: "stop_when".to_string(),
+        text: std::fs::read_to_string(&path).unwrap(),
+        includes: vec![],
+        figures: names.iter().map(|name| name.to_string()).collect(),
+    };
+    let figures = runner("stop_when").run(&deck).unwrap().figures;
+    eprintln!("{figures:?}");
+    assert_eq!(figures["stopped_crossing"], figures["full_crossing"]);
+    // 1 ns RC past a 1.05 ns ramp end: 95 % near 3.6 ns of a 20 ns window
+    assert!(figures["stopped_end"] > 3.5e-9 && figures["stopped_end"] < 4e-9, "{figures:?}");
+    assert!(figures["full_points"] > 500.0);
+    assert_eq!(figures["pending_points"], 1.0);
+    assert!(figures["window_points"] > 30.0);
+    assert_eq!(figures["flushed_points"], figures["window_points"]);
 }

@@ -14,6 +14,7 @@ use crate::kit::library::KitLibrary;
 use crate::kit::netlist::CellNetlist;
 use crate::kit::slew::SlewConvention;
 use crate::measure::bench::{instance_nodes, level, pin_key, sweep_node, sweep_source};
+use crate::measure::grid::log_axis;
 use crate::table::Table2;
 use crate::{fail, Result};
 
@@ -29,19 +30,20 @@ pub const IV_POINTS: usize = 81;
 /// candidate choice temperature
 pub const CHOICE_TEMPERATURE: f64 = 25.0;
 
-/// V-t input table slew
-pub const VT_TABLE_SLEW: f64 = 100e-12;
+/// V-t loads, and input table slews an arc spread over its kit index
 pub const VT_LOADS: [f64; 5] = [5e-15, 20e-15, 100e-15, 400e-15, 1600e-15];
+pub const VT_SLEW_COUNT: usize = 4;
 
 /// fractions 5 to 95 %
 pub const VT_FRACTIONS: usize = 19;
 
-/// Transient settings; the latest 95 % crossing seen is 42 ns (hd inv_2, ss,
-/// 1600 fF), and crossing times moved by under 2 ps from a 20 ps maximum step.
-/// Each load stops at its share of the longest window, and no sooner than 2 ns.
+/// Transient settings. Crossing times moved by at most 1.18 ps from a 20 ps
+/// maximum step over the four slews of seven sample cells, where a 50 ps step
+/// moved the 5 % crossing of a 1.5 ns input by 2.73 ps. Each load's window is
+/// its share of the longest, and no less than 2 ns, after the input ramp ends.
 pub const VT_RAMP_START: f64 = 50e-12;
 pub const VT_TIME_STEP: f64 = 1e-12;
-pub const VT_MAX_STEP: f64 = 50e-12;
+pub const VT_MAX_STEP: f64 = 30e-12;
 pub const VT_STOP_TIME: f64 = 100e-9;
 pub const VT_SHORTEST_STOP: f64 = 2e-9;
 
@@ -54,6 +56,11 @@ pub const VT_DOUBLINGS: usize = 3;
 pub fn vt_stop_times() -> Vec<f64> {
     let largest = VT_LOADS[VT_LOADS.len() - 1];
     VT_LOADS.iter().map(|load| (VT_STOP_TIME * load / largest).max(VT_SHORTEST_STOP)).collect()
+}
+
+/// Table slews spread geometrically from `first` to `last`, both ends exact.
+pub fn vt_slews(first: f64, last: f64, count: usize) -> Result<Vec<f64>> {
+    log_axis(first, last, count).map_err(|e| e.context("V-t slews"))
 }
 
 /// Forcing resistor of the output: closed for the I-V sweeps, open for .tf
@@ -120,13 +127,27 @@ pub struct SweepSetup {
     pub slew: SlewConvention,
     pub spec: CellSpec,
     pub netlist: CellNetlist,
+    /// V-t table slews of each combinational arc by related pin, s
+    pub vt_slews: BTreeMap<String, Vec<f64>>,
 }
 
 impl SweepSetup {
-    /// supply and slew from the process's kit header
+    /// Supply and slew from the process's kit header, and the V-t slews from
+    /// the kit index of each arc at the header corner, which both libraries ship.
     pub fn from_kit(kit: &KitLibrary, process: Process, cell: &str) -> Result<SweepSetup> {
         let header = kit.header(process)?;
         let models = kit.models(process)?;
+        let spec = cell_spec(cell)?;
+        let corner = kit.corner(process.header_corner())?;
+        let mut slews = BTreeMap::new();
+        for arc in spec.arcs.iter().filter(|arc| arc.kind == ArcKind::Combinational) {
+            let index = kit.arc_index(&corner, cell, &arc.related_pin, None)?;
+            let what = format!("{} {} {cell} from {}", kit.library.short(), corner.name(), arc.related_pin);
+            let (Some(&first), Some(&last)) = (index.slews.first(), index.slews.last()) else {
+                fail!("{what}: empty kit slew index")
+            };
+            slews.insert(arc.related_pin.clone(), vt_slews(first, last, VT_SLEW_COUNT).map_err(|e| e.context(&what))?);
+        }
         Ok(SweepSetup {
             library: kit.library,
             process,
@@ -135,8 +156,9 @@ impl SweepSetup {
             models: models.lines.clone(),
             model_files: models.files.clone(),
             slew: header.slew()?,
-            spec: cell_spec(cell)?,
+            spec,
             netlist: kit.netlist(cell)?.clone(),
+            vt_slews: slews,
         })
     }
 
@@ -687,36 +709,73 @@ struct Probe {
     key: String,
     related_pin: String,
     edge: Edge,
+    /// input table slew, s
+    slew: f64,
     load: f64,
     input_rises: bool,
     side_inputs: InputVector,
+    /// end of the input ramp and of the first window, s
+    ramp_end: f64,
+    stop: f64,
 }
 
-/// Combinational arcs only; the three-state arcs of ebufn_2 need their own
+/// as in `a_rise_s2_l3`
+fn probe_key(related_pin: &str, edge: Edge, s: usize, l: usize) -> String {
+    format!("{}_{}_s{s}_l{l}", pin_key(related_pin), edge.name())
+}
+
+/// V-t slews of one arc, checked
+fn arc_slews<'a>(setup: &'a SweepSetup, related_pin: &str) -> Result<&'a [f64]> {
+    let label = setup.label();
+    let Some(slews) = setup.vt_slews.get(related_pin) else {
+        fail!("{label}: no V-t slews for the arc from {related_pin}")
+    };
+    if slews.len() != VT_SLEW_COUNT {
+        fail!("{label}: {} V-t slews for the arc from {related_pin}, {VT_SLEW_COUNT} expected", slews.len());
+    }
+    if slews.iter().any(|s| !(s.is_finite() && *s > 0.0)) || slews.windows(2).any(|s| s[1] <= s[0]) {
+        fail!("{label}: V-t slews {slews:?} of the arc from {related_pin} are not positive and increasing");
+    }
+    Ok(slews)
+}
+
+/// Combinational arcs only, in the deck's loop order of arc, output edge,
+/// input slew and load; the three-state arcs of ebufn_2 need their own
 /// starting conditions and are not swept here.
 fn vt_probes(setup: &SweepSetup) -> Result<Vec<Probe>> {
     let mut probes = Vec::new();
     let mut pins: Vec<&str> = Vec::new();
+    let stops = vt_stop_times();
     for arc in setup.spec.arcs.iter().filter(|arc| arc.kind == ArcKind::Combinational) {
         if pins.contains(&arc.related_pin.as_str()) {
             fail!("{}: two combinational arcs from pin {}", setup.label(), arc.related_pin);
         }
         pins.push(&arc.related_pin);
+        let slews = arc_slews(setup, &arc.related_pin)?;
         for edge in [Edge::Rise, Edge::Fall] {
-            for (l, &load) in VT_LOADS.iter().enumerate() {
-                probes.push(Probe {
-                    key: format!("{}_{}_l{l}", pin_key(&arc.related_pin), edge.name()),
-                    related_pin: arc.related_pin.clone(),
-                    edge,
-                    load,
-                    input_rises: edge.across(arc.timing_sense) == Edge::Rise,
-                    side_inputs: arc.side_inputs.clone(),
-                });
+            for (s, &slew) in slews.iter().enumerate() {
+                let ramp = setup.slew.full_ramp_from_table(slew);
+                for (l, &load) in VT_LOADS.iter().enumerate() {
+                    probes.push(Probe {
+                        key: probe_key(&arc.related_pin, edge, s, l),
+                        related_pin: arc.related_pin.clone(),
+                        edge,
+                        slew,
+                        load,
+                        input_rises: edge.across(arc.timing_sense) == Edge::Rise,
+                        side_inputs: arc.side_inputs.clone(),
+                        ramp_end: VT_RAMP_START + ramp,
+                        stop: stops[l] + ramp,
+                    });
+                }
             }
         }
     }
     if probes.is_empty() {
         fail!("{}: no combinational arc to sweep", setup.label());
+    }
+    if let Some(pin) = setup.vt_slews.keys().find(|pin| !pins.contains(&pin.as_str())) {
+        fail!("{}: V-t slews given for {pin}, which has no combinational arc", setup.label());
     }
     Ok(probes)
 }
@@ -745,8 +804,9 @@ fn probe_levels(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     Ok(lines)
 }
 
-/// Related pins in probe order; the deck loops arc, output edge and load,
-/// so the probes must come in exactly that order.
+/// Related pins in probe order; the deck loops arc, output edge, slew and
+/// load, and indexes its per-probe lists by a counter over those loops, so
+/// the probes must come in exactly that order.
 fn probe_arcs(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     let mut arcs: Vec<String> = Vec::new();
     for probe in probes {
@@ -757,13 +817,16 @@ fn probe_arcs(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     let mut expected = Vec::new();
     for arc in &arcs {
         for edge in [Edge::Rise, Edge::Fall] {
-            for l in 0..VT_LOADS.len() {
-                expected.push(format!("{}_{}_l{l}", pin_key(arc), edge.name()));
+            for (s, &slew) in arc_slews(setup, arc)?.iter().enumerate() {
+                for (l, &load) in VT_LOADS.iter().enumerate() {
+                    expected.push((probe_key(arc, edge, s, l), slew, load));
+                }
             }
         }
     }
-    let keys: Vec<&String> = probes.iter().map(|p| &p.key).collect();
-    if keys != expected.iter().collect::<Vec<_>>() {
+    let found: Vec<(String, f64, f64)> = probes.iter().map(|p| (p.key.clone(), p.slew, p.load)).collect();
+    if found != expected {
+        let keys: Vec<&String> = probes.iter().map(|p| &p.key).collect();
         fail!("{}: probes {keys:?} are not in the deck's loop order", setup.label());
     }
     Ok(arcs.iter().map(|arc| pin_key(arc)).collect())
@@ -783,6 +846,8 @@ fn cell_circuit(setup: &SweepSetup) -> Result<(Vec<String>, String)> {
 pub struct VtTable {
     pub related_pin: String,
     pub edge: Edge,
+    /// input table slew, s
+    pub slew: f64,
     pub load: f64,
     pub table: Table2,
 }
@@ -793,11 +858,31 @@ pub struct VtTables {
 }
 
 impl VtTables {
-    pub fn get(&self, related_pin: &str, edge: Edge, load: f64) -> Result<&Table2> {
-        match self.tables.iter().find(|t| t.related_pin == related_pin && t.edge == edge && t.load == load) {
+    pub fn get(&self, related_pin: &str, edge: Edge, slew: f64, load: f64) -> Result<&Table2> {
+        match self.tables.iter().find(|t| t.related_pin == related_pin && t.edge == edge && t.slew == slew && t.load == load) {
             Some(entry) => Ok(&entry.table),
-            None => fail!("no V-t table for {related_pin} {} into {load:e} F", edge.name()),
+            None => fail!("no V-t table for {related_pin} {} at slew {slew:e} s into {load:e} F", edge.name()),
         }
+    }
+
+    /// The arc's slews in increasing order; every edge and load must hold a
+    /// table at each of them.
+    pub fn slews(&self, related_pin: &str) -> Result<Vec<f64>> {
+        let arc: Vec<&VtTable> = self.tables.iter().filter(|t| t.related_pin == related_pin).collect();
+        let mut slews: Vec<f64> = arc.iter().map(|t| t.slew).collect();
+        slews.sort_by(f64::total_cmp);
+        slews.dedup();
+        if slews.is_empty() {
+            fail!("no V-t tables for {related_pin}");
+        }
+        for edge in [Edge::Rise, Edge::Fall] {
+            for &slew in &slews {
+                for load in VT_LOADS {
+                    self.get(related_pin, edge, slew, load)?;
+                }
+            }
+        }
+        Ok(slews)
     }
 }
 
@@ -832,7 +917,7 @@ pub fn vt_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result
             }
         }
         let table = Table2::new(vt_fractions(), setup.temperatures.clone(), values).map_err(in_cell)?;
-        tables.push(VtTable { related_pin: probe.related_pin, edge: probe.edge, load: probe.load, table });
+        tables.push(VtTable { related_pin: probe.related_pin, edge: probe.edge, slew: probe.slew, load: probe.load, table });
     }
     Ok(VtTables { tables })
 }
@@ -919,11 +1004,12 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
             ("sweep_stop", number((IV_LOW_END + ((IV_POINTS - 1) / IV_STEPS_PER_VDD) as f64) * setup.vdd)),
             ("sweep_step", number(setup.vdd / IV_STEPS_PER_VDD as f64)),
             ("arcs", probe_arcs(setup, &probes)?.join(" ")),
+            ("slew_count", VT_SLEW_COUNT.to_string()),
             ("load_count", VT_LOADS.len().to_string()),
             ("ramp_start", number(VT_RAMP_START)),
-            ("ramp_end", number(VT_RAMP_START + setup.slew.full_ramp_from_table(VT_TABLE_SLEW))),
+            ("ramp_ends", number_list(&probes.iter().map(|p| p.ramp_end).collect::<Vec<_>>())),
             ("time_step", number(VT_TIME_STEP)),
-            ("stop_times", number_list(&vt_stop_times())),
+            ("stops", number_list(&probes.iter().map(|p| p.stop).collect::<Vec<_>>())),
             ("max_step", number(VT_MAX_STEP)),
             ("vt_doublings", VT_DOUBLINGS.to_string()),
             ("input_half", number(0.5 * setup.vdd)),
@@ -975,8 +1061,22 @@ mod tests {
             model_files: vec![],
             slew: SlewConvention::new(derate, 20.0, 80.0).unwrap(),
             netlist: CellNetlist { name: format!("sky130_fd_sc_hdll__{cell}"), ports, devices: vec![] },
+            vt_slews: test_slews(&spec),
             spec,
         }
+    }
+
+    /// A from 10 ps to 10 ns, B from 20 ps to 1.28 ns, in even ratios
+    fn test_slews(spec: &CellSpec) -> BTreeMap<String, Vec<f64>> {
+        let mut slews = BTreeMap::new();
+        for arc in spec.arcs.iter().filter(|arc| arc.kind == ArcKind::Combinational) {
+            let axis = match arc.related_pin.as_str() {
+                "A" => vec![10e-12, 100e-12, 1e-9, 10e-9],
+                _ => vec![20e-12, 80e-12, 320e-12, 1.28e-9],
+            };
+            slews.insert(arc.related_pin.clone(), axis);
+        }
+        slews
     }
 
     /// Figures of a straight-line I-V for every state; `mid` sets each
@@ -1036,13 +1136,13 @@ mod tests {
         let setup = setup("nand2_4", 1.0);
         let deck = sweep_deck(&setup).unwrap();
         assert_eq!(deck.name, "sweeps_hdll_tt_nand2_4");
-        assert_eq!(deck.figures.len(), 1 + CAPACITANCE_POINTS + 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAPACITANCE_POINTS) + 2 * 2 * 5 * VT_FRACTIONS) + 1);
+        assert_eq!(deck.figures.len(), 1 + CAPACITANCE_POINTS + 2 * (1 + 3 * (1 + IV_POINTS + 1 + CAPACITANCE_POINTS) + 2 * 2 * VT_SLEW_COUNT * 5 * VT_FRACTIONS) + 1);
         deck.check().unwrap();
         let text = &deck.text;
         assert!(text.starts_with("swank sweeps hdll tt nand2_4\n* ----"), "{text}");
         assert_eq!(text.matches("\n.lib ").count(), 1);
         assert!(text.contains("\n.lib /models/sky130.lib.spice tt\n"));
-        assert!(text.contains("\ncompose stops values 2e-9 2e-9 6.25e-9 2.5e-8 1e-7\n"), "{text}");
+        assert!(text.contains("\ncompose loads values 5e-15 2e-14 1e-13 4e-13 1.6e-12\n"), "{text}");
         assert_eq!(text.matches("\nforeach t ").count(), 1);
         assert_eq!(text.matches("set temp = $t").count(), 1);
         assert_eq!(text.matches("\nxcell ").count(), 1);
@@ -1071,6 +1171,11 @@ mod tests {
         assert!(text.contains("let last_level = (rises[j] * 19 + (1 - rises[j])) * 1.8e0 / 20\n"), "{text}");
         assert!(text.contains("(final > last_level)) > 0 and longer < 3\n"), "{text}");
         assert_eq!(text.matches("let vt_stop = vt_stop * 2\n").count(), 1);
+        // each transient stops past 95 % and past its input ramp, and a pause left pending is taken
+        assert!(text.contains("\n            stop when v(y) > $&last_level when time > $&ramp_end\n"), "{text}");
+        assert!(text.contains("\n            stop when v(y) < $&last_level when time > $&ramp_end\n"), "{text}");
+        assert!(text.contains("\n          delete all\n          tran 1e-12 1e-12\n          destroy all\n          let l = l + 1\n"), "{text}");
+        assert_eq!(text.matches("tran 1e-12 $&vt_stop 0 3e-11\n").count(), 2);
     }
 
     #[test]
@@ -1283,7 +1388,7 @@ mod tests {
         let mut arc = setup("nand2_4", 1.0);
         arc.spec.arcs[0].side_inputs.clear();
         let error = sweep_deck(&arc).unwrap_err();
-        assert!(error.message.contains("arc a_rise_l0") && error.message.contains("input B"), "{error}");
+        assert!(error.message.contains("arc a_rise_s0_l0") && error.message.contains("input B"), "{error}");
     }
 
     #[test]
@@ -1291,26 +1396,78 @@ mod tests {
         let setup = setup("nand2_4", 1.0);
         let mut probes = vt_probes(&setup).unwrap();
         assert_eq!(probe_arcs(&setup, &probes).unwrap(), vec!["a", "b"]);
-        probes.swap(3, 4);
-        assert!(probe_arcs(&setup, &probes).unwrap_err().message.contains("loop order"));
-        probes.swap(3, 4);
+        // two loads, then the last load of one slew and the first of the next
+        for (first, second) in [(3, 4), (4, 5)] {
+            probes.swap(first, second);
+            assert!(probe_arcs(&setup, &probes).unwrap_err().message.contains("loop order"));
+            probes.swap(first, second);
+        }
+        // a probe whose slew is not its arc's slew of that place
+        let mut wrong_slew = probes.clone();
+        wrong_slew[7].slew = 110e-12;
+        assert!(probe_arcs(&setup, &wrong_slew).unwrap_err().message.contains("loop order"));
         probes.pop();
         assert!(probe_arcs(&setup, &probes).is_err());
     }
 
     #[test]
-    fn vt_ramp_follows_the_slew_convention() {
-        // hdll derate 0.75: 20-80 % of 75 ps, a 125 ps straight ramp from 50 ps
-        let deck = sweep_deck(&setup("nand2_4", 0.75)).unwrap();
-        deck.check().unwrap();
-        let ramp_end = number(VT_RAMP_START + 0.75 * 100e-12 / 0.6);
-        assert!((VT_RAMP_START + 0.75 * 100e-12 / 0.6 - 175e-12).abs() < 1e-24);
-        let wave = format!("compose wave values 0 $&from 5e-11 $&from {ramp_end} $&to\n");
-        assert!(deck.text.contains(&wave), "{}", deck.text);
+    fn probes_come_in_the_decks_loop_order() {
+        let setup = setup("nand2_4", 1.0);
+        let deck = sweep_deck(&setup).unwrap();
+        let text = &deck.text;
 
-        // a falls, then b falls
-        let high = ["1.8e0"; 5].join(" ");
-        let low = ["0e0"; 5].join(" ");
+        // the V-t loops nest arc, output edge, slew and load, one counter over all
+        let vt = &text[text.find("\n  let j = 0\n").unwrap()..];
+        let loops: Vec<&str> = vt.lines().map(str::trim).filter(|l| l.starts_with("foreach") || l.starts_with("while")).take(5).collect();
+        assert_eq!(loops, ["foreach arc a b", "foreach edge rise fall", "while si < 4", "while l < 5", "foreach pin a b"]);
+        assert!(vt.contains("\n          set p = \"{$arc}_{$edge}_{$sname}_l$&l\"\n"), "{vt}");
+        assert!(vt.contains("\n          let j = j + 1\n        end\n        let si = si + 1\n"), "{vt}");
+
+        // the lists indexed by that counter, probe by probe
+        let probes = vt_probes(&setup).unwrap();
+        assert_eq!(probes.len(), 2 * 2 * VT_SLEW_COUNT * VT_LOADS.len());
+        let mut keys = Vec::new();
+        let (mut ramp_ends, mut stops) = (Vec::new(), Vec::new());
+        for pin in ["A", "B"] {
+            for edge in ["rise", "fall"] {
+                for (s, slew) in setup.vt_slews[pin].iter().enumerate() {
+                    for (l, stop) in vt_stop_times().iter().enumerate() {
+                        keys.push(format!("{}_{edge}_s{s}_l{l}", pin.to_lowercase()));
+                        ramp_ends.push(VT_RAMP_START + slew / 0.6);
+                        stops.push(stop + slew / 0.6);
+                    }
+                }
+            }
+        }
+        assert_eq!(probes.iter().map(|p| p.key.clone()).collect::<Vec<_>>(), keys);
+        assert!(text.contains(&format!("\ncompose ramp_ends values {}\n", number_list(&ramp_ends))), "{text}");
+        assert!(text.contains(&format!("\ncompose stops values {}\n", number_list(&stops))), "{text}");
+        // B at 1.28 ns into 1600 fF: a 2.133 ns ramp after a 100 ns window
+        assert!((stops[79] - (100e-9 + 1.28e-9 / 0.6)).abs() < 1e-21 && (stops[0] - (2e-9 + 10e-12 / 0.6)).abs() < 1e-21);
+        for f in [1, VT_FRACTIONS] {
+            let names: Vec<String> = keys.iter().map(|key| format!("vt_{key}_t1_f{f}")).collect();
+            let found: Vec<String> = deck.figures.iter().filter(|name| name.starts_with("vt_") && name.ends_with(&format!("_t1_f{f}"))).cloned().collect();
+            assert_eq!(found, names);
+        }
+    }
+
+    #[test]
+    fn vt_ramp_follows_the_slew_convention() {
+        // hdll derate 0.75: at 100 ps, 20-80 % of 75 ps, a 125 ps straight ramp from 50 ps
+        let setup = setup("nand2_4", 0.75);
+        let deck = sweep_deck(&setup).unwrap();
+        deck.check().unwrap();
+        let probes = vt_probes(&setup).unwrap();
+        let a_rise_s1 = probes.iter().find(|p| p.key == "a_rise_s1_l0").unwrap();
+        assert_eq!(a_rise_s1.slew, 100e-12);
+        assert!((a_rise_s1.ramp_end - 175e-12).abs() < 1e-24, "{a_rise_s1:?}");
+        assert!((a_rise_s1.stop - 2.125e-9).abs() < 1e-24, "{a_rise_s1:?}");
+        let b_fall_s3 = probes.iter().find(|p| p.key == "b_fall_s3_l4").unwrap();
+        assert!((b_fall_s3.ramp_end - (50e-12 + 1.6e-9)).abs() < 1e-24 && (b_fall_s3.stop - 101.6e-9).abs() < 1e-22, "{b_fall_s3:?}");
+        assert!(deck.text.contains("compose wave values 0 $&from 5e-11 $&from 0 $&to\n            let wave[4] = ramp_ends[j]\n"));
+
+        // a falls, then b falls, over four slews and five loads each
+        let (high, low) = (["1.8e0"; 20].join(" "), ["0e0"; 20].join(" "));
         let from_a = format!("compose from_a values {high} {low} {high} {high}\n");
         let to_a = format!("compose to_a values {low} {high} {high} {high}\n");
         let from_b = format!("compose from_b values {high} {high} {high} {low}\n");
@@ -1318,15 +1475,20 @@ mod tests {
         for line in [from_a, to_a, from_b, to_b] {
             assert!(deck.text.contains(&line), "{line}");
         }
-        assert!(deck.text.contains("\ncompose rises values 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0\n"));
+        let (ones, zeros) = (["1"; 20].join(" "), ["0"; 20].join(" "));
+        assert!(deck.text.contains(&format!("\ncompose rises values {ones} {zeros} {ones} {zeros}\n")));
         assert!(deck.text.contains("\ncompose loads values 5e-15 2e-14 1e-13 4e-13 1.6e-12\n"));
         assert!(deck.text.contains("\n  foreach arc a b\n"));
 
-        // hd derate 1.0: a 166.7 ps ramp, and a buffer's input rises with its output
-        let hd = sweep_deck(&setup("buf_8", 1.0)).unwrap();
-        let ramp_end = number(VT_RAMP_START + 100e-12 / 0.6);
-        assert!(hd.text.contains(&format!("{ramp_end} $&to\n")), "{}", hd.text);
-        assert!(hd.text.contains("\ncompose from_a values 0e0 0e0 0e0 0e0 0e0 1.8e0 1.8e0 1.8e0 1.8e0 1.8e0\n"));
+        // hd derate 1.0: at 100 ps a 166.7 ps ramp, and a buffer's input rises with its output
+        let hd = self::setup("buf_8", 1.0);
+        let hd_probes = vt_probes(&hd).unwrap();
+        let hd_s1 = hd_probes.iter().find(|p| p.key == "a_rise_s1_l2").unwrap();
+        assert!((hd_s1.ramp_end - (VT_RAMP_START + 100e-12 / 0.6)).abs() < 1e-24, "{hd_s1:?}");
+        let hd_deck = sweep_deck(&hd).unwrap();
+        let zeros = ["0e0"; 20].join(" ");
+        let highs = ["1.8e0"; 20].join(" ");
+        assert!(hd_deck.text.contains(&format!("\ncompose from_a values {zeros} {highs}\n")), "{}", hd_deck.text);
     }
 
     #[test]
@@ -1335,16 +1497,17 @@ mod tests {
         assert!(!deck.text.contains("te_b_rise"));
         assert!(deck.text.contains("\n  foreach arc a\n"), "{}", deck.text);
         assert!(deck.text.contains("\nxcell in_a in_te_b 0 0 vdd vdd y sky130_fd_sc_hdll__ebufn_2\n"));
-        assert!(deck.text.contains(&format!("\ncompose from_te_b values {}\n", ["0e0"; 10].join(" "))));
+        assert!(deck.text.contains(&format!("\ncompose from_te_b values {}\n", ["0e0"; 2 * VT_SLEW_COUNT * 5].join(" "))));
     }
 
+    /// crossings of (f + t) times 1 ps a femtofarad, plus the slew
     fn vt_figures(setup: &SweepSetup) -> BTreeMap<String, f64> {
         let mut figures = BTreeMap::new();
         for (t, temperature) in setup.temperatures.iter().enumerate() {
             figures.insert(format!("temp_t{t}"), *temperature);
             for probe in vt_probes(setup).unwrap() {
                 for f in 1..=VT_FRACTIONS {
-                    figures.insert(format!("vt_{}_t{t}_f{f}", probe.key), (f as f64 + t as f64) * probe.load * 1e3);
+                    figures.insert(format!("vt_{}_t{t}_f{f}", probe.key), (f as f64 + t as f64) * probe.load * 1e3 + probe.slew);
                 }
             }
         }
@@ -1352,27 +1515,94 @@ mod tests {
     }
 
     #[test]
-    fn vt_tables_by_arc_edge_and_load() {
+    fn vt_tables_by_arc_edge_slew_and_load() {
         let setup = setup("nand2_4", 0.75);
         let tables = vt_results(&setup, &vt_figures(&setup)).unwrap();
-        assert_eq!(tables.tables.len(), 20);
-        let table = tables.get("B", Edge::Fall, 400e-15).unwrap();
+        assert_eq!(tables.tables.len(), 2 * 2 * VT_SLEW_COUNT * VT_LOADS.len());
+        let table = tables.get("B", Edge::Fall, 320e-12, 400e-15).unwrap();
         assert_eq!(table.x.len(), 19);
         assert!((table.x[0] - 0.05).abs() < 1e-12 && (table.x[18] - 0.95).abs() < 1e-12);
-        assert!((table.at(0.5, 150.0).unwrap() - 11.0 * 400e-12).abs() < 1e-20);
-        assert!(tables.get("C", Edge::Fall, 400e-15).is_err());
-        assert!(tables.get("B", Edge::Fall, 300e-15).is_err());
+        assert!((table.at(0.5, 150.0).unwrap() - (11.0 * 400e-12 + 320e-12)).abs() < 1e-20);
+        assert!(tables.get("C", Edge::Fall, 320e-12, 400e-15).is_err());
+        assert!(tables.get("B", Edge::Fall, 320e-12, 300e-15).is_err());
+        assert!(tables.get("B", Edge::Fall, 100e-12, 400e-15).unwrap_err().message.contains("slew 1e-10 s"));
+
+        // each arc's own slews in increasing order
+        assert_eq!(tables.slews("A").unwrap(), [10e-12, 100e-12, 1e-9, 10e-9]);
+        assert_eq!(tables.slews("B").unwrap(), [20e-12, 80e-12, 320e-12, 1.28e-9]);
+        assert!(tables.slews("C").unwrap_err().message.contains("no V-t tables for C"));
+        let mut reversed = tables.clone();
+        reversed.tables.reverse();
+        assert_eq!(reversed.slews("B").unwrap(), [20e-12, 80e-12, 320e-12, 1.28e-9]);
+        // a grid that lacks one edge, slew and load fails
+        let mut gap = tables;
+        gap.tables.retain(|t| !(t.related_pin == "A" && t.edge == Edge::Rise && t.slew == 1e-9 && t.load == 20e-15));
+        assert!(gap.slews("A").unwrap_err().message.contains("no V-t table for A rise at slew 1e-9 s into 2e-14 F"));
+        assert!(gap.slews("B").is_ok());
+    }
+
+    #[test]
+    fn missing_figure_of_one_slew_fails() {
+        let setup = setup("nand2_4", 1.0);
+        let figures = vt_figures(&setup);
+        for key in ["vt_a_rise_s2_l1_t0_f5", "vt_b_fall_s0_l4_t1_f19", "vt_a_fall_s3_l0_t1_f1"] {
+            let mut missing = figures.clone();
+            assert!(missing.remove(key).is_some(), "{key}");
+            let error = vt_results(&setup, &missing).unwrap_err();
+            assert!(error.message.contains("hdll tt nand2_4 V-t") && error.message.contains(key), "{error}");
+        }
     }
 
     #[test]
     fn crossings_out_of_order_fail() {
         let setup = setup("inv_2", 1.0);
         let mut figures = vt_figures(&setup);
-        figures.insert("vt_a_rise_l3_t1_f7".into(), 0.0);
+        figures.insert("vt_a_rise_s2_l3_t1_f7".into(), 0.0);
         let error = vt_results(&setup, &figures).unwrap_err();
-        assert!(error.message.contains("a_rise_l3 at 150 C crosses 35 %"), "{error}");
-        figures.remove("vt_a_rise_l3_t1_f7");
-        assert!(vt_results(&setup, &figures).unwrap_err().message.contains("vt_a_rise_l3_t1_f7"));
+        assert!(error.message.contains("a_rise_s2_l3 at 150 C crosses 35 %"), "{error}");
+        figures.remove("vt_a_rise_s2_l3_t1_f7");
+        assert!(vt_results(&setup, &figures).unwrap_err().message.contains("vt_a_rise_s2_l3_t1_f7"));
+    }
+
+    #[test]
+    fn vt_slews_ends_and_limits() {
+        let slews = vt_slews(10e-12, 1.5e-9, 4).unwrap();
+        assert_eq!(slews.len(), 4);
+        assert_eq!((slews[0], slews[3]), (10e-12, 1.5e-9));
+        // a ratio of 150 ^ (1/3) between neighbours
+        let ratio = 150f64.powf(1.0 / 3.0);
+        assert!(slews.windows(2).all(|s| (s[1] / s[0] - ratio).abs() < 1e-12), "{slews:?}");
+        let two = vt_slews(10e-12, 5e-9, 2).unwrap();
+        assert_eq!(two, [10e-12, 5e-9]);
+
+        for (first, last) in [(0.0, 1e-9), (-1e-12, 1e-9), (1e-9, 1e-9), (1e-9, 1e-11), (f64::NAN, 1e-9), (1e-11, f64::INFINITY), (1e-11, f64::NAN)] {
+            let error = vt_slews(first, last, 4).unwrap_err();
+            assert!(error.message.starts_with("V-t slews"), "{first:e} {last:e}: {error}");
+        }
+        assert!(vt_slews(10e-12, 1.5e-9, 1).is_err());
+        assert!(vt_slews(10e-12, 1.5e-9, 0).is_err());
+    }
+
+    #[test]
+    fn arcs_without_their_slews_fail() {
+        let mut missing = setup("nand2_4", 1.0);
+        missing.vt_slews.remove("B");
+        assert!(sweep_deck(&missing).unwrap_err().message.contains("no V-t slews for the arc from B"));
+
+        let mut three = setup("nand2_4", 1.0);
+        three.vt_slews.get_mut("A").unwrap().pop();
+        assert!(sweep_deck(&three).unwrap_err().message.contains("3 V-t slews for the arc from A, 4 expected"));
+
+        for bad in [vec![10e-12, 100e-12, 100e-12, 1e-9], vec![100e-12, 10e-12, 1e-9, 10e-9], vec![0.0, 10e-12, 1e-9, 10e-9], vec![10e-12, 100e-12, 1e-9, f64::NAN]] {
+            let mut unordered = setup("nand2_4", 1.0);
+            unordered.vt_slews.insert("A".into(), bad.clone());
+            assert!(sweep_deck(&unordered).unwrap_err().message.contains("are not positive and increasing"), "{bad:?}");
+        }
+
+        // the three-state arc of ebufn_2 takes no V-t slews
+        let mut extra = setup("ebufn_2", 1.0);
+        extra.vt_slews.insert("TE_B".into(), vec![10e-12, 100e-12, 1e-9, 10e-9]);
+        assert!(sweep_deck(&extra).unwrap_err().message.contains("V-t slews given for TE_B"));
     }
 
     #[test]
@@ -1388,7 +1618,7 @@ mod tests {
 
         let sweeps = sweep_results(&setup, &figures).unwrap();
         assert_eq!(sweeps.iv.held_high_vector, "A=0 B=1");
-        assert_eq!(sweeps.vt.tables.len(), 20);
+        assert_eq!(sweeps.vt.tables.len(), 80);
         assert_eq!(sweeps.candidates.len(), 3);
         assert!(sweeps.disabled.is_empty());
         // held high A=0 B=1 is the second state in loop order, and 1.8 V the thirteenth bias
@@ -1417,8 +1647,8 @@ mod tests {
         no_iv.remove("iv_low_a1_b1_t0_p40");
         assert!(sweep_results(&setup, &no_iv).unwrap_err().message.contains("iv_low_a1_b1_t0_p40"));
         let mut no_vt = figures.clone();
-        no_vt.remove("vt_b_fall_l4_t1_f19");
-        assert!(sweep_results(&setup, &no_vt).unwrap_err().message.contains("vt_b_fall_l4_t1_f19"));
+        no_vt.remove("vt_b_fall_s3_l4_t1_f19");
+        assert!(sweep_results(&setup, &no_vt).unwrap_err().message.contains("vt_b_fall_s3_l4_t1_f19"));
         let mut no_temperature = figures;
         no_temperature.remove("temp_t1");
         assert!(sweep_results(&setup, &no_temperature).unwrap_err().message.contains("temp_t1"));
