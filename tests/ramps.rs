@@ -7,9 +7,13 @@ use std::path::Path;
 
 use swank::fit::thevenin::{RampModel, RampTable};
 use swank::kit::cells::cell_spec;
+use swank::kit::corner::{Library, Process};
+use swank::kit::library::KitLibrary;
 use swank::kit::slew::SlewConvention;
+use swank::kit::Kit;
 use swank::measure::bench::Edge;
-use swank::playback::ramp::{model_deck, stimuli, ModelBench};
+use swank::measure::sweep::{sweep_deck, sweep_results, vt_fractions, SweepSetup, VT_RAMP_START};
+use swank::playback::ramp::{model_deck, reference_deck, stimuli, ArcPoints, ModelBench, ReferenceBench, Stimulus, UnseenPoint};
 use swank::spice::deck::{number, Deck};
 use swank::spice::runner::Runner;
 use swank::table::Table2;
@@ -177,4 +181,63 @@ fn a_written_file_with_ramps_loads_with_no_warning() {
     let mut other = ramp(Edge::Rise);
     other.temperature = 60.0;
     assert!(subckt_file(&header, &[], &[other]).is_err());
+}
+
+/// At the grid points of the fit, the reference deck drives the cell as the
+/// V-t sweep does, so its delay is the sweep's 50 % crossing. hdll, whose
+/// slew derate of 0.75 moves every delay when a bench skips it.
+#[test]
+fn reference_deck_at_the_grid_points_gives_the_vt_sweeps_crossing() {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramps").join("grid");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+    let library = KitLibrary::read(&kit, Library::Hdll, &["inv_2"]).unwrap();
+    let setup = SweepSetup::from_kit(&library, Process::Tt, "inv_2").unwrap();
+    let runner = Runner::new(&folder, 2).unwrap();
+    let sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let half = vt_fractions().iter().position(|&f| f == 0.5).unwrap();
+    let slew = library.header(Process::Tt).unwrap().slew().unwrap();
+    assert_eq!(slew.derate, 0.75);
+
+    // every grid point of both edges at 25 C, the input's 50 % crossing at 1 ns
+    let mut arcs = Vec::new();
+    let mut expected = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let mut points = Vec::new();
+        for (s, &table_slew) in sweeps.vt.slews("A").unwrap().iter().enumerate() {
+            for (l, &load) in LOADS.iter().enumerate() {
+                let full = slew.full_ramp_from_table(table_slew);
+                let td = VT_RAMP_START + 0.5 * full + 1e-9;
+                let point = UnseenPoint { load_interval: l, slew_interval: s, load, slew: table_slew };
+                points.push(Stimulus { point, input_start: td - 0.5 * full, input_end: td + 0.5 * full, td, stop: td + 3e-9 + 100e-9 * load / 1.6e-12 });
+                expected.push(sweeps.vt.get("A", edge, table_slew, load).unwrap().column_at(25.0).unwrap()[half]);
+            }
+        }
+        arcs.push(ArcPoints { related_pin: "A", edge, stimuli: points });
+    }
+    let spec = cell_spec("inv_2").unwrap();
+    let models = library.models(Process::Tt).unwrap();
+    let bench = ReferenceBench {
+        label: "hdll tt inv_2 grid".to_string(),
+        vdd: setup.vdd,
+        slew,
+        models: models.lines.clone(),
+        model_files: models.files.clone(),
+        netlist: library.netlist("inv_2").unwrap(),
+        spec: &spec,
+        temperatures: vec![25.0],
+        arcs,
+    };
+    let figures = runner.run(&reference_deck(&bench).unwrap()).unwrap().figures;
+    let mut k = 0;
+    for arc in &bench.arcs {
+        for (p, stimulus) in arc.stimuli.iter().enumerate() {
+            let name = format!("ref_a_{}_p{p}_t0", arc.edge.name());
+            let (got, sweep) = (figures[&name], expected[k]);
+            println!("{name} {:.0} fF {:.1} ps: {:.3} ps against the sweep's {:.3} ps", 1e15 * stimulus.point.load, 1e12 * stimulus.point.slew, 1e12 * got, 1e12 * sweep);
+            assert!((got - sweep).abs() <= 0.5e-12, "{name}: {got:e} s against the sweep's {sweep:e} s");
+            k += 1;
+        }
+    }
 }
