@@ -902,6 +902,11 @@ mod tests {
                 assert!(stimulus.stop >= stimulus.td + SHORTEST_WINDOW);
             }
         }
+        // hdll's derate of 0.75: a table slew stands for 0.75 of it from 20 to 80 %
+        let hdll = SlewConvention::new(0.75, 20.0, 80.0).unwrap();
+        for stimulus in stimuli(&[&rise], &hdll, least).unwrap() {
+            assert!((stimulus.input_end - stimulus.input_start - 0.75 * stimulus.point.slew / 0.6).abs() < 1e-24);
+        }
         // two temperatures of one grid share the stimuli; another grid fails
         let mut other = ramp(Edge::Rise, 60.0);
         assert_eq!(stimuli(&[&rise, &other], &hd_slew(), least).unwrap().len(), 7);
