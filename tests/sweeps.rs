@@ -101,7 +101,7 @@ fn hd_inv_2_sweeps_at_tt() {
     assert_eq!(step.state, "held low A=1");
     log_step("hd inv_2", step);
 
-    // V-t: one arc, two edges, four slews, five loads, later crossings into
+    // V-t: one arc, two edges, seven slews, five loads, later crossings into
     // larger loads, and into 5 fF a slow input's own spread from 5 to 95 %
     assert_eq!(sweeps.vt.tables.len(), 2 * VT_SLEW_COUNT * VT_LOADS.len());
     let slews = sweeps.vt.slews("A").unwrap();

@@ -30,15 +30,18 @@ pub const IV_POINTS: usize = 81;
 /// candidate choice temperature
 pub const CHOICE_TEMPERATURE: f64 = 25.0;
 
-/// V-t loads, and input table slews an arc spread over its kit index
+/// V-t loads, and input table slews an arc spread over its kit index. The
+/// ramp fits interpolate between slews, and four slews from 10 ps to 1.5 ns
+/// put up to -26 % on the delay of hd inv_2 falling into 5 fF at 651 ps
+/// (tt, 25 C); seven, the kit's own index count, left -8.6 % at 988 ps.
 pub const VT_LOADS: [f64; 5] = [5e-15, 20e-15, 100e-15, 400e-15, 1600e-15];
-pub const VT_SLEW_COUNT: usize = 4;
+pub const VT_SLEW_COUNT: usize = 7;
 
 /// fractions 5 to 95 %
 pub const VT_FRACTIONS: usize = 19;
 
 /// Transient settings. Crossing times moved by at most 1.18 ps from a 20 ps
-/// maximum step over the four slews of seven sample cells, where a 50 ps step
+/// maximum step over four slews of each arc of seven sample cells, where a 50 ps step
 /// moved the 5 % crossing of a 1.5 ns input by 2.73 ps. Each load's window is
 /// its share of the longest, and no less than 2 ns, after the input ramp ends.
 pub const VT_RAMP_START: f64 = 50e-12;
@@ -1071,8 +1074,8 @@ mod tests {
         let mut slews = BTreeMap::new();
         for arc in spec.arcs.iter().filter(|arc| arc.kind == ArcKind::Combinational) {
             let axis = match arc.related_pin.as_str() {
-                "A" => vec![10e-12, 100e-12, 1e-9, 10e-9],
-                _ => vec![20e-12, 80e-12, 320e-12, 1.28e-9],
+                "A" => vt_slews(10e-12, 10e-9, VT_SLEW_COUNT).unwrap(),
+                _ => vt_slews(20e-12, 1.28e-9, VT_SLEW_COUNT).unwrap(),
             };
             slews.insert(arc.related_pin.clone(), axis);
         }
@@ -1419,7 +1422,7 @@ mod tests {
         // the V-t loops nest arc, output edge, slew and load, one counter over all
         let vt = &text[text.find("\n  let j = 0\n").unwrap()..];
         let loops: Vec<&str> = vt.lines().map(str::trim).filter(|l| l.starts_with("foreach") || l.starts_with("while")).take(5).collect();
-        assert_eq!(loops, ["foreach arc a b", "foreach edge rise fall", "while si < 4", "while l < 5", "foreach pin a b"]);
+        assert_eq!(loops, ["foreach arc a b", "foreach edge rise fall", "while si < 7", "while l < 5", "foreach pin a b"]);
         assert!(vt.contains("\n          set p = \"{$arc}_{$edge}_{$sname}_l$&l\"\n"), "{vt}");
         assert!(vt.contains("\n          let j = j + 1\n        end\n        let si = si + 1\n"), "{vt}");
 
@@ -1443,7 +1446,8 @@ mod tests {
         assert!(text.contains(&format!("\ncompose ramp_ends values {}\n", number_list(&ramp_ends))), "{text}");
         assert!(text.contains(&format!("\ncompose stops values {}\n", number_list(&stops))), "{text}");
         // B at 1.28 ns into 1600 fF: a 2.133 ns ramp after a 100 ns window
-        assert!((stops[79] - (100e-9 + 1.28e-9 / 0.6)).abs() < 1e-21 && (stops[0] - (2e-9 + 10e-12 / 0.6)).abs() < 1e-21);
+        let last = stops.len() - 1;
+        assert!((stops[last] - (100e-9 + 1.28e-9 / 0.6)).abs() < 1e-21 && (stops[0] - (2e-9 + 10e-12 / 0.6)).abs() < 1e-21);
         for f in [1, VT_FRACTIONS] {
             let names: Vec<String> = keys.iter().map(|key| format!("vt_{key}_t1_f{f}")).collect();
             let found: Vec<String> = deck.figures.iter().filter(|name| name.starts_with("vt_") && name.ends_with(&format!("_t1_f{f}"))).cloned().collect();
@@ -1458,16 +1462,17 @@ mod tests {
         let deck = sweep_deck(&setup).unwrap();
         deck.check().unwrap();
         let probes = vt_probes(&setup).unwrap();
-        let a_rise_s1 = probes.iter().find(|p| p.key == "a_rise_s1_l0").unwrap();
-        assert_eq!(a_rise_s1.slew, 100e-12);
+        let a_rise_s1 = probes.iter().find(|p| p.key == "a_rise_s2_l0").unwrap();
+        assert!((a_rise_s1.slew - 100e-12).abs() < 1e-24, "{a_rise_s1:?}");
         assert!((a_rise_s1.ramp_end - 175e-12).abs() < 1e-24, "{a_rise_s1:?}");
         assert!((a_rise_s1.stop - 2.125e-9).abs() < 1e-24, "{a_rise_s1:?}");
-        let b_fall_s3 = probes.iter().find(|p| p.key == "b_fall_s3_l4").unwrap();
+        let b_fall_s3 = probes.iter().find(|p| p.key == "b_fall_s6_l4").unwrap();
         assert!((b_fall_s3.ramp_end - (50e-12 + 1.6e-9)).abs() < 1e-24 && (b_fall_s3.stop - 101.6e-9).abs() < 1e-22, "{b_fall_s3:?}");
         assert!(deck.text.contains("compose wave values 0 $&from 5e-11 $&from 0 $&to\n            let wave[4] = ramp_ends[j]\n"));
 
-        // a falls, then b falls, over four slews and five loads each
-        let (high, low) = (["1.8e0"; 20].join(" "), ["0e0"; 20].join(" "));
+        // a falls, then b falls, over seven slews and five loads each
+        let block = VT_SLEW_COUNT * VT_LOADS.len();
+        let (high, low) = (vec!["1.8e0"; block].join(" "), vec!["0e0"; block].join(" "));
         let from_a = format!("compose from_a values {high} {low} {high} {high}\n");
         let to_a = format!("compose to_a values {low} {high} {high} {high}\n");
         let from_b = format!("compose from_b values {high} {high} {high} {low}\n");
@@ -1475,7 +1480,7 @@ mod tests {
         for line in [from_a, to_a, from_b, to_b] {
             assert!(deck.text.contains(&line), "{line}");
         }
-        let (ones, zeros) = (["1"; 20].join(" "), ["0"; 20].join(" "));
+        let (ones, zeros) = (vec!["1"; block].join(" "), vec!["0"; block].join(" "));
         assert!(deck.text.contains(&format!("\ncompose rises values {ones} {zeros} {ones} {zeros}\n")));
         assert!(deck.text.contains("\ncompose loads values 5e-15 2e-14 1e-13 4e-13 1.6e-12\n"));
         assert!(deck.text.contains("\n  foreach arc a b\n"));
@@ -1483,11 +1488,11 @@ mod tests {
         // hd derate 1.0: at 100 ps a 166.7 ps ramp, and a buffer's input rises with its output
         let hd = self::setup("buf_8", 1.0);
         let hd_probes = vt_probes(&hd).unwrap();
-        let hd_s1 = hd_probes.iter().find(|p| p.key == "a_rise_s1_l2").unwrap();
-        assert!((hd_s1.ramp_end - (VT_RAMP_START + 100e-12 / 0.6)).abs() < 1e-24, "{hd_s1:?}");
+        let hd_s1 = hd_probes.iter().find(|p| p.key == "a_rise_s2_l2").unwrap();
+        assert!((hd_s1.ramp_end - (VT_RAMP_START + 100e-12 / 0.6)).abs() < 1e-22, "{hd_s1:?}");
         let hd_deck = sweep_deck(&hd).unwrap();
-        let zeros = ["0e0"; 20].join(" ");
-        let highs = ["1.8e0"; 20].join(" ");
+        let zeros = vec!["0e0"; block].join(" ");
+        let highs = vec!["1.8e0"; block].join(" ");
         assert!(hd_deck.text.contains(&format!("\ncompose from_a values {zeros} {highs}\n")), "{}", hd_deck.text);
     }
 
@@ -1519,25 +1524,29 @@ mod tests {
         let setup = setup("nand2_4", 0.75);
         let tables = vt_results(&setup, &vt_figures(&setup)).unwrap();
         assert_eq!(tables.tables.len(), 2 * 2 * VT_SLEW_COUNT * VT_LOADS.len());
-        let table = tables.get("B", Edge::Fall, 320e-12, 400e-15).unwrap();
+        let b4 = setup.vt_slews["B"][4];
+        assert!((b4 - 320e-12).abs() < 1e-21);
+        let table = tables.get("B", Edge::Fall, b4, 400e-15).unwrap();
         assert_eq!(table.x.len(), 19);
         assert!((table.x[0] - 0.05).abs() < 1e-12 && (table.x[18] - 0.95).abs() < 1e-12);
-        assert!((table.at(0.5, 150.0).unwrap() - (11.0 * 400e-12 + 320e-12)).abs() < 1e-20);
-        assert!(tables.get("C", Edge::Fall, 320e-12, 400e-15).is_err());
-        assert!(tables.get("B", Edge::Fall, 320e-12, 300e-15).is_err());
+        assert!((table.at(0.5, 150.0).unwrap() - (11.0 * 400e-12 + b4)).abs() < 1e-20);
+        assert!(tables.get("C", Edge::Fall, b4, 400e-15).is_err());
+        assert!(tables.get("B", Edge::Fall, b4, 300e-15).is_err());
         assert!(tables.get("B", Edge::Fall, 100e-12, 400e-15).unwrap_err().message.contains("slew 1e-10 s"));
+        assert_eq!(tables.slews("A").unwrap(), setup.vt_slews["A"]);
 
         // each arc's own slews in increasing order
-        assert_eq!(tables.slews("A").unwrap(), [10e-12, 100e-12, 1e-9, 10e-9]);
-        assert_eq!(tables.slews("B").unwrap(), [20e-12, 80e-12, 320e-12, 1.28e-9]);
+        assert_eq!(tables.slews("B").unwrap(), setup.vt_slews["B"]);
+        assert!((setup.vt_slews["B"][2] - 80e-12).abs() < 1e-22 && setup.vt_slews["B"][6] == 1.28e-9);
         assert!(tables.slews("C").unwrap_err().message.contains("no V-t tables for C"));
         let mut reversed = tables.clone();
         reversed.tables.reverse();
-        assert_eq!(reversed.slews("B").unwrap(), [20e-12, 80e-12, 320e-12, 1.28e-9]);
+        assert_eq!(reversed.slews("B").unwrap(), setup.vt_slews["B"]);
         // a grid that lacks one edge, slew and load fails
         let mut gap = tables;
-        gap.tables.retain(|t| !(t.related_pin == "A" && t.edge == Edge::Rise && t.slew == 1e-9 && t.load == 20e-15));
-        assert!(gap.slews("A").unwrap_err().message.contains("no V-t table for A rise at slew 1e-9 s into 2e-14 F"));
+        let a6 = setup.vt_slews["A"][6];
+        gap.tables.retain(|t| !(t.related_pin == "A" && t.edge == Edge::Rise && t.slew == a6 && t.load == 20e-15));
+        assert!(gap.slews("A").unwrap_err().message.contains("no V-t table for A rise at slew 1e-8 s into 2e-14 F"));
         assert!(gap.slews("B").is_ok());
     }
 
@@ -1591,9 +1600,15 @@ mod tests {
 
         let mut three = setup("nand2_4", 1.0);
         three.vt_slews.get_mut("A").unwrap().pop();
-        assert!(sweep_deck(&three).unwrap_err().message.contains("3 V-t slews for the arc from A, 4 expected"));
+        assert!(sweep_deck(&three).unwrap_err().message.contains(&format!("{} V-t slews for the arc from A, {VT_SLEW_COUNT} expected", VT_SLEW_COUNT - 1)));
 
-        for bad in [vec![10e-12, 100e-12, 100e-12, 1e-9], vec![100e-12, 10e-12, 1e-9, 10e-9], vec![0.0, 10e-12, 1e-9, 10e-9], vec![10e-12, 100e-12, 1e-9, f64::NAN]] {
+        let good = vt_slews(10e-12, 10e-9, VT_SLEW_COUNT).unwrap();
+        let garble = |k: usize, value: f64| {
+            let mut axis = good.clone();
+            axis[k] = value;
+            axis
+        };
+        for bad in [garble(2, good[1]), garble(0, good[1] * 2.0), garble(0, 0.0), garble(VT_SLEW_COUNT - 1, f64::NAN)] {
             let mut unordered = setup("nand2_4", 1.0);
             unordered.vt_slews.insert("A".into(), bad.clone());
             assert!(sweep_deck(&unordered).unwrap_err().message.contains("are not positive and increasing"), "{bad:?}");
@@ -1601,7 +1616,7 @@ mod tests {
 
         // the three-state arc of ebufn_2 takes no V-t slews
         let mut extra = setup("ebufn_2", 1.0);
-        extra.vt_slews.insert("TE_B".into(), vec![10e-12, 100e-12, 1e-9, 10e-9]);
+        extra.vt_slews.insert("TE_B".into(), good.clone());
         assert!(sweep_deck(&extra).unwrap_err().message.contains("V-t slews given for TE_B"));
     }
 
@@ -1618,7 +1633,7 @@ mod tests {
 
         let sweeps = sweep_results(&setup, &figures).unwrap();
         assert_eq!(sweeps.iv.held_high_vector, "A=0 B=1");
-        assert_eq!(sweeps.vt.tables.len(), 80);
+        assert_eq!(sweeps.vt.tables.len(), 2 * 2 * VT_SLEW_COUNT * VT_LOADS.len());
         assert_eq!(sweeps.candidates.len(), 3);
         assert!(sweeps.disabled.is_empty());
         // held high A=0 B=1 is the second state in loop order, and 1.8 V the thirteenth bias
