@@ -685,11 +685,11 @@ pub fn play_ramps(kits: &BTreeMap<Library, KitLibrary>, runner: &Runner, places:
 // ---------------------------------------------------------------------------
 
 impl PlayedRamp {
-    /// the worst point in words, as in `delay error +3.10 ps (+5.4 % of 57.2 ps) at 44.7 fF and 31.6 ps`
+    /// the worst point in words, as in `delay error +3.10 ps (+5.42 % of 57.2 ps) at 44.7 fF and slew 31.6 ps`
     pub fn worst_words(&self) -> Result<String> {
         let worst = self.playback.worst()?;
         Ok(format!(
-            "delay error {:+.2} ps ({:+.1} % of {:.1} ps) at {:.1} fF and slew {:.1} ps",
+            "delay error {:+.2} ps ({:+.2} % of {:.1} ps) at {:.1} fF and slew {:.1} ps",
             1e12 * worst.error(),
             100.0 * worst.error() / worst.reference.abs(),
             1e12 * worst.reference,
@@ -935,7 +935,7 @@ mod tests {
     #[test]
     fn a_miss_without_its_row_is_to_be_listed_and_with_it_left_out() {
         let j = judge_ramps(&[played(Some("tt_025C_1v80"), 5.2e-12)], &[]).unwrap();
-        assert!(j.unlisted[0].starts_with(&format!("{MISS}  delay error +5.20 ps (+5.2 % of 100.0 ps)")), "{j:?}");
+        assert!(j.unlisted[0].starts_with(&format!("{MISS}  delay error +5.20 ps (+5.20 % of 100.0 ps) at 10.0 fF and slew 20.0 ps")), "{j:?}");
         assert!(j.unlisted[0].contains("left out of the subcircuit file"), "{j:?}");
         assert!(j.error("pending").is_some());
         let j = judge_ramps(&[played(Some("tt_025C_1v80"), -5.2e-12)], &[row(MISS)]).unwrap();

@@ -96,7 +96,7 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
     let points = played.iter().map(|p| p.playback.points.len()).max().unwrap_or(0);
     writeln!(
         report,
-        "Each ramp model is played back at up to {points} loads and input slews that its fit never saw. They are the geometric \
+        "Each ramp model is played back at up to {points} points of load and input slew that its fit never saw. They are the geometric \
          midpoints of the intervals of its load and slew axes, paired so that every interval of each axis is played, the last \
          interval of both included. The reference is the transistor-level cell driven as in the V-t sweep, with the related \
          input a straight ramp whose 20 to 80 % time is the table slew under the library's slew convention, into a lumped \
@@ -151,7 +151,7 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
         let (error, share, at, load, slew) = match (judged, worst) {
             (true, Some((p, point))) => (
                 format!("{:+.2}", 1e12 * point.error()),
-                format!("{:+.1}", 100.0 * point.error() / point.reference.abs()),
+                format!("{:+.2}", 100.0 * point.error() / point.reference.abs()),
                 format!("{}{}", p.place, extrapolated_mark(p.model.temperature)),
                 format!("{:.1}", 1e15 * point.load),
                 format!("{:.1}", 1e12 * point.slew),
@@ -210,7 +210,7 @@ mod tests {
             let mut report = String::new();
             let judgement = RampJudgement { left_out: vec!["swank:ramp:hd/ss_n40C_1v44/inv_2/A_fall".to_string()], ..Default::default() };
             write_ramp_playback(&mut report, &pair, &judgement);
-            assert!(report.contains("| hd | inv_2 | A to Y | fall | -16.00 | -5.3 | ss_n40C_1v44 | 12.0 | 15.0 | 2 | 1 |\n"), "{report}");
+            assert!(report.contains("| hd | inv_2 | A to Y | fall | -16.00 | -5.33 | ss_n40C_1v44 | 12.0 | 15.0 | 2 | 1 |\n"), "{report}");
             assert!(report.contains("Within the bound: 1 of the 2 ramp models played."), "{report}");
             assert!(report.contains("Left out of their corners' subcircuit files, with their rows: swank:ramp:hd/ss_n40C_1v44/inv_2/A_fall."), "{report}");
         }
