@@ -105,8 +105,8 @@ of this project that covers it. A finding whose part is not built yet names its 
 =============================
 
 The second review of the plan raised the four cases below. Each is kept with what was run for it and where the rule
-now stands. Cases 1, 2 and 4 concern parts that are not built, so no simulation was run for them. Case 2 was
-worked by hand from its own figures (a 1.8 V/ns victim, a 0.4 V dip at 1.3 V, 222 ps late), and it holds.
+now stands. Cases 2 and 4 concern parts that are not built, so no simulation was run for them, and case 1 a
+pairing that is not built yet. Case 2 was worked by hand from its own figures (a 1.8 V/ns victim, a 0.4 V dip at 1.3 V, 222 ps late), and it holds.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +119,11 @@ worked by hand from its own figures (a 1.8 V/ns victim, a 0.4 V dip at 1.3 V, 22
    * - 1
      - The ramp family is held to a pushout bound that section 5.2 expects it to miss, so its rows never leave the
        pending list.
-     - not built yet
+     - ramps built; the pairing not built yet
      - Ramp subcircuits serve as aggressor models only, and a switching victim is always the macromodel, held to
-       the unchanged glitch and pushout bounds. ``swank:pushout:ramp_family_role``.
+       the unchanged glitch and pushout bounds. The ramp subcircuits are written and played back against the
+       transistor cells as drivers of lumped loads (README section 8, ``tests/ramps.rs``). The glitch and pushout
+       playback that pairs them with the macromodel is not built: ``swank:pushout:ramp_family_role``.
    * - 2
      - A first-crossing measure of the noisy delay misses a victim that crosses 50 % again after a late dip.
      - not built yet
@@ -129,12 +131,16 @@ worked by hand from its own figures (a 1.8 V/ns victim, a 0.4 V dip at 1.3 V, 22
        search, with a case that crosses 50 % more than once. ``swank:pushout:last_crossing``.
    * - 3
      - Driver models are fitted and played back at one input slew only.
-     - held; not built yet
+     - held; ramps built, covering rule not built yet
      - The deck ``tests/cases/review/input_slew.sp`` (hd inv_2, tt, 25 C), which ``tests/review.rs`` renders and runs,
        shows it. From a 20 ps to a 600 ps input (20 to 80 %), the output rise into 5 fF moves from 37 to 199 ps of delay
        and from 32 to 119 ps of 20 to 80 % time. Into 100 fF the delay moves from 389 to 659 ps and the edge from 531 to
        539 ps. Driver subcircuits must take an input-slew parameter, ramps are fitted over several NLDM slews and the
-       covering rule spreads input slews. ``swank:fits:input_slew``.
+       covering rule spreads input slews. The V-t sweep now runs seven slews of each arc's kit index, and each ramp
+       subcircuit takes the parameter ``slew`` and is played back between fitted slews (README section 8,
+       ``src/measure/sweep.rs`` test ``vt_tables_by_arc_edge_slew_and_load``, ``tests/sweeps.rs``
+       ``hd_inv_2_sweeps_at_tt``, ``tests/ramps.rs``). The covering rule is not built:
+       ``swank:fits:input_slew``.
    * - 4
      - Test cases have a width but the wire tables hold minimum width only.
      - not built yet

@@ -36,6 +36,8 @@ use crate::report::pending::{left_out, Row};
 use crate::stage::{copy_tree, Kind, Output, Stage};
 use crate::playback::run::{judge, play_all, Judgement, Place, Played, Tables, INTERPOLATED_TEMPERATURES};
 use crate::playback::AGGRESSOR_CELL;
+use crate::fit::thevenin::{check_deck, check_results, CheckCase, RECOVERY_LIMIT};
+use crate::playback::kit_delay::{check_kit_medians, write_kit_comparison, KitComparison};
 use crate::playback::ramp::{judge_ramps, play_ramps, PlayedRamp, RampJudgement, RampSweeps};
 use crate::playback::report::{write_holding_playback, write_ramp_playback};
 use crate::write::subckt::{file_name, load_deck, subckt_file, FileHeader};
@@ -687,6 +689,10 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
         outcome.map_err(|e| e.context(format!("loading {}", deck.name)))?;
     }
 
+    // the ramp fitter on ideal ramps, and the written ramps against the kit's delay tables
+    let fitter = fitter_check(&runner)?;
+    let (kit_comparison, no_ramps) = kit_ramp_delays(&kits, &plans, &ramps, &ramp_judgement)?;
+
     // Yosys maps a design with every written Liberty, proven equal to its source
     let mappings: Vec<MappingRow> = staged
         .par_iter()
@@ -713,6 +719,11 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     write_floating(&mut report, &floating_rows(&sweeps));
     write_holding_playback(&mut report, &played, &judgement);
     write_ramp_playback(&mut report, &ramps, &ramp_judgement);
+    write_fitter_check(&mut report, &fitter);
+    write_kit_comparison(&mut report, &kit_comparison);
+    if !no_ramps.is_empty() {
+        writeln!(report, "No ramp of {} is written, so none is compared with the kit there.\n", no_ramps.join(", ")).unwrap();
+    }
     write_libraries(&mut report, &libraries);
     write_mappings(&mut report, &mappings);
     write_runs(&mut report, &runner, started, workers);
@@ -735,6 +746,8 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
             pending_path.display()
         );
     }
+    // an accuracy gate: a median past its bound fails the job and never stands on the list
+    check_kit_medians(&kit_comparison)?;
     let errors: Vec<Error> = [judgement.error(&pending_path.display().to_string()), ramp_judgement.error(&pending_path.display().to_string())]
         .into_iter()
         .flatten()
@@ -802,6 +815,71 @@ fn playback_places(sample: &Sample, plans: &[LibertyPlan]) -> Vec<Place> {
     }
     places.extend(between);
     places
+}
+
+/// The fitter check of ideal ramps, one cached deck a job.
+fn fitter_check(runner: &Runner) -> Result<Vec<CheckCase>> {
+    let deck = check_deck()?;
+    runner.expect(1);
+    let outcome = runner.run(&deck).map_err(|e| e.context("ramp fitter check"))?;
+    check_results(&outcome.figures)
+}
+
+/// Written ramps of each library and corner against the kit's delay tables;
+/// a corner whose ramps were all left out is named.
+fn kit_ramp_delays(
+    kits: &BTreeMap<Library, KitLibrary>,
+    plans: &[LibertyPlan],
+    ramps: &[PlayedRamp],
+    judgement: &RampJudgement,
+) -> Result<(KitComparison, Vec<String>)> {
+    let mut comparison = KitComparison::default();
+    let mut none = Vec::new();
+    for plan in plans {
+        let name = plan.corner.name();
+        let models: Vec<crate::fit::thevenin::RampModel> = ramps
+            .iter()
+            .filter(|r| r.library == plan.library && r.corner.as_deref() == Some(name.as_str()))
+            .filter(|r| !judgement.left_out.contains(&r.miss_key()))
+            .map(|r| r.model.clone())
+            .collect();
+        if models.is_empty() {
+            none.push(format!("{} {name}", plan.library.short()));
+            continue;
+        }
+        comparison.add_corner(&kits[&plan.library], &plan.corner, &models)?;
+    }
+    Ok((comparison, none))
+}
+
+/// run report section of the fitter check
+fn write_fitter_check(report: &mut String, cases: &[CheckCase]) {
+    writeln!(report, "## Ramp fitter check\n").unwrap();
+    writeln!(
+        report,
+        "Ideal ramps behind a resistance into a capacitor were run in ngspice, and the fitter recovered each parameter \
+         from the 19 crossings within the {:.1} % limit, as listed below.\n",
+        100.0 * RECOVERY_LIMIT
+    )
+    .unwrap();
+    writeln!(report, "| t0 (ps) | dt (ps) | r_th (ohm) | load (fF) | fitted t0 (ps) | fitted dt (ps) | fitted r_th (ohm) | worst share |").unwrap();
+    writeln!(report, "|---|---|---|---|---|---|---|---|").unwrap();
+    for case in cases {
+        writeln!(
+            report,
+            "| {:.1} | {:.1} | {:.1} | {:.1} | {:.3} | {:.3} | {:.3} | {:.4} % |",
+            case.made.t0 * 1e12,
+            case.made.dt * 1e12,
+            case.made.r_th,
+            case.load * 1e15,
+            case.fitted.t0 * 1e12,
+            case.fitted.dt * 1e12,
+            case.fitted.r_th,
+            100.0 * case.worst
+        )
+        .unwrap();
+    }
+    report.push('\n');
 }
 
 /// one file of subcircuits, staged
