@@ -582,7 +582,7 @@ fn kit_corner(kit: &Kit, library: Library, corner: &str) -> swank::Result<KitCor
     Ok(KitCorner { liberty: KitLiberty::read(&path)?, derate })
 }
 
-fn grid_deck(kit: &Kit, kit_corner: &KitCorner, library: Library, cell: &'static GridCell, variant: &Variant) -> swank::Result<GridDeck> {
+fn grid_deck(kit_corner: &KitCorner, library: Library, cell: &'static GridCell, variant: &Variant) -> swank::Result<GridDeck> {
     let (_, vdd, temperature) = variant.corner();
     let full_name = library.cell_name(cell.name);
     let mut tables = BTreeMap::new();
@@ -707,7 +707,7 @@ fn slow_cold_grid_keeps_its_medians() {
             .entry((library.short(), corner))
             .or_insert_with(|| kit_corner(&kit, *library, corner).unwrap());
         for cell in &GRID_CELLS {
-            grids.push((*library, *variant, grid_deck(&kit, read, *library, cell, variant).unwrap()));
+            grids.push((*library, *variant, grid_deck(read, *library, cell, variant).unwrap()));
         }
     }
     let decks: Vec<Deck> = grids.iter().map(|(_, _, grid)| grid.deck.clone()).collect();

@@ -2,9 +2,9 @@
 // thevenin.rs            Ramp and resistance fit of a switching driver
 // ---------------------------------------------------------------------------
 
-use nalgebra::{DMatrix, DVector, Matrix2, Vector2};
-
 use std::collections::BTreeMap;
+
+use nalgebra::{DMatrix, DVector, Matrix2, Vector2};
 
 use crate::measure::bench::Edge;
 use crate::spice::deck::{number, render, Deck};
