@@ -36,7 +36,7 @@ const START_RATIOS: [f64; 4] = [0.05, 0.3, 1.0, 3.0];
 /// the crossing the ramp passes exactly: the delay's
 pub const ANCHOR_FRACTION: f64 = 0.5;
 
-/// Crossing search, by bisection: halvings of the bracket
+/// Crossing search, by Newton steps kept inside a bracket: steps at most
 const CROSSING_HALVINGS: usize = 200;
 
 /// The fitter check recovers each parameter of an ideal ramp within this share.
@@ -105,18 +105,27 @@ impl Ramp {
         if self.response(c, high) < fraction {
             fail!("ramp into {c:e} F does not reach {fraction} by {high:e} s");
         }
+        // Newton steps on the response, kept inside the bracket by halving
+        let mut t = 0.5 * (low + high);
         for _ in 0..CROSSING_HALVINGS {
-            let middle = 0.5 * (low + high);
-            if self.response(c, middle) < fraction {
-                low = middle;
+            let error = self.response(c, t) - fraction;
+            if error < 0.0 {
+                low = t;
             } else {
-                high = middle;
+                high = t;
             }
-            if high - low <= 1e-9 * (self.dt + tau) {
-                break;
+            let slope = match tau > 0.0 {
+                true => ramp_rc_gradient(t - self.t0, self.dt, tau)[0],
+                false => 1.0 / self.dt,
+            };
+            let newton = t - error / slope;
+            let next = if slope > 0.0 && newton > low && newton < high { newton } else { 0.5 * (low + high) };
+            if (next - t).abs() <= 1e-13 * (self.dt + tau) || high - low <= 1e-13 * (self.dt + tau) {
+                return Ok(next);
             }
+            t = next;
         }
-        Ok(0.5 * (low + high))
+        Ok(t)
     }
 
     /// delay into `c`, input 50 % to output 50 %

@@ -31,9 +31,9 @@ pub const IV_POINTS: usize = 81;
 pub const CHOICE_TEMPERATURE: f64 = 25.0;
 
 /// V-t loads, and input table slews an arc spread over its kit index. The
-/// ramp fits interpolate between slews, and four slews from 10 ps to 1.5 ns
-/// put up to -26 % on the delay of hd inv_2 falling into 5 fF at 651 ps
-/// (tt, 25 C); seven, the kit's own index count, left -8.6 % at 988 ps.
+/// ramp fits interpolate between slews: with four an arc, 23 ramp models of
+/// the CI sample missed the delay bound between them, by up to -11.3 %, and
+/// with seven, the kit's own index count, 11 (run AA of reports/ci.md).
 pub const VT_LOADS: [f64; 5] = [5e-15, 20e-15, 100e-15, 400e-15, 1600e-15];
 pub const VT_SLEW_COUNT: usize = 7;
 

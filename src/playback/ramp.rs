@@ -6,6 +6,8 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::PathBuf;
 
+use rayon::prelude::*;
+
 use crate::fit::thevenin::{ramp_model, RampModel, RampSource};
 use crate::kit::cells::{cell_spec, Arc, ArcKind, CellSpec};
 use crate::kit::corner::{Library, Process};
@@ -564,19 +566,21 @@ struct Fitted<'a> {
 /// one reference deck a library, process and cell, one model deck a library,
 /// place and cell, all side by side.
 pub fn play_ramps(kits: &BTreeMap<Library, KitLibrary>, runner: &Runner, places: &[Place], sweeps: &[RampSweeps]) -> Result<Vec<PlayedRamp>> {
-    let mut fitted: Vec<Fitted> = Vec::new();
-    for place in places {
-        for cell in &place.cells {
-            let found = sweeps_for(sweeps, place.library, place.process, cell)?;
-            if (found.vdd - place.vdd).abs() > 1e-9 {
-                fail!("{} {cell}: sweep supply {} V differs from {} V", place.name(), found.vdd, place.vdd);
-            }
-            let here = format!("{} {} {cell}", place.library.short(), place.name());
-            for model in cell_ramps(found, place.temperature).map_err(|e| e.context(&here))? {
-                fitted.push(Fitted { place, cell: cell.clone(), model });
-            }
-        }
-    }
+    // the fits of each place and cell side by side, kept in place order
+    let jobs: Vec<(&Place, &String)> = places.iter().flat_map(|place| place.cells.iter().map(move |cell| (place, cell))).collect();
+    let fits: Vec<Vec<Fitted>> = jobs
+            .par_iter()
+            .map(|&(place, cell)| {
+                let found = sweeps_for(sweeps, place.library, place.process, cell)?;
+                if (found.vdd - place.vdd).abs() > 1e-9 {
+                    fail!("{} {cell}: sweep supply {} V differs from {} V", place.name(), found.vdd, place.vdd);
+                }
+                let here = format!("{} {} {cell}", place.library.short(), place.name());
+                let models = cell_ramps(found, place.temperature).map_err(|e| e.context(&here))?;
+                Ok(models.into_iter().map(|model| Fitted { place, cell: cell.clone(), model }).collect())
+            })
+            .collect::<Result<_>>()?;
+    let fitted: Vec<Fitted> = fits.into_iter().flatten().collect();
 
     // groups of fitted ramps, by reference deck and by model deck
     let mut references: Vec<((Library, Process, String), Vec<usize>)> = Vec::new();

@@ -92,7 +92,7 @@ Liberty and the run's log. The limits are fixed, never change a figure, and are 
 
 | Run | Limit | Reason |
 |---|---|---|
-| ngspice deck | 30 min | The longest deck of the full run Y in `reports/full.md` (the sweep deck of hd nand2_4 at tt, five temperatures and 81 capacitance biases a state) took 17.2 s of ngspice on 6 workers, and a 2-core CI machine is about three times slower. The limit is about 30 times that, so that a loaded machine does not end a sound run. |
+| ngspice deck | 30 min | The longest deck of the CI run AA in `reports/ci.md` (the sweep deck of hd nor2_1 at ss, four temperatures, 81 capacitance biases a state and the V-t crossings of two arcs at seven slews and five loads) took 108.7 s of ngspice on 8 workers, and a 2-core CI machine is about three times slower. The limit is about five times that, so that a loaded machine does not end a sound run. |
 | Yosys mapping and proof | 120 s | A run takes under a second (0.6 to 0.7 s in run Q). |
 
 The job prints its progress on stderr: the decks done and expected, cache hits, ngspice time and the time left. On
@@ -294,12 +294,12 @@ holding models are, from V-t tables taken straight in temperature, under the cor
 | Fitter check, each parameter | 0.5 % | the design's fitter check | the job fails |
 
 The run report's section "Ramp playback" gives, for each library, cell, arc and edge, the worst error over the
-corners played, with its corner, load and slew. In the CI sample of the run of commit acf3e24, 125 of 136 ramp models
-met the bound. The misses lie near the ends of the slew axis, at 10 fF with a 15.2 ps input, or at 44.7 fF with the
-slowest inputs, where the delay bends most between fitted slews. Seven slews an arc, the count of the kit's index,
-took the misses of hd tt inv_2, buf_8 and nand2_4 from four to one against four slews. The ramp fits cost no deck of
-their own. The sweep decks grew by the slew axis, and the playback added 28 reference decks and 52 model decks
-(50.9 s of ngspice in that run).
+corners played, with its corner, load and slew. In run AA of `reports/ci.md`, 125 of the 136 ramp models of the CI
+sample met the bound, and in run Z4 of `reports/full.md` 566 of the 640 of the full sample. The misses lie near the ends of the slew axis, at 10 fF with a 15.2 ps input or at 44.7 fF
+with the slowest inputs, where the delay bends most between fitted slews. With four slews an arc, the CI-sample run
+of commit b38fcbd missed 23 models, by up to -11.3 %. The ramp fits cost no deck of their own. The seven slews took
+the sweep decks of the CI sample from 400.9 s of ngspice (run V) to 1256.7 s (run AA), and the playback added 28
+reference decks and 52 model decks (57.6 s of ngspice in run AA).
 
 ## 9. Kit ramp delay
 
