@@ -295,11 +295,12 @@ holding models are, from V-t tables taken straight in temperature, under the cor
 
 The run report's section "Ramp playback" gives, for each library, cell, arc and edge, the worst error over the
 corners played, with its corner, load and slew. In run AA of `reports/ci.md`, 125 of the 136 ramp models of the CI
-sample met the bound, and in run Z4 of `reports/full.md` 566 of the 640 of the full sample. The misses lie near the ends of the slew axis, at 10 fF with a 15.2 ps input or at 44.7 fF
-with the slowest inputs, where the delay bends most between fitted slews. With four slews an arc, the CI-sample run
-of commit b38fcbd missed 23 models, by up to -11.3 %. The ramp fits cost no deck of their own. The seven slews took
-the sweep decks of the CI sample from 400.9 s of ngspice (run V) to 1256.7 s (run AA), and the playback added 28
-reference decks and 52 model decks (57.6 s of ngspice in run AA).
+sample met the bound, and in run Z4 of `reports/full.md` 566 of the 640 of the full sample. The misses lie at 10 fF
+with an input of 428.6 ps or with the second-fastest input, and at 44.7 fF with the slowest inputs, where the delay
+bends most between fitted slews (`reports/full.md` section 12). With four slews an arc, the CI-sample run of commit
+b38fcbd missed 23 models, by up to -11.3 %. The ramp fits cost no deck of their own. The seven slews took the sweep
+decks of the CI sample from 400.9 s of ngspice (run V) to 1256.7 s (run AA), and the playback added 28 reference
+decks and 52 model decks (57.6 s of ngspice in run AA).
 
 ## 9. Kit ramp delay
 

@@ -28,6 +28,8 @@ and four sign-off configurations.
 | U | cf86839 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, 28 cell-corners |
 | V | 7f00425 | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners with the holding playback, alone on the machine |
 | W | 7f00425 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside the full run Y of `reports/full.md` on cores 2 to 7 and its sign-off Y4, which were not pinned |
+| AA | 8e0955f | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners with the V-t sweep at seven slews an arc, the ramp fits and their playback, alone on the machine |
+| AB | 990aede | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, with the sign-off run beside the rest of the tests, beside the full runs Z to Z3 of `reports/full.md` on cores 2 to 7 |
 
 ## 2. Results
 
@@ -126,6 +128,34 @@ reports are not committed, and their figures are quoted here. With the output ca
 by -1.73 mV at tt_025C_1v80, and -0.45 mV in Vdd/40 steps (run V). With the current straight in T between grid
 temperatures (commit f88d24f), hd ebufn_2 disabled with A=1 erred by -25.8 mV at 60 C and hd nor2_1 held high by
 -16.4 mV, past the bound; with its logarithm straight in 1/T they are +6.7 and -10.6 mV, within it (run V).
+
+Runs AA and AB add the Thevenin ramps of README section 8: the V-t sweep at seven input slews of each arc, a ramp
+for every cell, combinational arc, output edge and corner of the sample and at 60 C and 137.5 C at tt, each played
+back against its transistor cell at unseen loads and slews, the fitter check on ideal ramps, and the comparison of
+the written ramps with the kit's delay tables.
+
+| Figure, with the ramps | Value | Run |
+|---|---|---|
+| Wall time of `.ci/run`, 8 cores | 906 s as `.ci/run` prints it (15 min 6 s under `time`), past the 15 min budget by 6 s | AA |
+| Main job wall time, 8 cores | 466.3 s in the run report (7 min 46 s under `time`) | AA |
+| Decks and ngspice runs of the main job | 648 and 648 | AA |
+| Summed ngspice time of the main job | 3623.5 s | AA |
+| Sweep decks and their ngspice time | 28 decks, 1256.7 s, the longest 108.7 s (hd nor2_1 at ss), against 400.9 s in run V | AA |
+| Ramp decks and their ngspice time | 28 reference decks (50.9 s) and 52 model decks (6.7 s); the fitter check 0.1 s | AA |
+| Runner overhead over ngspice time | 0.92 % | AA |
+| Largest resident set of one process in `.ci/run`; the main job | 750 MB; 382 MB | AA |
+| Ramp models played back; within the bound | 136; 125, and 3 of the 11 misses at a grid corner, left out of their files | AA |
+| Kit median delay error, hd at tt_025C_1v80 and ss_n40C_1v44 | 9.92 and 16.35 % | AA |
+| Kit median delay error, hdll at tt_025C_1v80 and ss_n40C_1v44 | 9.57 and 13.30 % | AA |
+| Fitter check, worst parameter share of the three ideal ramps | 0.0033 % | AA |
+| Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four; `faults` 2 of 2 and `rebuilt` 2 of 2 in `ci_hd` | AA |
+| Rows of `signoff/pending` printed | 71 | AA |
+
+In run AA the test binaries took 715 s in all (`tests/flow.rs` 338.0 s, `tests/review.rs` 256.6 s), so they ended
+after the main job's 466 s, and `.ci/run` only then ran the named cases and the four sign-offs: the run passed the
+15 min budget by 6 s. `.ci/run` now runs those beside the rest of the tests
+(commit 990aede). With four slews an arc, the CI-sample run of commit b38fcbd on three workers missed 23 ramp models,
+by up to -11.3 %; its run report is not committed, and its figures are quoted here.
 
 ## 3. ngspice time of each cell-corner
 

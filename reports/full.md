@@ -487,3 +487,43 @@ The time of run Y is past run M's 17 min 50 s on eight cores by the playback, th
 cores left to run W; it stays within the 45 min budget of section 2 on six cores. A second run with a warm cache took
 8.15 to 8.47 s under `time` in three tries, with 3070 cache hits and no ngspice run, and a peak of 428 MB (run Y5),
 within the 10 s budget.
+
+## 12. Ramp subcircuits and their playback
+
+The full sample was run with the Thevenin ramps of README section 8: the V-t sweep at seven input slews of each
+arc, a ramp for every cell, combinational arc, output edge and corner, and at 60 C and 137.5 C of every process,
+each played back against its transistor cell at unseen loads and slews, and the ramps of the shipped corners
+compared with the kit's delay tables. The runs are listed below. Run Z took the decks that the ramps left unchanged
+(NLDM, pin and holding playback decks) from a copy of the cache of run Y, so it ran the 36 sweep decks and the ramp
+decks alone. It ran on cores 2 to 7 with six workers, beside the two-core CI run AB of `reports/ci.md`.
+
+| Run | Commit | Command |
+|---|---|---|
+| Z | 990aede | `/usr/bin/time -v taskset -c 2-7 target/release/swank run --sample full --workers 6 --build /work/full6`, with the cache of run Y; it listed 63 ramp rows to add |
+| Z2 | 990aede | the same command with those rows, warm cache but for the load decks |
+| Z3 | 990aede | `signoff run signoff/full_hd.toml`, then `signoff run signoff/full_hdll.toml`, on the Liberty of run Z2 |
+| Z4 | f2697f4 | the command of run Z with a pending list without the ramp rows, which listed every ramp miss, and again with the rows taken from that listing; the ramp fits of this commit run side by side and find each crossing by Newton steps, which moved no figure by more than 0.01 ps |
+
+Both configurations ended in `SIGNOFF PASS` (run Z3): `full_hd` with liberty 308, logic 84, arcs 1487 and
+reference 5 of as many, and `full_hdll` with 308, 84, 1498 and 3, the counts of run Y4. The figures of the runs
+are given below.
+
+| Figure | Value | Run |
+|---|---|---|
+| Wall time, the sweep and ramp decks run, the rest from the cache | 4 min 4 s under `time` | Z |
+| ngspice time of the 36 sweep decks | 1238 s over the two runs of each deck name in the cache, of which the 30 decks written by run Z took 839.6 s | Z |
+| Longest deck | 52.8 s, the sweep deck of hdll nor2_1 at ss | Z |
+| Ramp decks and their ngspice time | 36 reference decks (223.3 s, the longest 19.4 s) and 240 model decks (35.0 s) | Z |
+| Peak resident set of the main job | 477 MB | Z |
+| Ramp models played back; within the bound | 640; 566 | Z4 |
+| Ramp models past the bound at a grid corner, left out of their files; between grid temperatures | 47; 27 | Z4 |
+| Kit median delay error, hd, at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_n40C_1v95 and ff_100C_1v95 | 9.92, 10.73, 19.16, 11.41 and 11.28 % | Z4 |
+| Kit median delay error, hdll, at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 | 9.57, 17.74 and 9.35 % | Z4 |
+
+Every kit median lies within the 25 % bound, the largest at ss_n40C_1v44 in both libraries, where Swank's own NLDM
+tables also lie furthest from the kit's (section 9). The ramp misses fall at three kinds of point. At 10 fF with an
+input of 428.6 ps (28 of the 74), the output of a small load moves while the input still ramps and the delay bends
+between the fitted slews of 282 and 651 ps. At 10 fF with the second-fastest input, 15.2 or 16.8 ps (28), the
+delay is a few tens of picoseconds and the 2 ps floor rules. At 44.7 fF with the slowest inputs, 988 or 2978.9 ps
+(18), the delay bends most between fitted slews. Each stands on `signoff/pending` under `swank:ramp:` with its figure.
+At hd ff_100C_1v95 all four ramps of nand2_4 were left out, so that corner compares five cells with the kit.
