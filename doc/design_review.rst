@@ -25,7 +25,10 @@ of this project that covers it. A finding whose part is not built yet names its 
      - A ramp fitted into 100 fF alone missed the glitch bound on every line tried.
      - high
      - Ramp fitted at five loads and taken at the effective capacitance; escalation on any miss.
-     - Not built: ``swank:fits:thevenin``, ``swank:playback:glitch``.
+     - The ramp is fitted at the five loads and seven input slews and interpolated over load and slew
+       (``src/fit/thevenin.rs`` tests, ``tests/ramp_fit.rs``, ``tests/ramps.rs``, README section 8). Not built: the
+       effective-capacitance index, ``swank:fits:thevenin``, and the glitch playback on lines,
+       ``swank:playback:glitch``.
    * - 2
      - A ramp cannot follow a switching victim pushed by an aggressor (clkbuf_4 pushout 40 % low).
      - high
