@@ -15,8 +15,9 @@ pub const MODELS_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "refer
 
 /// Parts of swank:PART:ITEM and their items. A new project row adds its item
 /// here; the part cells takes LIBRARY/CELL, as the main job writes it.
-pub const PROJECT_ITEMS: [(&str, &[&str]); 22] = [
+pub const PROJECT_ITEMS: [(&str, &[&str]); 23] = [
     ("accuracy", &["glitch", "delay", "pushout", "timed_paths", "ramp_delay_median"]),
+    ("budgets", &["ci_8_cores", "warm_full_run"]),
     ("cases", &["covering_rule"]),
     ("cells", &[]),
     ("closed_forms", &["devgan", "2pirc"]),

@@ -30,6 +30,9 @@ and four sign-off configurations.
 | W | 7f00425 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside the full run Y of `reports/full.md` on cores 2 to 7 and its sign-off Y4, which were not pinned |
 | AA | 8e0955f | `/usr/bin/time -v bash .ci/run`, 8 cores, 28 cell-corners with the V-t sweep at seven slews an arc, the ramp fits and their playback, alone on the machine |
 | AB | 990aede | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, with the sign-off run beside the rest of the tests, beside the full runs Z to Z3 of `reports/full.md` on cores 2 to 7 |
+| AC | 811c983 | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, the ramp fits side by side and the Newton crossing, beside the end of run AB on cores 0 and 1 |
+| AD | 6819911 | `/usr/bin/time -v bash .ci/run`, 8 cores, alone on the machine |
+| AE | 85a1b8e | `/usr/bin/time -v bash .ci/run`, 8 cores, alone, with `tests/flow.rs` and `tests/review.rs` each run beside the other test files; this order was reverted in 996776e |
 
 ## 2. Results
 
@@ -150,11 +153,21 @@ the written ramps with the kit's delay tables.
 | Fitter check, worst parameter share of the three ideal ramps | 0.0033 % | AA |
 | Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four; `faults` 2 of 2 and `rebuilt` 2 of 2 in `ci_hd` | AA |
 | Rows of `signoff/pending` printed | 71 | AA |
+| Wall time of `.ci/run`, 2 cores | 2822 s as `.ci/run` prints it (47 min 2 s under `time`); main job 2434.1 s, 4803.2 s of ngspice | AB |
+| Test binaries on 2 cores beside the main job | `tests/flow.rs` 907.0 s, `tests/review.rs` 712.0 s | AB |
+| Largest resident set of one process in `.ci/run`, 2 cores | 618 MB | AB |
+| Wall time of `.ci/run`, 6 cores | 979 s as `.ci/run` prints it (16 min 19 s under `time`); main job 12 min 26 s | AC |
+| Rows of `signoff/pending` printed | 134, the 74 `swank:ramp:` rows of the full run Z4 of `reports/full.md` among them | AC |
+| Sign-off of the four configurations | SIGNOFF PASS, all four, in AB, AC, AD and AE | AB to AE |
+| Wall time of `.ci/run`, 8 cores, sign-off beside the rest of the tests | 926 s as `.ci/run` prints it (15 min 27 s under `time`); main job 556.1 s, 4304.4 s of ngspice; `tests/flow.rs` 370.0 s, `tests/review.rs` 298.9 s | AD |
+| Wall time of `.ci/run`, 8 cores, the two longest test files beside the others | 985 s as `.ci/run` prints it; main job 742.4 s, 5700.3 s of ngspice | AE |
 
 In run AA the test binaries took 715 s in all (`tests/flow.rs` 338.0 s, `tests/review.rs` 256.6 s), so they ended
 after the main job's 466 s, and `.ci/run` only then ran the named cases and the four sign-offs: the run passed the
 15 min budget by 6 s. `.ci/run` now runs those beside the rest of the tests
-(commit 990aede). With four slews an arc, the CI-sample run of commit b38fcbd on three workers missed 23 ramp models,
+(commit 990aede), which gave 926 s in run AD. Running the two longest test files beside the others (run AE) saturated
+the eight cores, stretched the main job to 742 s and gave 985 s, so that order was reverted. The 15 min budget stands
+missed and on `signoff/pending` as `swank:budgets:ci_8_cores`. With four slews an arc, the CI-sample run of commit b38fcbd on three workers missed 23 ramp models,
 by up to -11.3 %; its run report is not committed, and its figures are quoted here.
 
 ## 3. ngspice time of each cell-corner

@@ -503,6 +503,7 @@ decks alone. It ran on cores 2 to 7 with six workers, beside the two-core CI run
 | Z2 | 990aede | the same command with those rows, warm cache but for the load decks |
 | Z3 | 990aede | `signoff run signoff/full_hd.toml`, then `signoff run signoff/full_hdll.toml`, on the Liberty of run Z2 |
 | Z4 | f2697f4 | the command of run Z with a pending list without the ramp rows, which listed every ramp miss, and again with the rows taken from that listing; the ramp fits of this commit run side by side and find each crossing by Newton steps, which moved no figure by more than 0.01 ps |
+| Z5 | 996776e | the command of run Y with eight workers, on all eight cores, three times timed, warm cache, no other work on the machine |
 
 Both configurations ended in `SIGNOFF PASS` (run Z3): `full_hd` with liberty 308, logic 84, arcs 1487 and
 reference 5 of as many, and `full_hdll` with 308, 84, 1498 and 3, the counts of run Y4. The figures of the runs
@@ -519,6 +520,7 @@ are given below.
 | Ramp models past the bound at a grid corner, left out of their files; between grid temperatures | 47; 27 | Z4 |
 | Kit median delay error, hd, at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v44, ff_n40C_1v95 and ff_100C_1v95 | 9.92, 10.73, 19.16, 11.41 and 11.28 % | Z4 |
 | Kit median delay error, hdll, at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 | 9.57, 17.74 and 9.35 % | Z4 |
+| Second run with a warm cache | 16.38, 13.18 and 13.78 s under `time`, 3347 cache hits, no ngspice run, a peak of 469 MB | Z5 |
 
 Every kit median lies within the 25 % bound, the largest at ss_n40C_1v44 in both libraries, where Swank's own NLDM
 tables also lie furthest from the kit's (section 9). The ramp misses fall at three kinds of point. At 10 fF with an
@@ -527,3 +529,8 @@ between the fitted slews of 282 and 651 ps. At 10 fF with the second-fastest inp
 delay is a few tens of picoseconds and the 2 ps floor rules. At 44.7 fF with the slowest inputs, 988 or 2978.9 ps
 (18), the delay bends most between fitted slews. Each stands on `signoff/pending` under `swank:ramp:` with its figure.
 At hd ff_100C_1v95 all four ramps of nand2_4 were left out, so that corner compares five cells with the kit.
+
+A second run with a warm cache took 13.2 to 16.4 s (run Z5), past the 10 s budget of section 2, against 8.15 to
+8.47 s before the ramps (run Y5). The job holds 3347 decks against 3070, and the hashing and rendering of the deck
+texts lead its profile; the ramp fits of every place already run side by side. The miss stands on
+`signoff/pending` as `swank:budgets:warm_full_run`.
