@@ -207,18 +207,22 @@ impl SweepSetup {
         (0..CAPACITANCE_POINTS).map(|b| (b as f64 - CAPACITANCE_STEPS_BELOW_ZERO as f64) * self.vdd / steps).collect()
     }
 
-    fn instance(&self, name: &str, output_node: &str) -> Result<String> {
-        let pin_node = |port: &str| {
-            if port == self.spec.output {
-                Some(output_node.to_string())
-            } else {
-                self.spec.inputs.iter().any(|pin| pin == port).then(|| sweep_node(port))
-            }
-        };
-        let nodes = instance_nodes(&self.netlist.name, &self.netlist.ports, "vdd", "0", pin_node)
-            .map_err(|e| e.context(self.label()))?;
-        Ok(format!("{name} {} {}", nodes.join(" "), self.netlist.name))
-    }
+}
+
+/// The swept cell's instance, `xcell`, and its input sources: each input from
+/// its own pwl source, the output on node `y`, the supplies on vdd and 0. The
+/// V-t sweep and the ramp playback's reference deck drive a cell alike.
+pub fn cell_circuit(spec: &CellSpec, netlist: &CellNetlist, label: &str) -> Result<(Vec<String>, String)> {
+    let sources = spec.inputs.iter().map(|pin| format!("{:<10} {:<7} 0       dc 0 pwl(0 0)", sweep_source(pin), sweep_node(pin))).collect();
+    let pin_node = |port: &str| {
+        if port == spec.output {
+            Some("y".to_string())
+        } else {
+            spec.inputs.iter().any(|pin| pin == port).then(|| sweep_node(port))
+        }
+    };
+    let nodes = instance_nodes(&netlist.name, &netlist.ports, "vdd", "0", pin_node).map_err(|e| e.context(label))?;
+    Ok((sources, format!("xcell {} {}", nodes.join(" "), netlist.name)))
 }
 
 /// level of one input
@@ -835,15 +839,6 @@ fn probe_arcs(setup: &SweepSetup, probes: &[Probe]) -> Result<Vec<String>> {
     Ok(arcs.iter().map(|arc| pin_key(arc)).collect())
 }
 
-/// input sources and instance
-fn cell_circuit(setup: &SweepSetup) -> Result<(Vec<String>, String)> {
-    let mut sources = Vec::new();
-    for pin in &setup.spec.inputs {
-        sources.push(format!("{:<10} {:<7} 0       dc 0 pwl(0 0)", sweep_source(pin), sweep_node(pin)));
-    }
-    Ok((sources, setup.instance("xcell", "y")?))
-}
-
 /// crossing times of one probe
 #[derive(Clone, Debug, PartialEq)]
 pub struct VtTable {
@@ -966,7 +961,7 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     let step_bias = setup.capacitance_voltages()[STEP_BIAS_INDEX];
     let (step_from, step_to) = (step_bias - 0.5 * STEP_SIZE, step_bias + 0.5 * STEP_SIZE);
     let pins: Vec<String> = setup.spec.inputs.iter().map(|pin| pin_key(pin)).collect();
-    let (input_sources, cell_instance) = cell_circuit(setup)?;
+    let (input_sources, cell_instance) = cell_circuit(&setup.spec, &setup.netlist, &setup.label())?;
     let text = render(
         "sweeps",
         &[

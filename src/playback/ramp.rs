@@ -14,8 +14,8 @@ use crate::kit::corner::{Library, Process};
 use crate::kit::library::KitLibrary;
 use crate::kit::netlist::CellNetlist;
 use crate::kit::slew::SlewConvention;
-use crate::measure::bench::{instance_nodes, level, pin_key, sweep_node, sweep_source, Edge};
-use crate::measure::sweep::{vt_fractions, VtTables, VT_DOUBLINGS, VT_LOADS, VT_MAX_STEP, VT_RAMP_START, VT_TIME_STEP};
+use crate::measure::bench::{level, pin_key, sweep_node, sweep_source, Edge};
+use crate::measure::sweep::{cell_circuit, vt_fractions, VtTables, VT_DOUBLINGS, VT_LOADS, VT_MAX_STEP, VT_RAMP_START, VT_TIME_STEP};
 use crate::playback::run::Place;
 use crate::report::pending::Row;
 use crate::spice::deck::{number, render, Deck};
@@ -223,18 +223,6 @@ impl ReferenceBench<'_> {
         format!("ramp_reference_{}", self.label.replace(' ', "_"))
     }
 
-    fn instance(&self) -> Result<String> {
-        let pin_node = |port: &str| {
-            if port == self.spec.output {
-                Some("y".to_string())
-            } else {
-                self.spec.inputs.iter().any(|pin| pin == port).then(|| sweep_node(port))
-            }
-        };
-        let nodes = instance_nodes(&self.netlist.name, &self.netlist.ports, "vdd", "0", pin_node).map_err(|e| e.context(&self.label))?;
-        Ok(format!("xcell {} {}", nodes.join(" "), self.netlist.name))
-    }
-
     /// control lines of one point, inside the temperature loop
     fn point_lines(&self, points: &ArcPoints, k: usize, stimulus: &Stimulus) -> Result<String> {
         let arc = match ramp_arcs(self.spec).into_iter().find(|arc| arc.related_pin == points.related_pin) {
@@ -309,8 +297,7 @@ pub fn reference_deck(bench: &ReferenceBench) -> Result<Deck> {
             lines += &bench.point_lines(points, k, stimulus)?;
         }
     }
-    let sources: Vec<String> =
-        bench.spec.inputs.iter().map(|pin| format!("{:<10} {:<7} 0       dc 0 pwl(0 0)", sweep_source(pin), sweep_node(pin))).collect();
+    let (sources, instance) = cell_circuit(bench.spec, bench.netlist, &bench.label)?;
     let text = render(
         "ramp_reference",
         &[
@@ -320,7 +307,7 @@ pub fn reference_deck(bench: &ReferenceBench) -> Result<Deck> {
             ("cell_netlist", bench.netlist.to_spice()),
             ("vdd", number(bench.vdd)),
             ("input_sources", sources.join("\n")),
-            ("cell_instance", bench.instance()?),
+            ("cell_instance", instance),
             ("first_load", number(VT_LOADS[0])),
             ("temperatures", bench.temperatures.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")),
             ("points", lines.trim_end().to_string()),
