@@ -710,3 +710,75 @@ fn enable_spread_against_a_separate_deck() {
     assert!(hand > 3e-12, "separate spread {hand:e}");
     assert!((spread.moved() - hand).abs() <= 0.1 * hand, "spread {:e} against {hand:e}", spread.moved());
 }
+
+// hdll ebufn_2 at ff_150C_1v95, Z rising as TE_B falls: the enable table as the product characterises and refines
+// it, against an output held at 0 V from the operating point in tests/cases/liberty/ebufn_2_enable_held.sp, a deck
+// written apart from the nldm template. The first four points are the failing case of the enable table after a bus
+// turnaround (18.0 ps written against 22.7 ps held at 1.288 ns and 3.51 fF); the last two lie a third of the way into
+// the last slew interval and the first load interval, and mid-table, where no refinement round runs.
+#[test]
+fn hdll_ebufn_2_enable_table_against_a_held_output() {
+    use swank::kit::cells::ArcKind;
+    let library = swank::kit::corner::Library::Hdll;
+    let kit = kit_of(library, &["ebufn_2"]);
+    let corner = kit.corner("ff_150C_1v95").unwrap();
+    let mut job = swank::measure::cell::cell_job(&kit, &corner, "ebufn_2").unwrap().0;
+    let enable = job.arcs.iter().position(|arc| arc.kind == ArcKind::ThreeStateEnable).unwrap();
+    job.arcs = vec![job.arcs[enable].clone()];
+    job.kit_index = vec![job.kit_index[enable].clone()];
+    let (tables, _) = swank::measure::nldm::characterise_nldm(&runner("enable_held_table"), &job).unwrap();
+    let written = &tables[0].cell_rise;
+
+    // slew (table, s) and load (F)
+    let points = [
+        (1.287686e-9, 3.5096e-15),
+        (1.393843e-9, 4.222755e-15),
+        (1.5e-9, 3.5096e-15),
+        (1.5e-9, 4.222755e-15),
+        (1.358457e-9, 3.985036e-15),
+        (0.75e-9, 10e-15),
+    ];
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/ebufn_2_enable_held.sp");
+    let template = std::fs::read_to_string(&path).unwrap();
+    let whole = swank::kit::Kit::from_env().unwrap();
+    let (cells, missing) = swank::kit::netlist::load_cells(&whole, library, &["ebufn_2"]).unwrap();
+    assert!(missing.is_empty(), "{missing:?}");
+    let listed = |values: Vec<String>| values.join(" ");
+    let fields = [
+        ("models", whole.model_lines(corner.process).unwrap()),
+        ("netlist", cells["ebufn_2"].to_spice()),
+        ("cell", "sky130_fd_sc_hdll__ebufn_2".to_string()),
+        ("vdd", format!("{}", corner.vdd)),
+        ("half", format!("{}", 0.5 * corner.vdd)),
+        ("temperature", format!("{}", corner.temp)),
+        ("ramps", listed(points.iter().map(|p| format!("{:e}", job.slew.full_ramp_from_table(p.0))).collect())),
+        ("loads", listed(points.iter().map(|p| format!("{:e}", p.1)).collect())),
+    ];
+    let text = swank::spice::deck::render_text(&template, &fields).unwrap();
+    let mut includes = whole.model_files(corner.process).unwrap();
+    includes.push(whole.netlist_path(library));
+    let figures: Vec<String> = (0..points.len()).map(|k| format!("held_delay_k{k}")).collect();
+    let deck = Deck { name: "ebufn_2_enable_held".to_string(), text, includes, figures: figures.clone() };
+    let held = runner("enable_held_reference").run(&deck).unwrap().figures;
+
+    let mut misses = Vec::new();
+    for ((slew, load), name) in points.iter().zip(&figures) {
+        let reference = held[name];
+        let table = written.at(*slew, *load).unwrap();
+        let bound = (0.05 * reference.abs()).max(2e-12);
+        let row = format!(
+            "slew {:.4} ns, load {:.4} fF: written {:.2} ps, held {:.2} ps, error {:+.2} ps against {:.2} ps",
+            slew / 1e-9,
+            load / 1e-15,
+            table / 1e-12,
+            reference / 1e-12,
+            (table - reference) / 1e-12,
+            bound / 1e-12
+        );
+        eprintln!("{row}");
+        if (table - reference).abs() > bound {
+            misses.push(row);
+        }
+    }
+    assert!(misses.is_empty(), "enable table past 5 % or 2 ps of the held output:\n{}", misses.join("\n"));
+}
