@@ -358,10 +358,11 @@ numbered 21 to 30 and kept below with the test or run that covers each here.
    * - 28
      - The enable bench copied the timing of the sign-off's own enable decks.
      - high
-     - An enable edge follows a bus turnaround defined from the arc's own index, and the run report gives each enable
-       arc's widest delay spread to an output held at the rail from the operating point.
+     - The other driver on the bus is defined from the arc's own index. An enable edge starts from an output that it
+       holds at the opposite rail from the operating point (finding 36), and the run report gives each enable arc's
+       widest delay spread after a bus turnaround.
      - ``src/measure/nldm.rs`` tests ``enable_starts_at_the_opposite_rail_and_disable_pulls_through_a_resistor``,
-       ``enable_falls_after_a_turnaround_or_a_held_output``,
+       ``enable_falls_from_a_held_output_or_after_a_turnaround``,
        ``turnaround_needs_a_cycle_no_shorter_than_its_fast_ramp``,
        ``enable_energy_from_the_ramp_and_the_bus_at_its_rail``, ``spread_share_of_the_bound_by_hand`` and
        ``widest_spread_in_either_order``; ``src/report/run.rs`` ``enable_spread_row_by_hand``;
@@ -389,3 +390,24 @@ numbered 21 to 30 and kept below with the test or run that covers each here.
        ``review_deck_runs_from_a_kit_elsewhere`` (a kit under a linked root), with the figures of each earlier review
        deck held by ``input_slew_keeps_the_figures_of_review_case_3``, ``held_state_ties_keeps_its_figures`` and
        ``capacitance_frequency_keeps_its_figures``.
+
+6. Findings of the project's runs after the reviews
+===================================================
+
+Findings raised by the project's own runs after the reviews are kept below with the test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 36
+     - Enable tables taken after a bus turnaround were faster than an output held at the opposite rail, by up to 2.8
+       times the bound (hdll ff_150C_1v95).
+     - high
+     - Enable tables from the held output.
+     - ``tests/liberty.rs`` ``hdll_ebufn_2_enable_table_against_a_held_output``.

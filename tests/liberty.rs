@@ -459,7 +459,7 @@ fn run_points_in(job: &CellJob, points: &[NldmPoint], test: &str) -> Vec<PointVa
 #[test]
 fn inline_model_section_equals_the_lib_call() {
     let job = inv_2_job();
-    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 80e-12, load, history: History::Turnaround };
+    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 80e-12, load, history: History::Held };
     let points = [point(Edge::Rise, 30e-15), point(Edge::Fall, 7e-15)];
     let inline = run_points_in(&job, &points, "inline");
     assert!(job.models.contains(".include ") && !job.models.contains(".lib /"), "{}", job.models);
@@ -489,7 +489,7 @@ fn inv_2_point_deck() -> Deck {
 fn inv_2_point_deck_against_nldm_and_energy_by_hand() {
     let job = inv_2_job();
     // output edges: A rises into a falling output
-    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 100e-12, load, history: History::Turnaround };
+    let point = |edge, load| NldmPoint { arc: 0, output_edge: edge, slew: 100e-12, load, history: History::Held };
     let points =
         [point(Edge::Fall, 20e-15), point(Edge::Rise, 10e-15), point(Edge::Rise, 100e-15), point(Edge::Fall, 100e-15)];
     let values = run_points(&job, &points);
@@ -580,7 +580,7 @@ fn disable_edge_that_never_moves_fails_naming_its_arc() {
 }
 
 // Every ebufn_2 edge resolves at the three CI corners in both libraries, at the lightest and heaviest kit
-// loads: enable edges after a bus turnaround, disable edges into the resistor.
+// loads: enable edges from an output held at the opposite rail, disable edges into the resistor.
 #[test]
 fn every_ebufn_2_edge_resolves() {
     for (library, corner) in swank::kit::corner::Library::all()
@@ -594,7 +594,7 @@ fn every_ebufn_2_edge_resolves() {
         for (arc, (slews, loads)) in job.kit_index.iter().enumerate() {
             for load in [loads[0], *loads.last().unwrap()] {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    points.push(NldmPoint { arc, output_edge: edge, slew: slews[2], load, history: History::Turnaround });
+                    points.push(NldmPoint { arc, output_edge: edge, slew: slews[2], load, history: History::Held });
                 }
             }
         }
@@ -663,7 +663,7 @@ fn enable_history_review_decks() {
 
 // The spread of hd ebufn_2 at tt_025C_1v80, Z rising as TE_B falls over the slowest kit slew into the lightest
 // kit load, against tests/cases/liberty/ebufn_2_enable.sp, which builds both histories with a switch: the spread
-// near 7 ps must agree within a tenth, which a factor of 2, a bus cycle twice as long (1.2 ps less) or a run of
+// near -7 ps must agree within a tenth, which a factor of 2, a bus cycle twice as long (1.2 ps less) or a run of
 // the other edge (some 40 ps slower) misses.
 #[test]
 fn enable_spread_against_a_separate_deck() {
@@ -676,13 +676,13 @@ fn enable_spread_against_a_separate_deck() {
     let near = |value: f64, hand: f64| (value - hand).abs() < 1e-9 * hand;
     assert!(near(slowest, 1.5e-9) && near(lightest, 3.2537e-15) && near(slews[0], 10e-12), "{slews:?} {loads:?}");
     let point = |history| NldmPoint { arc: enable, output_edge: Edge::Rise, slew: slowest, load: lightest, history };
-    let values = run_points_in(&job, &[point(History::Turnaround), point(History::Held)], "enable_spread");
+    let values = run_points_in(&job, &[point(History::Held), point(History::Turnaround)], "enable_spread");
     let spread = swank::measure::nldm::Spread {
         output_edge: Edge::Rise,
         slew: slowest,
         load: lightest,
-        turnaround: values[0].delay,
-        held: values[1].delay,
+        held: values[0].delay,
+        turnaround: values[1].delay,
     };
 
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/ebufn_2_enable.sp");
@@ -706,16 +706,16 @@ fn enable_spread_against_a_separate_deck() {
     eprintln!("turnaround {:e} against {turnaround:e}, held {:e} against {held:e}", spread.turnaround, spread.held);
     assert!((spread.turnaround - turnaround).abs() <= 0.01 * turnaround, "turnaround {:e} against {turnaround:e}", spread.turnaround);
     assert!((spread.held - held).abs() <= 0.01 * held, "held {:e} against {held:e}", spread.held);
-    let hand = held - turnaround;
-    assert!(hand > 3e-12, "separate spread {hand:e}");
-    assert!((spread.moved() - hand).abs() <= 0.1 * hand, "spread {:e} against {hand:e}", spread.moved());
+    let hand = turnaround - held;
+    assert!(hand < -3e-12, "separate spread {hand:e}");
+    assert!((spread.moved() - hand).abs() <= 0.1 * hand.abs(), "spread {:e} against {hand:e}", spread.moved());
 }
 
 // hdll ebufn_2 at ff_150C_1v95, Z rising as TE_B falls: the enable table as the product characterises and refines
 // it, against an output held at 0 V from the operating point in tests/cases/liberty/ebufn_2_enable_held.sp, a deck
-// written apart from the nldm template. The first four points are the failing case of the enable table after a bus
-// turnaround (18.0 ps written against 22.7 ps held at 1.288 ns and 3.51 fF); the last two lie a third of the way into
-// the last slew interval and the first load interval, and mid-table, where no refinement round runs.
+// written apart from the nldm template, within 5 % or 2 ps. The first four points are those of design review finding
+// 36, on the grid and at the midpoints of its last slew and first load intervals; the last two lie a third of the way
+// into those intervals, and mid-table, where no refinement round runs.
 #[test]
 fn hdll_ebufn_2_enable_table_against_a_held_output() {
     use swank::kit::cells::ArcKind;

@@ -26,7 +26,7 @@ pub struct ArcReport {
     pub worst_share_of_bound: f64,
     /// disable delay steps over the hand figure
     pub disable_hand_ratios: Vec<f64>,
-    /// an enable arc's widest spread to a held output
+    /// an enable arc's widest spread to a bus turnaround
     pub enable_spread: Option<Spread>,
 }
 

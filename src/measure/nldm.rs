@@ -30,35 +30,36 @@ pub const MAX_STEP_PRINTS: f64 = 10.0;
 // Enable history
 // ---------------------------------------------------------------------------
 
-/// An enable edge follows a bus turnaround. The bus holds the level that the
-/// cell is about to drive until RAMP_START, when another driver switches it to
-/// the opposite rail within one fast ramp, through a conductance of the load
-/// over that ramp. The other driver holds the bus for one cycle from its
-/// switch and lets go within one fast ramp, and the enable ramp starts as it
+/// An enable edge starts from an output held at the opposite rail from the
+/// operating point, as on a bus parked at that level, which leaves the stack
+/// node of the output stage at its slowest. Another driver holds the bus
+/// through a conductance of the load over one fast ramp until one cycle past
+/// RAMP_START, lets go within one fast ramp, and the enable ramp starts as it
 /// lets go. The fast ramp is the full ramp of the arc's smallest index slew,
 /// the fastest edge that the table serves, and the cycle is that of its
-/// largest, the shortest cycle that holds the slowest edge. The stack node of
-/// the output stage follows the bus to about a threshold from it and then
-/// creeps on below threshold, about 30 mV for each doubling of the time (hd at
-/// tt and 25 C), so no cycle settles it. A bus that idles longer comes nearer
-/// an output held from the operating point, whose spread is measured at the
-/// corners of the index.
+/// largest. The spread runs instead a bus turnaround: the bus holds the level
+/// that the cell is about to drive until RAMP_START, when the other driver
+/// switches it to the opposite rail within one fast ramp and holds it there
+/// for the same cycle. The stack node then follows the bus to about a
+/// threshold from it and creeps on below threshold, about 30 mV for each
+/// doubling of the time (hd at tt and 25 C), so the turnaround is the faster
+/// history and a bus that idles longer comes nearer the held output.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Turnaround {
+pub struct BusDriver {
     /// full ramp of the smallest index slew, s
     pub fast: f64,
     /// full ramp of the largest index slew, s
     pub cycle: f64,
 }
 
-impl Turnaround {
-    pub fn new(ends: &IndexEnds, slew: &SlewConvention) -> Result<Turnaround> {
+impl BusDriver {
+    pub fn new(ends: &IndexEnds, slew: &SlewConvention) -> Result<BusDriver> {
         let fast = slew.full_ramp_from_table(ends.smallest_slew);
         let cycle = slew.full_ramp_from_table(ends.largest_slew);
         if !(fast > 0.0 && cycle >= fast && cycle.is_finite()) {
             fail!("bus turnaround needs index slews 0 < {:e} <= {:e} s", ends.smallest_slew, ends.largest_slew);
         }
-        Ok(Turnaround { fast, cycle })
+        Ok(BusDriver { fast, cycle })
     }
 
     /// the other driver starts to let go
@@ -80,10 +81,10 @@ impl Turnaround {
 /// the bus before an enable edge
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum History {
-    /// switched by another driver one cycle earlier, as every table point runs
-    Turnaround,
-    /// held at the opposite rail from the operating point, for the spread only
+    /// held at the opposite rail from the operating point, as every table point runs
     Held,
+    /// switched by another driver one cycle earlier, for the spread only
+    Turnaround,
 }
 
 /// index ends of one arc, SI
@@ -94,25 +95,26 @@ pub struct IndexEnds {
     pub largest_load: f64,
 }
 
-/// Enable delays after a held output and after a turnaround at one point.
+/// Enable delays after a held output, as the table takes it, and after a
+/// turnaround at one point.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Spread {
     pub output_edge: Edge,
     pub slew: f64,
     pub load: f64,
-    pub turnaround: f64,
     pub held: f64,
+    pub turnaround: f64,
 }
 
 impl Spread {
-    /// held less turnaround, s
+    /// turnaround less held, s
     pub fn moved(&self) -> f64 {
-        self.held - self.turnaround
+        self.turnaround - self.held
     }
 
-    /// share of the 5 % or 2 ps timing bound of the turnaround delay
+    /// share of the 5 % or 2 ps timing bound of the held delay
     pub fn share_of_bound(&self) -> f64 {
-        self.moved().abs() / (2.0 * HALF_TIMING_BOUND.allowed(self.turnaround))
+        self.moved().abs() / (2.0 * HALF_TIMING_BOUND.allowed(self.held))
     }
 }
 
@@ -147,7 +149,7 @@ pub struct NldmPoint {
     /// table slew, s
     pub slew: f64,
     pub load: f64,
-    /// the bus before an enable edge; every other arc runs Turnaround
+    /// the bus before an enable edge; every other arc runs Held
     pub history: History,
 }
 
@@ -158,7 +160,7 @@ pub struct PointPlan {
     pub kind: ArcKind,
     pub tag: String,
     pub input_half: f64,
-    /// the supply charge is taken from here, after an enable's turnaround
+    /// the supply charge is taken from here, the enable ramp's start
     pub quiet: f64,
     pub end: f64,
 }
@@ -178,12 +180,12 @@ pub fn point_label(arc: &ArcSpec, point: &NldmPoint) -> String {
         (ArcKind::ThreeStateDisable, Edge::Rise) => "output 0 to Z".to_string(),
         (ArcKind::ThreeStateDisable, Edge::Fall) => "output 1 to Z".to_string(),
     };
-    let held = match point.history {
-        History::Turnaround => "",
-        History::Held => ", held from the operating point",
+    let history = match point.history {
+        History::Held => "",
+        History::Turnaround => ", after a bus turnaround",
     };
     format!(
-        "{} {} arc from {} {} ({}, {output}{held}) at slew {:e} s, load {:e} F",
+        "{} {} arc from {} {} ({}, {output}{history}) at slew {:e} s, load {:e} F",
         arc.related_pin,
         arc.kind.timing_type(),
         arc.related_pin,
@@ -195,25 +197,25 @@ pub fn point_label(arc: &ArcSpec, point: &NldmPoint) -> String {
 }
 
 /// pull conductance and level of one point
-fn pull_lines(bench: &Bench, arc: &ArcSpec, point: &NldmPoint, turnaround: Option<&Turnaround>) -> Result<Vec<String>> {
+fn pull_lines(bench: &Bench, arc: &ArcSpec, point: &NldmPoint, driver: Option<&BusDriver>) -> Result<Vec<String>> {
     let (target, opposite) = match point.output_edge {
         Edge::Rise => (bench.vdd, 0.0),
         Edge::Fall => (0.0, bench.vdd),
     };
     let constant = |v: f64| format!("[ 0 {v:e} 1 {v:e} ]");
-    let (conductance, level) = match (arc.kind, turnaround) {
+    let (conductance, level) = match (arc.kind, driver) {
         (ArcKind::Combinational, _) => ("[ 0 0 1 0 ]".to_string(), constant(0.0)),
         // the other driver on the bus, off once the enable ramp starts
         (ArcKind::ThreeStateEnable, Some(bus)) => {
             let g = bus.conductance(point.load);
             let conductance = format!("[ 0 {g:e} {:e} {g:e} {:e} 0 ]", bus.hold_end(), bus.release_end());
             let level = match point.history {
-                History::Turnaround => format!("[ 0 {target:e} {RAMP_START:e} {target:e} {:e} {opposite:e} ]", RAMP_START + bus.fast),
                 History::Held => constant(opposite),
+                History::Turnaround => format!("[ 0 {target:e} {RAMP_START:e} {target:e} {:e} {opposite:e} ]", RAMP_START + bus.fast),
             };
             (conductance, level)
         }
-        (ArcKind::ThreeStateEnable, None) => fail!("an enable point needs its bus turnaround"),
+        (ArcKind::ThreeStateEnable, None) => fail!("an enable point needs the other driver on its bus"),
         // the resistor pulls toward the rail the output does not hold
         (ArcKind::ThreeStateDisable, _) => {
             let g = 1.0 / DISABLE_RESISTANCE;
@@ -246,16 +248,16 @@ pub fn nldm_points(
             fail!("point {n}: slew {:e} and load {:e} must be positive", point.slew, point.load);
         }
         let full_ramp = slew.full_ramp_from_table(point.slew);
-        let turnaround = match arc.kind {
-            ArcKind::ThreeStateEnable => Some(Turnaround::new(ends, slew)?),
-            _ if point.history == History::Held => fail!("point {n}: only an enable point can be held from the operating point"),
+        let driver = match arc.kind {
+            ArcKind::ThreeStateEnable => Some(BusDriver::new(ends, slew)?),
+            _ if point.history == History::Turnaround => fail!("point {n}: only an enable point can follow a bus turnaround"),
             _ => None,
         };
-        let start = match &turnaround {
+        let start = match &driver {
             Some(bus) => bus.release_end(),
             None => RAMP_START,
         };
-        let quiet = match &turnaround {
+        let quiet = match &driver {
             Some(_) => start,
             None => 0.0,
         };
@@ -270,7 +272,7 @@ pub fn nldm_points(
 
         lines.push(format!("* {tag}: {}", point_label(arc, point)));
         lines.extend(bench.drive_lines(&arc.related_pin, arc.sides(point.output_edge), input_edge, start, full_ramp)?);
-        lines.extend(pull_lines(bench, arc, point, turnaround.as_ref())?);
+        lines.extend(pull_lines(bench, arc, point, driver.as_ref())?);
         lines.push(format!("alter cload = {:e}", point.load));
         if arc.kind == ArcKind::ThreeStateDisable {
             lines.push(tran);
@@ -328,7 +330,7 @@ pub fn nldm_points(
             for figure in ["end", "delay", "transition", "charge", "leak_before", "leak_after", "final"] {
                 figures.push(format!("{tag}_{figure}"));
             }
-            if turnaround.is_some() {
+            if driver.is_some() {
                 lines.push(format!("meas tran {tag}_bus find v({output}) at={start:e}"));
                 figures.push(format!("{tag}_bus"));
             }
@@ -349,8 +351,8 @@ pub struct PointValues {
     pub start: Option<f64>,
 }
 
-/// The energy is the VPWR supply energy over the window, from the enable ramp
-/// after a turnaround, less the leakage of the state before and after the
+/// The energy is the VPWR supply energy over the window, from the enable
+/// ramp's start for an enable edge, less the leakage of the state before and after the
 /// output's 50 % crossing; an output rise also loses the C Vdd^2 that the
 /// supply puts into the load.
 pub fn point_values(
@@ -529,7 +531,7 @@ pub struct ArcTables {
     pub worst_midpoint: f64,
     /// disable delay steps over the hand figure, rise and fall
     pub disable_hand_ratios: Vec<f64>,
-    /// an enable arc's widest spread to a held output
+    /// an enable arc's widest spread to a bus turnaround
     pub enable_spread: Option<Spread>,
 }
 
@@ -633,7 +635,7 @@ fn disable_checks(a: usize, slews: &[f64], loads: &[f64], vdd: f64, memo: &BTree
     Ok(ratios)
 }
 
-/// held points of an enable arc at the four corners of its index
+/// turnaround points of an enable arc at the four corners of its index
 fn spread_points(a: usize, slews: &[f64], loads: &[f64]) -> Result<Vec<NldmPoint>> {
     let (Some(&s0), Some(&s1), Some(&c0), Some(&c1)) = (slews.first(), slews.last(), loads.first(), loads.last()) else {
         fail!("spread points need an index")
@@ -642,7 +644,7 @@ fn spread_points(a: usize, slews: &[f64], loads: &[f64]) -> Result<Vec<NldmPoint
     for slew in [s0, s1] {
         for load in [c0, c1] {
             for output_edge in [Edge::Rise, Edge::Fall] {
-                points.push(NldmPoint { arc: a, output_edge, slew, load, history: History::Held });
+                points.push(NldmPoint { arc: a, output_edge, slew, load, history: History::Turnaround });
             }
         }
     }
@@ -667,8 +669,8 @@ pub fn widest_spread(spreads: &[Spread]) -> Result<Spread> {
     }
 }
 
-/// spreads of one enable arc, from its turnaround and held runs
-fn enable_spread(a: usize, points: &[NldmPoint], memo: &BTreeMap<PointKey, PointValues>, held: &BTreeMap<PointKey, PointValues>) -> Result<Spread> {
+/// spreads of one enable arc, from its held table runs and turnaround runs
+fn enable_spread(a: usize, points: &[NldmPoint], memo: &BTreeMap<PointKey, PointValues>, turnaround: &BTreeMap<PointKey, PointValues>) -> Result<Spread> {
     let mut spreads = Vec::new();
     for point in points {
         let at = |map: &BTreeMap<PointKey, PointValues>, history: &str| {
@@ -680,8 +682,8 @@ fn enable_spread(a: usize, points: &[NldmPoint], memo: &BTreeMap<PointKey, Point
             output_edge: point.output_edge,
             slew: point.slew,
             load: point.load,
-            turnaround: at(memo, "turnaround")?,
-            held: at(held, "held")?,
+            held: at(memo, "held")?,
+            turnaround: at(turnaround, "turnaround")?,
         });
     }
     widest_spread(&spreads)
@@ -702,7 +704,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
     let ends = job.index_ends()?;
     let mut memo: BTreeMap<PointKey, PointValues> = BTreeMap::new();
     // the spread runs, in the first round's decks
-    let mut held: BTreeMap<PointKey, PointValues> = BTreeMap::new();
+    let mut turnaround: BTreeMap<PointKey, PointValues> = BTreeMap::new();
     let mut spread_plan = BTreeMap::new();
     for (a, arc) in job.arcs.iter().enumerate() {
         if arc.kind == ArcKind::ThreeStateEnable {
@@ -722,7 +724,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
             let grid = slews.iter().flat_map(|&s| loads.iter().map(move |&c| (s, c)));
             for (s, c) in grid.chain(midpoints(slews, loads)).chain(centres(slews, loads)) {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let point = NldmPoint { arc: a, output_edge: edge, slew: s, load: c, history: History::Turnaround };
+                    let point = NldmPoint { arc: a, output_edge: edge, slew: s, load: c, history: History::Held };
                     if !memo.contains_key(&key(a, edge, s, c)) && !points.contains(&point) {
                         points.push(point);
                     }
@@ -753,8 +755,8 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                         .map_err(|e| e.context(format!("{}: {}", deck.name, point_label(arc, &plan.point))))?;
                     let point = &plan.point;
                     let map = match point.history {
-                        History::Turnaround => &mut memo,
-                        History::Held => &mut held,
+                        History::Held => &mut memo,
+                        History::Turnaround => &mut turnaround,
                     };
                     map.insert(key(point.arc, point.output_edge, point.slew, point.load), values);
                 }
@@ -784,7 +786,7 @@ pub fn characterise_nldm(runner: &Runner, job: &CellJob) -> Result<(Vec<ArcTable
                 };
                 let enable_spread = match spread_plan.get(&a) {
                     Some(points) => Some(
-                        enable_spread(a, points, &memo, &held)
+                        enable_spread(a, points, &memo, &turnaround)
                             .map_err(|e| e.context(format!("{} {} enable arc from {}", job.corner, job.bench.cell_name, arc.related_pin)))?,
                     ),
                     None => None,
@@ -839,7 +841,7 @@ mod tests {
     use crate::kit::cells::TimingSense;
 
     fn plan(output_edge: Edge) -> PointPlan {
-        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15, history: History::Turnaround };
+        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15, history: History::Held };
         PointPlan { point, kind: ArcKind::Combinational, tag: "p7".to_string(), input_half: 100e-12, quiet: 0.0, end: 1e-9 }
     }
 
@@ -930,8 +932,8 @@ mod tests {
         ];
         let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         let points = [
-            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 100e-12, load: 5e-15, history: History::Turnaround },
-            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 10e-12, load: 50e-15, history: History::Turnaround },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 100e-12, load: 5e-15, history: History::Held },
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 10e-12, load: 50e-15, history: History::Held },
         ];
         let (text, figures, plans) = nldm_points(&bench(), &arcs, &[ends(100e-15), ends(100e-15)], &points, &slew).unwrap();
         assert_eq!(figures.len(), 14);
@@ -962,9 +964,10 @@ mod tests {
         let bad = [ArcSpec::combinational("A", vec![], negative)];
         assert!(nldm_points(&bench(), &bad, &[ends(1e-13)], &points[1..], &slew).is_err());
         assert!(nldm_points(&bench(), &arcs, &[ends(1e-13)], &points, &slew).unwrap_err().message.contains("no index ends for arc 1"));
-        // only an enable point runs a held output
-        let held = [NldmPoint { history: History::Held, ..points[1].clone() }];
-        assert!(nldm_points(&bench(), &arcs, &[ends(1e-13)], &held, &slew).is_err());
+        // only an enable point follows a bus turnaround
+        let turnaround = [NldmPoint { history: History::Turnaround, ..points[1].clone() }];
+        let error = nldm_points(&bench(), &arcs, &[ends(1e-13)], &turnaround, &slew).unwrap_err();
+        assert!(error.message.contains("only an enable point can follow a bus turnaround"), "{error}");
     }
 
     fn ebufn_bench() -> Bench {
@@ -997,8 +1000,8 @@ mod tests {
         let arcs = [three_state(ArcKind::ThreeStateEnable, true), three_state(ArcKind::ThreeStateDisable, false)];
         let slew = crate::kit::slew::SlewConvention::new(1.0, 20.0, 80.0).unwrap();
         let points = [
-            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15, history: History::Turnaround },
-            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15, history: History::Turnaround },
+            NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 60e-12, load: 80e-15, history: History::Held },
+            NldmPoint { arc: 1, output_edge: Edge::Fall, slew: 60e-12, load: 80e-15, history: History::Held },
         ];
         (arcs, slew, points)
     }
@@ -1024,14 +1027,14 @@ mod tests {
         let (arcs, slew, points) = three_state_points();
         let (text, figures, plans) = nldm_points(&ebufn_bench(), &arcs, &[ends(100e-15), ends(100e-15)], &points, &slew).unwrap();
         // enable, Z to 1: A high. The fast ramp is 12 ps / 0.6 = 20 ps and the cycle 1.5 ns / 0.6 = 2.5 ns. The
-        // other driver holds Z at 1.8 V, switches it to 0 V from 20 to 40 ps through 80 fF / 20 ps = 4 mS, holds
-        // it until 20 ps + 2.5 ns = 2.52 ns and lets go by 2.54 ns, when TE_B falls over 60 ps / 0.6 = 100 ps.
+        // other driver holds Z at 0 V from the operating point through 80 fF / 20 ps = 4 mS until 20 ps + 2.5 ns
+        // = 2.52 ns and lets go by 2.54 ns, when TE_B falls over 60 ps / 0.6 = 100 ps.
         assert!(text.contains("* p0: TE_B three_state_enable arc from TE_B fall (A=1, output Z to 1)"), "{text}");
         assert!(text.contains("alter @v_a[pwl] = [ 0 1.8e0 1 1.8e0 ]"));
         let first: String = text.split("* p1:").next().unwrap().to_string();
         assert!(close(&pwl(&first, "v_te_b"), &[0.0, 1.8, 2540e-12, 1.8, 2640e-12, 0.0]), "{first}");
         assert!(close(&pwl(&first, "vpull_g"), &[0.0, 4e-3, 2520e-12, 4e-3, 2540e-12, 0.0]), "{first}");
-        assert!(close(&pwl(&first, "vpull_v"), &[0.0, 1.8, 20e-12, 1.8, 40e-12, 0.0]), "{first}");
+        assert!(close(&pwl(&first, "vpull_v"), &[0.0, 0.0, 1.0, 0.0]), "{first}");
         assert!(text.contains("trig v(n_te_b) val=9e-1 fall=1 targ v(n_z) val=9e-1 rise=1"));
         assert!((plans[0].input_half - 2590e-12).abs() < 1e-18);
         // the supply charge is taken from the enable ramp, and the bus level as it starts
@@ -1050,23 +1053,24 @@ mod tests {
         assert_eq!((plans[1].kind, plans[1].quiet), (ArcKind::ThreeStateDisable, 0.0));
     }
 
-    // Z to 0 after a turnaround from 0 V, and held at 1.8 V from the operating point with the same release
+    // Z to 0 held at 1.8 V from the operating point, as the table runs it, and after a turnaround from 0 V with
+    // the same release
     #[test]
-    fn enable_falls_after_a_turnaround_or_a_held_output() {
+    fn enable_falls_from_a_held_output_or_after_a_turnaround() {
         let (arcs, slew, _) = three_state_points();
-        let point = NldmPoint { arc: 0, output_edge: Edge::Fall, slew: 60e-12, load: 20e-15, history: History::Turnaround };
-        let held = NldmPoint { history: History::Held, ..point.clone() };
-        let (text, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[ends(100e-15), ends(100e-15)], &[point, held], &slew).unwrap();
+        let point = NldmPoint { arc: 0, output_edge: Edge::Fall, slew: 60e-12, load: 20e-15, history: History::Held };
+        let turnaround = NldmPoint { history: History::Turnaround, ..point.clone() };
+        let (text, _, plans) = nldm_points(&ebufn_bench(), &arcs, &[ends(100e-15), ends(100e-15)], &[point, turnaround], &slew).unwrap();
         let (first, second) = text.split_once("* p1:").unwrap();
         assert!(first.contains("(A=0, output Z to 0) at slew"), "{first}");
-        assert!(second.contains("(A=0, output Z to 0, held from the operating point) at slew"), "{second}");
+        assert!(second.contains("(A=0, output Z to 0, after a bus turnaround) at slew"), "{second}");
         // 20 fF / 20 ps = 1 mS
         for block in [first, second] {
             assert!(close(&pwl(block, "vpull_g"), &[0.0, 1e-3, 2520e-12, 1e-3, 2540e-12, 0.0]), "{block}");
             assert!(close(&pwl(block, "v_te_b"), &[0.0, 1.8, 2540e-12, 1.8, 2640e-12, 0.0]), "{block}");
         }
-        assert!(close(&pwl(first, "vpull_v"), &[0.0, 0.0, 20e-12, 0.0, 40e-12, 1.8]), "{first}");
-        assert!(close(&pwl(second, "vpull_v"), &[0.0, 1.8, 1.0, 1.8]), "{second}");
+        assert!(close(&pwl(first, "vpull_v"), &[0.0, 1.8, 1.0, 1.8]), "{first}");
+        assert!(close(&pwl(second, "vpull_v"), &[0.0, 0.0, 20e-12, 0.0, 40e-12, 1.8]), "{second}");
         assert_eq!(plans[0].input_half, plans[1].input_half);
     }
 
@@ -1074,19 +1078,19 @@ mod tests {
     fn turnaround_needs_a_cycle_no_shorter_than_its_fast_ramp() {
         let slew = crate::kit::slew::SlewConvention::new(0.75, 20.0, 80.0).unwrap();
         // hdll: 1.5 ns * 0.75 / 0.6 = 1.875 ns and 10 ps * 0.75 / 0.6 = 12.5 ps
-        let hdll = Turnaround::new(&IndexEnds { smallest_slew: 10e-12, largest_slew: 1.5e-9, largest_load: 1e-13 }, &slew).unwrap();
+        let hdll = BusDriver::new(&IndexEnds { smallest_slew: 10e-12, largest_slew: 1.5e-9, largest_load: 1e-13 }, &slew).unwrap();
         assert!((hdll.cycle - 1.875e-9).abs() < 1e-21 && (hdll.fast - 12.5e-12).abs() < 1e-24, "{hdll:?}");
         assert!((hdll.release_end() - (20e-12 + 1.875e-9 + 12.5e-12)).abs() < 1e-21);
         assert!((hdll.conductance(25e-15) - 2e-3).abs() < 1e-15);
         let one = IndexEnds { smallest_slew: 10e-12, largest_slew: 10e-12, largest_load: 1e-13 };
-        assert!(Turnaround::new(&one, &slew).is_ok());
-        assert!(Turnaround::new(&IndexEnds { largest_slew: 9.999e-12, ..one }, &slew).is_err());
-        assert!(Turnaround::new(&IndexEnds { smallest_slew: 0.0, ..one }, &slew).is_err());
-        assert!(Turnaround::new(&IndexEnds { largest_slew: f64::INFINITY, ..one }, &slew).is_err());
+        assert!(BusDriver::new(&one, &slew).is_ok());
+        assert!(BusDriver::new(&IndexEnds { largest_slew: 9.999e-12, ..one }, &slew).is_err());
+        assert!(BusDriver::new(&IndexEnds { smallest_slew: 0.0, ..one }, &slew).is_err());
+        assert!(BusDriver::new(&IndexEnds { largest_slew: f64::INFINITY, ..one }, &slew).is_err());
     }
 
     fn enable_plan(output_edge: Edge) -> PointPlan {
-        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15, history: History::Turnaround };
+        let point = NldmPoint { arc: 0, output_edge, slew: 40e-12, load: 10e-15, history: History::Held };
         PointPlan { point, kind: ArcKind::ThreeStateEnable, tag: "p7".to_string(), input_half: 400e-12, quiet: 300e-12, end: 1.3e-9 }
     }
 
@@ -1123,47 +1127,49 @@ mod tests {
         assert!(point_values(&early, &falling, 1.8, &slew).is_ok());
     }
 
-    fn spread(turnaround: f64, held: f64) -> Spread {
-        Spread { output_edge: Edge::Rise, slew: 1.5e-9, load: 3e-15, turnaround, held }
+    fn spread(held: f64, turnaround: f64) -> Spread {
+        Spread { output_edge: Edge::Rise, slew: 1.5e-9, load: 3e-15, held, turnaround }
     }
 
-    // 6.4 ps on 15.6 ps is 3.2 times the 2 ps floor; 11 ps on 700 ps is 11 / 35 of 5 %; the floor ends at 40 ps
+    // 6.4 ps on 22.0 ps is 3.2 times the 2 ps floor; 11 ps on 700 ps is 11 / 35 of 5 %; the floor ends at 40 ps
     #[test]
     fn spread_share_of_the_bound_by_hand() {
-        assert!((spread(15.6e-12, 22.0e-12).share_of_bound() - 3.2).abs() < 1e-9);
+        assert!((spread(22.0e-12, 15.6e-12).share_of_bound() - 3.2).abs() < 1e-9);
+        assert!((spread(22.0e-12, 15.6e-12).moved() + 6.4e-12).abs() < 1e-21);
         assert!((spread(700e-12, 689e-12).share_of_bound() - 11.0 / 35.0).abs() < 1e-9);
         assert!((spread(700e-12, 689e-12).moved() + 11e-12).abs() < 1e-21);
         assert!((spread(40e-12, 42e-12).share_of_bound() - 1.0).abs() < 1e-9);
         assert!((spread(41e-12, 43e-12).share_of_bound() - 2.0 / 2.05).abs() < 1e-9);
     }
 
-    // the eight held points of an index from 10 ps to 1.5 ns and 3 to 130 fF, paired with their turnaround runs
+    // the eight turnaround points of an index from 10 ps to 1.5 ns and 3 to 130 fF, paired with their held runs
     #[test]
-    fn enable_spread_pairs_each_held_point_with_its_turnaround() {
+    fn enable_spread_pairs_each_turnaround_point_with_its_held_run() {
         let points = spread_points(2, &[10e-12, 0.3e-9, 1.5e-9], &[3e-15, 20e-15, 130e-15]).unwrap();
         assert_eq!(points.len(), 8);
-        assert!(points.iter().all(|p| p.arc == 2 && p.history == History::Held && [10e-12, 1.5e-9].contains(&p.slew)));
+        assert!(points.iter().all(|p| p.arc == 2 && p.history == History::Turnaround && [10e-12, 1.5e-9].contains(&p.slew)));
         assert!(points.iter().all(|p| [3e-15, 130e-15].contains(&p.load)));
         assert!(spread_points(2, &[], &[3e-15]).is_err());
         let values = |delay: f64| PointValues { delay, transition: Some(1e-12), energy: Some(0.0), start: None };
-        // every held run 1 ps slower, but 6 ps on the slow rise into 3 fF
-        let (mut memo, mut held) = (BTreeMap::new(), BTreeMap::new());
+        // every turnaround run 1 ps faster, but 6 ps on the slow rise into 3 fF
+        let (mut memo, mut turnaround) = (BTreeMap::new(), BTreeMap::new());
         for point in &points {
             let base = if point.output_edge == Edge::Rise { 300e-12 } else { 250e-12 };
-            let slower = if point.output_edge == Edge::Rise && point.slew == 1.5e-9 && point.load == 3e-15 { 6e-12 } else { 1e-12 };
+            let faster = if point.output_edge == Edge::Rise && point.slew == 1.5e-9 && point.load == 3e-15 { 6e-12 } else { 1e-12 };
             memo.insert(key(2, point.output_edge, point.slew, point.load), values(base));
-            held.insert(key(2, point.output_edge, point.slew, point.load), values(base + slower));
+            turnaround.insert(key(2, point.output_edge, point.slew, point.load), values(base - faster));
         }
-        let widest = enable_spread(2, &points, &memo, &held).unwrap();
+        let widest = enable_spread(2, &points, &memo, &turnaround).unwrap();
         assert_eq!((widest.output_edge, widest.slew, widest.load), (Edge::Rise, 1.5e-9, 3e-15));
-        assert!((widest.moved() - 6e-12).abs() < 1e-18 && widest.turnaround == 300e-12);
+        assert!((widest.moved() + 6e-12).abs() < 1e-18 && widest.held == 300e-12);
         // the same spread on the fall edge, where the delay is less, takes a larger share of the bound
-        held.insert(key(2, Edge::Fall, 10e-12, 130e-15), values(256e-12));
-        assert_eq!(enable_spread(2, &points, &memo, &held).unwrap().output_edge, Edge::Fall);
-        held.remove(&key(2, Edge::Fall, 10e-12, 3e-15));
-        assert!(enable_spread(2, &points, &memo, &held).unwrap_err().message.contains("no held enable run"));
+        turnaround.insert(key(2, Edge::Fall, 10e-12, 130e-15), values(244e-12));
+        assert_eq!(enable_spread(2, &points, &memo, &turnaround).unwrap().output_edge, Edge::Fall);
+        turnaround.remove(&key(2, Edge::Fall, 10e-12, 3e-15));
+        assert!(enable_spread(2, &points, &memo, &turnaround).unwrap_err().message.contains("no turnaround enable run"));
+        turnaround.insert(key(2, Edge::Fall, 10e-12, 3e-15), values(249e-12));
         memo.remove(&key(2, Edge::Rise, 10e-12, 3e-15));
-        assert!(enable_spread(2, &points, &memo, &held).is_err());
+        assert!(enable_spread(2, &points, &memo, &turnaround).unwrap_err().message.contains("no held enable run"));
     }
 
     #[test]
@@ -1249,7 +1255,7 @@ mod tests {
     fn rounds_split_into_even_decks() {
         let points = |n: usize| -> Vec<NldmPoint> {
             (0..n)
-                .map(|k| NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 1e-12 * (k + 1) as f64, load: 1e-15, history: History::Turnaround })
+                .map(|k| NldmPoint { arc: 0, output_edge: Edge::Rise, slew: 1e-12 * (k + 1) as f64, load: 1e-15, history: History::Held })
                 .collect()
         };
         let sizes = |n: usize, most: usize| -> Vec<usize> { split_points(points(n), most).unwrap().iter().map(Vec::len).collect() };

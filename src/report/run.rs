@@ -270,8 +270,8 @@ pub fn write_libraries(report: &mut String, libraries: &[LibraryRun]) {
     write_enable_spreads(report, libraries);
 }
 
-/// An enable arc's widest move of its delay when the output is held from the
-/// operating point instead of turned around.
+/// An enable arc's widest move of its delay when the bus has just turned
+/// around instead of being held from the operating point.
 pub fn write_enable_spreads(report: &mut String, libraries: &[LibraryRun]) {
     let mut rows = Vec::new();
     for run in libraries {
@@ -287,8 +287,8 @@ pub fn write_enable_spreads(report: &mut String, libraries: &[LibraryRun]) {
                     spread.output_edge.name(),
                     1e12 * spread.slew,
                     1e15 * spread.load,
-                    1e12 * spread.turnaround,
                     1e12 * spread.held,
+                    1e12 * spread.turnaround,
                     1e12 * spread.moved(),
                     100.0 * spread.share_of_bound()
                 ));
@@ -300,17 +300,17 @@ pub fn write_enable_spreads(report: &mut String, libraries: &[LibraryRun]) {
     }
     writeln!(
         report,
-        "An enable edge is measured after a bus turnaround, in which another driver switches the bus to the opposite \
-         rail, holds it for one cycle and lets it go as the enable ramp starts. The enable delay moves when the output is \
-         instead held at the opposite rail from the operating point, because the stack node of the output stage is \
-         left in another state. The widest move of each enable arc over both output edges at the four corners of its \
-         index is given below, held less turnaround, with its share of the 5 % or 2 ps timing bound of the turnaround \
-         delay. The slew is the table slew.\n"
+        "An enable edge is measured from an output held at the opposite rail from the operating point by another \
+         driver on the bus, which lets it go as the enable ramp starts. The enable delay moves when that driver has \
+         instead just switched the bus to the opposite rail and held it there for one cycle, a bus turnaround, because \
+         the stack node of the output stage is left in another state. The widest move of each enable arc over both \
+         output edges at the four corners of its index is given below, turnaround less held, with its share of the 5 % \
+         or 2 ps timing bound of the held delay, which the table takes. The slew is the table slew.\n"
     )
     .unwrap();
     writeln!(
         report,
-        "| Library | Corner | Cell | Related pin | Output edge | Slew (ps) | Load (fF) | After turnaround (ps) | Held (ps) | Spread (ps) | Share of bound |\n\
+        "| Library | Corner | Cell | Related pin | Output edge | Slew (ps) | Load (fF) | Held (ps) | After turnaround (ps) | Spread (ps) | Share of bound |\n\
          |---|---|---|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
@@ -482,7 +482,7 @@ mod tests {
         assert!(!text.contains("Disable delays"), "{text}");
     }
 
-    // one enable arc 6.4 ps slower held than after its turnaround, at 1500 ps and 3.25 fF, and a disable arc without
+    // one enable arc 6.4 ps faster after a turnaround than held, at 1500 ps and 3.25 fF, and a disable arc without
     #[test]
     fn enable_spread_row_by_hand() {
         use crate::measure::bench::Edge;
@@ -501,16 +501,16 @@ mod tests {
         };
         let mut text = String::new();
         write_enable_spreads(&mut text, &[run.clone()]);
-        assert!(text.starts_with("An enable edge is measured after a bus turnaround"), "{text}");
-        let row = "| hd | tt_150C_1v80 (extrapolated) | sky130_fd_sc_hd__ebufn_2 | TE_B | rise | 1500.0 | 3.25 | 15.6 | 22.0 | +6.4 | 320 % |\n";
+        assert!(text.starts_with("An enable edge is measured from an output held at the opposite rail"), "{text}");
+        let row = "| hd | tt_150C_1v80 (extrapolated) | sky130_fd_sc_hd__ebufn_2 | TE_B | rise | 1500.0 | 3.25 | 22.0 | 15.6 | -6.4 | 320 % |\n";
         assert!(text.contains(row), "{text}");
         assert_eq!(text.matches("| hd |").count(), 1, "{text}");
-        // a held output that is faster gives a negative spread
-        let mut faster = run.clone();
-        faster.reports[0].arcs[0].enable_spread = Some(Spread { held: 689e-12, turnaround: 700e-12, ..spread });
+        // a turnaround that is slower gives a positive spread, on the bound of the held delay
+        let mut slower = run.clone();
+        slower.reports[0].arcs[0].enable_spread = Some(Spread { held: 689e-12, turnaround: 700e-12, ..spread });
         let mut text = String::new();
-        write_enable_spreads(&mut text, &[faster]);
-        assert!(text.contains("| 700.0 | 689.0 | -11.0 | 31 % |"), "{text}");
+        write_enable_spreads(&mut text, &[slower]);
+        assert!(text.contains("| 689.0 | 700.0 | +11.0 | 32 % |"), "{text}");
         // the libraries section carries the table, and a run without enable arcs has none
         let mut libraries = String::new();
         write_libraries(&mut libraries, &[run.clone()]);
