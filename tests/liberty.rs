@@ -711,33 +711,23 @@ fn enable_spread_against_a_separate_deck() {
     assert!((spread.moved() - hand).abs() <= 0.1 * hand.abs(), "spread {:e} against {hand:e}", spread.moved());
 }
 
-// hdll ebufn_2 at ff_150C_1v95, Z rising as TE_B falls: the enable table as the product characterises and refines
-// it, against an output held at 0 V from the operating point in tests/cases/liberty/ebufn_2_enable_held.sp, a deck
-// written apart from the nldm template, within 5 % or 2 ps. The first four points are those of design review finding
-// 36, on the grid and at the midpoints of its last slew and first load intervals; the last two lie a third of the way
-// into those intervals, and mid-table, where no refinement round runs.
-#[test]
-fn hdll_ebufn_2_enable_table_against_a_held_output() {
+/// The enable tables of Z rising of one library and corner, as the product characterises and refines them, against an
+/// output held at 0 V from the operating point in tests/cases/liberty/ebufn_2_enable_held.sp, a deck written apart
+/// from the nldm template: delay and transition at each point (table slew, load), within 5 % or 2 ps. Returns the
+/// rows past the bound.
+fn enable_rise_against_a_held_output(library: swank::kit::corner::Library, corner: &str, points: &[(f64, f64)]) -> Vec<String> {
     use swank::kit::cells::ArcKind;
-    let library = swank::kit::corner::Library::Hdll;
     let kit = kit_of(library, &["ebufn_2"]);
-    let corner = kit.corner("ff_150C_1v95").unwrap();
+    let corner = kit.corner(corner).unwrap();
     let mut job = swank::measure::cell::cell_job(&kit, &corner, "ebufn_2").unwrap().0;
     let enable = job.arcs.iter().position(|arc| arc.kind == ArcKind::ThreeStateEnable).unwrap();
     job.arcs = vec![job.arcs[enable].clone()];
     job.kit_index = vec![job.kit_index[enable].clone()];
-    let (tables, _) = swank::measure::nldm::characterise_nldm(&runner("enable_held_table"), &job).unwrap();
-    let written = &tables[0].cell_rise;
+    let test = format!("enable_held_{}_{}", library.short(), corner.name());
+    let (tables, _) = swank::measure::nldm::characterise_nldm(&runner(&format!("{test}_table")), &job).unwrap();
+    let delays = &tables[0].cell_rise;
+    let transitions = tables[0].rise_transition.as_ref().unwrap();
 
-    // slew (table, s) and load (F)
-    let points = [
-        (1.287686e-9, 3.5096e-15),
-        (1.393843e-9, 4.222755e-15),
-        (1.5e-9, 3.5096e-15),
-        (1.5e-9, 4.222755e-15),
-        (1.358457e-9, 3.985036e-15),
-        (0.75e-9, 10e-15),
-    ];
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/ebufn_2_enable_held.sp");
     let template = std::fs::read_to_string(&path).unwrap();
     let whole = swank::kit::Kit::from_env().unwrap();
@@ -747,9 +737,11 @@ fn hdll_ebufn_2_enable_table_against_a_held_output() {
     let fields = [
         ("models", whole.model_lines(corner.process).unwrap()),
         ("netlist", cells["ebufn_2"].to_spice()),
-        ("cell", "sky130_fd_sc_hdll__ebufn_2".to_string()),
+        ("cell", library.cell_name("ebufn_2")),
         ("vdd", format!("{}", corner.vdd)),
         ("half", format!("{}", 0.5 * corner.vdd)),
+        ("lower", format!("{}", job.bench.slew_lower_pct / 100.0 * corner.vdd)),
+        ("upper", format!("{}", job.bench.slew_upper_pct / 100.0 * corner.vdd)),
         ("temperature", format!("{}", corner.temp)),
         ("ramps", listed(points.iter().map(|p| format!("{:e}", job.slew.full_ramp_from_table(p.0))).collect())),
         ("loads", listed(points.iter().map(|p| format!("{:e}", p.1)).collect())),
@@ -757,28 +749,67 @@ fn hdll_ebufn_2_enable_table_against_a_held_output() {
     let text = swank::spice::deck::render_text(&template, &fields).unwrap();
     let mut includes = whole.model_files(corner.process).unwrap();
     includes.push(whole.netlist_path(library));
-    let figures: Vec<String> = (0..points.len()).map(|k| format!("held_delay_k{k}")).collect();
-    let deck = Deck { name: "ebufn_2_enable_held".to_string(), text, includes, figures: figures.clone() };
-    let held = runner("enable_held_reference").run(&deck).unwrap().figures;
+    let figures: Vec<String> =
+        (0..points.len()).flat_map(|k| [format!("held_delay_k{k}"), format!("held_transition_k{k}")]).collect();
+    let deck = Deck { name: test.clone(), text, includes, figures };
+    let held = runner(&format!("{test}_reference")).run(&deck).unwrap().figures;
 
     let mut misses = Vec::new();
-    for ((slew, load), name) in points.iter().zip(&figures) {
-        let reference = held[name];
-        let table = written.at(*slew, *load).unwrap();
-        let bound = (0.05 * reference.abs()).max(2e-12);
-        let row = format!(
-            "slew {:.4} ns, load {:.4} fF: written {:.2} ps, held {:.2} ps, error {:+.2} ps against {:.2} ps",
-            slew / 1e-9,
-            load / 1e-15,
-            table / 1e-12,
-            reference / 1e-12,
-            (table - reference) / 1e-12,
-            bound / 1e-12
-        );
-        eprintln!("{row}");
-        if (table - reference).abs() > bound {
-            misses.push(row);
+    for (k, (slew, load)) in points.iter().enumerate() {
+        let pairs = [
+            ("delay", delays.at(*slew, *load).unwrap(), held[&format!("held_delay_k{k}")]),
+            ("transition", transitions.at(*slew, *load).unwrap(), job.slew.table_from_measured(held[&format!("held_transition_k{k}")])),
+        ];
+        for (figure, table, reference) in pairs {
+            let bound = (0.05 * reference.abs()).max(2e-12);
+            let row = format!(
+                "{} {} {figure} at slew {:.4} ns, load {:.4} fF: written {:.2} ps, held {:.2} ps, error {:+.2} ps against {:.2} ps",
+                library.short(),
+                corner.name(),
+                slew / 1e-9,
+                load / 1e-15,
+                table / 1e-12,
+                reference / 1e-12,
+                (table - reference) / 1e-12,
+                bound / 1e-12
+            );
+            eprintln!("{row}");
+            if (table - reference).abs() > bound {
+                misses.push(row);
+            }
         }
     }
+    misses
+}
+
+// hdll ebufn_2 at ff_150C_1v95. The first four points are those of design review finding 36, on the grid and at the
+// midpoints of its last slew and first load intervals; the last two lie a third of the way into those intervals, and
+// mid-table, where no refinement round runs.
+#[test]
+fn hdll_ebufn_2_enable_table_against_a_held_output() {
+    let points = [
+        (1.287686e-9, 3.5096e-15),
+        (1.393843e-9, 4.222755e-15),
+        (1.5e-9, 3.5096e-15),
+        (1.5e-9, 4.222755e-15),
+        (1.358457e-9, 3.985036e-15),
+        (0.75e-9, 10e-15),
+    ];
+    let misses = enable_rise_against_a_held_output(swank::kit::corner::Library::Hdll, "ff_150C_1v95", &points);
+    assert!(misses.is_empty(), "enable table past 5 % or 2 ps of the held output:\n{}", misses.join("\n"));
+}
+
+// The two enable items that `signoff run` failed in the full sample, where its enable deck pulls Z to 0 V for 1.5 ns
+// from the disabled output's floating level and the tables hold it there from the operating point: hd at
+// tt_150C_1v80 (delay at 1288 ps and 4.628 fF) and hdll at ss_025C_1v44 (transition at 1775 ps and 3.253 fF), grid
+// points of both tables, each with a point a third of the way into the next slew and load intervals, against the
+// held output.
+#[test]
+fn ebufn_2_enable_tables_against_a_held_output_where_the_sign_off_differs() {
+    use swank::kit::corner::Library;
+    let hd = [(1.287686e-9, 4.627814e-15), (1.358457e-9, 5.085852e-15)];
+    let mut misses = enable_rise_against_a_held_output(Library::Hd, "tt_150C_1v80", &hd);
+    let hdll = [(1.774768e-9, 3.2529e-15), (2.849845e-9, 4.069102e-15)];
+    misses.extend(enable_rise_against_a_held_output(Library::Hdll, "ss_025C_1v44", &hdll));
     assert!(misses.is_empty(), "enable table past 5 % or 2 ps of the held output:\n{}", misses.join("\n"));
 }

@@ -8,7 +8,7 @@ ebufn_2 enable from an output held at the opposite rail, written apart from the 
 * A is high, so Z rises when TE_B falls. A 100 ohm switch holds Z at 0 V from
 * the operating point and opens halfway through its control ramp at 99.5 ps;
 * TE_B starts to fall at 100 ps. Each point echoes held_delay_k, TE_B 50 % to
-* Z 50 %.
+* Z 50 %, and held_transition_k, Z 20 % to 80 %.
 
 {{models}}
 {{netlist}}
@@ -39,7 +39,11 @@ while k < length(ramps)
   let held_delay = 0
   unlet held_delay
   meas tran held_delay trig v(teb) val={{half}} fall=1 targ v(z) val={{half}} rise=1 > /dev/null
+  let held_transition = 0
+  unlet held_transition
+  meas tran held_transition trig v(z) val={{lower}} rise=1 targ v(z) val={{upper}} rise=1 > /dev/null
   echo "held_delay_k$&k = $&held_delay"
+  echo "held_transition_k$&k = $&held_transition"
   destroy all
   let k = k + 1
 end
