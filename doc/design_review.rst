@@ -369,7 +369,7 @@ numbered 21 to 30 and kept below with the test or run that covers each here.
        ``tests/liberty.rs`` ``enable_spread_against_a_separate_deck`` (a second deck,
        ``tests/cases/liberty/ebufn_2_enable.sp``). The review deck ``tests/cases/review/enable_history.sp`` moves
        each choice of the turnaround. Sign-off of every enable item at all 14 corners: ``reports/full.md``,
-       sections 3 and 8.
+       sections 8 and 13.
    * - 29
      - The slow-cold kit medians (18.4 % hd, 19.4 % hdll) were about twice those of the other corners, and their
        cause was not looked into.

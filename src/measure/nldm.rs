@@ -57,7 +57,7 @@ impl BusDriver {
         let fast = slew.full_ramp_from_table(ends.smallest_slew);
         let cycle = slew.full_ramp_from_table(ends.largest_slew);
         if !(fast > 0.0 && cycle >= fast && cycle.is_finite()) {
-            fail!("bus turnaround needs index slews 0 < {:e} <= {:e} s", ends.smallest_slew, ends.largest_slew);
+            fail!("the other driver on the bus needs index slews 0 < {:e} <= {:e} s", ends.smallest_slew, ends.largest_slew);
         }
         Ok(BusDriver { fast, cycle })
     }

@@ -42,7 +42,11 @@ signoff run signoff/ci_hdll_extremes.toml
 `signoff` judges every cell of a configuration at every corner of it, so the CI sample takes two configurations a
 library: `ci_hd` and `ci_hdll` hold all six cells at tt_025C_1v80, and `ci_hd_extremes` and `ci_hdll_extremes` hold
 inv_2, nor2_1, ebufn_2 and clkbuf_4 at ss_n40C_1v44 and ff_150C_1v95. `full_hd` and `full_hdll` hold all six cells
-at all 14 corners and judge the Liberty of `swank run --sample full`; they are not part of CI.
+at all 14 corners and judge the Liberty of `swank run --sample full`; they are not part of CI. Both end in
+`SIGNOFF OPEN` (run AK of `reports/full.md`), because ebufn_2 is left out of hd tt_150C_1v80 and hdll ss_025C_1v44
+by two rows whose reasons start with `tool:`. There the sign-off's enable deck, which pulls Z to the opposite rail
+for 1.5 ns from its floating level, differs from the held output of the enable tables (section 4) by more than the
+bound.
 
 `signoff/pending` lists every figure not yet met and every cell, corner, row and fault of the specification not yet
 built, with its reason. No release is made while it holds a row.

@@ -33,6 +33,7 @@ and four sign-off configurations.
 | AC | 811c983 | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, the ramp fits side by side and the Newton crossing, beside the end of run AB on cores 0 and 1 |
 | AD | 6819911 | `/usr/bin/time -v bash .ci/run`, 8 cores, alone on the machine |
 | AE | 85a1b8e | `/usr/bin/time -v bash .ci/run`, 8 cores, alone, with `tests/flow.rs` and `tests/review.rs` each run beside the other test files; this order was reverted in 996776e |
+| AL | fcfe521 | `/usr/bin/time -v bash .ci/run`, 8 cores, alone, with the enable tables from a held output |
 
 ## 2. Results
 
@@ -237,3 +238,20 @@ cell-corners. The peak resident set is that of one process, as `/usr/bin/time` r
 whole `.ci/run` in run Q is that of a process other than the main job (122 MB), and the peaks of ngspice processes
 running at the same time are not summed. The other results of runs G to K are in this report as it stood at
 f04e3b4.
+
+Run AL takes the enable tables of ebufn_2 from an output held at the opposite rail from the operating point (README
+section 4). It was made on the machine of the runs of `reports/full.md` section 13, where a cold CI-sample job of
+commit 648dcc9, before the change, took 532.2 s of ngspice over 70.4 s of wall time on 8 workers, against 3623.5 s
+in run AA, so its times are not comparable with the runs above.
+
+| Figure, enable tables from a held output | Value | Run |
+|---|---|---|
+| Wall time of `.ci/run`, 8 cores | 193 s as `.ci/run` prints it (3 min 13 s under `time`) | AL |
+| Main job wall time, 8 cores | 111.3 s in the run report, beside the tests | AL |
+| Decks and ngspice runs of the main job | 648 and 648 | AL |
+| Summed ngspice time of the main job | 857.9 s | AL |
+| Largest resident set of one process in `.ci/run`; the main job | 754 MB; 382 MB | AL |
+| Grid of the six enable arcs, slews by loads | hd 8 by 7, 9 by 7, 13 by 14; hdll 8 by 7, 8 by 7, 11 by 9 at tt_025C_1v80, ss_n40C_1v44 and ff_150C_1v95, as before | AL |
+| Widest enable spread to a bus turnaround | -0.8 to -7.8 ps; 32 to 56 % of the bound, and 242 % at hdll ff_150C_1v95 (-4.8 ps on -2.8 ps) | AL |
+| Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four; `faults` 2 of 2 and `rebuilt` 2 of 2 in `ci_hd` | AL |
+| Rows of `signoff/pending` printed | 138 | AL |
