@@ -31,16 +31,15 @@ pub const MAX_STEP_PRINTS: f64 = 10.0;
 // ---------------------------------------------------------------------------
 
 /// An enable edge starts from an output held at the opposite rail from the
-/// operating point, as on a bus parked at that level, which leaves the stack
-/// node of the output stage at its slowest. Another driver holds the bus
-/// through a conductance of the load over one fast ramp until one cycle past
-/// RAMP_START, lets go within one fast ramp, and the enable ramp starts as it
-/// lets go. The fast ramp is the full ramp of the arc's smallest index slew,
-/// the fastest edge that the table serves, and the cycle is that of its
-/// largest. The spread runs instead a bus turnaround: the bus holds the level
-/// that the cell is about to drive until RAMP_START, when the other driver
-/// switches it to the opposite rail within one fast ramp and holds it there
-/// for the same cycle. The stack node then follows the bus to about a
+/// operating point, as on a bus parked at that level. Another driver holds
+/// the bus through a conductance of the load over one fast ramp until one
+/// cycle past RAMP_START, lets go within one fast ramp, and the enable ramp
+/// starts as it lets go. The fast ramp is the full ramp of the arc's smallest
+/// index slew, the fastest edge that the table serves, and the cycle is that
+/// of its largest. The spread runs instead a bus turnaround: the bus holds
+/// the level that the cell is about to drive until RAMP_START, when the other
+/// driver switches it to the opposite rail within one fast ramp and holds it
+/// there for the same cycle. The stack node then follows the bus to about a
 /// threshold from it and creeps on below threshold, about 30 mV for each
 /// doubling of the time (hd at tt and 25 C), so the turnaround is the faster
 /// history and a bus that idles longer comes nearer the held output.

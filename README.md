@@ -134,7 +134,7 @@ The conventions of the written figures are listed below; the run report gives th
 | Figure | Convention |
 |---|---|
 | NLDM delay and transition | straight input ramps whose 20 to 80 % time is the index slew with the header's derate; delay at 50 %, transition at the header's thresholds; error-controlled stepping with a print step of 1/204 of the window and a largest step of ten print steps; a window doubles in the deck, at most three times, until the output has settled within 1 % of the supply |
-| `three_state_enable` | the edge starts from an output held at the opposite rail from the operating point, as on a bus parked at that level, which leaves the output stage at its slowest. Another driver holds the bus there through a conductance of C over the full ramp of the arc's smallest index slew until one cycle past 20 ps, the full ramp of the largest index slew, and lets go within the smallest full ramp, when the enable ramp starts. The bus must then stand within 1 % of the supply of its rail, and the supply energy is taken from the enable ramp. The run report gives each enable arc's widest delay move when the bus has instead just turned around (held at the level that the cell is about to drive until the other driver switches it to the opposite rail at 20 ps for the same cycle), over both edges at the four corners of the index |
+| `three_state_enable` | the edge starts from an output held at the opposite rail from the operating point, as on a bus parked at that level. Another driver holds the bus there through a conductance of C over the full ramp of the arc's smallest index slew until one cycle past 20 ps, the full ramp of the largest index slew, and lets go within the smallest full ramp, when the enable ramp starts. The bus must then stand within 1 % of the supply of its rail, and the supply energy is taken from the enable ramp. The run report gives each enable arc's widest delay move when the bus has instead just turned around (held at the level that the cell is about to drive until the other driver switches it to the opposite rail at 20 ps for the same cycle), over both edges at the four corners of the index |
 | `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level, which must lie further than that move from the resistor's rail; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
 | Output V-t | the times of the 5 to 95 % output crossings of each arc into 5, 20, 100, 400 and 1600 fF, from seven input slews spread geometrically over the arc's kit index at the process's header corner. Each window is the load's share of 100 ns at 1600 fF, at least 2 ns, after the input ramp ends. It doubles up to three times in the deck until the output has passed 95 % of its swing, and the transient stops at its first point past 95 % and past the input ramp. The largest time step is 30 ps |
 | Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at the 81 output voltages of the I-V table, -0.5 Vdd to 1.5 Vdd in Vdd/40 steps, for every held and disabled state, checked against the charge of a 20 mV output step at Vdd/2 |
