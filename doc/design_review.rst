@@ -406,8 +406,9 @@ Findings raised by the project's own runs after the reviews are kept below with 
      - Fix
      - Test, run or pending row
    * - 36
-     - Enable tables taken after a bus turnaround were faster than an output held at the opposite rail, by up to 2.8
+     - Enable tables after a bus turnaround were faster than an output held at the opposite rail, by up to 2.8
        times the bound (hdll ff_150C_1v95).
      - high
      - Enable tables from the held output.
-     - ``tests/liberty.rs`` ``hdll_ebufn_2_enable_table_against_a_held_output``.
+     - ``tests/liberty.rs`` ``hdll_ebufn_2_enable_table_against_a_held_output`` and
+       ``ebufn_2_enable_tables_against_a_held_output_where_the_sign_off_differs``; ``reports/full.md`` section 13.
