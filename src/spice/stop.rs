@@ -5,7 +5,7 @@
 use std::collections::BTreeSet;
 use std::fs;
 use std::io::ErrorKind;
-use std::os::fd::{AsRawFd, FromRawFd, OwnedFd};
+use std::os::fd::{AsRawFd, FromRawFd, OwnedFd, RawFd};
 use std::os::unix::net::UnixStream;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
@@ -75,17 +75,38 @@ impl Guard {
         Ok(Guard { child, stream: ours })
     }
 
-    /// MSG_NOSIGNAL: a guard that died is an error here, not a SIGPIPE
-    fn tell(&self, sign: char, pid: u32) -> std::io::Result<()> {
-        let message = format!("{sign} {pid}\n");
-        let sent = unsafe {
-            libc::send(self.stream.as_raw_fd(), message.as_ptr().cast(), message.len(), libc::MSG_NOSIGNAL)
-        };
-        match sent {
-            -1 => Err(std::io::Error::last_os_error()),
-            n if n as usize == message.len() => Ok(()),
-            _ => Err(std::io::Error::new(ErrorKind::WriteZero, "short write")),
+    fn tell(&self, sign: u8, pid: u32) -> std::io::Result<()> {
+        send_line(self.stream.as_raw_fd(), sign, pid)
+    }
+}
+
+/// One `SIGN PID` line to the guard in one send, with no allocation, so that a
+/// child can send it between fork and exec. MSG_NOSIGNAL: a guard that died
+/// is an error here, not a SIGPIPE.
+fn send_line(fd: RawFd, sign: u8, pid: u32) -> std::io::Result<()> {
+    let mut digits = [0u8; 10];
+    let (mut count, mut rest) = (0, pid);
+    loop {
+        digits[count] = b'0' + (rest % 10) as u8;
+        count += 1;
+        rest /= 10;
+        if rest == 0 {
+            break;
         }
+    }
+    let mut line = [0u8; 13];
+    line[0] = sign;
+    line[1] = b' ';
+    for k in 0..count {
+        line[2 + k] = digits[count - 1 - k];
+    }
+    line[2 + count] = b'\n';
+    let length = 3 + count;
+    let sent = unsafe { libc::send(fd, line.as_ptr().cast(), length, libc::MSG_NOSIGNAL) };
+    match sent {
+        -1 => Err(std::io::Error::last_os_error()),
+        n if n as usize == length => Ok(()),
+        _ => Err(std::io::Error::from(ErrorKind::WriteZero)),
     }
 }
 
@@ -161,13 +182,17 @@ impl Stopper {
         if state.guard.is_none() {
             state.guard = Some(Guard::start()?);
         }
-        let mut child = command.spawn().map_err(|e| Error::new(format!("{program} did not start: {e}")))?;
-        let pid = child.id();
-        if let Err(e) = state.guard.as_ref().map_or(Ok(()), |guard| guard.tell('+', pid)) {
-            signal_group(pid, libc::SIGKILL);
-            let _ = child.wait();
-            fail!("{program} not started: the guard of child processes has ended ({e})");
+        // The child tells the guard of its group before exec: told after spawn
+        // returned, a job killed in between left the helpers of that run alive.
+        if let Some(guard) = &state.guard {
+            let fd = guard.stream.as_raw_fd();
+            unsafe { command.pre_exec(move || send_line(fd, b'+', libc::getpid() as u32)) };
         }
+        let child = command.spawn().map_err(|e| match e.raw_os_error() {
+            Some(libc::EPIPE) | Some(libc::ECONNRESET) => Error::new(format!("{program} not started: the guard of child processes has ended ({e})")),
+            _ => Error::new(format!("{program} did not start: {e}")),
+        })?;
+        let pid = child.id();
         state.children.insert(pid);
         Ok(Running { child, pidfd: pidfd_open(pid), stopper: self })
     }
@@ -178,7 +203,7 @@ impl Stopper {
         state.children.remove(&pid);
         if let Some(guard) = &state.guard {
             // a guard that died has no group left to end
-            let _ = guard.tell('-', pid);
+            let _ = guard.tell(b'-', pid);
         }
     }
 
@@ -623,6 +648,21 @@ mod tests {
         }
         unsafe { libc::waitpid(child as libc::pid_t, std::ptr::null_mut(), 0) };
         fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // the guard's line for the least and the largest pid, and a guard that has gone
+    #[test]
+    fn guard_lines_by_hand() {
+        let (ours, theirs) = UnixStream::pair().unwrap();
+        send_line(ours.as_raw_fd(), b'+', 0).unwrap();
+        send_line(ours.as_raw_fd(), b'-', 4_294_967_295).unwrap();
+        send_line(ours.as_raw_fd(), b'+', 40_712).unwrap();
+        let mut read = [0u8; 64];
+        let n = std::io::Read::read(&mut &theirs, &mut read).unwrap();
+        assert_eq!(std::str::from_utf8(&read[..n]).unwrap(), "+ 0\n- 4294967295\n+ 40712\n");
+        drop(theirs);
+        let error = send_line(ours.as_raw_fd(), b'+', 1).unwrap_err();
+        assert_eq!(error.raw_os_error(), Some(libc::EPIPE), "{error}");
     }
 
     // Two groups are reported open and the first one closed again: only the second may be ended.
