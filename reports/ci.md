@@ -34,6 +34,9 @@ and four sign-off configurations.
 | AD | 6819911 | `/usr/bin/time -v bash .ci/run`, 8 cores, alone on the machine |
 | AE | 85a1b8e | `/usr/bin/time -v bash .ci/run`, 8 cores, alone, with `tests/flow.rs` and `tests/review.rs` each run beside the other test files; this order was reverted in 996776e |
 | AL | fcfe521 | `/usr/bin/time -v bash .ci/run`, 8 cores, alone, with the enable tables from a held output |
+| AM | 63b9ccf | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
+| AN | 63b9ccf | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside run AO on cores 2 to 7 |
+| AO | 903811c | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, beside run AN |
 
 ## 2. Results
 
@@ -255,3 +258,15 @@ in run AA, so its times are not comparable with the runs above.
 | Widest enable spread to a bus turnaround | -0.8 to -7.8 ps; 32 to 56 % of the bound, and 242 % at hdll ff_150C_1v95 (-4.8 ps on -2.8 ps) | AL |
 | Sign-off of `ci_hd`, `ci_hdll`, `ci_hd_extremes` and `ci_hdll_extremes` | SIGNOFF PASS, all four; `faults` 2 of 2 and `rebuilt` 2 of 2 in `ci_hd` | AL |
 | Rows of `signoff/pending` printed | 138 | AL |
+
+Runs AM to AO were made on the same machine as run AL. Run AN failed: `tests/flow.rs`
+`sigkill_during_ngspice_runs_leaves_no_run` found two helpers of the stand-in ngspice left running after the job was
+killed, because the guard was told of a run's process group only after its spawn returned. A child now tells the
+guard of its group before exec (commit b5f4dd1). Run alone on two cores beside six busy loops, the test failed 2 of
+105 times on commit 63b9ccf and passed 120 of 120 times on b5f4dd1.
+
+| Figure | Value | Run |
+|---|---|---|
+| Wall time of `.ci/run`, 8 cores | 188 s as `.ci/run` prints it (3 min 9 s under `time`); four SIGNOFF PASS | AM |
+| Wall time of `.ci/run`, 2 cores, to the failed test | 8 min 8 s under `time`; four SIGNOFF PASS; `cargo test` failed on the test above | AN |
+| Wall time of `.ci/run`, 6 cores | 215 s as `.ci/run` prints it (3 min 35 s under `time`); four SIGNOFF PASS | AO |
