@@ -303,11 +303,12 @@ numbered 21 to 30 and kept below with the test or run that covers each here.
      - Yosys outlived a SIGTERM of the job, and ngspice runs outlived a SIGKILL of it.
      - high
      - One spawn path for every child: its own process group, ``PR_SET_PDEATHSIG`` set before exec, and a guard
-       process that ends the groups still open when the job dies.
+       process, told of each group by the child before exec, that ends the groups still open when the job dies.
      - ``tests/flow.rs``: ``sigkill_during_ngspice_runs_leaves_no_run``, ``sigterm_during_ngspice_runs_leaves_no_run``
        and ``sigterm_and_sigkill_during_mapping_leave_no_yosys`` (a stand-in Yosys with a child of its own).
        ``src/spice/stop.rs`` tests ``helpers_of_a_child_that_ended_end_with_it``,
-       ``the_guard_ends_the_groups_still_open_when_its_input_closes`` and ``the_guard_ends_only_the_groups_left_open``.
+       ``the_guard_ends_the_groups_still_open_when_its_input_closes``, ``the_guard_ends_only_the_groups_left_open``
+       and ``guard_lines_by_hand``. Repeat counts of the first test under load: ``reports/ci.md``, runs AM to AO.
    * - 23
      - A job narrowed to one corner replaced the whole published set, so ``build/lib`` lost the Liberty that
        sign-off reads.
