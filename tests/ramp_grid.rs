@@ -1,0 +1,94 @@
+// ---------------------------------------------------------------------------
+// ramp_grid.rs           Ramp models between fitted loads at slow inputs
+// ---------------------------------------------------------------------------
+// The ramp of hd nor2_1 A falling at ff_150C_1v95 into 10 fF, between the
+// fitted loads of 5 and 20 fF, where the delay bends most with a slow input:
+// at the arc's slowest fitted slew and at the geometric middle of its last
+// slew interval. The model is the one that the job writes, made from the
+// product's V-t tables of the cell; the reference is the kit's plain netlist
+// in the playback's own reference deck.
+
+use std::path::Path;
+
+use swank::kit::cells::cell_spec;
+use swank::kit::corner::{Library, Process};
+use swank::kit::library::KitLibrary;
+use swank::kit::Kit;
+use swank::measure::bench::Edge;
+use swank::measure::sweep::{sweep_deck, sweep_results, SweepSetup, VT_RAMP_START};
+use swank::playback::ramp::{
+    cell_ramps, delay_bound, model_deck, reference_deck, ArcPoints, ModelBench, RampSweeps, ReferenceBench, Stimulus, UnseenPoint, SHORTEST_WINDOW, TD_MARGIN,
+    WINDOW_FACTOR,
+};
+use swank::spice::runner::Runner;
+
+/// the load between the two lightest fitted loads
+const LOAD: f64 = 10e-15;
+
+#[test]
+fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramp_grid").join("nor2_1");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+    let library = KitLibrary::read(&kit, Library::Hd, &["nor2_1"]).unwrap();
+    let setup = SweepSetup::from_kit(&library, Process::Ff, "nor2_1").unwrap();
+    let runner = Runner::new(&folder, 2).unwrap();
+    let sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let ramp_sweeps = RampSweeps { library: Library::Hd, process: Process::Ff, cell: "nor2_1", vdd: setup.vdd, vt: &sweeps.vt };
+    let models = cell_ramps(&ramp_sweeps, 150.0).unwrap();
+    let model = models.iter().find(|m| m.related_pin == "A" && m.edge == Edge::Fall).expect("a ramp of A falling");
+
+    // the slowest fitted slew, and the middle of the last slew interval
+    let slews = model.table.slews();
+    let n = slews.len();
+    assert!((slews[n - 1] - 1.5e-9).abs() < 1e-15, "{slews:?}");
+    let points = [slews[n - 1], (slews[n - 2] * slews[n - 1]).sqrt()];
+    let convention = library.header(Process::Ff).unwrap().slew().unwrap();
+    let stimuli: Vec<Stimulus> = points
+        .iter()
+        .map(|&slew| {
+            let full = convention.full_ramp_from_table(slew);
+            let td = (VT_RAMP_START + 0.5 * full).max(model.least_td() + TD_MARGIN);
+            let latest = model.table.at(LOAD, slew).unwrap().crossing(LOAD, 0.95).unwrap();
+            let point = UnseenPoint { load_interval: 0, slew_interval: n - 2, load: LOAD, slew };
+            Stimulus { point, input_start: td - 0.5 * full, input_end: td + 0.5 * full, td, stop: td + (WINDOW_FACTOR * latest).max(SHORTEST_WINDOW) }
+        })
+        .collect();
+
+    let spec = cell_spec("nor2_1").unwrap();
+    let kit_models = library.models(Process::Ff).unwrap();
+    let reference = ReferenceBench {
+        label: "hd ff nor2_1 between loads".to_string(),
+        vdd: setup.vdd,
+        slew: convention,
+        models: kit_models.lines.clone(),
+        model_files: kit_models.files.clone(),
+        netlist: library.netlist("nor2_1").unwrap(),
+        spec: &spec,
+        temperatures: vec![150.0],
+        arcs: vec![ArcPoints { related_pin: "A", edge: Edge::Fall, stimuli: stimuli.clone() }],
+    };
+    let reference = runner.run(&reference_deck(&reference).unwrap()).unwrap().figures;
+    let bench = ModelBench { label: "hd ff_150C_1v95 nor2_1 between loads".to_string(), vdd: setup.vdd, spec: &spec, ramps: vec![(model, stimuli.clone())] };
+    let played = runner.run(&model_deck(&bench).unwrap()).unwrap().figures;
+
+    let mut misses = Vec::new();
+    for (k, stimulus) in stimuli.iter().enumerate() {
+        let (transistor, ramp) = (reference[&format!("ref_a_fall_p{k}_t0")], played[&format!("mod_a_fall_p{k}")]);
+        let error = ramp - transistor;
+        let line = format!(
+            "10 fF, slew {:.1} ps: ramp {:.2} ps, transistor {:.2} ps, error {:+.2} ps against {:.2} ps",
+            1e12 * stimulus.point.slew,
+            1e12 * ramp,
+            1e12 * transistor,
+            1e12 * error,
+            1e12 * delay_bound(transistor)
+        );
+        println!("{line}");
+        if error.abs() > delay_bound(transistor) {
+            misses.push(line);
+        }
+    }
+    assert!(misses.is_empty(), "past the bound of 5 % or 2 ps:\n{}", misses.join("\n"));
+}
