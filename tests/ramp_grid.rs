@@ -17,7 +17,7 @@ use swank::kit::Kit;
 use swank::measure::bench::Edge;
 use swank::measure::sweep::{sweep_deck, sweep_results, SweepSetup, VT_RAMP_START};
 use swank::playback::ramp::{
-    cell_ramps, delay_bound, model_deck, reference_deck, ArcPoints, ModelBench, RampSweeps, ReferenceBench, Stimulus, UnseenPoint, SHORTEST_WINDOW, TD_MARGIN,
+    cell_ramps, delay_bound, model_deck, reference_deck, ArcPoints, ModelBench, RampSweeps, ReferenceBench, SlewAt, Stimulus, UnseenPoint, SHORTEST_WINDOW, TD_MARGIN,
     WINDOW_FACTOR,
 };
 use swank::spice::runner::Runner;
@@ -43,15 +43,15 @@ fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
     let slews = model.table.slews();
     let n = slews.len();
     assert!((slews[n - 1] - 1.5e-9).abs() < 1e-15, "{slews:?}");
-    let points = [slews[n - 1], (slews[n - 2] * slews[n - 1]).sqrt()];
+    let points = [(SlewAt::Fitted(n - 1), slews[n - 1]), (SlewAt::Middle(n - 2), (slews[n - 2] * slews[n - 1]).sqrt())];
     let convention = library.header(Process::Ff).unwrap().slew().unwrap();
     let stimuli: Vec<Stimulus> = points
         .iter()
-        .map(|&slew| {
+        .map(|&(slew_at, slew)| {
             let full = convention.full_ramp_from_table(slew);
             let td = (VT_RAMP_START + 0.5 * full).max(model.least_td() + TD_MARGIN);
             let latest = model.table.at(LOAD, slew).unwrap().crossing(LOAD, 0.95).unwrap();
-            let point = UnseenPoint { load_interval: 0, slew_interval: n - 2, load: LOAD, slew };
+            let point = UnseenPoint { load_interval: 0, slew_at, load: LOAD, slew };
             Stimulus { point, input_start: td - 0.5 * full, input_end: td + 0.5 * full, td, stop: td + (WINDOW_FACTOR * latest).max(SHORTEST_WINDOW) }
         })
         .collect();

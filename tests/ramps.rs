@@ -13,7 +13,7 @@ use swank::kit::slew::SlewConvention;
 use swank::kit::Kit;
 use swank::measure::bench::Edge;
 use swank::measure::sweep::{sweep_deck, sweep_results, vt_fractions, SweepSetup, VT_RAMP_START};
-use swank::playback::ramp::{model_deck, reference_deck, stimuli, ArcPoints, ModelBench, ReferenceBench, Stimulus, UnseenPoint};
+use swank::playback::ramp::{model_deck, reference_deck, stimuli, ArcPoints, ModelBench, ReferenceBench, SlewAt, Stimulus, UnseenPoint};
 use swank::spice::deck::{number, Deck};
 use swank::spice::runner::Runner;
 use swank::table::Table2;
@@ -209,7 +209,7 @@ fn reference_deck_at_the_grid_points_gives_the_vt_sweeps_crossing() {
             for (l, &load) in LOADS.iter().enumerate() {
                 let full = slew.full_ramp_from_table(table_slew);
                 let td = VT_RAMP_START + 0.5 * full + 1e-9;
-                let point = UnseenPoint { load_interval: l, slew_interval: s, load, slew: table_slew };
+                let point = UnseenPoint { load_interval: l, slew_at: SlewAt::Fitted(s), load, slew: table_slew };
                 points.push(Stimulus { point, input_start: td - 0.5 * full, input_end: td + 0.5 * full, td, stop: td + 3e-9 + 100e-9 * load / 1.6e-12 });
                 expected.push(sweeps.vt.get("A", edge, table_slew, load).unwrap().column_at(25.0).unwrap()[half]);
             }

@@ -48,11 +48,20 @@ const WINDOW_FRACTION: f64 = 0.95;
 // Unseen points
 // ---------------------------------------------------------------------------
 
-/// A load and slew that the fit never saw, in one interval of each axis.
+/// Where an unseen point's slew lies: on a fitted slew, or at the geometric
+/// middle of a slew interval.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum SlewAt {
+    Fitted(usize),
+    Middle(usize),
+}
+
+/// A load and slew that the fit never saw: the middle of one load interval,
+/// at a fitted slew or in the middle of a slew interval.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct UnseenPoint {
     pub load_interval: usize,
-    pub slew_interval: usize,
+    pub slew_at: SlewAt,
     pub load: f64,
     pub slew: f64,
 }
@@ -67,23 +76,29 @@ fn check_grid(name: &str, axis: &[f64]) -> Result<()> {
     Ok(())
 }
 
-/// Geometric midpoints of the intervals, paired as (load interval j mod
-/// loads, slew interval j mod slews) over the longer axis, and the last
-/// interval of both, so that every interval of each axis is played.
+/// geometric middle of interval i of an axis
+pub fn middle(axis: &[f64], i: usize) -> f64 {
+    (axis[i] * axis[i + 1]).sqrt()
+}
+
+/// The geometric middle of every load interval, at each fitted slew and at
+/// the geometric middle of every slew interval, so that every cell of the
+/// grid is played at its centre and along both of its load edges. In load
+/// order, and in slew order within a load interval.
 pub fn unseen_points(loads: &[f64], slews: &[f64]) -> Result<Vec<UnseenPoint>> {
     check_grid("load", loads)?;
     check_grid("slew", slews)?;
-    let (load_intervals, slew_intervals) = (loads.len() - 1, slews.len() - 1);
-    let mut pairs: Vec<(usize, usize)> = (0..load_intervals.max(slew_intervals)).map(|j| (j % load_intervals, j % slew_intervals)).collect();
-    let last = (load_intervals - 1, slew_intervals - 1);
-    if !pairs.contains(&last) {
-        pairs.push(last);
+    let mut points = Vec::new();
+    for l in 0..loads.len() - 1 {
+        let load = middle(loads, l);
+        for s in 0..slews.len() {
+            points.push(UnseenPoint { load_interval: l, slew_at: SlewAt::Fitted(s), load, slew: slews[s] });
+            if s + 1 < slews.len() {
+                points.push(UnseenPoint { load_interval: l, slew_at: SlewAt::Middle(s), load, slew: middle(slews, s) });
+            }
+        }
     }
-    let middle = |axis: &[f64], i: usize| (axis[i] * axis[i + 1]).sqrt();
-    Ok(pairs
-        .into_iter()
-        .map(|(l, s)| UnseenPoint { load_interval: l, slew_interval: s, load: middle(loads, l), slew: middle(slews, s) })
-        .collect())
+    Ok(points)
 }
 
 // ---------------------------------------------------------------------------
@@ -754,30 +769,40 @@ mod tests {
     }
 
     #[test]
-    fn unseen_points_cover_every_interval_inside() {
-        for slews in [slews(), slews()[..4].to_vec(), slews()[..5].to_vec()] {
+    fn unseen_points_play_every_cell_at_its_centre_and_load_edges() {
+        for slews in [slews(), slews()[..4].to_vec(), slews()[..2].to_vec()] {
             let points = unseen_points(&VT_LOADS, &slews).unwrap();
             let (loads_n, slews_n) = (VT_LOADS.len() - 1, slews.len() - 1);
+            assert_eq!(points.len(), loads_n * (2 * slews_n + 1), "{slews:?}");
             for l in 0..loads_n {
-                assert!(points.iter().any(|p| p.load_interval == l), "load interval {l} of {slews:?}");
+                for s in 0..slews_n {
+                    assert!(points.iter().any(|p| (p.load_interval, p.slew_at) == (l, SlewAt::Middle(s))), "cell {l} {s} of {slews:?}");
+                }
+                for s in 0..=slews_n {
+                    assert!(points.iter().any(|p| (p.load_interval, p.slew_at) == (l, SlewAt::Fitted(s))), "load {l} at slew {s} of {slews:?}");
+                }
             }
-            for s in 0..slews_n {
-                assert!(points.iter().any(|p| p.slew_interval == s), "slew interval {s} of {slews:?}");
-            }
-            assert!(points.iter().any(|p| (p.load_interval, p.slew_interval) == (loads_n - 1, slews_n - 1)));
             for p in &points {
-                let (l, s) = (p.load_interval, p.slew_interval);
+                let l = p.load_interval;
                 assert!(VT_LOADS[l] < p.load && p.load < VT_LOADS[l + 1], "{p:?}");
-                assert!(slews[s] < p.slew && p.slew < slews[s + 1], "{p:?}");
+                match p.slew_at {
+                    SlewAt::Fitted(s) => assert_eq!(p.slew, slews[s]),
+                    SlewAt::Middle(s) => assert!(slews[s] < p.slew && p.slew < slews[s + 1], "{p:?}"),
+                }
             }
         }
-        // four load intervals and six slew intervals: j mod 4 with j, then the last of both
+        // four load intervals and seven slews: 13 points a load interval, in slew order
         let points = unseen_points(&VT_LOADS, &slews()).unwrap();
-        let pairs: Vec<(usize, usize)> = points.iter().map(|p| (p.load_interval, p.slew_interval)).collect();
-        assert_eq!(pairs, [(0, 0), (1, 1), (2, 2), (3, 3), (0, 4), (1, 5), (3, 5)]);
-        // geometric midpoints: 10 fF between 5 and 20 fF, 800 fF between 400 and 1600 fF
-        assert!((points[0].load - 10e-15).abs() < 1e-27 && (points[6].load - 800e-15).abs() < 1e-24);
-        assert!((points[0].slew - (slews()[0] * slews()[1]).sqrt()).abs() < 1e-24);
+        assert_eq!(points.len(), 52);
+        let first: Vec<SlewAt> = points[..4].iter().map(|p| p.slew_at).collect();
+        assert_eq!(first, [SlewAt::Fitted(0), SlewAt::Middle(0), SlewAt::Fitted(1), SlewAt::Middle(1)]);
+        assert_eq!((points[12].load_interval, points[12].slew_at, points[13].load_interval), (0, SlewAt::Fitted(6), 1));
+        // geometric middles: 10 fF between 5 and 20 fF, 800 fF between 400 and 1600 fF
+        assert!((points[0].load - 10e-15).abs() < 1e-27 && (points[51].load - 800e-15).abs() < 1e-24);
+        assert!((points[1].slew - (slews()[0] * slews()[1]).sqrt()).abs() < 1e-24);
+        // the case: 10 fF at the slowest fitted slew and in the middle of the last interval
+        assert!(points.iter().any(|p| p.load_interval == 0 && p.slew_at == SlewAt::Fitted(6)));
+        assert!(points.iter().any(|p| p.load_interval == 0 && p.slew_at == SlewAt::Middle(5)));
     }
 
     #[test]
@@ -868,7 +893,7 @@ mod tests {
         let stimuli = stimuli(&[&model], &hd_slew(), model.least_td()).unwrap();
         let (reference, modelled) = figures(&model, &stimuli, 1, 1e-12);
         let playback = ramp_results(&model, &reference, 1, &modelled, &stimuli).unwrap();
-        assert_eq!(playback.points.len(), 7);
+        assert_eq!(playback.points.len(), 52);
         assert!((playback.worst().unwrap().error() - 1e-12).abs() < 1e-18);
         // another temperature index, a missing figure and a garbled one
         assert!(ramp_results(&model, &reference, 0, &modelled, &stimuli).unwrap_err().message.contains("ref_a_rise_p0_t0"));
@@ -900,7 +925,7 @@ mod tests {
         }
         // two temperatures of one grid share the stimuli; another grid fails
         let mut other = ramp(Edge::Rise, 60.0);
-        assert_eq!(stimuli(&[&rise, &other], &hd_slew(), least).unwrap().len(), 7);
+        assert_eq!(stimuli(&[&rise, &other], &hd_slew(), least).unwrap().len(), 52);
         other.table.r_th.y[6] *= 1.01;
         other.table.t0.y[6] *= 1.01;
         assert!(stimuli(&[&rise, &other], &hd_slew(), least).is_err());
@@ -973,7 +998,7 @@ mod tests {
         };
         let deck = reference_deck(&bench).unwrap();
         deck.check().unwrap();
-        assert_eq!(deck.figures.len(), 2 * (1 + 14));
+        assert_eq!(deck.figures.len(), 2 * (1 + 104));
         assert!(deck.text.contains("echo \"ref_a_fall_p6_{$tname} = $&delay\""), "{}", deck.text);
         // the output rises as the inverter's input falls
         let first = &bench.arcs[0].stimuli[0];
@@ -989,7 +1014,7 @@ mod tests {
         for figure in &deck.figures {
             assert!(deck.text.contains(&format!("meas tran {figure} ")), "{figure} is never measured");
         }
-        assert_eq!(deck.figures.len(), 14);
+        assert_eq!(deck.figures.len(), 104);
         assert!(deck.text.lines().any(|l| l == crate::spice::deck::STRICT_MARK));
         // a td that does not exceed the ramp's least start fails
         let mut early = model.ramps[0].1.clone();
