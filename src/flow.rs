@@ -18,6 +18,7 @@ use crate::kit::library::KitLibrary;
 use crate::kit::Kit;
 use crate::measure::cell::{cell_job, measure_cell, CellMeasurement, CellReport};
 use crate::measure::nldm::CellJob;
+use crate::fit::ramp_grid::{refine_ramp_grids, CellGrids};
 use crate::measure::sweep::{
     sweep_deck, sweep_results, CapacitanceTables, DisabledOutput, IvTables, OutputResistances, SweepSetup, Sweeps, VtTable, VtTables,
 };
@@ -39,7 +40,7 @@ use crate::playback::AGGRESSOR_CELL;
 use crate::fit::thevenin::{check_deck, check_results, CheckCase, RECOVERY_LIMIT};
 use crate::playback::kit_delay::{check_kit_medians, write_kit_comparison, KitComparison};
 use crate::playback::ramp::{judge_ramps, play_ramps, PlayedRamp, RampJudgement, RampSweeps};
-use crate::playback::report::{write_holding_playback, write_ramp_playback};
+use crate::playback::report::{write_holding_playback, write_ramp_grids, write_ramp_playback};
 use crate::write::subckt::{file_name, load_deck, subckt_file, FileHeader};
 use crate::{fail, Error, Result};
 
@@ -583,9 +584,10 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
                 })
             })
             .collect();
-        let sweeps = scope.spawn(move || -> Result<(Vec<CellSweeps>, Vec<Played>, Vec<PlayedRamp>)> {
-            let sweeps = sweep_all(kits, runner, plans)?;
-            write_tables(&stage.path("tables"), &sweeps)?;
+        let sweeps = scope.spawn(move || -> Result<(Vec<CellSweeps>, Vec<Played>, Vec<PlayedRamp>, Vec<CellGrids>)> {
+            let mut sweeps = sweep_all(kits, runner, plans)?;
+            // the V-t grids grow while the holding models play back
+            let mut vts: Vec<VtTables> = sweeps.iter_mut().map(|s| std::mem::take(&mut s.vt)).collect();
             let tables: Vec<Tables> = sweeps
                 .iter()
                 .map(|s| Tables {
@@ -599,17 +601,30 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
                     disabled: &s.disabled,
                 })
                 .collect();
-            let ramp_sweeps: Vec<RampSweeps> = sweeps
-                .iter()
-                .map(|s| RampSweeps { library: s.library, process: s.setup.process, cell: &s.cell, vdd: s.setup.vdd, vt: &s.vt })
-                .collect();
-            // the holding and ramp playbacks side by side
+            // the holding playback beside the ramp grids, their fits and playback
             let (played, ramps) = std::thread::scope(|inner| {
                 let holding = inner.spawn(|| play_all(kits, runner, places, &tables));
-                let ramps = play_ramps(kits, runner, places, &ramp_sweeps);
+                let ramps = (|| -> Result<(Vec<PlayedRamp>, Vec<CellGrids>)> {
+                    let _growing = runner.growing();
+                    let mut cells: Vec<(&SweepSetup, &mut VtTables)> = sweeps.iter().map(|s| &s.setup).zip(vts.iter_mut()).collect();
+                    let grids = refine_ramp_grids(runner, &mut cells)?;
+                    drop(_growing);
+                    let ramp_sweeps: Vec<RampSweeps> = sweeps
+                        .iter()
+                        .zip(&vts)
+                        .map(|(s, vt)| RampSweeps { library: s.library, process: s.setup.process, cell: &s.cell, vdd: s.setup.vdd, vt })
+                        .collect();
+                    Ok((play_ramps(kits, runner, places, &ramp_sweeps)?, grids))
+                })();
                 (holding.join().unwrap_or_else(|_| Err(Error::new("the holding playback panicked"))), ramps)
             });
-            Ok((sweeps, played?, ramps?))
+            let (played, (ramps, grids)) = (played?, ramps?);
+            drop(tables);
+            for (s, vt) in sweeps.iter_mut().zip(vts) {
+                s.vt = vt;
+            }
+            write_tables(&stage.path("tables"), &sweeps)?;
+            Ok((sweeps, played, ramps, grids))
         });
         let measured: Vec<Result<CellMeasurement>> = handles
             .into_iter()
@@ -617,7 +632,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
             .collect();
         (sweeps.join().unwrap_or_else(|_| Err(Error::new("the sweeps and playback panicked"))), measured)
     });
-    let (sweeps, played, ramps) = sweeps?;
+    let (sweeps, played, ramps, grids) = sweeps?;
     let all_corners = sample.name == "full" && !sample.narrowed;
     let judgement = judge(&played, &pending, all_corners)?;
     let ramp_judgement = judge_ramps(&ramps, &pending)?;
@@ -718,6 +733,7 @@ pub fn run(sample: &Sample, build: &Path, workers: usize, pending_path: &Path, r
     write_holding(&mut report, &holding_rows(&sweeps));
     write_floating(&mut report, &floating_rows(&sweeps));
     write_holding_playback(&mut report, &played, &judgement);
+    write_ramp_grids(&mut report, &grids);
     write_ramp_playback(&mut report, &ramps, &ramp_judgement);
     write_fitter_check(&mut report, &fitter);
     write_kit_comparison(&mut report, &kit_comparison);

@@ -1,12 +1,6 @@
 // ---------------------------------------------------------------------------
 // ramp_grid.rs           Ramp models between fitted loads at slow inputs
 // ---------------------------------------------------------------------------
-// The ramp of hd nor2_1 A falling at ff_150C_1v95 into 10 fF, between the
-// fitted loads of 5 and 20 fF, where the delay bends most with a slow input:
-// at the arc's slowest fitted slew and at the geometric middle of its last
-// slew interval. The model is the one that the job writes, made from the
-// product's V-t tables of the cell; the reference is the kit's plain netlist
-// in the playback's own reference deck.
 
 use std::path::Path;
 
@@ -15,7 +9,8 @@ use swank::kit::corner::{Library, Process};
 use swank::kit::library::KitLibrary;
 use swank::kit::Kit;
 use swank::measure::bench::Edge;
-use swank::measure::sweep::{sweep_deck, sweep_results, SweepSetup, VT_RAMP_START};
+use swank::fit::ramp_grid::refine_ramp_grids;
+use swank::measure::sweep::{sweep_deck, sweep_results, vt_points_deck, vt_points_results, SweepSetup, VtPoint, VT_RAMP_START};
 use swank::playback::ramp::{
     cell_ramps, delay_bound, model_deck, reference_deck, ArcPoints, ModelBench, RampSweeps, ReferenceBench, SlewAt, Stimulus, UnseenPoint, SHORTEST_WINDOW, TD_MARGIN,
     WINDOW_FACTOR,
@@ -25,6 +20,12 @@ use swank::spice::runner::Runner;
 /// the load between the two lightest fitted loads
 const LOAD: f64 = 10e-15;
 
+/// The ramp of hd nor2_1 A falling at ff_150C_1v95 into 10 fF, between the
+/// sweep's loads of 5 and 20 fF, where the delay bends most with a slow input:
+/// at the arc's slowest slew and at the geometric middle of its last slew
+/// interval. The model is made as the job makes it, from the cell's sweep and
+/// its grid refinement; the reference is the kit's plain netlist in the
+/// playback's reference deck.
 #[test]
 fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramp_grid").join("nor2_1");
@@ -34,15 +35,18 @@ fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
     let library = KitLibrary::read(&kit, Library::Hd, &["nor2_1"]).unwrap();
     let setup = SweepSetup::from_kit(&library, Process::Ff, "nor2_1").unwrap();
     let runner = Runner::new(&folder, 2).unwrap();
-    let sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let mut sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let grids = refine_ramp_grids(&runner, &mut [(&setup, &mut sweeps.vt)]).unwrap();
+    let grid = grids[0].grids.iter().find(|g| g.related_pin == "A" && g.edge == Edge::Fall).unwrap();
+    println!("A fall grid: loads {:?}, slews {:?}", grid.loads, grid.slews);
     let ramp_sweeps = RampSweeps { library: Library::Hd, process: Process::Ff, cell: "nor2_1", vdd: setup.vdd, vt: &sweeps.vt };
     let models = cell_ramps(&ramp_sweeps, 150.0).unwrap();
     let model = models.iter().find(|m| m.related_pin == "A" && m.edge == Edge::Fall).expect("a ramp of A falling");
 
-    // the slowest fitted slew, and the middle of the last slew interval
-    let slews = model.table.slews();
+    // the sweep's slowest slew, and the middle of its last slew interval
+    let slews = &setup.vt_slews["A"];
     let n = slews.len();
-    assert!((slews[n - 1] - 1.5e-9).abs() < 1e-15, "{slews:?}");
+    assert!((slews[n - 1] - 1.5e-9).abs() < 1e-15 && (slews[n - 2] - 650.7e-12).abs() < 0.1e-12, "{slews:?}");
     let points = [(SlewAt::Fitted(n - 1), slews[n - 1]), (SlewAt::Middle(n - 2), (slews[n - 2] * slews[n - 1]).sqrt())];
     let convention = library.header(Process::Ff).unwrap().slew().unwrap();
     let stimuli: Vec<Stimulus> = points
@@ -91,4 +95,54 @@ fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
         }
     }
     assert!(misses.is_empty(), "past the bound of 5 % or 2 ps:\n{}", misses.join("\n"));
+}
+
+/// The V-t points deck, run at grid points of the sweep, gives the sweep
+/// deck's crossings: hdll inv_2 at ss, both edges, the fastest and slowest
+/// slews into the lightest and heaviest loads.
+#[test]
+fn vt_points_at_grid_points_give_the_sweeps_crossings() {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramp_grid").join("points");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+    let library = KitLibrary::read(&kit, Library::Hdll, &["inv_2"]).unwrap();
+    let setup = SweepSetup::from_kit(&library, Process::Ss, "inv_2").unwrap();
+    let runner = Runner::new(&folder, 2).unwrap();
+    let sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let (loads, slews) = sweeps.vt.grid("A", Edge::Rise).unwrap();
+    let mut points = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        for slew in [slews[0], slews[slews.len() - 1]] {
+            for load in [loads[0], loads[loads.len() - 1]] {
+                points.push(VtPoint { related_pin: "A".to_string(), edge, slew, load });
+            }
+        }
+    }
+    let deck = vt_points_deck(&setup, &points, "grid").unwrap();
+    let tables = vt_points_results(&setup, &points, &runner.run(&deck).unwrap().figures).unwrap();
+    let mut worst: f64 = 0.0;
+    for (point, table) in points.iter().zip(&tables) {
+        let sweep = sweeps.vt.get("A", point.edge, point.slew, point.load).unwrap();
+        for (f, (row, sweep_row)) in table.table.values.iter().zip(&sweep.values).enumerate() {
+            for (t, (&got, &expected)) in row.iter().zip(sweep_row).enumerate() {
+                worst = worst.max((got - expected).abs());
+                assert!(
+                    (got - expected).abs() <= 0.1e-12,
+                    "{} {} at slew {:e} s into {:e} F, fraction {} at {} C: {got:e} s against the sweep's {expected:e} s",
+                    point.related_pin,
+                    point.edge.name(),
+                    point.slew,
+                    point.load,
+                    f + 1,
+                    setup.temperatures[t]
+                );
+            }
+        }
+    }
+    println!("worst crossing difference {:.4} ps", 1e12 * worst);
+    // a swapped edge is far off
+    let rise = sweeps.vt.get("A", Edge::Rise, slews[0], loads[0]).unwrap();
+    let fall = &tables[4].table;
+    assert!((rise.values[9][0] - fall.values[9][0]).abs() > 1e-12);
 }

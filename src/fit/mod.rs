@@ -4,4 +4,5 @@
 
 pub mod holding;
 pub mod model;
+pub mod ramp_grid;
 pub mod thevenin;

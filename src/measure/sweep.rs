@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
+use std::fmt::Write;
 use std::path::PathBuf;
 
 use crate::kit::cells::{cell_spec, evaluate, ArcKind, CellSpec, InputVector};
@@ -55,10 +56,15 @@ pub const VT_SHORTEST_STOP: f64 = 2e-9;
 /// -40 C are about three times slower.
 pub const VT_DOUBLINGS: usize = 3;
 
+/// first window of a V-t load: its share of VT_STOP_TIME at the largest load
+pub fn vt_stop_time(load: f64) -> f64 {
+    let largest = VT_LOADS[VT_LOADS.len() - 1];
+    (VT_STOP_TIME * load / largest).max(VT_SHORTEST_STOP)
+}
+
 /// stop time of each V-t load
 pub fn vt_stop_times() -> Vec<f64> {
-    let largest = VT_LOADS[VT_LOADS.len() - 1];
-    VT_LOADS.iter().map(|load| (VT_STOP_TIME * load / largest).max(VT_SHORTEST_STOP)).collect()
+    VT_LOADS.iter().map(|&load| vt_stop_time(load)).collect()
 }
 
 /// Table slews spread geometrically from `first` to `last`, both ends exact.
@@ -850,37 +856,72 @@ pub struct VtTable {
     pub table: Table2,
 }
 
-#[derive(Clone, Debug, PartialEq)]
+/// The V-t tables of a cell: the grid of each arc and output edge, which the
+/// sweep deck starts and the ramp grid refinement grows, and the direct runs
+/// off the grid that the refinement read.
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct VtTables {
     pub tables: Vec<VtTable>,
+    pub checks: Vec<VtTable>,
+}
+
+fn find<'a>(tables: &'a [VtTable], related_pin: &str, edge: Edge, slew: f64, load: f64) -> Option<&'a VtTable> {
+    tables.iter().find(|t| t.related_pin == related_pin && t.edge == edge && t.slew == slew && t.load == load)
 }
 
 impl VtTables {
     pub fn get(&self, related_pin: &str, edge: Edge, slew: f64, load: f64) -> Result<&Table2> {
-        match self.tables.iter().find(|t| t.related_pin == related_pin && t.edge == edge && t.slew == slew && t.load == load) {
+        match find(&self.tables, related_pin, edge, slew, load) {
             Some(entry) => Ok(&entry.table),
             None => fail!("no V-t table for {related_pin} {} at slew {slew:e} s into {load:e} F", edge.name()),
         }
     }
 
-    /// The arc's slews in increasing order; every edge and load must hold a
-    /// table at each of them.
+    /// a direct run off the grid, if the refinement read one there
+    pub fn check(&self, related_pin: &str, edge: Edge, slew: f64, load: f64) -> Option<&VtTable> {
+        find(&self.checks, related_pin, edge, slew, load)
+    }
+
+    /// The slews of an arc over both edges, in increasing order.
     pub fn slews(&self, related_pin: &str) -> Result<Vec<f64>> {
-        let arc: Vec<&VtTable> = self.tables.iter().filter(|t| t.related_pin == related_pin).collect();
-        let mut slews: Vec<f64> = arc.iter().map(|t| t.slew).collect();
+        let mut slews: Vec<f64> = self.tables.iter().filter(|t| t.related_pin == related_pin).map(|t| t.slew).collect();
         slews.sort_by(f64::total_cmp);
         slews.dedup();
         if slews.is_empty() {
             fail!("no V-t tables for {related_pin}");
         }
-        for edge in [Edge::Rise, Edge::Fall] {
-            for &slew in &slews {
-                for load in VT_LOADS {
-                    self.get(related_pin, edge, slew, load)?;
-                }
+        Ok(slews)
+    }
+
+    /// The loads and slews of one arc and output edge, each increasing; every
+    /// load must hold a table at every slew.
+    pub fn grid(&self, related_pin: &str, edge: Edge) -> Result<(Vec<f64>, Vec<f64>)> {
+        let arc: Vec<&VtTable> = self.tables.iter().filter(|t| t.related_pin == related_pin && t.edge == edge).collect();
+        let axis = |value: fn(&VtTable) -> f64| {
+            let mut axis: Vec<f64> = arc.iter().map(|t| value(t)).collect();
+            axis.sort_by(f64::total_cmp);
+            axis.dedup();
+            axis
+        };
+        let (loads, slews) = (axis(|t| t.load), axis(|t| t.slew));
+        if loads.is_empty() {
+            fail!("no V-t tables for {related_pin} {}", edge.name());
+        }
+        for &slew in &slews {
+            for &load in &loads {
+                self.get(related_pin, edge, slew, load)?;
             }
         }
-        Ok(slews)
+        Ok((loads, slews))
+    }
+
+    /// a table of the grid, refused where the grid already holds one
+    pub fn add(&mut self, table: VtTable) -> Result<()> {
+        if find(&self.tables, &table.related_pin, table.edge, table.slew, table.load).is_some() {
+            fail!("a second V-t table for {} {} at slew {:e} s into {:e} F", table.related_pin, table.edge.name(), table.slew, table.load);
+        }
+        self.tables.push(table);
+        Ok(())
     }
 }
 
@@ -889,35 +930,174 @@ pub fn vt_fractions() -> Vec<f64> {
     (1..=VT_FRACTIONS).map(|f| f as f64 / 20.0).collect()
 }
 
+/// The crossings of one probe at every temperature, which must rise with the
+/// fraction.
+fn probe_table(setup: &SweepSetup, probe: &Probe, figures: &BTreeMap<String, f64>) -> Result<VtTable> {
+    let label = setup.label();
+    let count = setup.temperatures.len();
+    let mut values = vec![vec![0.0; count]; VT_FRACTIONS];
+    for t in 0..count {
+        for (f, row) in values.iter_mut().enumerate() {
+            row[t] = figure(figures, &format!("vt_{}_t{t}_f{}", probe.key, f + 1))?;
+        }
+        if let Some(f) = (1..VT_FRACTIONS).find(|&f| values[f][t] <= values[f - 1][t]) {
+            fail!(
+                "{label} V-t: {} at {} C crosses {} % at {:e} s, not after {} % at {:e} s",
+                probe.key,
+                setup.temperatures[t],
+                5 * (f + 1),
+                values[f][t],
+                5 * f,
+                values[f - 1][t]
+            );
+        }
+    }
+    let table = Table2::new(vt_fractions(), setup.temperatures.clone(), values)?;
+    Ok(VtTable { related_pin: probe.related_pin.clone(), edge: probe.edge, slew: probe.slew, load: probe.load, table })
+}
+
 /// V-t results of `sweep_deck`
 pub fn vt_results(setup: &SweepSetup, figures: &BTreeMap<String, f64>) -> Result<VtTables> {
     let label = setup.label();
     let in_cell = |e: crate::Error| e.context(format!("{label} V-t"));
     check_temperatures(setup, figures).map_err(in_cell)?;
-    let count = setup.temperatures.len();
     let mut tables = Vec::new();
     for probe in vt_probes(setup).map_err(in_cell)? {
-        let mut values = vec![vec![0.0; count]; VT_FRACTIONS];
-        for t in 0..count {
-            for (f, row) in values.iter_mut().enumerate() {
-                row[t] = figure(figures, &format!("vt_{}_t{t}_f{}", probe.key, f + 1)).map_err(in_cell)?;
-            }
-            if let Some(f) = (1..VT_FRACTIONS).find(|&f| values[f][t] <= values[f - 1][t]) {
-                fail!(
-                    "{label} V-t: {} at {} C crosses {} % at {:e} s, not after {} % at {:e} s",
-                    probe.key,
-                    setup.temperatures[t],
-                    5 * (f + 1),
-                    values[f][t],
-                    5 * f,
-                    values[f - 1][t]
-                );
-            }
-        }
-        let table = Table2::new(vt_fractions(), setup.temperatures.clone(), values).map_err(in_cell)?;
-        tables.push(VtTable { related_pin: probe.related_pin, edge: probe.edge, slew: probe.slew, load: probe.load, table });
+        tables.push(probe_table(setup, &probe, figures).map_err(in_cell)?);
     }
-    Ok(VtTables { tables })
+    Ok(VtTables { tables, checks: Vec::new() })
+}
+
+// ---------------------------------------------------------------------------
+// V-t points
+// ---------------------------------------------------------------------------
+
+/// One arc, output edge, input table slew and load to run on its own.
+#[derive(Clone, Debug, PartialEq)]
+pub struct VtPoint {
+    pub related_pin: String,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// Probes of the points, keyed by their place in the list, as in `a_fall_k3`.
+fn point_probes(setup: &SweepSetup, points: &[VtPoint]) -> Result<Vec<Probe>> {
+    if points.is_empty() {
+        fail!("{}: no V-t point to run", setup.label());
+    }
+    let mut probes = Vec::new();
+    for (k, point) in points.iter().enumerate() {
+        let Some(arc) = setup.spec.arcs.iter().find(|arc| arc.kind == ArcKind::Combinational && arc.related_pin == point.related_pin) else {
+            fail!("{}: no combinational arc from {}", setup.label(), point.related_pin)
+        };
+        if !(point.slew.is_finite() && point.slew > 0.0 && point.load.is_finite() && point.load > 0.0) {
+            fail!("{}: V-t point {k} at slew {:e} s into {:e} F is not a positive slew and load", setup.label(), point.slew, point.load);
+        }
+        let ramp = setup.slew.full_ramp_from_table(point.slew);
+        probes.push(Probe {
+            key: format!("{}_{}_k{k}", pin_key(&point.related_pin), point.edge.name()),
+            related_pin: point.related_pin.clone(),
+            edge: point.edge,
+            slew: point.slew,
+            load: point.load,
+            input_rises: point.edge.across(arc.timing_sense) == Edge::Rise,
+            side_inputs: arc.side_inputs.clone(),
+            ramp_end: VT_RAMP_START + ramp,
+            stop: vt_stop_time(point.load) + ramp,
+        });
+    }
+    Ok(probes)
+}
+
+/// control lines of one probe, inside the temperature loop: the sweep deck's
+/// V-t steps with the probe's values written out
+fn point_lines(setup: &SweepSetup, probe: &Probe) -> Result<String> {
+    let mut text = String::new();
+    let (from, to) = if probe.input_rises { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+    let rises = probe.edge == Edge::Rise;
+    let last_level = number(if rises { 19.0 * setup.vdd / 20.0 } else { setup.vdd / 20.0 });
+    let ramp_end = number(probe.ramp_end);
+    let w = &mut text;
+    writeln!(w, "  * {} {}, slew {} s, {} F", probe.related_pin, probe.edge.name(), number(probe.slew), number(probe.load)).unwrap();
+    for pin in &setup.spec.inputs {
+        let (a, b) = if *pin == probe.related_pin {
+            (from, to)
+        } else {
+            let level = pin_level(setup, &probe.side_inputs, pin, &format!("V-t point {}", probe.key))?;
+            (level, level)
+        };
+        writeln!(w, "  compose wave values 0 {0} {1} {0} {2} {3}", number(a), number(VT_RAMP_START), ramp_end, number(b)).unwrap();
+        writeln!(w, "  alter @{}[pwl] = wave", sweep_source(pin)).unwrap();
+    }
+    writeln!(w, "  alter cload = {}", number(probe.load)).unwrap();
+    let (beyond, short) = if rises { (">", "<") } else { ("<", ">") };
+    writeln!(w, "  stop when v(y) {beyond} {last_level} when time > {ramp_end}").unwrap();
+    let tran = format!("tran {} $&vt_stop 0 {}", number(VT_TIME_STEP), number(VT_MAX_STEP));
+    writeln!(w, "  let vt_stop = {}\n  let longer = 0\n  {tran}", number(probe.stop)).unwrap();
+    writeln!(w, "  let final = v(y)[length(v(y)) - 1]").unwrap();
+    writeln!(w, "  while final {short} {last_level} and longer < {VT_DOUBLINGS}").unwrap();
+    writeln!(w, "    destroy all\n    let vt_stop = vt_stop * 2\n    let longer = longer + 1").unwrap();
+    writeln!(w, "    {tran}\n    let final = v(y)[length(v(y)) - 1]\n  end").unwrap();
+    let level = if rises { "f" } else { "(20 - f)" };
+    writeln!(w, "  let f = 1\n  while f < 20").unwrap();
+    writeln!(w, "    let level = {level} * {} / 20", number(setup.vdd)).unwrap();
+    writeln!(w, "    let crossing = 0\n    unlet crossing").unwrap();
+    writeln!(
+        w,
+        "    meas tran crossing trig v({}) val={} cross=1 targ v(y) val=$&level cross=1 > /dev/null",
+        sweep_node(&probe.related_pin),
+        number(0.5 * setup.vdd)
+    )
+    .unwrap();
+    writeln!(w, "    echo \"vt_{}_{{$tname}}_f$&f = $&crossing\"", probe.key).unwrap();
+    writeln!(w, "    let f = f + 1\n  end").unwrap();
+    writeln!(w, "  destroy all\n  delete all\n  tran {0} {0}\n  destroy all", number(VT_TIME_STEP)).unwrap();
+    Ok(text)
+}
+
+/// One deck of V-t points of a cell, every temperature of its process looped
+/// inside; `name` sets it apart from the other decks of the cell.
+pub fn vt_points_deck(setup: &SweepSetup, points: &[VtPoint], name: &str) -> Result<Deck> {
+    setup.check()?;
+    let probes = point_probes(setup, points)?;
+    let mut figures = Vec::new();
+    for t in 0..setup.temperatures.len() {
+        figures.push(format!("temp_t{t}"));
+        for probe in &probes {
+            figures.extend((1..=VT_FRACTIONS).map(|f| format!("vt_{}_t{t}_f{f}", probe.key)));
+        }
+    }
+    let mut lines = String::new();
+    for probe in &probes {
+        lines += &point_lines(setup, probe)?;
+    }
+    let (input_sources, cell_instance) = cell_circuit(&setup.spec, &setup.netlist, &setup.label())?;
+    let text = render(
+        "vt_points",
+        &[
+            ("title", format!("swank V-t points {} {name}", setup.label())),
+            ("models", setup.models.clone()),
+            ("cell_netlist", setup.netlist.to_spice()),
+            ("vdd", number(setup.vdd)),
+            ("input_sources", input_sources.join("\n")),
+            ("cell_instance", cell_instance),
+            ("first_load", number(VT_LOADS[0])),
+            ("ramp_start", number(VT_RAMP_START)),
+            ("vt_doublings", VT_DOUBLINGS.to_string()),
+            ("temperatures", temperature_list(&setup.temperatures)),
+            ("points", lines.trim_end().to_string()),
+        ],
+    )?;
+    Ok(Deck { name: setup.deck_name(&format!("vt_points_{name}")), text, includes: setup.model_files.clone(), figures })
+}
+
+/// the tables of `vt_points_deck`, in the order of its points
+pub fn vt_points_results(setup: &SweepSetup, points: &[VtPoint], figures: &BTreeMap<String, f64>) -> Result<Vec<VtTable>> {
+    let label = setup.label();
+    let in_cell = |e: crate::Error| e.context(format!("{label} V-t points"));
+    check_temperatures(setup, figures).map_err(in_cell)?;
+    point_probes(setup, points).map_err(in_cell)?.iter().map(|probe| probe_table(setup, probe, figures).map_err(in_cell)).collect()
 }
 
 // ---------------------------------------------------------------------------
@@ -1537,12 +1717,28 @@ mod tests {
         let mut reversed = tables.clone();
         reversed.tables.reverse();
         assert_eq!(reversed.slews("B").unwrap(), setup.vt_slews["B"]);
-        // a grid that lacks one edge, slew and load fails
-        let mut gap = tables;
+        // each edge's grid, and a grid that lacks one slew and load fails
+        let (loads, slews) = tables.grid("A", Edge::Rise).unwrap();
+        assert_eq!((loads, slews), (VT_LOADS.to_vec(), setup.vt_slews["A"].clone()));
+        let mut gap = tables.clone();
         let a6 = setup.vt_slews["A"][6];
         gap.tables.retain(|t| !(t.related_pin == "A" && t.edge == Edge::Rise && t.slew == a6 && t.load == 20e-15));
-        assert!(gap.slews("A").unwrap_err().message.contains("no V-t table for A rise at slew 1e-8 s into 2e-14 F"));
-        assert!(gap.slews("B").is_ok());
+        assert!(gap.grid("A", Edge::Rise).unwrap_err().message.contains("no V-t table for A rise at slew 1e-8 s into 2e-14 F"));
+        assert!(gap.grid("A", Edge::Fall).is_ok() && gap.grid("B", Edge::Rise).is_ok());
+        assert!(gap.grid("C", Edge::Rise).unwrap_err().message.contains("no V-t tables for C rise"));
+        // a point added off the grid leaves a gap until its row and column are whole
+        let mut grown = tables.clone();
+        let mut added = grown.tables[0].clone();
+        added.load = 10e-15;
+        grown.add(added.clone()).unwrap();
+        assert!(grown.grid(&added.related_pin, added.edge).is_err());
+        assert!(grown.add(added).unwrap_err().message.contains("a second V-t table"));
+        // the slews of an arc over both edges
+        let mut one_edge = tables;
+        let mut extra = one_edge.tables[0].clone();
+        extra.slew = 15e-12;
+        one_edge.add(extra).unwrap();
+        assert_eq!(one_edge.slews(&one_edge.tables[0].related_pin.clone()).unwrap().len(), VT_SLEW_COUNT + 1);
     }
 
     #[test]

@@ -14,6 +14,7 @@ use crate::kit::corner::{Library, Process};
 use crate::kit::library::KitLibrary;
 use crate::kit::netlist::CellNetlist;
 use crate::kit::slew::SlewConvention;
+use crate::fit::ramp_grid::refuse_read_points;
 use crate::measure::bench::{level, pin_key, sweep_node, sweep_source, Edge};
 use crate::measure::sweep::{cell_circuit, vt_fractions, VtTables, VT_DOUBLINGS, VT_LOADS, VT_MAX_STEP, VT_RAMP_START, VT_TIME_STEP};
 use crate::playback::run::Place;
@@ -128,17 +129,17 @@ pub fn cell_ramps(sweeps: &RampSweeps, temperature: f64) -> Result<Vec<RampModel
     let fractions = vt_fractions();
     let mut models = Vec::new();
     for arc in ramp_arcs(&spec) {
-        let slews = sweeps.vt.slews(&arc.related_pin)?;
         for edge in [Edge::Rise, Edge::Fall] {
+            let (loads, slews) = sweeps.vt.grid(&arc.related_pin, edge)?;
             let mut times = Vec::new();
-            for &load in &VT_LOADS {
+            for &load in &loads {
                 let mut row = Vec::new();
                 for &slew in &slews {
                     row.push(sweeps.vt.get(&arc.related_pin, edge, slew, load)?.column_at(temperature)?);
                 }
                 times.push(row);
             }
-            let source = RampSource { related_pin: &arc.related_pin, edge, loads: &VT_LOADS, slews: &slews, fractions: &fractions, times };
+            let source = RampSource { related_pin: &arc.related_pin, edge, loads: &loads, slews: &slews, fractions: &fractions, times };
             models.push(ramp_model(&name, &spec.output, sweeps.vdd, temperature, &source)?);
         }
     }
@@ -181,6 +182,16 @@ pub fn stimuli(ramps: &[&RampModel], slew: &SlewConvention, least_td: f64) -> Re
         found.push(Stimulus { point, input_start: td - 0.5 * full, input_end: td + 0.5 * full, td, stop: td + window });
     }
     Ok(found)
+}
+
+/// the loads and slews that the acceptance plays a ramp at
+pub fn played_points(ramp: &RampModel) -> Result<Vec<(f64, f64)>> {
+    Ok(unseen_points(ramp.table.loads(), ramp.table.slews())?.iter().map(|p| (p.load, p.slew)).collect())
+}
+
+/// the points of a ramp's arc and edge that its grid refinement read
+pub fn read_points(vt: &VtTables, ramp: &RampModel) -> Vec<(f64, f64)> {
+    vt.checks.iter().filter(|t| t.related_pin == ramp.related_pin && t.edge == ramp.edge).map(|t| (t.load, t.slew)).collect()
 }
 
 /// latest start that any of the ramps needs
@@ -579,6 +590,9 @@ pub fn play_ramps(kits: &BTreeMap<Library, KitLibrary>, runner: &Runner, places:
                 }
                 let here = format!("{} {} {cell}", place.library.short(), place.name());
                 let models = cell_ramps(found, place.temperature).map_err(|e| e.context(&here))?;
+                for model in &models {
+                    refuse_read_points(&format!("{here} {}", model.name()), &played_points(model)?, &read_points(found.vt, model))?;
+                }
                 Ok(models.into_iter().map(|model| Fitted { place, cell: cell.clone(), model }).collect())
             })
             .collect::<Result<_>>()?;

@@ -8,6 +8,9 @@ use crate::playback::lumped::{AGGRESSOR_LOAD, COUPLINGS, VICTIM_LOAD};
 use crate::playback::ramp::{PlayedRamp, RampJudgement, DELAY_FLOOR, DELAY_SHARE};
 use crate::playback::run::{Judgement, Played};
 use crate::playback::{AGGRESSOR_CELL, EDGE_RAMP, GLITCH_BOUND, HOLDING_SHARE};
+use crate::measure::grid::Axis;
+use crate::fit::ramp_grid::{CellGrids, RAMP_AXIS_POINTS, RAMP_ROUNDS, RAMP_TOLERANCE};
+use crate::measure::sweep::{VT_LOADS, VT_SLEW_COUNT};
 use crate::report::run::extrapolated_mark;
 
 /// one playback row: worst table and linear errors, bound and share
@@ -96,9 +99,10 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
     let points = played.iter().map(|p| p.playback.points.len()).max().unwrap_or(0);
     writeln!(
         report,
-        "Each ramp model is played back at up to {points} points of load and input slew that its fit never saw. They are the geometric \
-         midpoints of the intervals of its load and slew axes, paired so that every interval of each axis is played, the last \
-         interval of both included. The reference is the transistor-level cell driven as in the V-t sweep, with the related \
+        "Each ramp model is played back at up to {points} points of load and input slew that neither its fit nor its grid refinement \
+         read: the geometric middle of every load interval of its refined grid, at each slew of the grid and at the geometric \
+         middle of every slew interval, so that every cell of the grid is played at its centre and along both of its load \
+         edges. The reference is the transistor-level cell driven as in the V-t sweep, with the related \
          input a straight ramp whose 20 to 80 % time is the table slew under the library's slew convention, into a lumped \
          capacitor. The model is the written ramp subcircuit with td at the input's 50 % crossing, into the same capacitor. \
          The delay runs from the input's 50 % crossing to the output's, and the error is the model's delay less the \
@@ -171,12 +175,79 @@ pub fn write_ramp_playback(report: &mut String, played: &[PlayedRamp], judgement
     writeln!(report).unwrap();
 }
 
+/// One row an arc and output edge: its grid's growth, and the last round.
+pub fn write_ramp_grids(report: &mut String, cells: &[CellGrids]) {
+    writeln!(report, "## Ramp grid refinement\n").unwrap();
+    if cells.is_empty() {
+        writeln!(report, "No ramp grid was refined in this run.\n").unwrap();
+        return;
+    }
+    let (decks, seconds): (usize, f64) = cells.iter().fold((0, 0.0), |(d, s), c| (d + c.decks, s + c.ngspice_seconds));
+    let read: usize = cells.iter().flat_map(|c| &c.grids).map(|g| g.read.len()).sum();
+    writeln!(
+        report,
+        "The V-t grid of each arc and output edge starts at the sweep's {} loads and {} slews. Each round runs the cell \
+         directly at a third and two thirds (geometric) of every interval of both axes, along every grid line of the other \
+         axis, at every temperature of the process, and compares the delay of the ramp taken there with the direct 50 % \
+         crossing. An interval whose worst point is off by more than {:.1} % or {:.0} ps, whichever is larger (half the timing \
+         bound), gains both thirds, the worst first, while its axis holds at most {RAMP_AXIS_POINTS} points, for at most {RAMP_ROUNDS} rounds. \
+         The acceptance (section Ramp playback) plays the middles of the final intervals, which no round reads. This run \
+         read {read} points in {decks} decks ({seconds:.1} s of ngspice). The worst share is that of the last round run, \
+         of half the bound; a grid whose adding rounds equal its rounds grew in its last round, and its new intervals were \
+         judged by the acceptance alone.\n",
+        VT_LOADS.len(),
+        VT_SLEW_COUNT,
+        100.0 * RAMP_TOLERANCE.relative,
+        1e12 * RAMP_TOLERANCE.absolute,
+    )
+    .unwrap();
+    let grown = cells.iter().flat_map(|c| &c.grids).filter(|g| g.growing_rounds > 0).count();
+    let total = cells.iter().map(|c| c.grids.len()).sum::<usize>();
+    writeln!(report, "Grids grown: {grown} of {total}.\n").unwrap();
+    writeln!(
+        report,
+        "| Cell | Arc | Edge | Loads | Slews | Loads added (fF) | Slews added (ps) | Rounds | Adding | Worst share | Misses left |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    let added = |axis: &[f64], first: &[f64], scale: f64| -> String {
+        let new: Vec<String> = axis.iter().filter(|v| !first.iter().any(|f| f == *v)).map(|v| format!("{:.1}", scale * v)).collect();
+        if new.is_empty() { "none".to_string() } else { new.join(", ") }
+    };
+    for cell in cells {
+        for g in &cell.grids {
+            let left = if g.left.is_empty() {
+                "none".to_string()
+            } else {
+                g.left.iter().map(|m| format!("{} {:.3e} to {:.3e} ({:.2})", if m.axis == Axis::Load { "load" } else { "slew" }, m.low, m.high, m.ratio)).collect::<Vec<_>>().join("; ")
+            };
+            writeln!(
+                report,
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.2} | {left} |",
+                cell.label,
+                g.related_pin,
+                g.edge.name(),
+                g.loads.len(),
+                g.slews.len(),
+                added(&g.loads, &g.first_loads, 1e15),
+                added(&g.slews, &g.first_slews, 1e12),
+                g.rounds,
+                g.growing_rounds,
+                g.worst
+            )
+            .unwrap();
+        }
+    }
+    writeln!(report).unwrap();
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::fit::thevenin::{RampModel, RampTable};
     use crate::kit::corner::Library;
     use crate::measure::bench::Edge;
+    use crate::fit::ramp_grid::{IntervalMiss, RampGrid};
     use crate::playback::ramp::{RampPlayback, RampPoint};
     use crate::table::Table2;
 
@@ -214,5 +285,63 @@ mod tests {
             assert!(report.contains("Within the bound: 1 of the 2 ramp models played."), "{report}");
             assert!(report.contains("Left out of their corners' subcircuit files, with their rows: swank:ramp:hd/ss_n40C_1v44/inv_2/A_fall."), "{report}");
         }
+    }
+
+    fn grid(related_pin: &str, edge: Edge, loads: &[f64], slews: &[f64], rounds: [usize; 2], worst: f64, read: usize) -> RampGrid {
+        RampGrid {
+            related_pin: related_pin.to_string(),
+            edge,
+            first_loads: vec![1e-15, 4e-15, 16e-15],
+            first_slews: vec![10e-12, 40e-12, 160e-12],
+            loads: loads.to_vec(),
+            slews: slews.to_vec(),
+            rounds: rounds[0],
+            growing_rounds: rounds[1],
+            worst,
+            left: Vec::new(),
+            read: vec![(2e-15, 20e-12); read],
+        }
+    }
+
+    #[test]
+    fn ramp_grid_section_gives_a_row_a_grid_in_both_orders_or_says_none() {
+        let (loads, slews) = ([1e-15, 4e-15, 16e-15], [10e-12, 40e-12, 160e-12]);
+        let load_miss = |low: f64, high: f64, ratio: f64| IntervalMiss { axis: Axis::Load, low, high, ratio };
+        let inverter = CellGrids {
+            label: "hd tt inv_2".to_string(),
+            grids: vec![
+                RampGrid { left: vec![load_miss(4e-15, 16e-15, 1.234)], ..grid("A", Edge::Rise, &[1e-15, 1.5874e-15, 2.5198e-15, 4e-15, 16e-15], &slews, [2, 1], 0.876, 4) },
+                grid("A", Edge::Fall, &loads, &slews, [1, 0], 0.5, 2),
+            ],
+            decks: 3,
+            ngspice_seconds: 1.2,
+        };
+        let slew_miss = IntervalMiss { axis: Axis::Slew, low: 10e-12, high: 20e-12, ratio: 1.5 };
+        let nand = CellGrids {
+            label: "hdll ss nand2_1".to_string(),
+            grids: vec![RampGrid { left: vec![slew_miss, load_miss(1e-15, 4e-15, 1.104)], ..grid("B", Edge::Fall, &loads, &[10e-12, 20e-12, 40e-12, 80e-12, 160e-12], [3, 3], 1.5, 5) }],
+            decks: 2,
+            ngspice_seconds: 3.4,
+        };
+        let rows = [
+            "| hd tt inv_2 | A | rise | 5 | 3 | 1.6, 2.5 | none | 2 | 1 | 0.88 | load 4.000e-15 to 1.600e-14 (1.23) |\n",
+            "| hd tt inv_2 | A | fall | 3 | 3 | none | none | 1 | 0 | 0.50 | none |\n",
+            "| hdll ss nand2_1 | B | fall | 3 | 5 | none | 20.0, 80.0 | 3 | 3 | 1.50 | slew 1.000e-11 to 2.000e-11 (1.50); load 1.000e-15 to 4.000e-15 (1.10) |\n",
+        ];
+        for (pair, inverter_first) in [([inverter.clone(), nand.clone()], true), ([nand, inverter], false)] {
+            let mut report = String::new();
+            write_ramp_grids(&mut report, &pair);
+            for row in rows {
+                assert_eq!(report.matches(row).count(), 1, "{row} in\n{report}");
+            }
+            assert_eq!(report.lines().filter(|line| line.starts_with("| h")).count(), 3, "{report}");
+            let (inverter_at, nand_at) = (report.find(rows[0]).unwrap(), report.find(rows[2]).unwrap());
+            assert_eq!(inverter_at < nand_at, inverter_first, "{report}");
+            assert!(report.contains("read 11 points in 5 decks (4.6 s of ngspice)"), "{report}");
+            assert!(report.contains("Grids grown: 2 of 3.\n"), "{report}");
+        }
+        let mut report = String::new();
+        write_ramp_grids(&mut report, &[]);
+        assert_eq!(report, "## Ramp grid refinement\n\nNo ramp grid was refined in this run.\n\n");
     }
 }

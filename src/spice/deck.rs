@@ -22,6 +22,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("ramp_check",  include_str!("../../decks/ramp_check.sp")),
     ("ramp_reference", include_str!("../../decks/ramp_reference.sp")),
     ("ramp_model",  include_str!("../../decks/ramp_model.sp")),
+    ("vt_points",   include_str!("../../decks/vt_points.sp")),
 ];
 
 /// A number as ngspice reads it back exactly.
