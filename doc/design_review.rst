@@ -413,3 +413,8 @@ Findings raised by the project's own runs after the reviews are kept below with 
      - Enable tables from the held output.
      - ``tests/liberty.rs`` ``hdll_ebufn_2_enable_table_against_a_held_output`` and
        ``ebufn_2_enable_tables_against_a_held_output_where_the_sign_off_differs``; ``reports/full.md`` section 13.
+   * - 37
+     - Ramps missed between fitted loads at slow inputs (hd nor2_1, 10 fF: +21.3 %); 17 of 24 cells unplayed.
+     - high
+     - Grids grow at interval thirds; every cell played, at no read point (review finding 31).
+     - ``src/fit/ramp_grid.rs`` and ``tests/ramp_grid.rs`` tests.

@@ -191,9 +191,9 @@ pub fn write_ramp_grids(report: &mut String, cells: &[CellGrids]) {
          axis, at every temperature of the process, and compares the delay of the ramp taken there with the direct 50 % \
          crossing. An interval whose worst point is off by more than {:.1} % or {:.0} ps, whichever is larger (half the timing \
          bound), gains both thirds, the worst first, while its axis holds at most {RAMP_AXIS_POINTS} points, for at most {RAMP_ROUNDS} rounds. \
-         The acceptance (section Ramp playback) plays the middles of the final intervals, which no round reads. This run \
-         read {read} points in {decks} decks ({seconds:.1} s of ngspice). The worst share is that of the last round run, \
-         of half the bound; a grid whose adding rounds equal its rounds grew in its last round, and its new intervals were \
+         The acceptance (section Ramp playback) plays the middles of the final intervals, which no round reads. The \
+         rounds read {read} points in {decks} decks, which took {seconds:.1} s of ngspice when they ran. The worst share \
+         is that of the last round run, of half the bound; a grid whose adding rounds equal its rounds grew in its last round, and its new intervals were \
          judged by the acceptance alone.\n",
         VT_LOADS.len(),
         VT_SLEW_COUNT,
@@ -337,7 +337,7 @@ mod tests {
             assert_eq!(report.lines().filter(|line| line.starts_with("| h")).count(), 3, "{report}");
             let (inverter_at, nand_at) = (report.find(rows[0]).unwrap(), report.find(rows[2]).unwrap());
             assert_eq!(inverter_at < nand_at, inverter_first, "{report}");
-            assert!(report.contains("read 11 points in 5 decks (4.6 s of ngspice)"), "{report}");
+            assert!(report.contains("read 11 points in 5 decks, which took 4.6 s of ngspice when they ran"), "{report}");
             assert!(report.contains("Grids grown: 2 of 3.\n"), "{report}");
         }
         let mut report = String::new();

@@ -136,7 +136,7 @@ The conventions of the written figures are listed below; the run report gives th
 | NLDM delay and transition | straight input ramps whose 20 to 80 % time is the index slew with the header's derate; delay at 50 %, transition at the header's thresholds; error-controlled stepping with a print step of 1/204 of the window and a largest step of ten print steps; a window doubles in the deck, at most three times, until the output has settled within 1 % of the supply |
 | `three_state_enable` | the edge starts from an output held at the opposite rail from the operating point, as on a bus parked at that level. Another driver holds the bus there through a conductance of C over the full ramp of the arc's smallest index slew until one cycle past 20 ps, the full ramp of the largest index slew, and lets go within the smallest full ramp, when the enable ramp starts. The bus must then stand within 1 % of the supply of its rail, and the supply energy is taken from the enable ramp. The run report gives each enable arc's widest delay move when the bus has instead just turned around (held at the level that the cell is about to drive until the other driver switches it to the opposite rail at 20 ps for the same cycle), over both edges at the four corners of the index |
 | `three_state_disable` | the output runs into 10 kohm to the opposite rail, and the delay ends when it has moved 10 % of the supply from its enabled level, which must lie further than that move from the resistor's rail; the transition tables are scalar zeros, as the output is not driven; the delay step between the two heaviest loads is held within a factor of 1.25 of the resistor's own charging |
-| Output V-t | the times of the 5 to 95 % output crossings of each arc into 5, 20, 100, 400 and 1600 fF, from seven input slews spread geometrically over the arc's kit index at the process's header corner. Each window is the load's share of 100 ns at 1600 fF, at least 2 ns, after the input ramp ends. It doubles up to three times in the deck until the output has passed 95 % of its swing, and the transient stops at its first point past 95 % and past the input ramp. The largest time step is 30 ps |
+| Output V-t | the times of the 5 to 95 % output crossings of each arc into 5, 20, 100, 400 and 1600 fF, from seven input slews spread geometrically over the arc's kit index at the process's header corner, and at the points of the ramp grid refinement (section 8) with the same steps. Each window is the load's share of 100 ns at 1600 fF, at least 2 ns, after the input ramp ends. It doubles up to three times in the deck until the output has passed 95 % of its swing, and the transient stops at its first point past 95 % and past the input ramp. The largest time step is 30 ps |
 | Output capacitance | Im(I) / (2 pi f) of an ac drive at 100 Hz at the 81 output voltages of the I-V table, -0.5 Vdd to 1.5 Vdd in Vdd/40 steps, for every held and disabled state, checked against the charge of a 20 mV output step at Vdd/2 |
 | `steady_state_current_tristate` | the disabled output, A=0 or A=1, with the least current at mid-supply; its floating level is checked against the operating point of the free output |
 | Three-state pin capacitance | charge over the swing from 0 to Vdd of the disabled output capacitance, averaged over A=0 and A=1 |
@@ -265,7 +265,7 @@ ramp is a voltage ramp from rail to rail that starts t0 after the input's 50 % c
 resistance r_th. Its response into a capacitor C is closed-form: with tau = r_th C and s the time since the ramp
 started, the output reaches (s - tau (1 - exp(-s/tau))) / dt of its swing while the ramp runs, and
 1 - tau / dt (exp(-(s - dt)/tau) - exp(-s/tau)) after it ends. The fit takes the 19 crossings of the V-t sweep
-(section 4) at each of its five loads and seven input slews, at the corner's temperature. The ramp must pass the
+(section 4) at each load and input slew of the arc and edge's grid, at the corner's temperature. The ramp must pass the
 measured 50 % crossing, which fixes t0 from dt and tau, and Levenberg-Marquardt (nalgebra) fits dt and tau to the
 other 18 crossings by least squares of the voltage share. A ramp fitted to all 19 crossings alike missed the 50 %
 crossing of hd inv_2 falling into 5 fF at a 1.5 ns input by 33 %, where the output falls while the input still
@@ -273,6 +273,16 @@ ramps. Four starting ratios of tau to dt are tried, and the best fit that conver
 none converging fails the job. The fitter is checked in every job on three ideal ramps behind resistors into
 capacitors (tau from 0.5 to 0.8 of dt), run in ngspice, from whose crossings it must recover t0, dt and r_th within
 0.5 %. The run report's section "Ramp fitter check" gives the recovered figures.
+
+The grid of each arc and output edge starts at the sweep's five loads and seven slews and grows by a rule like that
+of the NLDM grid, at other points. Each round runs the cell directly at a third and two thirds (geometric) of every
+interval of both axes, along every grid line of the other axis, at each temperature of the process, in V-t point decks
+of its own (`decks/vt_points.sp`, one a cell, arc and edge) that repeat the sweep deck's V-t steps. It compares the
+closed-form delay of the ramp taken there with the direct 50 % crossing. An interval whose worst point is off by more
+than half the delay bound (2.5 % or 1 ps, whichever is larger) gains both thirds, whose direct runs the fit then uses,
+the worst interval first while the axis holds at most 14 points, for at most three rounds. The run report's section
+"Ramp grid refinement" gives each grid's added loads and slews, its rounds and the worst share of half the bound in
+its last round.
 
 Each ramp is written into the subcircuit file of its library and corner, after the holding models, as
 `sky130_fd_sc_hd__inv_2__ramp_A_rise` (output rise). It has the output pin and VGND, and three parameters: `td`, the
@@ -284,9 +294,11 @@ gives. A ramp starts well before the input's crossing into large loads (t0 = -9.
 1600 fF at tt), because the fit carries a slow output as a long ramp. The ramps serve as aggressor models. The
 enable edge of ebufn_2 has no ramp yet (`swank:fits:enable_ramps`), and the disable edge gets none.
 
-Every ramp is played back against its own transistor-level cell at points that its fit never saw: the geometric
-midpoints of the load and slew intervals, paired so that each interval of each axis is played, and the last interval
-of both. The reference deck drives the cell as the V-t sweep does, the related input a straight ramp of the table
+Every ramp is played back against its own transistor-level cell at points that neither its fit nor its grid
+refinement read: the geometric middle of every load interval of its grid, at each slew of the grid and at the
+geometric middle of every slew interval, so that each cell of the grid is played at its centre and along both of its
+load edges. A third of an interval is never such a middle, and the job fails if a played point is one that the
+refinement read. The reference deck drives the cell as the V-t sweep does, the related input a straight ramp of the table
 slew under the library's slew convention, into a lumped capacitor. The model deck drives the written subcircuit with
 td at the input's 50 % crossing into the same capacitor. The delay runs from the input's 50 % crossing to the
 output's, and the limits are listed below. The ramps are also fitted and played back at 60 C and 137.5 C where the
@@ -295,16 +307,18 @@ holding models are, from V-t tables taken straight in temperature, under the cor
 | Limit | Value | Source | On a miss |
 |---|---|---|---|
 | Delay against the transistor cell, worst over the points | 5 % or 2 ps, whichever is larger | the specification's delay bound | the ramp is left out of its corner's file and stands on `signoff/pending` as `swank:ramp:LIB/CORNER/CELL/PIN_EDGE` with its error; without that row the job fails, and a row over a ramp that passes fails it too |
+| Grid refinement, each interval's worst point over the temperatures of the process | 2.5 % or 1 ps, whichever is larger | half the delay bound, as for the NLDM grid | the interval gains both thirds; on an axis of 14 points or after the third round the run report lists the miss, and the acceptance judges the ramp |
 | Fitter check, each parameter | 0.5 % | the design's fitter check | the job fails |
 
 The run report's section "Ramp playback" gives, for each library, cell, arc and edge, the worst error over the
-corners played, with its corner, load and slew. In run AA of `reports/ci.md`, 125 of the 136 ramp models of the CI
-sample met the bound, and in run Z4 of `reports/full.md` 566 of the 640 of the full sample. The misses lie at 10 fF
-with an input of 428.6 ps or with the second-fastest input, and at 44.7 fF with the slowest inputs, where the delay
-bends most between fitted slews (`reports/full.md` section 12). With four slews an arc, the CI-sample run of commit
-b38fcbd missed 23 models, by up to -11.3 %. The ramp fits cost no deck of their own. The seven slews took the sweep
-decks of the CI sample from 400.9 s of ngspice (run V) to 1256.7 s (run AA), and the playback added 28 reference
-decks and 52 model decks (57.6 s of ngspice in run AA).
+corners played, with its corner, load and slew. In run AY of `reports/ci.md`, 131 of the 136 ramp models of the CI
+sample met the bound, and in run AW of `reports/full.md` 617 of the 640 of the full sample. Every miss of the full
+sample lies at 6.3 or 10 fF with the slowest input of its arc. Nine are at the hd ff corners of 100, 125 and 150 C
+(inv_2 A falling, nand2_4 A and B falling), where the load axis of the ff grid is full at 13 loads and the delay lies
+between -31.5 and +28.6 ps, so that the 2 ps floor rules. The other 14 lie between grid temperatures. Before the
+grid refinement the same acceptance found 210 misses in the full sample (run AU). The refinement read 25326 points
+in 177 decks of the CI sample, 1139.2 s of ngspice (run AY), and 36924 points in 249 decks of the full sample,
+1789.5 s (run AW).
 
 ## 9. Kit ramp delay
 

@@ -37,6 +37,11 @@ and four sign-off configurations.
 | AM | 63b9ccf | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
 | AN | 63b9ccf | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside run AO on cores 2 to 7 |
 | AO | 903811c | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, beside run AN |
+| AR | bd1d18b | `time target/release/swank run --sample ci` in a clone, 8 workers, empty build folder |
+| AS | e67f54a | the command of run AR on its build folder, with the acceptance at every cell of each ramp grid |
+| AY | f3cfd5d | the command of run AR on its build folder, with the ramp grid refinement and the 23 ramp rows of run AV of `reports/full.md` |
+| AZ | COMMIT_AZ | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
+| BA | COMMIT_BA | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, alone |
 
 ## 2. Results
 
@@ -173,6 +178,23 @@ after the main job's 466 s, and `.ci/run` only then ran the named cases and the 
 the eight cores, stretched the main job to 742 s and gave 985 s, so that order was reverted. The 15 min budget stands
 missed and on `signoff/pending` as `swank:budgets:ci_8_cores`. With four slews an arc, the CI-sample run of commit b38fcbd on three workers missed 23 ramp models,
 by up to -11.3 %; its run report is not committed, and its figures are quoted here.
+
+Runs AR to BA add the ramp grid refinement of README section 8 and its acceptance at every cell of each grid. Run AR
+is the CI-sample job before both, from an empty build folder. Run AS played the acceptance at every cell on the grids
+of the sweep and failed, listing the misses. Run AY ran the refinement decks and the new playback decks, and took
+the rest from the cache.
+
+| Figure, with the ramp grid refinement | Value | Run |
+|---|---|---|
+| Main job before the refinement: wall time; decks; summed ngspice time | 69.9 s under `time`; 648; 528 s | AR |
+| Ramp models past the bound on the grids of the sweep, acceptance at every cell | 39 of 136: the 11 that stood on the list and 28 more, each of the 28 at 10 fF with the slowest input of its arc, by up to +21.40 ps (hd inv_2 A rising at ff_150C_1v95) and +68.58 % (hd buf_8 A rising at 60 C) | AS |
+| Grids grown by the refinement | 62 of 72 | AY |
+| Points read by the refinement, in decks; their ngspice time | 25326 in 177 decks; 1139.2 s | AY |
+| Ramp models played back; within the bound | 136; 131 | AY |
+| Ramp models past the bound | hd inv_2 A falling at ff_150C_1v95, left out of its file, and hd inv_2 A falling, buf_8 A rising and nand2_4 A and B falling at 60 C | AY |
+| Main job with the refinement: wall time, with the sweep and NLDM decks from the cache | 2 min 52 s under `time` | AY |
+| Wall time of `.ci/run`, 8 cores | FIG_AZ | AZ |
+| Wall time of `.ci/run`, 2 cores | FIG_BA | BA |
 
 ## 3. ngspice time of each cell-corner
 

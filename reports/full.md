@@ -609,3 +609,49 @@ run AH gives the widest spread of each enable arc to a bus turnaround. After the
 at every widest point, by 0.8 ps (hd ff_n40C_1v95 and ff_150C_1v95) to 31.0 ps (hd ss_125C_1v44), and by 32 % (hd
 ff_150C_1v95) to 322 % of the bound of the held delay. The largest share is at hd tt_150C_1v80, Z rising from a
 1500 ps slew into 3.25 fF, 22.0 ps held and 15.6 ps after the turnaround.
+
+## 14. Ramp grid refinement
+
+The ramp acceptance now plays every cell of each ramp's grid (the middle of each load interval at each slew of the
+grid and at the middle of each slew interval), and each grid grows at the thirds of the intervals where the ramp
+misses half the delay bound (README section 8). The runs are listed below. Run AT took the decks that the change left
+unchanged from the cache of run AH. Its decks are those of commit f3cfd5d, made from the uncommitted tree that became
+that commit. Run AU ran the acceptance at every cell on the grids of the sweep alone, with the cache of run AT.
+
+| Run | Commit | Command |
+|---|---|---|
+| AT | f3cfd5d | `/usr/bin/time -v target/release/swank run --sample full`, 8 workers, with the cache of run AH and the pending list of bd1d18b; it listed 6 ramp rows to add and 51 that stood over ramps that pass |
+| AU | e67f54a | the command of run AT in another build folder that shares its cache, with a pending list without the ramp rows |
+| AV | f3cfd5d | the command of run AT, warm cache, with a pending list without the ramp rows, which listed every ramp miss |
+| AW | f3cfd5d | the command of run AV with the 23 rows taken from that listing |
+| AX | f3cfd5d | `signoff run signoff/full_hd.toml`, then `signoff run signoff/full_hdll.toml`, on the Liberty of run AW |
+| BB | f3cfd5d | the command of run AW three times, timed, warm cache, no other work on the machine |
+
+The figures of the runs are given below.
+
+| Figure | Value | Run |
+|---|---|---|
+| Wall time, the refinement and ramp decks run, the rest from the cache | 7 min 49 s under `time` | AT |
+| Decks; ngspice runs and their summed time | 3595; 553 and 3220 s | AT |
+| Peak resident set of the main job | 849 MB | AT |
+| Ramp models past the bound on the grids of the sweep, acceptance at every cell | 210 of 640: 137 at a grid corner and 73 between grid temperatures | AU |
+| Grids grown by the refinement | 85 of 96 | AW |
+| Points read by the refinement, in decks; their ngspice time | 36924 in 249 decks; 1789.5 s | AW |
+| Ramp models played back; within the bound | 640; 617 | AW |
+| Ramp models past the bound at a grid corner, left out of their files; between grid temperatures | 9; 14 | AW |
+| Second run with a warm cache | 14.4 s under `time`, one try | AW |
+| Second run with a warm cache, quiet machine | 12.90, 13.23 and 12.79 s under `time`, a peak of 778 MB | BB |
+| `full_hd`: verdict; liberty, logic, arcs, reference | SIGNOFF OPEN; 305 of 306, 83, 1465, 5 of as many | AX |
+| `full_hdll`: verdict; liberty, logic, arcs, reference | SIGNOFF OPEN; 305 of 306, 83, 1476, 3 of as many | AX |
+
+The sign-offs keep the verdicts and counts of run AK (section 13); the one open `liberty` item of each is the
+ebufn_2 row of that section. Every miss of run AW lies at 6.3 or 10 fF with the slowest input of its arc. The nine
+at grid corners are hd inv_2 A falling and nand2_4 A and B falling at ff_100C_1v95, ff_125C_1v95 and ff_150C_1v95,
+by +2.28 to +3.22 ps against the 2 ps floor. Their reference delays lie between -31.5 and +28.6 ps, because the ff
+cell switches before the slow input reaches its 50 % crossing. Each of those ff grids filled its load axis to 13
+loads in its first round, and its last round left the intervals from 5 to 20 fF 1.6 to 3.1 times past half the bound,
+and that of nand2_4 from 20 to 34 fF 1.2 times (section "Ramp grid refinement" of the run report). Eight of the nine stood on the list before, in run Z4. The ninth,
+hd ff_100C_1v95 inv_2 A falling, met the acceptance at seven points of its grid then. On the grid of the sweep the
+acceptance at every cell gives it +18.29 ps at 10 fF (run AU). The 14 misses between grid temperatures are at 60 C
+at every process, and at 137.5 C at ff. Each of the 23 stands on `signoff/pending` under `swank:ramp:` with its
+figure.
