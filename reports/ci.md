@@ -37,11 +37,13 @@ and four sign-off configurations.
 | AM | 63b9ccf | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
 | AN | 63b9ccf | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, beside run AO on cores 2 to 7 |
 | AO | 903811c | `/usr/bin/time -v taskset -c 2-7 bash .ci/run`, 6 cores, beside run AN |
+| AP | bd1d18b | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
+| AQ | bd1d18b | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, alone |
 | AR | bd1d18b | `time target/release/swank run --sample ci` in a clone, 8 workers, empty build folder |
 | AS | e67f54a | the command of run AR on its build folder, with the acceptance at every cell of each ramp grid |
 | AY | f3cfd5d | the command of run AR on its build folder, with the ramp grid refinement and the 23 ramp rows of run AV of `reports/full.md` |
-| AZ | COMMIT_AZ | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
-| BA | COMMIT_BA | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, alone |
+| AZ | e7d99d8 | `/usr/bin/time -v bash .ci/run`, 8 cores, alone |
+| BA | e7d99d8 | `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, 2 cores, alone |
 
 ## 2. Results
 
@@ -179,10 +181,12 @@ the eight cores, stretched the main job to 742 s and gave 985 s, so that order w
 missed and on `signoff/pending` as `swank:budgets:ci_8_cores`. With four slews an arc, the CI-sample run of commit b38fcbd on three workers missed 23 ramp models,
 by up to -11.3 %; its run report is not committed, and its figures are quoted here.
 
-Runs AR to BA add the ramp grid refinement of README section 8 and its acceptance at every cell of each grid. Run AR
+Runs AR to BA add the ramp grid refinement of README section 8 and its acceptance at every cell of each grid, and
+runs AP and AQ are the `.ci/run` runs of the commit before them. Run AR
 is the CI-sample job before both, from an empty build folder. Run AS played the acceptance at every cell on the grids
 of the sweep and failed, listing the misses. Run AY ran the refinement decks and the new playback decks, and took
-the rest from the cache.
+the rest from the cache. Run AZ ended within the 15 min budget on 8 cores. The row `swank:budgets:ci_8_cores`
+still gives the figures of runs AA to AE, which ran on a slower machine, and it was not judged again with these runs.
 
 | Figure, with the ramp grid refinement | Value | Run |
 |---|---|---|
@@ -193,8 +197,11 @@ the rest from the cache.
 | Ramp models played back; within the bound | 136; 131 | AY |
 | Ramp models past the bound | hd inv_2 A falling at ff_150C_1v95, left out of its file, and hd inv_2 A falling, buf_8 A rising and nand2_4 A and B falling at 60 C | AY |
 | Main job with the refinement: wall time, with the sweep and NLDM decks from the cache | 2 min 52 s under `time` | AY |
-| Wall time of `.ci/run`, 8 cores | FIG_AZ | AZ |
-| Wall time of `.ci/run`, 2 cores | FIG_BA | BA |
+| Wall time of `.ci/run`, 8 cores | 488 s as `.ci/run` prints it (8 min 8 s under `time`), against 184 s in run AP; main job 414.1 s, 3032 s of ngspice beside the tests | AZ |
+| Sign-off of the four configurations | SIGNOFF PASS, all four; `faults` 2 of 2 and `rebuilt` 2 of 2 in `ci_hd` | AZ |
+| Largest resident set of one process in `.ci/run` | 772 MB | AZ |
+| Wall time of `.ci/run`, 2 cores | 1610 s as `.ci/run` prints it (26 min 50 s under `time`), against 563 s in run AQ; main job 1498.3 s, 2933.6 s of ngspice; `tests/flow.rs` 724.5 s beside it | BA |
+| Sign-off of the four configurations, 2 cores | SIGNOFF PASS, all four; `faults` 2 of 2 and `rebuilt` 2 of 2 in `ci_hd` | BA |
 
 ## 3. ngspice time of each cell-corner
 
