@@ -10,7 +10,7 @@ use swank::kit::library::KitLibrary;
 use swank::kit::Kit;
 use swank::measure::bench::Edge;
 use swank::fit::ramp_grid::refine_ramp_grids;
-use swank::measure::sweep::{sweep_deck, sweep_results, vt_points_deck, vt_points_results, SweepSetup, VtPoint, VT_RAMP_START};
+use swank::measure::sweep::{sweep_deck, sweep_results, vt_points_deck, vt_points_results, SweepSetup, Sweeps, VtPoint, VT_RAMP_START};
 use swank::playback::ramp::{
     cell_ramps, delay_bound, model_deck, reference_deck, ArcPoints, ModelBench, RampSweeps, ReferenceBench, SlewAt, Stimulus, UnseenPoint, SHORTEST_WINDOW, TD_MARGIN,
     WINDOW_FACTOR,
@@ -20,6 +20,20 @@ use swank::spice::runner::Runner;
 /// the load between the two lightest fitted loads
 const LOAD: f64 = 10e-15;
 
+/// The kit library of one cell, its sweep setup at a process, a runner in a
+/// fresh folder of its own, and the cell's sweeps.
+fn swept(folder: &str, library: Library, process: Process, cell: &str) -> (KitLibrary, SweepSetup, Runner, Sweeps) {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramp_grid").join(folder);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
+    let kit_library = KitLibrary::read(&kit, library, &[cell]).unwrap();
+    let setup = SweepSetup::from_kit(&kit_library, process, cell).unwrap();
+    let runner = Runner::new(&folder, 2).unwrap();
+    let sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    (kit_library, setup, runner, sweeps)
+}
+
 /// The ramp of hd nor2_1 A falling at ff_150C_1v95 into 10 fF, between the
 /// sweep's loads of 5 and 20 fF, where the delay bends most with a slow input:
 /// at the arc's slowest slew and at the geometric middle of its last slew
@@ -28,14 +42,7 @@ const LOAD: f64 = 10e-15;
 /// playback's reference deck.
 #[test]
 fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramp_grid").join("nor2_1");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
-    let library = KitLibrary::read(&kit, Library::Hd, &["nor2_1"]).unwrap();
-    let setup = SweepSetup::from_kit(&library, Process::Ff, "nor2_1").unwrap();
-    let runner = Runner::new(&folder, 2).unwrap();
-    let mut sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let (library, setup, runner, mut sweeps) = swept("nor2_1", Library::Hd, Process::Ff, "nor2_1");
     let grids = refine_ramp_grids(&runner, &mut [(&setup, &mut sweeps.vt)]).unwrap();
     let grid = grids[0].grids.iter().find(|g| g.related_pin == "A" && g.edge == Edge::Fall).unwrap();
     println!("A fall grid: loads {:?}, slews {:?}", grid.loads, grid.slews);
@@ -102,14 +109,7 @@ fn nor2_1_a_fall_into_10_ff_at_slow_inputs_at_ff_150c() {
 /// slews into the lightest and heaviest loads.
 #[test]
 fn vt_points_at_grid_points_give_the_sweeps_crossings() {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ramp_grid").join("points");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    let kit = Kit::from_env().expect("the kit must be installed under $PDK_ROOT");
-    let library = KitLibrary::read(&kit, Library::Hdll, &["inv_2"]).unwrap();
-    let setup = SweepSetup::from_kit(&library, Process::Ss, "inv_2").unwrap();
-    let runner = Runner::new(&folder, 2).unwrap();
-    let sweeps = sweep_results(&setup, &runner.run(&sweep_deck(&setup).unwrap()).unwrap().figures).unwrap();
+    let (_, setup, runner, sweeps) = swept("points", Library::Hdll, Process::Ss, "inv_2");
     let (loads, slews) = sweeps.vt.grid("A", Edge::Rise).unwrap();
     let mut points = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
