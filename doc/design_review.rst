@@ -392,10 +392,11 @@ numbered 21 to 30 and kept below with the test or run that covers each here.
        deck held by ``input_slew_keeps_the_figures_of_review_case_3``, ``held_state_ties_keeps_its_figures`` and
        ``capacitance_frequency_keeps_its_figures``.
 
-6. Findings of the project's runs after the reviews
-===================================================
+6. Findings after the reviews
+=============================
 
-Findings raised by the project's own runs after the reviews are kept below with the test that covers each.
+Findings raised after the reviews are kept below with the test, run or pending row that covers each. Rows 36 and 37
+come from the project's own runs, and row 38 from coupled-line decks that this repository does not hold.
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +419,9 @@ Findings raised by the project's own runs after the reviews are kept below with 
      - high
      - Grids grow at interval thirds; every cell played, at no read point (review finding 31).
      - ``src/fit/ramp_grid.rs`` and ``tests/ramp_grid.rs`` tests.
+   * - 38
+     - README read as laid-out cells; written disabled ebufn_2 models fail 15 mV on short coupled lines from a rail
+       start.
+     - medium
+     - README says both.
+     - README opening and section 7; not built: ``swank:playback:glitch``.

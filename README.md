@@ -3,7 +3,10 @@
 Swank (Switch-Wire Aggressor Noise Kit) characterises the bus drivers of sky130_fd_sc_hd and sky130_fd_sc_hdll at
 device level with ngspice 45 and writes Liberty with NLDM timing, power and noise data from its own runs. It reads
 the kit in place under `$PDK_ROOT`, renders SPICE deck templates from `decks/`, runs one ngspice process a deck on a
-rayon pool and caches every run under `build/cache/`.
+rayon pool and caches every run under `build/cache/`. Every model is characterised from the kit's plain netlists,
+which carry no layout parasitics, so its figures are those of the schematic cells, and the laid-out cells are
+slower, most at light loads. No extracted netlist has been run; `reports/full.md` reads the light-load offset
+against the kit's tables as those parasitics by its form only (sections 9.3 and 9.7).
 
 ## 1. Setting up and running
 
@@ -221,6 +224,11 @@ sharing alone would take it off its I-V table: hd ebufn_2 disabled with A=0 floa
 30 fF took its holding subcircuit's pin to -0.733 V, past the table's -0.72 V (run Y of `reports/full.md`). A disabled output floats on leakage of 1e-15 A or less, which the solver's default gmin and
 abstol swamp and which moves it by under a nanovolt in the window, so both disabled victims start from the table's
 floating level by `.ic`.
+On coupled lines, with the victim starting at the rail its bus last held, the written disabled models of ebufn_2 fail
+the 15 mV bound at the receiver input (hd with A=0 and A=1 at ff_150C_1v95, hd and hdll with A=1 at tt_025C_1v80,
+hdll with A=1 at ff_150C_1v95), while every held model meets it. Those cases were found on short minimum-pitch met1
+lines with buf_8 aggressors and inv_2 receivers, in decks that this repository does not hold; no run of the project
+has played them. The line playback is not built (`swank:playback:glitch`).
 
 The limits of the playback are listed below.
 
