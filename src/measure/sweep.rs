@@ -176,6 +176,20 @@ impl SweepSetup {
         format!("{} {} {}", self.library.short(), self.process.name(), self.spec.name)
     }
 
+    /// the title, models, cell and its input sources that every deck of
+    /// the cell renders first
+    fn cell_fields(&self, title: String) -> Result<Vec<(&'static str, String)>> {
+        let (input_sources, cell_instance) = cell_circuit(&self.spec, &self.netlist, &self.label())?;
+        Ok(vec![
+            ("title", title),
+            ("models", self.models.clone()),
+            ("cell_netlist", self.netlist.to_spice()),
+            ("vdd", number(self.vdd)),
+            ("input_sources", input_sources.join("\n")),
+            ("cell_instance", cell_instance),
+        ])
+    }
+
     fn deck_name(&self, kind: &str) -> String {
         format!("{kind}_{}_{}_{}", self.library.short(), self.process.name(), self.spec.name)
     }
@@ -1072,23 +1086,15 @@ pub fn vt_points_deck(setup: &SweepSetup, points: &[VtPoint], name: &str) -> Res
     for probe in &probes {
         lines += &point_lines(setup, probe)?;
     }
-    let (input_sources, cell_instance) = cell_circuit(&setup.spec, &setup.netlist, &setup.label())?;
-    let text = render(
-        "vt_points",
-        &[
-            ("title", format!("swank V-t points {} {name}", setup.label())),
-            ("models", setup.models.clone()),
-            ("cell_netlist", setup.netlist.to_spice()),
-            ("vdd", number(setup.vdd)),
-            ("input_sources", input_sources.join("\n")),
-            ("cell_instance", cell_instance),
-            ("first_load", number(VT_LOADS[0])),
-            ("ramp_start", number(VT_RAMP_START)),
-            ("vt_doublings", VT_DOUBLINGS.to_string()),
-            ("temperatures", temperature_list(&setup.temperatures)),
-            ("points", lines.trim_end().to_string()),
-        ],
-    )?;
+    let mut fields = setup.cell_fields(format!("swank V-t points {} {name}", setup.label()))?;
+    fields.extend([
+        ("first_load", number(VT_LOADS[0])),
+        ("ramp_start", number(VT_RAMP_START)),
+        ("vt_doublings", VT_DOUBLINGS.to_string()),
+        ("temperatures", temperature_list(&setup.temperatures)),
+        ("points", lines.trim_end().to_string()),
+    ]);
+    let text = render("vt_points", &fields)?;
     Ok(Deck { name: setup.deck_name(&format!("vt_points_{name}")), text, includes: setup.model_files.clone(), figures })
 }
 
@@ -1141,58 +1147,50 @@ pub fn sweep_deck(setup: &SweepSetup) -> Result<Deck> {
     let step_bias = setup.capacitance_voltages()[STEP_BIAS_INDEX];
     let (step_from, step_to) = (step_bias - 0.5 * STEP_SIZE, step_bias + 0.5 * STEP_SIZE);
     let pins: Vec<String> = setup.spec.inputs.iter().map(|pin| pin_key(pin)).collect();
-    let (input_sources, cell_instance) = cell_circuit(&setup.spec, &setup.netlist, &setup.label())?;
-    let text = render(
-        "sweeps",
-        &[
-            ("title", format!("swank sweeps {}", setup.label())),
-            ("models", setup.models.clone()),
-            ("cell_netlist", setup.netlist.to_spice()),
-            ("vdd", number(setup.vdd)),
-            ("input_sources", input_sources.join("\n")),
-            ("cell_instance", cell_instance),
-            ("closed", number(FORCE_CLOSED)),
-            ("open", number(FORCE_OPEN)),
-            ("free", number(FORCE_FREE)),
-            ("first_load", number(VT_LOADS[0])),
-            ("state_levels", state_levels(setup, &outputs)?.join("\n")),
-            ("probe_levels", probe_levels(setup, &probes)?.join("\n")),
-            ("loads", number_list(&VT_LOADS)),
-            ("temperatures", temperature_list(&setup.temperatures)),
-            ("held_states", held_keys.join(" ")),
-            ("output_states", output_keys.join(" ")),
-            ("held_count", states.len().to_string()),
-            ("disabled_gmin", number(DISABLED_GMIN)),
-            ("disabled_abstol", number(DISABLED_ABSTOL)),
-            ("biases", number_list(&setup.capacitance_voltages())),
-            ("bias_count", CAPACITANCE_POINTS.to_string()),
-            ("ac_frequency", number(CAPACITANCE_FREQUENCY)),
-            ("step_temperature", setup.choice_index()?.to_string()),
-            ("step_state", step_state.to_string()),
-            ("step_size", number(STEP_SIZE)),
-            ("step_from", number(step_from)),
-            ("step_to", number(step_to)),
-            ("step_start", number(STEP_START)),
-            ("step_end", number(STEP_START + STEP_RAMP)),
-            ("step_time_step", number(STEP_TIME_STEP)),
-            ("step_stop", number(STEP_STOP)),
-            ("step_max_step", number(STEP_MAX_STEP)),
-            ("pins", pins.join(" ")),
-            ("sweep_start", number(voltages[0])),
-            ("sweep_stop", number((IV_LOW_END + ((IV_POINTS - 1) / IV_STEPS_PER_VDD) as f64) * setup.vdd)),
-            ("sweep_step", number(setup.vdd / IV_STEPS_PER_VDD as f64)),
-            ("arcs", probe_arcs(setup, &probes)?.join(" ")),
-            ("slew_count", VT_SLEW_COUNT.to_string()),
-            ("load_count", VT_LOADS.len().to_string()),
-            ("ramp_start", number(VT_RAMP_START)),
-            ("ramp_ends", number_list(&probes.iter().map(|p| p.ramp_end).collect::<Vec<_>>())),
-            ("time_step", number(VT_TIME_STEP)),
-            ("stops", number_list(&probes.iter().map(|p| p.stop).collect::<Vec<_>>())),
-            ("max_step", number(VT_MAX_STEP)),
-            ("vt_doublings", VT_DOUBLINGS.to_string()),
-            ("input_half", number(0.5 * setup.vdd)),
-        ],
-    )?;
+    let mut fields = setup.cell_fields(format!("swank sweeps {}", setup.label()))?;
+    fields.extend([
+        ("closed", number(FORCE_CLOSED)),
+        ("open", number(FORCE_OPEN)),
+        ("free", number(FORCE_FREE)),
+        ("first_load", number(VT_LOADS[0])),
+        ("state_levels", state_levels(setup, &outputs)?.join("\n")),
+        ("probe_levels", probe_levels(setup, &probes)?.join("\n")),
+        ("loads", number_list(&VT_LOADS)),
+        ("temperatures", temperature_list(&setup.temperatures)),
+        ("held_states", held_keys.join(" ")),
+        ("output_states", output_keys.join(" ")),
+        ("held_count", states.len().to_string()),
+        ("disabled_gmin", number(DISABLED_GMIN)),
+        ("disabled_abstol", number(DISABLED_ABSTOL)),
+        ("biases", number_list(&setup.capacitance_voltages())),
+        ("bias_count", CAPACITANCE_POINTS.to_string()),
+        ("ac_frequency", number(CAPACITANCE_FREQUENCY)),
+        ("step_temperature", setup.choice_index()?.to_string()),
+        ("step_state", step_state.to_string()),
+        ("step_size", number(STEP_SIZE)),
+        ("step_from", number(step_from)),
+        ("step_to", number(step_to)),
+        ("step_start", number(STEP_START)),
+        ("step_end", number(STEP_START + STEP_RAMP)),
+        ("step_time_step", number(STEP_TIME_STEP)),
+        ("step_stop", number(STEP_STOP)),
+        ("step_max_step", number(STEP_MAX_STEP)),
+        ("pins", pins.join(" ")),
+        ("sweep_start", number(voltages[0])),
+        ("sweep_stop", number((IV_LOW_END + ((IV_POINTS - 1) / IV_STEPS_PER_VDD) as f64) * setup.vdd)),
+        ("sweep_step", number(setup.vdd / IV_STEPS_PER_VDD as f64)),
+        ("arcs", probe_arcs(setup, &probes)?.join(" ")),
+        ("slew_count", VT_SLEW_COUNT.to_string()),
+        ("load_count", VT_LOADS.len().to_string()),
+        ("ramp_start", number(VT_RAMP_START)),
+        ("ramp_ends", number_list(&probes.iter().map(|p| p.ramp_end).collect::<Vec<_>>())),
+        ("time_step", number(VT_TIME_STEP)),
+        ("stops", number_list(&probes.iter().map(|p| p.stop).collect::<Vec<_>>())),
+        ("max_step", number(VT_MAX_STEP)),
+        ("vt_doublings", VT_DOUBLINGS.to_string()),
+        ("input_half", number(0.5 * setup.vdd)),
+    ]);
+    let text = render("sweeps", &fields)?;
     Ok(Deck { name: setup.deck_name("sweeps"), text, includes: setup.model_files.clone(), figures })
 }
 
